@@ -1,0 +1,13 @@
+* constraint search: one transient of a recovery, removal, setup or hold point
+{% set may_fail = ["delay"] %}
+{% macro trial(t) %}
+{% for source in t.sources %}
+alter @v{{ source.pin }}[pwl] = [ {{ source.points }} ]
+{% endfor %}
+tran {{ t.step }} {{ t.stop }}
+meas tran final find v({{ t.output }}) at={{ t.sample }}
+meas tran highest max v({{ t.output }}) from={{ t.hold_from }} to={{ t.sample }}
+meas tran lowest min v({{ t.output }}) from={{ t.hold_from }} to={{ t.sample }}
+meas tran delay when v({{ t.output }})={{ t.output_middle }} {{ t.output_sense }}=1
+destroy all
+{% endmacro %}

@@ -1,0 +1,271 @@
+import itertools
+import re
+from dataclasses import dataclass
+
+from ebpulse.decks import Edge
+
+NS = 1e-9
+SAMPLE_AFTER = 2.0 * NS
+FAR_AHEAD = 2.0 * NS
+RAIL_BAND = 0.1
+STEP = 10e-12
+CAPACITANCE_SLEW = 0.05 * NS
+CAPACITANCE_SETTLE = 1.0 * NS
+
+
+class ArcError(Exception):
+    pass
+
+
+# boolean functions of Liberty
+
+TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<op>[!&|^*+()'])|(?P<const>[01]))")
+
+
+def evaluate(expression, values):
+    tokens = []
+    position = 0
+    text = expression.strip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match or match.end() == position:
+            raise ArcError(f"cannot read the function {expression!r}")
+        position = match.end()
+        tokens.append(match.group("name") or match.group("op") or match.group("const"))
+    result, rest = _or(tokens, values, expression)
+    if rest:
+        raise ArcError(f"cannot read the function {expression!r}")
+    return result
+
+
+def _or(tokens, values, expression):
+    left, tokens = _and(tokens, values, expression)
+    while tokens and tokens[0] in "|+^":
+        operator = tokens[0]
+        right, tokens = _and(tokens[1:], values, expression)
+        left = (left != right) if operator == "^" else (left or right)
+    return left, tokens
+
+
+def _and(tokens, values, expression):
+    left, tokens = _not(tokens, values, expression)
+    while tokens and tokens[0] not in ("|", "+", "^", ")"):
+        if tokens[0] in "&*":
+            tokens = tokens[1:]
+        right, tokens = _not(tokens, values, expression)
+        left = left and right
+    return left, tokens
+
+
+def _not(tokens, values, expression):
+    if not tokens:
+        raise ArcError(f"cannot read the function {expression!r}")
+    if tokens[0] == "!":
+        value, tokens = _not(tokens[1:], values, expression)
+        return not value, tokens
+    if tokens[0] == "(":
+        value, tokens = _or(tokens[1:], values, expression)
+        if not tokens or tokens[0] != ")":
+            raise ArcError(f"cannot read the function {expression!r}")
+        tokens = tokens[1:]
+    elif tokens[0] in ("0", "1"):
+        value, tokens = tokens[0] == "1", tokens[1:]
+    else:
+        if tokens[0] not in values:
+            raise ArcError(f"the function {expression!r} names {tokens[0]}, which has no value")
+        value, tokens = bool(values[tokens[0]]), tokens[1:]
+    while tokens and tokens[0] == "'":
+        value, tokens = not value, tokens[1:]
+    return value, tokens
+
+
+def single_pin(expression):
+    match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*", expression)
+    if not match:
+        raise ArcError(f"{expression!r} is not one pin or its complement")
+    return match.group(2), match.group(1) != "!"
+
+
+# the flop's function
+
+@dataclass(frozen=True)
+class Flop:
+    clock: str
+    clock_rising: bool
+    next_state: str
+    controls: dict
+    output: str
+    output_inverted: bool
+    inputs: tuple
+
+
+def flop(structure):
+    sequential = structure.get("sequential")
+    if not sequential or sequential["group"] != "ff":
+        raise ArcError(f"{structure.get('name', 'cell')} has no ff group")
+    names = sequential["names"]
+    attributes = sequential["attributes"]
+    clock, clock_rising = single_pin(attributes["clocked_on"])
+    controls = {}
+    for kind, asserted_state in (("clear", False), ("preset", True)):
+        if kind in attributes:
+            pin, active_high = single_pin(attributes[kind])
+            controls[pin] = (active_high, asserted_state)
+    output = None
+    for pin in structure["pins"]:
+        function = pin["attributes"].get("function")
+        if pin["attributes"].get("direction") == "output" and function in (names[0], f"!{names[1]}"):
+            output, inverted = pin["name"], False
+            break
+    else:
+        for pin in structure["pins"]:
+            function = pin["attributes"].get("function")
+            if pin["attributes"].get("direction") == "output" and function in (names[1], f"!{names[0]}"):
+                output, inverted = pin["name"], True
+                break
+    if output is None:
+        raise ArcError("no output follows the flop's state")
+    inputs = tuple(pin["name"] for pin in structure["pins"] if pin["attributes"].get("direction") == "input")
+    return Flop(clock, clock_rising, attributes["next_state"], controls, output, inverted, inputs)
+
+
+def data_states(function, wanted, fixed):
+    """Every assignment of the data inputs under which next_state gives the wanted value."""
+    free = [pin for pin in function.inputs if pin not in fixed]
+    states = []
+    for levels in itertools.product((False, True), repeat=len(free)):
+        values = dict(fixed)
+        values.update(zip(free, levels))
+        if evaluate(function.next_state, values) == wanted:
+            states.append(values)
+    if not states:
+        raise ArcError(f"no input state makes {function.next_state} equal {int(wanted)}")
+    return _minimal(states, function, fixed, wanted)
+
+
+def _minimal(states, function, fixed, wanted):
+    # keep the states whose data pins really steer next_state: flipping one changes the capture
+    steering = []
+    for values in states:
+        for pin in function.inputs:
+            if pin in fixed:
+                continue
+            flipped = dict(values)
+            flipped[pin] = not values[pin]
+            if evaluate(function.next_state, flipped) != wanted:
+                steering.append(values)
+                break
+    return steering or states
+
+
+# recovery and removal of a flop
+
+RECOVERY = ("recovery_rising", "recovery_falling")
+REMOVAL = ("removal_rising", "removal_falling")
+
+
+@dataclass(frozen=True)
+class ControlArc:
+    kind: str
+    control: str
+    function: Flop
+    state: dict
+    degrade_pct: float
+
+    @property
+    def release_rising(self):
+        active_high, _ = self.function.controls[self.control]
+        return not active_high
+
+    @property
+    def asserted_output(self):
+        _, asserted_state = self.function.controls[self.control]
+        return asserted_state != self.function.output_inverted
+
+    @property
+    def captured_output(self):
+        return (not self.function.controls[self.control][1]) != self.function.output_inverted
+
+    @property
+    def has_pushout(self):
+        return self.kind == "recovery"
+
+    def initial_levels(self):
+        levels = {}
+        for pin in self.function.inputs:
+            if pin == self.function.clock:
+                levels[pin] = not self.function.clock_rising
+            elif pin in self.function.controls:
+                active_high, _ = self.function.controls[pin]
+                levels[pin] = active_high if pin == self.control else not active_high
+            else:
+                levels[pin] = self.state[pin]
+        return levels
+
+    def edges(self, swept, related_slew, constrained_slew, waveforms):
+        # recovery sweeps release to clock edge, removal clock edge to release
+        clock = Edge(0.0, self.function.clock_rising, related_slew)
+        release_time = -swept if self.kind == "recovery" else swept
+        release = Edge(release_time, self.release_rising, constrained_slew)
+        earliest = min(waveforms.start(clock), waveforms.start(release))
+        shift = 0.3 * NS - earliest
+        clock = Edge(clock.middle + shift, clock.rising, clock.slew)
+        release = Edge(release.middle + shift, release.rising, release.slew)
+        return {self.function.clock: [clock], self.control: [release]}
+
+    def trial(self, swept, related_slew, constrained_slew, waveforms):
+        edges = self.edges(swept, related_slew, constrained_slew, waveforms)
+        last = max(waveforms.end(edge) for edge_list in edges.values() for edge in edge_list)
+        sample = last + SAMPLE_AFTER
+        clock_edge = edges[self.function.clock][0]
+        expected = self.captured_output if self.kind == "recovery" else self.asserted_output
+        return {
+            "edges": edges,
+            "sample": sample,
+            "stop": sample + 0.05 * NS,
+            "hold_from": 0.2 * NS,
+            "output": self.function.output,
+            "output_rising": self.captured_output,
+            "clock_middle": clock_edge.middle,
+            "expected": expected,
+        }
+
+    def passes(self, measures, vdd):
+        band = RAIL_BAND * vdd
+        if self.kind == "recovery":
+            target = vdd if self.captured_output else 0.0
+            return abs(measures["final"] - target) < band
+        target = vdd if self.asserted_output else 0.0
+        return (
+            abs(measures["final"] - target) < band
+            and abs(measures["highest"] - target) < band
+            and abs(measures["lowest"] - target) < band
+        )
+
+
+def control_arcs(structure, timing_type, control, degrade_pct):
+    function = flop(structure)
+    if control not in function.controls:
+        raise ArcError(f"{control} is not a clear or preset pin of the flop")
+    kind = "recovery" if timing_type in RECOVERY else "removal" if timing_type in REMOVAL else None
+    if kind is None:
+        raise ArcError(f"{timing_type} is not a recovery or removal arc")
+    expected_edge = timing_type.endswith("_rising")
+    if expected_edge != function.clock_rising:
+        raise ArcError(f"{timing_type} does not match the flop's clock edge")
+    _, asserted_state = function.controls[control]
+    fixed = {}
+    for pin in function.controls:
+        active_high, _ = function.controls[pin]
+        fixed[pin] = not active_high
+    fixed[function.clock] = True
+    states = data_states(function, not asserted_state, fixed)
+    arcs = []
+    for values in states:
+        state = {pin: values[pin] for pin in function.inputs if pin not in fixed}
+        arcs.append(ControlArc(kind, control, function, state, degrade_pct))
+    return arcs
+
+
+def state_label(state):
+    return " ".join(f"{pin}={int(level)}" for pin, level in sorted(state.items()))

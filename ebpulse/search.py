@@ -1,0 +1,149 @@
+from dataclasses import dataclass, field
+
+PS = 1e-12
+NS = 1e-9
+CLOSURE = 0.5 * PS
+LIMIT = 40
+SCAN_POINTS = 5
+NARROWEST_WINDOW = 20 * PS
+WIDE_WINDOWS = (2 * NS, 8 * NS)
+
+FOUND = "found"
+UNCONSTRAINED = "unconstrained"
+NOT_WORKING = "not_working"
+NON_MONOTONIC = "non_monotonic"
+AT_LIMIT = "limit"
+
+
+class LimitReached(Exception):
+    pass
+
+
+@dataclass
+class Outcome:
+    status: str
+    value: float = None
+    bracket: tuple = None
+    simulations: int = 0
+    trials: list = field(default_factory=list)
+
+    def record(self):
+        return {
+            "status": self.status,
+            "value": self.value,
+            "bracket": list(self.bracket) if self.bracket else None,
+            "simulations": self.simulations,
+        }
+
+
+class Counter:
+    def __init__(self, evaluate, limit):
+        self.evaluate = evaluate
+        self.limit = limit
+        self.known = {}
+
+    def __call__(self, swept):
+        if swept in self.known:
+            return self.known[swept]
+        if len(self.known) >= self.limit:
+            raise LimitReached()
+        self.known[swept] = bool(self.evaluate(swept))
+        return self.known[swept]
+
+    def ordered(self):
+        return sorted(self.known.items())
+
+
+def changes(ordered):
+    return [
+        (ordered[index], ordered[index + 1])
+        for index in range(len(ordered) - 1)
+        if ordered[index][1] != ordered[index + 1][1]
+    ]
+
+
+def scan(counter, centre, width):
+    step = width / (SCAN_POINTS - 1)
+    for position in range(SCAN_POINTS):
+        counter(centre - width / 2 + position * step)
+
+
+def window_for(last_step):
+    return max(NARROWEST_WINDOW, abs(last_step) / 2 if last_step is not None else 0.0)
+
+
+def search(evaluate, prediction, last_step=None, limit=LIMIT, closure=CLOSURE):
+    """Find the least swept time that passes, where a point passes at and above its boundary."""
+    counter = Counter(evaluate, limit)
+    width = window_for(last_step)
+    try:
+        bracket = _locate(counter, prediction, width)
+        if isinstance(bracket, str):
+            return _outcome(counter, bracket)
+        failing, passing = bracket
+        while passing - failing > closure:
+            middle = (failing + passing) / 2
+            if counter(middle):
+                passing = middle
+            else:
+                failing = middle
+    except LimitReached:
+        return _outcome(counter, AT_LIMIT)
+    outcome = _outcome(counter, FOUND)
+    outcome.value = passing
+    outcome.bracket = (failing, passing)
+    return outcome
+
+
+def _locate(counter, prediction, width):
+    scan(counter, prediction, width)
+    verdict = _judge(counter)
+    if verdict is not None:
+        return verdict
+    # one shift toward the side the scan points to, then the wide windows
+    all_pass = counter.ordered()[0][1]
+    shifted = prediction - width if all_pass else prediction + width
+    scan(counter, shifted, width)
+    verdict = _judge(counter)
+    if verdict is not None:
+        return verdict
+    for wide in WIDE_WINDOWS:
+        scan(counter, prediction, wide)
+        verdict = _judge(counter)
+        if verdict is not None:
+            return verdict
+    return UNCONSTRAINED if counter.ordered()[0][1] else NOT_WORKING
+
+
+def _judge(counter):
+    found = changes(counter.ordered())
+    if not found:
+        return None
+    if len(found) > 1:
+        return NON_MONOTONIC
+    (low, low_pass), (high, high_pass) = found[0]
+    if low_pass and not high_pass:
+        return NON_MONOTONIC
+    return (low, high)
+
+
+def _outcome(counter, status):
+    return Outcome(status, simulations=len(counter.known), trials=counter.ordered())
+
+
+def predict(measured, shipped, positions, index):
+    """Start of the point at positions[index] of one table row, with the last step for its window."""
+    before = [(positions[k], measured[k]) for k in range(index) if measured[k] is not None]
+    if len(before) >= 2:
+        (x0, y0), (x1, y1) = before[-2], before[-1]
+        slope = (y1 - y0) / (x1 - x0)
+        return y1 + slope * (positions[index] - x1), y1 - y0
+    if len(before) == 1 and shipped is not None:
+        x1, y1 = before[-1]
+        previous = positions.index(x1)
+        return y1 + shipped[index] - shipped[previous], None
+    if shipped is not None:
+        return shipped[index], None
+    if before:
+        return before[-1][1], None
+    raise ValueError("no prediction: neither a shipped entry nor a measured neighbour")
