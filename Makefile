@@ -8,39 +8,48 @@ SUBMIT ?=
 
 CORNER ?= tt_025C_1v80
 SECTION = $(firstword $(subst _, ,$(CORNER)))
-PLAIN_CELLS ?= dfrtp_1 dfstp_2
 SAMPLE_CELLS = dfrtp_1 dfrtp_4 dfstp_2 dfbbn_1 dlrtp_1 sdfrtp_1
+CELLS_plain ?= dfrtp_1 dfstp_2
+CELLS_extracted ?= dfrtp_1 dfrtp_4 dfstp_2
+NETLISTS = plain extracted
 LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_LAYOUTS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
 full = $(addprefix sky130_fd_sc_hd__,$(1))
 CONVENTIONS = build/conventions/$(CORNER).json
 DIGEST = build/models/$(SECTION).sha256
-PLAIN_RESULTS = $(foreach cell,$(call full,$(PLAIN_CELLS)),build/results/$(CORNER)/plain/$(cell).json)
-PLAIN_CELL_LIBS = $(foreach cell,$(call full,$(PLAIN_CELLS)),build/lib/$(CORNER)/plain/$(cell).lib)
-PLAIN_LIB = build/lib/$(CORNER)/plain/ebpulse__$(CORNER).lib
 STAMP = $(VENV)/.installed
+results = $(foreach cell,$(call full,$(CELLS_$(1))),build/results/$(CORNER)/$(1)/$(cell).json)
+cell_libs = $(foreach cell,$(call full,$(CELLS_$(1))),build/lib/$(CORNER)/$(1)/$(cell).lib)
+merged = build/lib/$(CORNER)/$(1)/ebpulse__$(CORNER).lib
 
 METHOD = ebpulse/arcs.py ebpulse/search.py ebpulse/characterise.py ebpulse/decks.py ebpulse/runner.py \
          decks/session.sp decks/constraint.sp decks/capacitance.sp
 
-.PHONY: qa check test characterise views samples signoff clean
+.PHONY: qa check test characterise views reports samples signoff budget check-pending clean
 
-qa: views
-	$(PYTHON) -m ebpulse.report --corner $(CORNER) --netlist plain --conventions $(CONVENTIONS) $(PLAIN_RESULTS)
+qa: views reports
 
-check: test qa signoff
-	@echo "make check: tests, characterisation and signoff ran"
+check: test check-pending qa signoff
+	@echo "make check: tests, characterisation, reports and signoff passed"
 
-# python environment
+# python environment: only the dependencies are installed, so that a patched copy of the
+# project runs its own code from its working tree
 $(STAMP): pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(VENV)/bin/python -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	  print("\n".join(project["dependencies"] + project["optional-dependencies"]["test"]))' > $(VENV)/requirements.txt
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r $(VENV)/requirements.txt
 	touch $@
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
+
+# an accuracy check never stands on the pending list
+check-pending: | $(STAMP)
+	$(PYTHON) -m ebpulse.pending signoff/pending
 
 # conventions
 $(CONVENTIONS): $(KIT_LIBERTY) ebpulse/conventions.py | $(STAMP)
@@ -48,35 +57,59 @@ $(CONVENTIONS): $(KIT_LIBERTY) ebpulse/conventions.py | $(STAMP)
 
 $(DIGEST): | $(STAMP)
 	@mkdir -p $(dir $@)
-	$(PYTHON) -c 'import sys; from ebpulse import kit, runner; print(runner.model_digest(kit.models_path(), sys.argv[1]))' $(SECTION) > $@.partial
+	$(PYTHON) -c 'import sys; from ebpulse import kit, runner; print(runner.model_digest(kit.models_path(), sys.argv[1]))' \
+	  $(SECTION) > $@.partial
 	mv $@.partial $@
 
 # netlists
 build/netlists/plain/%.spice: $(KIT_SPICE) ebpulse/netlist.py | $(STAMP)
 	$(PYTHON) -m ebpulse.netlist $* --output $@
 
+build/extracted/%.spice: $(KIT_LAYOUTS)/%.mag $(KIT_SPICE) magic/extract.tcl ebpulse/extract.py | $(STAMP)
+	$(PYTHON) -m ebpulse.extract $* --output $@ --run build/runs/extract/$*
+
+netlist_plain = build/netlists/plain/$(1).spice
+netlist_extracted = build/extracted/$(1).spice
+
 # characterisation: one ngspice session per cell, corner and netlist
-build/results/$(CORNER)/plain/%.json: build/netlists/plain/%.spice $(CONVENTIONS) $(DIGEST) $(METHOD) | $(STAMP)
-	$(SUBMIT) $(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell $* --netlist-kind plain \
-	  --netlist $< --digest $(DIGEST) --output $@
+define characterisation
+build/results/$(CORNER)/$(1)/%.json: $(call netlist_$(1),%) $(CONVENTIONS) $(DIGEST) $(METHOD) | $(STAMP)
+	$$(SUBMIT) $$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell $$* --netlist-kind $(1) \
+	  --netlist $$< --digest $(DIGEST) --output $$@
 
-characterise: $(PLAIN_RESULTS)
+build/lib/$(CORNER)/$(1)/%.lib: build/results/$(CORNER)/$(1)/%.json $(CONVENTIONS) ebpulse/liberty.py ebpulse/lef.py | $(STAMP)
+	$$(PYTHON) -m ebpulse.liberty cell --conventions $(CONVENTIONS) --results $$< --lef $(LEF) --output $$@
 
-# views
-build/lib/$(CORNER)/plain/%.lib: build/results/$(CORNER)/plain/%.json $(CONVENTIONS) ebpulse/liberty.py ebpulse/lef.py | $(STAMP)
-	$(PYTHON) -m ebpulse.liberty cell --conventions $(CONVENTIONS) --results $< --lef $(LEF) --output $@
+$(call merged,$(1)): $(call cell_libs,$(1))
+	$$(PYTHON) -m ebpulse.liberty merge --output $$@ $$^
 
-$(PLAIN_LIB): $(PLAIN_CELL_LIBS)
-	$(PYTHON) -m ebpulse.liberty merge --output $@ $^
+build/reports/$(CORNER)/$(1)/kit.md: $(call results,$(1)) $(CONVENTIONS) ebpulse/report.py | $(STAMP)
+	$$(PYTHON) -m ebpulse.report --corner $(CORNER) --netlist $(1) --conventions $(CONVENTIONS) \
+	  --output $$@ --csv $$(@:.md=.csv) $(call results,$(1))
+endef
+$(foreach netlist,$(NETLISTS),$(eval $(call characterisation,$(netlist))))
 
-views: $(PLAIN_LIB)
+characterise: $(foreach netlist,$(NETLISTS),$(call results,$(netlist)))
 
-samples: views
-	mkdir -p liberty/plain
-	cp $(PLAIN_LIB) liberty/plain/
+views: $(call merged,extracted)
+
+reports: $(foreach netlist,$(NETLISTS),build/reports/$(CORNER)/$(netlist)/kit.md)
+
+samples: views reports
+	mkdir -p liberty/extracted reports
+	cp $(call merged,extracted) liberty/extracted/
+	cp build/reports/$(CORNER)/plain/kit.md reports/kit_$(CORNER)_plain.md
+	cp build/reports/$(CORNER)/extracted/kit.md reports/kit_$(CORNER)_extracted.md
 
 signoff: views
-	signoff run signoff/plain.toml
+	signoff run signoff/extracted.toml
+
+# one dfrtp_1 session with an empty cache of its own
+budget: build/netlists/plain/sky130_fd_sc_hd__dfrtp_1.spice $(CONVENTIONS) $(DIGEST) | $(STAMP)
+	rm -rf build/budget
+	$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell dfrtp_1 --netlist-kind plain \
+	  --netlist $< --digest $(DIGEST) --runs build/budget/runs --cache build/budget/cache --output build/budget/dfrtp_1.json
+	$(PYTHON) -m ebpulse.budget build/budget/dfrtp_1.json --command "make budget" --output reports/budget.md
 
 clean:
 	rm -rf build

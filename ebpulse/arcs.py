@@ -19,6 +19,7 @@ class ArcError(Exception):
 
 # boolean functions of Liberty
 
+OPERATORS = set("!&|^*+()'")
 TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<op>[!&|^*+()'])|(?P<const>[01]))")
 
 
@@ -38,22 +39,30 @@ def evaluate(expression, values):
     return result
 
 
+# Liberty binds ! first, then ^, then & (or plain juxtaposition), then |
 def _or(tokens, values, expression):
     left, tokens = _and(tokens, values, expression)
-    while tokens and tokens[0] in "|+^":
-        operator = tokens[0]
+    while tokens and tokens[0] in ("|", "+"):
         right, tokens = _and(tokens[1:], values, expression)
-        left = (left != right) if operator == "^" else (left or right)
+        left = left or right
     return left, tokens
 
 
 def _and(tokens, values, expression):
-    left, tokens = _not(tokens, values, expression)
-    while tokens and tokens[0] not in ("|", "+", "^", ")"):
-        if tokens[0] in "&*":
+    left, tokens = _xor(tokens, values, expression)
+    while tokens and tokens[0] not in ("|", "+", ")"):
+        if tokens[0] in ("&", "*"):
             tokens = tokens[1:]
-        right, tokens = _not(tokens, values, expression)
+        right, tokens = _xor(tokens, values, expression)
         left = left and right
+    return left, tokens
+
+
+def _xor(tokens, values, expression):
+    left, tokens = _not(tokens, values, expression)
+    while tokens and tokens[0] == "^":
+        right, tokens = _not(tokens[1:], values, expression)
+        left = left != right
     return left, tokens
 
 
@@ -70,6 +79,8 @@ def _not(tokens, values, expression):
         tokens = tokens[1:]
     elif tokens[0] in ("0", "1"):
         value, tokens = tokens[0] == "1", tokens[1:]
+    elif tokens[0] in OPERATORS:
+        raise ArcError(f"cannot read the function {expression!r}: {tokens[0]} where an operand belongs")
     else:
         if tokens[0] not in values:
             raise ArcError(f"the function {expression!r} names {tokens[0]}, which has no value")
@@ -100,11 +111,15 @@ class Flop:
 
 
 def flop(structure):
+    cell = structure.get("name", "the cell")
     sequential = structure.get("sequential")
     if not sequential or sequential["group"] != "ff":
-        raise ArcError(f"{structure.get('name', 'cell')} has no ff group")
+        raise ArcError(f"{cell} has no ff group")
     names = sequential["names"]
     attributes = sequential["attributes"]
+    for attribute in ("clocked_on", "next_state"):
+        if attribute not in attributes:
+            raise ArcError(f"{cell}: the ff group has no {attribute}")
     clock, clock_rising = single_pin(attributes["clocked_on"])
     controls = {}
     for kind, asserted_state in (("clear", False), ("preset", True)):
@@ -124,7 +139,7 @@ def flop(structure):
                 output, inverted = pin["name"], True
                 break
     if output is None:
-        raise ArcError("no output follows the flop's state")
+        raise ArcError(f"{cell}: no output follows the flop's state")
     inputs = tuple(pin["name"] for pin in structure["pins"] if pin["attributes"].get("direction") == "input")
     return Flop(clock, clock_rising, attributes["next_state"], controls, output, inverted, inputs)
 

@@ -161,8 +161,11 @@ class Characterisation:
             return result
         bound = reference * (1 + arc.degrade_pct / 100.0)
 
+        delays = {}
+
         def within(swept):
             passed, delay = self.constraint_trial(arc, swept, related_slew, constrained_slew)
+            delays[swept] = delay
             return passed and delay is not None and delay <= bound
 
         pushout = search.search(within, passfail.value + pushout_offset, None)
@@ -172,7 +175,7 @@ class Characterisation:
         if pushout.status != search.FOUND:
             result.update(status=pushout.status, value=None, criterion="pushout")
             return result
-        _, delay_at_value = self.constraint_trial(arc, pushout.value, related_slew, constrained_slew)
+        delay_at_value = delays[pushout.value]
         record["delay"] = delay_at_value
         record["pushout_pct"] = None if delay_at_value is None else 100.0 * (delay_at_value / reference - 1.0)
         result.update(status=search.FOUND, value=pushout.value, criterion="pushout")
@@ -182,11 +185,14 @@ class Characterisation:
         index_1, index_2, shipped = entry["index_1"], entry["index_2"], entry["shipped"]
         values = [[None] * len(index_2) for _ in index_1]
         points = []
+        shift = 0.0
+        offset = 20 * search.PS
         for row, related_slew in enumerate(index_1):
             measured = [None] * len(index_2)
-            offset = 20 * search.PS
+            # a row starts from the shipped entry moved by the distance the row before it showed
+            expected = [value + shift for value in shipped[row]]
             for column, constrained_slew in enumerate(index_2):
-                prediction, last_step = search.predict(measured, shipped[row], index_2, column)
+                prediction, last_step = search.predict(measured, expected, index_2, column)
                 worst = None
                 states = []
                 for arc in control_arcs:
@@ -216,6 +222,8 @@ class Characterisation:
                 if not failed:
                     values[row][column] = chosen["value"]
                     measured[column] = chosen["value"]
+                    if column == 0:
+                        shift = chosen["value"] - shipped[row][0]
                     if chosen["pushout"]:
                         offset = max(chosen["value"] - chosen["passfail"]["value"], 5 * search.PS)
         statuses = {point["status"] for point in points}
@@ -313,6 +321,8 @@ def characterise(conventions, cell_name, netlist_kind, subckt, runs, cache, dige
             "ngspice": version,
             "simulations": session.simulations,
             "wall_seconds": round(time.monotonic() - started, 1),
+            "load_seconds": round(session.load_seconds, 2),
+            "peak_memory_kilobytes": session.peak_memory_kilobytes,
             "from_cache": False,
         },
     }

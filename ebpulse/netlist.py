@@ -31,14 +31,18 @@ def subckt_text(spice_file, cell):
 
 
 def ports(text):
-    words = []
+    words = None
     for line in text.splitlines():
-        if words and line.startswith("+"):
-            words.extend(line[1:].split())
-        elif line.split() and line.split()[0].lower() == ".subckt":
-            words = line.split()[2:]
-        elif words:
+        stripped = line.strip()
+        if words is None:
+            if stripped.split() and stripped.split()[0].lower() == ".subckt":
+                words = stripped.split()[2:]
+        elif stripped.startswith("+"):
+            words.extend(stripped[1:].split())
+        elif stripped and not stripped.startswith("*"):
             break
+    if words is None:
+        raise NetlistError("no .subckt line")
     return [word for word in words if "=" not in word]
 
 

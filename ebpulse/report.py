@@ -109,11 +109,11 @@ def markdown(corner, netlist, summaries, sessions):
             f"| {item['cell']} | {item['pin']} | {item['timing_type']} against {item['related_pin']} | {item['table']} "
             f"| {item['criterion']} | {item['status']} | {item['entries']} | {median} | {worst} |"
         )
-    all_percents = [item for item in summaries if item["median_pct"] is not None]
+    compared = [item for item in summaries if item["entries"]]
     lines += ["", "| cell | simulations | wall time (s) |", "|---|---|---|"]
     for cell, session in sorted(sessions.items()):
         lines.append(f"| {cell} | {session['simulations']} | {session['wall_seconds']} |")
-    if not all_percents:
+    if not compared:
         lines += ["", "No measured entry lies on the shipped grid."]
     return "\n".join(lines) + "\n"
 
@@ -135,6 +135,8 @@ def main(argv=None):
             results = json.loads(Path(path).read_text())
             if results["corner"] != arguments.corner or results["netlist"] != arguments.netlist:
                 raise ReportError(f"{path} holds {results['corner']} {results['netlist']}, not {arguments.corner} {arguments.netlist}")
+            if results["cell"] in sessions:
+                raise ReportError(f"{path}: results of {results['cell']} are given twice")
             rows += compare(conventions, results)
             sessions[results["cell"]] = results["session"]
         text = markdown(arguments.corner, arguments.netlist, arc_summary(rows), sessions)

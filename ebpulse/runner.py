@@ -2,8 +2,10 @@ import hashlib
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 from ebpulse.decks import DeckError, pwl_text, template_text, trial_template
@@ -70,6 +72,8 @@ def parse_trial(lines, expected, may_fail):
                 raise SessionError(f"failure of an unknown measure: {line}")
             if name not in may_fail:
                 raise SessionError(f"measure {name} failed and is not allowed to: {line}")
+            if name in values:
+                raise SessionError(f"measure {name} reported a value and a failure")
             if pending_error not in (None, name):
                 raise SessionError(f"measure error for {pending_error} is followed by failure of {name}")
             values[name] = None
@@ -129,12 +133,18 @@ class Session:
             )
         except FileNotFoundError:
             raise SessionError("ngspice is not on PATH")
-        lines = self.send([])
-        for raw in lines:
-            line = raw.strip()
-            if PROMPT.match(line) or any(pattern.match(line) for pattern in LOADING):
-                continue
-            raise SessionError(f"{self.folder}: while loading the deck: {line}")
+        started = time.monotonic()
+        try:
+            lines = self.send([])
+            for raw in lines:
+                line = raw.strip()
+                if PROMPT.match(line) or any(pattern.match(line) for pattern in LOADING):
+                    continue
+                raise SessionError(f"{self.folder}: while loading the deck: {line}")
+        except SessionError:
+            self.abort()
+            raise
+        self.load_seconds = time.monotonic() - started
 
     def send(self, commands):
         self.count += 1
@@ -179,6 +189,7 @@ class Session:
         rest = self.process.stdout.read()
         self.transcript.write(rest)
         code = self.process.wait()
+        self.peak_memory_kilobytes = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss
         for handle in (self.commands, self.transcript, self.points):
             handle.close()
         if code != 0:
@@ -228,10 +239,12 @@ def _walk_models(path, section, seen, visited):
     if path not in seen:
         seen.append(path)
     inside = section is None
+    found = section is None
     for line in path.read_text(errors="replace").splitlines():
         words = line.split()
         if section is not None and words[:1] and words[0].lower() == ".lib" and len(words) == 2:
             inside = words[1] == section
+            found = found or inside
             continue
         if section is not None and words[:1] and words[0].lower() == ".endl":
             inside = False
@@ -245,6 +258,8 @@ def _walk_models(path, section, seen, visited):
         library = LIBRARY.match(line)
         if library:
             _walk_models(path.parent / library.group(1), library.group(2), seen, visited)
+    if not found:
+        raise SessionError(f"{path} has no section {section}")
 
 
 def cache_key(deck_text, kinds, job, version, digest):

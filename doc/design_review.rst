@@ -1,0 +1,103 @@
+Design review table
+===================
+
+The plan's review found ten faults, R1 to R10, and a second reading of the plan added six cases, C1 to C6. Each row below gives the failing case, its severity, what ebpulse does about it and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R1
+     - high
+     - A pulse at 0.5 ns slew cannot be narrower than its 0.833 ns full ramp, so every pulse point above 0.01 ns slew came out unconstrained and no min_pulse_width arc was written.
+     - Not built yet. The pulse-width search will try the full-ramp width first and mark the point ramp-limited when the cell works there, and the table gains the slew where the cell's own width meets the ramp.
+     - None yet. The pulse-width arcs stand on the pending list.
+   * - R2
+     - high
+     - A nine-point scan over 100 ps and missed warm windows cost up to 42 runs a point, past the limit of 40.
+     - Each point starts from a prediction: the first point of a table row from the shipped entry moved by the distance that the row before it showed, later points by the slope of the two measured points before them. Five points are scanned over a window of the larger of 20 ps and half the last step, then shifted once, then widened to 2 ns and 8 ns. The bracket closes at 0.5 ps, and each criterion of a point may use 40 simulations, counted. The push-out search starts from the pass-fail result.
+     - ``tests/test_search.py`` (one change, two changes, no change, a boundary 1.5 ns away, 40 and 41 simulations, closure). ``reports/budget.md`` gives the simulations per point of a timed dfrtp_1 session.
+   * - R3
+     - high
+     - A CI sample of six cells on both netlists, and a time-unit fault planted in the header reader, would have taken over 60 minutes on two cores.
+     - The CI sample is dfrtp_1 and dfstp_2 on the plain netlist and dfrtp_1, dfrtp_4 and dfstp_2 on the extracted one, at tt_025C_1v80. The time-unit fault is planted in ``to_library_time`` of the views stage, and its build (``make views``) remakes the views from the cached results.
+     - The fault ``time_unit_off_by_1000`` of ``signoff/extracted.toml``, caught by the arcs item of dfrtp_1's recovery. ``tests/test_conventions.py`` refuses a wrong and a missing time unit. ``reports/budget.md`` gives the CI stage times.
+   * - R4
+     - high
+     - dlrtp_1 is transparent while GATE is high, so a clock-to-Q push-out against GATE fall has no edge and gives a recovery of about +2.19 ns.
+     - Not built yet. Latch arcs against the closing edge will be judged on Q after closing and on the constrained pin's own path.
+     - None yet. dlrtp_1 stands on the pending list.
+   * - R5
+     - medium
+     - Each refinement round changed the one deck of the cell, so every round ran the whole session again.
+     - Not built yet. Each round will run its midpoints in a session of its own, so earlier sessions keep their cache entries.
+     - None yet. Refinement stands on the pending list.
+   * - R6
+     - medium
+     - ngspice kept every transient of a control loop, 0.5 to 0.8 GB a session.
+     - A session is one ngspice process fed one transient at a time. It saves only the outputs and the input sources' currents and destroys each transient's plot once its measures are read.
+     - ``reports/budget.md`` gives the peak memory of a timed dfrtp_1 session.
+   * - R7
+     - medium
+     - The failing side of every search has no output edge, so a delay measure fails there, and any measure failure failed the session.
+     - Pass and fail come from FIND ... AT, MAX and MIN measures, which always return. The constraint template lists the one measure that may fail (``delay``), and a failure of any other measure stops the session.
+     - ``tests/test_runner.py`` (an allowed absent value, an unlisted failure, a garbled line, a missing measure).
+   * - R8
+     - medium
+     - A tolerance on the measured value treated negative and near-zero entries badly, and recovery and removal errors had opposite signs.
+     - The kit comparison takes the error as the measured value minus the shipped one for every constraint type and reports the median on the shipped magnitude, as the kit median goal does. The QA rules with their tolerance on the magnitude are not built yet.
+     - The findings and their tests stand on the pending list.
+   * - R9
+     - medium
+     - No shipped corner lies outside -40 to 125 C, so no extrapolated mark could be produced.
+     - The conventions stage takes an unshipped corner with a shipped base corner, and gives it its own operating conditions and the extrapolated mark. Views and reports of other corners are not built yet.
+     - ``tests/test_conventions.py`` (125 and -40 C not marked, 126 and -41 C marked).
+   * - R10
+     - medium
+     - SDF 3.0 allows a negative limit only in SETUPHOLD and RECREM, and OpenSTA accepts the sign anyway.
+     - Not built yet. The SDF writer and reader stand on the pending list.
+     - None yet.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - id
+     - case
+     - outcome
+     - test or run
+   * - C1
+     - Flop hold values have no bound on clock-to-Q delay, so a hold time within 0.5 ps of capture failure could be written.
+     - Not built yet. The hold search is to use push-out, the clock-to-Q delay at most 1 + p/100 times the delay with D held long after the edge, and write that result. The written group carries violation_delay_degrade_pct only where the value was measured to it.
+     - Setup and hold stand on the pending list.
+   * - C2
+     - One Liberty value covers several cell states, and nothing took the worst.
+     - Handled for recovery and removal. Every state of the data pins under which the capture differs from the asserted value is measured, and the largest value of each point is written. For dfrtp_1 and dfstp_2 one state steers the capture. Pulse width and setup and hold are not built yet.
+     - The ``states`` of each point in the results file.
+   * - C3
+     - The latch's removal and hold criterion passes on both sides of the failing band.
+     - The search accepts only a change from fail to pass as the swept time grows, and records a single change from pass to fail as non-monotonic. The latch rows with a fixed expected value are not built yet.
+     - ``tests/test_search.py`` (a change from pass to fail).
+   * - C4
+     - A glitch on Q between two sampled times passed the removal check.
+     - Fixed. Removal requires the final value and the highest and lowest value of Q over the whole interval from before the first edge to the sample time within 10 % of VDD of the asserted level.
+     - The removal arcs items of ``signoff/extracted.toml``.
+   * - C5
+     - SDF for a design used stated slews instead of each instance's slews.
+     - Not built yet. The design SDF is to look each check up at the instance's own slews from OpenSTA.
+     - The SDF stands on the pending list.
+   * - C6
+     - The written library kept the wrong or missing arcs that QA reports.
+     - Not built yet. The writer is to carry the shipped structure except where the wrong-arc or missing-arc rule fires.
+     - The QA rules stand on the pending list.

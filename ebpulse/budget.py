@@ -1,0 +1,96 @@
+import argparse
+import json
+import math
+import statistics
+import sys
+from pathlib import Path
+
+
+class BudgetError(Exception):
+    pass
+
+
+def simulations_per_point(results):
+    """Simulations of each criterion and point, pass-fail and push-out counted apart."""
+    counts = {"passfail": [], "pushout": []}
+    for arc in results["arcs"]:
+        for point in arc["points"]:
+            for state in point["states"]:
+                counts["passfail"].append(state["passfail"]["simulations"])
+                if state["pushout"] is not None:
+                    # the reference run belongs to the push-out count
+                    counts["pushout"].append(state["pushout"]["simulations"] + 1)
+                elif state["status"] == "no_reference":
+                    counts["pushout"].append(1)
+    return counts
+
+
+def stage(item):
+    name, _, seconds = item.rpartition("=")
+    try:
+        value = float(seconds)
+    except ValueError:
+        value = None
+    if not name or value is None or not math.isfinite(value) or value < 0:
+        raise BudgetError(f"stage {item!r} is not NAME=SECONDS with a time of zero or more")
+    return name, value
+
+
+def report(results, command, timed_lines):
+    session = results["session"]
+    if session.get("from_cache"):
+        raise BudgetError(f"{results['cell']}: the results came from the cache, so the session was not timed")
+    counts = simulations_per_point(results)
+    if not counts["passfail"]:
+        raise BudgetError(f"{results['cell']}: no constraint point was measured")
+    lines = [
+        "# Budget of one characterisation session",
+        "",
+        f"These figures come from one session of {results['cell']} at {results['corner']} on the "
+        f"{results['netlist']} netlist, run with an empty cache by `{command}`.",
+        "",
+        "| figure | value |",
+        "|---|---|",
+        f"| simulations in the session | {session['simulations']} |",
+    ]
+    for criterion, label in (("passfail", "pass-fail"), ("pushout", "push-out")):
+        values = counts[criterion]
+        if values:
+            lines.append(
+                f"| {label} simulations per point, mean and largest | {statistics.mean(values):.1f} and {max(values)} |"
+            )
+    lines += [
+        f"| session wall time (s) | {session['wall_seconds']} |",
+        f"| model load (s) | {session['load_seconds']} |",
+        f"| peak memory of ngspice (MB) | {session['peak_memory_kilobytes'] / 1024:.0f} |",
+        "",
+    ]
+    if timed_lines:
+        lines += ["## CI on this machine", "", "| stage | wall time (s) |", "|---|---|"]
+        for stage, seconds in timed_lines:
+            lines.append(f"| {stage} | {seconds} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ebpulse.budget")
+    parser.add_argument("results")
+    parser.add_argument("--command", required=True)
+    parser.add_argument("--stage", action="append", default=[], help="NAME=SECONDS of a timed CI stage")
+    parser.add_argument("--output", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        results = json.loads(Path(arguments.results).read_text())
+        stages = []
+        for item in arguments.stage:
+            stages.append(stage(item))
+        Path(arguments.output).write_text(report(results, arguments.command, stages))
+    except (BudgetError, OSError, KeyError, ValueError) as error:
+        print(f"ebpulse.budget: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,154 @@
+import copy
+import json
+
+import pytest
+
+from ebpulse import budget
+from ebpulse.budget import BudgetError, report, simulations_per_point
+
+
+def state(passfail, pushout=None, status="found"):
+    return {
+        "status": status,
+        "passfail": {"simulations": passfail},
+        "pushout": None if pushout is None else {"simulations": pushout},
+    }
+
+
+def test_a_failed_reference_run_counts_as_push_out():
+    results = {"arcs": [{"points": [{"states": [state(9, status="no_reference")]}]}]}
+    assert simulations_per_point(results) == {"passfail": [9], "pushout": [1]}
+
+
+RESULTS = {
+    "cell": "sky130_fd_sc_hd__dfrtp_1",
+    "corner": "tt_025C_1v80",
+    "netlist": "plain",
+    "session": {
+        "simulations": 77,
+        "wall_seconds": 14.2,
+        "load_seconds": 7.31,
+        "peak_memory_kilobytes": 307200,
+        "from_cache": False,
+    },
+    "arcs": [
+        {"timing_type": "recovery_rising", "points": [{"states": [state(14, 11)]}, {"states": [state(9, 6)]}]},
+        {"timing_type": "removal_rising", "points": [{"states": [state(13)]}, {"states": [state(16)]}]},
+    ],
+}
+
+
+def results(**session):
+    copied = copy.deepcopy(RESULTS)
+    copied["session"].update(session)
+    return copied
+
+
+# counts
+
+
+def test_passfail_and_pushout_counted_apart():
+    counts = simulations_per_point(RESULTS)
+    assert counts["passfail"] == [14, 9, 13, 16]
+    # each push-out search carries one reference run with the release far ahead
+    assert counts["pushout"] == [12, 7]
+
+
+def test_every_state_of_a_point_counts():
+    scan = {"arcs": [{"points": [{"states": [state(10, 4), state(12, 5), state(11)]}]}]}
+    assert simulations_per_point(scan) == {"passfail": [10, 12, 11], "pushout": [5, 6]}
+
+
+def test_no_points_gives_empty_counts():
+    assert simulations_per_point({"arcs": []}) == {"passfail": [], "pushout": []}
+
+
+# report
+
+
+def test_report_figures():
+    text = report(RESULTS, "make budget", [("pytest", 41.0), ("characterise", 610.5)])
+    assert "run with an empty cache by `make budget`" in text
+    assert "| simulations in the session | 77 |" in text
+    assert "| pass-fail simulations per point, mean and largest | 13.0 and 16 |" in text
+    assert "| push-out simulations per point, mean and largest | 9.5 and 12 |" in text
+    assert "| model load (s) | 7.31 |" in text
+    assert "| peak memory of ngspice (MB) | 300 |" in text
+    assert "| pytest | 41.0 |" in text
+    assert "| characterise | 610.5 |" in text
+
+
+def test_report_without_pushout_leaves_out_its_line():
+    removal_only = copy.deepcopy(RESULTS)
+    del removal_only["arcs"][0]
+    text = report(removal_only, "make budget", [])
+    assert "push-out" not in text
+    assert "## CI on this machine" not in text
+
+
+def test_results_from_cache_are_refused():
+    with pytest.raises(BudgetError, match="sky130_fd_sc_hd__dfrtp_1: the results came from the cache"):
+        report(results(from_cache=True), "make budget", [])
+
+
+def test_results_without_points_are_refused():
+    empty = copy.deepcopy(RESULTS)
+    empty["arcs"] = []
+    with pytest.raises(BudgetError, match="no constraint point was measured"):
+        report(empty, "make budget", [])
+
+
+def test_session_without_timing_fails():
+    untimed = copy.deepcopy(RESULTS)
+    del untimed["session"]["load_seconds"]
+    with pytest.raises(KeyError, match="load_seconds"):
+        report(untimed, "make budget", [])
+
+
+# command line
+
+
+def run(tmp_path, content, *extra):
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps(content))
+    output = tmp_path / "budget.md"
+    code = budget.main([str(path), "--command", "make budget", "--output", str(output), *extra])
+    return code, output
+
+
+def test_main_writes_stages(tmp_path):
+    code, output = run(tmp_path, RESULTS, "--stage", "pytest=41", "--stage", "fault=a=b=12.5")
+    assert code == 0
+    text = output.read_text()
+    assert "| pytest | 41.0 |" in text
+    assert "| fault=a=b | 12.5 |" in text
+
+
+@pytest.mark.parametrize("stage", ["pytest", "=41", "pytest=", "pytest=fast"])
+def test_malformed_stage_fails(tmp_path, capsys, stage):
+    code, output = run(tmp_path, RESULTS, "--stage", stage)
+    assert code == 1
+    assert "ebpulse.budget:" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_main_refuses_cached_results(tmp_path, capsys):
+    code, output = run(tmp_path, results(from_cache=True))
+    assert code == 1
+    assert "came from the cache" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_main_with_garbled_results_fails(tmp_path, capsys):
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps(RESULTS)[:120])
+    output = tmp_path / "budget.md"
+    assert budget.main([str(path), "--command", "make budget", "--output", str(output)]) == 1
+    assert "ebpulse.budget:" in capsys.readouterr().err
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("stage", ["pytest", "pytest=", "pytest=fast"])
+def test_malformed_stage_is_named(tmp_path, capsys, stage):
+    run(tmp_path, RESULTS, "--stage", stage)
+    assert repr(stage) in capsys.readouterr().err

@@ -1,0 +1,221 @@
+import pytest
+
+from ebpulse import search
+from ebpulse.search import CLOSURE, LIMIT, NS, PS
+
+# a swept time passes at and above its boundary, as for recovery
+
+
+def boundary_at(boundary):
+    return lambda swept: swept >= boundary
+
+
+def closed(outcome, boundary):
+    """The value is the passing end of a bracket at most CLOSURE wide that holds the boundary."""
+    if outcome.status != search.FOUND:
+        return False
+    failing, passing = outcome.bracket
+    return (
+        outcome.value == passing
+        and failing < boundary <= passing
+        and passing - failing <= CLOSURE
+        and 0.0 <= outcome.value - boundary <= CLOSURE
+    )
+
+
+# one change
+
+
+@pytest.mark.parametrize("boundary", [-3.3 * PS, 0.0, 4.1 * PS, 9.7 * PS])
+def test_one_change_is_found_within_closure(boundary):
+    outcome = search.search(boundary_at(boundary), 0.0)
+    assert outcome.status == search.FOUND
+    assert closed(outcome, boundary)
+    assert outcome.simulations <= LIMIT
+
+
+def test_one_change_from_scan_takes_four_halvings():
+    # the 20 ps window scans at 5 ps spacing, and 5 ps halves to 0.3125 ps in four steps
+    outcome = search.search(boundary_at(2.2 * PS), 0.0)
+    assert outcome.simulations == 5 + 4
+    assert outcome.bracket[1] - outcome.bracket[0] == pytest.approx(5 * PS / 16)
+
+
+def test_record_of_found_point():
+    outcome = search.search(boundary_at(1.1 * PS), 0.0)
+    record = outcome.record()
+    assert record["status"] == search.FOUND
+    assert record["value"] == outcome.value
+    assert record["bracket"] == list(outcome.bracket)
+    assert record["simulations"] == outcome.simulations
+
+
+# more than one change, or the wrong direction
+
+
+@pytest.mark.parametrize(
+    "evaluate",
+    [
+        lambda swept: -7 * PS <= swept < 2 * PS,
+        lambda swept: not (-7 * PS <= swept < 2 * PS),
+    ],
+    ids=["fail-pass-fail", "pass-fail-pass"],
+)
+def test_two_changes_are_non_monotonic(evaluate):
+    outcome = search.search(evaluate, 0.0)
+    assert outcome.status == search.NON_MONOTONIC
+    assert outcome.value is None
+    assert outcome.record()["bracket"] is None
+
+
+def test_pass_to_fail_as_time_grows_is_non_monotonic():
+    outcome = search.search(lambda swept: swept < 3 * PS, 0.0)
+    assert outcome.status == search.NON_MONOTONIC
+    assert outcome.value is None
+
+
+# no change
+
+
+def test_all_passing_is_unconstrained():
+    outcome = search.search(lambda swept: True, 0.0)
+    assert outcome.status == search.UNCONSTRAINED
+    assert outcome.value is None
+    assert outcome.simulations <= 4 * search.SCAN_POINTS
+    swept = [time for time, _ in outcome.trials]
+    assert min(swept) == pytest.approx(-4 * NS)
+    assert max(swept) == pytest.approx(4 * NS)
+
+
+def test_all_failing_is_not_working():
+    outcome = search.search(lambda swept: False, 0.0)
+    assert outcome.status == search.NOT_WORKING
+    assert outcome.value is None
+    assert outcome.simulations <= 4 * search.SCAN_POINTS
+    assert max(time for time, _ in outcome.trials) == pytest.approx(4 * NS)
+
+
+# shift and wide windows
+
+
+@pytest.mark.parametrize(
+    "offset",
+    [20.3 * PS, -20.3 * PS, 100.3 * PS, -100.3 * PS, 1.5 * NS, -1.5 * NS, 3.9 * NS, -3.9 * NS],
+)
+def test_boundary_away_from_prediction_is_found(offset):
+    prediction = -0.23 * NS
+    boundary = prediction + offset
+    outcome = search.search(boundary_at(boundary), prediction)
+    assert outcome.status == search.FOUND
+    assert closed(outcome, boundary)
+    assert outcome.simulations <= LIMIT
+
+
+def test_shift_alone_finds_a_near_boundary():
+    outcome = search.search(boundary_at(24.0 * PS), 0.0)
+    assert closed(outcome, 24.0 * PS)
+    assert max(time for time, _ in outcome.trials) < 1 * NS
+
+
+@pytest.mark.parametrize("offset, status", [(4.2 * NS, search.NOT_WORKING), (-4.2 * NS, search.UNCONSTRAINED)])
+def test_boundary_beyond_widest_window_is_not_found(offset, status):
+    outcome = search.search(boundary_at(offset), 0.0)
+    assert outcome.status == status
+    assert outcome.value is None
+
+
+def test_last_step_widens_the_first_window():
+    outcome = search.search(boundary_at(70.0 * PS), 0.0, last_step=300 * PS)
+    swept = sorted(time for time, _ in outcome.trials)
+    assert swept[0] == pytest.approx(-75 * PS)
+    assert swept[-1] == pytest.approx(75 * PS)
+    assert closed(outcome, 70.0 * PS)
+
+
+# count limit
+
+
+def first_bracket_case(halvings_needed):
+    # a boundary inside the first window, whose 5-point scan leaves a bracket of one scan step;
+    # the step is set so that exactly halvings_needed halvings bring it to the closure
+    step = 0.75 * 2**halvings_needed * CLOSURE
+    return boundary_at(0.3 * step), 8 * step
+
+
+def test_forty_simulations_are_allowed():
+    evaluate, last_step = first_bracket_case(LIMIT - 5)
+    outcome = search.search(evaluate, 0.0, last_step=last_step)
+    assert outcome.status == search.FOUND
+    assert outcome.simulations == LIMIT
+    assert outcome.bracket[1] - outcome.bracket[0] <= CLOSURE
+
+
+def test_forty_one_simulations_reach_the_limit():
+    evaluate, last_step = first_bracket_case(LIMIT - 4)
+    outcome = search.search(evaluate, 0.0, last_step=last_step)
+    assert outcome.status == search.AT_LIMIT
+    assert outcome.value is None
+    assert outcome.bracket is None
+    assert outcome.simulations == LIMIT
+    unlimited = search.search(evaluate, 0.0, last_step=last_step, limit=LIMIT + 1)
+    assert unlimited.status == search.FOUND
+    assert unlimited.simulations == LIMIT + 1
+
+
+# closure
+
+
+def test_bracket_is_never_wider_than_closure():
+    for index in range(60):
+        boundary = (index - 30) * 97.3 * PS + index * 0.013 * PS
+        for prediction, last_step in ((0.0, None), (boundary + 13 * PS, 40 * PS), (boundary - 2 * NS, None)):
+            outcome = search.search(boundary_at(boundary), prediction, last_step=last_step)
+            assert outcome.status == search.FOUND
+            assert outcome.bracket[1] - outcome.bracket[0] <= CLOSURE
+            assert closed(outcome, boundary)
+
+
+def test_closure_check_rejects_a_boundary_shifted_by_more_than_closure():
+    boundary = 6.4 * PS
+    outcome = search.search(boundary_at(boundary), 0.0)
+    assert closed(outcome, boundary)
+    # a boundary just above the passing end, or further below it than the closure
+    assert not closed(outcome, boundary + 0.6 * PS)
+    assert not closed(outcome, boundary - 0.6 * PS)
+
+
+# prediction
+
+POSITIONS = [0.01 * NS, 0.5 * NS, 1.5 * NS]
+SHIPPED = [-0.21 * NS, -0.08 * NS, 0.17 * NS]
+
+
+def test_first_point_comes_from_shipped_entry():
+    prediction, last_step = search.predict([None, None, None], SHIPPED, POSITIONS, 0)
+    assert prediction == SHIPPED[0]
+    assert last_step is None
+
+
+def test_second_point_adds_shipped_step_to_measured_point():
+    prediction, last_step = search.predict([-0.17 * NS, None, None], SHIPPED, POSITIONS, 1)
+    assert prediction == pytest.approx(-0.17 * NS + 0.13 * NS)
+    assert last_step is None
+
+
+def test_third_point_extends_slope_over_unequal_steps():
+    measured = [-0.17 * NS, -0.05 * NS, None]
+    prediction, last_step = search.predict(measured, SHIPPED, POSITIONS, 2)
+    # slope 0.12 ns over 0.49 ns, carried over the next 1.0 ns
+    assert prediction == pytest.approx(-0.05 * NS + 0.12 * NS * 1.0 / 0.49)
+    assert last_step == pytest.approx(0.12 * NS)
+
+
+def test_third_point_ignores_shipped_entries():
+    measured = [-0.17 * NS, -0.05 * NS, None]
+    other = [0.0, 0.0, 5 * NS]
+    assert search.predict(measured, other, POSITIONS, 2) == search.predict(measured, SHIPPED, POSITIONS, 2)
+
+
+def test_no_shipped_entry_and_no_neighbour_fails():
+    with pytest.raises(ValueError, match="no prediction"):
+        search.predict([None, None, None], None, POSITIONS, 0)
