@@ -25,14 +25,17 @@ results = $(foreach cell,$(call full,$(CELLS_$(1))),build/results/$(CORNER)/$(1)
 cell_libs = $(foreach cell,$(call full,$(CELLS_$(1))),build/lib/$(CORNER)/$(1)/$(cell).lib)
 merged = build/lib/$(CORNER)/$(1)/ebpulse__$(CORNER).lib
 
-METHOD = ebpulse/arcs.py ebpulse/search.py ebpulse/characterise.py ebpulse/decks.py ebpulse/runner.py \
-         decks/session.sp decks/constraint.sp decks/capacitance.sp
+METHOD = ebpulse/arcs.py ebpulse/search.py ebpulse/characterise.py ebpulse/decks.py ebpulse/runner.py ebpulse/tables.py \
+         decks/session.sp decks/constraint.sp decks/capacitance.sp decks/pulse.sp
+# the plain library is not written, so its tables are measured on the shipped grid alone
+SEARCH_plain = --grid-only
+SEARCH_extracted =
 
-.PHONY: qa check test characterise views reports samples signoff budget check-pending clean
+.PHONY: all qa check test characterise views reports samples signoff budget check-pending check-unseen clean
 
 qa: views reports
 
-check: test check-pending qa signoff
+check: test check-pending qa check-unseen signoff
 	@echo "make check: tests, characterisation, reports and signoff passed"
 
 # python environment: only the dependencies are installed, so that a patched copy of the
@@ -75,7 +78,7 @@ netlist_extracted = build/extracted/$(1).spice
 define characterisation
 build/results/$(CORNER)/$(1)/%.json: $(call netlist_$(1),%) $(CONVENTIONS) $(DIGEST) $(METHOD) | $(STAMP)
 	$$(SUBMIT) $$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell $$* --netlist-kind $(1) \
-	  --netlist $$< --digest $(DIGEST) --output $$@
+	  --netlist $$< --digest $(DIGEST) --output $$@ $$(SEARCH_$(1))
 
 build/lib/$(CORNER)/$(1)/%.lib: build/results/$(CORNER)/$(1)/%.json $(CONVENTIONS) ebpulse/liberty.py ebpulse/lef.py | $(STAMP)
 	$$(PYTHON) -m ebpulse.liberty cell --conventions $(CONVENTIONS) --results $$< --lef $(LEF) --output $$@
@@ -93,13 +96,27 @@ characterise: $(foreach netlist,$(NETLISTS),$(call results,$(netlist)))
 
 views: $(call merged,extracted)
 
-reports: $(foreach netlist,$(NETLISTS),build/reports/$(CORNER)/$(netlist)/kit.md)
+reports: $(foreach netlist,$(NETLISTS),build/reports/$(CORNER)/$(netlist)/kit.md) build/reports/$(CORNER)/netlists.md
 
-samples: views reports
+build/reports/$(CORNER)/netlists.md: $(call results,plain) $(call results,extracted) ebpulse/netlists.py | $(STAMP)
+	$(PYTHON) -m ebpulse.netlists --corner $(CORNER) --plain $(call results,plain) --extracted $(call results,extracted) \
+	  --output $@
+
+# the review run: every sample cell that is built, on both netlists
+all:
+	$(MAKE) characterise views reports check-unseen CELLS_plain="$(CELLS_plain) dfrtp_4"
+
+# every written table against direct searches at its drawn points off the grid
+check-unseen: $(call results,extracted) | $(STAMP)
+	$(PYTHON) -m ebpulse.unseen --output build/reports/$(CORNER)/extracted/unseen.md $(call results,extracted)
+
+samples: views reports check-unseen
 	mkdir -p liberty/extracted reports
+	cp build/reports/$(CORNER)/extracted/unseen.md reports/unseen_$(CORNER)_extracted.md
 	cp $(call merged,extracted) liberty/extracted/
 	cp build/reports/$(CORNER)/plain/kit.md reports/kit_$(CORNER)_plain.md
 	cp build/reports/$(CORNER)/extracted/kit.md reports/kit_$(CORNER)_extracted.md
+	cp build/reports/$(CORNER)/netlists.md reports/netlists_$(CORNER).md
 
 signoff: views
 	signoff run signoff/extracted.toml
@@ -108,7 +125,8 @@ signoff: views
 budget: build/netlists/plain/sky130_fd_sc_hd__dfrtp_1.spice $(CONVENTIONS) $(DIGEST) | $(STAMP)
 	rm -rf build/budget
 	$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell dfrtp_1 --netlist-kind plain \
-	  --netlist $< --digest $(DIGEST) --runs build/budget/runs --cache build/budget/cache --output build/budget/dfrtp_1.json
+	  --netlist $< --digest $(DIGEST) --runs build/budget/runs --cache build/budget/cache --output build/budget/dfrtp_1.json \
+	  --grid-only
 	$(PYTHON) -m ebpulse.budget build/budget/dfrtp_1.json --command "make budget" --output reports/budget.md
 
 clean:

@@ -18,17 +18,17 @@ Findings of the plan's review
    * - R1
      - high
      - A pulse at 0.5 ns slew cannot be narrower than its 0.833 ns full ramp, so every pulse point above 0.01 ns slew came out unconstrained and no min_pulse_width arc was written.
-     - Not built yet. The pulse-width search will try the full-ramp width first and mark the point ramp-limited when the cell works there, and the table gains the slew where the cell's own width meets the ramp.
-     - None yet. The pulse-width arcs stand on the pending list.
+     - Each pulse point first tries the full-ramp width and writes it, marked ramp-limited, when every state works there. Otherwise the search runs upward from it. The slew where the cell's own width meets the ramp is found by bisection on the slew and joins the index with a point 10 % to each side.
+     - ``tests/test_pulse.py`` (the ramp-limited branch, a point that needs more than the ramp, a pulse that misses push-out at the ramp, the bend). ``tests/test_pulse_second_simulation.py`` (one CLK pulse width of dfrtp_1 against two direct transients). The written CLK, RESET_B and SET_B tables in ``liberty/extracted/`` hold a value at every index point.
    * - R2
      - high
      - A nine-point scan over 100 ps and missed warm windows cost up to 42 runs a point, past the limit of 40.
-     - Each point starts from a prediction: the first point of a table row from the shipped entry moved by the distance that the row before it showed, later points by the slope of the two measured points before them. Five points are scanned over a window of the larger of 20 ps and half the last step, then shifted once, then widened to 2 ns and 8 ns. The bracket closes at 0.5 ps, and each criterion of a point may use 40 simulations, counted. The push-out search starts from the pass-fail result.
+     - Each point starts from a prediction: the first point of a table row from the shipped entry moved by the distance that the row before it showed, later points by the slope of the two measured points before them, and refinement and unseen points from the interpolated tables of the written value and of the pass-fail boundary, each with its own window. Five points are scanned over a window of the larger of 20 ps and half the last step, then shifted once, then widened to 2 ns and 8 ns. The bracket closes at 0.5 ps, and each criterion of a point may use 40 simulations, counted. The push-out search starts from the pass-fail result.
      - ``tests/test_search.py`` (one change, two changes, no change, a boundary 1.5 ns away, 40 and 41 simulations, closure). ``reports/budget.md`` gives the simulations per point of a timed dfrtp_1 session.
    * - R3
      - high
      - A CI sample of six cells on both netlists, and a time-unit fault planted in the header reader, would have taken over 60 minutes on two cores.
-     - The CI sample is dfrtp_1 and dfstp_2 on the plain netlist and dfrtp_1, dfrtp_4 and dfstp_2 on the extracted one, at tt_025C_1v80. The time-unit fault is planted in ``to_library_time`` of the views stage, and its build (``make views``) remakes the views from the cached results.
+     - The CI sample is dfrtp_1 and dfstp_2 on the plain netlist, measured on the shipped grid, and dfrtp_1, dfrtp_4 and dfstp_2 on the extracted one, refined and checked at unseen points, at tt_025C_1v80. The time-unit fault is planted in ``to_library_time`` of the views stage, and its build (``make views``) remakes the views from the cached results.
      - The fault ``time_unit_off_by_1000`` of ``signoff/extracted.toml``, caught by the arcs item of dfrtp_1's recovery. ``tests/test_conventions.py`` refuses a wrong and a missing time unit. ``reports/budget.md`` gives the CI stage times.
    * - R4
      - high
@@ -37,9 +37,9 @@ Findings of the plan's review
      - None yet. dlrtp_1 stands on the pending list.
    * - R5
      - medium
-     - Each refinement round changed the one deck of the cell, so every round ran the whole session again.
-     - Not built yet. Each round will run its midpoints in a session of its own, so earlier sessions keep their cache entries.
-     - None yet. Refinement stands on the pending list.
+     - Each refinement round changed the one deck of the cell, so every round ran the whole session again, and three rounds of random midpoints could not close the bend of a pulse-width table.
+     - Each round measures the midpoint of every interval in a session of its own, with its own cache entry, for at most five rounds, counted. The four drawn points off the grid only decide whether a table is written.
+     - ``tests/test_refinement.py`` (a bend that needs a known number of rounds, a table that settles in the fifth round and one that does not, a second round that leaves the first session's cache entry in use). The rounds of each table are kept in its results file.
    * - R6
      - medium
      - ngspice kept every transient of a control loop, 0.5 to 0.8 GB a session.
@@ -83,8 +83,8 @@ Cases of the second reading
      - Setup and hold stand on the pending list.
    * - C2
      - One Liberty value covers several cell states, and nothing took the worst.
-     - Handled for recovery and removal. Every state of the data pins under which the capture differs from the asserted value is measured, and the largest value of each point is written. For dfrtp_1 and dfstp_2 one state steers the capture. Pulse width and setup and hold are not built yet.
-     - The ``states`` of each point in the results file.
+     - Fixed for the arcs that are built. Recovery and removal measure every state of the data pins that steers the capture. A CLK pulse is measured with D at 0 and at 1, and an asserting RESET_B or SET_B pulse with CLK low and with CLK high. The largest value of each point is written. On the extracted dfrtp_1 the RESET_B low pulse at 0.01 ns slew needs 180 ps with CLK low and 297 ps with CLK high. Setup and hold are not built yet.
+     - The ``states`` of each point in the results file. ``tests/test_pulse.py`` (the larger of two states in both orders).
    * - C3
      - The latch's removal and hold criterion passes on both sides of the failing band.
      - The search accepts only a change from fail to pass as the swept time grows, and records a single change from pass to fail as non-monotonic. The latch rows with a fixed expected value are not built yet.

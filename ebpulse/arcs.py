@@ -284,3 +284,174 @@ def control_arcs(structure, timing_type, control, degrade_pct):
 
 def state_label(state):
     return " ".join(f"{pin}={int(level)}" for pin, level in sorted(state.items()))
+
+
+# minimum pulse width
+
+PREPARE_SLEW = 0.01 * NS
+PREPARE_STEP = 1.0 * NS
+WIDE_PULSE = 2.0 * NS
+
+
+@dataclass(frozen=True)
+class PulseArc:
+    pin: str
+    high: bool
+    function: Flop
+    state: dict
+    degrade_pct: float
+    kind: str = "pulse"
+
+    @property
+    def role(self):
+        if self.pin == self.function.clock:
+            return "clock"
+        if self.pin in self.function.controls:
+            active_high, _ = self.function.controls[self.pin]
+            return "assert" if self.high == active_high else "release"
+        raise ArcError(f"{self.pin} is neither the clock nor a control of the flop")
+
+    @property
+    def has_pushout(self):
+        return self.role != "release"
+
+    @property
+    def idle_level(self):
+        return not self.high
+
+    def expected_output(self):
+        """The level of Q after a pulse that did its work."""
+        if self.role == "clock":
+            captured = evaluate(self.function.next_state, dict(self.state, **self._deasserted()))
+            return captured != self.function.output_inverted
+        _, asserted_state = self.function.controls[self.pin]
+        return asserted_state != self.function.output_inverted
+
+    def _deasserted(self):
+        return {pin: not active_high for pin, (active_high, _) in self.function.controls.items()}
+
+    def _data(self):
+        return {pin: level for pin, level in self.state.items() if pin != self.function.clock}
+
+    def plan(self, width, slew, waveforms):
+        """Edges of every pin: a preparation that sets Q to the other level, then the pulse."""
+        edges = {}
+        levels = {}
+        time = 0.3 * NS
+        expected = self.expected_output()
+        old_state = (not expected) != self.function.output_inverted
+        for pin in self.function.inputs:
+            edges[pin] = []
+        for pin, (active_high, _) in self.function.controls.items():
+            levels[pin] = not active_high
+        data = self._data()
+        clock = self.function.clock
+        active = self.function.clock_rising
+        if self.role == "clock":
+            # the control that sets the old state, if any, else a capture of the old data
+            setter = next(
+                (pin for pin, (_, state) in self.function.controls.items() if state == old_state), None
+            )
+            levels[clock] = self.idle_level
+            for pin, level in data.items():
+                levels[pin] = level
+            if setter is not None:
+                active_high, _ = self.function.controls[setter]
+                levels[setter] = active_high
+                edges[setter].append(self._edge(time, not active_high, waveforms))
+                time += PREPARE_STEP
+            else:
+                old_data = self._data_for(not expected)
+                for pin, level in old_data.items():
+                    levels[pin] = level
+                levels[clock] = not active
+                edges[clock].append(self._edge(time, active, waveforms))
+                time += PREPARE_STEP
+                for pin in data:
+                    if data[pin] != old_data[pin]:
+                        edges[pin].append(self._edge(time, data[pin], waveforms))
+                time += PREPARE_STEP
+                if self.idle_level != active:
+                    edges[clock].append(self._edge(time, not active, waveforms))
+                    time += PREPARE_STEP
+        else:
+            active_high, _ = self.function.controls[self.pin]
+            for pin, level in data.items():
+                levels[pin] = level
+            clock_level = self.state[clock]
+            if self.role == "assert":
+                # capture the level opposite to the one the control sets
+                levels[clock] = not active
+                edges[clock].append(self._edge(time, active, waveforms))
+                time += PREPARE_STEP
+                if clock_level != active:
+                    edges[clock].append(self._edge(time, not active, waveforms))
+                    time += PREPARE_STEP
+                levels[self.pin] = not active_high
+            else:
+                levels[clock] = clock_level
+                levels[self.pin] = active_high
+        first = self._placed(time, self.high, slew, waveforms)
+        second = Edge(first.middle + width, not self.high, slew)
+        edges[self.pin].append(first)
+        edges[self.pin].append(second)
+        end = waveforms.end(second)
+        sample = end + SAMPLE_AFTER
+        causing = first if self.role in ("assert", "release") else (first if self.high == active else second)
+        return {
+            "levels": levels,
+            "edges": edges,
+            "sample": sample,
+            "stop": sample + 0.05 * NS,
+            "hold_from": waveforms.start(first),
+            "output": self.function.output,
+            "output_rising": expected,
+            "expected": expected,
+            "cause_middle": causing.middle,
+        }
+
+    def _data_for(self, wanted):
+        """Levels of the data pins under which a capture sets Q to the wanted level."""
+        free = list(self._data())
+        for levels in itertools.product((False, True), repeat=len(free)):
+            values = dict(self._deasserted(), **dict(zip(free, levels)))
+            if (evaluate(self.function.next_state, values) != self.function.output_inverted) == wanted:
+                return dict(zip(free, levels))
+        raise ArcError(f"no data state gives {self.function.output}={int(wanted)}")
+
+    def _edge(self, start, rising, waveforms):
+        return self._placed(start, rising, PREPARE_SLEW, waveforms)
+
+    @staticmethod
+    def _placed(start, rising, slew, waveforms):
+        ramp = waveforms.ramp(Edge(0.0, rising, slew))
+        return Edge(start + ramp * waveforms.crossing_fraction(rising), rising, slew)
+
+    def passes(self, measures, vdd):
+        band = RAIL_BAND * vdd
+        target = vdd if self.expected_output() else 0.0
+        if self.role == "release":
+            return all(abs(measures[name] - target) < band for name in ("final", "highest", "lowest"))
+        return abs(measures["final"] - target) < band
+
+
+def pulse_arcs(structure, pin, high, degrade_pct):
+    function = flop(structure)
+    if pin == function.clock:
+        states = []
+        for wanted in (False, True):
+            fixed = {other: not active_high for other, (active_high, _) in function.controls.items()}
+            fixed[function.clock] = True
+            for values in data_states(function, wanted, fixed):
+                states.append({name: values[name] for name in function.inputs if name not in fixed})
+        return [PulseArc(pin, high, function, state, degrade_pct) for state in states]
+    if pin in function.controls:
+        _, asserted_state = function.controls[pin]
+        data_pins = [name for name in function.inputs if name != function.clock and name not in function.controls]
+        arcs = []
+        for clock_level in (False, True):
+            state = {name: not asserted_state for name in data_pins}
+            state[function.clock] = clock_level
+            arcs.append(PulseArc(pin, high, function, state, degrade_pct))
+        return arcs
+    raise ArcError(f"{pin} is neither the clock nor a control of the flop")

@@ -15,7 +15,7 @@ def simulations_per_point(results):
     counts = {"passfail": [], "pushout": []}
     for arc in results["arcs"]:
         for point in arc["points"]:
-            for state in point["states"]:
+            for state in point.get("states", []):
                 counts["passfail"].append(state["passfail"]["simulations"])
                 if state["pushout"] is not None:
                     # the reference run belongs to the push-out count

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from ebpulse import arcs, kit, search
+from ebpulse import arcs, kit, search, tables
 from ebpulse.decks import DeckError, Waveforms, cell_from_structure, render_session, trial_template
 from ebpulse.netlist import ports
 from ebpulse.runner import (
@@ -20,9 +20,15 @@ from ebpulse.runner import (
 )
 
 CONTROL_TYPES = arcs.RECOVERY + arcs.REMOVAL
+PULSE_TYPE = "min_pulse_width"
+PULSE_TABLES = {True: "rise_constraint", False: "fall_constraint"}
 LOAD_FARADS = 0.5e-15
-KINDS = ("capacitance", "constraint")
-METHOD_FILES = ("arcs.py", "search.py", "characterise.py", "decks.py", "runner.py")
+KINDS = ("capacitance", "constraint", "pulse")
+METHOD_FILES = ("arcs.py", "search.py", "characterise.py", "decks.py", "runner.py", "tables.py")
+REFINEMENT_ROUNDS = 5
+BEND_CLOSURE = 1e-12
+BEND_LIMIT = 20
+BEND_SIDE = 0.1
 
 
 class CharacteriseError(Exception):
@@ -42,45 +48,99 @@ def seconds(value, conventions):
 
 
 def plan(conventions, cell_name):
-    """The measurements of one cell: every input's capacitance and each recovery and removal table."""
+    """The constraint tables of one cell: each recovery and removal table, and both pulse senses of
+    the clock and of every control pin."""
     structure = conventions["cells"].get(cell_name)
     if structure is None:
         raise CharacteriseError(f"{cell_name} is not in the conventions of {conventions['corner']}")
-    tables = []
+    function = arcs.flop(dict(structure, name=cell_name))
+    specs = []
+    shipped_pulses = {}
     for pin in structure["pins"]:
         for group in pin["timing"]:
-            if group["timing_type"] not in CONTROL_TYPES:
+            timing_type = group["timing_type"]
+            if timing_type == PULSE_TYPE:
+                for table_name, table in group["tables"].items():
+                    if table_name in PULSE_TABLES.values():
+                        shipped_pulses[(pin["name"], table_name)] = (group, table)
+                continue
+            if timing_type not in CONTROL_TYPES:
                 continue
             for table_name, table in sorted(group["tables"].items()):
                 if table_name not in ("rise_constraint", "fall_constraint"):
                     continue
                 if table["index_2"] is None:
-                    raise CharacteriseError(f"{cell_name} {pin['name']} {group['timing_type']}: one-dimensional table")
-                tables.append(
+                    raise CharacteriseError(f"{cell_name} {pin['name']} {timing_type}: one-dimensional table")
+                specs.append(
                     {
+                        "kind": "control",
                         "pin": pin["name"],
                         "related_pin": group["related_pin"],
-                        "timing_type": group["timing_type"],
+                        "timing_type": timing_type,
                         "when": group["when"],
                         "table": table_name,
                         "degrade_pct": group["violation_delay_degrade_pct"],
-                        "template": table["template"],
                         "index_1": [seconds(value, conventions) for value in table["index_1"]],
                         "index_2": [seconds(value, conventions) for value in table["index_2"]],
                         "shipped": [[seconds(value, conventions) for value in row] for row in table["values"]],
                     }
                 )
-    return tables
+    for pin in [function.clock] + sorted(function.controls):
+        for high in (True, False):
+            table_name = PULSE_TABLES[high]
+            group, table = shipped_pulses.get((pin, table_name), (None, None))
+            if table is None:
+                # an unshipped sense is measured on the grid of the pin's other sense
+                other = shipped_pulses.get((pin, PULSE_TABLES[not high]))
+                if other is None:
+                    raise CharacteriseError(f"{cell_name} {pin}: no shipped min_pulse_width table to take a grid from")
+                group, table = other[0], dict(other[1], values=None)
+            specs.append(
+                {
+                    "kind": "pulse",
+                    "pin": pin,
+                    "related_pin": pin,
+                    "timing_type": PULSE_TYPE,
+                    "when": group["when"],
+                    "table": table_name,
+                    "high": high,
+                    "degrade_pct": group["violation_delay_degrade_pct"],
+                    "index_1": [seconds(value, conventions) for value in table["index_1"]],
+                    "index_2": None,
+                    "shipped": None
+                    if table["values"] is None
+                    else [[seconds(value, conventions) for value in table["values"][0]]],
+                }
+            )
+    return specs
+
+
+def arcs_for(structure, spec):
+    degrade = spec["degrade_pct"]
+    if spec["kind"] == "control":
+        arc_set = arcs.control_arcs(structure, spec["timing_type"], spec["pin"], degrade or 0.0)
+    else:
+        arc_set = arcs.pulse_arcs(structure, spec["pin"], spec["high"], degrade or 0.0)
+    if arc_set[0].has_pushout and degrade is None:
+        raise CharacteriseError(
+            f"{structure['name']} {spec['pin']} {spec['timing_type']} {spec['table']}: no violation_delay_degrade_pct"
+        )
+    return arc_set
 
 
 class Characterisation:
-    def __init__(self, session, conventions, structure, waveforms, vdd):
+    """The measurements of one ngspice session."""
+
+    def __init__(self, session, structure, waveforms, vdd):
         self.session = session
-        self.conventions = conventions
         self.structure = structure
         self.waveforms = waveforms
         self.vdd = vdd
         self.modules = {kind: trial_template(kind)[0] for kind in KINDS}
+
+    def placed(self, rising, slew, start):
+        ramp = self.waveforms.ramp(arcs.Edge(0.0, rising, slew))
+        return arcs.Edge(start + ramp * self.waveforms.crossing_fraction(rising), rising, slew)
 
     # pin capacitance
 
@@ -118,17 +178,22 @@ class Characterisation:
         )
         return result
 
-    def placed(self, rising, slew, start):
-        ramp = self.waveforms.ramp(arcs.Edge(0.0, rising, slew))
-        return arcs.Edge(start + ramp * self.waveforms.crossing_fraction(rising), rising, slew)
+    # one transient
 
-    # recovery and removal
-
-    def constraint_trial(self, arc, swept, related_slew, constrained_slew):
-        module = self.modules["constraint"]
-        setup = arc.trial(swept, related_slew, constrained_slew, self.waveforms)
+    def trial(self, arc, swept, related_slew, constrained_slew):
+        if arc.kind == "pulse":
+            setup = arc.plan(swept, related_slew, self.waveforms)
+            levels = setup["levels"]
+            kind = "pulse"
+            cause = setup["cause_middle"]
+        else:
+            setup = arc.trial(swept, related_slew, constrained_slew, self.waveforms)
+            levels = arc.initial_levels()
+            kind = "constraint"
+            cause = setup["clock_middle"]
+        module = self.modules[kind]
         trial = {
-            "sources": source_lines(setup["edges"], arc.initial_levels(), self.waveforms, setup["stop"]),
+            "sources": source_lines(setup["edges"], levels, self.waveforms, setup["stop"]),
             "step": f"{arcs.STEP:.3e}",
             "stop": f"{setup['stop']:.6e}",
             "sample": f"{setup['sample']:.6e}",
@@ -138,196 +203,535 @@ class Characterisation:
             "output_sense": "rise" if setup["output_rising"] else "fall",
         }
         measures = self.session.trial(module, module.trial(trial))
-        delay = None if measures["delay"] is None else measures["delay"] - setup["clock_middle"]
+        delay = None if measures["delay"] is None else measures["delay"] - cause
         return arc.passes(measures, self.vdd), delay
 
-    def point(self, arc, related_slew, constrained_slew, prediction, last_step, pushout_offset):
-        passfail = search.search(
-            lambda swept: self.constraint_trial(arc, swept, related_slew, constrained_slew)[0],
-            prediction,
-            last_step,
-        )
-        result = {"passfail": passfail.record(), "pushout": None, "reference_delay": None}
-        if passfail.status != search.FOUND:
-            result.update(status=passfail.status, value=None, criterion="passfail")
-            return result
-        if not arc.has_pushout:
-            result.update(status=search.FOUND, value=passfail.value, criterion="passfail")
-            return result
-        far = passfail.value + arcs.FAR_AHEAD
-        passed, reference = self.constraint_trial(arc, far, related_slew, constrained_slew)
-        if not passed or reference is None or reference <= 0:
-            result.update(status="no_reference", value=None, criterion="pushout")
-            return result
-        bound = reference * (1 + arc.degrade_pct / 100.0)
+    # one state of one point
 
+    def state(self, arc, related_slew, constrained_slew, prediction, last_step, pushout_offset, guide=None):
+        # a guide from the interpolated tables gives each criterion its own start and window
+        if guide is not None:
+            prediction, last_step = guide["passfail"]
+        floor = None
+        floor_passes = None
+        floor_delay = None
+        reference = None
+        record = {"passfail": None, "pushout": None, "reference_delay": None, "ramp_limited": False}
+        if arc.kind == "pulse":
+            floor = self.waveforms.ramp(arcs.Edge(0.0, arc.high, related_slew))
+            floor_passes, floor_delay = self.trial(arc, floor, related_slew, None)
+        if arc.has_pushout:
+            far = (floor if floor is not None else prediction) + arcs.FAR_AHEAD
+            passed, reference = self.trial(arc, far, related_slew, constrained_slew)
+            if not passed or reference is None or reference <= 0:
+                return dict(record, status="no_reference", value=None, criterion="pushout")
+            record["reference_delay"] = reference
+            bound = reference * (1 + arc.degrade_pct / 100.0)
+        if floor is not None and floor_passes and (
+            not arc.has_pushout or (floor_delay is not None and floor_delay <= bound)
+        ):
+            record.update(status=search.FOUND, value=floor, ramp_limited=True)
+            record["criterion"] = "pushout" if arc.has_pushout else "passfail"
+            record["passfail"] = {"status": search.FOUND, "value": floor, "bracket": None, "simulations": 1}
+            return record
+        if floor is not None and floor_passes:
+            # the pulse works at its full ramp, and only its push-out asks for more
+            passfail = search.Outcome(search.FOUND, value=floor, simulations=1)
+        else:
+            passfail = search.search(
+                lambda swept: self.trial(arc, swept, related_slew, constrained_slew)[0],
+                prediction,
+                last_step,
+                floor=floor,
+                floor_passes=floor_passes,
+            )
+        record["passfail"] = passfail.record()
+        if passfail.status != search.FOUND:
+            return dict(record, status=passfail.status, value=None, criterion="passfail")
+        if not arc.has_pushout:
+            return dict(record, status=search.FOUND, value=passfail.value, criterion="passfail")
         delays = {}
+        if floor is not None:
+            delays[floor] = floor_delay
 
         def within(swept):
-            passed, delay = self.constraint_trial(arc, swept, related_slew, constrained_slew)
+            passed, delay = self.trial(arc, swept, related_slew, constrained_slew)
             delays[swept] = delay
             return passed and delay is not None and delay <= bound
 
-        pushout = search.search(within, passfail.value + pushout_offset, None)
-        record = pushout.record()
-        result["reference_delay"] = reference
-        result["pushout"] = record
-        if pushout.status != search.FOUND:
-            result.update(status=pushout.status, value=None, criterion="pushout")
-            return result
-        delay_at_value = delays[pushout.value]
-        record["delay"] = delay_at_value
-        record["pushout_pct"] = None if delay_at_value is None else 100.0 * (delay_at_value / reference - 1.0)
-        result.update(status=search.FOUND, value=pushout.value, criterion="pushout")
-        return result
-
-    def table(self, entry, control_arcs):
-        index_1, index_2, shipped = entry["index_1"], entry["index_2"], entry["shipped"]
-        values = [[None] * len(index_2) for _ in index_1]
-        points = []
-        shift = 0.0
-        offset = 20 * search.PS
-        for row, related_slew in enumerate(index_1):
-            measured = [None] * len(index_2)
-            # a row starts from the shipped entry moved by the distance the row before it showed
-            expected = [value + shift for value in shipped[row]]
-            for column, constrained_slew in enumerate(index_2):
-                prediction, last_step = search.predict(measured, expected, index_2, column)
-                worst = None
-                states = []
-                for arc in control_arcs:
-                    result = self.point(arc, related_slew, constrained_slew, prediction, last_step, offset)
-                    result["state"] = arcs.state_label(arc.state)
-                    states.append(result)
-                    self.session.point(
-                        f"kind={arc.kind} pin={entry['pin']} related={entry['related_pin']} "
-                        f"index={row},{column} state={result['state'].replace(' ', ',')} status={result['status']} "
-                        f"value={result['value']!r} simulations={result['passfail']['simulations']}"
-                        + (f"+{result['pushout']['simulations']}" if result["pushout"] else "")
-                    )
-                    if result["status"] == search.FOUND and (worst is None or result["value"] > worst["value"]):
-                        worst = result
-                failed = [state for state in states if state["status"] != search.FOUND]
-                chosen = failed[0] if failed else worst
-                point = {
-                    "index": [row, column],
-                    "related_slew": related_slew,
-                    "constrained_slew": constrained_slew,
-                    "status": chosen["status"],
-                    "value": None if failed else chosen["value"],
-                    "criterion": chosen["criterion"],
-                    "states": states,
-                }
-                points.append(point)
-                if not failed:
-                    values[row][column] = chosen["value"]
-                    measured[column] = chosen["value"]
-                    if column == 0:
-                        shift = chosen["value"] - shipped[row][0]
-                    if chosen["pushout"]:
-                        offset = max(chosen["value"] - chosen["passfail"]["value"], 5 * search.PS)
-        statuses = {point["status"] for point in points}
-        if statuses == {search.FOUND}:
-            status, reason = "measured", None
-        elif statuses == {search.UNCONSTRAINED}:
-            status, reason = "unconstrained", "no failure at any point"
+        if guide is not None:
+            start, step = max(guide["value"][0], passfail.value), guide["value"][1]
         else:
-            status = "failed"
-            reason = ", ".join(
-                f"{point['status']} at index {point['index'][0]},{point['index'][1]}"
-                for point in points
-                if point["status"] != search.FOUND
+            start, step = passfail.value + pushout_offset, None
+        pushout = search.search(
+            within,
+            start,
+            step,
+            floor=floor,
+            floor_passes=None if floor is None else False,
+        )
+        record["pushout"] = pushout.record()
+        if pushout.status != search.FOUND:
+            return dict(record, status=pushout.status, value=None, criterion="pushout")
+        delay = delays[pushout.value]
+        record["pushout"]["delay"] = delay
+        record["pushout"]["pushout_pct"] = None if delay is None else 100.0 * (delay / reference - 1.0)
+        return dict(record, status=search.FOUND, value=pushout.value, criterion="pushout")
+
+    def point(self, spec, arc_set, x, y, prediction, last_step, offset, guide=None):
+        """The worst state of one point, or the first that failed."""
+        states = []
+        for arc in arc_set:
+            result = self.state(arc, x, None if spec["kind"] == "pulse" else y, prediction, last_step, offset, guide)
+            result["state"] = arcs.state_label(arc.state)
+            states.append(result)
+            simulations = result["passfail"]["simulations"] if result["passfail"] else 0
+            self.session.point(
+                f"kind={arc.kind} table={spec['pin']}/{spec['timing_type']}/{spec['table']} x={x:.6e}"
+                + ("" if y is None else f" y={y:.6e}")
+                + f" state={result['state'].replace(' ', ',')} status={result['status']} value={result['value']!r}"
+                + f" simulations={simulations}"
+                + (f"+{result['pushout']['simulations']}" if result["pushout"] else "")
             )
-        criteria = {point["criterion"] for point in points}
+        failed = [state for state in states if state["status"] != search.FOUND]
+        if failed:
+            chosen = failed[0]
+        else:
+            chosen = max(states, key=lambda state: state["value"])
         return {
-            "pin": entry["pin"],
-            "related_pin": entry["related_pin"],
-            "timing_type": entry["timing_type"],
-            "when": entry["when"],
-            "table": entry["table"],
-            "status": status,
-            "reason": reason,
-            "variable_1": "related_pin_transition",
-            "variable_2": "constrained_pin_transition",
-            "index_1_seconds": index_1,
-            "index_2_seconds": index_2,
-            "values_seconds": values,
-            "criterion": criteria.pop() if len(criteria) == 1 else "mixed",
-            "points": points,
+            "x": x,
+            "y": y,
+            "status": chosen["status"],
+            "value": None if failed else chosen["value"],
+            "passfail_value": None if failed else max(state["passfail"]["value"] for state in states),
+            "criterion": chosen["criterion"],
+            "ramp_limited": all(state["ramp_limited"] for state in states) if not failed else False,
+            "states": states,
         }
 
+    def ramp_limited_at(self, arc_set, slew):
+        """Whether every state works at the full-ramp width of the slew, and the simulations it took."""
+        used = 0
+        for arc in arc_set:
+            floor = self.waveforms.ramp(arcs.Edge(0.0, arc.high, slew))
+            passed, delay = self.trial(arc, floor, slew, None)
+            used += 1
+            if not passed:
+                return False, used
+            if arc.has_pushout:
+                ok, reference = self.trial(arc, floor + arcs.FAR_AHEAD, slew, None)
+                used += 1
+                if not ok or reference is None or delay is None or delay > reference * (1 + arc.degrade_pct / 100.0):
+                    return False, used
+        return True, used
 
-def characterise(conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version=None):
-    structure = dict(conventions["cells"][cell_name], name=cell_name)
-    library = conventions["library"]
-    vdd = conventions["voltage"]
-    waveforms = Waveforms(vdd, library["thresholds"], library["slew_derate_from_library"])
-    cell = cell_from_structure(cell_name, subckt, ports(subckt), structure)
-    tables = plan(conventions, cell_name)
-    first_levels = {}
-    control_pins = {}
-    arc_sets = []
-    for entry in tables:
-        arc_set = arcs.control_arcs(structure, entry["timing_type"], entry["pin"], entry["degrade_pct"] or 0.0)
-        if arc_set[0].has_pushout and entry["degrade_pct"] is None:
-            raise CharacteriseError(f"{cell_name} {entry['pin']} {entry['timing_type']}: no violation_delay_degrade_pct")
-        arc_sets.append(arc_set)
-        control_pins[entry["pin"]] = arc_set[0]
-    function = arcs.flop(structure)
-    for pin in cell.inputs:
-        first_levels[pin] = False
-    capacitance_levels = capacitance_states(function, cell.inputs)
-    deck = render_session(
-        cell, str(kit.models_path()), conventions["process"], conventions["temperature"], vdd, LOAD_FARADS, first_levels
-    )
-    job = {
-        "cell": cell_name,
-        "corner": conventions["corner"],
-        "netlist": netlist_kind,
-        "tables": tables,
-        "capacitance": capacitance_levels,
-        "method": method_digest(),
-    }
-    version = version or ngspice_version()
-    key = cache_key(deck, KINDS, job, version, digest)
-    cached = cache_read(cache, key)
-    if cached is not None:
-        cached["session"]["from_cache"] = True
-        return cached, key
-    folder = Path(runs) / conventions["corner"] / netlist_kind / cell_name
-    started = time.monotonic()
-    session = Session(folder, deck, kit.spinit_path())
-    try:
-        characterisation = Characterisation(session, conventions, structure, waveforms, vdd)
-        capacitance = {}
-        for pin in cell.inputs:
-            capacitance[pin] = characterisation.capacitance(pin, capacitance_levels[pin])
-        arc_results = []
-        for entry, arc_set in zip(tables, arc_sets):
-            arc_results.append(characterisation.table(entry, arc_set))
-        session.close()
-    except BaseException:
-        session.abort()
-        raise
-    results = {
-        "cell": cell_name,
-        "corner": conventions["corner"],
-        "netlist": netlist_kind,
-        "conditions": {"voltage": vdd, "temperature": conventions["temperature"], "load_farads": LOAD_FARADS},
-        "capacitance": capacitance,
-        "arcs": arc_results,
-        "session": {
+
+def row_predictions(spec, row, shift):
+    shipped = spec["shipped"]
+    if shipped is None:
+        return None
+    return [value + shift for value in shipped[row]]
+
+
+def measure_grid(characterisation, spec, arc_set, known):
+    """Round 0: every point of the shipped grid, a table row at a time."""
+    index_1, index_2 = spec["index_1"], spec["index_2"]
+    columns = index_2 if index_2 is not None else [None]
+    shift = 0.0
+    offset = 20 * search.PS
+    for row, x in enumerate(index_1 if index_2 is not None else [None]):
+        positions = index_2 if index_2 is not None else index_1
+        measured = [None] * len(positions)
+        expected = row_predictions(spec, row, shift)
+        if expected is None:
+            expected = [characterisation.waveforms.ramp(arcs.Edge(0.0, spec.get("high", True), p)) for p in positions]
+        for column, position in enumerate(positions):
+            prediction, last_step = search.predict(measured, expected, positions, column)
+            point_x, point_y = (x, position) if index_2 is not None else (position, None)
+            result = characterisation.point(spec, arc_set, point_x, point_y, prediction, last_step, offset)
+            known[(point_x, point_y)] = result
+            if result["value"] is None:
+                continue
+            measured[column] = result["value"]
+            if column == 0 and spec["shipped"] is not None:
+                shift = result["value"] - spec["shipped"][row][0]
+            pushout = [state for state in result["states"] if state["pushout"]]
+            if pushout and not result["ramp_limited"]:
+                offset = max(result["value"] - pushout[0]["passfail"]["value"], 5 * search.PS)
+    return known
+
+
+def find_bend(characterisation, spec, arc_set, known):
+    """The slew where the cell's own width meets the full-ramp width, with a point on each side."""
+    index = spec["index_1"]
+    for low, high in zip(index, index[1:]):
+        low_point, high_point = known[(low, None)], known[(high, None)]
+        if low_point["value"] is None or high_point["value"] is None:
+            return None
+        if not low_point["ramp_limited"] and high_point["ramp_limited"]:
+            break
+    else:
+        return None
+    evaluations = 0
+    while high - low > BEND_CLOSURE:
+        if evaluations >= BEND_LIMIT:
+            return {"status": search.AT_LIMIT, "bracket": [low, high]}
+        middle = (low + high) / 2
+        limited, _ = characterisation.ramp_limited_at(arc_set, middle)
+        evaluations += 1
+        if limited:
+            high = middle
+        else:
+            low = middle
+    bend = high
+    added = []
+    for slew in (bend * (1 - BEND_SIDE), bend, bend * (1 + BEND_SIDE)):
+        if all(abs(slew - point) > BEND_CLOSURE for point in index) and index[0] < slew < index[-1]:
+            added.append(slew)
+    for slew in added:
+        prediction = tables.interpolate(index, None, [[known[(point, None)]["value"] for point in index]], slew)
+        known[(slew, None)] = characterisation.point(spec, arc_set, slew, None, max(prediction, 0.0), None, 20 * search.PS)
+    return {"status": search.FOUND, "slew": bend, "bracket": [low, high], "evaluations": evaluations, "added": added}
+
+
+def grid_of(spec, known, index_1, index_2):
+    if index_2 is None:
+        return [[known[(x, None)]["value"] if (x, None) in known else None for x in index_1]]
+    return [[known[(x, y)]["value"] if (x, y) in known else None for y in index_2] for x in index_1]
+
+
+def failures(known, points):
+    return [point for point in points if point in known and known[point]["status"] != search.FOUND]
+
+
+class Run:
+    """The sessions of one cell, corner and netlist: the grid, refinement rounds and unseen points."""
+
+    def __init__(self, conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version):
+        self.conventions = conventions
+        self.cell_name = cell_name
+        self.netlist_kind = netlist_kind
+        self.structure = dict(conventions["cells"][cell_name], name=cell_name)
+        library = conventions["library"]
+        self.vdd = conventions["voltage"]
+        self.waveforms = Waveforms(self.vdd, library["thresholds"], library["slew_derate_from_library"])
+        self.cell = cell_from_structure(cell_name, subckt, ports(subckt), self.structure)
+        self.runs = Path(runs) / conventions["corner"] / netlist_kind / cell_name
+        self.cache = cache
+        self.digest = digest
+        self.version = version
+        self.deck = render_session(
+            self.cell,
+            str(kit.models_path()),
+            conventions["process"],
+            conventions["temperature"],
+            self.vdd,
+            LOAD_FARADS,
+            {pin: False for pin in self.cell.inputs},
+        )
+        self.method = method_digest()
+        self.sessions = []
+
+    def session(self, name, job, work):
+        """Run one ngspice session, or take its results from the cache."""
+        job = dict(job, cell=self.cell_name, corner=self.conventions["corner"], netlist=self.netlist_kind,
+                   session=name, method=self.method)
+        key = cache_key(self.deck, KINDS, job, self.version, self.digest)
+        cached = cache_read(self.cache, key)
+        if cached is not None:
+            self.sessions.append(dict(cached["session"], from_cache=True))
+            return cached["results"]
+        started = time.monotonic()
+        session = Session(self.runs / name, self.deck, kit.spinit_path())
+        try:
+            characterisation = Characterisation(session, self.structure, self.waveforms, self.vdd)
+            results = work(characterisation)
+            session.close()
+        except BaseException:
+            session.abort()
+            raise
+        record = {
+            "name": name,
             "cache_key": key,
-            "ngspice": version,
             "simulations": session.simulations,
             "wall_seconds": round(time.monotonic() - started, 1),
             "load_seconds": round(session.load_seconds, 2),
             "peak_memory_kilobytes": session.peak_memory_kilobytes,
             "from_cache": False,
+        }
+        cache_write(self.cache, key, {"session": record, "results": results})
+        self.sessions.append(record)
+        return results
+
+
+def encode(known):
+    return [[point[0], point[1], value] for point, value in known.items()]
+
+
+def decode(items):
+    return {(x, y): value for x, y, value in items}
+
+
+def characterise(conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version=None, refine=True):
+    version = version or ngspice_version()
+    run = Run(conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version)
+    specs = plan(conventions, cell_name)
+    arc_sets = [arcs_for(run.structure, spec) for spec in specs]
+    function = arcs.flop(run.structure)
+    capacitance_levels = capacitance_states(function, run.cell.inputs)
+
+    # round 0: capacitance, the shipped grid and the bend of each pulse table
+    def grid_work(characterisation):
+        capacitance = {pin: characterisation.capacitance(pin, capacitance_levels[pin]) for pin in run.cell.inputs}
+        measured = []
+        for spec, arc_set in zip(specs, arc_sets):
+            known = measure_grid(characterisation, spec, arc_set, {})
+            bend = find_bend(characterisation, spec, arc_set, known) if spec["kind"] == "pulse" else None
+            measured.append({"known": encode(known), "bend": bend})
+        return {"capacitance": capacitance, "tables": measured}
+
+    first = run.session("grid", {"tables": specs, "capacitance": capacitance_levels}, grid_work)
+    states = []
+    for spec, measured in zip(specs, first["tables"]):
+        known = decode(measured["known"])
+        index_1 = sorted(set(spec["index_1"]) | ({x for x, _ in known} if spec["index_2"] is None else set()))
+        states.append(
+            {
+                "known": known,
+                "index_1": index_1,
+                "index_2": spec["index_2"],
+                "bend": measured["bend"],
+                "rounds": [],
+                "settled": False,
+                "unseen": None,
+            }
+        )
+
+    if refine:
+        def measure_round(number, wanted):
+            def work(characterisation):
+                return [
+                    [
+                        [x, y, characterisation.point(specs[position], arc_sets[position], x, y, None, None, None, _guide(start))]
+                        for (x, y), start in zip(points, predictions)
+                    ]
+                    for position, points, predictions in wanted
+                ]
+
+            job = {"round": number, "points": [list(item) for item in wanted]}
+            return run.session(f"round_{number}", job, work)
+
+        def measure_unseen(wanted):
+            def work(characterisation):
+                return [
+                    [
+                        characterisation.point(specs[position], arc_sets[position], x, y, None, None, None, _guide(start))
+                        for (x, y), start in zip(draws, predictions)
+                    ]
+                    for position, draws, predictions in wanted
+                ]
+
+            return run.session("unseen", {"unseen": [list(item) for item in wanted]}, work)
+
+        refinement(states, specs, measure_round)
+        unseen_check(states, specs, cell_name, measure_unseen)
+
+    arc_results = [
+        assemble(spec, state, refine) for spec, state in zip(specs, states)
+    ]
+    sessions = run.sessions
+    results = {
+        "cell": cell_name,
+        "corner": conventions["corner"],
+        "netlist": netlist_kind,
+        "conditions": {"voltage": run.vdd, "temperature": conventions["temperature"], "load_farads": LOAD_FARADS},
+        "capacitance": first["capacitance"],
+        "arcs": arc_results,
+        "session": {
+            "ngspice": version,
+            "sessions": sessions,
+            "simulations": sum(item["simulations"] for item in sessions),
+            "wall_seconds": round(sum(item["wall_seconds"] for item in sessions), 1),
+            "load_seconds": max(item["load_seconds"] for item in sessions),
+            "peak_memory_kilobytes": max(item["peak_memory_kilobytes"] for item in sessions),
+            "from_cache": all(item["from_cache"] for item in sessions),
         },
     }
-    cache_write(cache, key, results)
-    return results, key
+    return results
+
+
+def usable(state):
+    """A table goes on to refinement unless a point failed or every point is ramp-limited."""
+    points = [(x, None) for x in state["index_1"]] if state["index_2"] is None else [
+        (x, y) for x in state["index_1"] for y in state["index_2"]
+    ]
+    return not failures(state["known"], points) and not all(
+        state["known"][point]["ramp_limited"] for point in points if point in state["known"]
+    )
+
+
+def refinement(states, specs, measure_round, rounds=REFINEMENT_ROUNDS):
+    """Rounds of interval midpoints until no midpoint joins an index, at most `rounds` of them."""
+    for number in range(1, rounds + 1):
+        wanted = []
+        for position, state in enumerate(states):
+            if state["settled"] or state.get("failed") or not usable(state):
+                continue
+            values = grid_of(specs[position], state["known"], state["index_1"], state["index_2"])
+            points = tables.missing(state["index_1"], state["index_2"], values)
+            points += [
+                point
+                for point in tables.refinement_points(state["index_1"], state["index_2"])
+                if point not in state["known"]
+            ]
+            wanted.append((position, points, [_prediction(state, specs[position], x, y) for x, y in points]))
+        if not wanted:
+            break
+        measured = measure_round(number, wanted)
+        for (position, _, _), results in zip(wanted, measured):
+            state = states[position]
+            for x, y, result in results:
+                state["known"][(x, y)] = result
+            failed = failures(state["known"], [(x, y) for x, y, _ in results])
+            if failed:
+                state["rounds"].append({"round": number, "points": len(results), "joined": [], "failed": True})
+                state["failed"] = f"{state['known'][failed[0]]['status']} in refinement round {number}"
+                continue
+            values = grid_of(specs[position], state["known"], state["index_1"], state["index_2"])
+            refinement_values = {
+                point: state["known"][point]["value"]
+                for point in tables.refinement_points(state["index_1"], state["index_2"])
+            }
+            index_1, index_2, _, joined = tables.refine(state["index_1"], state["index_2"], values, refinement_values)
+            state["rounds"].append({"round": number, "points": len(results), "joined": [list(item) for item in joined]})
+            state["index_1"], state["index_2"] = index_1, index_2
+            if not joined:
+                state["settled"] = True
+    for state in states:
+        state["round_limit"] = rounds
+
+
+def unseen_check(states, specs, cell_name, measure_unseen):
+    """Four drawn points off the grid of each settled table, measured directly."""
+    wanted = []
+    for position, state in enumerate(states):
+        if not state["settled"]:
+            continue
+        spec = specs[position]
+        seed = tables.seed_for(cell_name, spec["pin"], spec["timing_type"], spec["table"])
+        draws = [list(point) for point in tables.draw_unseen(state["index_1"], state["index_2"], seed)]
+        wanted.append((position, draws, [_prediction(state, spec, x, y) for x, y in draws]))
+    if not wanted:
+        return
+    measured = measure_unseen(wanted)
+    for (position, draws, _), results in zip(wanted, measured):
+        state = states[position]
+        if any(result["status"] != search.FOUND for result in results):
+            state["unseen"] = {
+                "passed": False,
+                "failed_points": [
+                    {"x": x, "y": y, "status": result["status"]}
+                    for (x, y), result in zip(draws, results)
+                    if result["status"] != search.FOUND
+                ],
+            }
+            continue
+        values = grid_of(specs[position], state["known"], state["index_1"], state["index_2"])
+        state["unseen"] = tables.check(
+            state["index_1"], state["index_2"], values, [(x, y, result["value"]) for (x, y), result in zip(draws, results)]
+        )
+
+
+def _prediction(state, spec, x, y):
+    """A refinement or unseen point starts from the measured points interpolated around it: the
+    written value and the pass-fail boundary each from its own table, with the step between the
+    neighbours as the last step that sets the window."""
+    return {name: _interpolated(state, x, y, name) for name in ("value", "passfail_value")}
+
+
+def _guide(start):
+    return {"value": start["value"], "passfail": start["passfail_value"]}
+
+
+def _interpolated(state, x, y, name):
+    known = state["known"]
+    if state["index_2"] is None:
+        index = sorted(point for point, other in known if other is None and known[(point, None)][name] is not None)
+        values = [known[(point, None)][name] for point in index]
+        lower = max(position for position, point in enumerate(index) if point <= x)
+        upper = min(position for position, point in enumerate(index) if point >= x)
+        return tables.interpolate(index, None, [values], x), values[upper] - values[lower]
+    index_2 = state["index_2"]
+    kept, rows = [], []
+    for first in sorted({first for first, second in known if first in state["index_1"]}):
+        row = [known.get((first, second), {}).get(name) for second in index_2]
+        if None not in row:
+            kept.append(first)
+            rows.append(row)
+    prediction = tables.interpolate(kept, index_2, rows, x, y)
+    low_1 = max(position for position, point in enumerate(kept) if point <= x)
+    high_1 = min(position for position, point in enumerate(kept) if point >= x)
+    low_2 = max(position for position, point in enumerate(index_2) if point <= y)
+    high_2 = min(position for position, point in enumerate(index_2) if point >= y)
+    step = max(
+        abs(rows[high_1][low_2] - rows[low_1][low_2]),
+        abs(rows[low_1][high_2] - rows[low_1][low_2]),
+    )
+    return prediction, step
+
+
+def assemble(spec, state, refined):
+    known = state["known"]
+    index_1, index_2 = state["index_1"], state["index_2"]
+    points = [(x, None) for x in index_1] if index_2 is None else [(x, y) for x in index_1 for y in index_2]
+    records = [dict(known[point]) if point in known else {"x": point[0], "y": point[1], "status": "missing"} for point in points]
+    values = grid_of(spec, known, index_1, index_2)
+    failed = [record for record in records if record["status"] != search.FOUND]
+    status, reason = "measured", None
+    if failed:
+        status = "failed"
+        reason = ", ".join(f"{record['status']} at {record['x']:.4e}" + ("" if record["y"] is None else f", {record['y']:.4e}")
+                           for record in failed)
+    elif spec["kind"] == "pulse" and all(record["ramp_limited"] for record in records):
+        status, reason = "unconstrained", "the pulse works at the full-ramp width at every slew"
+    elif state.get("failed"):
+        status, reason = "failed", state["failed"]
+    elif refined and not state["settled"]:
+        status = "failed"
+        reason = f"refinement did not settle within {state.get('round_limit', REFINEMENT_ROUNDS)} rounds"
+    elif refined and state["unseen"] is not None and not state["unseen"]["passed"]:
+        status = "excluded"
+        worst = state["unseen"].get("worst")
+        if worst:
+            reason = (
+                f"unseen-point check missed: {worst['miss'] * 1e12:+.1f} ps against a bound of "
+                f"{worst['bound'] * 1e12:.1f} ps"
+            )
+        else:
+            reason = "unseen-point search failed: " + ", ".join(item["status"] for item in state["unseen"]["failed_points"])
+    if status == "measured" and spec["shipped"] is None:
+        status, reason = "unshipped", "the shipped cell has no such arc; writing it waits for the missing-arc rule"
+    criteria = {record.get("criterion") for record in records if record["status"] == search.FOUND}
+    return {
+        "pin": spec["pin"],
+        "related_pin": spec["related_pin"],
+        "timing_type": spec["timing_type"],
+        "when": spec["when"],
+        "table": spec["table"],
+        "kind": spec["kind"],
+        "status": status,
+        "reason": reason,
+        "variable_1": "related_pin_transition",
+        "variable_2": None if index_2 is None else "constrained_pin_transition",
+        "index_1_seconds": index_1,
+        "index_2_seconds": index_2,
+        "values_seconds": values,
+        "criterion": criteria.pop() if len(criteria) == 1 else ("mixed" if criteria else None),
+        "points": records,
+        "bend": state["bend"],
+        "rounds": state["rounds"],
+        "unseen": state["unseen"],
+    }
 
 
 def capacitance_states(function, inputs):
@@ -366,15 +770,25 @@ def main(argv=None):
     parser.add_argument("--digest", required=True)
     parser.add_argument("--runs", default="build/runs")
     parser.add_argument("--cache", default="build/cache")
+    parser.add_argument("--grid-only", action="store_true", help="measure the shipped grid alone")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
     try:
         conventions = json.loads(Path(arguments.conventions).read_text())
         cell = kit.full_name(arguments.cell)
+        if cell not in conventions["cells"]:
+            raise CharacteriseError(f"{cell} is not in the conventions of {conventions['corner']}")
         subckt = Path(arguments.netlist).read_text()
         digest = Path(arguments.digest).read_text().split()[0]
-        results, key = characterise(
-            conventions, cell, arguments.netlist_kind, subckt, arguments.runs, arguments.cache, digest
+        results = characterise(
+            conventions,
+            cell,
+            arguments.netlist_kind,
+            subckt,
+            arguments.runs,
+            arguments.cache,
+            digest,
+            refine=not arguments.grid_only,
         )
         output = Path(arguments.output)
         output.parent.mkdir(parents=True, exist_ok=True)
@@ -384,10 +798,20 @@ def main(argv=None):
         session = results["session"]
         print(
             f"ebpulse.characterise: {cell} {conventions['corner']} {arguments.netlist_kind}: "
-            f"{session['simulations']} simulations, {session['wall_seconds']} s"
+            f"{session['simulations']} simulations in {len(session['sessions'])} sessions, {session['wall_seconds']} s"
             + (" (cache)" if session["from_cache"] else "")
         )
-    except (CharacteriseError, SessionError, DeckError, arcs.ArcError, kit.KitError, OSError, KeyError, ValueError) as error:
+    except (
+        CharacteriseError,
+        SessionError,
+        DeckError,
+        arcs.ArcError,
+        tables.TableError,
+        kit.KitError,
+        OSError,
+        KeyError,
+        ValueError,
+    ) as error:
         print(f"ebpulse.characterise: {arguments.cell}: {error}", file=sys.stderr)
         return 1
     return 0

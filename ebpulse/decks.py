@@ -10,6 +10,7 @@ SUPPLY_NETS = {"primary_power": "vpwr", "primary_ground": "vgnd", "nwell": "vpwr
 
 SETTLE_SECONDS = 0.3e-9
 PAD_SECONDS = 1e-9
+TOUCHING = 1e-15
 
 
 class DeckError(Exception):
@@ -76,11 +77,13 @@ class Waveforms:
             if edge.rising == (level > 0.0):
                 raise DeckError(f"edge at {edge.middle:.4g} s does not change the level")
             begin = self.start(edge)
-            if begin <= points[-1][0]:
+            if begin < points[-1][0] - TOUCHING:
                 raise DeckError(f"edge at {edge.middle:.4g} s starts before the previous one ends")
             level = self.vdd if edge.rising else 0.0
-            points.append((begin, points[-1][1]))
-            points.append((begin + self.ramp(edge), level))
+            # a pulse at its full-ramp width turns round at the rail, so its second ramp starts where the first ends
+            if begin > points[-1][0] + TOUCHING:
+                points.append((begin, points[-1][1]))
+            points.append((max(begin, points[-1][0]) + self.ramp(edge), level))
         points.append((max(stop, points[-1][0]) + PAD_SECONDS, level))
         return points
 

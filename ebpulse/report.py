@@ -9,7 +9,7 @@ class ReportError(Exception):
     pass
 
 
-def shipped_table(conventions, cell, pin, related_pin, timing_type, table):
+def shipped_table(conventions, cell, pin, related_pin, timing_type, table, required=True):
     structure = conventions["cells"].get(cell)
     if structure is None:
         raise ReportError(f"{cell} is not in the conventions of {conventions['corner']}")
@@ -19,7 +19,9 @@ def shipped_table(conventions, cell, pin, related_pin, timing_type, table):
         for group in candidate["timing"]:
             if group["related_pin"] == related_pin and group["timing_type"] == timing_type and table in group["tables"]:
                 return group["tables"][table]
-    raise ReportError(f"{cell} has no shipped {timing_type} {table} of {pin} against {related_pin}")
+    if required:
+        raise ReportError(f"{cell} has no shipped {timing_type} {table} of {pin} against {related_pin}")
+    return None
 
 
 def compare(conventions, results):
@@ -27,16 +29,34 @@ def compare(conventions, results):
     unit = conventions["library"]["time_unit_seconds"]
     rows = []
     for arc in results["arcs"]:
+        # a sense that the kit does not ship, such as a release pulse, has nothing to compare
         shipped = shipped_table(
-            conventions, results["cell"], arc["pin"], arc["related_pin"], arc["timing_type"], arc["table"]
+            conventions,
+            results["cell"],
+            arc["pin"],
+            arc["related_pin"],
+            arc["timing_type"],
+            arc["table"],
+            required=arc.get("kind") != "pulse",
         )
+        if shipped is None:
+            continue
+        one_axis = arc["index_2_seconds"] is None
+        if one_axis != (shipped["index_2"] is None):
+            raise ReportError(f"{results['cell']} {arc['pin']} {arc['timing_type']}: the shipped table has other axes")
         shipped_index_1 = [value * unit for value in shipped["index_1"]]
-        shipped_index_2 = [value * unit for value in shipped["index_2"]]
-        for row, slew_1 in enumerate(arc["index_1_seconds"]):
-            for column, slew_2 in enumerate(arc["index_2_seconds"]):
-                if not (_on(slew_1, shipped_index_1) and _on(slew_2, shipped_index_2)):
-                    continue
-                kit = shipped["values"][_position(slew_1, shipped_index_1)][_position(slew_2, shipped_index_2)] * unit
+        shipped_index_2 = [None] if one_axis else [value * unit for value in shipped["index_2"]]
+        for row, slew_1 in enumerate([None] if one_axis else arc["index_1_seconds"]):
+            for column, slew_2 in enumerate(arc["index_1_seconds"] if one_axis else arc["index_2_seconds"]):
+                if one_axis:
+                    slew_1, slew_2 = slew_2, None
+                    if not _on(slew_1, shipped_index_1):
+                        continue
+                    kit = shipped["values"][0][_position(slew_1, shipped_index_1)] * unit
+                else:
+                    if not (_on(slew_1, shipped_index_1) and _on(slew_2, shipped_index_2)):
+                        continue
+                    kit = shipped["values"][_position(slew_1, shipped_index_1)][_position(slew_2, shipped_index_2)] * unit
                 own = arc["values_seconds"][row][column]
                 rows.append(
                     {
@@ -48,7 +68,7 @@ def compare(conventions, results):
                         "status": arc["status"],
                         "criterion": arc["criterion"],
                         "related_slew_ps": slew_1 * 1e12,
-                        "constrained_slew_ps": slew_2 * 1e12,
+                        "constrained_slew_ps": None if slew_2 is None else slew_2 * 1e12,
                         "kit_ps": kit * 1e12,
                         "own_ps": None if own is None else own * 1e12,
                         "error_ps": None if own is None else (own - kit) * 1e12,
@@ -92,7 +112,16 @@ def arc_summary(rows):
     return summary
 
 
-def markdown(corner, netlist, summaries, sessions):
+def without_constraint(results):
+    """Measured senses that get no Liberty arc, with the reason."""
+    return [
+        (results["cell"], arc["pin"], arc["timing_type"], arc["table"], arc["status"], arc["reason"])
+        for arc in results["arcs"]
+        if arc["status"] in ("unconstrained", "unshipped")
+    ]
+
+
+def markdown(corner, netlist, summaries, sessions, unwritten=()):
     lines = [
         f"# Measured constraints against the kit, {corner}, {netlist} netlist",
         "",
@@ -115,6 +144,10 @@ def markdown(corner, netlist, summaries, sessions):
         lines.append(f"| {cell} | {session['simulations']} | {session['wall_seconds']} |")
     if not compared:
         lines += ["", "No measured entry lies on the shipped grid."]
+    if unwritten:
+        lines += ["", "Senses that get no Liberty arc:", "", "| cell | pin | arc | table | status | reason |", "|---|---|---|---|---|---|"]
+        for cell, pin, timing_type, table, status, reason in unwritten:
+            lines.append(f"| {cell} | {pin} | {timing_type} | {table} | {status} | {reason} |")
     return "\n".join(lines) + "\n"
 
 
@@ -131,6 +164,7 @@ def main(argv=None):
         conventions = json.loads(Path(arguments.conventions).read_text())
         rows = []
         sessions = {}
+        unwritten = []
         for path in arguments.results:
             results = json.loads(Path(path).read_text())
             if results["corner"] != arguments.corner or results["netlist"] != arguments.netlist:
@@ -138,8 +172,9 @@ def main(argv=None):
             if results["cell"] in sessions:
                 raise ReportError(f"{path}: results of {results['cell']} are given twice")
             rows += compare(conventions, results)
+            unwritten += without_constraint(results)
             sessions[results["cell"]] = results["session"]
-        text = markdown(arguments.corner, arguments.netlist, arc_summary(rows), sessions)
+        text = markdown(arguments.corner, arguments.netlist, arc_summary(rows), sessions, unwritten)
         percents = [row["error_pct"] for row in rows if row["error_pct"] is not None]
         if percents:
             text += f"\nMedian over all {len(percents)} entries: {statistics.median(percents):.1f} %.\n"

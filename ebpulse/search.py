@@ -37,12 +37,15 @@ class Outcome:
 
 
 class Counter:
-    def __init__(self, evaluate, limit):
+    def __init__(self, evaluate, limit, floor=None):
         self.evaluate = evaluate
         self.limit = limit
+        self.floor = floor
         self.known = {}
 
     def __call__(self, swept):
+        if self.floor is not None and swept < self.floor:
+            swept = self.floor
         if swept in self.known:
             return self.known[swept]
         if len(self.known) >= self.limit:
@@ -72,9 +75,17 @@ def window_for(last_step):
     return max(NARROWEST_WINDOW, abs(last_step) / 2 if last_step is not None else 0.0)
 
 
-def search(evaluate, prediction, last_step=None, limit=LIMIT, closure=CLOSURE):
-    """Find the least swept time that passes, where a point passes at and above its boundary."""
-    counter = Counter(evaluate, limit)
+def search(evaluate, prediction, last_step=None, limit=LIMIT, closure=CLOSURE, floor=None, floor_passes=None):
+    """Find the least swept time that passes, where a point passes at and above its boundary.
+
+    A floor is the least swept time that can be tried (the full-ramp width of a pulse); a trial
+    below it is taken at the floor, and floor_passes gives its result when it is known already.
+    """
+    counter = Counter(evaluate, limit, floor)
+    if floor is not None:
+        prediction = max(prediction, floor)
+        if floor_passes is not None:
+            counter.known[floor] = bool(floor_passes)
     width = window_for(last_step)
     try:
         bracket = _locate(counter, prediction, width)

@@ -297,11 +297,11 @@ def test_failed_session_stops_ngspice(failed_load):
 def test_completed_session_is_cached(tmp_path):
     subckt = subckt_text(kit.spice_path(), CELL)
     cache = tmp_path / "cache"
-    results, key = characterise(conventions(), CELL, "plain", subckt, tmp_path / "runs", cache, DIGEST)
+    results = characterise(conventions(), CELL, "plain", subckt, tmp_path / "runs", cache, DIGEST, refine=False)
     assert results["session"]["from_cache"] is False
     assert results["arcs"][0]["status"] == "measured"
+    (key,) = [session["cache_key"] for session in results["session"]["sessions"]]
     assert [path.name for path in cache.iterdir()] == [f"{key}.json"]
-    again, same_key = characterise(conventions(), CELL, "plain", subckt, tmp_path / "runs", cache, DIGEST)
-    assert same_key == key
+    again = characterise(conventions(), CELL, "plain", subckt, tmp_path / "runs", cache, DIGEST, refine=False)
     assert again["session"]["from_cache"] is True
     assert again["arcs"] == results["arcs"]

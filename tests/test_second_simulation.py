@@ -70,10 +70,10 @@ def measured(conventions, recovery_table, tmp_path_factory):
     )
     session = Session(tmp_path_factory.mktemp("session") / "run", deck, kit.spinit_path())
     try:
-        characterisation = Characterisation(session, conventions, structure, waveforms, vdd)
+        characterisation = Characterisation(session, structure, waveforms, vdd)
         (arc,) = arcs.control_arcs(structure, "recovery_rising", "RESET_B", recovery_table["degrade_pct"])
         prediction = recovery_table["shipped"][0][0]
-        result = characterisation.point(arc, SLEW, SLEW, prediction, None, 20 * PS)
+        result = characterisation.state(arc, SLEW, SLEW, prediction, None, 20 * PS)
         session.close()
     except BaseException:
         session.abort()

@@ -16,11 +16,31 @@ library ("ebpulse__tt_025C_1v80") {
         temperature : 25.0000000000;
         tree_type : "balanced_tree";
     }
+    lu_table_template ("ebpulse_constraint_12x3") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
+        index_2("1, 2, 3");
+    }
     lu_table_template ("ebpulse_constraint_3x3") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
         index_1("1, 2, 3");
         index_2("1, 2, 3");
+    }
+    lu_table_template ("ebpulse_constraint_4x6") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4");
+        index_2("1, 2, 3, 4, 5, 6");
+    }
+    lu_table_template ("ebpulse_constraint_6") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6");
+    }
+    lu_table_template ("ebpulse_constraint_7") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7");
     }
     lu_table_template ("driver_waveform_template") {
         variable_1 : "input_net_transition";
@@ -99,6 +119,20 @@ library ("ebpulse__tt_025C_1v80") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.0020652722;
+            timing () {
+                related_pin : "CLK";
+                related_output_pin : "Q";
+                timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10.0000000000;
+                rise_constraint ("ebpulse_constraint_6") {
+                    index_1("0.0100000000, 0.0951328125, 0.1057031250, 0.1162734375, 0.5000000000, 1.5000000000");
+                    values("0.1596361432, 0.1716469677, 0.1761718750, 0.1937890625, 0.8333333333, 2.5000000000");
+                }
+                fall_constraint ("ebpulse_constraint_7") {
+                    index_1("0.0100000000, 0.0900341797, 0.1700683594, 0.1889648437, 0.2078613281, 0.5000000000, 1.5000000000");
+                    values("0.2373045000, 0.2555804566, 0.3005294309, 0.3149414062, 0.3464355469, 0.8333333333, 2.5000000000");
+                }
+            }
         }
         pin ("D") {
             capacitance : 0.0021474944;
@@ -128,12 +162,21 @@ library ("ebpulse__tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
                 violation_delay_degrade_pct : 10.0000000000;
-                rise_constraint ("ebpulse_constraint_3x3") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                rise_constraint ("ebpulse_constraint_12x3") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.5625000000, 0.6250000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.3750000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("-0.2022871188, -0.0651224438, 0.2640144488", \
-                        "-0.3435534000, -0.2228437781, 0.0526430140", \
-                        "-0.4465579375, -0.3349791562, -0.0919157953");
+                        "-0.2517204016, -0.1212187356, 0.1862841638", \
+                        "-0.2914062766, -0.1655465746, 0.1277202505", \
+                        "-0.3203316341, -0.1977762516, 0.0848764600", \
+                        "-0.3435534000, -0.2228437781, 0.0550844202", \
+                        "-0.3542642591, -0.2349295715, 0.0364695958", \
+                        "-0.3637251182, -0.2451403648, 0.0234797715", \
+                        "-0.3807718364, -0.2636146795, 0.0004169197", \
+                        "-0.4079312359, -0.2933664183, -0.0382147807", \
+                        "-0.4294320867, -0.3164484839, -0.0682872343", \
+                        "-0.4383075121, -0.3263388201, -0.0808144054", \
+                        "-0.4465579375, -0.3349791562, -0.0845915765");
                 }
             }
             timing () {
@@ -145,6 +188,16 @@ library ("ebpulse__tt_025C_1v80") {
                     values("0.2770098000, 0.4212806000, 0.6985222908", \
                         "0.4031686000, 0.5449688000, 0.8155241242", \
                         "0.4997669000, 0.6360593000, 0.8990338778");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                related_output_pin : "Q";
+                timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10.0000000000;
+                fall_constraint ("ebpulse_constraint_6") {
+                    index_1("0.0100000000, 0.2510332031, 0.2789257813, 0.3068183594, 0.5000000000, 1.5000000000");
+                    values("0.2968496654, 0.4451883427, 0.4648763021, 0.5113639323, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -186,6 +239,20 @@ library ("ebpulse__tt_025C_1v80") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.0020652722;
+            timing () {
+                related_pin : "CLK";
+                related_output_pin : "Q";
+                timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10.0000000000;
+                rise_constraint ("ebpulse_constraint_6") {
+                    index_1("0.0100000000, 0.1097753906, 0.1219726563, 0.1341699219, 0.5000000000, 1.5000000000");
+                    values("0.1948240924, 0.2005244391, 0.2032877604, 0.2236165365, 0.8333333333, 2.5000000000");
+                }
+                fall_constraint ("ebpulse_constraint_7") {
+                    index_1("0.0100000000, 0.0896035156, 0.1692070312, 0.1880078125, 0.2068085937, 0.5000000000, 1.5000000000");
+                    values("0.2341795000, 0.2534789842, 0.2991882887, 0.3133463542, 0.3446809896, 0.8333333333, 2.5000000000");
+                }
+            }
         }
         pin ("D") {
             capacitance : 0.0021474917;
@@ -213,18 +280,6 @@ library ("ebpulse__tt_025C_1v80") {
             rise_capacitance : 0.0037863667;
             timing () {
                 related_pin : "CLK";
-                timing_type : "recovery_rising";
-                violation_delay_degrade_pct : 10.0000000000;
-                rise_constraint ("ebpulse_constraint_3x3") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.2069062875, -0.0559036031, 0.3604292030", \
-                        "-0.3469420969, -0.2111640937, 0.1559924656", \
-                        "-0.4488626469, -0.3219908719, 0.0151635398");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
                 timing_type : "removal_rising";
                 rise_constraint ("ebpulse_constraint_3x3") {
                     index_1("0.0100000000, 0.5000000000, 1.5000000000");
@@ -232,6 +287,16 @@ library ("ebpulse__tt_025C_1v80") {
                     values("0.2760723000, 0.4215931000, 0.6986789026", \
                         "0.4022018000, 0.5452813000, 0.8157624642", \
                         "0.4988294000, 0.6363718000, 0.8993405005");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                related_output_pin : "Q";
+                timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10.0000000000;
+                fall_constraint ("ebpulse_constraint_6") {
+                    index_1("0.0100000000, 0.3638671875, 0.4042968750, 0.4447265625, 0.5000000000, 1.5000000000");
+                    values("0.3433931400, 0.6364257518, 0.6738281250, 0.7412109375, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -273,6 +338,20 @@ library ("ebpulse__tt_025C_1v80") {
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.0020561278;
+            timing () {
+                related_pin : "CLK";
+                related_output_pin : "Q";
+                timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10.0000000000;
+                rise_constraint ("ebpulse_constraint_6") {
+                    index_1("0.0100000000, 0.1847109375, 0.2052343750, 0.2257578125, 0.5000000000, 1.5000000000");
+                    values("0.3458764134, 0.3409417726, 0.3420572917, 0.3762630208, 0.8333333333, 2.5000000000");
+                }
+                fall_constraint ("ebpulse_constraint_7") {
+                    index_1("0.0100000000, 0.0861582031, 0.1623164062, 0.1803515625, 0.1983867187, 0.5000000000, 1.5000000000");
+                    values("0.2208364000, 0.2397706117, 0.2863385378, 0.3005859375, 0.3306445312, 0.8333333333, 2.5000000000");
+                }
+            }
         }
         pin ("D") {
             capacitance : 0.0024720972;
@@ -302,23 +381,35 @@ library ("ebpulse__tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
                 violation_delay_degrade_pct : 10.0000000000;
-                rise_constraint ("ebpulse_constraint_3x3") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.1398359000, -0.0931888000, -0.1115927398", \
-                        "-0.2718151000, -0.2230391000, -0.2414290534", \
-                        "-0.3633939000, -0.3136510000, -0.3287473049");
+                rise_constraint ("ebpulse_constraint_4x6") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.1398359000, -0.1145571613, -0.1030284227, -0.0931888000, -0.0952032699, -0.1115927398", \
+                        "-0.2233539875, -0.1972454369, -0.1859657717, -0.1753596930, -0.1776779633, -0.1942619551", \
+                        "-0.2718151000, -0.2457650063, -0.2340899125, -0.2230391000, -0.2247340767, -0.2414290534", \
+                        "-0.3633939000, -0.3377891961, -0.3253094922, -0.3136510000, -0.3136991525, -0.3287473049");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "removal_rising";
-                rise_constraint ("ebpulse_constraint_3x3") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1600176000, 0.1188783000, 0.1441186574", \
-                        "0.2870846000, 0.2438164000, 0.2669552876", \
-                        "0.3761927000, 0.3319870000, 0.3519733415");
+                rise_constraint ("ebpulse_constraint_4x6") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.1600176000, 0.1348583586, 0.1259491172, 0.1188783000, 0.1249359787, 0.1441186574", \
+                        "0.2404271859, 0.2146831691, 0.2051787708, 0.1979406914, 0.2031356980, 0.2223310430", \
+                        "0.2870846000, 0.2620068938, 0.2519291875, 0.2438164000, 0.2485108438, 0.2669552876", \
+                        "0.3761927000, 0.3515646699, 0.3413116398, 0.3319870000, 0.3351051708, 0.3519733415");
+                }
+            }
+            timing () {
+                related_pin : "SET_B";
+                related_output_pin : "Q";
+                timing_type : "min_pulse_width";
+                violation_delay_degrade_pct : 10.0000000000;
+                fall_constraint ("ebpulse_constraint_6") {
+                    index_1("0.0100000000, 0.3061582031, 0.3401757812, 0.3741933594, 0.5000000000, 1.5000000000");
+                    values("0.2421252005, 0.5333886719, 0.5669596354, 0.6236555990, 0.8333333333, 2.5000000000");
                 }
             }
         }

@@ -1,0 +1,103 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from ebpulse import tables
+
+
+class UnseenError(Exception):
+    pass
+
+
+def table_label(results, arc):
+    return f"{results['cell']} {arc['pin']} {arc['timing_type']} {arc['table']}"
+
+
+def judge(results):
+    """Each table of one results file: its worst miss at the drawn points and whether it may be written."""
+    lines = []
+    for arc in results["arcs"]:
+        label = table_label(results, arc)
+        unseen = arc.get("unseen")
+        if arc["status"] == "measured":
+            if unseen is None or "points" not in unseen:
+                raise UnseenError(f"{label} is written but was never checked at unseen points")
+            # the check is done again here on the written grid, so a table changed after the session fails
+            again = tables.check(
+                arc["index_1_seconds"],
+                arc["index_2_seconds"],
+                arc["values_seconds"],
+                [(point["x"], point["y"], point["direct"]) for point in unseen["points"]],
+            )
+            lines.append({"table": label, "status": "written", "passed": again["passed"], "worst": again["worst"]})
+        elif arc["status"] == "excluded":
+            lines.append({"table": label, "status": "left out", "passed": True, "worst": (unseen or {}).get("worst"),
+                          "reason": arc["reason"]})
+        else:
+            lines.append({"table": label, "status": arc["status"], "passed": True, "worst": None, "reason": arc["reason"]})
+    return lines
+
+
+def describe(line):
+    worst = line["worst"]
+    if worst is None:
+        figure = "no unseen point"
+    else:
+        at = f"{worst['x'] * 1e12:.1f} ps" + ("" if worst["y"] is None else f", {worst['y'] * 1e12:.1f} ps")
+        figure = (
+            f"worst {worst['miss'] * 1e12:+.2f} ps against {worst['bound'] * 1e12:.2f} ps at slews {at}"
+        )
+    verdict = "pass" if line["passed"] else "FAIL"
+    text = f"{verdict}  {line['table']}: {line['status']}, {figure}"
+    if line.get("reason"):
+        text += f" ({line['reason']})"
+    return text
+
+
+def markdown(all_lines, source):
+    rows = [
+        "# Unseen-point check",
+        "",
+        f"Four points off the grid of each table, drawn with a fixed seed, measured directly by the same search "
+        f"and compared with the bilinear interpolation of the written table ({source}). The bound is 5 % of the "
+        f"direct result or 2 ps, whichever is larger.",
+        "",
+        "| table | status | worst miss (ps) | bound there (ps) |",
+        "|---|---|---|---|",
+    ]
+    for line in all_lines:
+        worst = line["worst"]
+        miss = "" if worst is None else f"{worst['miss'] * 1e12:+.2f}"
+        limit = "" if worst is None else f"{worst['bound'] * 1e12:.2f}"
+        rows.append(f"| {line['table']} | {line['status']} | {miss} | {limit} |")
+    return "\n".join(rows) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ebpulse.unseen")
+    parser.add_argument("results", nargs="+")
+    parser.add_argument("--output")
+    parser.add_argument("--source", default="make check-unseen")
+    arguments = parser.parse_args(argv)
+    all_lines = []
+    for path in arguments.results:
+        try:
+            results = json.loads(Path(path).read_text())
+            all_lines += judge(results)
+        except (UnseenError, tables.TableError, OSError, KeyError, TypeError, ValueError) as error:
+            print(f"ebpulse.unseen: {path}: {error!s}", file=sys.stderr)
+            return 1
+    for line in all_lines:
+        print(describe(line))
+    if arguments.output:
+        Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.output).write_text(markdown(all_lines, arguments.source))
+    if not all_lines:
+        print("ebpulse.unseen: no table to check", file=sys.stderr)
+        return 1
+    return 0 if all(line["passed"] for line in all_lines) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,182 @@
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ebpulse import arcs, kit, search
+from ebpulse.characterise import LOAD_FARADS, Characterisation, arcs_for, plan
+from ebpulse.decks import Waveforms, cell_from_structure, render_session
+from ebpulse.netlist import ports, subckt_text
+from ebpulse.runner import Session
+
+pytestmark = pytest.mark.ngspice
+
+CASES = Path(__file__).parent / "cases" / "pulse"
+CELL = "sky130_fd_sc_hd__dfrtp_1"
+PS = 1e-12
+NS = 1e-9
+SLEW = 0.01 * NS
+WIDER = 2 * NS
+# a finer step than the search's, so that the direct transients do not share its time grid
+STEP = "1p"
+SUPPLY_NODES = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr"}
+RELEASE_START = 0.3 * NS
+PULSE_START = RELEASE_START + 1 * NS
+SAMPLE_AFTER = 2 * NS
+
+
+@pytest.fixture(scope="module")
+def conventions():
+    return json.loads((CASES / "conventions_dfrtp_1_pulse.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def low_pulse(conventions):
+    specs = [spec for spec in plan(conventions, CELL) if spec["pin"] == "CLK" and spec["table"] == "fall_constraint"]
+    assert len(specs) == 1
+    spec = specs[0]
+    assert spec["kind"] == "pulse" and spec["high"] is False
+    assert spec["index_1"][0] == pytest.approx(SLEW)
+    assert spec["degrade_pct"] == 10.0
+    return spec
+
+
+@pytest.fixture(scope="module")
+def measured(conventions, low_pulse, tmp_path_factory):
+    """ebpulse's CLK low pulse of dfrtp_1 at the smallest slew, in the state D=1."""
+    structure = dict(conventions["cells"][CELL], name=CELL)
+    library = conventions["library"]
+    vdd = conventions["voltage"]
+    arc_set = arcs_for(structure, low_pulse)
+    assert arc_set == arcs.pulse_arcs(structure, "CLK", False, low_pulse["degrade_pct"])
+    (arc,) = [arc for arc in arc_set if arc.state == {"D": True}]
+    subckt = subckt_text(kit.spice_path(), CELL)
+    cell = cell_from_structure(CELL, subckt, ports(subckt), structure)
+    waveforms = Waveforms(vdd, library["thresholds"], library["slew_derate_from_library"])
+    deck = render_session(
+        cell,
+        str(kit.models_path()),
+        conventions["process"],
+        conventions["temperature"],
+        vdd,
+        LOAD_FARADS,
+        {pin: False for pin in cell.inputs},
+    )
+    session = Session(tmp_path_factory.mktemp("session") / "run", deck, kit.spinit_path())
+    try:
+        characterisation = Characterisation(session, structure, waveforms, vdd)
+        # the case ships no values, so the search starts at the full-ramp width as for an unshipped table
+        floor = waveforms.ramp(arcs.Edge(0.0, False, SLEW))
+        result = characterisation.state(arc, SLEW, None, floor, None, 20 * PS)
+        session.close()
+    except BaseException:
+        session.abort()
+        raise
+    assert result["status"] == search.FOUND
+    assert result["criterion"] == "pushout"
+    assert not result["ramp_limited"]
+    return result
+
+
+# the test's own deck, where RESET_B is released with CLK high before one low pulse on CLK with D high
+
+
+def low_pulse_points(width, ramp, vdd, stop):
+    fall_middle = PULSE_START + ramp / 2
+    rise_middle = fall_middle + width
+    points = [
+        (0.0, vdd),
+        (fall_middle - ramp / 2, vdd),
+        (fall_middle + ramp / 2, 0.0),
+        (rise_middle - ramp / 2, 0.0),
+        (rise_middle + ramp / 2, vdd),
+        (stop + NS, vdd),
+    ]
+    return " ".join(f"{time:.9e} {level}" for time, level in points), rise_middle
+
+
+def direct_transients(folder, conventions, widths):
+    """Final Q and CLK-rise-to-Q delay of one low pulse per width, all in one ngspice batch run."""
+    thresholds = conventions["library"]["thresholds"]
+    for sense in ("rise", "fall"):
+        assert thresholds[f"slew_lower_threshold_pct_{sense}"] == 20.0
+        assert thresholds[f"slew_upper_threshold_pct_{sense}"] == 80.0
+        assert thresholds[f"input_threshold_pct_{sense}"] == 50.0
+    assert conventions["library"]["slew_derate_from_library"] == 1.0
+    vdd = conventions["voltage"]
+    ramp = SLEW / 0.6
+    trials = []
+    for width in widths:
+        sample = PULSE_START + ramp + width + ramp / 2 + SAMPLE_AFTER
+        stop = sample + 0.05 * NS
+        points, rise_middle = low_pulse_points(width, ramp, vdd, stop)
+        trials.append((points, rise_middle, sample, stop))
+    subckt = subckt_text(kit.spice_path(), CELL)
+    nodes = " ".join(SUPPLY_NODES.get(port, port.lower()) for port in ports(subckt))
+    release = f"0 0 {RELEASE_START:.9e} 0 {RELEASE_START + ramp:.9e} {vdd} {trials[-1][3] + NS:.9e} {vdd}"
+    lines = [
+        f"minimum low pulse of {CELL} on CLK by direct transients",
+        f'.lib "{kit.models_path()}" {conventions["process"]}',
+        f".temp {conventions['temperature']}",
+        subckt,
+        f"vpower vpwr 0 {vdd}",
+        f"vclk clk 0 pwl({trials[0][0]})",
+        f"vd d 0 {vdd}",
+        f"vreset_b reset_b 0 pwl({release})",
+        f"xdut {nodes} {CELL}",
+        f"cload q 0 {LOAD_FARADS}",
+        ".control",
+        "save q",
+    ]
+    for index, (points, _, sample, stop) in enumerate(trials):
+        lines += [
+            f"alter @vclk[pwl] = [ {points} ]",
+            f"tran {STEP} {stop:.9e}",
+            f"meas tran final{index} find v(q) at={sample:.9e}",
+            f"meas tran cross{index} when v(q)={vdd / 2} rise=1 td={PULSE_START:.9e}",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    folder.mkdir()
+    (folder / "direct.sp").write_text("\n".join(lines) + "\n")
+    shutil.copyfile(kit.spinit_path(), folder / ".spiceinit")
+    run = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "direct.out").write_text(run.stdout + run.stderr)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    printed = dict(re.findall(r"^((?:final|cross)\d+)\s+=\s+(\S+)", run.stdout, re.MULTILINE))
+    results = []
+    for index, (_, rise_middle, _, _) in enumerate(trials):
+        assert f"final{index}" in printed, f"no final{index} in {folder / 'direct.out'}"
+        cross = printed.get(f"cross{index}")
+        results.append((float(printed[f"final{index}"]), None if cross is None else float(cross) - rise_middle))
+    return results
+
+
+def passes(final, delay, reference, vdd, degrade_pct):
+    at_rail = abs(final - vdd) < 0.1 * vdd
+    return at_rail and delay is not None and delay <= (1 + degrade_pct / 100) * reference
+
+
+@pytest.fixture(scope="module")
+def direct(measured, conventions, tmp_path_factory):
+    value = measured["value"]
+    widths = {"narrower": value - PS, "wider": value + PS, "reference": SLEW / 0.6 + WIDER}
+    results = direct_transients(tmp_path_factory.mktemp("direct") / "run", conventions, list(widths.values()))
+    return dict(zip(widths, results))
+
+
+def test_low_pulse_width_against_direct_transients(direct, conventions, low_pulse):
+    vdd = conventions["voltage"]
+    final, reference = direct["reference"]
+    assert abs(final - vdd) < 0.1 * vdd
+    assert reference is not None and reference > 0
+    degrade = low_pulse["degrade_pct"]
+    assert not passes(*direct["narrower"], reference, vdd, degrade)
+    assert passes(*direct["wider"], reference, vdd, degrade)
+
+
+def test_reference_delay_matches_the_direct_wide_pulse(measured, direct):
+    assert measured["reference_delay"] == pytest.approx(direct["reference"][1], abs=1 * PS)

@@ -1,0 +1,195 @@
+import json
+
+import pytest
+
+from ebpulse import tables
+from ebpulse.unseen import UnseenError, judge, main
+
+PS = 1e-12
+NS = 1e-9
+INDEX = [0.01 * NS, 0.5 * NS, 1.5 * NS]
+CELL = "sky130_fd_sc_hd__dfrtp_1"
+# one row that is small at the fast slews and large at the slowest one
+PULSE_VALUES = [[20 * PS, 22 * PS, 420 * PS]]
+RECOVERY_VALUES = [[-150 * PS, -140 * PS, -120 * PS], [-100 * PS, -90 * PS, -70 * PS], [20 * PS, 30 * PS, 50 * PS]]
+
+
+def direct_for(index_1, index_2, values, x, y, miss):
+    return tables.interpolate(index_1, index_2, values, x, y) - miss
+
+
+def pulse_points(order=1):
+    # the 8 ps miss has the smaller ratio against its 10.65 ps bound, so the 1.8 ps miss against 2 ps is the worst
+    points = [
+        (0.25 * NS, None, direct_for(INDEX, None, PULSE_VALUES, 0.25 * NS, None, 1.8 * PS)),
+        (1.0 * NS, None, direct_for(INDEX, None, PULSE_VALUES, 1.0 * NS, None, 8 * PS)),
+        (1.2 * NS, None, direct_for(INDEX, None, PULSE_VALUES, 1.2 * NS, None, 0.5 * PS)),
+        (1.4 * NS, None, direct_for(INDEX, None, PULSE_VALUES, 1.4 * NS, None, -3 * PS)),
+    ]
+    return points[::order]
+
+
+def recovery_points():
+    draws = [(1.2 * NS, 0.3 * NS), (0.2 * NS, 1.1 * NS), (0.7 * NS, 0.7 * NS), (0.05 * NS, 0.05 * NS)]
+    return [(x, y, direct_for(INDEX, INDEX, RECOVERY_VALUES, x, y, 1 * PS)) for x, y in draws]
+
+
+def arc(pin, table, index_2, values, points, status="measured", reason=None):
+    return {
+        "pin": pin,
+        "related_pin": "CLK" if pin == "RESET_B" else pin,
+        "timing_type": "recovery_rising" if index_2 is not None else "min_pulse_width",
+        "table": table,
+        "status": status,
+        "reason": reason,
+        "index_1_seconds": INDEX,
+        "index_2_seconds": index_2,
+        "values_seconds": values,
+        "unseen": None if points is None else tables.check(INDEX, index_2, values, points),
+    }
+
+
+def pulse_arc(order=1, **changes):
+    return dict(arc("CLK", "fall_constraint", None, PULSE_VALUES, pulse_points(order)), **changes)
+
+
+def recovery_arc(**changes):
+    return dict(arc("RESET_B", "rise_constraint", INDEX, RECOVERY_VALUES, recovery_points()), **changes)
+
+
+def results(*arcs):
+    return {"cell": CELL, "corner": "tt_025C_1v80", "netlist": "plain", "arcs": list(arcs)}
+
+
+def write(folder, name, content):
+    path = folder / name
+    path.write_text(content if isinstance(content, str) else json.dumps(content))
+    return str(path)
+
+
+# judge
+
+
+def test_written_tables_that_pass_their_unseen_points():
+    lines = judge(results(pulse_arc(), recovery_arc()))
+    assert [(line["table"], line["status"], line["passed"]) for line in lines] == [
+        (f"{CELL} CLK min_pulse_width fall_constraint", "written", True),
+        (f"{CELL} RESET_B recovery_rising rise_constraint", "written", True),
+    ]
+
+
+def test_values_changed_after_the_check_fail():
+    changed = [row[:] for row in RECOVERY_VALUES]
+    # (1.2 ns, 0.3 ns) lies between index_1 0.5 and 1.5 ns and index_2 0.01 and 0.5 ns
+    changed[2][0] += 20 * PS
+    table = recovery_arc(values_seconds=changed)
+    assert table["unseen"]["passed"] is True
+    (line,) = judge(results(table))
+    assert line["passed"] is False
+    assert line["worst"]["x"] == 1.2 * NS and line["worst"]["y"] == 0.3 * NS
+    assert line["worst"]["miss"] > line["worst"]["bound"]
+
+
+def test_written_table_without_unseen_record_fails():
+    with pytest.raises(UnseenError, match=f"{CELL} CLK min_pulse_width fall_constraint is written but was never checked"):
+        judge(results(pulse_arc(unseen=None)))
+
+
+def test_written_table_with_a_failed_unseen_search_only_fails():
+    unseen = {"passed": False, "failed_points": [{"x": 1.0 * NS, "y": None, "status": "non_monotonic"}]}
+    with pytest.raises(UnseenError, match="never checked"):
+        judge(results(pulse_arc(unseen=unseen)))
+
+
+def test_excluded_table_is_left_out_and_does_not_fail():
+    missed = arc("CLK", "fall_constraint", None, PULSE_VALUES, [(1.0 * NS, None, 150 * PS)])
+    assert missed["unseen"]["passed"] is False
+    reason = "unseen-point check missed: +71.0 ps against a bound of 7.5 ps"
+    (line,) = judge(results(dict(missed, status="excluded", reason=reason)))
+    assert line["status"] == "left out"
+    assert line["passed"] is True
+    assert line["reason"] == reason
+    assert line["worst"]["miss"] == pytest.approx(71 * PS)
+
+
+def test_unconstrained_table_is_listed_and_does_not_fail():
+    table = pulse_arc(status="unconstrained", reason="the pulse works at the full-ramp width at every slew", unseen=None)
+    (line,) = judge(results(table))
+    assert line["status"] == "unconstrained" and line["passed"] is True and line["worst"] is None
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["worst first", "worst second"])
+def test_worst_is_the_largest_ratio(order):
+    (line,) = judge(results(pulse_arc(order)))
+    assert line["passed"] is True
+    assert line["worst"]["x"] == 0.25 * NS
+    assert line["worst"]["miss"] == pytest.approx(1.8 * PS)
+    assert line["worst"]["bound"] == tables.ABSOLUTE_BOUND
+
+
+# main
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["worst first", "worst second"])
+def test_main_prints_the_worst_ratio(tmp_path, capsys, order):
+    path = write(tmp_path, "dfrtp_1.json", results(pulse_arc(order)))
+    assert main([path]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == [
+        f"pass  {CELL} CLK min_pulse_width fall_constraint: written, worst +1.80 ps against 2.00 ps at slews 250.0 ps"
+    ]
+
+
+def test_main_passes_written_and_left_out_tables(tmp_path, capsys):
+    missed = arc("CLK", "fall_constraint", None, PULSE_VALUES, [(1.0 * NS, None, 150 * PS)])
+    path = write(tmp_path, "dfrtp_1.json", results(recovery_arc(), dict(missed, status="excluded", reason="missed")))
+    report = tmp_path / "reports" / "unseen.md"
+    assert main([path, "--output", str(report)]) == 0
+    printed = capsys.readouterr().out
+    assert "left out" in printed
+    assert "| sky130_fd_sc_hd__dfrtp_1 RESET_B recovery_rising rise_constraint | written |" in report.read_text()
+
+
+def test_main_fails_when_one_written_table_misses(tmp_path, capsys):
+    changed = [row[:] for row in RECOVERY_VALUES]
+    changed[2][0] += 20 * PS
+    good = write(tmp_path, "dfstp_2.json", dict(results(pulse_arc()), cell="sky130_fd_sc_hd__dfstp_2"))
+    bad = write(tmp_path, "dfrtp_1.json", results(recovery_arc(values_seconds=changed)))
+    assert main([good, bad]) == 1
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0].startswith("pass  sky130_fd_sc_hd__dfstp_2")
+    assert printed[1].startswith(f"FAIL  {CELL} RESET_B recovery_rising rise_constraint: written, worst +")
+
+
+def test_main_fails_on_a_missing_results_file(tmp_path, capsys):
+    assert main([str(tmp_path / "nokit" / "dfrtp_1.json")]) == 1
+    assert "dfrtp_1.json" in capsys.readouterr().err
+
+
+GARBLED = {
+    "empty file": "",
+    "truncated": '{"cell": "sky130_fd_sc_hd__dfrtp_1", "arcs": [',
+    "not json": "ebpulse results\n",
+    "no arcs": json.dumps({"cell": CELL}),
+    "value not a number": json.dumps(results(pulse_arc(values_seconds=[[20 * PS, "22e-12", 420 * PS]]))),
+}
+
+
+@pytest.mark.parametrize("content", GARBLED.values(), ids=GARBLED.keys())
+def test_main_fails_on_a_garbled_results_file(tmp_path, capsys, content):
+    path = write(tmp_path, "dfrtp_1.json", content)
+    assert main([path]) == 1
+    assert capsys.readouterr().err.startswith("ebpulse.unseen: ")
+
+
+@pytest.mark.parametrize("content", GARBLED.values(), ids=GARBLED.keys())
+def test_garbled_results_file_is_named_in_the_error(tmp_path, capsys, content):
+    path = write(tmp_path, "dfrtp_1.json", content)
+    assert main([path]) == 1
+    assert path in capsys.readouterr().err
+
+
+def test_main_fails_on_an_empty_set_of_tables(tmp_path, capsys):
+    path = write(tmp_path, "dfrtp_1.json", results())
+    assert main([path]) == 1
+    assert "no table to check" in capsys.readouterr().err

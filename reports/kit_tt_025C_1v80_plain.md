@@ -4,14 +4,27 @@ The error of an entry is the measured value minus the shipped one at the same in
 
 | cell | pin | arc | table | criterion | status | entries | median error (%) | worst error (ps) |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | RESET_B | recovery_rising against CLK | rise_constraint | pushout | measured | 9 | 76.7 | +350.0 |
+| sky130_fd_sc_hd__dfrtp_1 | CLK | min_pulse_width against CLK | fall_constraint | pushout | measured | 3 | 0.0 | -82.3 |
+| sky130_fd_sc_hd__dfrtp_1 | CLK | min_pulse_width against CLK | rise_constraint | pushout | measured | 3 | 0.0 | -76.2 |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B | recovery_rising against CLK | rise_constraint | pushout | measured | 9 | 76.7 | +350.4 |
 | sky130_fd_sc_hd__dfrtp_1 | RESET_B | removal_rising against CLK | rise_constraint | passfail | measured | 9 | 28.4 | -263.3 |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B | min_pulse_width against RESET_B | fall_constraint | pushout | measured | 3 | 0.0 | +4.9 |
+| sky130_fd_sc_hd__dfstp_2 | CLK | min_pulse_width against CLK | fall_constraint | pushout | measured | 3 | 0.0 | -79.8 |
+| sky130_fd_sc_hd__dfstp_2 | CLK | min_pulse_width against CLK | rise_constraint | pushout | measured | 3 | 0.0 | -129.0 |
 | sky130_fd_sc_hd__dfstp_2 | SET_B | recovery_rising against CLK | rise_constraint | pushout | measured | 9 | 50.3 | +215.0 |
 | sky130_fd_sc_hd__dfstp_2 | SET_B | removal_rising against CLK | rise_constraint | passfail | measured | 9 | 48.7 | -219.4 |
+| sky130_fd_sc_hd__dfstp_2 | SET_B | min_pulse_width against SET_B | fall_constraint | pushout | measured | 3 | 0.0 | -63.2 |
 
 | cell | simulations | wall time (s) |
 |---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | 571 | 83.1 |
-| sky130_fd_sc_hd__dfstp_2 | 501 | 94.4 |
+| sky130_fd_sc_hd__dfrtp_1 | 955 | 145.7 |
+| sky130_fd_sc_hd__dfstp_2 | 900 | 171.0 |
 
-Median over all 36 entries: 49.4 %.
+Senses that get no Liberty arc:
+
+| cell | pin | arc | table | status | reason |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B | min_pulse_width | rise_constraint | unconstrained | the pulse works at the full-ramp width at every slew |
+| sky130_fd_sc_hd__dfstp_2 | SET_B | min_pulse_width | rise_constraint | unconstrained | the pulse works at the full-ramp width at every slew |
+
+Median over all 54 entries: 40.9 %.
