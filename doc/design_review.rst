@@ -83,7 +83,7 @@ Cases of the second reading
      - Setup and hold stand on the pending list.
    * - C2
      - One Liberty value covers several cell states, and nothing took the worst.
-     - Fixed for the arcs that are built. Recovery and removal measure every state of the data pins that steers the capture. A CLK pulse is measured with D at 0 and at 1, and an asserting RESET_B or SET_B pulse with CLK low and with CLK high. The largest value of each point is written. On the extracted dfrtp_1 the RESET_B low pulse at 0.01 ns slew needs 180 ps with CLK low and 297 ps with CLK high. Setup and hold are not built yet.
+     - Fixed for the arcs that are built. Recovery and removal measure every state of the data pins that steers the capture. A CLK pulse is measured with D at 0 and at 1, and an asserting RESET_B or SET_B pulse with CLK low and with CLK high. The largest value of each point is written. On the extracted dfrtp_1 the RESET_B low pulse at 0.01 ns slew needs 180 ps with CLK low and 297 ps with CLK high (``make qa``, the states of that point in ``build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__dfrtp_1.json``). Setup and hold are not built yet.
      - The ``states`` of each point in the results file. ``tests/test_pulse.py`` (the larger of two states in both orders).
    * - C3
      - The latch's removal and hold criterion passes on both sides of the failing band.
@@ -92,7 +92,7 @@ Cases of the second reading
    * - C4
      - A glitch on Q between two sampled times passed the removal check.
      - Fixed. Removal requires the final value and the highest and lowest value of Q over the whole interval from before the first edge to the sample time within 10 % of VDD of the asserted level.
-     - The removal arcs items of ``signoff/extracted.toml``.
+     - ``tests/test_arcs.py`` (a removal whose final value is right but whose highest or lowest value strays past the band, just inside and just outside it). The release pulse of a control is judged the same way.
    * - C5
      - SDF for a design used stated slews instead of each instance's slews.
      - Not built yet. The design SDF is to look each check up at the instance's own slews from OpenSTA.

@@ -106,7 +106,7 @@ Search
 
 A point passes at and above its boundary. Its search starts from a prediction. The first point of a table row is the shipped entry moved by the distance that the first point of the row before showed, and the next points follow the slope of the two measured points before them on the row. Five swept times are scanned over a window of the larger of 20 ps and half the last step. Exactly one change from fail to pass is bisected until the bracket is at most 0.5 ps wide, and the value is the passing end. A window with no change is shifted once toward the side that it points to, then widened to 2 ns and to 8 ns. Two changes, or one from pass to fail, stop the point as non-monotonic, and a window that passes or fails everywhere stops it as unconstrained or not working. Each criterion of a point may use 40 simulations, counted. None of these outcomes yields a number, and a table with such a point is left out of the written library.
 
-The push-out search starts from the pass-fail result and uses one reference run for each point, with the release 2 ns further ahead or the pulse 2 ns wider than its ramp.
+The push-out search starts from the pass-fail result and uses one reference run for each point: the release 2 ns plus both full ramps ahead of the clock edge, or the pulse 2 ns wider than its full ramp. The reference depends only on the slews, so every point of a table is pushed out against the same delay. Where the delay grows slowly with the swept time, a small change of the reference would move the result by several ps.
 
 Refinement and unseen points
 ----------------------------

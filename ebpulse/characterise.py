@@ -221,7 +221,14 @@ class Characterisation:
             floor = self.waveforms.ramp(arcs.Edge(0.0, arc.high, related_slew))
             floor_passes, floor_delay = self.trial(arc, floor, related_slew, None)
         if arc.has_pushout:
-            far = (floor if floor is not None else prediction) + arcs.FAR_AHEAD
+            # the reference sits at a fixed place for each pair of slews, so that every point of a table
+            # is pushed out against the same delay
+            if floor is not None:
+                far = floor + arcs.FAR_AHEAD
+            else:
+                far = arcs.FAR_AHEAD + sum(
+                    self.waveforms.ramp(arcs.Edge(0.0, True, slew)) for slew in (related_slew, constrained_slew)
+                )
             passed, reference = self.trial(arc, far, related_slew, constrained_slew)
             if not passed or reference is None or reference <= 0:
                 return dict(record, status="no_reference", value=None, criterion="pushout")
@@ -336,7 +343,6 @@ def row_predictions(spec, row, shift):
 def measure_grid(characterisation, spec, arc_set, known):
     """Round 0: every point of the shipped grid, a table row at a time."""
     index_1, index_2 = spec["index_1"], spec["index_2"]
-    columns = index_2 if index_2 is not None else [None]
     shift = 0.0
     offset = 20 * search.PS
     for row, x in enumerate(index_1 if index_2 is not None else [None]):
@@ -704,8 +710,9 @@ def assemble(spec, state, refined):
         worst = state["unseen"].get("worst")
         if worst:
             reason = (
-                f"unseen-point check missed: {worst['miss'] * 1e12:+.1f} ps against a bound of "
-                f"{worst['bound'] * 1e12:.1f} ps"
+                f"unseen-point check missed: {worst['miss'] * 1e12:+.2f} ps against a bound of "
+                f"{worst['bound'] * 1e12:.2f} ps at slews {worst['x'] * 1e12:.1f} ps"
+                + ("" if worst["y"] is None else f" and {worst['y'] * 1e12:.1f} ps")
             )
         else:
             reason = "unseen-point search failed: " + ", ".join(item["status"] for item in state["unseen"]["failed_points"])

@@ -5,28 +5,12 @@ import pytest
 
 from ebpulse.arcs import ArcError, control_arcs, evaluate, flop
 from ebpulse.decks import Edge, Waveforms
+from tests.cells import HD_THRESHOLDS, pin
 
 NS = 1e-9
 VDD = 1.8
-HD_THRESHOLDS = {
-    "input_threshold_pct_rise": 50.0,
-    "input_threshold_pct_fall": 50.0,
-    "output_threshold_pct_rise": 50.0,
-    "output_threshold_pct_fall": 50.0,
-    "slew_lower_threshold_pct_rise": 20.0,
-    "slew_lower_threshold_pct_fall": 20.0,
-    "slew_upper_threshold_pct_rise": 80.0,
-    "slew_upper_threshold_pct_fall": 80.0,
-}
 WAVEFORMS = Waveforms(VDD, HD_THRESHOLDS, 1.0)
 HALF_RAMP = 0.5 / 0.6 / 2 * NS
-
-
-def pin(name, direction, function=None):
-    attributes = {"direction": direction}
-    if function is not None:
-        attributes["function"] = function
-    return {"name": name, "attributes": attributes, "timing": []}
 
 
 def flop_structure(control_kind="clear", control="!RESET_B", clock="CLK", next_state="D", data=("D",)):

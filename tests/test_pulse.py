@@ -5,33 +5,17 @@ import pytest
 from ebpulse import arcs, search
 from ebpulse.characterise import BEND_CLOSURE, Characterisation, assemble, find_bend
 from ebpulse.decks import Edge, Waveforms
+from tests.cells import HD_THRESHOLDS, pin
 
 PS = 1e-12
 NS = 1e-9
 VDD = 1.8
-HD_THRESHOLDS = {
-    "input_threshold_pct_rise": 50.0,
-    "input_threshold_pct_fall": 50.0,
-    "output_threshold_pct_rise": 50.0,
-    "output_threshold_pct_fall": 50.0,
-    "slew_lower_threshold_pct_rise": 20.0,
-    "slew_lower_threshold_pct_fall": 20.0,
-    "slew_upper_threshold_pct_rise": 80.0,
-    "slew_upper_threshold_pct_fall": 80.0,
-}
 WAVEFORMS = Waveforms(VDD, HD_THRESHOLDS, 1.0)
 DEGRADE = 10.0
 WIDE_DELAY = 300 * PS
 # width over which the delay of the fake cell falls from its push-out bound to the wide-pulse delay
 SETTLING = 50 * PS
 SLEWS = [0.01 * NS, 0.5 * NS, 1.5 * NS]
-
-
-def pin(name, direction, function=None):
-    attributes = {"direction": direction}
-    if function is not None:
-        attributes["function"] = function
-    return {"name": name, "attributes": attributes, "timing": []}
 
 
 DFRTP = {

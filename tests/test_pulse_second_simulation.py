@@ -1,7 +1,4 @@
 import json
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -11,6 +8,7 @@ from ebpulse.characterise import LOAD_FARADS, Characterisation, arcs_for, plan
 from ebpulse.decks import Waveforms, cell_from_structure, render_session
 from ebpulse.netlist import ports, subckt_text
 from ebpulse.runner import Session
+from tests.direct import batch
 
 pytestmark = pytest.mark.ngspice
 
@@ -20,9 +18,6 @@ PS = 1e-12
 NS = 1e-9
 SLEW = 0.01 * NS
 WIDER = 2 * NS
-# a finer step than the search's, so that the direct transients do not share its time grid
-STEP = "1p"
-SUPPLY_NODES = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr"}
 RELEASE_START = 0.3 * NS
 PULSE_START = RELEASE_START + 1 * NS
 SAMPLE_AFTER = 2 * NS
@@ -114,45 +109,15 @@ def direct_transients(folder, conventions, widths):
         stop = sample + 0.05 * NS
         points, rise_middle = low_pulse_points(width, ramp, vdd, stop)
         trials.append((points, rise_middle, sample, stop))
-    subckt = subckt_text(kit.spice_path(), CELL)
-    nodes = " ".join(SUPPLY_NODES.get(port, port.lower()) for port in ports(subckt))
     release = f"0 0 {RELEASE_START:.9e} 0 {RELEASE_START + ramp:.9e} {vdd} {trials[-1][3] + NS:.9e} {vdd}"
-    lines = [
-        f"minimum low pulse of {CELL} on CLK by direct transients",
-        f'.lib "{kit.models_path()}" {conventions["process"]}',
-        f".temp {conventions['temperature']}",
-        subckt,
-        f"vpower vpwr 0 {vdd}",
-        f"vclk clk 0 pwl({trials[0][0]})",
-        f"vd d 0 {vdd}",
-        f"vreset_b reset_b 0 pwl({release})",
-        f"xdut {nodes} {CELL}",
-        f"cload q 0 {LOAD_FARADS}",
-        ".control",
-        "save q",
+    sources = {"clk": f"pwl({trials[0][0]})", "d": f"{vdd}", "reset_b": f"pwl({release})"}
+    runs = [([("clk", points)], stop, sample, "rise", PULSE_START) for points, _, sample, stop in trials]
+    title = f"minimum low pulse of {CELL} on CLK by direct transients"
+    measured = batch(folder, title, conventions, CELL, sources, runs)
+    return [
+        (final, None if cross is None else cross - rise_middle)
+        for (final, cross), (_, rise_middle, _, _) in zip(measured, trials)
     ]
-    for index, (points, _, sample, stop) in enumerate(trials):
-        lines += [
-            f"alter @vclk[pwl] = [ {points} ]",
-            f"tran {STEP} {stop:.9e}",
-            f"meas tran final{index} find v(q) at={sample:.9e}",
-            f"meas tran cross{index} when v(q)={vdd / 2} rise=1 td={PULSE_START:.9e}",
-            "destroy all",
-        ]
-    lines += [".endc", ".end"]
-    folder.mkdir()
-    (folder / "direct.sp").write_text("\n".join(lines) + "\n")
-    shutil.copyfile(kit.spinit_path(), folder / ".spiceinit")
-    run = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "direct.out").write_text(run.stdout + run.stderr)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    printed = dict(re.findall(r"^((?:final|cross)\d+)\s+=\s+(\S+)", run.stdout, re.MULTILINE))
-    results = []
-    for index, (_, rise_middle, _, _) in enumerate(trials):
-        assert f"final{index}" in printed, f"no final{index} in {folder / 'direct.out'}"
-        cross = printed.get(f"cross{index}")
-        results.append((float(printed[f"final{index}"]), None if cross is None else float(cross) - rise_middle))
-    return results
 
 
 def passes(final, delay, reference, vdd, degrade_pct):

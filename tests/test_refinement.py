@@ -3,6 +3,7 @@ import pytest
 from ebpulse import characterise, search, tables
 from ebpulse.characterise import REFINEMENT_ROUNDS, Run, assemble, refinement, unseen_check
 from ebpulse.decks import Waveforms
+from tests.cells import HD_THRESHOLDS
 
 PS = 1e-12
 NS = 1e-9
@@ -11,16 +12,6 @@ CELL = "sky130_fd_sc_hd__dfrtp_1"
 FLAT = 20 * PS
 # the interpolation misses each joined midpoint by this much, against a bound of 2 ps there
 MISS = 3 * PS
-HD_THRESHOLDS = {
-    "input_threshold_pct_rise": 50.0,
-    "input_threshold_pct_fall": 50.0,
-    "output_threshold_pct_rise": 50.0,
-    "output_threshold_pct_fall": 50.0,
-    "slew_lower_threshold_pct_rise": 20.0,
-    "slew_lower_threshold_pct_fall": 20.0,
-    "slew_upper_threshold_pct_rise": 80.0,
-    "slew_upper_threshold_pct_fall": 80.0,
-}
 
 RECOVERY_SPEC = {
     "kind": "control",
@@ -325,8 +316,8 @@ def test_unseen_miss_just_over_the_bound_excludes_the_table(position):
     assert worst == record["points"][2]
     table = assemble(SPECS[position], states[position], True)
     assert table["status"] == "excluded"
-    assert f"{worst['miss'] * 1e12:+.1f} ps" in table["reason"]
-    assert f"bound of {worst['bound'] * 1e12:.1f} ps" in table["reason"]
+    assert f"{worst['miss'] * 1e12:+.2f} ps" in table["reason"]
+    assert f"bound of {worst['bound'] * 1e12:.2f} ps" in table["reason"]
     other = 1 - position
     assert states[other]["unseen"]["passed"] is True
     assert assemble(SPECS[other], states[other], True)["status"] == "measured"

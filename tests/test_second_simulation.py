@@ -1,6 +1,4 @@
 import json
-import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +10,7 @@ from ebpulse.characterise import LOAD_FARADS, Characterisation, plan
 from ebpulse.decks import Waveforms, cell_from_structure, render_session
 from ebpulse.netlist import ports, subckt_text
 from ebpulse.runner import Session
+from tests.direct import batch
 
 pytestmark = pytest.mark.ngspice
 
@@ -22,9 +21,6 @@ PS = 1e-12
 NS = 1e-9
 SLEW = 0.01 * NS
 FAR_AHEAD = 2 * NS
-# a finer step than the search's, so that the direct transients do not share its time grid
-STEP = "1p"
-SUPPLY_NODES = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr"}
 
 
 @pytest.fixture(scope="module")
@@ -105,46 +101,27 @@ def direct_transients(folder, conventions, sweeps):
         clock = 0.3 * NS + ramp / 2 + max(0.0, swept)
         sample = clock + max(0.0, -swept) + ramp / 2 + 1.0 * NS
         trials.append((swept, clock, sample, sample + 0.05 * NS))
-    subckt = subckt_text(kit.spice_path(), CELL)
-    nodes = " ".join(SUPPLY_NODES.get(port, port.lower()) for port in ports(subckt))
     _, clock, _, stop = trials[0]
-    lines = [
-        f"recovery of {CELL} by direct transients",
-        f'.lib "{kit.models_path()}" {conventions["process"]}',
-        f".temp {conventions['temperature']}",
-        subckt,
-        f"vpower vpwr 0 {vdd}",
-        f"vclk clk 0 pwl({rising(clock, ramp, vdd, stop)})",
-        f"vd d 0 {vdd}",
-        f"vreset_b reset_b 0 pwl({rising(clock - sweeps[0], ramp, vdd, stop)})",
-        f"xdut {nodes} {CELL}",
-        f"cload q 0 {LOAD_FARADS}",
-        ".control",
-        "save q",
+    sources = {
+        "clk": f"pwl({rising(clock, ramp, vdd, stop)})",
+        "d": f"{vdd}",
+        "reset_b": f"pwl({rising(clock - sweeps[0], ramp, vdd, stop)})",
+    }
+    runs = [
+        (
+            [("clk", rising(clock, ramp, vdd, stop)), ("reset_b", rising(clock - swept, ramp, vdd, stop))],
+            stop,
+            sample,
+            "rise",
+            0.0,
+        )
+        for swept, clock, sample, stop in trials
     ]
-    for index, (swept, clock, sample, stop) in enumerate(trials):
-        lines += [
-            f"alter @vclk[pwl] = [ {rising(clock, ramp, vdd, stop)} ]",
-            f"alter @vreset_b[pwl] = [ {rising(clock - swept, ramp, vdd, stop)} ]",
-            f"tran {STEP} {stop:.9e}",
-            f"meas tran final{index} find v(q) at={sample:.9e}",
-            f"meas tran cross{index} when v(q)={vdd / 2} rise=1",
-            "destroy all",
-        ]
-    lines += [".endc", ".end"]
-    folder.mkdir()
-    (folder / "direct.sp").write_text("\n".join(lines) + "\n")
-    shutil.copyfile(kit.spinit_path(), folder / ".spiceinit")
-    run = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "direct.out").write_text(run.stdout + run.stderr)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    printed = dict(re.findall(r"^((?:final|cross)\d+)\s+=\s+(\S+)", run.stdout, re.MULTILINE))
-    results = []
-    for index, (_, clock, _, _) in enumerate(trials):
-        assert f"final{index}" in printed, f"no final{index} in {folder / 'direct.out'}"
-        cross = printed.get(f"cross{index}")
-        results.append((float(printed[f"final{index}"]), None if cross is None else float(cross) - clock))
-    return results
+    measured = batch(folder, f"recovery of {CELL} by direct transients", conventions, CELL, sources, runs)
+    return [
+        (final, None if cross is None else cross - clock)
+        for (final, cross), (_, clock, _, _) in zip(measured, trials)
+    ]
 
 
 def passes(final, delay, reference, conventions, degrade_pct):

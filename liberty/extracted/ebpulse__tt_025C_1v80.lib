@@ -16,12 +16,6 @@ library ("ebpulse__tt_025C_1v80") {
         temperature : 25.0000000000;
         tree_type : "balanced_tree";
     }
-    lu_table_template ("ebpulse_constraint_12x3") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
-        index_2("1, 2, 3");
-    }
     lu_table_template ("ebpulse_constraint_3x3") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
@@ -41,6 +35,12 @@ library ("ebpulse__tt_025C_1v80") {
     lu_table_template ("ebpulse_constraint_7") {
         variable_1 : "related_pin_transition";
         index_1("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("ebpulse_constraint_9x3") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_2("1, 2, 3");
     }
     lu_table_template ("driver_waveform_template") {
         variable_1 : "input_net_transition";
@@ -162,20 +162,17 @@ library ("ebpulse__tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
                 violation_delay_degrade_pct : 10.0000000000;
-                rise_constraint ("ebpulse_constraint_12x3") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.5625000000, 0.6250000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.3750000000, 1.5000000000");
+                rise_constraint ("ebpulse_constraint_9x3") {
+                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.6250000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 1.5000000000");
                     values("-0.2022871188, -0.0651224438, 0.2640144488", \
-                        "-0.2517204016, -0.1212187356, 0.1862841638", \
-                        "-0.2914062766, -0.1655465746, 0.1277202505", \
-                        "-0.3203316341, -0.1977762516, 0.0848764600", \
+                        "-0.2914062766, -0.1655465746, 0.1289444498", \
+                        "-0.3203316341, -0.1977762516, 0.0868211517", \
                         "-0.3435534000, -0.2228437781, 0.0550844202", \
-                        "-0.3542642591, -0.2349295715, 0.0364695958", \
-                        "-0.3637251182, -0.2451403648, 0.0234797715", \
-                        "-0.3807718364, -0.2636146795, 0.0004169197", \
-                        "-0.4079312359, -0.2933664183, -0.0382147807", \
-                        "-0.4294320867, -0.3164484839, -0.0682872343", \
-                        "-0.4383075121, -0.3263388201, -0.0808144054", \
+                        "-0.3637251182, -0.2451403648, 0.0264604507", \
+                        "-0.3807718364, -0.2636146795, 0.0034806441", \
+                        "-0.4079312359, -0.2933664183, -0.0335771012", \
+                        "-0.4294320867, -0.3164484839, -0.0622727436", \
                         "-0.4465579375, -0.3349791562, -0.0845915765");
                 }
             }

@@ -1,0 +1,54 @@
+import re
+import shutil
+import subprocess
+
+from ebpulse import kit
+from ebpulse.characterise import LOAD_FARADS
+from ebpulse.netlist import ports, subckt_text
+
+SUPPLY_NODES = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr"}
+# a finer step than the search's, so that the direct transients do not share its time grid
+STEP = "1p"
+
+
+def batch(folder, title, conventions, cell, sources, trials):
+    """Final Q and the time of its first crossing of mid-rail, one transient per trial, in one ngspice batch run.
+
+    sources maps each input node to its first PWL text or DC level; a trial is (alterations, stop, sample,
+    sense, crossing_from), where alterations are (node, PWL text) pairs.
+    """
+    vdd = conventions["voltage"]
+    subckt = subckt_text(kit.spice_path(), cell)
+    nodes = " ".join(SUPPLY_NODES.get(port, port.lower()) for port in ports(subckt))
+    lines = [
+        title,
+        f'.lib "{kit.models_path()}" {conventions["process"]}',
+        f".temp {conventions['temperature']}",
+        subckt,
+        f"vpower vpwr 0 {vdd}",
+    ]
+    for node, source in sources.items():
+        lines.append(f"v{node} {node} 0 {source}")
+    lines += [f"xdut {nodes} {cell}", f"cload q 0 {LOAD_FARADS}", ".control", "save q"]
+    for index, (alterations, stop, sample, sense, crossing_from) in enumerate(trials):
+        lines += [f"alter @v{node}[pwl] = [ {points} ]" for node, points in alterations]
+        lines += [
+            f"tran {STEP} {stop:.9e}",
+            f"meas tran final{index} find v(q) at={sample:.9e}",
+            f"meas tran cross{index} when v(q)={vdd / 2} {sense}=1 td={crossing_from:.9e}",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    folder.mkdir()
+    (folder / "direct.sp").write_text("\n".join(lines) + "\n")
+    shutil.copyfile(kit.spinit_path(), folder / ".spiceinit")
+    run = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "direct.out").write_text(run.stdout + run.stderr)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    printed = dict(re.findall(r"^((?:final|cross)\d+)\s+=\s+(\S+)", run.stdout, re.MULTILINE))
+    results = []
+    for index in range(len(trials)):
+        assert f"final{index}" in printed, f"no final{index} in {folder / 'direct.out'}"
+        cross = printed.get(f"cross{index}")
+        results.append((float(printed[f"final{index}"]), None if cross is None else float(cross)))
+    return results

@@ -11,7 +11,7 @@ The error of an entry is the measured value minus the shipped one at the same in
 | sky130_fd_sc_hd__dfrtp_1 | RESET_B | min_pulse_width against RESET_B | fall_constraint | pushout | measured | 3 | 0.0 | +116.1 |
 | sky130_fd_sc_hd__dfrtp_4 | CLK | min_pulse_width against CLK | fall_constraint | pushout | measured | 3 | 0.0 | +23.8 |
 | sky130_fd_sc_hd__dfrtp_4 | CLK | min_pulse_width against CLK | rise_constraint | pushout | measured | 3 | 0.0 | -2.4 |
-| sky130_fd_sc_hd__dfrtp_4 | RESET_B | recovery_rising against CLK | rise_constraint | pushout | failed | 9 | 5.0 | +45.8 |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | recovery_rising against CLK | rise_constraint | pushout | excluded | 9 | 5.0 | +45.8 |
 | sky130_fd_sc_hd__dfrtp_4 | RESET_B | removal_rising against CLK | rise_constraint | passfail | measured | 9 | 4.1 | -55.9 |
 | sky130_fd_sc_hd__dfrtp_4 | RESET_B | min_pulse_width against RESET_B | fall_constraint | pushout | measured | 3 | 0.0 | +22.0 |
 | sky130_fd_sc_hd__dfstp_2 | CLK | min_pulse_width against CLK | fall_constraint | pushout | measured | 3 | 0.0 | +24.7 |
@@ -22,9 +22,9 @@ The error of an entry is the measured value minus the shipped one at the same in
 
 | cell | simulations | wall time (s) |
 |---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | 3441 | 576.2 |
-| sky130_fd_sc_hd__dfrtp_4 | 4369 | 832.9 |
-| sky130_fd_sc_hd__dfstp_2 | 2925 | 588.9 |
+| sky130_fd_sc_hd__dfrtp_1 | 2958 | 510.5 |
+| sky130_fd_sc_hd__dfrtp_4 | 3906 | 729.3 |
+| sky130_fd_sc_hd__dfstp_2 | 2925 | 610.0 |
 
 Senses that get no Liberty arc:
 

@@ -6,7 +6,7 @@ The error of an entry is the measured value minus the shipped one at the same in
 |---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfrtp_1 | CLK | min_pulse_width against CLK | fall_constraint | pushout | measured | 3 | 0.0 | -82.3 |
 | sky130_fd_sc_hd__dfrtp_1 | CLK | min_pulse_width against CLK | rise_constraint | pushout | measured | 3 | 0.0 | -76.2 |
-| sky130_fd_sc_hd__dfrtp_1 | RESET_B | recovery_rising against CLK | rise_constraint | pushout | measured | 9 | 76.7 | +350.4 |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B | recovery_rising against CLK | rise_constraint | pushout | measured | 9 | 76.7 | +351.9 |
 | sky130_fd_sc_hd__dfrtp_1 | RESET_B | removal_rising against CLK | rise_constraint | passfail | measured | 9 | 28.4 | -263.3 |
 | sky130_fd_sc_hd__dfrtp_1 | RESET_B | min_pulse_width against RESET_B | fall_constraint | pushout | measured | 3 | 0.0 | +4.9 |
 | sky130_fd_sc_hd__dfstp_2 | CLK | min_pulse_width against CLK | fall_constraint | pushout | measured | 3 | 0.0 | -79.8 |
@@ -17,8 +17,8 @@ The error of an entry is the measured value minus the shipped one at the same in
 
 | cell | simulations | wall time (s) |
 |---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | 955 | 145.7 |
-| sky130_fd_sc_hd__dfstp_2 | 900 | 171.0 |
+| sky130_fd_sc_hd__dfrtp_1 | 958 | 154.9 |
+| sky130_fd_sc_hd__dfstp_2 | 900 | 171.7 |
 
 Senses that get no Liberty arc:
 

@@ -4,13 +4,13 @@ Four points off the grid of each table, drawn with a fixed seed, measured direct
 
 | table | status | worst miss (ps) | bound there (ps) |
 |---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 RESET_B recovery_rising rise_constraint | written | +2.21 | 3.08 |
+| sky130_fd_sc_hd__dfrtp_1 RESET_B recovery_rising rise_constraint | written | +2.50 | 3.07 |
 | sky130_fd_sc_hd__dfrtp_1 RESET_B removal_rising rise_constraint | written | -21.40 | 37.32 |
 | sky130_fd_sc_hd__dfrtp_1 CLK min_pulse_width rise_constraint | written | +1.96 | 8.38 |
 | sky130_fd_sc_hd__dfrtp_1 CLK min_pulse_width fall_constraint | written | +3.18 | 12.20 |
 | sky130_fd_sc_hd__dfrtp_1 RESET_B min_pulse_width rise_constraint | unconstrained |  |  |
 | sky130_fd_sc_hd__dfrtp_1 RESET_B min_pulse_width fall_constraint | written | +0.00 | 112.37 |
-| sky130_fd_sc_hd__dfrtp_4 RESET_B recovery_rising rise_constraint | failed |  |  |
+| sky130_fd_sc_hd__dfrtp_4 RESET_B recovery_rising rise_constraint | left out | +2.01 | 2.00 |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B removal_rising rise_constraint | written | -23.54 | 31.38 |
 | sky130_fd_sc_hd__dfrtp_4 CLK min_pulse_width rise_constraint | written | +0.00 | 75.01 |
 | sky130_fd_sc_hd__dfrtp_4 CLK min_pulse_width fall_constraint | written | +0.00 | 28.60 |
