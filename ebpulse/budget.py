@@ -66,9 +66,17 @@ def report(results, command, timed_lines):
         "",
     ]
     if timed_lines:
-        lines += ["## CI on this machine", "", "| stage | wall time (s) |", "|---|---|"]
+        lines += [
+            "## CI on this machine",
+            "",
+            "Each stage of `make check` was timed alone, in order, on a clean clone whose processes were held to two cores.",
+            "",
+            "| stage | wall time (s) |",
+            "|---|---|",
+        ]
         for stage, seconds in timed_lines:
-            lines.append(f"| {stage} | {seconds} |")
+            lines.append(f"| {stage} | {seconds:.1f} |")
+        lines.append(f"| all stages | {sum(seconds for _, seconds in timed_lines):.1f} |")
         lines.append("")
     return "\n".join(lines)
 

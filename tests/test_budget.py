@@ -152,3 +152,8 @@ def test_main_with_garbled_results_fails(tmp_path, capsys):
 def test_malformed_stage_is_named(tmp_path, capsys, stage):
     run(tmp_path, RESULTS, "--stage", stage)
     assert repr(stage) in capsys.readouterr().err
+
+
+def test_stage_total_is_the_sum():
+    text = report(RESULTS, "make budget", [("tests", 120.5), ("characterisation", 1000.2)])
+    assert "| all stages | 1120.7 |" in text

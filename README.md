@@ -41,4 +41,4 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 ## Status
 
-On the extracted netlists the written recovery, removal and pulse-width tables lie 7.7 % from the kit's at the median that signoff computes, against a locked bound of 10 % (`signoff run signoff/extracted.toml`, figure kit_median_error_tt_025C_1v80_constraints_pct). ebpulse's own comparison, which also counts the table that is left out, gives 4.0 % over 81 entries on the shipped grid (`make reports`, `reports/kit_tt_025C_1v80_extracted.md`). Every written table passes the check at unseen points (`reports/unseen_tt_025C_1v80_extracted.md`). On the plain netlists the same tables lie 40.9 % away, against a locked bound of 25 %, so the plain library is left out and stands on `signoff/pending` with that error, as does the recovery table of dfrtp_4, whose interpolation misses one unseen point by 2.01 ps against a bound of 2.00 ps.
+On the extracted netlists the written recovery, removal and pulse-width tables lie 7.4 % from the kit's at the median that signoff computes, against a locked bound of 10 % (`signoff run signoff/extracted.toml`, figure kit_median_error_tt_025C_1v80_constraints_pct). ebpulse's own comparison, which also counts the table that is left out, gives 4.0 % over 81 entries on the shipped grid (`make reports`, `reports/kit_tt_025C_1v80_extracted.md`). Every written table passes the check at unseen points (`reports/unseen_tt_025C_1v80_extracted.md`). On the plain netlists the same tables lie 40.9 % away, against a locked bound of 25 %, so the plain library is left out and stands on `signoff/pending` with that error, as does the recovery table of dfrtp_4, whose interpolation misses one unseen point by 2.01 ps against a bound of 2.00 ps.
