@@ -74,7 +74,7 @@ build/extracted/%.spice: $(KIT_LAYOUTS)/%.mag $(KIT_SPICE) magic/extract.tcl ebp
 netlist_plain = build/netlists/plain/$(1).spice
 netlist_extracted = build/extracted/$(1).spice
 
-# characterisation: one ngspice session per cell, corner and netlist
+# characterisation: one ngspice session per cell, corner, netlist and round
 define characterisation
 build/results/$(CORNER)/$(1)/%.json: $(call netlist_$(1),%) $(CONVENTIONS) $(DIGEST) $(METHOD) | $(STAMP)
 	$$(SUBMIT) $$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell $$* --netlist-kind $(1) \

@@ -317,20 +317,17 @@ class Characterisation:
         }
 
     def ramp_limited_at(self, arc_set, slew):
-        """Whether every state works at the full-ramp width of the slew, and the simulations it took."""
-        used = 0
+        """Whether every state works at the full-ramp width of the slew."""
         for arc in arc_set:
             floor = self.waveforms.ramp(arcs.Edge(0.0, arc.high, slew))
             passed, delay = self.trial(arc, floor, slew, None)
-            used += 1
             if not passed:
-                return False, used
+                return False
             if arc.has_pushout:
                 ok, reference = self.trial(arc, floor + arcs.FAR_AHEAD, slew, None)
-                used += 1
                 if not ok or reference is None or delay is None or delay > reference * (1 + arc.degrade_pct / 100.0):
-                    return False, used
-        return True, used
+                    return False
+        return True
 
 
 def row_predictions(spec, row, shift):
@@ -383,7 +380,7 @@ def find_bend(characterisation, spec, arc_set, known):
         if evaluations >= BEND_LIMIT:
             return {"status": search.AT_LIMIT, "bracket": [low, high]}
         middle = (low + high) / 2
-        limited, _ = characterisation.ramp_limited_at(arc_set, middle)
+        limited = characterisation.ramp_limited_at(arc_set, middle)
         evaluations += 1
         if limited:
             high = middle

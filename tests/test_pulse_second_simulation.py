@@ -3,12 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse import arcs, kit, search
-from ebpulse.characterise import LOAD_FARADS, Characterisation, arcs_for, plan
-from ebpulse.decks import Waveforms, cell_from_structure, render_session
-from ebpulse.netlist import ports, subckt_text
-from ebpulse.runner import Session
+from ebpulse import arcs, search
+from ebpulse.characterise import arcs_for, plan
 from tests.direct import batch
+from tests.sessions import measured_state, waveforms_of
 
 pytestmark = pytest.mark.ngspice
 
@@ -43,33 +41,13 @@ def low_pulse(conventions):
 def measured(conventions, low_pulse, tmp_path_factory):
     """ebpulse's CLK low pulse of dfrtp_1 at the smallest slew, in the state D=1."""
     structure = dict(conventions["cells"][CELL], name=CELL)
-    library = conventions["library"]
-    vdd = conventions["voltage"]
     arc_set = arcs_for(structure, low_pulse)
     assert arc_set == arcs.pulse_arcs(structure, "CLK", False, low_pulse["degrade_pct"])
     (arc,) = [arc for arc in arc_set if arc.state == {"D": True}]
-    subckt = subckt_text(kit.spice_path(), CELL)
-    cell = cell_from_structure(CELL, subckt, ports(subckt), structure)
-    waveforms = Waveforms(vdd, library["thresholds"], library["slew_derate_from_library"])
-    deck = render_session(
-        cell,
-        str(kit.models_path()),
-        conventions["process"],
-        conventions["temperature"],
-        vdd,
-        LOAD_FARADS,
-        {pin: False for pin in cell.inputs},
-    )
-    session = Session(tmp_path_factory.mktemp("session") / "run", deck, kit.spinit_path())
-    try:
-        characterisation = Characterisation(session, structure, waveforms, vdd)
-        # the case ships no values, so the search starts at the full-ramp width as for an unshipped table
-        floor = waveforms.ramp(arcs.Edge(0.0, False, SLEW))
-        result = characterisation.state(arc, SLEW, None, floor, None, 20 * PS)
-        session.close()
-    except BaseException:
-        session.abort()
-        raise
+    # the case ships no values, so the search starts at the full-ramp width as for an unshipped table
+    floor = waveforms_of(conventions).ramp(arcs.Edge(0.0, False, SLEW))
+    folder = tmp_path_factory.mktemp("session") / "run"
+    result = measured_state(folder, conventions, CELL, arc, SLEW, None, floor)
     assert result["status"] == search.FOUND
     assert result["criterion"] == "pushout"
     assert not result["ramp_limited"]

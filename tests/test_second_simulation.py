@@ -5,12 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse import arcs, kit, search
-from ebpulse.characterise import LOAD_FARADS, Characterisation, plan
-from ebpulse.decks import Waveforms, cell_from_structure, render_session
-from ebpulse.netlist import ports, subckt_text
-from ebpulse.runner import Session
+from ebpulse import arcs, search
+from ebpulse.characterise import plan
 from tests.direct import batch
+from tests.sessions import measured_state
 
 pytestmark = pytest.mark.ngspice
 
@@ -50,30 +48,10 @@ def recovery_table(conventions):
 def measured(conventions, recovery_table, tmp_path_factory):
     """ebpulse's recovery point of RESET_B against CLK at the smallest slews."""
     structure = dict(conventions["cells"][CELL], name=CELL)
-    library = conventions["library"]
-    vdd = conventions["voltage"]
-    subckt = subckt_text(kit.spice_path(), CELL)
-    cell = cell_from_structure(CELL, subckt, ports(subckt), structure)
-    waveforms = Waveforms(vdd, library["thresholds"], library["slew_derate_from_library"])
-    deck = render_session(
-        cell,
-        str(kit.models_path()),
-        conventions["process"],
-        conventions["temperature"],
-        vdd,
-        LOAD_FARADS,
-        {pin: False for pin in cell.inputs},
-    )
-    session = Session(tmp_path_factory.mktemp("session") / "run", deck, kit.spinit_path())
-    try:
-        characterisation = Characterisation(session, structure, waveforms, vdd)
-        (arc,) = arcs.control_arcs(structure, "recovery_rising", "RESET_B", recovery_table["degrade_pct"])
-        prediction = recovery_table["shipped"][0][0]
-        result = characterisation.state(arc, SLEW, SLEW, prediction, None, 20 * PS)
-        session.close()
-    except BaseException:
-        session.abort()
-        raise
+    (arc,) = arcs.control_arcs(structure, "recovery_rising", "RESET_B", recovery_table["degrade_pct"])
+    prediction = recovery_table["shipped"][0][0]
+    folder = tmp_path_factory.mktemp("session") / "run"
+    result = measured_state(folder, conventions, CELL, arc, SLEW, SLEW, prediction)
     assert result["status"] == search.FOUND
     assert result["criterion"] == "pushout"
     return result

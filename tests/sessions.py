@@ -1,0 +1,38 @@
+from ebpulse import kit
+from ebpulse.characterise import LOAD_FARADS, Characterisation
+from ebpulse.decks import Waveforms, cell_from_structure, render_session
+from ebpulse.netlist import ports, subckt_text
+from ebpulse.runner import Session
+
+PS = 1e-12
+
+
+def waveforms_of(conventions):
+    library = conventions["library"]
+    return Waveforms(conventions["voltage"], library["thresholds"], library["slew_derate_from_library"])
+
+
+def measured_state(folder, conventions, cell_name, arc, related_slew, constrained_slew, prediction):
+    """One state of one point as ebpulse measures it, in an ngspice session of its own on the plain netlist."""
+    structure = dict(conventions["cells"][cell_name], name=cell_name)
+    vdd = conventions["voltage"]
+    subckt = subckt_text(kit.spice_path(), cell_name)
+    cell = cell_from_structure(cell_name, subckt, ports(subckt), structure)
+    deck = render_session(
+        cell,
+        str(kit.models_path()),
+        conventions["process"],
+        conventions["temperature"],
+        vdd,
+        LOAD_FARADS,
+        {pin: False for pin in cell.inputs},
+    )
+    session = Session(folder, deck, kit.spinit_path())
+    try:
+        characterisation = Characterisation(session, structure, waveforms_of(conventions), vdd)
+        result = characterisation.state(arc, related_slew, constrained_slew, prediction, None, 20 * PS)
+        session.close()
+    except BaseException:
+        session.abort()
+        raise
+    return result
