@@ -10,7 +10,10 @@ CORNER ?= tt_025C_1v80
 SECTION = $(firstword $(subst _, ,$(CORNER)))
 SAMPLE_CELLS = dfrtp_1 dfrtp_4 dfstp_2 dfbbn_1 dlrtp_1 sdfrtp_1
 CELLS_plain ?= dfrtp_1 dfstp_2
-CELLS_extracted ?= dfrtp_1 dfrtp_4 dfstp_2
+CELLS_extracted ?= dfrtp_1 dfstp_2
+# cells that do not fit the CI budget, characterised and signed off by make all
+REVIEW_CELLS = dfrtp_4
+CELLS_bare ?= dfrtp_1 dfstp_2
 NETLISTS = plain extracted
 LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
@@ -27,11 +30,12 @@ merged = build/lib/$(CORNER)/$(1)/ebpulse__$(CORNER).lib
 
 METHOD = ebpulse/arcs.py ebpulse/search.py ebpulse/characterise.py ebpulse/decks.py ebpulse/runner.py ebpulse/tables.py \
          decks/session.sp decks/constraint.sp decks/capacitance.sp decks/pulse.sp
-# the plain library is not written, so its tables are measured on the shipped grid alone
-SEARCH_plain = --grid-only
-SEARCH_extracted =
+# the bare subcircuit is a study, measured on the shipped grid alone and written into no library
+SEARCH_bare = --grid-only
+ESTIMATE = build/estimate/hd.json
 
-.PHONY: all qa check test characterise views reports samples signoff budget check-pending check-unseen clean
+.PHONY: all qa check test characterise views reports samples signoff signoff-plain signoff-extracted budget \
+        check-pending check-unseen estimate study-bare clean
 
 qa: views reports
 
@@ -65,14 +69,39 @@ $(DIGEST): | $(STAMP)
 	mv $@.partial $@
 
 # netlists
-build/netlists/plain/%.spice: $(KIT_SPICE) ebpulse/netlist.py | $(STAMP)
-	$(PYTHON) -m ebpulse.netlist $* --output $@
+build/netlists/plain/%.spice: $(KIT_SPICE) $(ESTIMATE) ebpulse/netlist.py ebpulse/estimate.py | $(STAMP)
+	$(PYTHON) -m ebpulse.netlist $* --estimate $(ESTIMATE) --output $@
+
+build/netlists/bare/%.spice: $(KIT_SPICE) ebpulse/netlist.py | $(STAMP)
+	$(PYTHON) -m ebpulse.netlist $* --bare --output $@
 
 build/extracted/%.spice: $(KIT_LAYOUTS)/%.mag $(KIT_SPICE) magic/extract.tcl ebpulse/extract.py | $(STAMP)
 	$(PYTHON) -m ebpulse.extract $* --output $@ --run build/runs/extract/$*
 
 netlist_plain = build/netlists/plain/$(1).spice
 netlist_extracted = build/extracted/$(1).spice
+netlist_bare = build/netlists/bare/$(1).spice
+
+# plain estimate: the training cells are extracted as the sample is, into a folder of their own
+include build/estimate/training.mk
+
+# make reads the list of training cells from the estimate's own code and starts again
+build/estimate/training.mk: ebpulse/estimate.py | $(STAMP)
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m ebpulse.estimate training > $@.partial
+	mv $@.partial $@
+
+build/estimate/extracted/%.spice: $(KIT_LAYOUTS)/%.mag $(KIT_SPICE) magic/extract.tcl ebpulse/extract.py | $(STAMP)
+	$(PYTHON) -m ebpulse.extract $* --output $@ --run build/runs/extract/$*
+
+$(ESTIMATE): $(foreach cell,$(call full,$(TRAINING_CELLS)),build/estimate/extracted/$(cell).spice) ebpulse/estimate.py | $(STAMP)
+	$(PYTHON) -m ebpulse.estimate fit --output $@ $(filter %.spice,$^)
+
+build/reports/$(CORNER)/estimate.md: $(ESTIMATE) $(foreach cell,$(call full,$(SAMPLE_CELLS)),build/extracted/$(cell).spice) \
+                                     ebpulse/estimate.py | $(STAMP)
+	$(PYTHON) -m ebpulse.estimate report --estimate $(ESTIMATE) --output $@ --command "make estimate" $(filter %.spice,$^)
+
+estimate: build/reports/$(CORNER)/estimate.md
 
 # characterisation: one ngspice session per cell, corner, netlist and round
 define characterisation
@@ -83,51 +112,87 @@ build/results/$(CORNER)/$(1)/%.json: $(call netlist_$(1),%) $(CONVENTIONS) $(DIG
 build/lib/$(CORNER)/$(1)/%.lib: build/results/$(CORNER)/$(1)/%.json $(CONVENTIONS) ebpulse/liberty.py ebpulse/lef.py | $(STAMP)
 	$$(PYTHON) -m ebpulse.liberty cell --conventions $(CONVENTIONS) --results $$< --lef $(LEF) --output $$@
 
-$(call merged,$(1)): $(call cell_libs,$(1))
-	$$(PYTHON) -m ebpulse.liberty merge --output $$@ $$^
+# the cell list is rewritten only when it changes, so that the merged library and the reports
+# follow a change of the sample in either direction
+build/lists/$(CORNER)/$(1).cells: FORCE
+	@mkdir -p $$(dir $$@)
+	@echo $(CELLS_$(1)) | cmp -s - $$@ || echo $(CELLS_$(1)) > $$@
 
-build/reports/$(CORNER)/$(1)/kit.md: $(call results,$(1)) $(CONVENTIONS) ebpulse/report.py | $(STAMP)
+$(call merged,$(1)): $(call cell_libs,$(1)) build/lists/$(CORNER)/$(1).cells
+	$$(PYTHON) -m ebpulse.liberty merge --output $$@ $$(filter %.lib,$$^)
+
+build/reports/$(CORNER)/$(1)/unseen.md: $(call results,$(1)) build/lists/$(CORNER)/$(1).cells ebpulse/unseen.py \
+                                        ebpulse/tables.py | $(STAMP)
+	$$(PYTHON) -m ebpulse.unseen --output $$@ $(call results,$(1))
+
+build/reports/$(CORNER)/$(1)/kit.md: $(call results,$(1)) build/lists/$(CORNER)/$(1).cells $(CONVENTIONS) \
+                                     ebpulse/report.py | $(STAMP)
 	$$(PYTHON) -m ebpulse.report --corner $(CORNER) --netlist $(1) --conventions $(CONVENTIONS) \
 	  --output $$@ --csv $$(@:.md=.csv) $(call results,$(1))
 endef
-$(foreach netlist,$(NETLISTS),$(eval $(call characterisation,$(netlist))))
+$(foreach netlist,$(NETLISTS) bare,$(eval $(call characterisation,$(netlist))))
 
 characterise: $(foreach netlist,$(NETLISTS),$(call results,$(netlist)))
 
-views: $(call merged,extracted)
+views: $(foreach netlist,$(NETLISTS),$(call merged,$(netlist)))
 
-reports: $(foreach netlist,$(NETLISTS),build/reports/$(CORNER)/$(netlist)/kit.md) build/reports/$(CORNER)/netlists.md
+reports: $(foreach netlist,$(NETLISTS),build/reports/$(CORNER)/$(netlist)/kit.md) build/reports/$(CORNER)/netlists.md \
+         build/reports/$(CORNER)/estimate.md
 
-build/reports/$(CORNER)/netlists.md: $(call results,plain) $(call results,extracted) ebpulse/netlists.py | $(STAMP)
+# the bare subcircuit, held to no bound
+study-bare: build/reports/$(CORNER)/bare/kit.md
+
+build/reports/$(CORNER)/netlists.md: $(call results,plain) $(call results,extracted) \
+                                     $(foreach netlist,$(NETLISTS),build/lists/$(CORNER)/$(netlist).cells) ebpulse/netlists.py | $(STAMP)
 	$(PYTHON) -m ebpulse.netlists --corner $(CORNER) --plain $(call results,plain) --extracted $(call results,extracted) \
 	  --output $@
 
-# the review run: every sample cell that is built, on both netlists
+# the review run: every sample cell that is built, on both netlists, and the sign-off of the
+# extracted cells outside the CI sample
 all:
-	$(MAKE) characterise views reports check-unseen CELLS_plain="$(CELLS_plain) dfrtp_4"
+	$(MAKE) characterise views reports check-unseen CELLS_plain="$(CELLS_plain) $(REVIEW_CELLS)" \
+	  CELLS_extracted="$(CELLS_extracted) $(REVIEW_CELLS)"
+	signoff run signoff/review.toml
+
+FORCE:
 
 # every written table against direct searches at its drawn points off the grid
-check-unseen: $(call results,extracted) | $(STAMP)
-	$(PYTHON) -m ebpulse.unseen --output build/reports/$(CORNER)/extracted/unseen.md $(call results,extracted)
+check-unseen: $(foreach netlist,$(NETLISTS),build/reports/$(CORNER)/$(netlist)/unseen.md)
 
 samples: views reports check-unseen
-	mkdir -p liberty/extracted reports
-	cp build/reports/$(CORNER)/extracted/unseen.md reports/unseen_$(CORNER)_extracted.md
-	cp $(call merged,extracted) liberty/extracted/
-	cp build/reports/$(CORNER)/plain/kit.md reports/kit_$(CORNER)_plain.md
-	cp build/reports/$(CORNER)/extracted/kit.md reports/kit_$(CORNER)_extracted.md
+	mkdir -p liberty/extracted liberty/plain reports
+	for netlist in $(NETLISTS); do \
+	  cp build/reports/$(CORNER)/$$netlist/unseen.md reports/unseen_$(CORNER)_$$netlist.md && \
+	  cp build/reports/$(CORNER)/$$netlist/kit.md reports/kit_$(CORNER)_$$netlist.md && \
+	  cp build/lib/$(CORNER)/$$netlist/ebpulse__$(CORNER).lib liberty/$$netlist/ || exit 1; \
+	done
 	cp build/reports/$(CORNER)/netlists.md reports/netlists_$(CORNER).md
+	cp build/reports/$(CORNER)/estimate.md reports/estimate_$(CORNER).md
 
-signoff: views
-	signoff run signoff/extracted.toml
+signoff: signoff-extracted signoff-plain
 
-# one dfrtp_1 session with an empty cache of its own
+signoff-extracted signoff-plain: views
+	signoff run signoff/$(subst signoff-,,$@).toml
+
+# one dfrtp_1 session with an empty cache of its own, then each stage of make check alone on two
+# cores, in a clean clone of HEAD
+CI_STAGES = "Python environment=$(STAMP)" "tests=test" "training extraction and estimate=estimate" \
+            "characterisation of the sample=characterise" "views, reports and unseen-point check=qa check-unseen" \
+            "signoff run signoff/extracted.toml=signoff-extracted" "signoff run signoff/plain.toml=signoff-plain"
+CI_CORES = 0,1
+
 budget: build/netlists/plain/sky130_fd_sc_hd__dfrtp_1.spice $(CONVENTIONS) $(DIGEST) | $(STAMP)
 	rm -rf build/budget
 	$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell dfrtp_1 --netlist-kind plain \
 	  --netlist $< --digest $(DIGEST) --runs build/budget/runs --cache build/budget/cache --output build/budget/dfrtp_1.json \
 	  --grid-only
-	$(PYTHON) -m ebpulse.budget build/budget/dfrtp_1.json --command "make budget" --output reports/budget.md
+	git clone -q . build/budget/clone
+	stages=(); number=0; for item in $(CI_STAGES); do \
+	  number=$$((number + 1)); started=$$(date +%s); \
+	  (cd build/budget/clone && taskset -c $(CI_CORES) $(MAKE) -j2 $${item#*=} > ../stage_$$number.out 2>&1) || exit 1; \
+	  stages+=("--stage" "$${item%%=*}=$$(( $$(date +%s) - started ))"); \
+	done; \
+	$(PYTHON) -m ebpulse.budget build/budget/dfrtp_1.json --command "make budget" --output reports/budget.md "$${stages[@]}"
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan's review found ten faults, R1 to R10, and a second reading of the plan added six cases, C1 to C6. Each row below gives the failing case, its severity, what ebpulse does about it and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+The plan's first review found ten faults, R1 to R10, its second review five more, R11 to R15, and a second reading of the plan added six cases, C1 to C6. Each row below gives the failing case, its severity, what ebpulse does about it and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 Findings of the plan's review
 -----------------------------
@@ -28,7 +28,7 @@ Findings of the plan's review
    * - R3
      - high
      - A CI sample of six cells on both netlists, and a time-unit fault planted in the header reader, would have taken over 60 minutes on two cores.
-     - The CI sample is dfrtp_1 and dfstp_2 on the plain netlist, measured on the shipped grid, and dfrtp_1, dfrtp_4 and dfstp_2 on the extracted one, refined and checked at unseen points, at tt_025C_1v80. The time-unit fault is planted in ``to_library_time`` of the views stage, and its build (``make views``) remakes the views from the cached results.
+     - The CI sample is dfrtp_1 and dfstp_2 on both netlists, refined and checked at unseen points, at tt_025C_1v80. dfrtp_4 is characterised and signed off at review by ``make all`` (R11). The time-unit fault is planted in ``to_library_time`` of the views stage, and its build (``make views``) remakes the views from the cached results.
      - The fault ``time_unit_off_by_1000`` of ``signoff/extracted.toml``, caught by the arcs item of dfrtp_1's recovery. ``tests/test_conventions.py`` refuses a wrong and a missing time unit. ``reports/budget.md`` gives the CI stage times.
    * - R4
      - high
@@ -38,7 +38,7 @@ Findings of the plan's review
    * - R5
      - medium
      - Each refinement round changed the one deck of the cell, so every round ran the whole session again, and three rounds of random midpoints could not close the bend of a pulse-width table.
-     - Each round measures the midpoint of every interval in a session of its own, with its own cache entry, for at most five rounds, counted. The four drawn points off the grid only decide whether a table is written.
+     - Each round measures the midpoint of every interval, and in a two-axis table the centre of every cell, in a session of its own, with its own cache entry, for at most five rounds, counted. The four drawn points off the grid only decide whether a table is written.
      - ``tests/test_refinement.py`` (a bend that needs a known number of rounds, a table that settles in the fifth round and one that does not, a second round that leaves the first session's cache entry in use). The rounds of each table are kept in its results file.
    * - R6
      - medium
@@ -65,6 +65,46 @@ Findings of the plan's review
      - SDF 3.0 allows a negative limit only in SETUPHOLD and RECREM, and OpenSTA accepts the sign anyway.
      - Not built yet. The SDF writer and reader stand on the pending list.
      - None yet.
+
+Findings of the second review
+-----------------------------
+
+The second review of the plan looked at the pre-layout estimate of the plain netlist, the ngspice session driven through pipe mode, and the budgets. Its five findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R11
+     - high
+     - The dlrtp_1, dfbbn_1 and sdfrtp_1 sessions, the refinement and sign-off of the plain library and the extraction of the training cells would bring CI near 60 minutes on two cores, and dropping push-out to save time would change the written values.
+     - The CI sample is fixed from the sum of the CI stages measured on two cores, at most 45 minutes, counting the training extraction and both sign-off runs. Push-out stays in every build that writes a library. The bracketing root finder for the push-out search is not built yet and stands on the pending list.
+     - ``reports/budget.md``, every CI stage timed alone on two cores.
+   * - R12
+     - high
+     - A transistor-level run of the counter on the kit's bare subcircuits would lie about 40 % from a library made on extracted or estimated netlists, so the timed-path check could never pass.
+     - Not built yet. The counter's transistor netlist is to be built from the same netlists as the library under test, and each library timed against its own.
+     - None yet. ``check-paths`` stands on the pending list with this rule.
+   * - R13
+     - high
+     - A shell that sets SPICE_USERINIT_DIR makes ngspice read a foreign init file, and a batch job without TERM makes ngspice echo long command lines in a scrolled form that the parser refuses. The cache key did not cover the init file.
+     - ngspice starts with an environment built from an allow-list: PATH and TMPDIR of the caller, TERM=dumb, COLUMNS wider than any command line, LC_ALL=C, one thread and HOME at the run folder, which holds the copy of the kit's spinit. The init file's text joins the cache key.
+     - ``tests/test_runner.py`` (a session with TERM and COLUMNS unset and SPICE_USERINIT_DIR and NGSPICE_MEAS_PRECISION set to foreign values, the allow-list, the cache key with another init file). ``.ci/run`` passes under ``env -i``.
+   * - R14
+     - high
+     - A ramp-limited pulse width cannot be disturbed 30 % short, so sign-off's pulse item would fail a correct library there and miss the swap of high and low widths.
+     - No change. sign-off's pulse items run at the first grid point, 0.01 ns slew, where the widths are the cell's own and not the ramp's.
+     - The fault ``pulse_high_low_swapped`` of ``signoff/extracted.toml``, caught by the CLK fall pulse item of dfrtp_1.
+   * - R15
+     - medium
+     - The doubled channel length is planted in the netlist step, and sign-off simulates the same patched netlist, so its arcs item agrees with the patched library.
+     - The fault names ``rebuilt``, which compares the committed dfrtp_1 recovery and removal values with the ones built from the patched netlist.
+     - The fault ``reset_channel_length_doubled`` of ``signoff/extracted.toml``.
 
 Cases of the second reading
 ---------------------------

@@ -18,8 +18,8 @@ Each stage reads only what the stage before it wrote, and make decides what is s
      - ``python -m ebpulse.conventions CORNER CELL ...``
      - ``build/conventions/CORNER.json``: units, thresholds, derate, operating conditions, driver waveform, and each cell's pins, sequential group and timing groups with the shipped tables
    * - netlists
-     - ``python -m ebpulse.netlist CELL`` and ``python -m ebpulse.extract CELL``
-     - ``build/netlists/plain/CELL.spice`` (the kit's .subckt, unchanged) and ``build/extracted/CELL.spice`` (Magic's flat extraction with ground and coupling capacitance and no resistance, in the schematic's port order)
+     - ``python -m ebpulse.extract CELL``, ``python -m ebpulse.estimate fit`` and ``python -m ebpulse.netlist CELL --estimate``
+     - ``build/extracted/CELL.spice`` (Magic's flat extraction with ground and coupling capacitance and no resistance, in the schematic's port order), ``build/estimate/hd.json`` (the fitted net capacitance) and ``build/netlists/plain/CELL.spice`` (the kit's .subckt with the pre-layout estimate)
    * - characterisation
      - ``python -m ebpulse.characterise``
      - ``build/runs/CORNER/NETLIST/CELL/``, ``build/cache/KEY.json`` and ``build/results/CORNER/NETLIST/CELL.json``
@@ -30,12 +30,23 @@ Each stage reads only what the stage before it wrote, and make decides what is s
      - ``python -m ebpulse.report``
      - ``build/reports/CORNER/NETLIST/kit.md`` and ``kit.csv``, every measured entry against the shipped one
 
+Plain netlist
+-------------
+
+The kit's subcircuits give each transistor only W and L, and the device models take zero junction area and perimeter when none is given, so the bare subcircuit has neither junction nor wiring capacitance. The plain netlist adds both without reading the cell's own layout.
+
+Each source and drain gets the geometry that the kit's schematic symbols give an unlaid-out transistor, 0.29 um of diffusion beside the gate, so AD and AS are W x 0.29 and PD and PS are 2 (W + 0.29). Each net other than the supplies gets one capacitor to VGND, a linear function of the number of gate terminals, the gate width, the number of diffusion terminals and the diffusion width on the net, and of whether the net is a port. The coefficients are fitted by least squares on the nets of every hd sequential cell outside the six sample cells and the clock gates, each extracted by the same ``magic/extract.tcl`` into ``build/estimate/extracted/``, so that no sample cell's layout enters its own plain netlist. ``make estimate`` fits them and writes the fit's report, which ``make samples`` copies into ``reports/``.
+
+The bare subcircuit stays as a study. ``make study-bare`` measures dfrtp_1 and dfstp_2 on it on the shipped grid and reports them against the kit, held to no bound.
+
 The ngspice session
 -------------------
 
 One ngspice process runs for each cell, corner and netlist, in its own run folder, with ``num_threads`` set to 1. It loads ``decks/session.sp``: the title line, the combined device models of the corner's section, the cell's subcircuit text, one PWL source for each input pin, the output load and a control block that saves only the outputs and the input sources' currents.
 
 Python then feeds the process one transient at a time through ngspice's pipe mode. Each transient is the ``trial`` macro of a measurement template (``decks/constraint.sp``, ``decks/pulse.sp`` or ``decks/capacitance.sp``): it alters every input source's PWL vector, runs ``tran``, evaluates the measures and destroys the plot. The search therefore stays in Python, where the tests reach it, while the models load once per session. This departs from the plan, which puts the search loop into the deck's control block.
+
+ngspice starts with an environment built from an allow-list rather than inherited: PATH and TMPDIR of the caller, TERM=dumb, COLUMNS wider than any command line, LC_ALL=C, one thread, and HOME at the run folder, which holds the copy of the kit's spinit as ``.spiceinit``. Without a terminal width, ngspice's line editor echoes a long command line in a scrolled form, and SPICE_USERINIT_DIR or NGSPICE_MEAS_PRECISION in the caller's shell would change what ngspice reads or prints, so none of them reaches the session.
 
 Every line that ngspice prints is read. A measure result, an allowed failure of a measure that the template lists in ``may_fail``, and a short list of ngspice's own status lines are accepted. Any other line, a failure of an unlisted measure, a missing measure, an ngspice error or a non-zero exit stops the session, and nothing of it is cached or written. Each finished point is written to the run folder's ``points.txt`` as a line ``ebpulse POINT key=value ...``, and the commands sent are kept in ``commands.sp``.
 
@@ -106,14 +117,16 @@ Search
 
 A point passes at and above its boundary. Its search starts from a prediction. The first point of a table row is the shipped entry moved by the distance that the first point of the row before showed, and the next points follow the slope of the two measured points before them on the row. Five swept times are scanned over a window of the larger of 20 ps and half the last step. Exactly one change from fail to pass is bisected until the bracket is at most 0.5 ps wide, and the value is the passing end. A window with no change is shifted once toward the side that it points to, then widened to 2 ns and to 8 ns. Two changes, or one from pass to fail, stop the point as non-monotonic, and a window that passes or fails everywhere stops it as unconstrained or not working. Each criterion of a point may use 40 simulations, counted. None of these outcomes yields a number, and a table with such a point is left out of the written library.
 
-The push-out search starts from the pass-fail result and uses one reference run for each point: the release 2 ns plus both full ramps ahead of the clock edge, or the pulse 2 ns wider than its full ramp. The reference depends only on the slews, so every point of a table is pushed out against the same delay. Where the delay grows slowly with the swept time, a small change of the reference would move the result by several ps.
+The push-out search starts from the pass-fail result and brackets its boundary by the same scan. Inside the bracket each trial gives a margin, the push-out bound less the measured delay, which is continuous in the swept time, so the bracket closes by false position on the margins of its two ends rather than by halving. An end kept for a second step in a row counts half (the Illinois rule), each trial stays half a closure inside the bracket, so that a trial next to the boundary closes it, and within a radius of the middle that bounds the trials to those of halving plus one (the projection of the ITP method). Where an end has no margin, because the cell failed or gave no output edge there, the trial is the middle. The bracket closes at the same 0.5 ps, and the value is its passing end.
+
+The push-out search uses one reference run for each point: the release 2 ns plus both full ramps ahead of the clock edge, or the pulse 2 ns wider than its full ramp. The reference depends only on the slews, so every point of a table is pushed out against the same delay. Where the delay grows slowly with the swept time, a small change of the reference would move the result by several ps.
 
 Refinement and unseen points
 ----------------------------
 
-On the extracted netlist, whose library is written, each table is refined after the shipped grid is measured. In a round the midpoint of every interval of each axis is measured along the whole line of the other axis, and a midpoint whose line misses the interpolation of the table by more than 5 % of the direct value or 2 ps joins the index. Each round is a session of its own, whose points start from the interpolated table, so the sessions of earlier rounds keep their cache entries. A table that still gains a midpoint in the fifth round is left out.
+Both libraries are written, so each table is refined after the shipped grid is measured. In a round the midpoint of every interval of each axis is measured along the whole line of the other axis, and a midpoint whose line misses the interpolation of the table by more than 5 % of the direct value or 2 ps joins the index. A two-axis table also has the centre of every cell measured, because a bilinear table misses there by about the sum of the misses at the middles of the cell's edges, and so can miss between points where every edge lies within the bound. A centre that misses while neither of its lines joins brings in the line along the axis whose edge middles miss further in the centre's direction, index_1 where they miss alike. Each round is a session of its own, whose points start from the interpolated table, so the sessions of earlier rounds keep their cache entries. A table that still gains a midpoint in the fifth round is left out.
 
-Four points off the grid of each settled table are then drawn with a seed fixed by the table's names, at least one in the last interval of each axis, and measured directly by the same search. A table whose interpolation misses any of them by more than the same bound is left out of the written library and stands on the pending list with its error. ``make check-unseen`` repeats the comparison on the written tables and fails when any of them misses. The plain library is not written, so its tables are measured on the shipped grid alone.
+Four points off the grid of each settled table are then drawn with a seed fixed by the table's names, at least one in the last interval of each axis, and measured directly by the same search. A table whose interpolation misses any of them by more than the same bound is left out of the written library and stands on the pending list with its error. ``make check-unseen`` repeats the comparison on the written tables of both libraries and fails when any of them misses.
 
 Pin capacitance
 ---------------
@@ -123,7 +136,7 @@ Each input pin is driven by one rising and one falling 0.05 ns edge while the ot
 Cache
 -----
 
-A finished session's parsed results are stored under the SHA-256 of the session deck, the measurement templates, the job (cell, corner, netlist kind, tables and their shipped entries, and a digest of the method's sources), the ngspice version line and a digest of the model files that the corner's section of the combined library loads.
+A finished session's parsed results are stored under the SHA-256 of the session deck, the text of the init file, the measurement templates, the job (cell, corner, netlist kind, tables and their shipped entries, and a digest of the method's sources), the ngspice version line and a digest of the model files that the corner's section of the combined library loads.
 
 Liberty
 -------
@@ -133,7 +146,7 @@ The written library matches the shipped header of the corner (units, thresholds,
 Measured accuracy
 -----------------
 
-The figures below come from ``make reports`` at tt_025C_1v80, whose output is committed as ``reports/kit_tt_025C_1v80_extracted.md``, ``reports/kit_tt_025C_1v80_plain.md`` and ``reports/netlists_tt_025C_1v80.md``. They count recovery, removal and pulse-width entries on the shipped grid.
+The figures below come from ``make reports`` at tt_025C_1v80, whose output is committed as ``reports/kit_tt_025C_1v80_extracted.md``, ``reports/kit_tt_025C_1v80_plain.md`` and ``reports/netlists_tt_025C_1v80.md``, and for the bare subcircuit from ``make study-bare``. They count recovery, removal and pulse-width entries on the shipped grid.
 
 .. list-table::
    :header-rows: 1
@@ -148,10 +161,17 @@ The figures below come from ``make reports`` at tt_025C_1v80, whose output is co
      - 81
      - 4.0 %
      - 10 %
-   * - plain
+   * - plain, with the estimate
+     - dfrtp_1, dfstp_2
+     - 54
+     - 7.8 %
+     - 25 %
+   * - bare subcircuit (study)
      - dfrtp_1, dfstp_2
      - 54
      - 40.9 %
-     - 25 %
+     - none
 
-The kit's tables were made on layout-extracted cells. The plain subcircuits carry no diffusion areas and no wiring capacitance, so a plain flop switches its internal nodes much earlier than the kit's. At the median its recovery values come out 154 ps larger and its removal values 139 ps smaller than the extracted cell's. The plain library therefore misses its bound and is left out of the written views. It stands on the pending list with its measured error, and its results are still measured and reported.
+The kit's tables were made on layout-extracted cells. The bare subcircuit carries no diffusion areas and no wiring capacitance, so a bare flop switches its internal nodes much earlier than the kit's, and its recovery and removal entries lie far from the kit's. With the estimate, the plain library lies within its bound. At the median of the entries that both tables hold, the extracted values lie 4.4 ps above the plain ones for recovery, 21.2 ps for removal and 0.0 ps for pulse width.
+
+The estimate itself is reported by ``make estimate`` and committed as ``reports/estimate_tt_025C_1v80.md``. Fitted on 1166 nets of 57 training cells, it misses the extracted capacitance of a sample cell's net by 0.10 fF at the median. In relative terms the median error is 17 to 51 % by cell, and the worst nets are the small nodes between two series transistors, which extract at 0.005 to 0.010 fF and are estimated at about 0.1 fF.

@@ -261,17 +261,18 @@ class Characterisation:
         if floor is not None:
             delays[floor] = floor_delay
 
-        def within(swept):
+        # the margin to the push-out bound, which the search closes on by false position
+        def margin(swept):
             passed, delay = self.trial(arc, swept, related_slew, constrained_slew)
             delays[swept] = delay
-            return passed and delay is not None and delay <= bound
+            return bound - delay if passed and delay is not None else None
 
         if guide is not None:
             start, step = max(guide["value"][0], passfail.value), guide["value"][1]
         else:
             start, step = passfail.value + pushout_offset, None
         pushout = search.search(
-            within,
+            margin,
             start,
             step,
             floor=floor,
@@ -439,13 +440,14 @@ class Run:
         """Run one ngspice session, or take its results from the cache."""
         job = dict(job, cell=self.cell_name, corner=self.conventions["corner"], netlist=self.netlist_kind,
                    session=name, method=self.method)
-        key = cache_key(self.deck, KINDS, job, self.version, self.digest)
+        spinit = kit.spinit_path()
+        key = cache_key(self.deck, KINDS, job, self.version, self.digest, spinit.read_text())
         cached = cache_read(self.cache, key)
         if cached is not None:
             self.sessions.append(dict(cached["session"], from_cache=True))
             return cached["results"]
         started = time.monotonic()
-        session = Session(self.runs / name, self.deck, kit.spinit_path())
+        session = Session(self.runs / name, self.deck, spinit)
         try:
             characterisation = Characterisation(session, self.structure, self.waveforms, self.vdd)
             results = work(characterisation)
@@ -769,7 +771,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="ebpulse.characterise")
     parser.add_argument("--conventions", required=True)
     parser.add_argument("--cell", required=True)
-    parser.add_argument("--netlist-kind", required=True, choices=["plain", "extracted"])
+    parser.add_argument("--netlist-kind", required=True, choices=["plain", "extracted", "bare"])
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--digest", required=True)
     parser.add_argument("--runs", default="build/runs")

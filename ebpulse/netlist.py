@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from ebpulse import kit
+from ebpulse import estimate, kit
 
 
 class NetlistError(Exception):
@@ -59,12 +59,18 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("--output", required=True)
     parser.add_argument("--kit", default=kit.KIT)
+    kind = parser.add_mutually_exclusive_group(required=True)
+    kind.add_argument("--estimate", help="coefficients of the pre-layout capacitance estimate")
+    kind.add_argument("--bare", action="store_true", help="the kit subcircuit as it stands, for the bare study")
     arguments = parser.parse_args(argv)
     try:
         cell = kit.full_name(arguments.cell)
         text = subckt_text(kit.spice_path(arguments.kit), cell)
+        if arguments.estimate:
+            coefficients = estimate.load(arguments.estimate)
+            text = estimate.estimated_netlist(text, coefficients, cell, arguments.estimate)
         write_atomic(arguments.output, text)
-    except (kit.KitError, NetlistError, OSError) as error:
+    except (kit.KitError, NetlistError, estimate.EstimateError, OSError) as error:
         print(f"ebpulse.netlist: {error}", file=sys.stderr)
         return 1
     return 0

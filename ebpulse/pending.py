@@ -3,8 +3,11 @@ import re
 import sys
 from pathlib import Path
 
-# signoff's own accuracy items, and the results of the project's accuracy checks
-ACCURACY_KEY = re.compile(r"^(?:[^:\s]+:(?:goals|reference)(?::|$)|ebpulse:(?:check-unseen|check-paths)(?::|$))")
+# signoff's own accuracy items, the results of the project's accuracy checks, and a whole library
+# left out, whose kit median then goes unjudged
+ACCURACY_KEY = re.compile(
+    r"^(?:[^:\s]+:(?:goals|reference)(?::|$)|ebpulse:(?:check-unseen|check-paths|library)(?::|$))"
+)
 KEY = re.compile(r"^[A-Za-z0-9_*.\-]+:[^\s]+$")
 
 

@@ -38,8 +38,24 @@ LOADING = [
 ]
 
 
+# Batch jobs often run without TERM, and ngspice's line editor then echoes a long command line in a
+# scrolled form that the parser refuses. The session gets a dumb terminal wider than any command line,
+# and nothing else of the caller's environment but these names, so that neither SPICE_USERINIT_DIR nor
+# a measure precision or input folder of the caller's shell reaches ngspice.
+INHERITED = ("PATH", "TMPDIR")
+SESSION_ENVIRONMENT = {"TERM": "dumb", "COLUMNS": "1000000", "LC_ALL": "C", "OMP_NUM_THREADS": "1"}
+
+
 class SessionError(Exception):
     pass
+
+
+def session_environment(folder, caller=None):
+    """The environment of an ngspice session in a run folder, with HOME at the folder itself."""
+    caller = os.environ if caller is None else caller
+    environment = {name: caller[name] for name in INHERITED if name in caller}
+    environment.update(SESSION_ENVIRONMENT, HOME=str(folder))
+    return environment
 
 
 def ngspice_version():
@@ -119,7 +135,6 @@ class Session:
         self.points = open(self.folder / "points.txt", "w")
         self.count = 0
         self.simulations = 0
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
         try:
             self.process = subprocess.Popen(
                 ["ngspice", "-p", "deck.sp"],
@@ -129,7 +144,7 @@ class Session:
                 stderr=subprocess.STDOUT,
                 text=True,
                 bufsize=1,
-                env=environment,
+                env=session_environment(self.folder.resolve()),
             )
         except FileNotFoundError:
             raise SessionError("ngspice is not on PATH")
@@ -262,9 +277,9 @@ def _walk_models(path, section, seen, visited):
         raise SessionError(f"{path} has no section {section}")
 
 
-def cache_key(deck_text, kinds, job, version, digest):
+def cache_key(deck_text, kinds, job, version, digest, spinit_text):
     hasher = hashlib.sha256()
-    for part in [deck_text] + [template_text(f"{kind}.sp") for kind in kinds]:
+    for part in [deck_text, spinit_text] + [template_text(f"{kind}.sp") for kind in kinds]:
         hasher.update(part.encode())
         hasher.update(b"\0")
     hasher.update(json.dumps(job, sort_keys=True).encode())

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 PS = 1e-12
@@ -37,11 +38,15 @@ class Outcome:
 
 
 class Counter:
+    """Trials of one search, counted. A trial gives a verdict, or a margin that passes at zero and
+    above, or None where the trial fails with no margin to measure."""
+
     def __init__(self, evaluate, limit, floor=None):
         self.evaluate = evaluate
         self.limit = limit
         self.floor = floor
         self.known = {}
+        self.margins = {}
 
     def __call__(self, swept):
         if self.floor is not None and swept < self.floor:
@@ -50,7 +55,12 @@ class Counter:
             return self.known[swept]
         if len(self.known) >= self.limit:
             raise LimitReached()
-        self.known[swept] = bool(self.evaluate(swept))
+        result = self.evaluate(swept)
+        if isinstance(result, bool) or result is None:
+            self.known[swept] = bool(result)
+        else:
+            self.margins[swept] = float(result)
+            self.known[swept] = self.margins[swept] >= 0.0
         return self.known[swept]
 
     def ordered(self):
@@ -80,6 +90,8 @@ def search(evaluate, prediction, last_step=None, limit=LIMIT, closure=CLOSURE, f
 
     A floor is the least swept time that can be tried (the full-ramp width of a pulse); a trial
     below it is taken at the floor, and floor_passes gives its result when it is known already.
+    Where evaluate gives a margin rather than a verdict, the bracket closes by false position on
+    the margins at its ends, and by halving where an end has none.
     """
     counter = Counter(evaluate, limit, floor)
     if floor is not None:
@@ -92,18 +104,48 @@ def search(evaluate, prediction, last_step=None, limit=LIMIT, closure=CLOSURE, f
         if isinstance(bracket, str):
             return _outcome(counter, bracket)
         failing, passing = bracket
+        weights = {True: 1.0, False: 1.0}
+        kept = None
+        # steps that halving would take, and one more that false position may spend
+        steps = max(math.ceil(math.log2((passing - failing) / closure)), 0) + 1
+        step = 0
         while passing - failing > closure:
-            middle = (failing + passing) / 2
-            if counter(middle):
-                passing = middle
+            radius = max(closure / 2 * 2 ** (steps - step) - (passing - failing) / 2, 0.0)
+            step += 1
+            trial = _next_trial(counter, failing, passing, closure, weights, radius)
+            passed = counter(trial)
+            if passed:
+                passing = trial
             else:
-                failing = middle
+                failing = trial
+            # Illinois: an end kept for a second step in a row counts half, so that false
+            # position steps across the boundary rather than creeping up on it from one side
+            weights[passed] = 1.0
+            if kept == (not passed):
+                weights[not passed] /= 2
+            kept = not passed
     except LimitReached:
         return _outcome(counter, AT_LIMIT)
     outcome = _outcome(counter, FOUND)
     outcome.value = passing
     outcome.bracket = (failing, passing)
     return outcome
+
+
+def _next_trial(counter, failing, passing, closure, weights, radius):
+    """False position on the margins at both ends, or the middle where an end has no margin.
+
+    The trial stays half a closure inside the bracket, so that a trial next to the boundary closes
+    it, and within radius of the middle, which bounds the steps by those of halving plus one
+    (the projection of the ITP method)."""
+    middle = (failing + passing) / 2
+    below, above = counter.margins.get(failing), counter.margins.get(passing)
+    if below is None or above is None or not below < 0.0 <= above:
+        return middle
+    below, above = below * weights[False], above * weights[True]
+    estimate = failing + (passing - failing) * below / (below - above)
+    estimate = min(max(estimate, middle - radius), middle + radius)
+    return min(max(estimate, failing + closure / 2), passing - closure / 2)
 
 
 def _locate(counter, prediction, width):

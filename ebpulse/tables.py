@@ -171,7 +171,12 @@ def refinement_points(index_1, index_2):
     second = checked_index(index_2, INDEX_2)
     along_first = [(x, y) for x in midpoints(first) for y in second]
     along_second = [(x, y) for x in first for y in midpoints(second)]
-    return along_first + along_second
+    return along_first + along_second + centres(first, second)
+
+
+def centres(first, second):
+    """The middle of every cell, where a bilinear table misses most between its points."""
+    return [(x, y) for x in midpoints(first) for y in midpoints(second)]
 
 
 def measured_values(measured, points):
@@ -222,6 +227,7 @@ def refine(index_1, index_2, values, measured):
             worst = worst_miss(first, second, rows, [(x, y) for x in first], direct)
             if worst is not None:
                 joined.append((INDEX_2, y, worst))
+        joined += centre_joins(first, second, rows, direct, joined)
 
     # new grid
     new_first = sorted(first + [point for axis, point, _ in joined if axis == INDEX_1])
@@ -235,6 +241,33 @@ def refine(index_1, index_2, values, measured):
     else:
         new_values = [[known.get((x, y)) for y in new_second] for x in new_first]
     return new_first, new_second, new_values, joined
+
+
+def centre_joins(first, second, rows, direct, joined):
+    """Lines that join for a cell whose middle misses while neither of its middle lines joined.
+
+    The middle of a cell misses by about the sum of the misses at the middles of its edges, so a
+    cell can miss there while every edge stays within the bound. The line through the middle joins
+    along the axis whose edge middles miss further in the same direction as the middle does, and
+    index_1 where both miss alike."""
+    taken = {(axis, point) for axis, point, _ in joined}
+    added = []
+    x_lows = dict(zip(midpoints(first), zip(first, first[1:])))
+    y_lows = dict(zip(midpoints(second), zip(second, second[1:])))
+    for x, y in centres(first, second):
+        if (INDEX_1, x) in taken or (INDEX_2, y) in taken:
+            continue
+        interpolated = lookup(first, second, rows, x, y)
+        if within(interpolated, direct[(x, y)]):
+            continue
+        difference = miss(interpolated, direct[(x, y)])
+        sense = 1.0 if difference > 0 else -1.0
+        along_1 = sum(miss(lookup(first, second, rows, x, edge), direct[(x, edge)]) for edge in y_lows[y]) * sense
+        along_2 = sum(miss(lookup(first, second, rows, edge, y), direct[(edge, y)]) for edge in x_lows[x]) * sense
+        line = (INDEX_1, x) if along_1 >= along_2 else (INDEX_2, y)
+        taken.add(line)
+        added.append(line + (difference,))
+    return added
 
 
 def missing(index_1, index_2, values):

@@ -55,9 +55,9 @@ def describe(line):
     return text
 
 
-def markdown(all_lines, source):
+def markdown(all_lines, source, libraries):
     rows = [
-        "# Unseen-point check",
+        "# Unseen-point check, " + "; ".join(f"{corner}, {netlist} netlist" for corner, netlist in libraries),
         "",
         f"Four points off the grid of each table, drawn with a fixed seed, measured directly by the same search "
         f"and compared with the bilinear interpolation of the written table ({source}). The bound is 5 % of the "
@@ -81,10 +81,13 @@ def main(argv=None):
     parser.add_argument("--source", default="make check-unseen")
     arguments = parser.parse_args(argv)
     all_lines = []
+    libraries = []
     for path in arguments.results:
         try:
             results = json.loads(Path(path).read_text())
             all_lines += judge(results)
+            if (results["corner"], results["netlist"]) not in libraries:
+                libraries.append((results["corner"], results["netlist"]))
         except (UnseenError, tables.TableError, OSError, KeyError, TypeError, ValueError) as error:
             print(f"ebpulse.unseen: {path}: {error!s}", file=sys.stderr)
             return 1
@@ -92,7 +95,7 @@ def main(argv=None):
         print(describe(line))
     if arguments.output:
         Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
-        Path(arguments.output).write_text(markdown(all_lines, arguments.source))
+        Path(arguments.output).write_text(markdown(all_lines, arguments.source, libraries))
     if not all_lines:
         print("ebpulse.unseen: no table to check", file=sys.stderr)
         return 1

@@ -18,6 +18,7 @@ def test_rows_of_parts_not_built_pass():
         "extracted:reference:tt_025C_1v80/extracted",
         "ebpulse:check-unseen:dfrtp_1/recovery",
         "ebpulse:check-paths",
+        "ebpulse:library:plain/tt_025C_1v80",
     ],
 )
 def test_accuracy_rows_are_found(key):

@@ -140,7 +140,7 @@ def test_linear_tables_settle_in_the_first_round():
     refinement(states, SPECS, rounds)
     assert rounds.asked == [(1, [0, 1])]
     assert [state["rounds"] for state in states] == [
-        [{"round": 1, "points": 12, "joined": []}],
+        [{"round": 1, "points": 16, "joined": []}],
         [{"round": 1, "points": 2, "joined": []}],
     ]
     assert all(state["settled"] for state in states)
@@ -212,7 +212,7 @@ def test_failed_point_in_a_round_fails_the_table():
     rounds = Rounds(functions, failing={(1, 0): search.NOT_WORKING})
     refinement(states, SPECS, rounds)
     assert states[0]["failed"] == "not_working in refinement round 1"
-    assert states[0]["rounds"] == [{"round": 1, "points": 12, "joined": [], "failed": True}]
+    assert states[0]["rounds"] == [{"round": 1, "points": 16, "joined": [], "failed": True}]
     assert not states[0]["settled"]
     assert [positions for _, positions in rounds.asked] == [[0, 1], [1], [1]]
     table = assemble(RECOVERY_SPEC, states[0], True)

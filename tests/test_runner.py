@@ -9,7 +9,7 @@ from ebpulse import kit
 from ebpulse.characterise import KINDS, characterise
 from ebpulse.decks import Cell, render_session
 from ebpulse.netlist import subckt_text
-from ebpulse.runner import SessionError, cache_key, model_digest, parse_trial
+from ebpulse.runner import SessionError, cache_key, model_digest, parse_trial, session_environment
 
 CASES = Path(__file__).parent / "cases" / "runner"
 CELL = "sky130_fd_sc_hd__dfrtp_1"
@@ -125,6 +125,7 @@ X1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u
 JOB = {"cell": "ebpulse_case_inverter", "corner": "tt_025C_1v80", "netlist": "plain", "tables": [[-0.2e-9]]}
 VERSION = "ngspice-45 : Circuit level simulation program"
 DIGEST = "3" * 64
+SPINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 def deck_of(subckt):
@@ -136,32 +137,33 @@ def deck_of(subckt):
 
 def test_cache_key_is_stable_for_equal_inputs():
     reordered = dict(reversed(list(JOB.items())))
-    assert cache_key(deck_of(SMALL_CELL), KINDS, JOB, VERSION, DIGEST) == cache_key(
-        deck_of(SMALL_CELL), KINDS, reordered, VERSION, DIGEST
+    assert cache_key(deck_of(SMALL_CELL), KINDS, JOB, VERSION, DIGEST, SPINIT) == cache_key(
+        deck_of(SMALL_CELL), KINDS, reordered, VERSION, DIGEST, SPINIT
     )
 
 
 def test_cache_key_follows_netlist_inside_deck():
     wider = SMALL_CELL.replace("w=640000u", "w=650000u")
     assert deck_of(wider) != deck_of(SMALL_CELL)
-    assert cache_key(deck_of(wider), KINDS, JOB, VERSION, DIGEST) != cache_key(
-        deck_of(SMALL_CELL), KINDS, JOB, VERSION, DIGEST
+    assert cache_key(deck_of(wider), KINDS, JOB, VERSION, DIGEST, SPINIT) != cache_key(
+        deck_of(SMALL_CELL), KINDS, JOB, VERSION, DIGEST, SPINIT
     )
 
 
 @pytest.mark.parametrize(
-    "job, version, digest",
+    "job, version, digest, spinit",
     [
-        (dict(JOB, tables=[[-0.21e-9]]), VERSION, DIGEST),
-        (dict(JOB, netlist="extracted"), VERSION, DIGEST),
-        (JOB, "ngspice-44 : Circuit level simulation program", DIGEST),
-        (JOB, VERSION, "4" + DIGEST[1:]),
+        (dict(JOB, tables=[[-0.21e-9]]), VERSION, DIGEST, SPINIT),
+        (dict(JOB, netlist="extracted"), VERSION, DIGEST, SPINIT),
+        (JOB, "ngspice-44 : Circuit level simulation program", DIGEST, SPINIT),
+        (JOB, VERSION, "4" + DIGEST[1:], SPINIT),
+        (JOB, VERSION, DIGEST, SPINIT + "set ngbehavior=ps\n"),
     ],
-    ids=["job table", "job netlist", "ngspice version", "model digest"],
+    ids=["job table", "job netlist", "ngspice version", "model digest", "init file"],
 )
-def test_cache_key_follows_job_version_and_models(job, version, digest):
+def test_cache_key_follows_job_version_models_and_init_file(job, version, digest, spinit):
     deck = deck_of(SMALL_CELL)
-    assert cache_key(deck, KINDS, job, version, digest) != cache_key(deck, KINDS, JOB, VERSION, DIGEST)
+    assert cache_key(deck, KINDS, job, version, digest, spinit) != cache_key(deck, KINDS, JOB, VERSION, DIGEST, SPINIT)
 
 
 # model digest
@@ -305,3 +307,55 @@ def test_completed_session_is_cached(tmp_path):
     again = characterise(conventions(), CELL, "plain", subckt, tmp_path / "runs", cache, DIGEST, refine=False)
     assert again["session"]["from_cache"] is True
     assert again["arcs"] == results["arcs"]
+
+
+# the session's environment
+
+
+def test_session_environment_is_an_allow_list(tmp_path):
+    caller = {
+        "PATH": "/usr/bin",
+        "TERM": "xterm",
+        "COLUMNS": "80",
+        "HOME": "/root",
+        "SPICE_USERINIT_DIR": str(tmp_path),
+        "NGSPICE_MEAS_PRECISION": "3",
+        "LC_ALL": "de_DE.UTF-8",
+    }
+    environment = session_environment(tmp_path / "run", caller)
+    assert environment == {
+        "PATH": "/usr/bin",
+        "TERM": "dumb",
+        "COLUMNS": "1000000",
+        "LC_ALL": "C",
+        "OMP_NUM_THREADS": "1",
+        "HOME": str(tmp_path / "run"),
+    }
+
+
+def test_session_environment_without_path_has_none(tmp_path):
+    assert "PATH" not in session_environment(tmp_path, {"TERM": "xterm"})
+
+
+@pytest.mark.ngspice
+def test_session_runs_without_terminal_and_ignores_foreign_init_file(tmp_path, monkeypatch):
+    # a foreign init file that would print a line the loader refuses and change the measures' digits
+    foreign = tmp_path / "foreign"
+    foreign.mkdir()
+    (foreign / ".spiceinit").write_text("echo foreign init file read\nset ngbehavior=ps\n")
+    monkeypatch.delenv("TERM", raising=False)
+    monkeypatch.delenv("COLUMNS", raising=False)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(foreign))
+    monkeypatch.setenv("NGSPICE_MEAS_PRECISION", "2")
+    subckt = subckt_text(kit.spice_path(), CELL)
+    results = characterise(conventions(), CELL, "plain", subckt, tmp_path / "runs", tmp_path / "cache", DIGEST, refine=False)
+    assert results["session"]["from_cache"] is False
+    assert results["arcs"][0]["status"] == "measured"
+    transcripts = list((tmp_path / "runs").rglob("session.out"))
+    assert len(transcripts) == 1
+    text = transcripts[0].read_text()
+    assert "foreign init file read" not in text
+    # alter lines longer than an 80-column terminal were echoed whole
+    alters = [line for line in text.splitlines() if line.startswith("ngspice") and " alter " in line]
+    assert any(len(line) > 80 for line in alters)
+    assert all(line.rstrip().endswith("]") for line in alters)

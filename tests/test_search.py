@@ -219,3 +219,76 @@ def test_third_point_ignores_shipped_entries():
 def test_no_shipped_entry_and_no_neighbour_fails():
     with pytest.raises(ValueError, match="no prediction"):
         search.predict([None, None, None], None, POSITIONS, 0)
+
+
+# push-out closed by false position on the margin
+
+
+def margin_at(boundary, slope=1.0, curve=0.0):
+    """Bound minus delay: zero at the boundary, growing with the swept time, bent by curve."""
+    return lambda swept: slope * (swept - boundary) + curve * (swept - boundary) ** 2 / NS
+
+
+def test_linear_margin_closes_in_one_false_position_step_and_half_a_closure():
+    # the scan at 5 ps spacing brackets 2.2 ps between 0 and 5 ps; false position lands on the
+    # boundary, and the next trial half a closure above it passes
+    outcome = search.search(margin_at(2.2 * PS), 0.0)
+    assert closed(outcome, 2.2 * PS)
+    assert outcome.simulations == 5 + 2
+    assert outcome.bracket[1] - outcome.bracket[0] == pytest.approx(CLOSURE / 2)
+
+
+def test_first_false_position_step_against_hand_calculation():
+    # the margin u + u^2 / 100 ps with u = swept - 3 ps is -2.91 ps at 0 and +2.04 ps at 5 ps, where
+    # the scan brackets it, so the line between them crosses zero at 5 x 2.91 / 4.95 = 2.9394 ps
+    trials = []
+
+    def evaluate(swept):
+        trials.append(swept)
+        offset = swept - 3 * PS
+        return offset + offset**2 / (100 * PS)
+
+    outcome = search.search(evaluate, 0.0)
+    assert trials[5] == pytest.approx(5 * PS * 2.91 / 4.95, rel=1e-9)
+    assert closed(outcome, 3 * PS)
+
+
+@pytest.mark.parametrize("curve", [0.05, -0.05, 0.5], ids=["bent up", "bent down", "steep bend"])
+@pytest.mark.parametrize("boundary", [-7.3 * PS, 1.1 * PS, 430 * PS])
+def test_curved_margin_closes_with_fewer_simulations_than_halving(curve, boundary):
+    by_margin = search.search(margin_at(boundary, curve=curve), 0.0)
+    by_verdict = search.search(lambda swept: margin_at(boundary, curve=curve)(swept) >= 0.0, 0.0)
+    assert closed(by_margin, boundary)
+    assert closed(by_verdict, boundary)
+    assert by_margin.simulations < by_verdict.simulations
+
+
+def test_end_without_margin_is_halved():
+    # the failing side has no output edge and so no margin, as on the failing side of push-out
+    trials = []
+
+    def evaluate(swept):
+        trials.append(swept)
+        return None if swept < 2.2 * PS else swept - 2.2 * PS
+
+    outcome = search.search(evaluate, 0.0)
+    assert trials[5] == pytest.approx(2.5 * PS)
+    assert closed(outcome, 2.2 * PS)
+
+
+def test_margin_that_creeps_from_one_side_is_pulled_across():
+    # a margin that rises steeply just above the boundary keeps false position on the failing
+    # side; the projection toward the middle holds it to one step more than halving
+    def evaluate(swept):
+        return (swept - 700 * PS) * (1.0 if swept < 700 * PS else 1e4)
+
+    outcome = search.search(evaluate, 0.0)
+    by_verdict = search.search(lambda swept: evaluate(swept) >= 0.0, 0.0)
+    assert closed(outcome, 700 * PS)
+    assert outcome.simulations <= by_verdict.simulations + 1
+
+
+def test_margin_search_stops_at_the_limit():
+    outcome = search.search(margin_at(431 * PS), 0.0, limit=13)
+    assert outcome.status == search.AT_LIMIT
+    assert outcome.simulations == 13

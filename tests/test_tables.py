@@ -129,19 +129,65 @@ def test_a_bend_along_index_2_gains_its_midpoint():
     assert tables.missing(new_index_1, new_index_2, new_values) == []
 
 
-def test_joining_both_axes_leaves_the_crossing_missing():
+def test_joining_both_axes_takes_the_crossing_from_the_measured_centre():
     index_1, index_2 = [0.1 * NS, 0.5 * NS], [0.1 * NS, 0.3 * NS]
     middle_1, middle_2 = tables.midpoints(index_1)[0], tables.midpoints(index_2)[0]
     measured = {point: 1 * NS for point in tables.refinement_points(index_1, index_2)}
     measured[(middle_1, index_2[0])] = 0.8 * NS
     measured[(index_1[1], middle_2)] = 0.8 * NS
+    measured[(middle_1, middle_2)] = 0.9 * NS
     values = [[1 * NS, 1 * NS], [1 * NS, 1 * NS]]
     new_index_1, new_index_2, new_values, joined = tables.refine(index_1, index_2, values, measured)
     assert [(axis, point) for axis, point, _ in joined] == [("index_1", middle_1), ("index_2", middle_2)]
-    assert new_values[1][0] == 0.8 * NS and new_values[2][1] == 0.8 * NS and new_values[1][1] is None
-    assert tables.missing(new_index_1, new_index_2, new_values) == [(middle_1, middle_2)]
-    with pytest.raises(TableError, match="is None"):
-        tables.interpolate(new_index_1, new_index_2, new_values, 0.32 * NS, 0.21 * NS)
+    assert new_values[1][0] == 0.8 * NS and new_values[2][1] == 0.8 * NS and new_values[1][1] == 0.9 * NS
+    assert tables.missing(new_index_1, new_index_2, new_values) == []
+
+
+# centres of cells
+
+CENTRE_INDEX = [0.1 * NS, 0.5 * NS]
+
+
+def centre_case(edge_1, edge_2, centre):
+    """A flat 1 ns cell whose edge middles along each axis and whose centre lie the given amounts
+    below the interpolation."""
+    middle_1, middle_2 = tables.midpoints(CENTRE_INDEX)[0], tables.midpoints(CENTRE_INDEX)[0]
+    measured = {point: 1 * NS for point in tables.refinement_points(CENTRE_INDEX, CENTRE_INDEX)}
+    for y in CENTRE_INDEX:
+        measured[(middle_1, y)] = 1 * NS - edge_1
+    for x in CENTRE_INDEX:
+        measured[(x, middle_2)] = 1 * NS - edge_2
+    measured[(middle_1, middle_2)] = 1 * NS - centre
+    values = [[1 * NS, 1 * NS], [1 * NS, 1 * NS]]
+    return tables.refine(CENTRE_INDEX, CENTRE_INDEX, values, measured)[3], middle_1
+
+
+def test_refinement_measures_the_centre_of_every_cell():
+    points = tables.refinement_points(INDEX_1, INDEX_2)
+    centres = [(x, y) for x in tables.midpoints(INDEX_1) for y in tables.midpoints(INDEX_2)]
+    assert len(points) == 16 and points[-4:] == centres
+
+
+# each edge middle misses by 30 ps against a bound of about 48 ps, and the centre by 60 ps
+@pytest.mark.parametrize(
+    "edge_1, edge_2, axis",
+    [(30 * PS, 20 * PS, "index_1"), (20 * PS, 30 * PS, "index_2"), (25 * PS, 25 * PS, "index_1")],
+    ids=["index_1 misses more", "index_2 misses more", "tie"],
+)
+def test_centre_past_the_bound_joins_the_axis_that_misses_more(edge_1, edge_2, axis):
+    joined, middle = centre_case(edge_1, edge_2, 60 * PS)
+    assert joined == [(axis, middle, pytest.approx(60 * PS, rel=1e-9))]
+
+
+@pytest.mark.parametrize("centre, joins", [(0.952 * NS, True), (0.953 * NS, False), (1.054 * NS, True), (1.052 * NS, False)])
+def test_centre_just_past_the_bound_joins(centre, joins):
+    joined, middle = centre_case(0.0, 0.0, 1 * NS - centre)
+    assert joined == ([("index_1", middle, pytest.approx(1 * NS - centre, rel=1e-9))] if joins else [])
+
+
+def test_centre_on_a_joined_line_adds_nothing():
+    joined, middle = centre_case(60 * PS, 0.0, 90 * PS)
+    assert joined == [("index_1", middle, pytest.approx(60 * PS, rel=1e-9))]
 
 
 # the constant table interpolates to 1 ns, so 0.952 and 1.054 ns miss by just over 5 %

@@ -147,7 +147,9 @@ def test_main_passes_written_and_left_out_tables(tmp_path, capsys):
     assert main([path, "--output", str(report)]) == 0
     printed = capsys.readouterr().out
     assert "left out" in printed
-    assert "| sky130_fd_sc_hd__dfrtp_1 RESET_B recovery_rising rise_constraint | written |" in report.read_text()
+    text = report.read_text()
+    assert text.startswith("# Unseen-point check, tt_025C_1v80, plain netlist\n")
+    assert "| sky130_fd_sc_hd__dfrtp_1 RESET_B recovery_rising rise_constraint | written |" in text
 
 
 def test_main_fails_when_one_written_table_misses(tmp_path, capsys):

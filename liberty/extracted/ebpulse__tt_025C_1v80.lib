@@ -16,6 +16,12 @@ library ("ebpulse__tt_025C_1v80") {
         temperature : 25.0000000000;
         tree_type : "balanced_tree";
     }
+    lu_table_template ("ebpulse_constraint_10x4") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+        index_2("1, 2, 3, 4");
+    }
     lu_table_template ("ebpulse_constraint_3x3") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
@@ -35,12 +41,6 @@ library ("ebpulse__tt_025C_1v80") {
     lu_table_template ("ebpulse_constraint_7") {
         variable_1 : "related_pin_transition";
         index_1("1, 2, 3, 4, 5, 6, 7");
-    }
-    lu_table_template ("ebpulse_constraint_9x3") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
-        index_2("1, 2, 3");
     }
     lu_table_template ("driver_waveform_template") {
         variable_1 : "input_net_transition";
@@ -126,11 +126,11 @@ library ("ebpulse__tt_025C_1v80") {
                 violation_delay_degrade_pct : 10.0000000000;
                 rise_constraint ("ebpulse_constraint_6") {
                     index_1("0.0100000000, 0.0951328125, 0.1057031250, 0.1162734375, 0.5000000000, 1.5000000000");
-                    values("0.1596361432, 0.1716469677, 0.1761718750, 0.1937890625, 0.8333333333, 2.5000000000");
+                    values("0.1598280729, 0.1715680538, 0.1761718750, 0.1937890625, 0.8333333333, 2.5000000000");
                 }
                 fall_constraint ("ebpulse_constraint_7") {
                     index_1("0.0100000000, 0.0900341797, 0.1700683594, 0.1889648437, 0.2078613281, 0.5000000000, 1.5000000000");
-                    values("0.2373045000, 0.2555804566, 0.3005294309, 0.3149414062, 0.3464355469, 0.8333333333, 2.5000000000");
+                    values("0.2372564302, 0.2556679859, 0.3005703542, 0.3149414062, 0.3464355469, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -162,18 +162,19 @@ library ("ebpulse__tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "recovery_rising";
                 violation_delay_degrade_pct : 10.0000000000;
-                rise_constraint ("ebpulse_constraint_9x3") {
-                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.6250000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.2022871188, -0.0651224438, 0.2640144488", \
-                        "-0.2914062766, -0.1655465746, 0.1289444498", \
-                        "-0.3203316341, -0.1977762516, 0.0868211517", \
-                        "-0.3435534000, -0.2228437781, 0.0550844202", \
-                        "-0.3637251182, -0.2451403648, 0.0264604507", \
-                        "-0.3807718364, -0.2636146795, 0.0034806441", \
-                        "-0.4079312359, -0.2933664183, -0.0335771012", \
-                        "-0.4294320867, -0.3164484839, -0.0622727436", \
-                        "-0.4465579375, -0.3349791562, -0.0845915765");
+                rise_constraint ("ebpulse_constraint_10x4") {
+                    index_1("0.0100000000, 0.1325000000, 0.1937500000, 0.2550000000, 0.3775000000, 0.5000000000, 0.6250000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("-0.2022868240, -0.0650222448, 0.0976043695, 0.2637154222", \
+                        "-0.2517876756, -0.1211833252, 0.0314301084, 0.1874178051", \
+                        "-0.2734609115, -0.1454721015, 0.0032793476, 0.1551941257", \
+                        "-0.2915431549, -0.1654949455, -0.0202266258, 0.1288910352", \
+                        "-0.3203050672, -0.1979066332, -0.0571156946, 0.0866640297", \
+                        "-0.3438696592, -0.2230996382, -0.0855375161, 0.0546939493", \
+                        "-0.3639010882, -0.2452280676, -0.1106986158, 0.0263267991", \
+                        "-0.3806803846, -0.2634729848, -0.1312198451, 0.0034772565", \
+                        "-0.4081203862, -0.2933728846, -0.1641321279, -0.0335406692", \
+                        "-0.4466708223, -0.3346367136, -0.2101966221, -0.0849606092");
                 }
             }
             timing () {
@@ -195,105 +196,6 @@ library ("ebpulse__tt_025C_1v80") {
                 fall_constraint ("ebpulse_constraint_6") {
                     index_1("0.0100000000, 0.2510332031, 0.2789257813, 0.3068183594, 0.5000000000, 1.5000000000");
                     values("0.2968496654, 0.4451883427, 0.4648763021, 0.5113639323, 0.8333333333, 2.5000000000");
-                }
-            }
-        }
-    }
-
-    cell ("sky130_fd_sc_hd__dfrtp_4") {
-        area : 28.7776000000;
-        cell_footprint : "sky130_fd_sc_hd__dfrtp";
-        ff ("IQ","IQ_N") {
-            clear : "!RESET_B";
-            clocked_on : "CLK";
-            next_state : "D";
-        }
-        pg_pin ("VGND") {
-            pg_type : "primary_ground";
-            related_bias_pin : "VNB";
-            voltage_name : "VGND";
-        }
-        pg_pin ("VNB") {
-            pg_type : "pwell";
-            physical_connection : "device_layer";
-            voltage_name : "VNB";
-        }
-        pg_pin ("VPB") {
-            pg_type : "nwell";
-            physical_connection : "device_layer";
-            voltage_name : "VPB";
-        }
-        pg_pin ("VPWR") {
-            pg_type : "primary_power";
-            related_bias_pin : "VPB";
-            voltage_name : "VPWR";
-        }
-        pin ("CLK") {
-            capacitance : 0.0020675722;
-            clock : "true";
-            direction : "input";
-            fall_capacitance : 0.0020698722;
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-            rise_capacitance : 0.0020652722;
-            timing () {
-                related_pin : "CLK";
-                related_output_pin : "Q";
-                timing_type : "min_pulse_width";
-                violation_delay_degrade_pct : 10.0000000000;
-                rise_constraint ("ebpulse_constraint_6") {
-                    index_1("0.0100000000, 0.1097753906, 0.1219726563, 0.1341699219, 0.5000000000, 1.5000000000");
-                    values("0.1948240924, 0.2005244391, 0.2032877604, 0.2236165365, 0.8333333333, 2.5000000000");
-                }
-                fall_constraint ("ebpulse_constraint_7") {
-                    index_1("0.0100000000, 0.0896035156, 0.1692070312, 0.1880078125, 0.2068085937, 0.5000000000, 1.5000000000");
-                    values("0.2341795000, 0.2534789842, 0.2991882887, 0.3133463542, 0.3446809896, 0.8333333333, 2.5000000000");
-                }
-            }
-        }
-        pin ("D") {
-            capacitance : 0.0021474917;
-            clock : "false";
-            direction : "input";
-            fall_capacitance : 0.0021505889;
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-            rise_capacitance : 0.0021443944;
-        }
-        pin ("Q") {
-            direction : "output";
-            function : "IQ";
-            power_down_function : "(!VPWR + VGND)";
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-        }
-        pin ("RESET_B") {
-            capacitance : 0.0037732250;
-            clock : "false";
-            direction : "input";
-            fall_capacitance : 0.0037600833;
-            related_ground_pin : "VGND";
-            related_power_pin : "VPWR";
-            rise_capacitance : 0.0037863667;
-            timing () {
-                related_pin : "CLK";
-                timing_type : "removal_rising";
-                rise_constraint ("ebpulse_constraint_3x3") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2760723000, 0.4215931000, 0.6986789026", \
-                        "0.4022018000, 0.5452813000, 0.8157624642", \
-                        "0.4988294000, 0.6363718000, 0.8993405005");
-                }
-            }
-            timing () {
-                related_pin : "RESET_B";
-                related_output_pin : "Q";
-                timing_type : "min_pulse_width";
-                violation_delay_degrade_pct : 10.0000000000;
-                fall_constraint ("ebpulse_constraint_6") {
-                    index_1("0.0100000000, 0.3638671875, 0.4042968750, 0.4447265625, 0.5000000000, 1.5000000000");
-                    values("0.3433931400, 0.6364257518, 0.6738281250, 0.7412109375, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -342,11 +244,11 @@ library ("ebpulse__tt_025C_1v80") {
                 violation_delay_degrade_pct : 10.0000000000;
                 rise_constraint ("ebpulse_constraint_6") {
                     index_1("0.0100000000, 0.1847109375, 0.2052343750, 0.2257578125, 0.5000000000, 1.5000000000");
-                    values("0.3458764134, 0.3409417726, 0.3420572917, 0.3762630208, 0.8333333333, 2.5000000000");
+                    values("0.3457831567, 0.3409363998, 0.3420572917, 0.3762630208, 0.8333333333, 2.5000000000");
                 }
                 fall_constraint ("ebpulse_constraint_7") {
                     index_1("0.0100000000, 0.0861582031, 0.1623164062, 0.1803515625, 0.1983867187, 0.5000000000, 1.5000000000");
-                    values("0.2208364000, 0.2397706117, 0.2863385378, 0.3005859375, 0.3306445312, 0.8333333333, 2.5000000000");
+                    values("0.2206303084, 0.2398649334, 0.2862309613, 0.3005859375, 0.3306445312, 0.8333333333, 2.5000000000");
                 }
             }
         }
@@ -381,10 +283,10 @@ library ("ebpulse__tt_025C_1v80") {
                 rise_constraint ("ebpulse_constraint_4x6") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
-                    values("-0.1398359000, -0.1145571613, -0.1030284227, -0.0931888000, -0.0952032699, -0.1115927398", \
-                        "-0.2233539875, -0.1972454369, -0.1859657717, -0.1753596930, -0.1776779633, -0.1942619551", \
-                        "-0.2718151000, -0.2457650063, -0.2340899125, -0.2230391000, -0.2247340767, -0.2414290534", \
-                        "-0.3633939000, -0.3377891961, -0.3253094922, -0.3136510000, -0.3136991525, -0.3287473049");
+                    values("-0.1398359000, -0.1145712731, -0.1033078352, -0.0930623675, -0.0954426380, -0.1116150535", \
+                        "-0.2230062324, -0.1974598346, -0.1859877125, -0.1752214903, -0.1776889340, -0.1944036781", \
+                        "-0.2720630098, -0.2459550776, -0.2341178257, -0.2232462080, -0.2248327817, -0.2412856690", \
+                        "-0.3634331236, -0.3377701339, -0.3252212585, -0.3135796255, -0.3137602406, -0.3287874978");
                 }
             }
             timing () {
@@ -394,7 +296,7 @@ library ("ebpulse__tt_025C_1v80") {
                     index_1("0.0100000000, 0.2550000000, 0.5000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     values("0.1600176000, 0.1348583586, 0.1259491172, 0.1188783000, 0.1249359787, 0.1441186574", \
-                        "0.2404271859, 0.2146831691, 0.2051787708, 0.1979406914, 0.2031356980, 0.2223310430", \
+                        "0.2404271859, 0.2148022719, 0.2054273578, 0.1979406914, 0.2032029503, 0.2223310430", \
                         "0.2870846000, 0.2620068938, 0.2519291875, 0.2438164000, 0.2485108438, 0.2669552876", \
                         "0.3761927000, 0.3515646699, 0.3413116398, 0.3319870000, 0.3351051708, 0.3519733415");
                 }
@@ -406,7 +308,7 @@ library ("ebpulse__tt_025C_1v80") {
                 violation_delay_degrade_pct : 10.0000000000;
                 fall_constraint ("ebpulse_constraint_6") {
                     index_1("0.0100000000, 0.3061582031, 0.3401757812, 0.3741933594, 0.5000000000, 1.5000000000");
-                    values("0.2421252005, 0.5333886719, 0.5669596354, 0.6236555990, 0.8333333333, 2.5000000000");
+                    values("0.2420724661, 0.5333182591, 0.5669596354, 0.6236555990, 0.8333333333, 2.5000000000");
                 }
             }
         }

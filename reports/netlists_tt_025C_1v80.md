@@ -4,6 +4,6 @@ Each entry is the extracted value minus the plain value at an index point that b
 
 | arc class | entries | median difference (ps) | worst difference (ps) |
 |---|---|---|---|
-| recovery | 18 | -153.7 | -260.2 |
-| removal | 18 | +138.5 | +225.2 |
-| pulse width | 24 | +0.0 | +118.3 |
+| recovery | 64 | +4.3 | -50.1 |
+| removal | 33 | +21.2 | +54.4 |
+| pulse width | 27 | +0.0 | -34.2 |
