@@ -34,8 +34,8 @@ METHOD = ebpulse/arcs.py ebpulse/search.py ebpulse/characterise.py ebpulse/decks
 SEARCH_bare = --grid-only
 ESTIMATE = build/estimate/hd.json
 
-.PHONY: all qa check test characterise views reports samples signoff signoff-plain signoff-extracted budget \
-        check-pending check-unseen estimate study-bare clean
+.PHONY: all qa check test test-sessions test-others characterise views reports samples signoff signoff-plain signoff-extracted budget \
+        check-pending check-unseen estimate study-bare clean FORCE
 
 qa: views reports
 
@@ -51,8 +51,16 @@ $(STAMP): pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r $(VENV)/requirements.txt
 	touch $@
 
-test: $(STAMP)
-	$(PYTHON) -m pytest -q tests
+# two pytest processes of about equal length, so that the tests take both cores of a small machine
+SESSION_TESTS = tests/test_second_simulation.py tests/test_pulse_second_simulation.py tests/test_extract.py
+
+test: test-sessions test-others
+
+test-sessions: $(STAMP)
+	$(PYTHON) -m pytest -q $(SESSION_TESTS)
+
+test-others: $(STAMP)
+	$(PYTHON) -m pytest -q tests $(addprefix --ignore=,$(SESSION_TESTS))
 
 # an accuracy check never stands on the pending list
 check-pending: | $(STAMP)
@@ -192,7 +200,8 @@ budget: build/netlists/plain/sky130_fd_sc_hd__dfrtp_1.spice $(CONVENTIONS) $(DIG
 	  (cd build/budget/clone && taskset -c $(CI_CORES) $(MAKE) -j2 $${item#*=} > ../stage_$$number.out 2>&1) || exit 1; \
 	  stages+=("--stage" "$${item%%=*}=$$(( $$(date +%s) - started ))"); \
 	done; \
-	$(PYTHON) -m ebpulse.budget build/budget/dfrtp_1.json --command "make budget" --output reports/budget.md "$${stages[@]}"
+	$(PYTHON) -m ebpulse.budget build/budget/dfrtp_1.json --command "make budget" --output reports/budget.md "$${stages[@]}" \
+	  --revision $$(git -C build/budget/clone rev-parse --short HEAD)
 
 clean:
 	rm -rf build

@@ -146,32 +146,50 @@ The written library matches the shipped header of the corner (units, thresholds,
 Measured accuracy
 -----------------
 
-The figures below come from ``make reports`` at tt_025C_1v80, whose output is committed as ``reports/kit_tt_025C_1v80_extracted.md``, ``reports/kit_tt_025C_1v80_plain.md`` and ``reports/netlists_tt_025C_1v80.md``, and for the bare subcircuit from ``make study-bare``. They count recovery, removal and pulse-width entries on the shipped grid.
+The figures below count recovery, removal and pulse-width entries on the shipped grid at tt_025C_1v80. Those of the CI sample come from ``make reports``, whose output is committed as ``reports/kit_tt_025C_1v80_extracted.md``, ``reports/kit_tt_025C_1v80_plain.md`` and ``reports/netlists_tt_025C_1v80.md``. Those with dfrtp_4 come from the reports of ``make all``, and those of the bare subcircuit from ``make study-bare``.
 
 .. list-table::
    :header-rows: 1
 
    * - netlist
      - cells
+     - run
      - entries
      - median error against the kit
      - locked bound
    * - extracted
+     - dfrtp_1, dfstp_2
+     - ``make reports``
+     - 54
+     - 3.9 %
+     - 10 %
+   * - plain, with the estimate
+     - dfrtp_1, dfstp_2
+     - ``make reports``
+     - 54
+     - 7.8 %
+     - 25 %
+   * - extracted
      - dfrtp_1, dfrtp_4, dfstp_2
+     - ``make all``
      - 81
      - 4.0 %
      - 10 %
    * - plain, with the estimate
-     - dfrtp_1, dfstp_2
-     - 54
-     - 7.8 %
+     - dfrtp_1, dfrtp_4, dfstp_2
+     - ``make all``
+     - 81
+     - 5.0 %
      - 25 %
    * - bare subcircuit (study)
      - dfrtp_1, dfstp_2
+     - ``make study-bare``
      - 54
      - 40.9 %
      - none
 
-The kit's tables were made on layout-extracted cells. The bare subcircuit carries no diffusion areas and no wiring capacitance, so a bare flop switches its internal nodes much earlier than the kit's, and its recovery and removal entries lie far from the kit's. With the estimate, the plain library lies within its bound. At the median of the entries that both tables hold, the extracted values lie 4.4 ps above the plain ones for recovery, 21.2 ps for removal and 0.0 ps for pulse width.
+The kit's tables were made on layout-extracted cells. The bare subcircuit carries no diffusion areas and no wiring capacitance, so a bare flop switches its internal nodes much earlier than the kit's, and its recovery and removal entries lie far from the kit's. With the estimate, the plain library lies within its bound. In the CI sample, at the median of the entries that both tables hold, the extracted values lie 4.3 ps above the plain ones for recovery, 21.2 ps for removal and 0.0 ps for pulse width.
+
+signoff computes its own median, kit_median_error_tt_025C_1v80_constraints_pct, on the written tables. Its last runs gave 8.5 % for the extracted library and 9.6 % for the plain one of the CI sample (``signoff run signoff/extracted.toml`` and ``signoff/plain.toml``), and 7.4 % for the extracted library with dfrtp_4 (``signoff run signoff/review.toml`` in ``make all``).
 
 The estimate itself is reported by ``make estimate`` and committed as ``reports/estimate_tt_025C_1v80.md``. Fitted on 1166 nets of 57 training cells, it misses the extracted capacitance of a sample cell's net by 0.10 fF at the median. In relative terms the median error is 17 to 51 % by cell, and the worst nets are the small nodes between two series transistors, which extract at 0.005 to 0.010 fF and are estimated at about 0.1 fF.

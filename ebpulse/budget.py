@@ -6,6 +6,10 @@ import sys
 from pathlib import Path
 
 
+# the sum of the CI stages on two cores that the CI sample may take
+CI_MINUTES = 45
+
+
 class BudgetError(Exception):
     pass
 
@@ -36,7 +40,11 @@ def stage(item):
     return name, value
 
 
-def report(results, command, timed_lines):
+def within_budget(timed_lines):
+    return sum(seconds for _, seconds in timed_lines) <= CI_MINUTES * 60
+
+
+def report(results, command, timed_lines, revision=None):
     session = results["session"]
     if session.get("from_cache"):
         raise BudgetError(f"{results['cell']}: the results came from the cache, so the session was not timed")
@@ -69,14 +77,23 @@ def report(results, command, timed_lines):
         lines += [
             "## CI on this machine",
             "",
-            "Each stage of `make check` was timed alone, in order, on a clean clone whose processes were held to two cores.",
+            "Each stage of `make check` was timed alone, in order, on a clean clone"
+            + ("" if revision is None else f" of commit {revision}")
+            + " whose processes were held to two cores.",
             "",
             "| stage | wall time (s) |",
             "|---|---|",
         ]
         for stage, seconds in timed_lines:
             lines.append(f"| {stage} | {seconds:.1f} |")
-        lines.append(f"| all stages | {sum(seconds for _, seconds in timed_lines):.1f} |")
+        total = sum(seconds for _, seconds in timed_lines)
+        lines.append(f"| all stages | {total:.1f} |")
+        lines.append("")
+        lines.append(
+            f"The stages take {total / 60:.1f} minutes, "
+            + ("within" if within_budget(timed_lines) else "over")
+            + f" the {CI_MINUTES} minutes that the CI sample may take on two cores."
+        )
         lines.append("")
     return "\n".join(lines)
 
@@ -86,6 +103,7 @@ def main(argv=None):
     parser.add_argument("results")
     parser.add_argument("--command", required=True)
     parser.add_argument("--stage", action="append", default=[], help="NAME=SECONDS of a timed CI stage")
+    parser.add_argument("--revision", help="commit of the clone whose stages were timed")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
     try:
@@ -93,9 +111,13 @@ def main(argv=None):
         stages = []
         for item in arguments.stage:
             stages.append(stage(item))
-        Path(arguments.output).write_text(report(results, arguments.command, stages))
+        Path(arguments.output).write_text(report(results, arguments.command, stages, arguments.revision))
     except (BudgetError, OSError, KeyError, ValueError) as error:
         print(f"ebpulse.budget: {error}", file=sys.stderr)
+        return 1
+    # the report stays written, so that the stages over the budget can be read
+    if not within_budget(stages):
+        print(f"ebpulse.budget: the CI stages take more than {CI_MINUTES} minutes on two cores", file=sys.stderr)
         return 1
     return 0
 

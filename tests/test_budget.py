@@ -157,3 +157,17 @@ def test_malformed_stage_is_named(tmp_path, capsys, stage):
 def test_stage_total_is_the_sum():
     text = report(RESULTS, "make budget", [("tests", 120.5), ("characterisation", 1000.2)])
     assert "| all stages | 1120.7 |" in text
+
+
+# the CI budget of 45 minutes
+
+
+@pytest.mark.parametrize("seconds, code, word", [(2700.0, 0, "within"), (2700.1, 1, "over")])
+def test_stages_just_inside_and_just_past_the_budget(tmp_path, capsys, seconds, code, word):
+    stages = ["--stage", f"tests={seconds - 1000}", "--stage", "characterisation=1000"]
+    result, output = run(tmp_path, RESULTS, *stages, "--revision", "0123abc")
+    assert result == code
+    text = output.read_text()
+    assert f"The stages take {seconds / 60:.1f} minutes, {word} the 45 minutes" in text
+    assert "on a clean clone of commit 0123abc whose processes" in text
+    assert ("more than 45 minutes" in capsys.readouterr().err) == (code == 1)

@@ -295,16 +295,33 @@ def test_failed_session_stops_ngspice(failed_load):
     assert left_running == []
 
 
+@pytest.fixture(scope="module")
+def batch_session(tmp_path_factory):
+    """One completed session run as a batch job runs it: no TERM or COLUMNS, and a caller whose
+    SPICE_USERINIT_DIR names a foreign init file that would print a line the loader refuses."""
+    folder = tmp_path_factory.mktemp("batch")
+    foreign = folder / "foreign"
+    foreign.mkdir()
+    (foreign / ".spiceinit").write_text("echo foreign init file read\nset ngbehavior=ps\n")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.delenv("TERM", raising=False)
+        patch.delenv("COLUMNS", raising=False)
+        patch.setenv("SPICE_USERINIT_DIR", str(foreign))
+        patch.setenv("NGSPICE_MEAS_PRECISION", "2")
+        subckt = subckt_text(kit.spice_path(), CELL)
+        results = characterise(conventions(), CELL, "plain", subckt, folder / "runs", folder / "cache", DIGEST, refine=False)
+    return folder, subckt, results
+
+
 @pytest.mark.ngspice
-def test_completed_session_is_cached(tmp_path):
-    subckt = subckt_text(kit.spice_path(), CELL)
-    cache = tmp_path / "cache"
-    results = characterise(conventions(), CELL, "plain", subckt, tmp_path / "runs", cache, DIGEST, refine=False)
+def test_completed_session_is_cached(batch_session):
+    folder, subckt, results = batch_session
+    cache = folder / "cache"
     assert results["session"]["from_cache"] is False
     assert results["arcs"][0]["status"] == "measured"
     (key,) = [session["cache_key"] for session in results["session"]["sessions"]]
     assert [path.name for path in cache.iterdir()] == [f"{key}.json"]
-    again = characterise(conventions(), CELL, "plain", subckt, tmp_path / "runs", cache, DIGEST, refine=False)
+    again = characterise(conventions(), CELL, "plain", subckt, folder / "runs", cache, DIGEST, refine=False)
     assert again["session"]["from_cache"] is True
     assert again["arcs"] == results["arcs"]
 
@@ -338,20 +355,9 @@ def test_session_environment_without_path_has_none(tmp_path):
 
 
 @pytest.mark.ngspice
-def test_session_runs_without_terminal_and_ignores_foreign_init_file(tmp_path, monkeypatch):
-    # a foreign init file that would print a line the loader refuses and change the measures' digits
-    foreign = tmp_path / "foreign"
-    foreign.mkdir()
-    (foreign / ".spiceinit").write_text("echo foreign init file read\nset ngbehavior=ps\n")
-    monkeypatch.delenv("TERM", raising=False)
-    monkeypatch.delenv("COLUMNS", raising=False)
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(foreign))
-    monkeypatch.setenv("NGSPICE_MEAS_PRECISION", "2")
-    subckt = subckt_text(kit.spice_path(), CELL)
-    results = characterise(conventions(), CELL, "plain", subckt, tmp_path / "runs", tmp_path / "cache", DIGEST, refine=False)
-    assert results["session"]["from_cache"] is False
-    assert results["arcs"][0]["status"] == "measured"
-    transcripts = list((tmp_path / "runs").rglob("session.out"))
+def test_session_runs_without_terminal_and_ignores_foreign_init_file(batch_session):
+    folder, _, _ = batch_session
+    transcripts = list((folder / "runs").rglob("session.out"))
     assert len(transcripts) == 1
     text = transcripts[0].read_text()
     assert "foreign init file read" not in text

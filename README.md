@@ -47,8 +47,8 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 ## Status
 
-The CI sample is dfrtp_1 and dfstp_2 on both netlists at tt_025C_1v80. Both libraries are written, refined, checked at unseen points and signed off in CI. ebpulse's own comparison on the shipped grid puts their recovery, removal and pulse-width tables 3.9 % from the kit's at the median on the extracted netlists and 7.8 % on the plain netlists, over 54 entries each (`make reports`, `reports/kit_tt_025C_1v80_extracted.md` and `reports/kit_tt_025C_1v80_plain.md`). Every written table passes the check at unseen points (`reports/unseen_tt_025C_1v80_extracted.md` and `reports/unseen_tt_025C_1v80_plain.md`).
+The CI sample is dfrtp_1 and dfstp_2 on both netlists at tt_025C_1v80. Both libraries are written, refined, checked at unseen points and signed off in CI. signoff puts their recovery, removal and pulse-width tables 8.5 % from the kit's at the median on the extracted netlists and 9.6 % on the plain netlists, against locked bounds of 10 and 25 % (`signoff run signoff/extracted.toml` and `signoff/plain.toml`, figure kit_median_error_tt_025C_1v80_constraints_pct). ebpulse's own comparison on the shipped grid puts their recovery, removal and pulse-width tables 3.9 % from the kit's at the median on the extracted netlists and 7.8 % on the plain netlists, over 54 entries each (`make reports`, `reports/kit_tt_025C_1v80_extracted.md` and `reports/kit_tt_025C_1v80_plain.md`). Every written table passes the check at unseen points (`reports/unseen_tt_025C_1v80_extracted.md` and `reports/unseen_tt_025C_1v80_plain.md`).
 
 The kit's bare subcircuits lie 40.9 % from the kit at the median (`make study-bare`), because they carry neither junction nor wiring capacitance. The plain netlists therefore carry a pre-layout estimate of both, fitted on 57 other sequential cells (`reports/estimate_tt_025C_1v80.md`).
 
-dfrtp_4 does not fit the CI budget (`reports/budget.md`) and is characterised and signed off at review by `make all`. It stands on `signoff/pending` for that reason.
+dfrtp_4 does not fit the CI budget (`reports/budget.md`) and is characterised and signed off at review by `make all`, where the extracted library of all three cells lies 7.4 % from the kit by signoff's median (`signoff run signoff/review.toml`) and every table passes the check at unseen points. It stands on `signoff/pending` for that reason.
