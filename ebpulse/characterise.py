@@ -277,6 +277,7 @@ class Characterisation:
             step,
             floor=floor,
             floor_passes=None if floor is None else False,
+            margins=True,
         )
         record["pushout"] = pushout.record()
         if pushout.status != search.FOUND:

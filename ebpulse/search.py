@@ -38,15 +38,15 @@ class Outcome:
 
 
 class Counter:
-    """Trials of one search, counted. A trial gives a verdict, or a margin that passes at zero and
-    above, or None where the trial fails with no margin to measure."""
+    """Trials of one search, counted. A trial gives a verdict or, where margins is set, a margin
+    that passes at zero and above, or None where the trial fails with no margin to measure."""
 
-    def __init__(self, evaluate, limit, floor=None):
+    def __init__(self, evaluate, limit, floor=None, margins=False):
         self.evaluate = evaluate
         self.limit = limit
         self.floor = floor
         self.known = {}
-        self.margins = {}
+        self.margins = {} if margins else None
 
     def __call__(self, swept):
         if self.floor is not None and swept < self.floor:
@@ -56,8 +56,10 @@ class Counter:
         if len(self.known) >= self.limit:
             raise LimitReached()
         result = self.evaluate(swept)
-        if isinstance(result, bool) or result is None:
+        if self.margins is None:
             self.known[swept] = bool(result)
+        elif result is None:
+            self.known[swept] = False
         else:
             self.margins[swept] = float(result)
             self.known[swept] = self.margins[swept] >= 0.0
@@ -85,15 +87,17 @@ def window_for(last_step):
     return max(NARROWEST_WINDOW, abs(last_step) / 2 if last_step is not None else 0.0)
 
 
-def search(evaluate, prediction, last_step=None, limit=LIMIT, closure=CLOSURE, floor=None, floor_passes=None):
+def search(
+    evaluate, prediction, last_step=None, limit=LIMIT, closure=CLOSURE, floor=None, floor_passes=None, margins=False
+):
     """Find the least swept time that passes, where a point passes at and above its boundary.
 
     A floor is the least swept time that can be tried (the full-ramp width of a pulse); a trial
     below it is taken at the floor, and floor_passes gives its result when it is known already.
-    Where evaluate gives a margin rather than a verdict, the bracket closes by false position on
-    the margins at its ends, and by halving where an end has none.
+    Where margins is set, evaluate gives a margin rather than a verdict, and the bracket closes by
+    false position on the margins at its ends, and by halving where an end has none.
     """
-    counter = Counter(evaluate, limit, floor)
+    counter = Counter(evaluate, limit, floor, margins)
     if floor is not None:
         prediction = max(prediction, floor)
         if floor_passes is not None:
@@ -139,6 +143,8 @@ def _next_trial(counter, failing, passing, closure, weights, radius):
     it, and within radius of the middle, which bounds the steps by those of halving plus one
     (the projection of the ITP method)."""
     middle = (failing + passing) / 2
+    if counter.margins is None:
+        return middle
     below, above = counter.margins.get(failing), counter.margins.get(passing)
     if below is None or above is None or not below < 0.0 <= above:
         return middle

@@ -232,7 +232,7 @@ def margin_at(boundary, slope=1.0, curve=0.0):
 def test_linear_margin_closes_in_one_false_position_step_and_half_a_closure():
     # the scan at 5 ps spacing brackets 2.2 ps between 0 and 5 ps; false position lands on the
     # boundary, and the next trial half a closure above it passes
-    outcome = search.search(margin_at(2.2 * PS), 0.0)
+    outcome = search.search(margin_at(2.2 * PS), 0.0, margins=True)
     assert closed(outcome, 2.2 * PS)
     assert outcome.simulations == 5 + 2
     assert outcome.bracket[1] - outcome.bracket[0] == pytest.approx(CLOSURE / 2)
@@ -248,7 +248,7 @@ def test_first_false_position_step_against_hand_calculation():
         offset = swept - 3 * PS
         return offset + offset**2 / (100 * PS)
 
-    outcome = search.search(evaluate, 0.0)
+    outcome = search.search(evaluate, 0.0, margins=True)
     assert trials[5] == pytest.approx(5 * PS * 2.91 / 4.95, rel=1e-9)
     assert closed(outcome, 3 * PS)
 
@@ -256,7 +256,7 @@ def test_first_false_position_step_against_hand_calculation():
 @pytest.mark.parametrize("curve", [0.05, -0.05, 0.5], ids=["bent up", "bent down", "steep bend"])
 @pytest.mark.parametrize("boundary", [-7.3 * PS, 1.1 * PS, 430 * PS])
 def test_curved_margin_closes_with_fewer_simulations_than_halving(curve, boundary):
-    by_margin = search.search(margin_at(boundary, curve=curve), 0.0)
+    by_margin = search.search(margin_at(boundary, curve=curve), 0.0, margins=True)
     by_verdict = search.search(lambda swept: margin_at(boundary, curve=curve)(swept) >= 0.0, 0.0)
     assert closed(by_margin, boundary)
     assert closed(by_verdict, boundary)
@@ -271,7 +271,7 @@ def test_end_without_margin_is_halved():
         trials.append(swept)
         return None if swept < 2.2 * PS else swept - 2.2 * PS
 
-    outcome = search.search(evaluate, 0.0)
+    outcome = search.search(evaluate, 0.0, margins=True)
     assert trials[5] == pytest.approx(2.5 * PS)
     assert closed(outcome, 2.2 * PS)
 
@@ -282,13 +282,20 @@ def test_margin_that_creeps_from_one_side_is_pulled_across():
     def evaluate(swept):
         return (swept - 700 * PS) * (1.0 if swept < 700 * PS else 1e4)
 
-    outcome = search.search(evaluate, 0.0)
+    outcome = search.search(evaluate, 0.0, margins=True)
     by_verdict = search.search(lambda swept: evaluate(swept) >= 0.0, 0.0)
     assert closed(outcome, 700 * PS)
     assert outcome.simulations <= by_verdict.simulations + 1
 
 
 def test_margin_search_stops_at_the_limit():
-    outcome = search.search(margin_at(431 * PS), 0.0, limit=13)
+    outcome = search.search(margin_at(431 * PS), 0.0, limit=13, margins=True)
     assert outcome.status == search.AT_LIMIT
     assert outcome.simulations == 13
+
+
+def test_verdict_search_never_reads_a_number_as_a_margin():
+    # a failing verdict given as 0 must fail, as it did before margins existed
+    outcome = search.search(lambda swept: 1 if swept >= 2.2 * PS else 0, 0.0)
+    assert closed(outcome, 2.2 * PS)
+    assert outcome.simulations == 5 + 4
