@@ -91,7 +91,9 @@ netlist_extracted = build/extracted/$(1).spice
 netlist_bare = build/netlists/bare/$(1).spice
 
 # plain estimate: the training cells are extracted as the sample is, into a folder of their own
+ifneq ($(MAKECMDGOALS),clean)
 include build/estimate/training.mk
+endif
 
 # make reads the list of training cells from the estimate's own code and starts again
 build/estimate/training.mk: ebpulse/estimate.py | $(STAMP)

@@ -51,4 +51,4 @@ The CI sample is dfrtp_1 and dfstp_2 on both netlists at tt_025C_1v80. Both libr
 
 The kit's bare subcircuits lie 40.9 % from the kit at the median (`make study-bare`), because they carry neither junction nor wiring capacitance. The plain netlists therefore carry a pre-layout estimate of both, fitted on 57 other sequential cells (`reports/estimate_tt_025C_1v80.md`).
 
-dfrtp_4 does not fit the CI budget (`reports/budget.md`) and is characterised and signed off at review by `make all`, where the extracted library of all three cells lies 7.4 % from the kit by signoff's median (`signoff run signoff/review.toml`) and every table passes the check at unseen points. It stands on `signoff/pending` for that reason.
+The CI stages take 44.0 minutes held to two cores, against the 45 minutes that the CI sample may take (`make budget`, `reports/budget.md`). dfrtp_4's extracted session alone took 1081 s in `make characterise`, so it does not fit and is characterised and signed off at review by `make all`, where the extracted library of all three cells lies 7.4 % from the kit by signoff's median (`signoff run signoff/review.toml`) and every table passes the check at unseen points. It stands on `signoff/pending` for that reason.
