@@ -11,8 +11,8 @@ SECTION = $(firstword $(subst _, ,$(CORNER)))
 SAMPLE_CELLS = dfrtp_1 dfrtp_4 dfstp_2 dfbbn_1 dlrtp_1 sdfrtp_1
 CELLS_plain ?= dfrtp_1 dfstp_2
 CELLS_extracted ?= dfrtp_1 dfstp_2
-# cells that do not fit the CI budget, characterised and signed off by make all
-REVIEW_CELLS = dfrtp_4
+# cells that do not fit the CI budget, characterised and signed off by make all, the longest first
+REVIEW_CELLS = sdfrtp_1 dfbbn_1 dfrtp_4 dlrtp_1
 CELLS_bare ?= dfrtp_1 dfstp_2
 NETLISTS = plain extracted
 LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
@@ -35,7 +35,7 @@ SEARCH_bare = --grid-only
 ESTIMATE = build/estimate/hd.json
 
 .PHONY: all qa check test test-sessions test-others characterise views reports samples signoff signoff-plain signoff-extracted budget \
-        check-pending check-unseen estimate study-bare clean FORCE
+        samples-review check-pending check-unseen estimate study-bare clean FORCE
 
 qa: views reports
 
@@ -52,7 +52,7 @@ $(STAMP): pyproject.toml
 	touch $@
 
 # two pytest processes of about equal length, so that the tests take both cores of a small machine
-SESSION_TESTS = tests/test_second_simulation.py tests/test_pulse_second_simulation.py tests/test_extract.py
+SESSION_TESTS = tests/test_second_simulation.py tests/test_pulse_second_simulation.py tests/test_cell_second_simulation.py
 
 test: test-sessions test-others
 
@@ -157,35 +157,43 @@ build/reports/$(CORNER)/netlists.md: $(call results,plain) $(call results,extrac
 	$(PYTHON) -m ebpulse.netlists --corner $(CORNER) --plain $(call results,plain) --extracted $(call results,extracted) \
 	  --output $@
 
-# the review run: every sample cell that is built, on both netlists, and the sign-off of the
-# extracted cells outside the CI sample
+# the review run: every sample cell on both netlists, and the sign-off of both libraries with the
+# cells outside the CI sample
 all:
 	$(MAKE) characterise views reports check-unseen CELLS_plain="$(CELLS_plain) $(REVIEW_CELLS)" \
 	  CELLS_extracted="$(CELLS_extracted) $(REVIEW_CELLS)"
 	signoff run signoff/review.toml
+	signoff run signoff/review_plain.toml
 
 FORCE:
 
 # every written table against direct searches at its drawn points off the grid
 check-unseen: $(foreach netlist,$(NETLISTS),build/reports/$(CORNER)/$(netlist)/unseen.md)
 
+# the committed copies of the CI sample, or of the review run in folders named review
+SAMPLES ?=
+
 samples: views reports check-unseen
-	mkdir -p liberty/extracted liberty/plain reports
+	mkdir -p liberty/extracted/$(SAMPLES) liberty/plain/$(SAMPLES) reports/$(SAMPLES)
 	for netlist in $(NETLISTS); do \
-	  cp build/reports/$(CORNER)/$$netlist/unseen.md reports/unseen_$(CORNER)_$$netlist.md && \
-	  cp build/reports/$(CORNER)/$$netlist/kit.md reports/kit_$(CORNER)_$$netlist.md && \
-	  cp build/lib/$(CORNER)/$$netlist/ebpulse__$(CORNER).lib liberty/$$netlist/ || exit 1; \
+	  cp build/reports/$(CORNER)/$$netlist/unseen.md reports/$(SAMPLES)unseen_$(CORNER)_$$netlist.md && \
+	  cp build/reports/$(CORNER)/$$netlist/kit.md reports/$(SAMPLES)kit_$(CORNER)_$$netlist.md && \
+	  cp build/lib/$(CORNER)/$$netlist/ebpulse__$(CORNER).lib liberty/$$netlist/$(SAMPLES) || exit 1; \
 	done
-	cp build/reports/$(CORNER)/netlists.md reports/netlists_$(CORNER).md
+	cp build/reports/$(CORNER)/netlists.md reports/$(SAMPLES)netlists_$(CORNER).md
 	cp build/reports/$(CORNER)/estimate.md reports/estimate_$(CORNER).md
+
+samples-review:
+	$(MAKE) samples SAMPLES=review/ CELLS_plain="$(CELLS_plain) $(REVIEW_CELLS)" \
+	  CELLS_extracted="$(CELLS_extracted) $(REVIEW_CELLS)"
 
 signoff: signoff-extracted signoff-plain
 
 signoff-extracted signoff-plain: views
 	signoff run signoff/$(subst signoff-,,$@).toml
 
-# one dfrtp_1 session with an empty cache of its own, then each stage of make check alone on two
-# cores, in a clean clone of HEAD
+# one dfrtp_1 session with an empty cache of its own, the same with the push-out closed by halving,
+# then each stage of make check alone on two cores, in a clean clone of HEAD
 CI_STAGES = "Python environment=$(STAMP)" "tests=test" "training extraction and estimate=estimate" \
             "characterisation of the sample=characterise" "views, reports and unseen-point check=qa check-unseen" \
             "signoff run signoff/extracted.toml=signoff-extracted" "signoff run signoff/plain.toml=signoff-plain"
@@ -196,13 +204,17 @@ budget: build/netlists/plain/sky130_fd_sc_hd__dfrtp_1.spice $(CONVENTIONS) $(DIG
 	$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell dfrtp_1 --netlist-kind plain \
 	  --netlist $< --digest $(DIGEST) --runs build/budget/runs --cache build/budget/cache --output build/budget/dfrtp_1.json \
 	  --grid-only
+	$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell dfrtp_1 --netlist-kind plain \
+	  --netlist $< --digest $(DIGEST) --runs build/budget/runs_halving --cache build/budget/cache \
+	  --output build/budget/dfrtp_1_halving.json --grid-only --pushout-verdicts
 	git clone -q . build/budget/clone
 	stages=(); number=0; for item in $(CI_STAGES); do \
 	  number=$$((number + 1)); started=$$(date +%s); \
 	  (cd build/budget/clone && taskset -c $(CI_CORES) $(MAKE) -j2 $${item#*=} > ../stage_$$number.out 2>&1) || exit 1; \
 	  stages+=("--stage" "$${item%%=*}=$$(( $$(date +%s) - started ))"); \
 	done; \
-	$(PYTHON) -m ebpulse.budget build/budget/dfrtp_1.json --command "make budget" --output reports/budget.md "$${stages[@]}" \
+	$(PYTHON) -m ebpulse.budget build/budget/dfrtp_1.json --verdicts build/budget/dfrtp_1_halving.json \
+	  --command "make budget" --output reports/budget.md "$${stages[@]}" \
 	  --revision $$(git -C build/budget/clone rev-parse --short HEAD)
 
 clean:

@@ -1,13 +1,15 @@
 * constraint search: one transient of a recovery, removal, setup or hold point
-{% set may_fail = ["delay"] %}
+{% set may_fail = ["delay", "delay_2"] %}
 {% macro trial(t) %}
 {% for source in t.sources %}
 alter @v{{ source.pin }}[pwl] = [ {{ source.points }} ]
 {% endfor %}
 tran {{ t.step }} {{ t.stop }}
-meas tran final find v({{ t.output }}) at={{ t.sample }}
-meas tran highest max v({{ t.output }}) from={{ t.hold_from }} to={{ t.sample }}
-meas tran lowest min v({{ t.output }}) from={{ t.hold_from }} to={{ t.sample }}
-meas tran delay when v({{ t.output }})={{ t.output_middle }} {{ t.output_sense }}=1
+{% for output in t.outputs %}
+meas tran final{{ output.suffix }} find v({{ output.node }}) at={{ t.sample }}
+meas tran highest{{ output.suffix }} max v({{ output.node }}) from={{ t.hold_from }} to={{ t.sample }}
+meas tran lowest{{ output.suffix }} min v({{ output.node }}) from={{ t.hold_from }} to={{ t.sample }}
+meas tran delay{{ output.suffix }} when v({{ output.node }})={{ t.output_middle }} {{ output.sense }}=1
+{% endfor %}
 destroy all
 {% endmacro %}

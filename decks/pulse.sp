@@ -1,13 +1,15 @@
 * pulse-width search: one transient of a pulse on a clock or control pin
-{% set may_fail = ["delay"] %}
+{% set may_fail = ["delay", "delay_2"] %}
 {% macro trial(t) %}
 {% for source in t.sources %}
 alter @v{{ source.pin }}[pwl] = [ {{ source.points }} ]
 {% endfor %}
 tran {{ t.step }} {{ t.stop }}
-meas tran final find v({{ t.output }}) at={{ t.sample }}
-meas tran highest max v({{ t.output }}) from={{ t.hold_from }} to={{ t.sample }}
-meas tran lowest min v({{ t.output }}) from={{ t.hold_from }} to={{ t.sample }}
-meas tran delay when v({{ t.output }})={{ t.output_middle }} {{ t.output_sense }}=1 td={{ t.hold_from }}
+{% for output in t.outputs %}
+meas tran final{{ output.suffix }} find v({{ output.node }}) at={{ t.sample }}
+meas tran highest{{ output.suffix }} max v({{ output.node }}) from={{ t.hold_from }} to={{ t.sample }}
+meas tran lowest{{ output.suffix }} min v({{ output.node }}) from={{ t.hold_from }} to={{ t.sample }}
+meas tran delay{{ output.suffix }} when v({{ output.node }})={{ t.output_middle }} {{ output.sense }}=1 td={{ t.hold_from }}
+{% endfor %}
 destroy all
 {% endmacro %}

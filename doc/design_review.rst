@@ -33,8 +33,8 @@ Findings of the plan's review
    * - R4
      - high
      - dlrtp_1 is transparent while GATE is high, so a clock-to-Q push-out against GATE fall has no edge and gives a recovery of about +2.19 ns.
-     - Not built yet. Latch arcs against the closing edge will be judged on Q after closing and on the constrained pin's own path.
-     - None yet. dlrtp_1 stands on the pending list.
+     - Latch arcs against the GATE fall are judged on Q after closing and timed on the constrained pin's own path. The recovery's push-out delay runs from the release of RESET_B to Q, against the same delay with the release 2 ns and both ramps ahead of closing. Removal holds Q at the reset value over the whole transient.
+     - ``tests/test_arcs.py`` (the edges, levels and bands of the latch's recovery and removal). ``tests/test_cell_second_simulation.py`` (dlrtp_1's recovery at 0.01 ns slews against direct transients 1 ps either side of the written value, and its reference delay within 1 ps). dlrtp_1 is characterised and signed off at review by ``make all``.
    * - R5
      - medium
      - Each refinement round changed the one deck of the cell, so every round ran the whole session again, and three rounds of random midpoints could not close the bend of a pulse-width table.
@@ -123,12 +123,12 @@ Cases of the second reading
      - Setup and hold stand on the pending list.
    * - C2
      - One Liberty value covers several cell states, and nothing took the worst.
-     - Fixed for the arcs that are built. Recovery and removal measure every state of the data pins that steers the capture. A CLK pulse is measured with D at 0 and at 1, and an asserting RESET_B or SET_B pulse with CLK low and with CLK high. The largest value of each point is written. On the extracted dfrtp_1 the RESET_B low pulse at 0.01 ns slew needs 180 ps with CLK low and 297 ps with CLK high (``make qa``, the states of that point in ``build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__dfrtp_1.json``). Setup and hold are not built yet.
+     - Fixed for the arcs that are built. Recovery and removal measure every state of the data pins that steers the capture. A CLK pulse is measured with D at 0 and at 1, and an asserting RESET_B or SET_B pulse with CLK low and with CLK high. sdfrtp_1's recovery and removal are measured in each of the four states of D, SCD and SCE that steer the capture, its CLK pulses in each of the eight, and dfbbn_1's non-sequential arcs with CLK_N and D at each of their four levels. The largest value of each point is written. On the extracted dfrtp_1 the RESET_B low pulse at 0.01 ns slew needs 180 ps with CLK low and 297 ps with CLK high (``make qa``, the states of that point in ``build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__dfrtp_1.json``). Setup and hold are not built yet.
      - The ``states`` of each point in the results file. ``tests/test_pulse.py`` (the larger of two states in both orders).
    * - C3
      - The latch's removal and hold criterion passes on both sides of the failing band.
-     - The search accepts only a change from fail to pass as the swept time grows, and records a single change from pass to fail as non-monotonic. The latch rows with a fixed expected value are not built yet.
-     - ``tests/test_search.py`` (a change from pass to fail).
+     - The search accepts only a change from fail to pass as the swept time grows, and records a single change from pass to fail as non-monotonic. The latch's removal holds Q to the reset value, a fixed expected value, by its highest and lowest value over the whole transient. The latch's hold, held to the old D, waits for setup and hold.
+     - ``tests/test_search.py`` (a change from pass to fail). ``tests/test_arcs.py`` (the latch's removal judged over the whole interval, just inside and just past the band).
    * - C4
      - A glitch on Q between two sampled times passed the removal check.
      - Fixed. Removal requires the final value and the highest and lowest value of Q over the whole interval from before the first edge to the sample time within 10 % of VDD of the asserted level.

@@ -1,7 +1,7 @@
 Method
 ======
 
-ebpulse measures recovery, removal and minimum pulse width of sky130_fd_sc_hd flops with ngspice and writes the results as Liberty tables on the shipped index grid, refined where interpolation needs it. This page describes what is built now. The parts of the plan that are not built yet stand on ``signoff/pending``.
+ebpulse measures recovery, removal, non-sequential constraints and minimum pulse width of sky130_fd_sc_hd flops and latches with ngspice and writes the results as Liberty tables on the shipped index grid, refined where interpolation needs it. This page describes what is built now. The parts of the plan that are not built yet stand on ``signoff/pending``.
 
 Stages
 ------
@@ -73,8 +73,50 @@ Recovery and removal
      - as for recovery
      - Q ends at the asserted level, and its highest and lowest value from before the first edge to the sample stay within 10 % of VDD of it
      - pass-fail
+   * - recovery_falling, removal_falling of dfbbn_1
+     - as above, against the CLK_N fall
+     - as above, CLK_N high and the other control released
+     - as above, on Q and on Q_N
+     - as above; the push-out holds for both outputs, each against its own reference delay
+   * - recovery_falling of dlrtp_1
+     - release of RESET_B to the GATE fall
+     - GATE high, RESET_B low, D = 1
+     - Q ends at 1 after the latch closes
+     - push-out: RESET_B-to-Q delay, from the release, at most 1 + p/100 times the delay with the release 2 ns further ahead of closing
+   * - removal_falling of dlrtp_1
+     - GATE fall to the release
+     - as for the latch's recovery
+     - Q keeps the reset value, judged by its highest and lowest value over the whole transient
+     - pass-fail
 
-p is the shipped group's ``violation_delay_degrade_pct``, 10 in sky130_fd_sc_hd. Every state of the data pins that steers the capture is measured, and the largest value of each point is written. For dfrtp_1 and dfstp_2 that is D alone.
+p is the shipped group's ``violation_delay_degrade_pct``, 10 in sky130_fd_sc_hd. Every state of the data pins that steers the capture is measured, and the largest value of each point is written. For dfrtp_1, dfstp_2 and dfbbn_1 that is D alone. For sdfrtp_1 it is each of the four states of D, SCD and SCE in which the captured value is the one the control does not set and flipping one pin would change it.
+
+The transparent latch passes the release of RESET_B to Q before it closes, so its arcs against the GATE fall are judged on Q after closing and timed on the control's own path, never on a GATE-to-Q edge. The search accepts only a change from fail to pass as the swept time grows, which for the latch's removal is the step from a release that reaches Q to one that the closed latch ignores.
+
+Where a cell has two outputs that follow its state, Q and Q_N of dfbbn_1, each transient measures both, and a trial passes only when both do.
+
+Non-sequential constraints
+--------------------------
+
+dfbbn_1 ships non_seq_setup_rising and non_seq_hold_rising of each control against the release of the other. With both controls low, its ff group gives Q = 1 and Q_N = 0 (clear_preset_var1 and clear_preset_var2). Both controls are then released, and the order of the releases decides the state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - swept time
+     - states
+     - pass
+   * - non_seq_setup_rising of a control against the other
+     - release of the constrained control to the release of the related one
+     - CLK_N low and high, D = 0 and 1, with the clock still
+     - Q and Q_N end at the state that the related control, released last, sets
+   * - non_seq_hold_rising of a control against the other
+     - release of the related control to the release of the constrained one
+     - as for setup
+     - Q and Q_N end at the state that the constrained control, released last, sets
+
+Both are pass-fail, as the plan defines no push-out for them. The setup of RESET_B against SET_B and the hold of SET_B against RESET_B sweep the same race, so at equal slews they measure the same boundary.
 
 Minimum pulse width
 -------------------
@@ -109,6 +151,23 @@ Both senses of the clock and of every control pin are measured on the shipped sl
      - CLK low and CLK high
      - Q keeps the level the control sets, within 10 % of VDD throughout
      - none: no failure mode, so no arc
+   * - opening pulse of a latch (high on GATE)
+     - rise_constraint
+     - D = 0 and D = 1, after the latch was opened on the other level and closed
+     - Q ends at the new data
+     - push-out of the delay from the opening edge to Q
+   * - closing pulse of a latch (low on GATE)
+     - fall_constraint, not shipped
+     - D = 0 and D = 1, held
+     - Q keeps D within 10 % of VDD throughout
+     - none: the pulse has no transfer to complete
+   * - pulses of a latch's control (low and high on RESET_B)
+     - fall_constraint and rise_constraint
+     - GATE low, D = 0 and D = 1
+     - as for a flop's control
+     - as for a flop's control
+
+A latch's control pulses are taken with the latch closed. While it is open, a release passes D to Q, which is the latch's function rather than a failure.
 
 A pulse narrower than the full ramp of its slew never reaches the rail, so each point first tries the full-ramp width. When every state works there, the value is the full-ramp width and the point is marked ramp-limited. Otherwise the searches run upward from it. A table whose every point is ramp-limited has no failure mode, is recorded as unconstrained and gets no arc. Where a table changes from a point that needs more than the ramp to a ramp-limited one, the slew at which the cell's width meets the ramp is found by bisection on the slew to 1 ps, and that slew and the slews 10 % either side of it join the index.
 

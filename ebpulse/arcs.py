@@ -97,7 +97,7 @@ def single_pin(expression):
     return match.group(2), match.group(1) != "!"
 
 
-# the flop's function
+# the flop's and the latch's function
 
 @dataclass(frozen=True)
 class Flop:
@@ -108,40 +108,175 @@ class Flop:
     output: str
     output_inverted: bool
     inputs: tuple
+    others: tuple = ()
+    both_asserted: tuple = None
+
+    @property
+    def idle_clock(self):
+        return not self.clock_rising
+
+    def outputs(self, state):
+        """Each output that follows the state, with its level when the first state variable is state."""
+        return [(self.output, state != self.output_inverted)] + [(pin, state != inverted) for pin, inverted in self.others]
+
+    def asserted_outputs(self):
+        """Each output with every control asserted, as clear_preset_var1 and clear_preset_var2 give it."""
+        if self.both_asserted is None:
+            raise ArcError("the sequential group gives no level for both controls asserted")
+        return list(self.both_asserted)
 
 
-def flop(structure):
-    cell = structure.get("name", "the cell")
-    sequential = structure.get("sequential")
-    if not sequential or sequential["group"] != "ff":
-        raise ArcError(f"{cell} has no ff group")
-    names = sequential["names"]
-    attributes = sequential["attributes"]
-    for attribute in ("clocked_on", "next_state"):
-        if attribute not in attributes:
-            raise ArcError(f"{cell}: the ff group has no {attribute}")
-    clock, clock_rising = single_pin(attributes["clocked_on"])
+@dataclass(frozen=True)
+class Latch:
+    enable: str
+    enable_high: bool
+    data_in: str
+    controls: dict
+    output: str
+    output_inverted: bool
+    inputs: tuple
+    others: tuple = ()
+    both_asserted: tuple = None
+
+    # the enable takes the clock's place wherever a pin is named by its role
+    @property
+    def clock(self):
+        return self.enable
+
+    @property
+    def idle_clock(self):
+        return not self.enable_high
+
+    @property
+    def next_state(self):
+        return self.data_in
+
+    outputs = Flop.outputs
+    asserted_outputs = Flop.asserted_outputs
+
+
+PRESET_VARIABLES = {"H": True, "L": False}
+
+
+def _state_outputs(structure, names, cell):
+    """Every output that follows the state, the uninverted one first, with whether it inverts IQ."""
+    found = []
+    for pin in structure["pins"]:
+        function = pin["attributes"].get("function")
+        if pin["attributes"].get("direction") != "output" or function is None:
+            continue
+        if function in (names[0], f"!{names[1]}"):
+            found.append((pin["name"], False, function))
+        elif function in (names[1], f"!{names[0]}"):
+            found.append((pin["name"], True, function))
+    if not found:
+        raise ArcError(f"{cell}: no output follows the flop's state")
+    if len(found) > 2:
+        raise ArcError(f"{cell}: more than two outputs follow the state")
+    found.sort(key=lambda item: item[1])
+    return found
+
+
+def _both_asserted(attributes, names, outputs):
+    variables = (attributes.get("clear_preset_var1"), attributes.get("clear_preset_var2"))
+    if variables[0] not in PRESET_VARIABLES or variables[1] not in PRESET_VARIABLES:
+        return None
+    levels = dict(zip(names, (PRESET_VARIABLES[variable] for variable in variables)))
+    both = []
+    for pin, _, function in outputs:
+        name = function.lstrip("!")
+        both.append((pin, levels[name] != function.startswith("!")))
+    return tuple(both)
+
+
+def _controls(attributes):
     controls = {}
     for kind, asserted_state in (("clear", False), ("preset", True)):
         if kind in attributes:
             pin, active_high = single_pin(attributes[kind])
             controls[pin] = (active_high, asserted_state)
-    output = None
-    for pin in structure["pins"]:
-        function = pin["attributes"].get("function")
-        if pin["attributes"].get("direction") == "output" and function in (names[0], f"!{names[1]}"):
-            output, inverted = pin["name"], False
-            break
-    else:
-        for pin in structure["pins"]:
-            function = pin["attributes"].get("function")
-            if pin["attributes"].get("direction") == "output" and function in (names[1], f"!{names[0]}"):
-                output, inverted = pin["name"], True
-                break
-    if output is None:
-        raise ArcError(f"{cell}: no output follows the flop's state")
+    return controls
+
+
+def sequential(structure):
+    """The flop or the latch of a cell's sequential group."""
+    cell = structure.get("name", "the cell")
+    group = (structure.get("sequential") or {}).get("group")
+    if group == "latch":
+        return latch(structure)
+    if group == "ff":
+        return flop(structure)
+    raise ArcError(f"{cell} has no ff or latch group")
+
+
+def flop(structure):
+    cell = structure.get("name", "the cell")
+    sequential_group = structure.get("sequential")
+    if not sequential_group or sequential_group["group"] != "ff":
+        raise ArcError(f"{cell} has no ff group")
+    names = sequential_group["names"]
+    attributes = sequential_group["attributes"]
+    for attribute in ("clocked_on", "next_state"):
+        if attribute not in attributes:
+            raise ArcError(f"{cell}: the ff group has no {attribute}")
+    clock, clock_rising = single_pin(attributes["clocked_on"])
+    outputs = _state_outputs(structure, names, cell)
     inputs = tuple(pin["name"] for pin in structure["pins"] if pin["attributes"].get("direction") == "input")
-    return Flop(clock, clock_rising, attributes["next_state"], controls, output, inverted, inputs)
+    (output, inverted, _), *others = outputs
+    return Flop(
+        clock,
+        clock_rising,
+        attributes["next_state"],
+        _controls(attributes),
+        output,
+        inverted,
+        inputs,
+        tuple((pin, flag) for pin, flag, _ in others),
+        _both_asserted(attributes, names, outputs),
+    )
+
+
+def latch(structure):
+    cell = structure.get("name", "the cell")
+    sequential_group = structure.get("sequential")
+    if not sequential_group or sequential_group["group"] != "latch":
+        raise ArcError(f"{cell} has no latch group")
+    names = sequential_group["names"]
+    attributes = sequential_group["attributes"]
+    for attribute in ("enable", "data_in"):
+        if attribute not in attributes:
+            raise ArcError(f"{cell}: the latch group has no {attribute}")
+    enable, enable_high = single_pin(attributes["enable"])
+    outputs = _state_outputs(structure, names, cell)
+    inputs = tuple(pin["name"] for pin in structure["pins"] if pin["attributes"].get("direction") == "input")
+    (output, inverted, _), *others = outputs
+    return Latch(
+        enable,
+        enable_high,
+        attributes["data_in"],
+        _controls(attributes),
+        output,
+        inverted,
+        inputs,
+        tuple((pin, flag) for pin, flag, _ in others),
+        _both_asserted(attributes, names, outputs),
+    )
+
+
+def judged(measures, vdd, outputs, whole):
+    """Whether every output ends within the rail band of its level, and, where whole is set, stays there."""
+    band = RAIL_BAND * vdd
+    names = ("final", "highest", "lowest") if whole else ("final",)
+    for position, (_, level) in enumerate(outputs):
+        target = vdd if level else 0.0
+        suffix = measure_suffix(position)
+        if any(abs(measures[name + suffix] - target) >= band for name in names):
+            return False
+    return True
+
+
+def measure_suffix(position):
+    return "" if position == 0 else f"_{position + 1}"
 
 
 def data_states(function, wanted, fixed):
@@ -173,10 +308,21 @@ def _minimal(states, function, fixed, wanted):
     return steering or states
 
 
-# recovery and removal of a flop
+# recovery and removal
 
 RECOVERY = ("recovery_rising", "recovery_falling")
 REMOVAL = ("removal_rising", "removal_falling")
+
+
+def _shifted(edges, waveforms):
+    """The edges moved together so that the earliest starts 0.3 ns into the transient."""
+    earliest = min(waveforms.start(edge) for edge in edges.values())
+    shift = 0.3 * NS - earliest
+    return {pin: Edge(edge.middle + shift, edge.rising, edge.slew) for pin, edge in edges.items()}
+
+
+def _output_lines(levels, senses):
+    return [{"pin": pin, "level": level, "rising": rising} for (pin, level), (_, rising) in zip(levels, senses)]
 
 
 @dataclass(frozen=True)
@@ -193,13 +339,16 @@ class ControlArc:
         return not active_high
 
     @property
+    def asserted_state(self):
+        return self.function.controls[self.control][1]
+
+    @property
     def asserted_output(self):
-        _, asserted_state = self.function.controls[self.control]
-        return asserted_state != self.function.output_inverted
+        return self.asserted_state != self.function.output_inverted
 
     @property
     def captured_output(self):
-        return (not self.function.controls[self.control][1]) != self.function.output_inverted
+        return (not self.asserted_state) != self.function.output_inverted
 
     @property
     def has_pushout(self):
@@ -209,7 +358,7 @@ class ControlArc:
         levels = {}
         for pin in self.function.inputs:
             if pin == self.function.clock:
-                levels[pin] = not self.function.clock_rising
+                levels[pin] = self.function.idle_clock
             elif pin in self.function.controls:
                 active_high, _ = self.function.controls[pin]
                 levels[pin] = active_high if pin == self.control else not active_high
@@ -222,11 +371,12 @@ class ControlArc:
         clock = Edge(0.0, self.function.clock_rising, related_slew)
         release_time = -swept if self.kind == "recovery" else swept
         release = Edge(release_time, self.release_rising, constrained_slew)
-        earliest = min(waveforms.start(clock), waveforms.start(release))
-        shift = 0.3 * NS - earliest
-        clock = Edge(clock.middle + shift, clock.rising, clock.slew)
-        release = Edge(release.middle + shift, release.rising, release.slew)
-        return {self.function.clock: [clock], self.control: [release]}
+        placed = _shifted({self.function.clock: clock, self.control: release}, waveforms)
+        return {pin: [edge] for pin, edge in placed.items()}
+
+    def outputs(self):
+        state = (not self.asserted_state) if self.kind == "recovery" else self.asserted_state
+        return _output_lines(self.function.outputs(state), self.function.outputs(not self.asserted_state))
 
     def trial(self, swept, related_slew, constrained_slew, waveforms):
         edges = self.edges(swept, related_slew, constrained_slew, waveforms)
@@ -235,50 +385,221 @@ class ControlArc:
         clock_edge = edges[self.function.clock][0]
         expected = self.captured_output if self.kind == "recovery" else self.asserted_output
         return {
+            "levels": self.initial_levels(),
             "edges": edges,
             "sample": sample,
             "stop": sample + 0.05 * NS,
             "hold_from": 0.2 * NS,
             "output": self.function.output,
             "output_rising": self.captured_output,
+            "outputs": self.outputs(),
             "clock_middle": clock_edge.middle,
+            "cause_middle": clock_edge.middle,
             "expected": expected,
         }
 
     def passes(self, measures, vdd):
-        band = RAIL_BAND * vdd
-        if self.kind == "recovery":
-            target = vdd if self.captured_output else 0.0
-            return abs(measures["final"] - target) < band
-        target = vdd if self.asserted_output else 0.0
-        return (
-            abs(measures["final"] - target) < band
-            and abs(measures["highest"] - target) < band
-            and abs(measures["lowest"] - target) < band
-        )
+        levels = [(line["pin"], line["level"]) for line in self.outputs()]
+        return judged(measures, vdd, levels, whole=self.kind == "removal")
+
+
+@dataclass(frozen=True)
+class LatchControlArc:
+    """Recovery and removal of a latch's control against the closing edge of its enable.
+
+    Q is judged after closing on the control's own path: the transparent latch passes the release
+    to Q before closing, so the push-out delay runs from the release, never from the enable."""
+
+    kind: str
+    control: str
+    function: Latch
+    state: dict
+    degrade_pct: float
+
+    release_rising = ControlArc.release_rising
+    asserted_state = ControlArc.asserted_state
+    has_pushout = ControlArc.has_pushout
+    outputs = ControlArc.outputs
+
+    @property
+    def captured_output(self):
+        return (not self.asserted_state) != self.function.output_inverted
+
+    def initial_levels(self):
+        levels = {}
+        for pin in self.function.inputs:
+            if pin == self.function.enable:
+                levels[pin] = self.function.enable_high
+            elif pin in self.function.controls:
+                active_high, _ = self.function.controls[pin]
+                levels[pin] = active_high if pin == self.control else not active_high
+            else:
+                levels[pin] = self.state[pin]
+        return levels
+
+    def edges(self, swept, related_slew, constrained_slew, waveforms):
+        # recovery sweeps release to closing edge, removal closing edge to release
+        closing = Edge(0.0, not self.function.enable_high, related_slew)
+        release = Edge(-swept if self.kind == "recovery" else swept, self.release_rising, constrained_slew)
+        placed = _shifted({self.function.enable: closing, self.control: release}, waveforms)
+        return {pin: [edge] for pin, edge in placed.items()}
+
+    def trial(self, swept, related_slew, constrained_slew, waveforms):
+        edges = self.edges(swept, related_slew, constrained_slew, waveforms)
+        last = max(waveforms.end(edge) for edge_list in edges.values() for edge in edge_list)
+        sample = last + SAMPLE_AFTER
+        outputs = self.outputs()
+        return {
+            "levels": self.initial_levels(),
+            "edges": edges,
+            "sample": sample,
+            "stop": sample + 0.05 * NS,
+            "hold_from": 0.2 * NS,
+            "output": self.function.output,
+            "output_rising": self.captured_output,
+            "outputs": outputs,
+            "cause_middle": edges[self.control][0].middle,
+            "expected": outputs[0]["level"],
+        }
+
+    def passes(self, measures, vdd):
+        levels = [(line["pin"], line["level"]) for line in self.outputs()]
+        return judged(measures, vdd, levels, whole=self.kind == "removal")
+
+
+def _released(function):
+    return {pin: not active_high for pin, (active_high, _) in function.controls.items()}
 
 
 def control_arcs(structure, timing_type, control, degrade_pct):
-    function = flop(structure)
+    function = sequential(structure)
     if control not in function.controls:
-        raise ArcError(f"{control} is not a clear or preset pin of the flop")
+        raise ArcError(f"{control} is not a clear or preset pin of the {'latch' if isinstance(function, Latch) else 'flop'}")
     kind = "recovery" if timing_type in RECOVERY else "removal" if timing_type in REMOVAL else None
     if kind is None:
         raise ArcError(f"{timing_type} is not a recovery or removal arc")
     expected_edge = timing_type.endswith("_rising")
-    if expected_edge != function.clock_rising:
-        raise ArcError(f"{timing_type} does not match the flop's clock edge")
+    if isinstance(function, Latch):
+        # a latch's controls are timed against its closing edge
+        if expected_edge != (not function.enable_high):
+            raise ArcError(f"{timing_type} does not match the latch's closing edge")
+        arc_class = LatchControlArc
+    else:
+        if expected_edge != function.clock_rising:
+            raise ArcError(f"{timing_type} does not match the flop's clock edge")
+        arc_class = ControlArc
     _, asserted_state = function.controls[control]
-    fixed = {}
-    for pin in function.controls:
-        active_high, _ = function.controls[pin]
-        fixed[pin] = not active_high
+    fixed = _released(function)
     fixed[function.clock] = True
     states = data_states(function, not asserted_state, fixed)
     arcs = []
     for values in states:
         state = {pin: values[pin] for pin in function.inputs if pin not in fixed}
-        arcs.append(ControlArc(kind, control, function, state, degrade_pct))
+        arcs.append(arc_class(kind, control, function, state, degrade_pct))
+    return arcs
+
+
+# release of one control against the release of the other
+
+NON_SEQUENTIAL = {
+    "non_seq_setup_rising": ("setup", True),
+    "non_seq_setup_falling": ("setup", False),
+    "non_seq_hold_rising": ("hold", True),
+    "non_seq_hold_falling": ("hold", False),
+}
+
+
+@dataclass(frozen=True)
+class NonSequentialArc:
+    """Release of the constrained control against the release of the related one, from both asserted.
+
+    Setup sweeps the constrained release ahead of the related one, so the related control, still
+    asserted, sets the final state; hold sweeps it behind, so the constrained control sets it."""
+
+    kind: str
+    control: str
+    related: str
+    function: Flop
+    state: dict
+    degrade_pct: float
+
+    @property
+    def has_pushout(self):
+        return False
+
+    def _release_rising(self, pin):
+        active_high, _ = self.function.controls[pin]
+        return not active_high
+
+    def final_state(self):
+        setter = self.related if self.kind == "setup" else self.control
+        return self.function.controls[setter][1]
+
+    def initial_levels(self):
+        levels = {}
+        for pin in self.function.inputs:
+            if pin in (self.control, self.related):
+                levels[pin] = self.function.controls[pin][0]
+            elif pin in self.function.controls:
+                levels[pin] = not self.function.controls[pin][0]
+            else:
+                levels[pin] = self.state[pin]
+        return levels
+
+    def edges(self, swept, related_slew, constrained_slew, waveforms):
+        related = Edge(0.0, self._release_rising(self.related), related_slew)
+        constrained = Edge(-swept if self.kind == "setup" else swept, self._release_rising(self.control), constrained_slew)
+        placed = _shifted({self.related: related, self.control: constrained}, waveforms)
+        return {pin: [edge] for pin, edge in placed.items()}
+
+    def outputs(self):
+        levels = self.function.outputs(self.final_state())
+        return _output_lines(levels, levels)
+
+    def trial(self, swept, related_slew, constrained_slew, waveforms):
+        edges = self.edges(swept, related_slew, constrained_slew, waveforms)
+        last = max(waveforms.end(edge) for edge_list in edges.values() for edge in edge_list)
+        sample = last + SAMPLE_AFTER
+        outputs = self.outputs()
+        return {
+            "levels": self.initial_levels(),
+            "edges": edges,
+            "sample": sample,
+            "stop": sample + 0.05 * NS,
+            "hold_from": 0.2 * NS,
+            "output": self.function.output,
+            "output_rising": outputs[0]["level"],
+            "outputs": outputs,
+            "cause_middle": edges[self.related][0].middle,
+            "expected": outputs[0]["level"],
+        }
+
+    def passes(self, measures, vdd):
+        levels = [(line["pin"], line["level"]) for line in self.outputs()]
+        return judged(measures, vdd, levels, whole=False)
+
+
+def non_sequential_arcs(structure, timing_type, control, related, table, degrade_pct):
+    function = flop(structure)
+    if timing_type not in NON_SEQUENTIAL:
+        raise ArcError(f"{timing_type} is not a non-sequential arc")
+    kind, related_rising = NON_SEQUENTIAL[timing_type]
+    for pin in (control, related):
+        if pin not in function.controls:
+            raise ArcError(f"{pin} is not a clear or preset pin of the flop")
+    if control == related:
+        raise ArcError(f"{timing_type} of {control} is related to itself")
+    if (not function.controls[related][0]) != related_rising:
+        raise ArcError(f"{timing_type} does not match the release of {related}")
+    if (not function.controls[control][0]) != (table == "rise_constraint"):
+        raise ArcError(f"the {table} of {timing_type} does not match the release of {control}")
+    if function.both_asserted is None:
+        raise ArcError("the ff group gives no level for both controls asserted (clear_preset_var1 and _var2)")
+    # the clock is still, so its level and the data that the master latch sees are the states
+    data_pins = [pin for pin in function.inputs if pin not in function.controls]
+    arcs = []
+    for levels in itertools.product((False, True), repeat=len(data_pins)):
+        arcs.append(NonSequentialArc(kind, control, related, function, dict(zip(data_pins, levels)), degrade_pct))
     return arcs
 
 
@@ -406,9 +727,14 @@ class PulseArc:
             "hold_from": waveforms.start(first),
             "output": self.function.output,
             "output_rising": expected,
+            "outputs": self.outputs(),
             "expected": expected,
             "cause_middle": causing.middle,
         }
+
+    def outputs(self):
+        levels = self.function.outputs(self.expected_output() != self.function.output_inverted)
+        return _output_lines(levels, levels)
 
     def _data_for(self, wanted):
         """Levels of the data pins under which a capture sets Q to the wanted level."""
@@ -428,15 +754,127 @@ class PulseArc:
         return Edge(start + ramp * waveforms.crossing_fraction(rising), rising, slew)
 
     def passes(self, measures, vdd):
-        band = RAIL_BAND * vdd
-        target = vdd if self.expected_output() else 0.0
-        if self.role == "release":
-            return all(abs(measures[name] - target) < band for name in ("final", "highest", "lowest"))
-        return abs(measures["final"] - target) < band
+        levels = [(line["pin"], line["level"]) for line in self.outputs()]
+        return judged(measures, vdd, levels, whole=self.role == "release")
+
+
+@dataclass(frozen=True)
+class LatchPulseArc:
+    """A pulse on a latch's enable or control.
+
+    A pulse that opens the latch transfers new data to Q. A pulse that closes it briefly has no
+    transfer to complete, so it is judged by Q keeping the data through it. Control pulses are taken
+    with the latch closed: while it is open, a release passes D to Q, which is its function."""
+
+    pin: str
+    high: bool
+    function: Latch
+    state: dict
+    degrade_pct: float
+    kind: str = "pulse"
+
+    @property
+    def role(self):
+        if self.pin == self.function.enable:
+            return "open" if self.high == self.function.enable_high else "keep"
+        if self.pin in self.function.controls:
+            active_high, _ = self.function.controls[self.pin]
+            return "assert" if self.high == active_high else "release"
+        raise ArcError(f"{self.pin} is neither the enable nor a control of the latch")
+
+    @property
+    def has_pushout(self):
+        return self.role in ("open", "assert")
+
+    @property
+    def idle_level(self):
+        return not self.high
+
+    def data_state(self, data):
+        return evaluate(self.function.data_in, dict(data, **_released(self.function)))
+
+    def final_state(self):
+        if self.role in ("assert", "release"):
+            return self.function.controls[self.pin][1]
+        return self.data_state(self.state)
+
+    def expected_output(self):
+        return self.final_state() != self.function.output_inverted
+
+    def outputs(self):
+        levels = self.function.outputs(self.final_state())
+        return _output_lines(levels, levels)
+
+    def _opposite_data(self, wanted):
+        """Levels of the data pins under which the open latch holds the wanted state."""
+        for levels in itertools.product((False, True), repeat=len(self.state)):
+            data = dict(zip(self.state, levels))
+            if self.data_state(data) == wanted:
+                return data
+        raise ArcError(f"no data state gives {self.function.output} the state {int(wanted)}")
+
+    def plan(self, width, slew, waveforms):
+        enable = self.function.enable
+        opened = self.function.enable_high
+        levels = dict(_released(self.function), **self.state)
+        edges = {pin: [] for pin in self.function.inputs}
+        time = 0.3 * NS
+        if self.role == "keep":
+            levels[enable] = opened
+        elif self.role == "release":
+            levels[enable] = not opened
+            levels[self.pin] = self.function.controls[self.pin][0]
+        else:
+            # open the latch on data that gives the other state, close it, then set the data of the state
+            old = self._opposite_data(not self.final_state())
+            levels.update(old)
+            levels[enable] = not opened
+            edges[enable].append(PulseArc._placed(time, opened, PREPARE_SLEW, waveforms))
+            time += PREPARE_STEP
+            edges[enable].append(PulseArc._placed(time, not opened, PREPARE_SLEW, waveforms))
+            time += PREPARE_STEP
+            moved = [pin for pin in self.state if self.state[pin] != old[pin]]
+            for pin in moved:
+                edges[pin].append(PulseArc._placed(time, self.state[pin], PREPARE_SLEW, waveforms))
+            if moved:
+                time += PREPARE_STEP
+        first = PulseArc._placed(time, self.high, slew, waveforms)
+        second = Edge(first.middle + width, not self.high, slew)
+        edges[self.pin] += [first, second]
+        sample = waveforms.end(second) + SAMPLE_AFTER
+        outputs = self.outputs()
+        return {
+            "levels": levels,
+            "edges": edges,
+            "sample": sample,
+            "stop": sample + 0.05 * NS,
+            "hold_from": waveforms.start(first),
+            "output": self.function.output,
+            "output_rising": outputs[0]["level"],
+            "outputs": outputs,
+            "expected": outputs[0]["level"],
+            "cause_middle": first.middle,
+        }
+
+    def passes(self, measures, vdd):
+        levels = [(line["pin"], line["level"]) for line in self.outputs()]
+        return judged(measures, vdd, levels, whole=self.role in ("keep", "release"))
+
+
+def latch_pulse_arcs(function, pin, high, degrade_pct):
+    data_pins = [name for name in function.inputs if name != function.enable and name not in function.controls]
+    if pin != function.enable and pin not in function.controls:
+        raise ArcError(f"{pin} is neither the enable nor a control of the latch")
+    return [
+        LatchPulseArc(pin, high, function, dict(zip(data_pins, levels)), degrade_pct)
+        for levels in itertools.product((False, True), repeat=len(data_pins))
+    ]
 
 
 def pulse_arcs(structure, pin, high, degrade_pct):
-    function = flop(structure)
+    function = sequential(structure)
+    if isinstance(function, Latch):
+        return latch_pulse_arcs(function, pin, high, degrade_pct)
     if pin == function.clock:
         states = []
         for wanted in (False, True):

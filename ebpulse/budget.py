@@ -44,18 +44,40 @@ def within_budget(timed_lines):
     return sum(seconds for _, seconds in timed_lines) <= CI_MINUTES * 60
 
 
-def report(results, command, timed_lines, revision=None):
-    session = results["session"]
-    if session.get("from_cache"):
+def counts_of(results):
+    if results["session"].get("from_cache"):
         raise BudgetError(f"{results['cell']}: the results came from the cache, so the session was not timed")
     counts = simulations_per_point(results)
     if not counts["passfail"]:
         raise BudgetError(f"{results['cell']}: no constraint point was measured")
+    return counts
+
+
+def check_pair(results, verdicts):
+    """The halving session must be the same cell, corner, netlist and points as the timed one."""
+    for key in ("cell", "corner", "netlist"):
+        if results[key] != verdicts[key]:
+            raise BudgetError(f"the halving session is for {key} {verdicts[key]!r}, not {results[key]!r}")
+    points = [[(arc["pin"], arc["timing_type"], arc["table"], point["x"], point["y"]) for point in arc["points"]] for arc in results["arcs"]]
+    other = [[(arc["pin"], arc["timing_type"], arc["table"], point["x"], point["y"]) for point in arc["points"]] for arc in verdicts["arcs"]]
+    if points != other:
+        raise BudgetError("the halving session measured other points than the timed one")
+
+
+def report(results, command, timed_lines, revision=None, verdicts=None):
+    session = results["session"]
+    counts = counts_of(results)
     lines = [
         "# Budget of one characterisation session",
         "",
         f"These figures come from one session of {results['cell']} at {results['corner']} on the "
-        f"{results['netlist']} netlist, run with an empty cache by `{command}`.",
+        f"{results['netlist']} netlist, run with an empty cache by `{command}`."
+        + (
+            ""
+            if verdicts is None
+            else " The same session was run again with each push-out margin reduced to its verdict, so that its "
+            "bracket closes by halving, to count what false position saves."
+        ),
         "",
         "| figure | value |",
         "|---|---|",
@@ -67,6 +89,15 @@ def report(results, command, timed_lines, revision=None):
             lines.append(
                 f"| {label} simulations per point, mean and largest | {statistics.mean(values):.1f} and {max(values)} |"
             )
+    if verdicts is not None:
+        check_pair(results, verdicts)
+        before = counts_of(verdicts)["pushout"]
+        if not before or not counts["pushout"]:
+            raise BudgetError(f"{results['cell']}: no push-out point to compare with the halving session")
+        lines.append(
+            f"| push-out simulations per point, halving on verdicts, mean and largest | "
+            f"{statistics.mean(before):.1f} and {max(before)} |"
+        )
     lines += [
         f"| session wall time (s) | {session['wall_seconds']} |",
         f"| model load (s) | {session['load_seconds']} |",
@@ -104,14 +135,16 @@ def main(argv=None):
     parser.add_argument("--command", required=True)
     parser.add_argument("--stage", action="append", default=[], help="NAME=SECONDS of a timed CI stage")
     parser.add_argument("--revision", help="commit of the clone whose stages were timed")
+    parser.add_argument("--verdicts", help="results of the same session with the push-out closed by halving")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
     try:
         results = json.loads(Path(arguments.results).read_text())
+        verdicts = None if arguments.verdicts is None else json.loads(Path(arguments.verdicts).read_text())
         stages = []
         for item in arguments.stage:
             stages.append(stage(item))
-        Path(arguments.output).write_text(report(results, arguments.command, stages, arguments.revision))
+        Path(arguments.output).write_text(report(results, arguments.command, stages, arguments.revision, verdicts))
     except (BudgetError, OSError, KeyError, ValueError) as error:
         print(f"ebpulse.budget: {error}", file=sys.stderr)
         return 1

@@ -20,6 +20,7 @@ from ebpulse.runner import (
 )
 
 CONTROL_TYPES = arcs.RECOVERY + arcs.REMOVAL
+NON_SEQUENTIAL_TYPES = tuple(arcs.NON_SEQUENTIAL)
 PULSE_TYPE = "min_pulse_width"
 PULSE_TABLES = {True: "rise_constraint", False: "fall_constraint"}
 LOAD_FARADS = 0.5e-15
@@ -48,12 +49,12 @@ def seconds(value, conventions):
 
 
 def plan(conventions, cell_name):
-    """The constraint tables of one cell: each recovery and removal table, and both pulse senses of
-    the clock and of every control pin."""
+    """The constraint tables of one cell: each recovery, removal and non-sequential table, and both
+    pulse senses of the clock or enable and of every control pin."""
     structure = conventions["cells"].get(cell_name)
     if structure is None:
         raise CharacteriseError(f"{cell_name} is not in the conventions of {conventions['corner']}")
-    function = arcs.flop(dict(structure, name=cell_name))
+    function = arcs.sequential(dict(structure, name=cell_name))
     specs = []
     shipped_pulses = {}
     for pin in structure["pins"]:
@@ -64,7 +65,7 @@ def plan(conventions, cell_name):
                     if table_name in PULSE_TABLES.values():
                         shipped_pulses[(pin["name"], table_name)] = (group, table)
                 continue
-            if timing_type not in CONTROL_TYPES:
+            if timing_type not in CONTROL_TYPES + NON_SEQUENTIAL_TYPES:
                 continue
             for table_name, table in sorted(group["tables"].items()):
                 if table_name not in ("rise_constraint", "fall_constraint"):
@@ -73,7 +74,7 @@ def plan(conventions, cell_name):
                     raise CharacteriseError(f"{cell_name} {pin['name']} {timing_type}: one-dimensional table")
                 specs.append(
                     {
-                        "kind": "control",
+                        "kind": "control" if timing_type in CONTROL_TYPES else "non_seq",
                         "pin": pin["name"],
                         "related_pin": group["related_pin"],
                         "timing_type": timing_type,
@@ -119,6 +120,10 @@ def arcs_for(structure, spec):
     degrade = spec["degrade_pct"]
     if spec["kind"] == "control":
         arc_set = arcs.control_arcs(structure, spec["timing_type"], spec["pin"], degrade or 0.0)
+    elif spec["kind"] == "non_seq":
+        arc_set = arcs.non_sequential_arcs(
+            structure, spec["timing_type"], spec["pin"], spec["related_pin"], spec["table"], degrade or 0.0
+        )
     else:
         arc_set = arcs.pulse_arcs(structure, spec["pin"], spec["high"], degrade or 0.0)
     if arc_set[0].has_pushout and degrade is None:
@@ -128,11 +133,22 @@ def arcs_for(structure, spec):
     return arc_set
 
 
+def each_output(delay):
+    """The delay of every judged output: a trial of a one-output cell gives one number."""
+    return delay if isinstance(delay, tuple) else (delay,)
+
+
+def within(delay, bounds):
+    delays = each_output(delay)
+    return None not in delays and all(value <= bound for value, bound in zip(delays, bounds))
+
+
 class Characterisation:
     """The measurements of one ngspice session."""
 
-    def __init__(self, session, structure, waveforms, vdd):
+    def __init__(self, session, structure, waveforms, vdd, margins=True):
         self.session = session
+        self.margins = margins
         self.structure = structure
         self.waveforms = waveforms
         self.vdd = vdd
@@ -183,28 +199,31 @@ class Characterisation:
     def trial(self, arc, swept, related_slew, constrained_slew):
         if arc.kind == "pulse":
             setup = arc.plan(swept, related_slew, self.waveforms)
-            levels = setup["levels"]
             kind = "pulse"
-            cause = setup["cause_middle"]
         else:
             setup = arc.trial(swept, related_slew, constrained_slew, self.waveforms)
-            levels = arc.initial_levels()
             kind = "constraint"
-            cause = setup["clock_middle"]
         module = self.modules[kind]
+        outputs = [
+            {"node": line["pin"].lower(), "suffix": arcs.measure_suffix(position), "sense": "rise" if line["rising"] else "fall"}
+            for position, line in enumerate(setup["outputs"])
+        ]
         trial = {
-            "sources": source_lines(setup["edges"], levels, self.waveforms, setup["stop"]),
+            "sources": source_lines(setup["edges"], setup["levels"], self.waveforms, setup["stop"]),
             "step": f"{arcs.STEP:.3e}",
             "stop": f"{setup['stop']:.6e}",
             "sample": f"{setup['sample']:.6e}",
             "hold_from": f"{setup['hold_from']:.6e}",
-            "output": setup["output"].lower(),
             "output_middle": f"{self.vdd / 2:.6g}",
-            "output_sense": "rise" if setup["output_rising"] else "fall",
+            "outputs": outputs,
         }
         measures = self.session.trial(module, module.trial(trial))
-        delay = None if measures["delay"] is None else measures["delay"] - cause
-        return arc.passes(measures, self.vdd), delay
+        cause = setup["cause_middle"]
+        delays = tuple(
+            None if measures["delay" + output["suffix"]] is None else measures["delay" + output["suffix"]] - cause
+            for output in outputs
+        )
+        return arc.passes(measures, self.vdd), delays[0] if len(delays) == 1 else delays
 
     # one state of one point
 
@@ -230,13 +249,14 @@ class Characterisation:
                     self.waveforms.ramp(arcs.Edge(0.0, True, slew)) for slew in (related_slew, constrained_slew)
                 )
             passed, reference = self.trial(arc, far, related_slew, constrained_slew)
-            if not passed or reference is None or reference <= 0:
+            references = each_output(reference)
+            if not passed or any(delay is None or delay <= 0 for delay in references):
                 return dict(record, status="no_reference", value=None, criterion="pushout")
-            record["reference_delay"] = reference
-            bound = reference * (1 + arc.degrade_pct / 100.0)
-        if floor is not None and floor_passes and (
-            not arc.has_pushout or (floor_delay is not None and floor_delay <= bound)
-        ):
+            record["reference_delay"] = references[0]
+            if len(references) > 1:
+                record["reference_delays"] = list(references)
+            bounds = [delay * (1 + arc.degrade_pct / 100.0) for delay in references]
+        if floor is not None and floor_passes and (not arc.has_pushout or within(floor_delay, bounds)):
             record.update(status=search.FOUND, value=floor, ramp_limited=True)
             record["criterion"] = "pushout" if arc.has_pushout else "passfail"
             record["passfail"] = {"status": search.FOUND, "value": floor, "bracket": None, "simulations": 1}
@@ -265,26 +285,35 @@ class Characterisation:
         def margin(swept):
             passed, delay = self.trial(arc, swept, related_slew, constrained_slew)
             delays[swept] = delay
-            return bound - delay if passed and delay is not None else None
+            if not passed or None in each_output(delay):
+                return None
+            return min(bound - value for bound, value in zip(bounds, each_output(delay)))
 
         if guide is not None:
             start, step = max(guide["value"][0], passfail.value), guide["value"][1]
         else:
             start, step = passfail.value + pushout_offset, None
+        # a study may reduce each margin to its verdict, to count what false position saves
+        def verdict(swept):
+            value = margin(swept)
+            return value is not None and value >= 0.0
+
         pushout = search.search(
-            margin,
+            margin if self.margins else verdict,
             start,
             step,
             floor=floor,
             floor_passes=None if floor is None else False,
-            margins=True,
+            margins=self.margins,
         )
         record["pushout"] = pushout.record()
         if pushout.status != search.FOUND:
             return dict(record, status=pushout.status, value=None, criterion="pushout")
-        delay = delays[pushout.value]
-        record["pushout"]["delay"] = delay
-        record["pushout"]["pushout_pct"] = None if delay is None else 100.0 * (delay / reference - 1.0)
+        delay = each_output(delays[pushout.value])
+        record["pushout"]["delay"] = delay[0]
+        record["pushout"]["pushout_pct"] = (
+            None if None in delay else max(100.0 * (value / base - 1.0) for value, base in zip(delay, references))
+        )
         return dict(record, status=search.FOUND, value=pushout.value, criterion="pushout")
 
     def point(self, spec, arc_set, x, y, prediction, last_step, offset, guide=None):
@@ -327,7 +356,10 @@ class Characterisation:
                 return False
             if arc.has_pushout:
                 ok, reference = self.trial(arc, floor + arcs.FAR_AHEAD, slew, None)
-                if not ok or reference is None or delay is None or delay > reference * (1 + arc.degrade_pct / 100.0):
+                references = each_output(reference)
+                if not ok or None in references:
+                    return False
+                if not within(delay, [value * (1 + arc.degrade_pct / 100.0) for value in references]):
                     return False
         return True
 
@@ -412,7 +444,7 @@ def failures(known, points):
 class Run:
     """The sessions of one cell, corner and netlist: the grid, refinement rounds and unseen points."""
 
-    def __init__(self, conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version):
+    def __init__(self, conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version, margins=True):
         self.conventions = conventions
         self.cell_name = cell_name
         self.netlist_kind = netlist_kind
@@ -435,12 +467,13 @@ class Run:
             {pin: False for pin in self.cell.inputs},
         )
         self.method = method_digest()
+        self.margins = margins
         self.sessions = []
 
     def session(self, name, job, work):
         """Run one ngspice session, or take its results from the cache."""
         job = dict(job, cell=self.cell_name, corner=self.conventions["corner"], netlist=self.netlist_kind,
-                   session=name, method=self.method)
+                   session=name, method=self.method, margins=self.margins)
         spinit = kit.spinit_path()
         key = cache_key(self.deck, KINDS, job, self.version, self.digest, spinit.read_text())
         cached = cache_read(self.cache, key)
@@ -450,7 +483,7 @@ class Run:
         started = time.monotonic()
         session = Session(self.runs / name, self.deck, spinit)
         try:
-            characterisation = Characterisation(session, self.structure, self.waveforms, self.vdd)
+            characterisation = Characterisation(session, self.structure, self.waveforms, self.vdd, self.margins)
             results = work(characterisation)
             session.close()
         except BaseException:
@@ -478,12 +511,14 @@ def decode(items):
     return {(x, y): value for x, y, value in items}
 
 
-def characterise(conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version=None, refine=True):
+def characterise(
+    conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version=None, refine=True, margins=True
+):
     version = version or ngspice_version()
-    run = Run(conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version)
+    run = Run(conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version, margins)
     specs = plan(conventions, cell_name)
     arc_sets = [arcs_for(run.structure, spec) for spec in specs]
-    function = arcs.flop(run.structure)
+    function = arcs.sequential(run.structure)
     capacitance_levels = capacitance_states(function, run.cell.inputs)
 
     # round 0: capacitance, the shipped grid and the bend of each pulse table
@@ -748,7 +783,7 @@ def capacitance_states(function, inputs):
         levels = {}
         for other in inputs:
             if other == function.clock:
-                levels[other] = not function.clock_rising
+                levels[other] = function.idle_clock
             elif other in function.controls:
                 active_high, _ = function.controls[other]
                 levels[other] = active_high
@@ -778,6 +813,11 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/runs")
     parser.add_argument("--cache", default="build/cache")
     parser.add_argument("--grid-only", action="store_true", help="measure the shipped grid alone")
+    parser.add_argument(
+        "--pushout-verdicts",
+        action="store_true",
+        help="close the push-out bracket by halving on verdicts, for the budget's count of what false position saves",
+    )
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
     try:
@@ -796,6 +836,7 @@ def main(argv=None):
             arguments.cache,
             digest,
             refine=not arguments.grid_only,
+            margins=not arguments.pushout_verdicts,
         )
         output = Path(arguments.output)
         output.parent.mkdir(parents=True, exist_ok=True)

@@ -10,6 +10,10 @@ CLASSES = {
     "removal_rising": "removal",
     "removal_falling": "removal",
     "min_pulse_width": "pulse width",
+    "non_seq_setup_rising": "non-sequential",
+    "non_seq_setup_falling": "non-sequential",
+    "non_seq_hold_rising": "non-sequential",
+    "non_seq_hold_falling": "non-sequential",
 }
 
 
@@ -63,7 +67,7 @@ def markdown(corner, classes, source):
         "| arc class | entries | median difference (ps) | worst difference (ps) |",
         "|---|---|---|---|",
     ]
-    for name in ("recovery", "removal", "pulse width"):
+    for name in ("recovery", "removal", "pulse width", "non-sequential"):
         values = classes.get(name, [])
         if not values:
             lines.append(f"| {name} | 0 | | |")

@@ -14,6 +14,12 @@ def waveforms_of(conventions):
 
 def measured_state(folder, conventions, cell_name, arc, related_slew, constrained_slew, prediction):
     """One state of one point as ebpulse measures it, in an ngspice session of its own on the plain netlist."""
+    (result,) = measured_states(folder, conventions, cell_name, [arc], related_slew, constrained_slew, prediction)
+    return result
+
+
+def measured_states(folder, conventions, cell_name, arc_set, related_slew, constrained_slew, prediction):
+    """Each state of one point as ebpulse measures it, one after another in one ngspice session."""
     structure = dict(conventions["cells"][cell_name], name=cell_name)
     vdd = conventions["voltage"]
     subckt = subckt_text(kit.spice_path(), cell_name)
@@ -30,9 +36,11 @@ def measured_state(folder, conventions, cell_name, arc, related_slew, constraine
     session = Session(folder, deck, kit.spinit_path())
     try:
         characterisation = Characterisation(session, structure, waveforms_of(conventions), vdd)
-        result = characterisation.state(arc, related_slew, constrained_slew, prediction, None, 20 * PS)
+        results = [
+            characterisation.state(arc, related_slew, constrained_slew, prediction, None, 20 * PS) for arc in arc_set
+        ]
         session.close()
     except BaseException:
         session.abort()
         raise
-    return result
+    return results

@@ -3,9 +3,22 @@ import re
 
 import pytest
 
-from ebpulse.arcs import ArcError, control_arcs, evaluate, flop
+from ebpulse.arcs import (
+    ArcError,
+    Flop,
+    Latch,
+    LatchControlArc,
+    control_arcs,
+    evaluate,
+    flop,
+    judged,
+    latch,
+    measure_suffix,
+    non_sequential_arcs,
+    sequential,
+)
 from ebpulse.decks import Edge, Waveforms
-from tests.cells import HD_THRESHOLDS, pin
+from tests.cells import DFBBN, DLRTP, HD_THRESHOLDS, pin
 
 NS = 1e-9
 VDD = 1.8
@@ -152,6 +165,157 @@ def test_flop_without_state_output_fails():
         flop(structure)
 
 
+# the latch's function
+
+
+def test_sequential_gives_a_flop_or_a_latch():
+    assert isinstance(sequential(DFBBN), Flop)
+    assert isinstance(sequential(DLRTP), Latch)
+
+
+def test_latch_of_dlrtp():
+    function = latch(DLRTP)
+    assert function.enable == "GATE"
+    assert function.enable_high
+    assert function.data_in == "D"
+    assert function.controls == {"RESET_B": (False, False)}
+    assert function.output == "Q"
+    assert not function.output_inverted
+    assert function.others == ()
+    assert function.inputs == ("D", "GATE", "RESET_B")
+    # the enable stands in for the clock wherever a pin is named by its role
+    assert function.clock == "GATE"
+    assert function.next_state == "D"
+    assert function.idle_clock is False
+
+
+def test_latch_with_low_enable_and_preset():
+    structure = copy.deepcopy(DLRTP)
+    structure["sequential"]["attributes"] = {"preset": "!SET_B", "data_in": "D", "enable": "!GATE_N"}
+    structure["pins"][1] = pin("GATE_N", "input")
+    structure["pins"][3] = pin("SET_B", "input")
+    function = latch(structure)
+    assert function.enable == "GATE_N"
+    assert not function.enable_high
+    assert function.idle_clock is True
+    assert function.controls == {"SET_B": (False, True)}
+
+
+@pytest.mark.parametrize("attribute", ["enable", "data_in"])
+def test_latch_without_enable_or_data_fails(attribute):
+    structure = copy.deepcopy(DLRTP)
+    del structure["sequential"]["attributes"][attribute]
+    with pytest.raises(ArcError, match=f"the latch group has no {attribute}"):
+        latch(structure)
+
+
+def test_garbled_enable_fails():
+    structure = copy.deepcopy(DLRTP)
+    structure["sequential"]["attributes"]["enable"] = "GATE & D"
+    with pytest.raises(ArcError, match="is not one pin or its complement"):
+        latch(structure)
+
+
+def test_flop_read_as_a_latch_fails():
+    with pytest.raises(ArcError, match="sky130_fd_sc_hd__dfbbn_1 has no latch group"):
+        latch(DFBBN)
+
+
+@pytest.mark.parametrize("group", [None, "statetable"])
+def test_cell_with_neither_ff_nor_latch_fails(group):
+    structure = copy.deepcopy(DLRTP)
+    if group is None:
+        del structure["sequential"]
+    else:
+        structure["sequential"]["group"] = group
+    with pytest.raises(ArcError, match="sky130_fd_sc_hd__dlrtp_1 has no ff or latch group"):
+        sequential(structure)
+
+
+# two outputs that follow the state
+
+
+def test_two_outputs_follow_the_state():
+    function = flop(DFBBN)
+    assert function.clock == "CLK_N"
+    assert not function.clock_rising
+    assert function.controls == {"RESET_B": (False, False), "SET_B": (False, True)}
+    assert function.output == "Q"
+    assert function.others == (("Q_N", True),)
+    assert function.outputs(True) == [("Q", True), ("Q_N", False)]
+    assert function.outputs(False) == [("Q", False), ("Q_N", True)]
+
+
+def test_uninverted_output_comes_first_whatever_the_pin_order():
+    structure = copy.deepcopy(DFBBN)
+    pins = structure["pins"]
+    pins[2], pins[3] = pins[3], pins[2]
+    function = flop(structure)
+    assert function.output == "Q"
+    assert function.others == (("Q_N", True),)
+
+
+def test_output_of_the_complement_of_the_state():
+    structure = copy.deepcopy(DFBBN)
+    structure["pins"][3] = pin("Q_N", "output", "!IQ")
+    function = flop(structure)
+    assert function.others == (("Q_N", True),)
+    # with both controls asserted Q_N follows IQ, not IQ_N
+    assert function.both_asserted == (("Q", True), ("Q_N", False))
+
+
+def test_latch_with_two_outputs():
+    structure = copy.deepcopy(DLRTP)
+    structure["pins"].append(pin("Q_N", "output", "IQ_N"))
+    function = latch(structure)
+    assert function.others == (("Q_N", True),)
+    assert function.outputs(False) == [("Q", False), ("Q_N", True)]
+
+
+@pytest.mark.parametrize(
+    "variables, expected",
+    [
+        (("H", "L"), [("Q", True), ("Q_N", False)]),
+        (("L", "H"), [("Q", False), ("Q_N", True)]),
+        (("H", "H"), [("Q", True), ("Q_N", True)]),
+        (("L", "L"), [("Q", False), ("Q_N", False)]),
+    ],
+)
+def test_both_asserted_follows_the_preset_variables(variables, expected):
+    structure = copy.deepcopy(DFBBN)
+    attributes = structure["sequential"]["attributes"]
+    attributes["clear_preset_var1"], attributes["clear_preset_var2"] = variables
+    assert flop(structure).asserted_outputs() == expected
+
+
+@pytest.mark.parametrize(
+    "variables",
+    [("X", "L"), ("H", "N"), (None, "L"), ("H", None)],
+    ids=["var1 X", "var2 N", "no var1", "no var2"],
+)
+def test_unknown_preset_variable_gives_no_level(variables):
+    structure = copy.deepcopy(DFBBN)
+    attributes = structure["sequential"]["attributes"]
+    for name, variable in zip(("clear_preset_var1", "clear_preset_var2"), variables):
+        if variable is None:
+            del attributes[name]
+        else:
+            attributes[name] = variable
+    function = flop(structure)
+    assert function.both_asserted is None
+    with pytest.raises(ArcError, match="no level for both controls asserted"):
+        function.asserted_outputs()
+    with pytest.raises(ArcError, match="no level for both controls asserted"):
+        non_sequential_arcs(structure, "non_seq_setup_rising", "SET_B", "RESET_B", "rise_constraint", 0.0)
+
+
+def test_three_outputs_fail():
+    structure = copy.deepcopy(DFBBN)
+    structure["pins"].append(pin("Q2", "output", "IQ"))
+    with pytest.raises(ArcError, match="more than two outputs follow the state"):
+        flop(structure)
+
+
 # arcs of a control pin
 
 
@@ -278,6 +442,64 @@ def test_removal_of_set_flop_glitch():
     assert not arc.passes(measures(VDD - 0.181, lowest=VDD - 0.181), VDD)
 
 
+# judging two outputs
+
+
+def two_outputs(first, second):
+    return dict(first, **{name + "_2": value for name, value in second.items()})
+
+
+DFBBN_Q_HIGH = [("Q", True), ("Q_N", False)]
+
+
+def test_measure_suffix_follows_the_position():
+    assert measure_suffix(0) == ""
+    assert measure_suffix(1) == "_2"
+    assert measure_suffix(2) == "_3"
+
+
+@pytest.mark.parametrize(
+    "first, second, expected",
+    [
+        (VDD - 0.179, 0.179, True),
+        (VDD - 0.181, 0.179, False),
+        (VDD - 0.179, 0.181, False),
+        (VDD - 0.181, 0.181, False),
+    ],
+    ids=["both inside", "first past", "second past", "both past"],
+)
+def test_judged_final_of_each_output(first, second, expected):
+    assert judged(two_outputs(measures(first), measures(second)), VDD, DFBBN_Q_HIGH, whole=False) is expected
+    assert judged(two_outputs(measures(first), measures(second)), VDD, DFBBN_Q_HIGH, whole=True) is expected
+
+
+def test_judged_reads_the_second_output_by_its_position():
+    levels = [("Q_N", False), ("Q", True)]
+    assert judged(two_outputs(measures(0.179), measures(VDD - 0.179)), VDD, levels, whole=False)
+    assert not judged(two_outputs(measures(VDD - 0.179), measures(0.179)), VDD, levels, whole=False)
+
+
+@pytest.mark.parametrize(
+    "first, second, expected",
+    [
+        (measures(VDD, lowest=VDD - 0.179), measures(0.0, highest=0.179), True),
+        (measures(VDD, lowest=VDD - 0.181), measures(0.0, highest=0.179), False),
+        (measures(VDD, lowest=VDD - 0.179), measures(0.0, highest=0.181), False),
+    ],
+    ids=["both inside", "first glitches", "second glitches"],
+)
+def test_judged_whole_interval_of_each_output(first, second, expected):
+    both = two_outputs(first, second)
+    assert judged(both, VDD, DFBBN_Q_HIGH, whole=True) is expected
+    # a glitch that settles back counts only where the whole interval is judged
+    assert judged(both, VDD, DFBBN_Q_HIGH, whole=False)
+
+
+def test_judged_without_the_second_measures_fails():
+    with pytest.raises(KeyError, match="final_2"):
+        judged(measures(VDD), VDD, DFBBN_Q_HIGH, whole=False)
+
+
 # edge times
 
 
@@ -347,3 +569,263 @@ def test_falling_clock_edge():
     assert not clock.rising
     assert edges["RESET_B"][0].rising
     assert clock.middle - edges["RESET_B"][0].middle == pytest.approx(0.1 * NS)
+
+
+# arcs of a flop with two outputs
+
+
+def test_recovery_of_dfbbn_reset():
+    [arc] = control_arcs(DFBBN, "recovery_falling", "RESET_B", 10.0)
+    assert arc.state == {"D": True}
+    assert arc.release_rising
+    assert arc.has_pushout
+    # CLK_N idles high ahead of its falling edge, and SET_B stays released
+    assert arc.initial_levels() == {"CLK_N": True, "D": True, "RESET_B": False, "SET_B": True}
+    assert arc.outputs() == [
+        {"pin": "Q", "level": True, "rising": True},
+        {"pin": "Q_N", "level": False, "rising": False},
+    ]
+    trial = arc.trial(0.1 * NS, 0.5 * NS, 0.5 * NS, WAVEFORMS)
+    assert trial["outputs"] == arc.outputs()
+    assert trial["output"] == "Q"
+    assert not trial["edges"]["CLK_N"][0].rising
+
+
+def test_recovery_of_dfbbn_set():
+    [arc] = control_arcs(DFBBN, "recovery_falling", "SET_B", 10.0)
+    assert arc.state == {"D": False}
+    assert arc.initial_levels() == {"CLK_N": True, "D": False, "RESET_B": True, "SET_B": False}
+    assert arc.outputs() == [
+        {"pin": "Q", "level": False, "rising": False},
+        {"pin": "Q_N", "level": True, "rising": True},
+    ]
+
+
+def test_removal_of_dfbbn_reset_keeps_both_outputs_asserted():
+    [arc] = control_arcs(DFBBN, "removal_falling", "RESET_B", 10.0)
+    assert not arc.has_pushout
+    # the levels are those of the asserted reset, the senses those of the capture it blocks
+    assert arc.outputs() == [
+        {"pin": "Q", "level": False, "rising": True},
+        {"pin": "Q_N", "level": True, "rising": False},
+    ]
+
+
+def test_rising_arc_of_dfbbn_fails():
+    with pytest.raises(ArcError, match="recovery_rising does not match the flop's clock edge"):
+        control_arcs(DFBBN, "recovery_rising", "RESET_B", 10.0)
+
+
+@pytest.mark.parametrize(
+    "q, q_n, expected",
+    [
+        (VDD - 0.179, 0.179, True),
+        (VDD - 0.181, 0.179, False),
+        (VDD - 0.179, 0.181, False),
+    ],
+    ids=["both inside", "Q past", "Q_N past"],
+)
+def test_recovery_of_dfbbn_judges_both_outputs(q, q_n, expected):
+    [arc] = control_arcs(DFBBN, "recovery_falling", "RESET_B", 10.0)
+    assert arc.passes(two_outputs(measures(q, lowest=0.0), measures(q_n, highest=VDD)), VDD) is expected
+
+
+@pytest.mark.parametrize(
+    "q_highest, q_n_lowest, expected",
+    [
+        (0.179, VDD - 0.179, True),
+        (0.181, VDD - 0.179, False),
+        (0.179, VDD - 0.181, False),
+    ],
+    ids=["both inside", "Q glitches", "Q_N glitches"],
+)
+def test_removal_of_dfbbn_judges_both_outputs_throughout(q_highest, q_n_lowest, expected):
+    [arc] = control_arcs(DFBBN, "removal_falling", "RESET_B", 10.0)
+    both = two_outputs(measures(0.0, highest=q_highest), measures(VDD, lowest=q_n_lowest))
+    assert arc.passes(both, VDD) is expected
+
+
+# arcs of a latch control
+
+
+def latch_control(kind):
+    [arc] = control_arcs(DLRTP, f"{kind}_falling", "RESET_B", 10.0)
+    return arc
+
+
+def test_latch_control_arcs_take_the_closing_edge():
+    recovery_arc, removal_arc = latch_control("recovery"), latch_control("removal")
+    assert isinstance(recovery_arc, LatchControlArc) and isinstance(removal_arc, LatchControlArc)
+    assert recovery_arc.state == {"D": True} and removal_arc.state == {"D": True}
+    assert recovery_arc.has_pushout
+    assert not removal_arc.has_pushout
+    assert recovery_arc.release_rising
+
+
+@pytest.mark.parametrize("timing_type", ["recovery_rising", "removal_rising"])
+def test_rising_arc_of_latch_fails(timing_type):
+    with pytest.raises(ArcError, match=f"{timing_type} does not match the latch's closing edge"):
+        control_arcs(DLRTP, timing_type, "RESET_B", 10.0)
+
+
+def test_latch_pin_that_is_no_control_fails():
+    with pytest.raises(ArcError, match="GATE is not a clear or preset pin of the latch"):
+        control_arcs(DLRTP, "recovery_falling", "GATE", 10.0)
+
+
+def test_latch_control_starts_open_and_cleared():
+    assert latch_control("recovery").initial_levels() == {"D": True, "GATE": True, "RESET_B": False}
+
+
+def test_latch_recovery_puts_release_before_closing():
+    arc = latch_control("recovery")
+    trial = arc.trial(0.1 * NS, 0.5 * NS, 0.5 * NS, WAVEFORMS)
+    [closing] = trial["edges"]["GATE"]
+    [release] = trial["edges"]["RESET_B"]
+    assert not closing.rising and release.rising
+    assert WAVEFORMS.start(release) == pytest.approx(0.3 * NS)
+    assert release.middle == pytest.approx(0.716667 * NS, abs=1e-15)
+    assert closing.middle == pytest.approx(0.816667 * NS, abs=1e-15)
+    # Q follows the release through the open latch, so the delay runs from the release
+    assert trial["cause_middle"] == release.middle
+    assert trial["sample"] == pytest.approx(3.233333 * NS, abs=1e-15)
+    assert trial["outputs"] == [{"pin": "Q", "level": True, "rising": True}]
+    assert trial["expected"] is True
+
+
+def test_latch_removal_puts_release_after_closing():
+    arc = latch_control("removal")
+    trial = arc.trial(0.1 * NS, 0.5 * NS, 0.5 * NS, WAVEFORMS)
+    [closing] = trial["edges"]["GATE"]
+    [release] = trial["edges"]["RESET_B"]
+    assert WAVEFORMS.start(closing) == pytest.approx(0.3 * NS)
+    assert release.middle - closing.middle == pytest.approx(0.1 * NS)
+    assert trial["cause_middle"] == release.middle
+    assert trial["outputs"] == [{"pin": "Q", "level": False, "rising": True}]
+    assert trial["expected"] is False
+
+
+def test_latch_recovery_judges_the_final_value_alone():
+    arc = latch_control("recovery")
+    assert arc.passes(measures(VDD - 0.179, lowest=0.0), VDD)
+    assert not arc.passes(measures(VDD - 0.181, lowest=VDD - 0.181), VDD)
+
+
+def test_latch_removal_judges_the_whole_interval():
+    arc = latch_control("removal")
+    assert arc.passes(measures(0.0, highest=0.179), VDD)
+    assert not arc.passes(measures(0.0, highest=0.181), VDD)
+    assert not arc.passes(measures(0.181), VDD)
+
+
+# release of one control against the other
+
+
+def non_sequential(timing_type, control="SET_B", related="RESET_B", table="rise_constraint"):
+    return non_sequential_arcs(DFBBN, timing_type, control, related, table, 0.0)
+
+
+def test_non_sequential_arcs_cover_clock_and_data():
+    arc_set = non_sequential("non_seq_setup_rising")
+    assert [arc.state for arc in arc_set] == [
+        {"CLK_N": False, "D": False},
+        {"CLK_N": False, "D": True},
+        {"CLK_N": True, "D": False},
+        {"CLK_N": True, "D": True},
+    ]
+    assert all(not arc.has_pushout for arc in arc_set)
+    # both controls start asserted, whatever the clock and data
+    for arc in arc_set:
+        assert arc.initial_levels() == dict(arc.state, RESET_B=False, SET_B=False)
+
+
+def test_non_sequential_setup_puts_the_constrained_release_ahead():
+    arc = non_sequential("non_seq_setup_rising")[0]
+    trial = arc.trial(0.1 * NS, 0.5 * NS, 0.5 * NS, WAVEFORMS)
+    [constrained] = trial["edges"]["SET_B"]
+    [related] = trial["edges"]["RESET_B"]
+    assert constrained.rising and related.rising
+    assert WAVEFORMS.start(constrained) == pytest.approx(0.3 * NS)
+    assert related.middle - constrained.middle == pytest.approx(0.1 * NS)
+    assert trial["cause_middle"] == related.middle
+
+
+def test_non_sequential_hold_puts_the_constrained_release_behind():
+    arc = non_sequential("non_seq_hold_rising")[0]
+    edges = arc.edges(0.1 * NS, 0.5 * NS, 0.5 * NS, WAVEFORMS)
+    [constrained] = edges["SET_B"]
+    [related] = edges["RESET_B"]
+    assert WAVEFORMS.start(related) == pytest.approx(0.3 * NS)
+    assert constrained.middle - related.middle == pytest.approx(0.1 * NS)
+
+
+@pytest.mark.parametrize(
+    "timing_type, control, related, q",
+    [
+        # setup leaves the related control asserted last, hold the constrained one
+        ("non_seq_setup_rising", "SET_B", "RESET_B", False),
+        ("non_seq_hold_rising", "SET_B", "RESET_B", True),
+        ("non_seq_setup_rising", "RESET_B", "SET_B", True),
+        ("non_seq_hold_rising", "RESET_B", "SET_B", False),
+    ],
+)
+def test_non_sequential_final_state(timing_type, control, related, q):
+    arc = non_sequential(timing_type, control, related)[0]
+    assert arc.outputs() == [
+        {"pin": "Q", "level": q, "rising": q},
+        {"pin": "Q_N", "level": not q, "rising": not q},
+    ]
+    trial = arc.trial(0.1 * NS, 0.5 * NS, 0.5 * NS, WAVEFORMS)
+    assert trial["expected"] is q
+    assert trial["output_rising"] is q
+
+
+@pytest.mark.parametrize(
+    "q, q_n, expected",
+    [
+        (0.179, VDD - 0.179, True),
+        (0.181, VDD - 0.179, False),
+        (0.179, VDD - 0.181, False),
+    ],
+    ids=["both inside", "Q past", "Q_N past"],
+)
+def test_non_sequential_judges_both_final_values(q, q_n, expected):
+    arc = non_sequential("non_seq_setup_rising")[0]
+    # Q starts high with both controls asserted, so its fall is no glitch
+    both = two_outputs(measures(q, highest=VDD), measures(q_n, lowest=0.0))
+    assert arc.passes(both, VDD) is expected
+
+
+@pytest.mark.parametrize(
+    "arguments, message",
+    [
+        (
+            ("non_seq_setup_rising", "SET_B", "RESET_B", "fall_constraint"),
+            "fall_constraint of non_seq_setup_rising does not match the release of SET_B",
+        ),
+        (
+            ("non_seq_setup_falling", "SET_B", "RESET_B", "rise_constraint"),
+            "non_seq_setup_falling does not match the release of RESET_B",
+        ),
+        (
+            ("non_seq_hold_falling", "RESET_B", "SET_B", "rise_constraint"),
+            "non_seq_hold_falling does not match the release of SET_B",
+        ),
+        (
+            ("non_seq_setup_rising", "RESET_B", "RESET_B", "rise_constraint"),
+            "non_seq_setup_rising of RESET_B is related to itself",
+        ),
+        (("non_seq_setup_rising", "D", "RESET_B", "rise_constraint"), "D is not a clear or preset pin"),
+        (("non_seq_setup_rising", "SET_B", "CLK_N", "rise_constraint"), "CLK_N is not a clear or preset pin"),
+        (("setup_falling", "SET_B", "RESET_B", "rise_constraint"), "setup_falling is not a non-sequential arc"),
+    ],
+    ids=["wrong table", "falling setup", "falling hold", "related to itself", "data pin", "clock pin", "setup arc"],
+)
+def test_wrong_non_sequential_arc_fails(arguments, message):
+    with pytest.raises(ArcError, match=message):
+        non_sequential_arcs(DFBBN, *arguments, 0.0)
+
+
+def test_non_sequential_arc_of_a_latch_fails():
+    with pytest.raises(ArcError, match="has no ff group"):
+        non_sequential_arcs(DLRTP, "non_seq_setup_rising", "RESET_B", "GATE", "rise_constraint", 0.0)

@@ -171,3 +171,63 @@ def test_stages_just_inside_and_just_past_the_budget(tmp_path, capsys, seconds, 
     assert f"The stages take {seconds / 60:.1f} minutes, {word} the 45 minutes" in text
     assert "on a clean clone of commit 0123abc whose processes" in text
     assert ("more than 45 minutes" in capsys.readouterr().err) == (code == 1)
+
+
+# push-out closed by halving on verdicts
+
+
+def located(results):
+    copied = copy.deepcopy(results)
+    for arc in copied["arcs"]:
+        arc.update(pin="RESET_B", table="rise_constraint")
+        for number, point in enumerate(arc["points"]):
+            point.update(x=0.01e-9 * (number + 1), y=0.5e-9)
+    return copied
+
+
+def halving(*pushouts):
+    copied = located(RESULTS)
+    for point, simulations in zip(copied["arcs"][0]["points"], pushouts):
+        point["states"][0]["pushout"]["simulations"] = simulations
+    return copied
+
+
+def test_report_gives_push_out_before_and_after_false_position():
+    text = report(located(RESULTS), "make budget", [], verdicts=halving(19, 16))
+    assert "| push-out simulations per point, mean and largest | 9.5 and 12 |" in text
+    # the reference run counts in both: (20 + 17) / 2
+    assert "| push-out simulations per point, halving on verdicts, mean and largest | 18.5 and 20 |" in text
+    assert "reduced to its verdict" in text
+
+
+def test_halving_session_of_another_cell_fails():
+    other = halving(19, 16)
+    other["cell"] = "sky130_fd_sc_hd__dfstp_2"
+    with pytest.raises(BudgetError, match="cell 'sky130_fd_sc_hd__dfstp_2'"):
+        report(located(RESULTS), "make budget", [], verdicts=other)
+
+
+def test_halving_session_on_other_points_fails():
+    other = halving(19, 16)
+    other["arcs"][0]["points"][1]["x"] = 0.5e-9
+    with pytest.raises(BudgetError, match="other points"):
+        report(located(RESULTS), "make budget", [], verdicts=other)
+
+
+def test_halving_session_from_cache_is_refused():
+    other = halving(19, 16)
+    other["session"]["from_cache"] = True
+    with pytest.raises(BudgetError, match="came from the cache"):
+        report(located(RESULTS), "make budget", [], verdicts=other)
+
+
+def test_main_reads_the_halving_session(tmp_path):
+    timed = tmp_path / "timed.json"
+    timed.write_text(json.dumps(located(RESULTS)))
+    halved = tmp_path / "halved.json"
+    halved.write_text(json.dumps(halving(19, 16)))
+    output = tmp_path / "budget.md"
+    assert budget.main([str(timed), "--command", "make budget", "--verdicts", str(halved), "--output", str(output)]) == 0
+    assert "halving on verdicts, mean and largest | 18.5 and 20 |" in output.read_text()
+    halved.write_text("{")
+    assert budget.main([str(timed), "--command", "make budget", "--verdicts", str(halved), "--output", str(output)]) == 1

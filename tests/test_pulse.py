@@ -3,9 +3,9 @@ import math
 import pytest
 
 from ebpulse import arcs, search
-from ebpulse.characterise import BEND_CLOSURE, Characterisation, assemble, find_bend
+from ebpulse.characterise import BEND_CLOSURE, Characterisation, assemble, each_output, find_bend, within
 from ebpulse.decks import Edge, Waveforms
-from tests.cells import HD_THRESHOLDS, pin
+from tests.cells import DFBBN, DLRTP, HD_THRESHOLDS, pin
 
 PS = 1e-12
 NS = 1e-9
@@ -451,3 +451,313 @@ def test_reset_low_pulse_with_clock_low_returns_the_clock():
 def test_pulse_arcs_of_a_pin_that_is_neither_clock_nor_control_fail():
     with pytest.raises(arcs.ArcError, match="D is neither"):
         arcs.pulse_arcs(DFRTP, "D", True, DEGRADE)
+
+
+# pulses of a latch
+
+
+def latch_arc(pin_name, high, d):
+    (arc,) = [arc for arc in arcs.pulse_arcs(DLRTP, pin_name, high, DEGRADE) if arc.state == {"D": d}]
+    return arc
+
+
+@pytest.mark.parametrize(
+    "pin_name, high, role, pushout",
+    [
+        ("GATE", True, "open", True),
+        ("GATE", False, "keep", False),
+        ("RESET_B", False, "assert", True),
+        ("RESET_B", True, "release", False),
+    ],
+)
+def test_latch_pulse_roles(pin_name, high, role, pushout):
+    arc_set = arcs.pulse_arcs(DLRTP, pin_name, high, DEGRADE)
+    assert all(isinstance(arc, arcs.LatchPulseArc) for arc in arc_set)
+    assert [arc.state for arc in arc_set] == [{"D": False}, {"D": True}]
+    assert [arc.role for arc in arc_set] == [role, role]
+    assert [arc.has_pushout for arc in arc_set] == [pushout, pushout]
+
+
+def test_low_enable_opens_on_a_low_pulse_and_keeps_on_a_high_one():
+    structure = dict(DLRTP, sequential=dict(DLRTP["sequential"], attributes={"data_in": "D", "enable": "!GATE_N"}))
+    structure["pins"] = [pin("D", "input"), pin("GATE_N", "input"), pin("Q", "output", "IQ")]
+    assert [arc.role for arc in arcs.pulse_arcs(structure, "GATE_N", False, DEGRADE)] == ["open", "open"]
+    arc = arcs.pulse_arcs(structure, "GATE_N", True, DEGRADE)[1]
+    assert arc.role == "keep"
+    assert arc.plan(1.0 * NS, 0.5 * NS, WAVEFORMS)["levels"] == {"D": True, "GATE_N": False}
+
+
+def test_latch_pulse_of_a_data_pin_fails():
+    with pytest.raises(arcs.ArcError, match="D is neither the enable nor a control of the latch"):
+        arcs.pulse_arcs(DLRTP, "D", True, DEGRADE)
+
+
+def test_gate_high_pulse_opens_after_the_opposite_data():
+    arc = latch_arc("GATE", True, True)
+    width = 1.0 * NS
+    setup = arc.plan(width, 0.5 * NS, WAVEFORMS)
+    levels, edges = setup["levels"], setup["edges"]
+    assert levels == {"D": False, "GATE": False, "RESET_B": True}
+    assert edges["RESET_B"] == []
+    opening, closing, first, second = edges["GATE"]
+    (data,) = edges["D"]
+    assert [opening.rising, closing.rising, first.rising, second.rising] == [True, False, True, False]
+    assert data.rising
+    # the latch takes D=0, closes, D moves to 1, then the pulse, one step apart
+    starts = [WAVEFORMS.start(edge) for edge in (opening, closing, data, first)]
+    assert starts == pytest.approx([0.3 * NS + step * arcs.PREPARE_STEP for step in range(4)])
+    assert WAVEFORMS.end(closing) < WAVEFORMS.start(data)
+    assert WAVEFORMS.end(data) < WAVEFORMS.start(first)
+    # the 0.5 ns pulse edges ramp in 0.8333 ns and cross 50 % half-way, at 3.7167 and 4.7167 ns
+    times = crossings(WAVEFORMS, levels["GATE"], edges["GATE"], setup["stop"])
+    assert len(times) == 4
+    assert times[0] == pytest.approx(0.3 * NS + 0.5 * full_ramp(arcs.PREPARE_SLEW))
+    assert times[2] == pytest.approx(3.716667 * NS, abs=1e-15)
+    assert times[3] == pytest.approx(4.716667 * NS, abs=1e-15)
+    assert times[3] - times[2] == pytest.approx(width, abs=1e-6 * PS)
+    assert setup["cause_middle"] == first.middle
+    assert setup["hold_from"] == WAVEFORMS.start(first)
+    assert setup["sample"] == pytest.approx(7.133333 * NS, abs=1e-15)
+    assert setup["outputs"] == [{"pin": "Q", "level": True, "rising": True}]
+    assert setup["expected"] is True and setup["output_rising"] is True
+
+
+def test_gate_high_pulse_of_zero_opens_after_a_one():
+    arc = latch_arc("GATE", True, False)
+    setup = arc.plan(1.0 * NS, 0.5 * NS, WAVEFORMS)
+    assert setup["levels"] == {"D": True, "GATE": False, "RESET_B": True}
+    (data,) = setup["edges"]["D"]
+    assert not data.rising
+    assert setup["outputs"] == [{"pin": "Q", "level": False, "rising": False}]
+
+
+def test_gate_low_pulse_keeps_the_open_latch():
+    arc = latch_arc("GATE", False, True)
+    width = 0.2 * NS
+    setup = arc.plan(width, 0.01 * NS, WAVEFORMS)
+    levels, edges = setup["levels"], setup["edges"]
+    assert levels == {"D": True, "GATE": True, "RESET_B": True}
+    assert edges["D"] == [] and edges["RESET_B"] == []
+    first, second = edges["GATE"]
+    assert not first.rising and second.rising
+    assert WAVEFORMS.start(first) == pytest.approx(0.3 * NS)
+    times = crossings(WAVEFORMS, levels["GATE"], edges["GATE"], setup["stop"])
+    assert times[1] - times[0] == pytest.approx(width, abs=1e-6 * PS)
+    assert setup["outputs"] == [{"pin": "Q", "level": True, "rising": True}]
+    # Q must hold D=1 through the pulse, not merely end there
+    assert arc.passes({"final": VDD, "highest": VDD, "lowest": VDD - 0.179}, VDD)
+    assert not arc.passes({"final": VDD, "highest": VDD, "lowest": VDD - 0.181}, VDD)
+
+
+@pytest.mark.parametrize("d", [False, True], ids=["D=0", "D=1"])
+def test_reset_low_pulse_of_a_latch_is_taken_closed(d):
+    arc = latch_arc("RESET_B", False, d)
+    width = 1.0 * NS
+    setup = arc.plan(width, 0.5 * NS, WAVEFORMS)
+    levels, edges = setup["levels"], setup["edges"]
+    # Q is set to 1 through the open latch before the reset clears it
+    assert levels == {"D": True, "GATE": False, "RESET_B": True}
+    opening, closing = edges["GATE"]
+    assert opening.rising and not closing.rising
+    first, second = edges["RESET_B"]
+    assert not first.rising and second.rising
+    assert [edge.rising for edge in edges["D"]] == ([] if d else [False])
+    steps = 2 if d else 3
+    assert WAVEFORMS.start(first) == pytest.approx(0.3 * NS + steps * arcs.PREPARE_STEP)
+    assert WAVEFORMS.end(closing) < WAVEFORMS.start(first)
+    times = crossings(WAVEFORMS, levels["RESET_B"], edges["RESET_B"], setup["stop"])
+    assert times[1] - times[0] == pytest.approx(width, abs=1e-6 * PS)
+    assert setup["cause_middle"] == first.middle
+    assert setup["outputs"] == [{"pin": "Q", "level": False, "rising": False}]
+    assert arc.passes({"final": 0.179, "highest": VDD, "lowest": 0.0}, VDD)
+    assert not arc.passes({"final": 0.181, "highest": VDD, "lowest": 0.0}, VDD)
+
+
+def test_reset_high_pulse_of_a_latch_starts_asserted():
+    arc = latch_arc("RESET_B", True, True)
+    setup = arc.plan(1.0 * NS, 0.5 * NS, WAVEFORMS)
+    assert setup["levels"] == {"D": True, "GATE": False, "RESET_B": False}
+    assert setup["edges"]["GATE"] == [] and setup["edges"]["D"] == []
+    first, second = setup["edges"]["RESET_B"]
+    assert first.rising and not second.rising
+    assert setup["outputs"] == [{"pin": "Q", "level": False, "rising": False}]
+    assert arc.passes({"final": 0.0, "highest": 0.179, "lowest": 0.0}, VDD)
+    assert not arc.passes({"final": 0.0, "highest": 0.181, "lowest": 0.0}, VDD)
+
+
+# delays of two outputs
+
+Q_N_DELAY = 200 * PS
+
+
+def dfbbn_clock_arc():
+    (arc,) = [arc for arc in arcs.pulse_arcs(DFBBN, "CLK_N", False, DEGRADE) if arc.state == {"D": True}]
+    return arc
+
+
+def test_each_output():
+    assert each_output(WIDE_DELAY) == (WIDE_DELAY,)
+    assert each_output(None) == (None,)
+    assert each_output((WIDE_DELAY, Q_N_DELAY)) == (WIDE_DELAY, Q_N_DELAY)
+
+
+@pytest.mark.parametrize(
+    "delay, expected",
+    [
+        ((329 * PS, 219 * PS), True),
+        ((331 * PS, 219 * PS), False),
+        ((329 * PS, 221 * PS), False),
+        ((None, 219 * PS), False),
+        ((329 * PS, None), False),
+    ],
+    ids=["both inside", "Q past", "Q_N past", "no Q delay", "no Q_N delay"],
+)
+def test_within_the_bound_of_each_output(delay, expected):
+    assert within(delay, [330 * PS, 220 * PS]) is expected
+
+
+def test_within_the_bound_of_one_output():
+    assert within(329 * PS, [330 * PS])
+    assert not within(331 * PS, [330 * PS])
+    assert not within(None, [330 * PS])
+
+
+class MeasuringSession:
+    def __init__(self, measures):
+        self.measures = measures
+        self.texts = []
+
+    def trial(self, module, text):
+        self.texts.append(text)
+        return dict(self.measures)
+
+
+def settled(q, q_n, delay, delay_2):
+    levels = {"final": q, "highest": q, "lowest": q, "delay": delay}
+    levels.update({"final_2": q_n, "highest_2": q_n, "lowest_2": q_n, "delay_2": delay_2})
+    return levels
+
+
+@pytest.mark.parametrize("missing", [None, "delay", "delay_2"])
+def test_trial_gives_a_delay_for_each_output(missing):
+    arc = dfbbn_clock_arc()
+    cause = arc.plan(1.0 * NS, 0.5 * NS, WAVEFORMS)["cause_middle"]
+    measures = settled(VDD, 0.0, cause + WIDE_DELAY, cause + Q_N_DELAY)
+    if missing:
+        measures[missing] = None
+    session = MeasuringSession(measures)
+    passed, delay = Characterisation(session, DFBBN, WAVEFORMS, VDD).trial(arc, 1.0 * NS, 0.5 * NS, None)
+    assert passed
+    expected = [WIDE_DELAY, Q_N_DELAY]
+    if missing:
+        expected[missing == "delay_2"] = None
+    assert isinstance(delay, tuple)
+    assert delay == pytest.approx(tuple(expected))
+    (text,) = session.texts
+    assert "meas tran delay when v(q)=0.9 rise=1" in text
+    assert "meas tran delay_2 when v(q_n)=0.9 fall=1" in text
+
+
+def test_trial_of_one_output_gives_one_delay():
+    arc = arc_for("CLK", True, D=True)
+    cause = arc.plan(1.0 * NS, 0.5 * NS, WAVEFORMS)["cause_middle"]
+    session = MeasuringSession({"final": VDD, "highest": VDD, "lowest": VDD, "delay": cause + WIDE_DELAY})
+    passed, delay = Characterisation(session, DFRTP, WAVEFORMS, VDD).trial(arc, 1.0 * NS, 0.5 * NS, None)
+    assert passed
+    assert delay == pytest.approx(WIDE_DELAY)
+    assert "delay_2" not in session.texts[0]
+
+
+class TwoOutputCell:
+    """A fake cell whose Q and Q_N each reach their own push-out bound at their own width."""
+
+    def __init__(self, lates, need=150 * PS, references=(WIDE_DELAY, Q_N_DELAY), missing=None):
+        self.lates = lates
+        self.need = need
+        self.references = references
+        self.missing = missing
+        self.calls = []
+
+    def delays(self, swept):
+        delays = []
+        for late, reference in zip(self.lates, self.references):
+            rise = max(0.0, 1.0 + (late - swept) / SETTLING)
+            delays.append(reference * (1 + DEGRADE / 100.0 * rise))
+        # an output may keep its level but lose its delay measure below a width
+        if self.missing is not None and swept < self.missing[1]:
+            delays[self.missing[0]] = None
+        return tuple(delays)
+
+    def __call__(self, arc, swept, related_slew, constrained_slew):
+        self.calls.append(swept)
+        if swept < self.need:
+            return False, (None, None)
+        return True, self.delays(swept)
+
+
+def two_output_state(cell, slew, prediction):
+    characterisation = Characterisation(None, DFBBN, WAVEFORMS, VDD)
+    characterisation.trial = cell
+    return characterisation.state(dfbbn_clock_arc(), slew, None, prediction, None, 20 * PS)
+
+
+@pytest.mark.parametrize("lates", [(170 * PS, 160 * PS), (160 * PS, 170 * PS)], ids=["Q later", "Q_N later"])
+def test_pushout_of_two_outputs_stops_at_the_first_bound(lates):
+    cell = TwoOutputCell(lates)
+    result = two_output_state(cell, 0.01 * NS, 160 * PS)
+    assert result["status"] == search.FOUND
+    assert result["criterion"] == "pushout"
+    assert_within_closure(result["passfail"]["value"], 150 * PS)
+    # narrowing from a wide pulse, the output that is 170 ps late crosses its bound first
+    assert_within_closure(result["value"], 170 * PS)
+    assert result["reference_delay"] == WIDE_DELAY
+    assert result["reference_delays"] == [WIDE_DELAY, Q_N_DELAY]
+    assert result["pushout"]["delay"] == cell.delays(result["value"])[0]
+    closest = DEGRADE * (1 - search.CLOSURE / SETTLING)
+    assert closest - 1e-9 <= result["pushout"]["pushout_pct"] <= DEGRADE + 1e-9
+
+
+@pytest.mark.parametrize("position", [0, 1], ids=["Q", "Q_N"])
+def test_missing_delay_of_either_output_gives_no_margin(position):
+    # both outputs are within their bounds from 160 ps, but one loses its delay below 180 ps
+    result = two_output_state(TwoOutputCell((160 * PS, 160 * PS), missing=(position, 180 * PS)), 0.01 * NS, 160 * PS)
+    assert result["status"] == search.FOUND
+    assert_within_closure(result["value"], 180 * PS)
+
+
+@pytest.mark.parametrize(
+    "cell",
+    [
+        TwoOutputCell((160 * PS, 160 * PS), missing=(0, math.inf)),
+        TwoOutputCell((160 * PS, 160 * PS), missing=(1, math.inf)),
+        TwoOutputCell((160 * PS, 160 * PS), references=(0.0, Q_N_DELAY)),
+        TwoOutputCell((160 * PS, 160 * PS), references=(WIDE_DELAY, 0.0)),
+    ],
+    ids=["no Q reference", "no Q_N reference", "zero Q reference", "zero Q_N reference"],
+)
+def test_failed_reference_of_either_output_gives_no_value(cell):
+    result = two_output_state(cell, 0.01 * NS, 160 * PS)
+    assert result["status"] == "no_reference"
+    assert result["value"] is None
+    assert len(cell.calls) == 2
+
+
+@pytest.mark.parametrize(
+    "late, limited",
+    [(0.0, True), (1 * PS, False)],
+    ids=["at the ramp", "just past the ramp"],
+)
+@pytest.mark.parametrize("position", [0, 1], ids=["Q", "Q_N"])
+def test_floor_is_ramp_limited_only_within_both_bounds(late, limited, position):
+    slew = 0.5 * NS
+    floor = full_ramp(slew)
+    lates = [0.4 * NS, 0.4 * NS]
+    lates[position] = floor + late
+    result = two_output_state(TwoOutputCell(tuple(lates), need=0.3 * NS), slew, floor)
+    assert result["status"] == search.FOUND
+    assert result["ramp_limited"] is limited
+    assert result["passfail"]["value"] == floor
+    if limited:
+        assert result["value"] == floor
+    else:
+        assert_within_closure(result["value"], floor + late)

@@ -389,6 +389,7 @@ def run(tmp_path, monkeypatch):
     run.conventions = {"corner": "tt_025C_1v80"}
     run.netlist_kind = "plain"
     run.method = "0" * 64
+    run.margins = True
     run.version = "ngspice-45 : Circuit level simulation program"
     run.digest = "3" * 64
     run.cache = tmp_path / "cache"

@@ -1,6 +1,6 @@
 # ebpulse
 
-ebpulse measures the recovery, removal and pulse-width constraints of sky130_fd_sc_hd sequential cells with ngspice, compares them with the entries that the kit ships, and writes its own Liberty views of the measured cells, one library on the Magic-extracted netlists and one on the plain netlists with a pre-layout estimate of their capacitance. Every number in a written view comes from the project's own ngspice runs. doc/method.rst describes the method as built, and doc/design_review.rst the faults that the plan's review found and what covers each.
+ebpulse measures the recovery, removal, non-sequential and pulse-width constraints of sky130_fd_sc_hd flops and latches with ngspice, compares them with the entries that the kit ships, and writes its own Liberty views of the measured cells, one library on the Magic-extracted netlists and one on the plain netlists with a pre-layout estimate of their capacitance. Every number in a written view comes from the project's own ngspice runs. doc/method.rst describes the method as built, and doc/design_review.rst the faults that the plan's review found and what covers each.
 
 ## Setting up and running
 
@@ -17,7 +17,7 @@ Two commands set everything up on a fresh machine of the project's kind, with th
 
 `make samples` copies the merged libraries and the reports into `liberty/` and `reports/`. `make budget` times one dfrtp_1 session with an empty cache and then each stage of `make check` alone on two cores in a clean clone, into `reports/budget.md`. `make study-bare` measures dfrtp_1 and dfstp_2 on the kit's bare subcircuits, a study that is held to no bound.
 
-The sample is dfrtp_1, dfrtp_4 and dfstp_2 on the extracted netlist and dfrtp_1 and dfstp_2 on the plain netlist, at tt_025C_1v80.
+The sample is dfrtp_1, dfrtp_4, dfstp_2, dfbbn_1, dlrtp_1 and sdfrtp_1 on both netlists at tt_025C_1v80. CI characterises and signs off dfrtp_1 and dfstp_2. `make all` characterises all six, signs off both libraries with `signoff/review.toml` and `signoff/review_plain.toml`, and `make samples-review` copies its libraries and reports into the `review` folders of `liberty/` and `reports/`.
 
 ## Tools
 
@@ -43,7 +43,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | Liberty of one cell, and merged | `build/lib/CORNER/NETLIST/CELL.lib`, `build/lib/CORNER/NETLIST/ebpulse__CORNER.lib` |
 | comparison with the kit | `build/reports/CORNER/NETLIST/kit.md` and `kit.csv` |
 | unseen-point check | `build/reports/CORNER/NETLIST/unseen.md` |
-| committed sample and reports | `liberty/extracted/`, `liberty/plain/`, `reports/` |
+| committed sample and reports | `liberty/extracted/`, `liberty/plain/`, `reports/`, and for the review run `liberty/extracted/review/`, `liberty/plain/review/`, `reports/review/` |
 
 ## Status
 
