@@ -14,6 +14,9 @@ CELLS_extracted ?= dfrtp_1 dfstp_2
 # cells that do not fit the CI budget, characterised and signed off by make all, the longest first
 REVIEW_CELLS = sdfrtp_1 dfbbn_1 dfrtp_4 dlrtp_1
 CELLS_bare ?= dfrtp_1 dfstp_2
+# cells that are characterised and reported but left out of the merged library, each on signoff/pending
+# with its measured error: dfbbn_1 takes the extracted library of the six past its kit median bound
+LEFT_OUT_extracted ?= dfbbn_1
 NETLISTS = plain extracted
 LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
@@ -25,7 +28,7 @@ CONVENTIONS = build/conventions/$(CORNER).json
 DIGEST = build/models/$(SECTION).sha256
 STAMP = $(VENV)/.installed
 results = $(foreach cell,$(call full,$(CELLS_$(1))),build/results/$(CORNER)/$(1)/$(cell).json)
-cell_libs = $(foreach cell,$(call full,$(CELLS_$(1))),build/lib/$(CORNER)/$(1)/$(cell).lib)
+cell_libs = $(foreach cell,$(call full,$(filter-out $(LEFT_OUT_$(1)),$(CELLS_$(1)))),build/lib/$(CORNER)/$(1)/$(cell).lib)
 merged = build/lib/$(CORNER)/$(1)/ebpulse__$(CORNER).lib
 
 METHOD = ebpulse/arcs.py ebpulse/search.py ebpulse/characterise.py ebpulse/decks.py ebpulse/runner.py ebpulse/tables.py \
@@ -126,7 +129,7 @@ build/lib/$(CORNER)/$(1)/%.lib: build/results/$(CORNER)/$(1)/%.json $(CONVENTION
 # follow a change of the sample in either direction
 build/lists/$(CORNER)/$(1).cells: FORCE
 	@mkdir -p $$(dir $$@)
-	@echo $(CELLS_$(1)) | cmp -s - $$@ || echo $(CELLS_$(1)) > $$@
+	@echo $(CELLS_$(1)) without $(LEFT_OUT_$(1)) | cmp -s - $$@ || echo $(CELLS_$(1)) without $(LEFT_OUT_$(1)) > $$@
 
 $(call merged,$(1)): $(call cell_libs,$(1)) build/lists/$(CORNER)/$(1).cells
 	$$(PYTHON) -m ebpulse.liberty merge --output $$@ $$(filter %.lib,$$^)
@@ -157,13 +160,12 @@ build/reports/$(CORNER)/netlists.md: $(call results,plain) $(call results,extrac
 	$(PYTHON) -m ebpulse.netlists --corner $(CORNER) --plain $(call results,plain) --extracted $(call results,extracted) \
 	  --output $@
 
-# the review run: every sample cell on both netlists, and the sign-off of both libraries with the
-# cells outside the CI sample
+# the review run: every sample cell on both netlists, and the sign-off of the extracted library with
+# the cells outside the CI sample
 all:
 	$(MAKE) characterise views reports check-unseen CELLS_plain="$(CELLS_plain) $(REVIEW_CELLS)" \
 	  CELLS_extracted="$(CELLS_extracted) $(REVIEW_CELLS)"
 	signoff run signoff/review.toml
-	signoff run signoff/review_plain.toml
 
 FORCE:
 

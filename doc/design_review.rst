@@ -28,7 +28,7 @@ Findings of the plan's review
    * - R3
      - high
      - A CI sample of six cells on both netlists, and a time-unit fault planted in the header reader, would have taken over 60 minutes on two cores.
-     - The CI sample is dfrtp_1 and dfstp_2 on both netlists, refined and checked at unseen points, at tt_025C_1v80. dfrtp_4 is characterised and signed off at review by ``make all`` (R11). The time-unit fault is planted in ``to_library_time`` of the views stage, and its build (``make views``) remakes the views from the cached results.
+     - The CI sample is dfrtp_1 and dfstp_2 on both netlists, refined and checked at unseen points, at tt_025C_1v80. The other four cells are characterised at review by ``make all`` (R11). The time-unit fault is planted in ``to_library_time`` of the views stage, and its build (``make views``) remakes the views from the cached results.
      - The fault ``time_unit_off_by_1000`` of ``signoff/extracted.toml``, caught by the arcs item of dfrtp_1's recovery. ``tests/test_conventions.py`` refuses a wrong and a missing time unit. ``reports/budget.md`` gives the CI stage times.
    * - R4
      - high
@@ -83,8 +83,8 @@ The second review of the plan looked at the pre-layout estimate of the plain net
    * - R11
      - high
      - The dlrtp_1, dfbbn_1 and sdfrtp_1 sessions, the refinement and sign-off of the plain library and the extraction of the training cells would bring CI near 60 minutes on two cores, and dropping push-out to save time would change the written values.
-     - The CI sample is fixed from the sum of the CI stages measured on two cores, at most 45 minutes, counting the training extraction and both sign-off runs. It holds dfrtp_1 and dfstp_2 on both netlists, and dfrtp_4 runs at review by ``make all`` with ``signoff/review.toml``. Push-out stays in every build that writes a library. The push-out search closes its bracket by false position on the margin to the push-out bound, with the same 0.5 ps closure.
-     - ``reports/budget.md``, every CI stage timed alone on two cores, 44.0 minutes in all (``make budget``). ``tests/test_budget.py`` (a sum just inside and just past 45 minutes). ``tests/test_search.py`` (a hand calculation of the first false-position step, curved margins closing in fewer simulations than halving, an end without margin, a margin that creeps from one side, the limit). The plain dfrtp_1 session on the shipped grid took 930 simulations, 17.6 push-out simulations a point at the mean, against 951 and 18.8 for the same session run once more with each margin reduced to its verdict, so that the bracket closed by halving. Most push-out simulations go to the scans that find the bracket, which the root finder does not change.
+     - The CI sample is fixed from the sum of the CI stages measured on two cores, at most 45 minutes, counting the training extraction and both sign-off runs. It holds dfrtp_1 and dfstp_2 on both netlists. dfrtp_4, dfbbn_1, dlrtp_1 and sdfrtp_1 run at review by ``make all``, whose extracted library is signed off by ``signoff/review.toml``, and each stands on the pending list with its reason. Push-out stays in every build that writes a library. The push-out search closes its bracket by false position on the margin to the push-out bound, with the same 0.5 ps closure.
+     - ``reports/budget.md``, every CI stage timed alone on two cores, 37.3 minutes in all on commit c8fabf6 (``make budget``). ``tests/test_budget.py`` (a sum just inside and just past 45 minutes). ``tests/test_search.py`` (a hand calculation of the first false-position step, curved margins closing in fewer simulations than halving, an end without margin, a margin that creeps from one side, the limit). The plain dfrtp_1 session on the shipped grid took 930 simulations, 17.6 push-out simulations a point at the mean, against 951 and 18.8 for the same session run once more with each margin reduced to its verdict, so that the bracket closed by halving (``make budget``, which runs both). Most push-out simulations go to the scans that find the bracket, which the root finder does not change.
    * - R12
      - high
      - A transistor-level run of the counter on the kit's bare subcircuits would lie about 40 % from a library made on extracted or estimated netlists, so the timed-path check could never pass.

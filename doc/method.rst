@@ -205,7 +205,7 @@ The written library matches the shipped header of the corner (units, thresholds,
 Measured accuracy
 -----------------
 
-The figures below count recovery, removal and pulse-width entries on the shipped grid at tt_025C_1v80. Those of the CI sample come from ``make reports``, whose output is committed as ``reports/kit_tt_025C_1v80_extracted.md``, ``reports/kit_tt_025C_1v80_plain.md`` and ``reports/netlists_tt_025C_1v80.md``. Those with dfrtp_4 come from the reports of ``make all``, and those of the bare subcircuit from ``make study-bare``.
+The figures below count recovery, removal, non-sequential and pulse-width entries on the shipped grid at tt_025C_1v80. Those of the CI sample come from ``make reports``, whose output is committed as ``reports/kit_tt_025C_1v80_extracted.md``, ``reports/kit_tt_025C_1v80_plain.md`` and ``reports/netlists_tt_025C_1v80.md``. Those of the six cells come from the reports of ``make all``, committed in ``reports/review/``, and those of the bare subcircuit from ``make study-bare``.
 
 .. list-table::
    :header-rows: 1
@@ -229,16 +229,16 @@ The figures below count recovery, removal and pulse-width entries on the shipped
      - 7.8 %
      - 25 %
    * - extracted
-     - dfrtp_1, dfrtp_4, dfstp_2
+     - the six
      - ``make all``
-     - 81
-     - 4.0 %
+     - 216
+     - 7.3 %
      - 10 %
    * - plain, with the estimate
-     - dfrtp_1, dfrtp_4, dfstp_2
+     - the six
      - ``make all``
-     - 81
-     - 5.0 %
+     - 216
+     - 9.7 %
      - 25 %
    * - bare subcircuit (study)
      - dfrtp_1, dfstp_2
@@ -247,7 +247,9 @@ The figures below count recovery, removal and pulse-width entries on the shipped
      - 40.9 %
      - none
 
-The kit's tables were made on layout-extracted cells. The bare subcircuit carries no diffusion areas and no wiring capacitance, so a bare flop switches its internal nodes much earlier than the kit's, and its recovery and removal entries lie far from the kit's. With the estimate, the plain library lies within its bound. In the CI sample, at the median of the entries that both tables hold, the extracted values lie 4.3 ps above the plain ones for recovery, 21.2 ps for removal and 0.0 ps for pulse width.
+signoff's median is taken at the written index points, with the kit's table interpolated there, so it counts the refined points and the bends of the pulse-width tables, and it is larger. By it, the extracted CI sample lies 8.5 % from the kit and the plain one 9.6 %. The six extracted cells lie 11.7 %, past the locked 10 %, and dfbbn_1 alone 16.8 %, so dfbbn_1 is left out of the extracted library, whose five other cells lie 9.5 %. On the shipped grid of the extracted netlists, dfbbn_1's recovery and removal tables against the CLK_N fall lie 15 to 35 % from the kit's at the median and dlrtp_1's against the GATE fall 13.5 and 16.2 %, with the largest errors at the largest slew of the related pin. The recovery and removal tables of the rising-edge flops lie 2.5 to 14.8 %, and dfbbn_1's non-sequential tables 5.5 to 11.1 %.
+
+The kit's tables were made on layout-extracted cells. The bare subcircuit carries no diffusion areas and no wiring capacitance, so a bare flop switches its internal nodes much earlier than the kit's, and its recovery and removal entries lie far from the kit's. With the estimate, the plain library lies within its bound. In the CI sample, at the median of the entries that both tables hold, the extracted values lie 4.3 ps above the plain ones for recovery, 21.2 ps for removal and 0.0 ps for pulse width. Over the six cells they lie 2.4 ps above for recovery, 8.4 ps for removal, 0.0 ps for pulse width and 15.6 ps for the non-sequential entries (``reports/review/netlists_tt_025C_1v80.md``).
 
 signoff computes its own median, kit_median_error_tt_025C_1v80_constraints_pct, on the written tables. Its last runs gave 8.5 % for the extracted library and 9.6 % for the plain one of the CI sample (``signoff run signoff/extracted.toml`` and ``signoff/plain.toml``), and 7.4 % for the extracted library with dfrtp_4 (``signoff run signoff/review.toml`` in ``make all``).
 

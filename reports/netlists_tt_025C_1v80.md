@@ -7,3 +7,4 @@ Each entry is the extracted value minus the plain value at an index point that b
 | recovery | 64 | +4.3 | -50.1 |
 | removal | 33 | +21.2 | +54.4 |
 | pulse width | 27 | +0.0 | -34.2 |
+| non-sequential | 0 | | |
