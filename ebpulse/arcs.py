@@ -209,58 +209,40 @@ def sequential(structure):
     raise ArcError(f"{cell} has no ff or latch group")
 
 
-def flop(structure):
+def _group(structure, group, required):
+    """The attributes of the cell's ff or latch group, and the fields that a flop and a latch share."""
     cell = structure.get("name", "the cell")
     sequential_group = structure.get("sequential")
-    if not sequential_group or sequential_group["group"] != "ff":
-        raise ArcError(f"{cell} has no ff group")
+    if not sequential_group or sequential_group["group"] != group:
+        raise ArcError(f"{cell} has no {group} group")
     names = sequential_group["names"]
     attributes = sequential_group["attributes"]
-    for attribute in ("clocked_on", "next_state"):
+    for attribute in required:
         if attribute not in attributes:
-            raise ArcError(f"{cell}: the ff group has no {attribute}")
-    clock, clock_rising = single_pin(attributes["clocked_on"])
+            raise ArcError(f"{cell}: the {group} group has no {attribute}")
     outputs = _state_outputs(structure, names, cell)
-    inputs = tuple(pin["name"] for pin in structure["pins"] if pin["attributes"].get("direction") == "input")
     (output, inverted, _), *others = outputs
-    return Flop(
-        clock,
-        clock_rising,
-        attributes["next_state"],
-        _controls(attributes),
-        output,
-        inverted,
-        inputs,
-        tuple((pin, flag) for pin, flag, _ in others),
-        _both_asserted(attributes, names, outputs),
-    )
+    shared = {
+        "controls": _controls(attributes),
+        "output": output,
+        "output_inverted": inverted,
+        "inputs": tuple(pin["name"] for pin in structure["pins"] if pin["attributes"].get("direction") == "input"),
+        "others": tuple((pin, flag) for pin, flag, _ in others),
+        "both_asserted": _both_asserted(attributes, names, outputs),
+    }
+    return attributes, shared
+
+
+def flop(structure):
+    attributes, shared = _group(structure, "ff", ("clocked_on", "next_state"))
+    clock, clock_rising = single_pin(attributes["clocked_on"])
+    return Flop(clock=clock, clock_rising=clock_rising, next_state=attributes["next_state"], **shared)
 
 
 def latch(structure):
-    cell = structure.get("name", "the cell")
-    sequential_group = structure.get("sequential")
-    if not sequential_group or sequential_group["group"] != "latch":
-        raise ArcError(f"{cell} has no latch group")
-    names = sequential_group["names"]
-    attributes = sequential_group["attributes"]
-    for attribute in ("enable", "data_in"):
-        if attribute not in attributes:
-            raise ArcError(f"{cell}: the latch group has no {attribute}")
+    attributes, shared = _group(structure, "latch", ("enable", "data_in"))
     enable, enable_high = single_pin(attributes["enable"])
-    outputs = _state_outputs(structure, names, cell)
-    inputs = tuple(pin["name"] for pin in structure["pins"] if pin["attributes"].get("direction") == "input")
-    (output, inverted, _), *others = outputs
-    return Latch(
-        enable,
-        enable_high,
-        attributes["data_in"],
-        _controls(attributes),
-        output,
-        inverted,
-        inputs,
-        tuple((pin, flag) for pin, flag, _ in others),
-        _both_asserted(attributes, names, outputs),
-    )
+    return Latch(enable=enable, enable_high=enable_high, data_in=attributes["data_in"], **shared)
 
 
 def judged(measures, vdd, outputs, whole):

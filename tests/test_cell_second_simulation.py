@@ -84,6 +84,26 @@ def placed(swept, ramp):
     return related, constrained, sample, sample + 0.05 * NS
 
 
+def release_against_fall(related, trials, ramp, vdd):
+    """The runs of a RESET_B release against the fall of a related pin, and the sources of the first."""
+    runs = [
+        (
+            [(related, edge(fall, False, ramp, vdd, stop)), ("reset_b", edge(release, True, ramp, vdd, stop))],
+            stop,
+            sample,
+            "rise",
+            0.0,
+        )
+        for fall, release, sample, stop in trials
+    ]
+    fall, release, _, stop = trials[0]
+    sources = {
+        related: f"pwl({edge(fall, False, ramp, vdd, stop)})",
+        "reset_b": f"pwl({edge(release, True, ramp, vdd, stop)})",
+    }
+    return runs, sources
+
+
 def at_rail(level, high, vdd):
     return abs(level - (vdd if high else 0.0)) < 0.1 * vdd
 
@@ -116,23 +136,8 @@ def flop_recovery_transients(folder, conventions, sweeps):
     vdd = conventions["voltage"]
     ramp = full_ramp(conventions)
     trials = [placed(swept, ramp) for swept in sweeps]
-    runs = [
-        (
-            [("clk_n", edge(clock, False, ramp, vdd, stop)), ("reset_b", edge(release, True, ramp, vdd, stop))],
-            stop,
-            sample,
-            "rise",
-            0.0,
-        )
-        for clock, release, sample, stop in trials
-    ]
-    clock, release, _, stop = trials[0]
-    sources = {
-        "clk_n": f"pwl({edge(clock, False, ramp, vdd, stop)})",
-        "d": f"{vdd}",
-        "reset_b": f"pwl({edge(release, True, ramp, vdd, stop)})",
-        "set_b": f"{vdd}",
-    }
+    runs, sources = release_against_fall("clk_n", trials, ramp, vdd)
+    sources.update(d=f"{vdd}", set_b=f"{vdd}")
     title = f"recovery of {FLOP} against CLK_N by direct transients"
     measured = batch(folder, title, conventions, FLOP, sources, runs, others=[("q_n", "fall")])
     results = []
@@ -207,22 +212,8 @@ def latch_recovery_transients(folder, conventions, sweeps):
     vdd = conventions["voltage"]
     ramp = full_ramp(conventions)
     trials = [placed(swept, ramp) for swept in sweeps]
-    runs = [
-        (
-            [("gate", edge(closing, False, ramp, vdd, stop)), ("reset_b", edge(release, True, ramp, vdd, stop))],
-            stop,
-            sample,
-            "rise",
-            0.0,
-        )
-        for closing, release, sample, stop in trials
-    ]
-    closing, release, _, stop = trials[0]
-    sources = {
-        "d": f"{vdd}",
-        "gate": f"pwl({edge(closing, False, ramp, vdd, stop)})",
-        "reset_b": f"pwl({edge(release, True, ramp, vdd, stop)})",
-    }
+    runs, sources = release_against_fall("gate", trials, ramp, vdd)
+    sources.update(d=f"{vdd}")
     title = f"recovery of {LATCH} against GATE by direct transients"
     measured = batch(folder, title, conventions, LATCH, sources, runs)
     return [
