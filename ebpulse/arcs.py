@@ -303,6 +303,29 @@ def _shifted(edges, waveforms):
     return {pin: Edge(edge.middle + shift, edge.rising, edge.slew) for pin, edge in edges.items()}
 
 
+def _two_edges(arc, swept, related_slew, constrained_slew, waveforms, cause):
+    """One trial of an arc that times one edge against another, with the delay taken from the cause's edge."""
+    edges = arc.edges(swept, related_slew, constrained_slew, waveforms)
+    sample = max(waveforms.end(edge) for edge_list in edges.values() for edge in edge_list) + SAMPLE_AFTER
+    outputs = arc.outputs()
+    return {
+        "levels": arc.initial_levels(),
+        "edges": edges,
+        "sample": sample,
+        "stop": sample + 0.05 * NS,
+        "hold_from": 0.2 * NS,
+        "output": arc.function.output,
+        "output_rising": outputs[0]["level"],
+        "outputs": outputs,
+        "cause_middle": edges[cause][0].middle,
+        "expected": outputs[0]["level"],
+    }
+
+
+def _outputs_pass(arc, measures, vdd, whole):
+    return judged(measures, vdd, [(line["pin"], line["level"]) for line in arc.outputs()], whole)
+
+
 def _output_lines(levels, senses):
     return [{"pin": pin, "level": level, "rising": rising} for (pin, level), (_, rising) in zip(levels, senses)]
 
@@ -361,28 +384,11 @@ class ControlArc:
         return _output_lines(self.function.outputs(state), self.function.outputs(not self.asserted_state))
 
     def trial(self, swept, related_slew, constrained_slew, waveforms):
-        edges = self.edges(swept, related_slew, constrained_slew, waveforms)
-        last = max(waveforms.end(edge) for edge_list in edges.values() for edge in edge_list)
-        sample = last + SAMPLE_AFTER
-        clock_edge = edges[self.function.clock][0]
-        expected = self.captured_output if self.kind == "recovery" else self.asserted_output
-        return {
-            "levels": self.initial_levels(),
-            "edges": edges,
-            "sample": sample,
-            "stop": sample + 0.05 * NS,
-            "hold_from": 0.2 * NS,
-            "output": self.function.output,
-            "output_rising": self.captured_output,
-            "outputs": self.outputs(),
-            "clock_middle": clock_edge.middle,
-            "cause_middle": clock_edge.middle,
-            "expected": expected,
-        }
+        setup = _two_edges(self, swept, related_slew, constrained_slew, waveforms, self.function.clock)
+        return dict(setup, output_rising=self.captured_output, clock_middle=setup["cause_middle"])
 
     def passes(self, measures, vdd):
-        levels = [(line["pin"], line["level"]) for line in self.outputs()]
-        return judged(measures, vdd, levels, whole=self.kind == "removal")
+        return _outputs_pass(self, measures, vdd, whole=self.kind == "removal")
 
 
 @dataclass(frozen=True)
@@ -427,26 +433,11 @@ class LatchControlArc:
         return {pin: [edge] for pin, edge in placed.items()}
 
     def trial(self, swept, related_slew, constrained_slew, waveforms):
-        edges = self.edges(swept, related_slew, constrained_slew, waveforms)
-        last = max(waveforms.end(edge) for edge_list in edges.values() for edge in edge_list)
-        sample = last + SAMPLE_AFTER
-        outputs = self.outputs()
-        return {
-            "levels": self.initial_levels(),
-            "edges": edges,
-            "sample": sample,
-            "stop": sample + 0.05 * NS,
-            "hold_from": 0.2 * NS,
-            "output": self.function.output,
-            "output_rising": self.captured_output,
-            "outputs": outputs,
-            "cause_middle": edges[self.control][0].middle,
-            "expected": outputs[0]["level"],
-        }
+        setup = _two_edges(self, swept, related_slew, constrained_slew, waveforms, self.control)
+        return dict(setup, output_rising=self.captured_output)
 
     def passes(self, measures, vdd):
-        levels = [(line["pin"], line["level"]) for line in self.outputs()]
-        return judged(measures, vdd, levels, whole=self.kind == "removal")
+        return _outputs_pass(self, measures, vdd, whole=self.kind == "removal")
 
 
 def _released(function):
@@ -539,26 +530,10 @@ class NonSequentialArc:
         return _output_lines(levels, levels)
 
     def trial(self, swept, related_slew, constrained_slew, waveforms):
-        edges = self.edges(swept, related_slew, constrained_slew, waveforms)
-        last = max(waveforms.end(edge) for edge_list in edges.values() for edge in edge_list)
-        sample = last + SAMPLE_AFTER
-        outputs = self.outputs()
-        return {
-            "levels": self.initial_levels(),
-            "edges": edges,
-            "sample": sample,
-            "stop": sample + 0.05 * NS,
-            "hold_from": 0.2 * NS,
-            "output": self.function.output,
-            "output_rising": outputs[0]["level"],
-            "outputs": outputs,
-            "cause_middle": edges[self.related][0].middle,
-            "expected": outputs[0]["level"],
-        }
+        return _two_edges(self, swept, related_slew, constrained_slew, waveforms, self.related)
 
     def passes(self, measures, vdd):
-        levels = [(line["pin"], line["level"]) for line in self.outputs()]
-        return judged(measures, vdd, levels, whole=False)
+        return _outputs_pass(self, measures, vdd, whole=False)
 
 
 def non_sequential_arcs(structure, timing_type, control, related, table, degrade_pct):
@@ -736,8 +711,7 @@ class PulseArc:
         return Edge(start + ramp * waveforms.crossing_fraction(rising), rising, slew)
 
     def passes(self, measures, vdd):
-        levels = [(line["pin"], line["level"]) for line in self.outputs()]
-        return judged(measures, vdd, levels, whole=self.role == "release")
+        return _outputs_pass(self, measures, vdd, whole=self.role == "release")
 
 
 @dataclass(frozen=True)
@@ -839,8 +813,7 @@ class LatchPulseArc:
         }
 
     def passes(self, measures, vdd):
-        levels = [(line["pin"], line["level"]) for line in self.outputs()]
-        return judged(measures, vdd, levels, whole=self.role in ("keep", "release"))
+        return _outputs_pass(self, measures, vdd, whole=self.role in ("keep", "release"))
 
 
 def latch_pulse_arcs(function, pin, high, degrade_pct):
