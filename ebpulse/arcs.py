@@ -359,11 +359,16 @@ class ControlArc:
     def has_pushout(self):
         return self.kind == "recovery"
 
+    @property
+    def clock_level(self):
+        """The clock's level before the arc's edges: idle ahead of a flop's edge, open ahead of a latch's closing."""
+        return self.function.enable_high if isinstance(self.function, Latch) else self.function.idle_clock
+
     def initial_levels(self):
         levels = {}
         for pin in self.function.inputs:
             if pin == self.function.clock:
-                levels[pin] = self.function.idle_clock
+                levels[pin] = self.clock_level
             elif pin in self.function.controls:
                 active_high, _ = self.function.controls[pin]
                 levels[pin] = active_high if pin == self.control else not active_high
@@ -406,24 +411,11 @@ class LatchControlArc:
 
     release_rising = ControlArc.release_rising
     asserted_state = ControlArc.asserted_state
+    captured_output = ControlArc.captured_output
     has_pushout = ControlArc.has_pushout
+    clock_level = ControlArc.clock_level
+    initial_levels = ControlArc.initial_levels
     outputs = ControlArc.outputs
-
-    @property
-    def captured_output(self):
-        return (not self.asserted_state) != self.function.output_inverted
-
-    def initial_levels(self):
-        levels = {}
-        for pin in self.function.inputs:
-            if pin == self.function.enable:
-                levels[pin] = self.function.enable_high
-            elif pin in self.function.controls:
-                active_high, _ = self.function.controls[pin]
-                levels[pin] = active_high if pin == self.control else not active_high
-            else:
-                levels[pin] = self.state[pin]
-        return levels
 
     def edges(self, swept, related_slew, constrained_slew, waveforms):
         # recovery sweeps release to closing edge, removal closing edge to release
