@@ -31,16 +31,16 @@ results = $(foreach cell,$(call full,$(CELLS_$(1))),build/results/$(CORNER)/$(1)
 cell_libs = $(foreach cell,$(call full,$(filter-out $(LEFT_OUT_$(1)),$(CELLS_$(1)))),build/lib/$(CORNER)/$(1)/$(cell).lib)
 merged = build/lib/$(CORNER)/$(1)/ebpulse__$(CORNER).lib
 
-METHOD = ebpulse/arcs.py ebpulse/search.py ebpulse/characterise.py ebpulse/decks.py ebpulse/runner.py ebpulse/tables.py \
+METHOD = ebpulse/arcs.py ebpulse/search.py ebpulse/characterise.py ebpulse/decks.py ebpulse/runner.py ebpulse/tables.py ebpulse/structure.py \
          decks/session.sp decks/constraint.sp decks/capacitance.sp decks/pulse.sp
 # the bare subcircuit is a study, measured on the shipped grid alone and written into no library
 SEARCH_bare = --grid-only
 ESTIMATE = build/estimate/hd.json
 
-.PHONY: all qa check test test-sessions test-others characterise views reports samples signoff signoff-plain signoff-extracted budget \
+.PHONY: all qa findings check test test-sessions test-others characterise views reports samples signoff signoff-plain signoff-extracted budget \
         samples-review check-pending check-unseen estimate study-bare clean FORCE
 
-qa: views reports
+qa: views reports findings
 
 check: test check-pending qa check-unseen signoff
 	@echo "make check: tests, characterisation, reports and signoff passed"
@@ -138,6 +138,10 @@ build/reports/$(CORNER)/$(1)/unseen.md: $(call results,$(1)) build/lists/$(CORNE
                                         ebpulse/tables.py | $(STAMP)
 	$$(PYTHON) -m ebpulse.unseen --output $$@ $(call results,$(1))
 
+build/reports/$(CORNER)/$(1)/findings.csv: $(call results,$(1)) build/lists/$(CORNER)/$(1).cells $(CONVENTIONS) \
+                                           ebpulse/qa.py ebpulse/report.py ebpulse/structure.py | $(STAMP)
+	$$(PYTHON) -m ebpulse.qa findings --conventions $(CONVENTIONS) --netlist $(1) --output $$(@D) $(call results,$(1))
+
 build/reports/$(CORNER)/$(1)/kit.md: $(call results,$(1)) build/lists/$(CORNER)/$(1).cells $(CONVENTIONS) \
                                      ebpulse/report.py | $(STAMP)
 	$$(PYTHON) -m ebpulse.report --corner $(CORNER) --netlist $(1) --conventions $(CONVENTIONS) \
@@ -152,6 +156,15 @@ views: $(foreach netlist,$(NETLISTS),$(call merged,$(netlist)))
 reports: $(foreach netlist,$(NETLISTS),build/reports/$(CORNER)/$(netlist)/kit.md) build/reports/$(CORNER)/netlists.md \
          build/reports/$(CORNER)/estimate.md
 
+# QA: the findings of each netlist at this corner, then the ranked list across every corner built
+FINDINGS = $(foreach netlist,$(NETLISTS),build/reports/$(CORNER)/$(netlist)/findings.csv)
+
+build/reports/findings.md: $(FINDINGS) ebpulse/qa.py | $(STAMP)
+	$(PYTHON) -m ebpulse.qa rank --output $@ --csv build/reports/findings.csv --summary build/reports/findings_summary.md \
+	  --command "make findings" $(sort $(FINDINGS) $(foreach netlist,$(NETLISTS),$(wildcard build/reports/*/$(netlist)/findings.csv)))
+
+findings: build/reports/findings.md
+
 # the bare subcircuit, held to no bound
 study-bare: build/reports/$(CORNER)/bare/kit.md
 
@@ -163,7 +176,7 @@ build/reports/$(CORNER)/netlists.md: $(call results,plain) $(call results,extrac
 # the review run: every sample cell on both netlists, and the sign-off of the extracted library with
 # the cells outside the CI sample
 all:
-	$(MAKE) characterise views reports check-unseen CELLS_plain="$(CELLS_plain) $(REVIEW_CELLS)" \
+	$(MAKE) characterise views reports findings check-unseen CELLS_plain="$(CELLS_plain) $(REVIEW_CELLS)" \
 	  CELLS_extracted="$(CELLS_extracted) $(REVIEW_CELLS)"
 	signoff run signoff/review.toml
 
@@ -175,7 +188,7 @@ check-unseen: $(foreach netlist,$(NETLISTS),build/reports/$(CORNER)/$(netlist)/u
 # the committed copies of the CI sample, or of the review run in folders named review
 SAMPLES ?=
 
-samples: views reports check-unseen
+samples: views reports findings check-unseen
 	mkdir -p liberty/extracted/$(SAMPLES) liberty/plain/$(SAMPLES) reports/$(SAMPLES)
 	for netlist in $(NETLISTS); do \
 	  cp build/reports/$(CORNER)/$$netlist/unseen.md reports/$(SAMPLES)unseen_$(CORNER)_$$netlist.md && \
@@ -183,6 +196,7 @@ samples: views reports check-unseen
 	  cp build/lib/$(CORNER)/$$netlist/ebpulse__$(CORNER).lib liberty/$$netlist/$(SAMPLES) || exit 1; \
 	done
 	cp build/reports/$(CORNER)/netlists.md reports/$(SAMPLES)netlists_$(CORNER).md
+	cp build/reports/findings_summary.md reports/$(SAMPLES)findings.md
 	cp build/reports/$(CORNER)/estimate.md reports/estimate_$(CORNER).md
 
 samples-review:

@@ -53,8 +53,8 @@ Findings of the plan's review
    * - R8
      - medium
      - A tolerance on the measured value treated negative and near-zero entries badly, and recovery and removal errors had opposite signs.
-     - The kit comparison takes the error as the measured value minus the shipped one for every constraint type and reports the median on the shipped magnitude, as the kit median goal does. The QA rules with their tolerance on the magnitude are not built yet.
-     - The findings and their tests stand on the pending list.
+     - The kit comparison and QA take the error as the measured value minus the shipped one for every constraint type. QA's tolerance is 5 % of the measured magnitude or 2 ps, whichever is larger, and it gives a percentage only from a measured magnitude of 40 ps.
+     - ``tests/test_qa.py`` (a negative, a zero and a 1 ps entry, each limit just inside and just past, unequal errors ranked in both orders).
    * - R9
      - medium
      - No shipped corner lies outside -40 to 125 C, so no extrapolated mark could be produced.
@@ -139,5 +139,5 @@ Cases of the second reading
      - The SDF stands on the pending list.
    * - C6
      - The written library kept the wrong or missing arcs that QA reports.
-     - Not built yet. The writer is to carry the shipped structure except where the wrong-arc or missing-arc rule fires.
-     - The QA rules stand on the pending list.
+     - The characterisation stage measures every recovery, removal and non-sequential table that the function gives, on a shipped grid where the shipped cell lacks it or ships it wrongly, and the writer puts it in place of the wrong one, listing the replaced table. QA lists each difference from the shipped structure. Delay groups are not written yet, so their wrong arcs are reported and not corrected, and stand on the pending list.
+     - ``tests/test_structure.py`` (missing and wrong arcs planned, measured on the right grid and written) and ``tests/test_qa.py``.

@@ -29,6 +29,9 @@ Each stage reads only what the stage before it wrote, and make decides what is s
    * - reports
      - ``python -m ebpulse.report``
      - ``build/reports/CORNER/NETLIST/kit.md`` and ``kit.csv``, every measured entry against the shipped one
+   * - QA
+     - ``python -m ebpulse.qa findings`` and ``rank``
+     - ``build/reports/CORNER/NETLIST/findings.csv``, ``findings.md`` and the error histograms, and the ranked ``build/reports/findings.md`` with its summary
 
 Plain netlist
 -------------
@@ -200,7 +203,68 @@ A finished session's parsed results are stored under the SHA-256 of the session 
 Liberty
 -------
 
-The written library matches the shipped header of the corner (units, thresholds, derate, operating conditions, nominal values, voltage map, driver waveform). Each cell carries the shipped structure exactly (names, sequential group, pg pins, pin attributes and the timing groups' identifying attributes), its area from the kit LEF, and only measured numbers. A timing group carries ``violation_delay_degrade_pct`` only where its value was measured to that criterion. Shipped tables that are not measured are listed in ``CELL.omitted.json``.
+The written library matches the shipped header of the corner (units, thresholds, derate, operating conditions, nominal values, voltage map, driver waveform). Each cell carries the shipped structure (names, sequential group, pg pins, pin attributes and the timing groups' identifying attributes), its area from the kit LEF, and only measured numbers. Where the missing-arc or wrong-arc rule of QA fires on a recovery, removal, non-sequential or pulse-width table, the cell carries the table that its function and the measurement give instead, as the next section describes. A timing group carries ``violation_delay_degrade_pct`` only where its value was measured to that criterion. Shipped tables that are not written are listed in ``CELL.omitted.json`` with the reason, ``replaced`` for a table that a wrong arc's correction takes the place of.
+
+QA
+--
+
+``make findings`` compares every shipped entry of the built cells with its measurement at the same corner and index point, once for each netlist, and ranks the findings of every corner that is built. ``make qa`` runs it after the views and reports. The extracted netlist's findings judge the kit, since its basis matches the kit's. The plain netlist's findings stand beside them and are labelled plain.
+
+The error is the measured value minus the shipped one. A larger value is the stricter one for every constraint type, so a positive error means that the shipped entry is optimistic and STA would accept an event that the cell does not survive. The tolerance is 5 % of the measured magnitude or 2 ps, whichever is larger, so negative and near-zero entries get the same treatment as positive ones. A percentage is given only where the measured magnitude is at least 40 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - fires when
+     - action
+     - severity
+   * - value
+     - the shipped entry is optimistic by more than the tolerance and by at most 20 ps
+     - widen the margin, by the error rounded up to 1 ps
+     - medium
+   * - value
+     - the shipped entry is optimistic by more than 20 ps
+     - re-characterise
+     - high
+   * - value
+     - the shipped entry is pessimistic by more than the tolerance
+     - re-characterise (pessimistic)
+     - low
+   * - missing arc
+     - the function calls for a recovery, removal or non-sequential table, or the measurement finds a pulse width, that the shipped cell lacks
+     - re-characterise
+     - high
+   * - wrong arc
+     - a shipped timing group does not match the function, such as a recovery on the wrong clock edge or a preset arc with a fall table
+     - re-characterise
+     - high
+   * - not monotonic
+     - a row of the shipped or the measured table turns along the constrained-pin slew by more than the tolerance
+     - widen the margin to the table's envelope
+     - medium
+   * - header corner
+     - the header's operating conditions differ from the deck's corner or from the corner in the file name
+     - re-characterise, the library is mislabelled
+     - high
+   * - ramp floor
+     - a shipped pulse width lies within 1 ps of the full-ramp width of its slew and the value rule finds it optimistic
+     - re-characterise
+     - that of the value finding
+   * - unstable
+     - a state's pass-fail scan changed sense more than once, or a point's push-out value lies more than 100 ps from its pass-fail value
+     - avoid the cell
+     - high
+
+An entry within the tolerance is kept in ``findings.csv`` with the rule ``agrees`` and no action, so that the histograms can be counted again from that file. Each finding names the corner, netlist, cell, pin, timing_type, related pin, table, index point (its positions and both slews), the shipped and measured values, the criterion, the error in ps and %, the tolerance, the rule, the action with its margin, the severity and the extrapolated mark, which every finding of a corner outside -40 to 125 C carries.
+
+A row of a table turns when it falls back from its running maximum and climbs from its running minimum. The turn is the shortfall of the cheaper of the two envelopes, taken where it is largest, and the tolerance is taken on the measured value there. Both the shipped table and ebpulse's refined table are checked. The unstable rule looks at every point of a written table, refined points included.
+
+The function of the ff or latch group gives the recovery and removal of each clear or preset pin against the capturing edge, which is the closing edge of a latch, as a rise table where the control is released by a rising edge. A flop with two controls and both clear_preset_var1 and clear_preset_var2 also gets the non-sequential setup and hold of each control against the release of the other. The characterisation stage measures every table that the function gives. A table that the shipped cell lacks is measured on the grid of another recovery, removal or non-sequential table of the pin, or else of the cell. A shipped table of the same kind that differs in edge, related pin or sense is a wrong arc, and the function's table is measured on its grid and written in its place. Both pulse senses of the clock and of each control are measured as before, and a sense that the shipped cell lacks is written, and is a missing arc, only where the cell needs more than the full ramp at some slew. The edge, clear and preset arcs of the outputs, the setup and hold arcs of the data pins and the pulse-width groups are checked against the function too. Delay, setup and hold groups are not written yet, so their wrong arcs are reported and not corrected.
+
+The findings are ranked by action (avoid the cell, re-characterise an optimistic entry or a structure, widen the margin, re-characterise a pessimistic entry), then by the size of the error in ps, largest first, then by cell, pin, timing_type, related pin, table, corner, netlist and index point. A finding without an error, such as a missing arc or an unstable point, goes ahead of the sized ones of its action. For a table that turns, the margin to its envelope is the size.
+
+Each corner and netlist gets one error histogram per arc class (recovery, removal, pulse width and non-sequential), ``hist_CLASS.png`` made with Matplotlib, with its counts in ``hist_CLASS.csv``. The bins have a fixed width on multiples of it, the smallest of 1, 2, 5, 10, 20, 50, 100, 200 and 500 ps that keeps the class within 40 bins, and a bin holds the errors from its lower edge up to but not including its upper edge.
 
 Measured accuracy
 -----------------

@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 from ebpulse import arcs, kit, search, tables
+from ebpulse import structure as cell_structure
 from ebpulse.decks import DeckError, Waveforms, cell_from_structure, render_session, trial_template
 from ebpulse.netlist import ports
 from ebpulse.runner import (
@@ -25,7 +26,7 @@ PULSE_TYPE = "min_pulse_width"
 PULSE_TABLES = {True: "rise_constraint", False: "fall_constraint"}
 LOAD_FARADS = 0.5e-15
 KINDS = ("capacitance", "constraint", "pulse")
-METHOD_FILES = ("arcs.py", "search.py", "characterise.py", "decks.py", "runner.py", "tables.py")
+METHOD_FILES = ("arcs.py", "search.py", "characterise.py", "decks.py", "runner.py", "tables.py", "structure.py")
 REFINEMENT_ROUNDS = 5
 BEND_CLOSURE = 1e-12
 BEND_LIMIT = 20
@@ -49,60 +50,87 @@ def seconds(value, conventions):
 
 
 def plan(conventions, cell_name):
-    """The constraint tables of one cell: each recovery, removal and non-sequential table, and both
-    pulse senses of the clock or enable and of every control pin."""
+    """The constraint tables of one cell: each recovery, removal and non-sequential table that the
+    function calls for, and both pulse senses of the clock or enable and of every control pin.
+
+    A shipped table that the function calls for brings its grid and values. A table that the shipped
+    cell lacks, or ships on the wrong edge, pin or sense, is measured on a shipped grid and written in
+    its place (the missing-arc and wrong-arc rules)."""
     structure = conventions["cells"].get(cell_name)
     if structure is None:
         raise CharacteriseError(f"{cell_name} is not in the conventions of {conventions['corner']}")
-    function = arcs.sequential(dict(structure, name=cell_name))
+    named = dict(structure, name=cell_name)
+    function = arcs.sequential(named)
+    matched, differences = cell_structure.compare_constraints(named)
+    matched = {(item.pin, item.related_pin, item.timing_type, item.table) for item in matched}
     specs = []
-    shipped_pulses = {}
+    shipped_pulses, wrong_pulses = {}, {}
     for pin in structure["pins"]:
         for group in pin["timing"]:
             timing_type = group["timing_type"]
             if timing_type == PULSE_TYPE:
+                # a pulse width related to another pin is a wrong arc, which the pin's own table replaces
+                chosen = shipped_pulses if group["related_pin"] == pin["name"] else wrong_pulses
                 for table_name, table in group["tables"].items():
                     if table_name in PULSE_TABLES.values():
-                        shipped_pulses[(pin["name"], table_name)] = (group, table)
-                continue
-            if timing_type not in CONTROL_TYPES + NON_SEQUENTIAL_TYPES:
+                        chosen[(pin["name"], table_name)] = (group, table)
                 continue
             for table_name, table in sorted(group["tables"].items()):
-                if table_name not in ("rise_constraint", "fall_constraint"):
+                if (pin["name"], group["related_pin"], timing_type, table_name) not in matched:
                     continue
-                if table["index_2"] is None:
-                    raise CharacteriseError(f"{cell_name} {pin['name']} {timing_type}: one-dimensional table")
                 specs.append(
-                    {
-                        "kind": "control" if timing_type in CONTROL_TYPES else "non_seq",
-                        "pin": pin["name"],
-                        "related_pin": group["related_pin"],
-                        "timing_type": timing_type,
-                        "when": group["when"],
-                        "table": table_name,
-                        "degrade_pct": group["violation_delay_degrade_pct"],
-                        "index_1": [seconds(value, conventions) for value in table["index_1"]],
-                        "index_2": [seconds(value, conventions) for value in table["index_2"]],
-                        "shipped": [[seconds(value, conventions) for value in row] for row in table["values"]],
-                    }
+                    constraint_spec(conventions, pin["name"], group["related_pin"], timing_type, table_name, group, table)
                 )
+                specs[-1]["shipped"] = [[seconds(value, conventions) for value in row] for row in table["values"]]
+    for difference in differences:
+        wanted = difference.replacement
+        if wanted is None:
+            continue
+        if difference.shipped is not None:
+            shipped = difference.shipped
+            group = next(
+                candidate
+                for pin in structure["pins"]
+                if pin["name"] == shipped.pin
+                for candidate in pin["timing"]
+                if (candidate["related_pin"], candidate["timing_type"], candidate["when"])
+                == (shipped.related_pin, shipped.timing_type, shipped.when)
+            )
+            table = group["tables"][shipped.table]
+        else:
+            group, table = cell_structure.constraint_grid(named, wanted.pin, wanted.family[1])
+        spec = constraint_spec(conventions, wanted.pin, wanted.related_pin, wanted.timing_type, wanted.table, group, table)
+        spec.update(
+            when=None,
+            origin="implied",
+            replaces=None if difference.shipped is None else difference.shipped.label(),
+            rule=difference.rule,
+        )
+        specs.append(spec)
     for pin in [function.clock] + sorted(function.controls):
         for high in (True, False):
             table_name = PULSE_TABLES[high]
             group, table = shipped_pulses.get((pin, table_name), (None, None))
+            origin, own, replaces = "shipped", None, None
             if table is None:
-                # an unshipped sense is measured on the grid of the pin's other sense
-                other = shipped_pulses.get((pin, PULSE_TABLES[not high]))
+                # an unshipped sense is measured on the grid of the pin's other sense, of the wrong
+                # table it replaces, or of the first pulse table of the cell
+                own = shipped_pulses.get((pin, PULSE_TABLES[not high]))
+                wrong = wrong_pulses.get((pin, table_name))
+                other = own or wrong or next(iter(shipped_pulses.values()), None)
                 if other is None:
                     raise CharacteriseError(f"{cell_name} {pin}: no shipped min_pulse_width table to take a grid from")
                 group, table = other[0], dict(other[1], values=None)
+                origin = "implied"
+                if wrong is not None:
+                    replaces = cell_structure.Shipped(pin, wrong[0]["related_pin"], PULSE_TYPE, table_name, wrong[0]["when"]).label()
             specs.append(
                 {
                     "kind": "pulse",
                     "pin": pin,
                     "related_pin": pin,
                     "timing_type": PULSE_TYPE,
-                    "when": group["when"],
+                    "when": group["when"] if origin == "shipped" or own is not None else None,
                     "table": table_name,
                     "high": high,
                     "degrade_pct": group["violation_delay_degrade_pct"],
@@ -111,9 +139,32 @@ def plan(conventions, cell_name):
                     "shipped": None
                     if table["values"] is None
                     else [[seconds(value, conventions) for value in table["values"][0]]],
+                    "origin": origin,
+                    "replaces": replaces,
+                    "rule": None if origin == "shipped" else "missing arc" if replaces is None else "wrong arc",
                 }
             )
     return specs
+
+
+def constraint_spec(conventions, pin, related_pin, timing_type, table_name, group, table):
+    if table["index_2"] is None:
+        raise CharacteriseError(f"{pin} {timing_type}: one-dimensional table")
+    return {
+        "kind": "control" if timing_type in CONTROL_TYPES else "non_seq",
+        "pin": pin,
+        "related_pin": related_pin,
+        "timing_type": timing_type,
+        "when": group["when"],
+        "table": table_name,
+        "degrade_pct": group["violation_delay_degrade_pct"],
+        "index_1": [seconds(value, conventions) for value in table["index_1"]],
+        "index_2": [seconds(value, conventions) for value in table["index_2"]],
+        "shipped": None,
+        "origin": "shipped",
+        "replaces": None,
+        "rule": None,
+    }
 
 
 def arcs_for(structure, spec):
@@ -751,8 +802,6 @@ def assemble(spec, state, refined):
             )
         else:
             reason = "unseen-point search failed: " + ", ".join(item["status"] for item in state["unseen"]["failed_points"])
-    if status == "measured" and spec["shipped"] is None:
-        status, reason = "unshipped", "the shipped cell has no such arc; writing it waits for the missing-arc rule"
     criteria = {record.get("criterion") for record in records if record["status"] == search.FOUND}
     return {
         "pin": spec["pin"],
@@ -761,6 +810,10 @@ def assemble(spec, state, refined):
         "when": spec["when"],
         "table": spec["table"],
         "kind": spec["kind"],
+        "origin": spec["origin"],
+        "rule": spec["rule"],
+        "replaces": spec["replaces"],
+        "degrade_pct": spec["degrade_pct"],
         "status": status,
         "reason": reason,
         "variable_1": "related_pin_transition",
@@ -851,6 +904,7 @@ def main(argv=None):
         )
     except (
         CharacteriseError,
+        cell_structure.StructureError,
         SessionError,
         DeckError,
         arcs.ArcError,

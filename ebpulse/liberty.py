@@ -7,11 +7,15 @@ import sys
 import tempfile
 from pathlib import Path
 
+from ebpulse.arcs import ArcError
 from ebpulse.lef import LefError, cell_area
+from ebpulse.structure import Shipped, StructureError, compare_constraints, other_differences
 
 LIBRARY_PREFIX = "ebpulse__"
 TEMPLATE_PREFIX = "ebpulse_"
 STATUSES = ("measured", "failed", "unconstrained", "excluded")
+# a shipped table, or one that the function calls for and the shipped cell lacks or ships wrongly
+ORIGINS = ("shipped", "implied")
 CRITERIA = ("pushout", "passfail")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
 THRESHOLDS = (
@@ -337,8 +341,14 @@ def read_arcs(results, conventions, pins, source):
         key = (arc["pin"], arc["related_pin"], arc["timing_type"], when, arc["table"])
         if key in arcs:
             raise LibertyError(f"{where}: the arc appears twice")
+        origin = need(arc, "origin", where)
+        if origin not in ORIGINS:
+            raise LibertyError(f"{where}: origin {origin!r} is not one of {', '.join(ORIGINS)}")
         if status == "measured":
-            arcs[key] = {"status": status, "table": measured_table(arc, conventions, where), "where": where}
+            arcs[key] = {"status": status, "table": measured_table(arc, conventions, where), "where": where, "origin": origin}
+            if origin == "implied":
+                arcs[key]["replaces"] = arc.get("replaces")
+                arcs[key]["degrade_pct"] = need(arc, "degrade_pct", where)
         else:
             reason = need(arc, "reason", where)
             if not isinstance(reason, str) or not reason.strip():
@@ -394,7 +404,7 @@ def timing_lines(group, tables, where):
     if pushout:
         percent = group.get("violation_delay_degrade_pct")
         if percent is None:
-            raise LibertyError(f"{where}: pushout tables but no shipped violation_delay_degrade_pct")
+            raise LibertyError(f"{where}: pushout tables but no violation_delay_degrade_pct")
         lines.append(f"{indent}{INDENT}violation_delay_degrade_pct : {number(finite(percent, where))};")
     for kind in TABLES:
         if kind in tables:
@@ -444,6 +454,18 @@ def cell_lines(conventions, results, area, cell, conventions_source, results_sou
     templates = {}
     omitted = []
     carried = set()
+    replaced = {arc["replaces"]: dict(arc, arc=dict(zip(("pin", "related_pin", "timing_type", "when", "table"), key)))
+                for key, arc in arcs.items() if arc.get("replaces")}
+    wrong = wrong_tables(shipped, cell)
+    held = set()
+
+    def append_group(group, tables, group_place):
+        group_lines, pushout = timing_lines(group, tables, group_place)
+        lines.extend(group_lines)
+        if pushout:
+            defines.add("violation_delay_degrade_pct")
+        for table in tables.values():
+            templates[table["template"]] = table["template_lines"]
     for pin in pins:
         name = pin["name"]
         place = f"{where} pin {name}"
@@ -468,7 +490,7 @@ def cell_lines(conventions, results, area, cell, conventions_source, results_sou
                 arc = arcs.get(base + (kind,))
                 if arc is None or arc["status"] != "measured":
                     continue
-                if kind not in shipped_tables:
+                if kind not in shipped_tables and arc["origin"] != "implied":
                     raise LibertyError(f"{arc['where']}: the shipped timing group has no {kind} table")
                 tables[kind] = arc["table"]
                 carried.add(base + (kind,))
@@ -477,26 +499,63 @@ def cell_lines(conventions, results, area, cell, conventions_source, results_sou
                 if kind in tables:
                     continue
                 entry = {"pin": name, "related_pin": base[1], "timing_type": base[2], "when": base[3], "table": kind}
-                if arc is None:
+                label = Shipped(name, base[1], base[2], kind, base[3]).label()
+                held.add(label)
+                if label in replaced:
+                    replacement = replaced[label]
+                    entry.update(status="replaced", reason=f"wrong arc, written as {arc_label(replacement['arc'])}")
+                elif label in wrong:
+                    entry.update(status="wrong arc", reason=wrong[label])
+                elif arc is None:
                     entry.update(status="absent", reason="not built yet")
                 else:
                     entry.update(status=arc["status"], reason=arc["reason"])
                 omitted.append(entry)
-            if not tables:
-                continue
-            group_lines, pushout = timing_lines(group, tables, group_place)
-            lines.extend(group_lines)
-            if pushout:
-                defines.add("violation_delay_degrade_pct")
-            for table in tables.values():
-                templates[table["template"]] = table["template_lines"]
+            if tables:
+                append_group(group, tables, group_place)
+        # tables that the function calls for and no shipped group holds, each group in the order of the results
+        added = {}
+        for key, arc in arcs.items():
+            if key[0] == name and arc["status"] == "measured" and arc["origin"] == "implied" and key not in carried:
+                added.setdefault(key[1:4], {})[key[4]] = arc
+        for (related_pin, timing_type, when), group_arcs in added.items():
+            percents = {arc["degrade_pct"] for arc in group_arcs.values()}
+            if len(percents) > 1:
+                raise LibertyError(f"{place} {timing_type} related to {related_pin}: tables with different violation_delay_degrade_pct")
+            group = {"related_pin": related_pin, "timing_type": timing_type, "when": when, "violation_delay_degrade_pct": percents.pop()}
+            append_group(group, {kind: arc["table"] for kind, arc in group_arcs.items()}, f"{place} {timing_type} related to {related_pin}")
+            carried.update((name, related_pin, timing_type, when, kind) for kind in group_arcs)
         lines.append(f"{indent}}}")
     lines.append(f"{INDENT}}}")
 
     for key, arc in arcs.items():
         if arc["status"] == "measured" and key not in carried:
             raise LibertyError(f"{arc['where']}: measured, but the shipped cell has no such timing group")
+    for label, arc in replaced.items():
+        if label not in held:
+            raise LibertyError(f"{arc['where']}: replaces {label}, which the shipped cell does not hold")
     return lines, defines, templates, omitted
+
+
+def wrong_tables(shipped, cell):
+    """Each shipped table that the cell's function does not give, with the reason."""
+    if shipped.get("sequential") is None:
+        return {}
+    named = dict(shipped, name=cell)
+    try:
+        _, differences = compare_constraints(named)
+        others = other_differences(named)
+    except (StructureError, ArcError) as error:
+        raise LibertyError(f"{cell}: {error}") from None
+    wrong = {}
+    for difference in differences + others:
+        item = difference.shipped
+        if item is None:
+            continue
+        for table in item.table.split(","):
+            label = Shipped(item.pin, item.related_pin, item.timing_type, table, item.when).label()
+            wrong[label] = f"wrong arc: {difference.reason}"
+    return wrong
 
 
 def render_cell(conventions, results, area, cell, conventions_source="conventions", results_source="results"):

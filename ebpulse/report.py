@@ -9,7 +9,7 @@ class ReportError(Exception):
     pass
 
 
-def shipped_table(conventions, cell, pin, related_pin, timing_type, table, required=True):
+def shipped_table(conventions, cell, pin, related_pin, timing_type, table):
     structure = conventions["cells"].get(cell)
     if structure is None:
         raise ReportError(f"{cell} is not in the conventions of {conventions['corner']}")
@@ -19,9 +19,7 @@ def shipped_table(conventions, cell, pin, related_pin, timing_type, table, requi
         for group in candidate["timing"]:
             if group["related_pin"] == related_pin and group["timing_type"] == timing_type and table in group["tables"]:
                 return group["tables"][table]
-    if required:
-        raise ReportError(f"{cell} has no shipped {timing_type} {table} of {pin} against {related_pin}")
-    return None
+    raise ReportError(f"{cell} has no shipped {timing_type} {table} of {pin} against {related_pin}")
 
 
 def compare(conventions, results):
@@ -29,18 +27,13 @@ def compare(conventions, results):
     unit = conventions["library"]["time_unit_seconds"]
     rows = []
     for arc in results["arcs"]:
-        # a sense that the kit does not ship, such as a release pulse, has nothing to compare
-        shipped = shipped_table(
-            conventions,
-            results["cell"],
-            arc["pin"],
-            arc["related_pin"],
-            arc["timing_type"],
-            arc["table"],
-            required=arc.get("kind") != "pulse",
-        )
-        if shipped is None:
+        # a table that the shipped cell lacks or ships wrongly, such as a release pulse, has nothing
+        # to compare; QA reports it
+        if arc["origin"] == "implied":
             continue
+        shipped = shipped_table(
+            conventions, results["cell"], arc["pin"], arc["related_pin"], arc["timing_type"], arc["table"]
+        )
         one_axis = arc["index_2_seconds"] is None
         if one_axis != (shipped["index_2"] is None):
             raise ReportError(f"{results['cell']} {arc['pin']} {arc['timing_type']}: the shipped table has other axes")
@@ -52,12 +45,14 @@ def compare(conventions, results):
                     slew_1, slew_2 = slew_2, None
                     if not _on(slew_1, shipped_index_1):
                         continue
-                    kit = shipped["values"][0][_position(slew_1, shipped_index_1)] * unit
+                    position = (_position(slew_1, shipped_index_1), None)
+                    kit = shipped["values"][0][position[0]] * unit
                 else:
                     if not (_on(slew_1, shipped_index_1) and _on(slew_2, shipped_index_2)):
                         continue
-                    kit = shipped["values"][_position(slew_1, shipped_index_1)][_position(slew_2, shipped_index_2)] * unit
-                own = arc["values_seconds"][row][column]
+                    position = (_position(slew_1, shipped_index_1), _position(slew_2, shipped_index_2))
+                    kit = shipped["values"][position[0]][position[1]] * unit
+                own = None if arc["values_seconds"] is None else arc["values_seconds"][row][column]
                 rows.append(
                     {
                         "cell": results["cell"],
@@ -67,6 +62,8 @@ def compare(conventions, results):
                         "table": arc["table"],
                         "status": arc["status"],
                         "criterion": arc["criterion"],
+                        "index_1_position": position[0],
+                        "index_2_position": position[1],
                         "related_slew_ps": slew_1 * 1e12,
                         "constrained_slew_ps": None if slew_2 is None else slew_2 * 1e12,
                         "kit_ps": kit * 1e12,
@@ -117,7 +114,7 @@ def without_constraint(results):
     return [
         (results["cell"], arc["pin"], arc["timing_type"], arc["table"], arc["status"], arc["reason"])
         for arc in results["arcs"]
-        if arc["status"] in ("unconstrained", "unshipped")
+        if arc["status"] == "unconstrained"
     ]
 
 

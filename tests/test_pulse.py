@@ -210,6 +210,9 @@ def pulse_spec(pin_name, high, shipped=None):
         "index_1": SLEWS,
         "index_2": None,
         "shipped": shipped,
+        "origin": "shipped" if shipped is not None else "implied",
+        "replaces": None,
+        "rule": None if shipped is not None else "missing arc",
     }
 
 

@@ -24,6 +24,9 @@ RECOVERY_SPEC = {
     "index_1": INDEX,
     "index_2": INDEX,
     "shipped": [[-0.2 * NS] * 3] * 3,
+    "origin": "shipped",
+    "replaces": None,
+    "rule": None,
 }
 PULSE_SPEC = {
     "kind": "pulse",
@@ -37,6 +40,9 @@ PULSE_SPEC = {
     "index_1": INDEX,
     "index_2": None,
     "shipped": [[0.2 * NS, 0.8 * NS, 2.5 * NS]],
+    "origin": "shipped",
+    "replaces": None,
+    "rule": None,
 }
 SPECS = [RECOVERY_SPEC, PULSE_SPEC]
 

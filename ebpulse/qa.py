@@ -1,0 +1,851 @@
+import argparse
+import csv
+import json
+import math
+import sys
+from pathlib import Path
+
+from ebpulse import arcs, kit, report, structure
+from ebpulse.decks import full_ramp
+
+PS = 1e-12
+TOLERANCE_FLOOR_PS = 2.0
+TOLERANCE_FRACTION = 0.05
+PERCENT_FROM_PS = 40.0
+WIDEN_LIMIT_PS = 20.0
+RAMP_FLOOR_PS = 1.0
+CRITERIA_LIMIT_PS = 100.0
+
+AVOID = "avoid the cell"
+RECHARACTERISE = "re-characterise"
+WIDEN = "widen the margin"
+PESSIMISTIC = "re-characterise (pessimistic)"
+NONE = "none"
+ACTION_RANK = {AVOID: 0, RECHARACTERISE: 1, WIDEN: 2, PESSIMISTIC: 3, NONE: 4}
+RULES = ("value", "agrees", "missing arc", "wrong arc", "not monotonic", "header corner", "ramp floor", "unstable")
+SEVERITIES = ("high", "medium", "low", "none")
+
+# arc classes of the histograms, by the start of the timing_type
+CLASSES = (("recovery", "recovery_"), ("removal", "removal_"), ("pulse_width", "min_pulse_width"), ("non_sequential", "non_seq_"))
+BIN_WIDTHS_PS = (1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0, 200.0, 500.0)
+BIN_LIMIT = 40
+
+COLUMNS = (
+    "corner",
+    "netlist",
+    "cell",
+    "pin",
+    "timing_type",
+    "related_pin",
+    "table",
+    "index_1",
+    "index_2",
+    "related_slew_ps",
+    "constrained_slew_ps",
+    "shipped_ps",
+    "measured_ps",
+    "criterion",
+    "error_ps",
+    "error_pct",
+    "tolerance_ps",
+    "rule",
+    "action",
+    "margin_ps",
+    "severity",
+    "extrapolated",
+    "detail",
+)
+NUMBERS = ("related_slew_ps", "constrained_slew_ps", "shipped_ps", "measured_ps", "error_ps", "error_pct", "tolerance_ps", "margin_ps")
+POSITIONS = ("index_1", "index_2")
+
+
+class QaError(Exception):
+    pass
+
+
+# the value rule
+
+def tolerance_ps(measured_ps):
+    return max(TOLERANCE_FLOOR_PS, TOLERANCE_FRACTION * abs(measured_ps))
+
+
+def percent(error_ps, measured_ps):
+    if abs(measured_ps) < PERCENT_FROM_PS:
+        return None
+    return 100.0 * error_ps / abs(measured_ps)
+
+
+def femtoseconds(value_ps):
+    # every limit is judged on values rounded to a femtosecond, so that the float noise of a unit
+    # conversion cannot move an entry that sits on a limit across it
+    return round(value_ps, 3)
+
+
+def round_up_ps(value_ps):
+    return float(math.ceil(femtoseconds(value_ps)))
+
+
+def value_verdict(error_ps, measured_ps):
+    """rule, action, margin and severity of one entry; a positive error is an optimistic shipped entry."""
+    tolerance = femtoseconds(tolerance_ps(measured_ps))
+    error = femtoseconds(error_ps)
+    if error > tolerance:
+        if error <= WIDEN_LIMIT_PS:
+            return "value", WIDEN, round_up_ps(error_ps), "medium"
+        return "value", RECHARACTERISE, None, "high"
+    if error < -tolerance:
+        return "value", PESSIMISTIC, None, "low"
+    return "agrees", NONE, None, "none"
+
+
+def arc_class(timing_type):
+    for name, start in CLASSES:
+        if timing_type.startswith(start):
+            return name
+    raise QaError(f"timing_type {timing_type} belongs to no arc class")
+
+
+# tables that turn along the constrained-pin slew
+
+def turn(values):
+    """The size of a row's turn and the position furthest from its envelope.
+
+    A row that rises overall is held to its running maximum and one that falls to its running
+    minimum; the turn is the larger shortfall of the envelope that costs less."""
+    below = [max(values[: position + 1]) - value for position, value in enumerate(values)]
+    above = [value - min(values[: position + 1]) for position, value in enumerate(values)]
+    drop, climb = max(below), max(above)
+    if drop <= climb:
+        return drop, below.index(drop)
+    return climb, above.index(climb)
+
+
+def ramp_ps(slew_ps, rising, library):
+    return full_ramp(slew_ps * PS, library["thresholds"], library["slew_derate_from_library"], rising) / PS
+
+
+# one corner and netlist
+
+def blank(**fields):
+    row = dict.fromkeys(COLUMNS)
+    row.update(fields)
+    return row
+
+
+def header_findings(conventions):
+    """The header's operating conditions against the deck's corner and the corner in the file name."""
+    conditions = conventions["library"]["operating_conditions"]
+    deck = kit.parse_corner(conventions["corner"])
+    file_name = conventions["liberty"]["file"]
+    stem = file_name[: -len(".lib")] if file_name.endswith(".lib") else None
+    prefix = f"{kit.LIBRARY}__"
+    if stem is None or not stem.startswith(prefix):
+        raise QaError(f"shipped file {file_name} is not named {prefix}CORNER.lib, so its corner cannot be read")
+    try:
+        named = kit.parse_corner(stem[len(prefix) :])
+    except kit.KitError as error:
+        raise QaError(f"shipped file {file_name}: {error}") from None
+    differences = []
+    for label, corner in (("the deck's corner", deck), ("the file name", named)):
+        if conditions["name"] != corner.name:
+            differences.append(f"operating_conditions {conditions['name']} against {corner.name} of {label}")
+        if not math.isclose(conditions["voltage"], corner.voltage, rel_tol=0.0, abs_tol=1e-9):
+            differences.append(f"voltage {conditions['voltage']:g} V against {corner.voltage:g} V of {label}")
+        if not math.isclose(conditions["temperature"], corner.temperature, rel_tol=0.0, abs_tol=1e-9):
+            differences.append(f"temperature {conditions['temperature']:g} C against {corner.temperature:g} C of {label}")
+    if not differences:
+        return []
+    return [
+        blank(
+            cell=conventions["library"]["name"],
+            rule="header corner",
+            action=RECHARACTERISE,
+            severity="high",
+            detail="the library is mislabelled: " + "; ".join(differences),
+        )
+    ]
+
+
+def check_results(conventions, results, netlist, source):
+    for key in ("cell", "corner", "netlist", "arcs"):
+        if key not in results:
+            raise QaError(f"{source}: no {key}")
+    if results["corner"] != conventions["corner"] or results["netlist"] != netlist:
+        raise QaError(
+            f"{source} holds {results['corner']} {results['netlist']}, not {conventions['corner']} {netlist}"
+        )
+    if results["cell"] not in conventions["cells"]:
+        raise QaError(f"{source}: {results['cell']} is not in the conventions of {conventions['corner']}")
+
+
+def arc_key(item):
+    return (item["pin"], item["related_pin"], item["timing_type"], item["table"])
+
+
+def structure_findings(conventions, results, source):
+    """Missing and wrong arcs, and what the written cell carries for each."""
+    cell = results["cell"]
+    shape = dict(conventions["cells"][cell], name=cell)
+    try:
+        _, differences = structure.compare_constraints(shape)
+        others = structure.other_differences(shape)
+    except (structure.StructureError, arcs.ArcError) as error:
+        raise QaError(f"{cell}: {error}") from None
+    measured = {arc_key(arc): arc for arc in results["arcs"]}
+    findings, listed = [], []
+
+    def add(item, rule, reason, written, shipped_label):
+        findings.append(
+            blank(
+                cell=cell,
+                pin=item.pin,
+                timing_type=item.timing_type,
+                related_pin=item.related_pin,
+                table=item.table,
+                rule=rule,
+                action=RECHARACTERISE,
+                severity="high",
+                detail=f"{reason}; {written}",
+            )
+        )
+        listed.append((cell, shipped_label, rule, reason, written))
+
+    for difference in differences:
+        wanted, shipped = difference.replacement, difference.shipped
+        arc = None
+        if wanted is not None:
+            arc = measured.get((wanted.pin, wanted.related_pin, wanted.timing_type, wanted.table))
+            if arc is None or arc.get("origin") != "implied":
+                raise QaError(f"{source}: no measured {wanted.label()}, which the function calls for; characterise {cell} again")
+            if difference.rule == "missing arc" and arc["status"] == "unconstrained":
+                continue
+        add(shipped or wanted, difference.rule, difference.reason, _written(arc, wanted), "" if shipped is None else shipped.label())
+    for difference in others:
+        shipped = difference.shipped
+        written = "not written" if shipped.timing_type == structure.PULSE_TYPE else "delay, setup and hold groups are not written yet"
+        add(shipped, "wrong arc", difference.reason, written, shipped.label())
+    # senses of the pulse widths that the shipped cell lacks
+    for arc in results["arcs"]:
+        if arc.get("origin") != "implied" or arc["timing_type"] != structure.PULSE_TYPE or arc["status"] == "unconstrained":
+            continue
+        wanted = structure.Expected(arc["pin"], arc["related_pin"], arc["timing_type"], arc["table"], "pulse")
+        reason = f"the shipped cell has no min_pulse_width {arc['table']} of {arc['pin']}"
+        add(wanted, "missing arc", reason, _written(arc, wanted), "")
+    return findings, listed
+
+
+def _written(arc, wanted):
+    if arc is None:
+        return "dropped from the written cell, since the function calls for no such table"
+    if arc["status"] == "measured":
+        return f"written as {wanted.label()}"
+    return f"{wanted.label()} not written, {arc['status']}: {arc.get('reason')}"
+
+
+def value_findings(conventions, results, source):
+    library = conventions["library"]
+    try:
+        rows = report.compare(conventions, results)
+    except (report.ReportError, KeyError, TypeError, IndexError) as error:
+        raise QaError(f"{source}: {error}") from None
+    findings, skipped = [], []
+    for row in rows:
+        common = dict(
+            cell=row["cell"],
+            pin=row["pin"],
+            timing_type=row["timing_type"],
+            related_pin=row["related_pin"],
+            table=row["table"],
+            index_1=row["index_1_position"],
+            index_2=row["index_2_position"],
+            related_slew_ps=row["related_slew_ps"],
+            constrained_slew_ps=row["constrained_slew_ps"],
+            shipped_ps=row["kit_ps"],
+            criterion=row["criterion"],
+        )
+        if row["own_ps"] is None:
+            skipped.append((row["cell"], _arc_text(row), _point_text(row), f"no measured value, status {row['status']}"))
+            continue
+        measured = row["own_ps"]
+        error = measured - row["kit_ps"]
+        rule, action, margin, severity = value_verdict(error, measured)
+        entry = dict(
+            common,
+            measured_ps=measured,
+            error_ps=error,
+            error_pct=percent(error, measured),
+            tolerance_ps=tolerance_ps(measured),
+        )
+        findings.append(blank(**entry, rule=rule, action=action, margin_ps=margin, severity=severity))
+        if row["timing_type"] == structure.PULSE_TYPE and rule == "value" and error > 0:
+            floor = ramp_ps(row["related_slew_ps"], row["table"] == "rise_constraint", library)
+            if femtoseconds(abs(row["kit_ps"] - floor)) <= RAMP_FLOOR_PS:
+                findings.append(
+                    blank(
+                        **entry,
+                        rule="ramp floor",
+                        action=RECHARACTERISE,
+                        severity=severity,
+                        detail=f"the shipped width is the full-ramp width {floor:.1f} ps of its slew, and the cell needs more",
+                    )
+                )
+    return findings, skipped
+
+
+def _arc_text(row):
+    return f"{row['pin']} {row['timing_type']} {row['table']} against {row['related_pin']}"
+
+
+def _point_text(row):
+    text = f"{row['related_slew_ps']:.1f} ps"
+    if row.get("constrained_slew_ps") is not None:
+        text += f", {row['constrained_slew_ps']:.1f} ps"
+    return text
+
+
+def _find(index, value):
+    for position, point in enumerate(index):
+        if abs(point - value) <= 1e-15:
+            return position
+    return None
+
+
+def monotonic_findings(conventions, results):
+    cell = results["cell"]
+    unit = conventions["library"]["time_unit_seconds"]
+    findings = []
+    for arc in results["arcs"]:
+        if arc.get("origin") != "shipped" or arc["index_2_seconds"] is None:
+            continue
+        shipped = report.shipped_table(conventions, cell, arc["pin"], arc["related_pin"], arc["timing_type"], arc["table"])
+        measured_rows = arc["values_seconds"]
+        tables = [
+            (
+                "shipped",
+                [value * unit for value in shipped["index_1"]],
+                [value * unit for value in shipped["index_2"]],
+                [[value * unit for value in row] for row in shipped["values"]],
+            )
+        ]
+        if arc["status"] in ("measured", "excluded"):
+            tables.append(("measured", arc["index_1_seconds"], arc["index_2_seconds"], measured_rows))
+        for source, index_1, index_2, rows in tables:
+            for row_position, row in enumerate(rows):
+                if row is None or any(value is None for value in row) or len(row) < 3:
+                    continue
+                size, position = turn([value / PS for value in row])
+                measured = _measured_at(arc, index_1[row_position], index_2[position])
+                magnitude = measured if measured is not None else row[position] / PS
+                tolerance = tolerance_ps(magnitude)
+                if femtoseconds(size) <= femtoseconds(tolerance):
+                    continue
+                shipped_value = _shipped_at(shipped, unit, index_1[row_position], index_2[position])
+                findings.append(
+                    blank(
+                        cell=cell,
+                        pin=arc["pin"],
+                        timing_type=arc["timing_type"],
+                        related_pin=arc["related_pin"],
+                        table=arc["table"],
+                        index_1=row_position,
+                        index_2=position,
+                        related_slew_ps=index_1[row_position] / PS,
+                        constrained_slew_ps=index_2[position] / PS,
+                        shipped_ps=shipped_value,
+                        measured_ps=measured,
+                        criterion=arc["criterion"],
+                        error_ps=None if measured is None or shipped_value is None else measured - shipped_value,
+                        tolerance_ps=tolerance,
+                        rule="not monotonic",
+                        action=WIDEN,
+                        margin_ps=round_up_ps(size),
+                        severity="medium",
+                        detail=f"the {source} table turns by {size:.1f} ps along the constrained-pin slew"
+                        + ("" if measured is not None else "; no measured value there, so the tolerance is taken on the shipped one"),
+                    )
+                )
+    return findings
+
+
+def _measured_at(arc, x, y):
+    if arc["status"] not in ("measured", "excluded"):
+        return None
+    row, column = _find(arc["index_1_seconds"], x), _find(arc["index_2_seconds"], y)
+    if row is None or column is None or arc["values_seconds"][row][column] is None:
+        return None
+    return arc["values_seconds"][row][column] / PS
+
+
+def _shipped_at(shipped, unit, x, y):
+    row = _find([value * unit for value in shipped["index_1"]], x)
+    column = _find([value * unit for value in shipped["index_2"]], y)
+    if row is None or column is None:
+        return None
+    return shipped["values"][row][column] * unit / PS
+
+
+def unstable_findings(results):
+    cell = results["cell"]
+    findings = []
+    for arc in results["arcs"]:
+        index_1 = arc["index_1_seconds"]
+        index_2 = arc["index_2_seconds"]
+        for point in arc["points"]:
+            states = point.get("states") or []
+            reasons = [f"the pass-fail window of state {state.get('state')} is not monotonic"
+                       for state in states if state.get("status") == "non_monotonic"]
+            if point.get("status") == "non_monotonic" and not reasons:
+                reasons.append("the pass-fail window is not monotonic")
+            value, passfail = point.get("value"), point.get("passfail_value")
+            if value is not None and passfail is not None and femtoseconds(abs(value - passfail) / PS) > CRITERIA_LIMIT_PS:
+                reasons.append(f"push-out and pass-fail differ by {abs(value - passfail) / PS:.1f} ps")
+            if not reasons:
+                continue
+            findings.append(
+                blank(
+                    cell=cell,
+                    pin=arc["pin"],
+                    timing_type=arc["timing_type"],
+                    related_pin=arc["related_pin"],
+                    table=arc["table"],
+                    index_1=_find(index_1, point["x"]),
+                    index_2=None if point.get("y") is None or index_2 is None else _find(index_2, point["y"]),
+                    related_slew_ps=point["x"] / PS,
+                    constrained_slew_ps=None if point.get("y") is None else point["y"] / PS,
+                    measured_ps=None if value is None else value / PS,
+                    criterion=point.get("criterion"),
+                    rule="unstable",
+                    action=AVOID,
+                    severity="high",
+                    detail="; ".join(reasons),
+                )
+            )
+    return findings
+
+
+def judge(conventions, named_results, netlist):
+    """Every finding of one corner and netlist, the structure differences and the entries not compared."""
+    corner = conventions["corner"]
+    findings, differences, skipped = [], [], []
+    notes = []
+    seen = set()
+    shipped = conventions.get("shipped", True)
+    if shipped:
+        findings += header_findings(conventions)
+    else:
+        notes.append(
+            f"{corner} has no shipped Liberty; it takes its structure from {conventions['base_corner']}, "
+            "so no shipped entry is compared"
+        )
+    for source, results in named_results:
+        check_results(conventions, results, netlist, source)
+        if results["cell"] in seen:
+            raise QaError(f"{source}: results of {results['cell']} are given twice")
+        seen.add(results["cell"])
+        try:
+            if shipped:
+                found, listed = structure_findings(conventions, results, source)
+                findings += found
+                differences += listed
+                found, missed = value_findings(conventions, results, source)
+                findings += found
+                skipped += missed
+                findings += monotonic_findings(conventions, results)
+            findings += unstable_findings(results)
+        except (KeyError, TypeError, IndexError) as error:
+            raise QaError(f"{source}: results are not complete: {error!r}") from None
+    mark = "yes" if conventions["extrapolated"] else "no"
+    for finding in findings:
+        finding.update(corner=corner, netlist=netlist, extrapolated=mark)
+    return rank(findings), differences, skipped, notes
+
+
+# ranking across corners
+
+def rank_size(finding):
+    if finding["rule"] in ("value", "agrees", "ramp floor"):
+        return finding["error_ps"]
+    if finding["rule"] == "not monotonic":
+        return finding["margin_ps"]
+    return None
+
+
+def rank_key(finding):
+    """Action, then optimistic error in ps, then names, so that the order is total.
+
+    A finding without a size, such as a missing arc, goes ahead of the sized ones of its action,
+    since STA checks nothing there."""
+    if finding["action"] not in ACTION_RANK:
+        raise QaError(f"action {finding['action']!r} is not one of {', '.join(ACTION_RANK)}")
+    size = rank_size(finding)
+    return (
+        ACTION_RANK[finding["action"]],
+        size is not None,
+        0.0 if size is None else -abs(size),
+        finding["cell"] or "",
+        finding["pin"] or "",
+        finding["timing_type"] or "",
+        finding["related_pin"] or "",
+        finding["table"] or "",
+        finding["corner"] or "",
+        finding["netlist"] or "",
+        -1 if finding["index_1"] is None else finding["index_1"],
+        -1 if finding["index_2"] is None else finding["index_2"],
+        RULES.index(finding["rule"]),
+        finding["detail"] or "",
+    )
+
+
+def rank(findings):
+    return sorted(findings, key=rank_key)
+
+
+# histograms
+
+def bin_width(errors):
+    low, high = min(errors), max(errors)
+    for width in BIN_WIDTHS_PS:
+        if math.floor(high / width) - math.floor(low / width) + 1 <= BIN_LIMIT:
+            return width
+    return BIN_WIDTHS_PS[-1]
+
+
+def histogram(errors):
+    """Bins of a fixed width on multiples of it; a bin holds low <= error < high."""
+    if not errors:
+        return []
+    width = bin_width(errors)
+    first = math.floor(min(errors) / width)
+    last = math.floor(max(errors) / width)
+    counts = [0] * (last - first + 1)
+    for error in errors:
+        counts[math.floor(error / width) - first] += 1
+    return [((first + position) * width, (first + position + 1) * width, count) for position, count in enumerate(counts)]
+
+
+def class_errors(findings):
+    errors = {name: [] for name, _ in CLASSES}
+    for finding in findings:
+        if finding["rule"] in ("value", "agrees"):
+            errors[arc_class(finding["timing_type"])].append(finding["error_ps"])
+    return errors
+
+
+def write_histograms(findings, folder, corner, netlist):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    written = []
+    for name, errors in class_errors(findings).items():
+        if not errors:
+            written.append((name, 0, None))
+            continue
+        bins = histogram(errors)
+        with open(folder / f"hist_{name}.csv", "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(("low_ps", "high_ps", "entries"))
+            for low, high, count in bins:
+                writer.writerow((f"{low:g}", f"{high:g}", count))
+        figure, axes = pyplot.subplots(figsize=(6.0, 3.5))
+        axes.bar([low for low, _, _ in bins], [count for _, _, count in bins], width=bins[0][1] - bins[0][0], align="edge",
+                 color="#4a7ab0", edgecolor="black", linewidth=0.5)
+        axes.axvline(0.0, color="black", linewidth=0.8)
+        axes.set_xlabel("measured minus shipped (ps), positive is optimistic")
+        axes.set_ylabel("entries")
+        axes.set_title(f"{name.replace('_', ' ')}, {corner}, {netlist} netlist, {len(errors)} entries")
+        figure.tight_layout()
+        path = folder / f"hist_{name}.png"
+        figure.savefig(path, dpi=100, metadata={"Software": None})
+        pyplot.close(figure)
+        written.append((name, len(errors), path.name))
+    return written
+
+
+# files
+
+def format_value(name, value):
+    if value is None:
+        return ""
+    if name in NUMBERS:
+        return f"{value:.3f}"
+    return str(value)
+
+
+def write_csv(findings, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        for finding in findings:
+            writer.writerow([format_value(name, finding[name]) for name in COLUMNS])
+
+
+def read_csv(path):
+    path = Path(path)
+    try:
+        handle = open(path, newline="")
+    except FileNotFoundError:
+        raise QaError(f"missing findings file: {path}") from None
+    except OSError as error:
+        raise QaError(f"cannot read findings file {path}: {error}") from None
+    findings = []
+    with handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None or tuple(header) != COLUMNS:
+            raise QaError(f"{path}: the first line is not the findings header")
+        for number, line in enumerate(reader, start=2):
+            if len(line) != len(COLUMNS):
+                raise QaError(f"{path}, line {number}: {len(line)} fields, not {len(COLUMNS)}")
+            finding = {}
+            for name, text in zip(COLUMNS, line):
+                finding[name] = _parsed(name, text, path, number)
+            if finding["rule"] not in RULES:
+                raise QaError(f"{path}, line {number}: rule {finding['rule']!r} is not one of {', '.join(RULES)}")
+            if finding["action"] not in ACTION_RANK:
+                raise QaError(f"{path}, line {number}: action {finding['action']!r} is not one of {', '.join(ACTION_RANK)}")
+            if finding["severity"] not in SEVERITIES:
+                raise QaError(f"{path}, line {number}: severity {finding['severity']!r} is not one of {', '.join(SEVERITIES)}")
+            findings.append(finding)
+    return findings
+
+
+def _parsed(name, text, path, number):
+    if text == "":
+        return None
+    try:
+        if name in NUMBERS:
+            value = float(text)
+            if not math.isfinite(value):
+                raise ValueError(text)
+            return value
+        if name in POSITIONS:
+            return int(text)
+    except ValueError:
+        raise QaError(f"{path}, line {number}: {name} {text!r} is not a number") from None
+    return text
+
+
+def _cell(value, digits=1):
+    return "" if value is None else f"{value:.{digits}f}"
+
+
+def findings_table(findings, with_corner=False):
+    columns = ["rank", "cell", "pin", "arc", "index point", "shipped (ps)", "measured (ps)", "criterion", "error (ps)",
+               "error (%)", "rule", "action", "severity", "note"]
+    if with_corner:
+        columns[1:1] = ["corner"]
+    lines = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
+    for number, finding in enumerate(findings, start=1):
+        arc = " ".join(part for part in (finding["timing_type"], finding["table"]) if part)
+        if finding["related_pin"]:
+            arc += f" against {finding['related_pin']}"
+        point = ""
+        if finding["index_1"] is not None:
+            point = f"({finding['index_1']}" + ("" if finding["index_2"] is None else f", {finding['index_2']}") + ")"
+            point += f" {_cell(finding['related_slew_ps'])}" + (
+                "" if finding["constrained_slew_ps"] is None else f", {_cell(finding['constrained_slew_ps'])}"
+            ) + " ps"
+        action = finding["action"]
+        if finding["margin_ps"] is not None:
+            action += f" by {finding['margin_ps']:.0f} ps"
+        cells = [str(number), finding["cell"] or "", finding["pin"] or "", arc, point, _cell(finding["shipped_ps"]),
+                 _cell(finding["measured_ps"]), finding["criterion"] or "", _cell(finding["error_ps"]),
+                 _cell(finding["error_pct"]), finding["rule"], action, finding["severity"], finding["detail"] or ""]
+        if with_corner:
+            cells[1:1] = [finding["corner"]]
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def grouped(findings):
+    """One row for each cell, arc, rule and action, in the order of its first finding."""
+    groups = {}
+    for finding in findings:
+        key = (finding["netlist"], finding["corner"], finding["cell"], finding["pin"], finding["timing_type"],
+               finding["related_pin"], finding["table"], finding["rule"], finding["action"])
+        group = groups.setdefault(key, {"first": finding, "count": 0, "worst": None})
+        group["count"] += 1
+        size = rank_size(finding)
+        if size is not None and (group["worst"] is None or abs(size) > abs(group["worst"])):
+            group["worst"] = size
+    return list(groups.values())
+
+
+def summary(findings, command, ranked_path):
+    lines = [
+        "# Findings summary",
+        "",
+        f"Made by `{command}`. Each row gathers the findings of one arc, rule and action; the largest size is "
+        "the largest error in ps, or for a table that turns the margin to its envelope. The full ranked list is "
+        f"{ranked_path}.",
+    ]
+    for netlist, heading in (("extracted", "Extracted netlist"), ("plain", "Plain netlist, beside the extracted findings")):
+        chosen = [finding for finding in findings if finding["netlist"] == netlist]
+        lines += ["", f"## {heading}", ""]
+        if not chosen:
+            lines.append("Not built.")
+            continue
+        raised = [finding for finding in chosen if finding["rule"] != "agrees"]
+        compared = sum(1 for finding in chosen if finding["rule"] in ("value", "agrees"))
+        lines.append(f"{compared} shipped entries compared, {len(chosen) - len(raised)} within the tolerance, {len(raised)} findings.")
+        lines += ["", "| corner | cell | arc | rule | action | findings | largest (ps) |", "|---|---|---|---|---|---|---|"]
+        for group in grouped(raised):
+            first = group["first"]
+            arc = " ".join(part for part in (first["pin"], first["timing_type"], first["table"]) if part)
+            if first["related_pin"]:
+                arc += f" against {first['related_pin']}"
+            worst = "" if group["worst"] is None else f"{group['worst']:+.1f}"
+            lines.append(f"| {first['corner']} | {first['cell']} | {arc} | {first['rule']} | {first['action']} "
+                         f"| {group['count']} | {worst} |")
+    return "\n".join(lines) + "\n"
+
+
+def summary_lines(findings):
+    counts = {}
+    for finding in findings:
+        key = (finding["rule"], finding["action"])
+        counts[key] = counts.get(key, 0) + 1
+    lines = ["| rule | action | findings |", "|---|---|---|"]
+    for (rule, action), count in sorted(counts.items(), key=lambda item: (ACTION_RANK[item[0][1]], RULES.index(item[0][0]))):
+        lines.append(f"| {rule} | {action} | {count} |")
+    return lines
+
+
+def markdown(corner, netlist, findings, differences, skipped, notes, histograms, cells):
+    raised = [finding for finding in findings if finding["rule"] != "agrees"]
+    compared = sum(1 for finding in findings if finding["rule"] in ("value", "agrees"))
+    lines = [f"# Findings, {corner}, {netlist} netlist", ""]
+    lines.append(
+        f"QA compared {compared} shipped entries of {len(cells)} cells ({', '.join(sorted(cells))}) with their "
+        f"measurement on the {netlist} netlist and raised {len(raised)} findings. The error is the measured value "
+        "minus the shipped one, so a positive error is an optimistic shipped entry. The tolerance is 5 % of the "
+        "measured magnitude or 2 ps, whichever is larger."
+    )
+    if netlist != "extracted":
+        lines += ["", "These findings are of the plain netlist. The shipped entries are judged on the extracted netlist, "
+                  "whose basis matches the kit's, and the plain findings stand beside them."]
+    if findings and findings[0]["extrapolated"] == "yes":
+        lines += ["", f"{corner} lies outside -40 to 125 C, so every finding of it is extrapolated."]
+    for note in notes:
+        lines += ["", note + "."]
+    lines += ["", "## Summary", ""] + summary_lines(findings)
+    lines += ["", "## Ranked findings", ""]
+    lines += findings_table(raised) if raised else ["No finding."]
+    lines += ["", "## Differences from the shipped structure", ""]
+    if differences:
+        lines += ["| cell | shipped | rule | reason | written cell |", "|---|---|---|---|---|"]
+        for cell, shipped, rule, reason, written in differences:
+            lines.append(f"| {cell} | {shipped} | {rule} | {reason} | {written} |")
+    else:
+        lines.append("The written cells carry the shipped structure of every built arc.")
+    lines += ["", "## Entries not compared", ""]
+    if skipped:
+        lines += ["| cell | arc | point | reason |", "|---|---|---|---|"]
+        for cell, arc, point, reason in skipped:
+            lines.append(f"| {cell} | {arc} | {point} | {reason} |")
+    else:
+        lines.append("Every shipped entry of the built arcs was compared.")
+    lines += ["", "## Error histograms", "", "| class | entries | file |", "|---|---|---|"]
+    for name, count, path in histograms:
+        lines.append(f"| {name.replace('_', ' ')} | {count} | {path or 'none, no entry'} |")
+    return "\n".join(lines) + "\n"
+
+
+def load(path, what):
+    path = Path(path)
+    try:
+        content = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise QaError(f"missing {what} file: {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise QaError(f"cannot read {what} file {path}: {error}") from None
+    except json.JSONDecodeError as error:
+        raise QaError(f"{what} file {path} is not valid JSON: {error}") from None
+    if not isinstance(content, dict):
+        raise QaError(f"{what} file {path} does not hold a JSON object")
+    return content
+
+
+def write_findings(conventions_path, netlist, result_paths, folder):
+    conventions = load(conventions_path, "conventions")
+    for key in ("corner", "extrapolated", "library", "liberty", "cells"):
+        if key not in conventions:
+            raise QaError(f"conventions file {conventions_path} has no {key}")
+    named = [(str(path), load(path, "results")) for path in result_paths]
+    if not named:
+        raise QaError("no results files given")
+    findings, differences, skipped, notes = judge(conventions, named, netlist)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_csv(findings, folder / "findings.csv")
+    histograms = write_histograms(findings, folder, conventions["corner"], netlist)
+    cells = [results["cell"] for _, results in named]
+    text = markdown(conventions["corner"], netlist, findings, differences, skipped, notes, histograms, cells)
+    (folder / "findings.md").write_text(text)
+    return findings
+
+
+def write_ranked(paths, output, csv_output, summary_output, command):
+    findings = []
+    for path in paths:
+        findings += read_csv(path)
+    findings = rank(findings)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    write_csv(findings, csv_output)
+    corners = sorted({finding["corner"] for finding in findings})
+    lines = [
+        "# Ranked findings across corners",
+        "",
+        f"Made by `{command}` from {len(paths)} findings files, corners {', '.join(corners) or 'none'}. "
+        "The findings are ranked by action (avoid the cell, re-characterise an optimistic entry, widen the margin, "
+        "re-characterise a pessimistic entry), then by the size of the error in ps, then by cell, pin, arc and "
+        "corner names.",
+    ]
+    for netlist, heading in (("extracted", "Extracted netlist"), ("plain", "Plain netlist, beside the extracted findings")):
+        chosen = [finding for finding in findings if finding["netlist"] == netlist]
+        raised = [finding for finding in chosen if finding["rule"] != "agrees"]
+        agreeing = len(chosen) - len(raised)
+        lines += ["", f"## {heading}", ""]
+        if not chosen:
+            lines.append("Not built.")
+            continue
+        lines += summary_lines(chosen) + [""]
+        lines.append(f"{agreeing} compared entries agree within the tolerance.")
+        lines += [""] + (findings_table(raised, with_corner=True) if raised else ["No finding."])
+    Path(output).write_text("\n".join(lines) + "\n")
+    Path(summary_output).write_text(summary(findings, command, output))
+    return findings
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ebpulse.qa")
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("findings", help="findings and histograms of one corner and netlist")
+    one.add_argument("--conventions", required=True)
+    one.add_argument("--netlist", required=True)
+    one.add_argument("--output", required=True, help="folder for findings.csv, findings.md and the histograms")
+    one.add_argument("results", nargs="+")
+    ranked = commands.add_parser("rank", help="the findings of every built corner, ranked")
+    ranked.add_argument("--output", required=True)
+    ranked.add_argument("--csv", required=True)
+    ranked.add_argument("--summary", required=True)
+    ranked.add_argument("--command", default="make findings")
+    ranked.add_argument("findings", nargs="+")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "findings":
+            found = write_findings(arguments.conventions, arguments.netlist, arguments.results, arguments.output)
+        else:
+            found = write_ranked(arguments.findings, arguments.output, arguments.csv, arguments.summary, arguments.command)
+    except (QaError, OSError) as error:
+        print(f"ebpulse.qa: {error}", file=sys.stderr)
+        return 1
+    raised = sum(1 for finding in found if finding["rule"] != "agrees")
+    print(f"ebpulse.qa: {raised} findings, {len(found) - raised} entries within the tolerance")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

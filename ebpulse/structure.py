@@ -1,0 +1,253 @@
+from dataclasses import dataclass
+
+from ebpulse import arcs
+
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+DELAY_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+PULSE_TYPE = "min_pulse_width"
+
+
+class StructureError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Expected:
+    """One constraint table that the cell's function calls for."""
+
+    pin: str
+    related_pin: str
+    timing_type: str
+    table: str
+    kind: str
+
+    @property
+    def family(self):
+        return (self.pin, self.timing_type.rsplit("_", 1)[0])
+
+    def label(self):
+        return f"{self.pin} {self.timing_type} {self.table} against {self.related_pin}"
+
+
+@dataclass(frozen=True)
+class Shipped:
+    pin: str
+    related_pin: str
+    timing_type: str
+    table: str
+    when: str
+
+    @property
+    def family(self):
+        return (self.pin, self.timing_type.rsplit("_", 1)[0])
+
+    def label(self):
+        text = f"{self.pin} {self.timing_type} {self.table} against {self.related_pin}"
+        return text if self.when is None else f"{text} when {self.when}"
+
+
+@dataclass(frozen=True)
+class Difference:
+    """A shipped constraint table that the function does not give, or one that the function needs and the
+    shipped cell lacks. replacement is the table that the written cell carries in its place."""
+
+    rule: str
+    shipped: Shipped
+    replacement: Expected
+    reason: str
+
+
+def edge_name(rising):
+    return "rising" if rising else "falling"
+
+
+def capturing_rising(function):
+    """The edge that captures data and that the controls are timed against: a latch closes on it."""
+    if isinstance(function, arcs.Latch):
+        return not function.enable_high
+    return function.clock_rising
+
+
+def release_table(function, control):
+    active_high, _ = function.controls[control]
+    return "fall_constraint" if active_high else "rise_constraint"
+
+
+def expected_constraints(function):
+    """Recovery and removal of every control against the capturing edge, and the non-sequential
+    setup and hold of each control against the release of the other where both may be asserted."""
+    edge = edge_name(capturing_rising(function))
+    expected = []
+    for control in sorted(function.controls):
+        table = release_table(function, control)
+        for kind in ("recovery", "removal"):
+            expected.append(Expected(control, function.clock, f"{kind}_{edge}", table, "control"))
+    if isinstance(function, arcs.Flop) and len(function.controls) == 2 and function.both_asserted is not None:
+        for control in sorted(function.controls):
+            (related,) = [pin for pin in function.controls if pin != control]
+            related_edge = edge_name(not function.controls[related][0])
+            for kind in ("non_seq_setup", "non_seq_hold"):
+                expected.append(
+                    Expected(control, related, f"{kind}_{related_edge}", release_table(function, control), "non_seq")
+                )
+    return expected
+
+
+CONSTRAINT_FAMILIES = ("recovery", "removal", "non_seq_setup", "non_seq_hold")
+
+
+def shipped_constraints(structure):
+    found = []
+    for pin in structure["pins"]:
+        for group in pin["timing"]:
+            family = group["timing_type"].rsplit("_", 1)[0]
+            if family not in CONSTRAINT_FAMILIES:
+                continue
+            for table in sorted(group["tables"]):
+                if table in CONSTRAINT_TABLES:
+                    found.append(Shipped(pin["name"], group["related_pin"], group["timing_type"], table, group["when"]))
+    return found
+
+
+def compare_constraints(structure):
+    """Pair the shipped recovery, removal and non-sequential tables with the function's.
+
+    Returns the shipped tables that match, the function's tables that the shipped cell lacks, and the
+    differences. A shipped table of the right family but the wrong edge, related pin or sense is
+    replaced by the function's table of that family."""
+    function = arcs.sequential(structure)
+    expected = expected_constraints(function)
+    wanted = {(item.pin, item.related_pin, item.timing_type, item.table): item for item in expected}
+    shipped = shipped_constraints(structure)
+    matched, unmatched = [], []
+    for item in shipped:
+        (matched if (item.pin, item.related_pin, item.timing_type, item.table) in wanted else unmatched).append(item)
+    taken = {(item.pin, item.related_pin, item.timing_type, item.table) for item in matched}
+    open_items = [item for item in expected if (item.pin, item.related_pin, item.timing_type, item.table) not in taken]
+    differences = []
+    for item in unmatched:
+        candidates = [other for other in open_items if other.family == item.family]
+        replacement = candidates[0] if candidates else None
+        if replacement is not None:
+            open_items.remove(replacement)
+        differences.append(Difference("wrong arc", item, replacement, _wrong_reason(item, replacement, function)))
+    missing = [
+        Difference("missing arc", None, item, f"the shipped cell has no {item.timing_type} {item.table} of {item.pin}")
+        for item in open_items
+    ]
+    return matched, differences + missing
+
+
+def _wrong_reason(item, replacement, function):
+    if replacement is None:
+        if item.pin not in function.controls:
+            return f"{item.pin} is not a clear or preset pin of the {_kind(function)}"
+        return f"the {_kind(function)} calls for no {item.timing_type} of {item.pin} beside the tables it ships"
+    parts = []
+    if item.timing_type != replacement.timing_type:
+        parts.append(f"{item.timing_type} where the {_kind(function)} calls for {replacement.timing_type}")
+    if item.related_pin != replacement.related_pin:
+        parts.append(f"related to {item.related_pin} where the {_kind(function)} calls for {replacement.related_pin}")
+    if item.table != replacement.table:
+        parts.append(f"a {item.table} table where the release of {item.pin} calls for a {replacement.table}")
+    return ", ".join(parts)
+
+
+def _kind(function):
+    return "latch" if isinstance(function, arcs.Latch) else "flop"
+
+
+def other_differences(structure):
+    """Shipped timing groups outside recovery, removal and non-sequential arcs that disagree with the
+    function: an edge arc on the wrong edge, a clear arc with rise tables or a preset arc with fall
+    tables, a setup or hold arc on the wrong edge, a pulse width of a pin that is neither clock nor
+    control. Delay, setup and hold groups are not written yet, so their differences are reported only."""
+    function = arcs.sequential(structure)
+    outputs = dict(function.outputs(True))
+    data_pins = _data_pins(function)
+    found = []
+    for pin in structure["pins"]:
+        for group in pin["timing"]:
+            item = Shipped(pin["name"], group["related_pin"], group["timing_type"], ",".join(sorted(group["tables"])), group["when"])
+            if group["timing_type"] == PULSE_TYPE:
+                reason = _pulse_reason(function, pin["name"], group)
+            else:
+                reason = _delay_reason(function, outputs, data_pins, pin["name"], group)
+            if reason is not None:
+                found.append(Difference("wrong arc", item, None, reason))
+    return found
+
+
+def _data_pins(function):
+    names = set()
+    for pin in function.inputs:
+        if pin == function.clock or pin in function.controls:
+            continue
+        names.add(pin)
+    return names
+
+
+def _delay_reason(function, outputs, data_pins, pin, group):
+    timing_type = group["timing_type"]
+    related = group["related_pin"]
+    tables = set(group["tables"])
+    if pin in outputs and timing_type in ("rising_edge", "falling_edge"):
+        opening = function.clock_rising if isinstance(function, arcs.Flop) else function.enable_high
+        if related != function.clock:
+            return f"an edge arc related to {related}, which is not the {_clock_word(function)}"
+        if timing_type != f"{edge_name(opening)}_edge":
+            return f"{timing_type} where the {_clock_word(function)} {function.clock} acts on its {edge_name(opening)} edge"
+        return None
+    if pin in outputs and timing_type in ("clear", "preset"):
+        if related not in function.controls:
+            return f"a {timing_type} arc related to {related}, which is not a clear or preset pin"
+        _, asserted_state = function.controls[related]
+        level = dict(function.outputs(asserted_state))[pin]
+        wanted = "preset" if level else "clear"
+        if timing_type != wanted:
+            return f"a {timing_type} arc where {related} drives {pin} {'high' if level else 'low'}"
+        wrong_sense = "fall" if timing_type == "preset" else "rise"
+        extra = sorted(tables & set(DELAY_TABLES[wrong_sense]))
+        if extra:
+            return f"a {timing_type} arc with {' and '.join(extra)} tables, though {timing_type} only drives {pin} {'high' if level else 'low'}"
+        return None
+    if pin in data_pins and timing_type.split("_")[0] in ("setup", "hold"):
+        edge = edge_name(capturing_rising(function))
+        if related != function.clock:
+            return f"a {timing_type} arc related to {related}, which is not the {_clock_word(function)}"
+        if not timing_type.endswith(edge):
+            return f"{timing_type} where {function.clock} captures on its {edge} edge"
+    return None
+
+
+def _pulse_reason(function, pin, group):
+    if pin != function.clock and pin not in function.controls:
+        return f"a pulse width of {pin}, which is neither the {_clock_word(function)} nor a clear or preset pin"
+    if group["related_pin"] != pin:
+        return f"a pulse width of {pin} related to {group['related_pin']}"
+    return None
+
+
+def _clock_word(function):
+    return "enable" if isinstance(function, arcs.Latch) else "clock"
+
+
+def constraint_grid(structure, pin, family):
+    """The shipped grid that a missing table is measured on: the pin's own table of the family first,
+    then any two-dimensional recovery, removal or non-sequential table of the pin, then of the cell."""
+    shipped = shipped_constraints(structure)
+    tables = {}
+    for candidate in structure["pins"]:
+        for group in candidate["timing"]:
+            for name, table in group["tables"].items():
+                tables[(candidate["name"], group["related_pin"], group["timing_type"], group["when"], name)] = (group, table)
+    ordered = (
+        [item for item in shipped if item.family == (pin, family)]
+        + [item for item in shipped if item.pin == pin]
+        + shipped
+    )
+    for item in ordered:
+        group, table = tables[(item.pin, item.related_pin, item.timing_type, item.when, item.table)]
+        if table["index_2"] is not None:
+            return group, table
+    raise StructureError(f"{structure.get('name', 'the cell')}: no shipped recovery, removal or non-sequential table to take a grid from")

@@ -1,0 +1,753 @@
+import copy
+import csv
+import json
+import random
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ebpulse import qa
+from ebpulse.conventions import ConventionsError, conventions, write_conventions
+from ebpulse.qa import AVOID, NONE, PESSIMISTIC, RECHARACTERISE, WIDEN, QaError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "qa"
+RESULTS = CASES / "base" / "results_dfrtp_1.json"
+CELL = "sky130_fd_sc_hd__dfrtp_1"
+CORNER = "tt_025C_1v80"
+SLOW = "ss_100C_1v60"
+PS = 1e-12
+CHECK = [1e-11, 5e-10, 1.5e-9]
+PNG = b"\x89PNG\r\n\x1a\n"
+CLASS_STARTS = {"recovery": "recovery_", "removal": "removal_", "pulse_width": "min_pulse_width", "non_sequential": "non_seq_"}
+
+
+@pytest.fixture
+def empty_kit_root(tmp_path, monkeypatch):
+    root = tmp_path / "pdk"
+    root.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    return root
+
+
+def liberty(case, corner=CORNER):
+    return CASES / case / f"sky130_fd_sc_hd__{corner}.lib"
+
+
+def shipped(case, corner=CORNER):
+    return conventions(corner, ["dfrtp_1"], liberty=liberty(case, corner))
+
+
+def measured():
+    return json.loads(RESULTS.read_text())
+
+
+def arc_of(results, timing_type, table, pin="RESET_B"):
+    [arc] = [
+        arc for arc in results["arcs"]
+        if (arc["pin"], arc["timing_type"], arc["table"]) == (pin, timing_type, table)
+    ]
+    return arc
+
+
+def set_value(results, timing_type, table, row, column, value_ps, pin="RESET_B"):
+    arc_of(results, timing_type, table, pin)["values_seconds"][row][column] = None if value_ps is None else value_ps * PS
+
+
+def built_arc(pin, related_pin, timing_type, table, index_1, index_2, values_ps, criterion="pushout"):
+    values = [[value * PS for value in row] for row in values_ps]
+    points = []
+    for row, x in enumerate(index_1):
+        for column, y in enumerate(index_2 or [None]):
+            value = values[row][column] if index_2 else values[0][row]
+            points.append({
+                "x": x, "y": y, "status": "found", "value": value, "passfail_value": value, "criterion": criterion,
+                "ramp_limited": False, "states": [{"state": "D=1", "status": "found", "value": value, "criterion": criterion}],
+            })
+    return {
+        "pin": pin, "related_pin": related_pin, "timing_type": timing_type, "when": None, "table": table,
+        "kind": "pulse" if index_2 is None else "control", "origin": "shipped", "rule": None, "replaces": None,
+        "degrade_pct": 10.0, "status": "measured", "reason": None, "variable_1": "related_pin_transition",
+        "variable_2": None if index_2 is None else "constrained_pin_transition", "index_1_seconds": index_1,
+        "index_2_seconds": index_2, "values_seconds": values, "criterion": criterion, "points": points,
+    }
+
+
+def replace_arc(results, new):
+    key = (new["pin"], new["timing_type"], new["table"])
+    results["arcs"] = [new if (arc["pin"], arc["timing_type"], arc["table"]) == key else arc for arc in results["arcs"]]
+
+
+def judged(record, results, netlist="extracted"):
+    findings, _, _, _ = qa.judge(record, [("results_dfrtp_1.json", results)], netlist)
+    return findings
+
+
+def matching(findings, **fields):
+    return [finding for finding in findings if all(finding[name] == value for name, value in fields.items())]
+
+
+def only(findings, **fields):
+    found = matching(findings, **fields)
+    assert len(found) == 1, (fields, found)
+    return found[0]
+
+
+def finding(**fields):
+    defaults = dict(corner=CORNER, netlist="extracted", cell=CELL, pin="RESET_B", timing_type="recovery_rising",
+                    related_pin="CLK", table="rise_constraint", rule="value", action=WIDEN, severity="medium",
+                    extrapolated="no")
+    return qa.blank(**{**defaults, **fields})
+
+
+def findings_command(record_path, output, *results):
+    return qa.main(["findings", "--conventions", str(record_path), "--netlist", "extracted", "--output", str(output),
+                    *[str(path) for path in results]])
+
+
+def record_for(folder, record):
+    path = folder / f"conventions_{record['corner']}.json"
+    write_conventions(record, path)
+    return path
+
+
+@pytest.fixture
+def record_file(tmp_path, empty_kit_root):
+    return record_for(tmp_path, shipped("base"))
+
+
+# value rule
+
+@pytest.mark.parametrize(
+    "error, measured_ps, rule, action, margin, severity",
+    [
+        (2.01, 10.0, "value", WIDEN, 3.0, "medium"),
+        (2.0, 10.0, "agrees", NONE, None, "none"),
+        (1.99, 10.0, "agrees", NONE, None, "none"),
+        (-2.01, 10.0, "value", PESSIMISTIC, None, "low"),
+        (-1.99, 10.0, "agrees", NONE, None, "none"),
+        (5.01, 100.0, "value", WIDEN, 6.0, "medium"),
+        (4.99, 100.0, "agrees", NONE, None, "none"),
+        (-5.01, 100.0, "value", PESSIMISTIC, None, "low"),
+        (-4.99, 100.0, "agrees", NONE, None, "none"),
+        (20.0, 100.0, "value", WIDEN, 20.0, "medium"),
+        (20.01, 100.0, "value", RECHARACTERISE, None, "high"),
+        (-20.01, 100.0, "value", PESSIMISTIC, None, "low"),
+        (3.2, 10.0, "value", WIDEN, 4.0, "medium"),
+    ],
+)
+def test_value_verdict_at_its_limits(error, measured_ps, rule, action, margin, severity):
+    assert qa.value_verdict(error, measured_ps) == (rule, action, margin, severity)
+
+
+@pytest.mark.parametrize(
+    "error, measured_ps, action",
+    [
+        (5.01, -100.0, WIDEN),
+        (4.99, -100.0, NONE),
+        (-5.01, -100.0, PESSIMISTIC),
+        (2.01, 0.0, WIDEN),
+        (1.99, 0.0, NONE),
+        (-2.01, 0.0, PESSIMISTIC),
+        (2.01, 1.0, WIDEN),
+        (1.99, 1.0, NONE),
+        (-2.01, 1.0, PESSIMISTIC),
+    ],
+)
+def test_negative_zero_and_one_ps_measurements(error, measured_ps, action):
+    assert qa.value_verdict(error, measured_ps)[1] == action
+
+
+@pytest.mark.parametrize("measured_ps, tolerance", [(0.0, 2.0), (1.0, 2.0), (39.99, 2.0), (40.0, 2.0), (41.0, 2.05), (-100.0, 5.0)])
+def test_tolerance_on_the_measured_magnitude(measured_ps, tolerance):
+    assert qa.tolerance_ps(measured_ps) == pytest.approx(tolerance)
+
+
+@pytest.mark.parametrize(
+    "error, measured_ps, expected",
+    [(1.0, 39.99, None), (1.0, -39.99, None), (1.0, 40.0, 2.5), (1.0, -40.0, 2.5), (-1.0, 40.0, -2.5)],
+)
+def test_percentage_from_40_ps(error, measured_ps, expected):
+    found = qa.percent(error, measured_ps)
+    assert found == (None if expected is None else pytest.approx(expected))
+
+
+# value rule on the shipped files
+
+@pytest.mark.parametrize(
+    "row, column, measured_ps, action, margin, percent",
+    [
+        # shipped -0.100 ns; the tolerance is 5 % of the measured magnitude, 4.745 and 4.785 ps
+        (0, 0, -94.9, WIDEN, 6.0, 100 * 5.1 / 94.9),
+        (0, 0, -95.7, NONE, None, 100 * 4.3 / 95.7),
+        # shipped 0.000 ns
+        (0, 1, 2.01, WIDEN, 3.0, None),
+        (0, 1, 1.99, NONE, None, None),
+        (0, 1, -2.01, PESSIMISTIC, None, None),
+        # shipped 0.001 ns
+        (0, 2, 3.01, WIDEN, 3.0, None),
+        (0, 2, 2.99, NONE, None, None),
+        (0, 2, -1.01, PESSIMISTIC, None, None),
+    ],
+)
+def test_negative_zero_and_one_ps_entries(empty_kit_root, row, column, measured_ps, action, margin, percent):
+    results = measured()
+    set_value(results, "recovery_rising", "rise_constraint", row, column, measured_ps)
+    rule = "agrees" if action == NONE else "value"
+    entry = only(judged(shipped("base"), results), timing_type="recovery_rising", index_1=row, index_2=column, rule=rule)
+    assert entry["measured_ps"] == pytest.approx(measured_ps)
+    assert entry["action"] == action
+    assert entry["margin_ps"] == margin
+    assert entry["error_pct"] == (None if percent is None else pytest.approx(percent))
+
+
+def test_entry_optimistic_by_20_ps_in_the_files_widens(empty_kit_root):
+    results = measured()
+    # 1.24e-10 as a results file holds it; 124 * 1e-12 is another float
+    arc_of(results, "recovery_rising", "rise_constraint")["values_seconds"][1][0] = 1.24e-10
+    entry = only(judged(shipped("base"), results), timing_type="recovery_rising", index_1=1, index_2=0)
+    assert entry["shipped_ps"] == pytest.approx(104.0)
+    assert (entry["action"], entry["margin_ps"]) == (WIDEN, 20.0)
+
+
+def test_entry_on_the_tolerance_in_the_files_agrees(empty_kit_root):
+    record = shipped("base")
+    [pin] = [pin for pin in record["cells"][CELL]["pins"] if pin["name"] == "RESET_B"]
+    [removal] = [group for group in pin["timing"] if group["timing_type"] == "removal_rising"]
+    removal["tables"]["rise_constraint"]["values"][1][2] = 0.475
+    results = measured()
+    arc_of(results, "removal_rising", "rise_constraint")["values_seconds"][1][2] = 5e-10
+    entry = only(judged(record, results), timing_type="removal_rising", index_1=1, index_2=2)
+    assert (entry["error_ps"], entry["tolerance_ps"]) == (pytest.approx(25.0), pytest.approx(25.0))
+    assert (entry["rule"], entry["action"]) == ("agrees", NONE)
+
+
+def test_error_against_hand_calculation(empty_kit_root):
+    assert 'time_unit : "1ns";' in liberty("base").read_text()
+    assert '"0.104, 0.131, 0.150"' in liberty("base").read_text()
+    assert arc_of(measured(), "recovery_rising", "rise_constraint")["values_seconds"][1][1] == 1.523e-10
+    entry = only(judged(shipped("base"), measured()), timing_type="recovery_rising", index_1=1, index_2=1)
+    # shipped 0.131 ns * 1e-9 s/ns = 131 ps; measured 1.523e-10 s = 152.3 ps
+    # error 152.3 - 131 = +21.3 ps, optimistic; 21.3 / 152.3 = 13.9856 %
+    # tolerance 0.05 * 152.3 = 7.615 ps; 21.3 is past 20 ps, so re-characterise
+    assert entry["shipped_ps"] == pytest.approx(131.0, abs=1e-9)
+    assert entry["measured_ps"] == pytest.approx(152.3, abs=1e-9)
+    assert entry["error_ps"] == pytest.approx(21.3, abs=1e-9)
+    assert entry["error_pct"] == pytest.approx(13.985555, abs=1e-5)
+    assert entry["tolerance_ps"] == pytest.approx(7.615, abs=1e-9)
+    assert (entry["related_slew_ps"], entry["constrained_slew_ps"]) == (pytest.approx(500.0), pytest.approx(500.0))
+    assert (entry["rule"], entry["action"], entry["severity"]) == ("value", RECHARACTERISE, "high")
+
+
+def test_point_without_measured_value_is_listed_not_judged(empty_kit_root):
+    results = measured()
+    set_value(results, "removal_rising", "rise_constraint", 2, 2, None)
+    findings, _, skipped, _ = qa.judge(shipped("base"), [("results_dfrtp_1.json", results)], "extracted")
+    assert not matching(findings, timing_type="removal_rising", index_1=2, index_2=2)
+    assert [(cell, reason) for cell, _, _, reason in skipped] == [(CELL, "no measured value, status measured")]
+
+
+def test_base_case_has_only_value_rows(empty_kit_root):
+    findings = judged(shipped("base"), measured())
+    assert {entry["rule"] for entry in findings} == {"value", "agrees"}
+    assert len(findings) == 9 + 9 + 2 + 2 + 2
+
+
+# structure rules
+
+def test_wrong_timing_type_is_a_wrong_arc(empty_kit_root):
+    results = measured()
+    recovery = arc_of(results, "recovery_rising", "rise_constraint")
+    recovery.update(origin="implied", rule="wrong arc", replaces="RESET_B recovery_falling rise_constraint against CLK")
+    findings = judged(shipped("wrong_arc"), results)
+    entry = only(findings, rule="wrong arc")
+    assert (entry["pin"], entry["timing_type"], entry["related_pin"], entry["table"]) == (
+        "RESET_B", "recovery_falling", "CLK", "rise_constraint")
+    assert (entry["action"], entry["severity"]) == (RECHARACTERISE, "high")
+    assert "recovery_falling where the flop calls for recovery_rising" in entry["detail"]
+    assert "written as RESET_B recovery_rising rise_constraint against CLK" in entry["detail"]
+    assert not matching(findings, timing_type="recovery_rising")
+
+
+def test_wrong_arc_without_its_measured_replacement_fails(empty_kit_root):
+    with pytest.raises(QaError, match="no measured RESET_B recovery_rising rise_constraint against CLK"):
+        judged(shipped("wrong_arc"), measured())
+
+
+def test_clear_arc_with_rise_table_is_a_wrong_arc(empty_kit_root):
+    entry = only(judged(shipped("clear_rise"), measured()), rule="wrong arc")
+    assert (entry["pin"], entry["timing_type"], entry["related_pin"], entry["table"]) == ("Q", "clear", "RESET_B", "cell_rise")
+    assert entry["action"] == RECHARACTERISE
+    assert "a clear arc with cell_rise tables" in entry["detail"]
+
+
+def test_missing_removal_is_a_missing_arc(empty_kit_root):
+    results = measured()
+    arc_of(results, "removal_rising", "rise_constraint").update(origin="implied", rule="missing arc")
+    findings = judged(shipped("missing_arc"), results)
+    entry = only(findings, rule="missing arc")
+    assert (entry["pin"], entry["timing_type"], entry["related_pin"], entry["table"]) == (
+        "RESET_B", "removal_rising", "CLK", "rise_constraint")
+    assert (entry["action"], entry["severity"]) == (RECHARACTERISE, "high")
+    assert "the shipped cell has no removal_rising rise_constraint of RESET_B" in entry["detail"]
+    assert "written as RESET_B removal_rising rise_constraint against CLK" in entry["detail"]
+    assert not matching(findings, timing_type="removal_rising", rule="value")
+
+
+def test_missing_arc_measured_unconstrained_is_silent(empty_kit_root):
+    results = measured()
+    arc_of(results, "removal_rising", "rise_constraint").update(origin="implied", rule="missing arc", status="unconstrained")
+    assert not matching(judged(shipped("missing_arc"), results), rule="missing arc")
+
+
+def test_missing_arc_without_measurement_fails(empty_kit_root):
+    results = measured()
+    results["arcs"].remove(arc_of(results, "removal_rising", "rise_constraint"))
+    with pytest.raises(QaError, match="no measured RESET_B removal_rising rise_constraint against CLK"):
+        judged(shipped("missing_arc"), results)
+
+
+def test_missing_pulse_sense_is_a_missing_arc(empty_kit_root):
+    results = measured()
+    arc_of(results, "min_pulse_width", "rise_constraint").update(status="measured", reason=None)
+    entry = only(judged(shipped("base"), results), rule="missing arc")
+    assert (entry["pin"], entry["timing_type"], entry["table"]) == ("RESET_B", "min_pulse_width", "rise_constraint")
+    assert entry["action"] == RECHARACTERISE
+
+
+# not monotonic
+
+@pytest.mark.parametrize(
+    "values, size, position",
+    [([10.0, 7.9, 30.0], 2.1, 1), ([30.0, 7.9, 10.0], 2.1, 2), ([1.0, 2.0, 3.0], 0.0, 0), ([3.0, 2.0, 1.0], 0.0, 0)],
+)
+def test_turn_of_a_row(values, size, position):
+    found = qa.turn(values)
+    assert found == (pytest.approx(size), position)
+
+
+def turning_results():
+    results = measured()
+    index_1 = [1e-11, 2e-10, 5e-10, 1.5e-9]
+    replace_arc(results, built_arc("RESET_B", "CLK", "recovery_rising", "rise_constraint", index_1, CHECK,
+                                   [[9.0, 9.5, 31.0], [9.0, 9.5, 31.0], [195.0, 200.0, 262.0], [195.0, 200.0, 262.0]]))
+    replace_arc(results, built_arc("RESET_B", "CLK", "removal_rising", "rise_constraint", CHECK, CHECK,
+                                   [[30.0, 27.99, 40.0], [30.0, 28.01, 40.0], [262.2, 287.6, 380.8]], "passfail"))
+    return results
+
+
+def test_shipped_table_turning_past_the_tolerance(empty_kit_root):
+    findings = matching(judged(shipped("turns"), turning_results()), rule="not monotonic", timing_type="recovery_rising")
+    # rows 0 and 1 turn by 2.01 and 1.99 ps against 2 ps; rows 2 and 3 by 10.1 and 9.9 ps against 5 % of 200 ps
+    assert [(entry["index_1"], entry["index_2"], entry["margin_ps"]) for entry in findings] == [(2, 1, 11.0), (0, 1, 3.0)]
+    assert all(entry["action"] == WIDEN and "the shipped table turns" in entry["detail"] for entry in findings)
+
+
+def test_measured_table_turning_past_the_tolerance(empty_kit_root):
+    findings = matching(judged(shipped("turns"), turning_results()), rule="not monotonic", timing_type="removal_rising")
+    # row 0 turns by 2.01 ps and row 1 by 1.99 ps, against 2 ps
+    assert [(entry["index_1"], entry["index_2"], entry["margin_ps"]) for entry in findings] == [(0, 1, 3.0)]
+    assert "the measured table turns" in findings[0]["detail"]
+
+
+# header corner
+
+def test_header_temperature_against_file_name(empty_kit_root):
+    [entry] = qa.header_findings(shipped("header"))
+    assert (entry["rule"], entry["action"]) == ("header corner", RECHARACTERISE)
+    assert "temperature 25.01 C against 25 C of the deck's corner" in entry["detail"]
+    assert "temperature 25.01 C against 25 C of the file name" in entry["detail"]
+
+
+def test_header_at_25_C_is_silent(empty_kit_root):
+    assert qa.header_findings(shipped("base")) == []
+
+
+def test_header_against_deck_corner(empty_kit_root):
+    record = conventions(SLOW, ["dfrtp_1"], liberty=liberty("base"))
+    [entry] = qa.header_findings(record)
+    assert f"operating_conditions {CORNER} against {SLOW} of the deck's corner" in entry["detail"]
+    assert "of the file name" not in entry["detail"]
+
+
+@pytest.mark.parametrize("name", ["dfrtp_1.lib", "sky130_fd_sc_hd__typical.lib", "sky130_fd_sc_hd__tt_025C_1v80.lib.txt"])
+def test_shipped_file_name_without_corner_fails(tmp_path, empty_kit_root, name):
+    path = tmp_path / name
+    path.write_bytes(liberty("base").read_bytes())
+    record = conventions(CORNER, ["dfrtp_1"], liberty=path)
+    with pytest.raises(QaError, match=f"shipped file {name}"):
+        qa.judge(record, [("results_dfrtp_1.json", measured())], "extracted")
+
+
+# ramp floor
+
+def ramp_results(clk_rise_ps, clk_fall_ps=80.3, reset_fall_ps=80.3):
+    results = measured()
+    set_value(results, "min_pulse_width", "rise_constraint", 0, 0, clk_rise_ps, pin="CLK")
+    set_value(results, "min_pulse_width", "fall_constraint", 0, 0, clk_fall_ps, pin="CLK")
+    set_value(results, "min_pulse_width", "fall_constraint", 0, 0, reset_fall_ps)
+    return results
+
+
+def test_full_ramp_of_the_case(empty_kit_root):
+    # 30 ps slew * 1.0 derate / ((80 - 20) / 100) = 50 ps
+    assert qa.ramp_ps(30.0, True, shipped("ramp_floor")["library"]) == pytest.approx(50.0)
+
+
+def test_pulse_width_on_the_ramp_floor(empty_kit_root):
+    findings = judged(shipped("ramp_floor"), ramp_results(80.3))
+    floors = matching(findings, rule="ramp floor")
+    # CLK high 50.99 ps and RESET_B low 49.01 ps lie 0.99 ps from the 50 ps ramp, CLK low 51.01 ps lies 1.01 ps off
+    assert sorted((entry["pin"], entry["table"], entry["index_1"]) for entry in floors) == [
+        ("CLK", "rise_constraint", 0), ("RESET_B", "fall_constraint", 0)]
+    assert all(entry["action"] == RECHARACTERISE for entry in floors)
+    assert only(findings, pin="CLK", table="fall_constraint", index_1=0)["rule"] == "value"
+
+
+def test_ramp_floor_needs_an_optimistic_entry(empty_kit_root):
+    findings = judged(shipped("ramp_floor"), ramp_results(51.5, 48.0, 49.5))
+    assert not matching(findings, rule="ramp floor")
+
+
+# unstable
+
+@pytest.mark.parametrize(
+    "passfail_ps, fires",
+    [(152.3 - 100.01, True), (152.3 - 99.99, False), (152.3 + 100.01, True), (152.3 + 99.99, False)],
+)
+def test_push_out_against_pass_fail(empty_kit_root, passfail_ps, fires):
+    results = measured()
+    arc_of(results, "recovery_rising", "rise_constraint")["points"][4]["passfail_value"] = passfail_ps * PS
+    found = matching(judged(shipped("base"), results), rule="unstable")
+    assert len(found) == (1 if fires else 0)
+    if fires:
+        assert (found[0]["index_1"], found[0]["index_2"], found[0]["action"]) == (1, 1, AVOID)
+        assert "push-out and pass-fail differ by 100.0 ps" in found[0]["detail"]
+
+
+def test_non_monotonic_state_is_unstable(empty_kit_root):
+    results = measured()
+    point = arc_of(results, "removal_rising", "rise_constraint")["points"][2]
+    point["states"][1]["status"] = "non_monotonic"
+    entry = only(judged(shipped("base"), results), rule="unstable")
+    assert (entry["timing_type"], entry["index_1"], entry["index_2"], entry["action"]) == ("removal_rising", 0, 2, AVOID)
+    assert "state D=1 is not monotonic" in entry["detail"]
+
+
+def test_non_monotonic_point_is_unstable(empty_kit_root):
+    results = measured()
+    point = arc_of(results, "min_pulse_width", "fall_constraint", pin="CLK")["points"][1]
+    point.update(status="non_monotonic", value=None, passfail_value=None, states=[])
+    entry = only(judged(shipped("base"), results), rule="unstable")
+    assert (entry["pin"], entry["index_1"], entry["index_2"], entry["action"]) == ("CLK", 1, None, AVOID)
+
+
+def test_unstable_ranks_first(empty_kit_root):
+    results = measured()
+    arc_of(results, "removal_rising", "rise_constraint")["points"][2]["states"][0]["status"] = "non_monotonic"
+    assert judged(shipped("base"), results)[0]["rule"] == "unstable"
+
+
+# extrapolated
+
+def test_extrapolated_corner_marks_every_finding(empty_kit_root):
+    record = conventions("tt_130C_1v80", ["dfrtp_1"], liberty=liberty("base"), base=CORNER)
+    assert record["extrapolated"] is True
+    results = measured()
+    results["corner"] = "tt_130C_1v80"
+    arc_of(results, "removal_rising", "rise_constraint")["points"][2]["states"][0]["status"] = "non_monotonic"
+    findings, _, _, notes = qa.judge(record, [("results_dfrtp_1.json", results)], "extracted")
+    assert [(entry["rule"], entry["extrapolated"]) for entry in findings] == [("unstable", "yes")]
+    assert notes and "has no shipped Liberty" in notes[0]
+
+
+def test_qualified_corner_is_not_marked(empty_kit_root):
+    findings = judged(shipped("base"), measured())
+    assert {entry["extrapolated"] for entry in findings} == {"no"}
+
+
+def test_extrapolated_corner_is_named_in_the_findings_file(tmp_path, empty_kit_root):
+    record = record_for(tmp_path, conventions("tt_130C_1v80", ["dfrtp_1"], liberty=liberty("base"), base=CORNER))
+    results = measured()
+    results["corner"] = "tt_130C_1v80"
+    arc_of(results, "removal_rising", "rise_constraint")["points"][2]["states"][0]["status"] = "non_monotonic"
+    path = tmp_path / "results_dfrtp_1.json"
+    path.write_text(json.dumps(results))
+    assert findings_command(record, tmp_path / "qa", path) == 0
+    assert "tt_130C_1v80 lies outside -40 to 125 C" in (tmp_path / "qa" / "findings.md").read_text()
+
+
+def test_extrapolated_mark_follows_the_conventions(empty_kit_root):
+    record = shipped("base")
+    record["extrapolated"] = True
+    findings = judged(record, measured())
+    assert {entry["extrapolated"] for entry in findings} == {"yes"}
+
+
+# failures of the inputs
+
+def test_garbled_shipped_liberty_fails(empty_kit_root):
+    path = liberty("garbled")
+    with pytest.raises(ConventionsError) as caught:
+        conventions(CORNER, ["dfrtp_1"], liberty=path)
+    assert str(path) in str(caught.value)
+    assert "garbled or truncated Liberty" in str(caught.value)
+
+
+def test_missing_shipped_liberty_fails(tmp_path, empty_kit_root):
+    path = tmp_path / f"sky130_fd_sc_hd__{CORNER}.lib"
+    with pytest.raises(ConventionsError, match="missing Liberty file"):
+        conventions(CORNER, ["dfrtp_1"], liberty=path)
+
+
+@pytest.mark.parametrize(
+    "content, words",
+    [
+        (None, "missing conventions file"),
+        ("library (", "is not valid JSON"),
+        ('{"corner": "tt_025C_1v80"}', "has no extrapolated"),
+    ],
+)
+def test_findings_command_fails_on_conventions(tmp_path, content, words):
+    path = tmp_path / f"conventions_{CORNER}.json"
+    if content is not None:
+        path.write_text(content)
+    command = [sys.executable, "-m", "ebpulse.qa", "findings", "--conventions", str(path), "--netlist", "extracted",
+               "--output", str(tmp_path / "qa"), str(RESULTS)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 1
+    assert str(path) in done.stderr
+    assert words in done.stderr
+    assert not (tmp_path / "qa").exists()
+
+
+def without_key(key):
+    def change(results):
+        del results[key]
+    return change
+
+
+def without_points(results):
+    del results["arcs"][0]["points"]
+
+
+def without_values(results):
+    del results["arcs"][1]["values_seconds"]
+
+
+def other_corner(results):
+    results["corner"] = SLOW
+
+
+@pytest.mark.parametrize(
+    "change, words",
+    [
+        (None, "missing results file"),
+        ("{", "is not valid JSON"),
+        ("[]", "does not hold a JSON object"),
+        (without_key("arcs"), "no arcs"),
+        (without_points, "results are not complete"),
+        (without_values, "values_seconds"),
+        (other_corner, f"holds {SLOW} extracted, not {CORNER} extracted"),
+    ],
+)
+def test_findings_command_fails_on_results(tmp_path, record_file, capsys, change, words):
+    path = tmp_path / "results_dfrtp_1.json"
+    if isinstance(change, str):
+        path.write_text(change)
+    elif change is not None:
+        results = measured()
+        change(results)
+        path.write_text(json.dumps(results))
+    assert findings_command(record_file, tmp_path / "qa", path) == 1
+    error = capsys.readouterr().err
+    assert str(path) in error
+    assert words in error
+    assert not (tmp_path / "qa" / "findings.csv").exists()
+
+
+def test_results_given_twice_fail(empty_kit_root):
+    results = measured()
+    with pytest.raises(QaError, match=f"second.json: results of {CELL} are given twice"):
+        qa.judge(shipped("base"), [("first.json", results), ("second.json", results)], "extracted")
+
+
+def rank_command(tmp_path, *paths):
+    return qa.main(["rank", "--output", str(tmp_path / "ranked" / "findings.md"), "--csv", str(tmp_path / "ranked.csv"),
+                    "--summary", str(tmp_path / "summary.md"), *[str(path) for path in paths]])
+
+
+def good_csv(path):
+    qa.write_csv([finding(error_ps=3.2, measured_ps=13.2, shipped_ps=10.0, margin_ps=4.0, index_1=0, index_2=1)], path)
+    return path.read_text().splitlines()
+
+
+@pytest.mark.parametrize(
+    "garble, words",
+    [
+        (lambda lines: ["corner,cell"] + lines[1:], "the first line is not the findings header"),
+        (lambda lines: lines[:1] + [lines[1].rsplit(",", 3)[0]], "line 2: 20 fields, not 23"),
+        (lambda lines: lines[:1] + [lines[1].replace(",3.200,", ",three,")], "error_ps 'three' is not a number"),
+        (lambda lines: lines[:1] + [lines[1].replace(",0,1,", ",0,one,")], "index_2 'one' is not a number"),
+        (lambda lines: lines[:1] + [lines[1].replace(",value,", ",guess,")], "rule 'guess'"),
+        (lambda lines: [], "the first line is not the findings header"),
+    ],
+)
+def test_rank_command_fails_on_garbled_findings(tmp_path, capsys, garble, words):
+    path = tmp_path / "findings.csv"
+    lines = good_csv(path)
+    path.write_text("\n".join(garble(lines)) + "\n")
+    assert rank_command(tmp_path, path) == 1
+    error = capsys.readouterr().err
+    assert str(path) in error
+    assert words in error
+
+
+def test_rank_command_fails_on_missing_findings(tmp_path, capsys):
+    path = tmp_path / "findings.csv"
+    assert rank_command(tmp_path, path) == 1
+    assert f"missing findings file: {path}" in capsys.readouterr().err
+
+
+def test_good_findings_file_reads_back(tmp_path):
+    path = tmp_path / "findings.csv"
+    good_csv(path)
+    [entry] = qa.read_csv(path)
+    assert (entry["error_ps"], entry["margin_ps"], entry["index_1"], entry["index_2"]) == (3.2, 4.0, 0, 1)
+
+
+# ranking
+
+def ranked_list():
+    return [
+        finding(corner=SLOW, rule="unstable", action=AVOID, severity="high", index_1=1, index_2=1),
+        finding(corner=CORNER, rule="wrong arc", action=RECHARACTERISE, severity="high", timing_type="recovery_falling"),
+        finding(corner=SLOW, rule="missing arc", action=RECHARACTERISE, severity="high", timing_type="removal_rising"),
+        finding(corner=CORNER, rule="value", action=RECHARACTERISE, severity="high", error_ps=55.3, index_1=1, index_2=2),
+        finding(corner=SLOW, rule="ramp floor", action=RECHARACTERISE, pin="CLK", timing_type="min_pulse_width",
+                related_pin="CLK", error_ps=29.7, index_1=0),
+        finding(corner=SLOW, rule="value", action=RECHARACTERISE, severity="high", error_ps=23.6, index_1=0, index_2=0),
+        finding(corner=SLOW, rule="not monotonic", action=WIDEN, margin_ps=11.0, error_ps=1.0, index_1=2, index_2=1),
+        finding(corner=CORNER, rule="value", action=WIDEN, error_ps=3.2, margin_ps=4.0, index_1=0, index_2=1),
+        finding(corner=CORNER, rule="value", action=PESSIMISTIC, severity="low", error_ps=-40.5, index_1=0, index_2=2),
+        finding(corner=SLOW, rule="value", action=PESSIMISTIC, severity="low", error_ps=-11.4, index_1=2, index_2=0),
+        finding(corner=CORNER, rule="agrees", action=NONE, severity="none", error_ps=-6.8, index_1=2, index_2=1),
+        finding(corner=SLOW, rule="agrees", action=NONE, severity="none", error_ps=4.3, index_1=0, index_2=0),
+    ]
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3, 4, 5])
+def test_rank_of_shuffled_findings(seed):
+    expected = ranked_list()
+    shuffled = copy.deepcopy(expected)
+    random.Random(seed).shuffle(shuffled)
+    assert qa.rank(shuffled) == expected
+
+
+def test_rank_of_reversed_findings():
+    expected = ranked_list()
+    assert qa.rank(list(reversed(expected))) == expected
+
+
+@pytest.mark.parametrize(
+    "name, first, second",
+    [
+        ("cell", CELL, "sky130_fd_sc_hd__dfstp_2"),
+        ("pin", "RESET_B", "SET_B"),
+        ("timing_type", "recovery_rising", "removal_rising"),
+        ("table", "fall_constraint", "rise_constraint"),
+        ("corner", SLOW, CORNER),
+        ("netlist", "extracted", "plain"),
+        ("index_1", 0, 1),
+        ("index_2", 1, 2),
+        ("rule", "value", "ramp floor"),
+    ],
+)
+def test_rank_ties_broken_in_key_order(name, first, second):
+    fields = dict(error_ps=12.4, margin_ps=13.0, index_1=0, index_2=0)
+    earlier = finding(**{**fields, name: first})
+    later = finding(**{**fields, name: second})
+    assert qa.rank([later, earlier]) == [earlier, later]
+    assert qa.rank([earlier, later]) == [earlier, later]
+
+
+def test_rank_takes_the_magnitude_of_the_size():
+    small = finding(rule="agrees", action=NONE, severity="none", error_ps=1.5)
+    large = finding(rule="agrees", action=NONE, severity="none", error_ps=-1.9, pin="SET_B")
+    assert qa.rank([small, large]) == [large, small]
+
+
+# histograms
+
+@pytest.mark.parametrize("case", ["base", "ramp_floor"])
+def test_histogram_counts_against_findings(tmp_path, empty_kit_root, case):
+    results = tmp_path / "results_dfrtp_1.json"
+    results.write_text(json.dumps(ramp_results(80.3) if case == "ramp_floor" else measured()))
+    output = tmp_path / "qa"
+    assert findings_command(record_for(tmp_path, shipped(case)), output, results) == 0
+    with open(output / "findings.csv", newline="") as handle:
+        rows = [row for row in csv.DictReader(handle) if row["rule"] in ("value", "agrees")]
+    assert any(row["rule"] == "agrees" for row in rows)
+    for name, start in CLASS_STARTS.items():
+        errors = [float(row["error_ps"]) for row in rows if row["timing_type"].startswith(start)]
+        if not errors:
+            assert not (output / f"hist_{name}.csv").exists()
+            assert not (output / f"hist_{name}.png").exists()
+            continue
+        with open(output / f"hist_{name}.csv", newline="") as handle:
+            bins = [(float(row["low_ps"]), float(row["high_ps"]), int(row["entries"])) for row in csv.DictReader(handle)]
+        assert [sum(1 for error in errors if low <= error < high) for low, high, _ in bins] == [count for _, _, count in bins]
+        assert sum(count for _, _, count in bins) == len(errors)
+        assert (output / f"hist_{name}.png").read_bytes()[:8] == PNG
+    counted = {name: sum(1 for row in rows if row["timing_type"].startswith(start)) for name, start in CLASS_STARTS.items()}
+    assert counted == {"recovery": 9, "removal": 9, "pulse_width": 6, "non_sequential": 0}
+
+
+def test_histogram_value_on_a_bin_edge():
+    assert qa.histogram([-1.0, 0.0, 1.0, 1.5]) == [(-1.0, 0.0, 1), (0.0, 1.0, 1), (1.0, 2.0, 2)]
+
+
+def test_histogram_widens_its_bins_past_40():
+    bins = qa.histogram([0.0, 45.0])
+    assert (bins[0], bins[-1], len(bins)) == ((0.0, 2.0, 1), (44.0, 46.0, 1), 23)
+
+
+# ranked findings across corners
+
+def shifted(results, corner, netlist, scale=1.0, offset_ps=0.0):
+    results = copy.deepcopy(results)
+    results.update(corner=corner, netlist=netlist)
+    for arc in results["arcs"]:
+        arc["values_seconds"] = [[value * scale + offset_ps * PS for value in row] for row in arc["values_seconds"]]
+    return results
+
+
+def test_rank_command_across_two_corners(tmp_path, empty_kit_root):
+    files = []
+    for corner, netlist, scale, offset in ((CORNER, "extracted", 1.0, 0.0), (CORNER, "plain", 1.0, 8.0), (SLOW, "extracted", 1.3, 0.0)):
+        record = tmp_path / f"conventions_{corner}.json"
+        write_conventions(shipped("ss_100C_1v60" if corner == SLOW else "base", corner), record)
+        results = tmp_path / f"results_{corner}_{netlist}.json"
+        results.write_text(json.dumps(shifted(measured(), corner, netlist, scale, offset)))
+        output = tmp_path / corner / netlist
+        assert qa.main(["findings", "--conventions", str(record), "--netlist", netlist, "--output", str(output), str(results)]) == 0
+        files.append(output / "findings.csv")
+    assert rank_command(tmp_path, *files) == 0
+    everything = [entry for path in files for entry in qa.read_csv(path)]
+    ranked = qa.read_csv(tmp_path / "ranked.csv")
+    assert ranked == qa.rank(everything)
+    assert {entry["corner"] for entry in ranked} == {CORNER, SLOW}
+    text = (tmp_path / "ranked" / "findings.md").read_text()
+    extracted = text.index("## Extracted netlist")
+    plain = text.index("## Plain netlist, beside the extracted findings")
+    assert extracted < plain
+    top = [entry for entry in ranked if entry["netlist"] == "extracted" and entry["rule"] != "agrees"][0]
+    first_row = next(line for line in text[extracted:plain].splitlines() if line.startswith("| 1 |"))
+    assert f"| 1 | {top['corner']} | {top['cell']} | {top['pin']} |" in first_row
+    rows = [line for line in text[plain:].splitlines() if re.match(r"\| \d+ \|", line)]
+    assert rows and all(line.split(" | ")[1] == CORNER for line in rows)
+    summary = (tmp_path / "summary.md").read_text()
+    assert summary.index("## Extracted netlist") < summary.index("## Plain netlist, beside the extracted findings")

@@ -8,7 +8,7 @@ Two commands set everything up on a fresh machine of the project's kind, with th
 
 | command | what it does |
 |---|---|
-| `make qa` | makes the Python environment in `.venv`, extracts the sample cells and the training cells of the estimate, fits the estimate, characterises the sample cells, and writes both Liberty views and their comparison with the kit |
+| `make qa` | makes the Python environment in `.venv`, extracts the sample cells and the training cells of the estimate, fits the estimate, characterises the sample cells, writes both Liberty views and their comparison with the kit, and writes the QA findings with their actions and error histograms |
 | `make check` | runs the tests, the same characterisation, the unseen-point check, `signoff run signoff/extracted.toml` and `signoff run signoff/plain.toml`, and fails when any of them fails or when `signoff/pending` holds an accuracy check |
 
 `.ci/run` installs the Debian packages that the build uses, runs `make check` on every core and prints `signoff/pending`. It passes on a clean clone with an empty HOME and without the caller's environment, as a batch job runs it:
@@ -27,7 +27,7 @@ The sample is dfrtp_1, dfrtp_4, dfstp_2, dfbbn_1, dlrtp_1 and sdfrtp_1 on both n
 | Magic | the flat extraction of each cell's layout |
 | signoff | sign-off of the written library; the project does not write, wrap or test its checks |
 | OpenSTA (`sta`) and Yosys | read the written Liberty in the tests |
-| Python 3.11 with liberty-parser, Jinja2, NumPy and pytest | the stages and the tests, installed by `make` into `.venv` |
+| Python 3.11 with liberty-parser, Jinja2, NumPy, Matplotlib and pytest | the stages, the histograms and the tests, installed by `make` into `.venv` |
 
 Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, which lists every figure not yet met and every part of the design not yet built. No release is made while that list holds a row.
 
@@ -43,6 +43,8 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | Liberty of one cell, and merged | `build/lib/CORNER/NETLIST/CELL.lib`, `build/lib/CORNER/NETLIST/ebpulse__CORNER.lib` |
 | comparison with the kit | `build/reports/CORNER/NETLIST/kit.md` and `kit.csv` |
 | unseen-point check | `build/reports/CORNER/NETLIST/unseen.md` |
+| QA findings of one corner and netlist | `build/reports/CORNER/NETLIST/findings.csv`, `findings.md`, and `hist_CLASS.png` with its counts in `hist_CLASS.csv` for each arc class |
+| findings of every built corner, ranked | `build/reports/findings.md`, `findings.csv` and the short `findings_summary.md` |
 | committed sample and reports | `liberty/extracted/`, `liberty/plain/`, `reports/`, and for the review run `liberty/extracted/review/`, `liberty/plain/review/`, `reports/review/` |
 
 ## Status
@@ -50,6 +52,8 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 The CI sample is dfrtp_1 and dfstp_2 on both netlists at tt_025C_1v80. Both libraries are written, refined, checked at unseen points and signed off in CI. signoff puts their recovery, removal and pulse-width tables 8.5 % from the kit's at the median on the extracted netlists and 9.6 % on the plain netlists, against locked bounds of 10 and 25 % (`signoff run signoff/extracted.toml` and `signoff/plain.toml`, figure kit_median_error_tt_025C_1v80_constraints_pct). ebpulse's own comparison on the shipped grid puts them 3.9 % from the kit's at the median on the extracted netlists and 7.8 % on the plain netlists, over 54 entries each (`make reports`, `reports/kit_tt_025C_1v80_extracted.md` and `reports/kit_tt_025C_1v80_plain.md`). Every written table passes the check at unseen points (`reports/unseen_tt_025C_1v80_extracted.md` and `reports/unseen_tt_025C_1v80_plain.md`).
 
 `make all` characterises the six cells on both netlists, with dfbbn_1's falling-edge and non-sequential arcs judged on Q and Q_N, dlrtp_1's arcs against the GATE fall, and every steering state of sdfrtp_1. Every table settles within five refinement rounds, and every table but dfbbn_1's SET_B removal_falling on either netlist passes the check at unseen points (`reports/review/`). On the extracted netlists the six lie 11.7 % from the kit by signoff's median, past the locked 10 %, and dfbbn_1 alone 16.8 %. dfbbn_1 is therefore left out of the extracted library, whose other five cells lie 9.5 % (`signoff run signoff/review.toml`, SIGNOFF OPEN on that row alone). ebpulse's own comparison on the shipped grid puts the six 7.3 % from the kit on the extracted netlists and 9.7 % on the plain netlists, over 216 entries each (`reports/review/kit_tt_025C_1v80_extracted.md` and `_plain.md`). The plain library of the six is not signed off, because signoff holds a configuration that names its own netlist to the extracted bound of 10 %, where the six plain cells lie 13.0 %.
+
+QA judges the 54 shipped entries of the CI sample on the extracted netlists (`make findings` at tt_025C_1v80, summary committed as `reports/findings.md`). 31 agree within the tolerance of 5 % or 2 ps. Twelve are optimistic by more than 20 ps and call for re-characterisation, the largest dfrtp_1's RESET_B low pulse width (+116.1 ps) and its recovery (up to +94.7 ps). Four are optimistic by less, so their margins are to be widened by up to 17 ps, and seven are pessimistic, dfrtp_1's removal by up to 55.0 ps. dfstp_2's SET_B recovery and removal tables turn along the SET_B slew by up to 26 ps, in the kit's tables and in ebpulse's. The unstable rule fires on 30 points of dfrtp_1's recovery table, where the push-out bound lies 301 to 962 ps behind the pass-fail boundary, so QA's action for dfrtp_1 is to avoid the cell. Neither cell differs from its function in structure.
 
 The kit's bare subcircuits lie 40.9 % from the kit at the median (`make study-bare`), because they carry neither junction nor wiring capacitance. The plain netlists therefore carry a pre-layout estimate of both, fitted on 57 other sequential cells (`reports/estimate_tt_025C_1v80.md`).
 

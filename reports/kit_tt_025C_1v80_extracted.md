@@ -17,8 +17,8 @@ The error of an entry is the measured value minus the shipped one at the same in
 
 | cell | simulations | wall time (s) |
 |---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | 4044 | 1099.2 |
-| sky130_fd_sc_hd__dfstp_2 | 3198 | 1101.8 |
+| sky130_fd_sc_hd__dfrtp_1 | 4044 | 615.7 |
+| sky130_fd_sc_hd__dfstp_2 | 3198 | 601.2 |
 
 Senses that get no Liberty arc:
 

@@ -17,8 +17,8 @@ The error of an entry is the measured value minus the shipped one at the same in
 
 | cell | simulations | wall time (s) |
 |---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | 4712 | 1185.6 |
-| sky130_fd_sc_hd__dfstp_2 | 4311 | 1312.2 |
+| sky130_fd_sc_hd__dfrtp_1 | 4712 | 650.3 |
+| sky130_fd_sc_hd__dfstp_2 | 4311 | 657.2 |
 
 Senses that get no Liberty arc:
 
