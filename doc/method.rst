@@ -315,6 +315,41 @@ signoff's median is taken at the written index points, with the kit's table inte
 
 The kit's tables were made on layout-extracted cells. The bare subcircuit carries no diffusion areas and no wiring capacitance, so a bare flop switches its internal nodes much earlier than the kit's, and its recovery and removal entries lie far from the kit's. With the estimate, the plain library lies within its bound. In the CI sample, at the median of the entries that both tables hold, the extracted values lie 4.3 ps above the plain ones for recovery, 21.2 ps for removal and 0.0 ps for pulse width. Over the six cells they lie 2.4 ps above for recovery, 8.4 ps for removal, 0.0 ps for pulse width and 15.6 ps for the non-sequential entries (``reports/review/netlists_tt_025C_1v80.md``).
 
-signoff computes its own median, kit_median_error_tt_025C_1v80_constraints_pct, on the written tables. Its last runs gave 8.5 % for the extracted library and 9.6 % for the plain one of the CI sample (``signoff run signoff/extracted.toml`` and ``signoff/plain.toml``), and 7.4 % for the extracted library with dfrtp_4 (``signoff run signoff/review.toml`` in ``make all``).
+signoff computes its own median, kit_median_error_tt_025C_1v80_constraints_pct, on the written tables. Its last runs gave 8.5 % for the extracted library and 9.6 % for the plain one of the CI sample (``signoff run signoff/extracted.toml`` and ``signoff/plain.toml``), and 9.5 % for the extracted library of the five review cells that it holds (``signoff run signoff/review.toml`` in ``make all``).
+
+Findings
+~~~~~~~~
+
+QA's findings on the extracted netlists at tt_025C_1v80 are counted below, those of the CI sample from ``make findings`` (``reports/findings.md``) and those of the six cells from ``make all`` (``reports/review/findings.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule and action
+     - CI sample
+     - the six
+   * - entries within the tolerance
+     - 31 of 54
+     - 88 of 216
+   * - value, re-characterise
+     - 12
+     - 53
+   * - value, widen the margin
+     - 4
+     - 20
+   * - value, re-characterise (pessimistic)
+     - 7
+     - 55
+   * - not monotonic, widen the margin
+     - 12
+     - 30
+   * - wrong arc, re-characterise
+     - 0
+     - 3
+   * - unstable, avoid the cell
+     - 30
+     - 185
+
+The unstable rule fires on the recovery tables of dfrtp_1, dfrtp_4, sdfrtp_1 and on dfbbn_1's RESET_B recovery, where the push-out bound lies 128 to 1059 ps behind the pass-fail boundary. The pass-fail criterion judges only the final level of Q, and at a slow RESET_B ramp it accepts a release long after the clock edge: dfrtp_1's pass-fail boundary at a 10 ps clock slew lies at -275 ps for a 10 ps RESET_B slew and at -698 ps for a 1.5 ns one, where the push-out bound gives -202 and +264 ps. The rule reads so large a spread as an unstable cell, and QA reports it as the rule gives it. The three wrong arcs are shipped delay groups, dfbbn_1's preset arc from SET_B to Q with fall tables and its clear arc from SET_B to Q_N with rise tables, and dlrtp_1's clear arc from RESET_B to Q with rise tables. No recovery, removal, non-sequential or pulse-width table of the six cells is missing or wrong, so the written cells keep the shipped structure.
 
 The estimate itself is reported by ``make estimate`` and committed as ``reports/estimate_tt_025C_1v80.md``. Fitted on 1166 nets of 57 training cells, it misses the extracted capacitance of a sample cell's net by 0.10 fF at the median. In relative terms the median error is 17 to 51 % by cell, and the worst nets are the small nodes between two series transistors, which extract at 0.005 to 0.010 fF and are estimated at about 0.1 fF.

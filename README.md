@@ -53,7 +53,9 @@ The CI sample is dfrtp_1 and dfstp_2 on both netlists at tt_025C_1v80. Both libr
 
 `make all` characterises the six cells on both netlists, with dfbbn_1's falling-edge and non-sequential arcs judged on Q and Q_N, dlrtp_1's arcs against the GATE fall, and every steering state of sdfrtp_1. Every table settles within five refinement rounds, and every table but dfbbn_1's SET_B removal_falling on either netlist passes the check at unseen points (`reports/review/`). On the extracted netlists the six lie 11.7 % from the kit by signoff's median, past the locked 10 %, and dfbbn_1 alone 16.8 %. dfbbn_1 is therefore left out of the extracted library, whose other five cells lie 9.5 % (`signoff run signoff/review.toml`, SIGNOFF OPEN on that row alone). ebpulse's own comparison on the shipped grid puts the six 7.3 % from the kit on the extracted netlists and 9.7 % on the plain netlists, over 216 entries each (`reports/review/kit_tt_025C_1v80_extracted.md` and `_plain.md`). The plain library of the six is not signed off, because signoff holds a configuration that names its own netlist to the extracted bound of 10 %, where the six plain cells lie 13.0 %.
 
-QA judges the 54 shipped entries of the CI sample on the extracted netlists (`make findings` at tt_025C_1v80, summary committed as `reports/findings.md`). 31 agree within the tolerance of 5 % or 2 ps. Twelve are optimistic by more than 20 ps and call for re-characterisation, the largest dfrtp_1's RESET_B low pulse width (+116.1 ps) and its recovery (up to +94.7 ps). Four are optimistic by less, so their margins are to be widened by up to 17 ps, and seven are pessimistic, dfrtp_1's removal by up to 55.0 ps. dfstp_2's SET_B recovery and removal tables turn along the SET_B slew by up to 26 ps, in the kit's tables and in ebpulse's. The unstable rule fires on 30 points of dfrtp_1's recovery table, where the push-out bound lies 301 to 962 ps behind the pass-fail boundary, so QA's action for dfrtp_1 is to avoid the cell. Neither cell differs from its function in structure.
+QA judges the 54 shipped entries of the CI sample on the extracted netlists (`make findings` at tt_025C_1v80, summary committed as `reports/findings.md`). 31 agree within the tolerance of 5 % or 2 ps. Twelve are optimistic by more than 20 ps and call for re-characterisation, the largest dfrtp_1's RESET_B low pulse width (+116.1 ps) and its recovery (up to +94.7 ps). Four are optimistic by less, so their margins are to be widened by up to 17 ps, and seven are pessimistic, dfrtp_1's removal by up to 55.0 ps. dfstp_2's SET_B recovery and removal tables turn along the SET_B slew by up to 25.2 ps, in the kit's tables and in ebpulse's, so their margins are to be widened to the tables' envelopes. The unstable rule fires on 30 points of dfrtp_1's recovery table, where the push-out bound lies 301 to 962 ps behind the pass-fail boundary, so QA's action for dfrtp_1 is to avoid the cell. Neither cell differs from its function in structure.
+
+QA of the six cells on the extracted netlists judges 216 shipped entries (`make all`, summary committed as `reports/review/findings.md`). 88 agree within the tolerance, 53 are optimistic by more than 20 ps, the largest dfbbn_1's RESET_B removal (+125.7 ps), 20 call for a wider margin and 55 are pessimistic, the largest dfbbn_1's RESET_B recovery (-112.1 ps). 30 table rows turn along the constrained-pin slew. The unstable rule fires on 185 points of the recovery tables of dfrtp_1, dfrtp_4, sdfrtp_1 and of dfbbn_1's RESET_B. QA also finds three shipped delay groups that disagree with the function. dfbbn_1's preset arc from SET_B to Q carries fall tables, its clear arc from SET_B to Q_N carries rise tables, and dlrtp_1's clear arc from RESET_B to Q carries rise tables. They stay uncorrected until delay tables are written, and stand on `signoff/pending`.
 
 The kit's bare subcircuits lie 40.9 % from the kit at the median (`make study-bare`), because they carry neither junction nor wiring capacitance. The plain netlists therefore carry a pre-layout estimate of both, fitted on 57 other sequential cells (`reports/estimate_tt_025C_1v80.md`).
 

@@ -43,12 +43,12 @@ The error of an entry is the measured value minus the shipped one at the same in
 
 | cell | simulations | wall time (s) |
 |---|---|---|
-| sky130_fd_sc_hd__dfbbn_1 | 28949 | 7463.4 |
-| sky130_fd_sc_hd__dfrtp_1 | 4044 | 1099.2 |
-| sky130_fd_sc_hd__dfrtp_4 | 5628 | 1693.1 |
-| sky130_fd_sc_hd__dfstp_2 | 3198 | 1101.8 |
-| sky130_fd_sc_hd__dlrtp_1 | 3888 | 880.3 |
-| sky130_fd_sc_hd__sdfrtp_1 | 19002 | 4675.2 |
+| sky130_fd_sc_hd__dfbbn_1 | 28949 | 6147.5 |
+| sky130_fd_sc_hd__dfrtp_1 | 4044 | 615.7 |
+| sky130_fd_sc_hd__dfrtp_4 | 5628 | 1093.2 |
+| sky130_fd_sc_hd__dfstp_2 | 3198 | 601.2 |
+| sky130_fd_sc_hd__dlrtp_1 | 3888 | 463.4 |
+| sky130_fd_sc_hd__sdfrtp_1 | 19002 | 3685.8 |
 
 Senses that get no Liberty arc:
 
