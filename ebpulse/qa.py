@@ -132,6 +132,10 @@ def blank(**fields):
     return row
 
 
+def of_arc(cell, arc):
+    return {"cell": cell, **{name: arc[name] for name in ("pin", "timing_type", "related_pin", "table")}}
+
+
 def header_findings(conventions):
     """The header's operating conditions against the deck's corner and the corner in the file name."""
     conditions = conventions["library"]["operating_conditions"]
@@ -251,11 +255,7 @@ def value_findings(conventions, results, source):
     findings, skipped = [], []
     for row in rows:
         common = dict(
-            cell=row["cell"],
-            pin=row["pin"],
-            timing_type=row["timing_type"],
-            related_pin=row["related_pin"],
-            table=row["table"],
+            **of_arc(row["cell"], row),
             index_1=row["index_1_position"],
             index_2=row["index_2_position"],
             related_slew_ps=row["related_slew_ps"],
@@ -342,11 +342,7 @@ def monotonic_findings(conventions, results):
                 shipped_value = _shipped_at(shipped, unit, index_1[row_position], index_2[position])
                 findings.append(
                     blank(
-                        cell=cell,
-                        pin=arc["pin"],
-                        timing_type=arc["timing_type"],
-                        related_pin=arc["related_pin"],
-                        table=arc["table"],
+                        **of_arc(cell, arc),
                         index_1=row_position,
                         index_2=position,
                         related_slew_ps=index_1[row_position] / PS,
@@ -403,11 +399,7 @@ def unstable_findings(results):
                 continue
             findings.append(
                 blank(
-                    cell=cell,
-                    pin=arc["pin"],
-                    timing_type=arc["timing_type"],
-                    related_pin=arc["related_pin"],
-                    table=arc["table"],
+                    **of_arc(cell, arc),
                     index_1=_find(index_1, point["x"]),
                     index_2=None if point.get("y") is None or index_2 is None else _find(index_2, point["y"]),
                     related_slew_ps=point["x"] / PS,
