@@ -112,8 +112,9 @@ def shipped_constraints(structure):
 def compare_constraints(structure):
     """Pair the shipped recovery, removal and non-sequential tables with the function's.
 
-    Returns the shipped tables that match, the function's tables that the shipped cell lacks, and the
-    differences. A shipped table of the right family but the wrong edge, related pin or sense is
+    Returns the shipped tables that match and the differences: a missing arc for each table of the
+    function that the shipped cell lacks, and a wrong arc for each shipped table that the function
+    does not give. A wrong table of the right family but the wrong edge, related pin or sense is
     replaced by the function's table of that family."""
     function = arcs.sequential(structure)
     expected = expected_constraints(function)

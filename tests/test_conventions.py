@@ -17,14 +17,6 @@ CELL = "sky130_fd_sc_hd__dfrtp_1"
 
 
 @pytest.fixture
-def empty_kit_root(tmp_path, monkeypatch):
-    root = tmp_path / "pdk"
-    root.mkdir()
-    monkeypatch.setenv("PDK_ROOT", str(root))
-    return root
-
-
-@pytest.fixture
 def good(empty_kit_root):
     return conventions("tt_025C_1v80", ["dfrtp_1"], liberty=GOOD)
 

@@ -25,14 +25,6 @@ PNG = b"\x89PNG\r\n\x1a\n"
 CLASS_STARTS = {"recovery": "recovery_", "removal": "removal_", "pulse_width": "min_pulse_width", "non_sequential": "non_seq_"}
 
 
-@pytest.fixture
-def empty_kit_root(tmp_path, monkeypatch):
-    root = tmp_path / "pdk"
-    root.mkdir()
-    monkeypatch.setenv("PDK_ROOT", str(root))
-    return root
-
-
 def liberty(case, corner=CORNER):
     return CASES / case / f"sky130_fd_sc_hd__{corner}.lib"
 
