@@ -29,12 +29,17 @@ class Outcome:
     trials: list = field(default_factory=list)
 
     def record(self):
-        return {
+        record = {
             "status": self.status,
             "value": self.value,
             "bracket": list(self.bracket) if self.bracket else None,
             "simulations": self.simulations,
         }
+        # a window that is not monotonic keeps each verdict change as the two swept times around it
+        # and the verdict after it, which QA reports in place of a value
+        if self.status == NON_MONOTONIC:
+            record["changes"] = [[low, high, passed] for (low, _), (high, passed) in changes(self.trials)]
+        return record
 
 
 class Counter:
