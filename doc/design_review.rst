@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan's first review found ten faults, R1 to R10, its second review five more, R11 to R15, and a second reading of the plan added six cases, C1 to C6. Each row below gives the failing case, its severity, what ebpulse does about it and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+The plan's first review found ten faults, R1 to R10, its second review five more, R11 to R15, its third review five more, R16 to R20, and a second reading of the plan added six cases, C1 to C6. Each row below gives the failing case, its severity, what ebpulse does about it and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 Findings of the plan's review
 -----------------------------
@@ -105,6 +105,46 @@ The second review of the plan looked at the pre-layout estimate of the plain net
      - The doubled channel length is planted in the netlist step, and sign-off simulates the same patched netlist, so its arcs item agrees with the patched library.
      - The fault names ``rebuilt``, which compares the committed dfrtp_1 recovery and removal values with the ones built from the patched netlist.
      - The fault ``reset_channel_length_doubled`` of ``signoff/extracted.toml``.
+
+Findings of the third review
+----------------------------
+
+The third review of the plan looked at the cost of a table (a warm-started search, a push-out bracket taken from pass-fail, sessions split by arc group), the CI sample measured on four cores, and the unstable rule. The unstable rule had fired on 185 points of the six cells, all of them points where push-out and pass-fail lie far apart at slow control ramps, and told the user to avoid dfrtp_1. The rule now fires only where the pass-fail verdict changes more than once along the swept time, and a point whose push-out and pass-fail lie more than 100 ps apart is listed as a criterion gap, which is no finding (doc/method.rst, QA). The reviewer found that note sound. Its five findings follow. Only R16 touches a part that is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R16
+     - high
+     - A CI sample grown by time alone would take dlrtp_1 next, and dfrtp_1, dfstp_2 and dlrtp_1 lie 10.8 % from the kit by signoff's median, past the locked 10 %.
+     - Cells join the CI sample only as a set whose written extracted library was measured within the locked median at review. The CI sample is dfrtp_1 and dfstp_2, and dlrtp_1 stays at review with its measured reason on the pending list. The sample grown to the five cells without dfbbn_1 waits for the cheaper search.
+     - ``signoff run signoff/extracted.toml`` in CI (kit median of the CI sample) and ``signoff run signoff/review.toml`` in ``make all`` (the five review cells). The grown sample and its entry in ``reports/budget.md`` are not built yet.
+   * - R17
+     - high
+     - A warm start that tries only the two ends of a narrow window can land on the upper edge of a failing band and write a value 13 ps optimistic.
+     - Not built yet. Two guard trials on the passing side of a warm-started result are to pass, and a failure records a non-monotonic window. The search today scans five points around every prediction.
+     - None yet. The warm start stands on the pending list.
+   * - R18
+     - medium
+     - Sessions split by pin and timing_type load the models once each, so a cell with many short sessions saves less than its simulations suggest.
+     - Not built yet. Only dfbbn_1 and sdfrtp_1 are to be split, and costs are to be reported as sessions with their model loads.
+     - None yet. The split sessions stand on the pending list.
+   * - R19
+     - medium
+     - A cache keyed on the deck text alone lets two arc groups of one cell, or the two runs of the steering-state study, share an entry.
+     - The landed runner keys each entry on the deck text, the ngspice version, the model digest, the init file and the session's job, which holds the netlist kind, the tables and points with their predictions and the search options, and on a digest of the method files. The arc-group sessions and the study are not built yet.
+     - ``tests/test_runner.py`` (two jobs on one deck that differ in their table or netlist get two keys). The study's two runs are not built yet.
+   * - R20
+     - medium
+     - A push-out bracket predicted from the push-out neighbours undershoots along a convex row such as dfrtp_1's recovery at 0.01 ns clock slew, and had no next step.
+     - Not built yet. The push-out search today starts at the pass-fail result plus the gap that the point before it on the row showed, at least 5 ps (20 ps at the first point), and scans five points as pass-fail does.
+     - None yet. The push-out bracket from pass-fail stands on the pending list.
 
 Cases of the second reading
 ---------------------------

@@ -239,6 +239,10 @@ The error is the measured value minus the shipped one. A larger value is the str
      - a shipped timing group does not match the function, such as a recovery on the wrong clock edge or a preset arc with a fall table
      - re-characterise
      - high
+   * - wrong arc
+     - a shipped constraint table disagrees with its own measured arc but agrees with another measured arc of the same pin, related pin and table, as a recovery table that carries the removal values does
+     - re-characterise
+     - high
    * - not monotonic
      - a row of the shipped or the measured table turns along the constrained-pin slew by more than the tolerance
      - widen the margin to the table's envelope
@@ -252,17 +256,23 @@ The error is the measured value minus the shipped one. A larger value is the str
      - re-characterise
      - that of the value finding
    * - unstable
-     - a state's pass-fail scan changed sense more than once, or a point's push-out value lies more than 100 ps from its pass-fail value
-     - avoid the cell
+     - the pass-fail verdict of a state changes more than once along the swept time at one point, so the cell fails between two passing offsets
+     - avoid the cell at that corner and slew
      - high
 
 An entry within the tolerance is kept in ``findings.csv`` with the rule ``agrees`` and no action, so that the histograms can be counted again from that file. Each finding names the corner, netlist, cell, pin, timing_type, related pin, table, index point (its positions and both slews), the shipped and measured values, the criterion, the error in ps and %, the tolerance, the rule, the action with its margin, the severity and the extrapolated mark, which every finding of a corner outside -40 to 125 C carries.
 
-A row of a table turns when it falls back from its running maximum and climbs from its running minimum. The turn is the shortfall of the cheaper of the two envelopes, taken where it is largest, and the tolerance is taken on the measured value there. Both the shipped table and ebpulse's refined table are checked. The unstable rule looks at every point of a written table, refined points included.
+A row of a table turns when it falls back from its running maximum and climbs from its running minimum. The turn is the shortfall of the cheaper of the two envelopes, taken where it is largest, and the tolerance is taken on the measured value there. Both the shipped table and ebpulse's refined table are checked.
+
+The unstable rule looks at every point of a written table, refined points included. A search whose window is not monotonic keeps each verdict change as the two swept times around it and the verdict after it, and the finding gives these times in place of a measured value. A window with a single change from pass to fail has the wrong sense rather than two passing offsets, so it stops the point but is not unstable. Neither is a push-out window that is not monotonic, because the rule judges the pass-fail verdict. Such a point has no value, and findings.md lists its shipped entries as not compared.
+
+A shipped constraint table is taken for another arc by its values where, at the shipped points, it agrees with another measured arc of the same pin, related pin and table within the value rule's tolerance at more than half of the points, agrees with its own measured arc at fewer points than that, and lies at most half as far from the other arc as from its own at the median of the absolute errors. The other arc's value at a shipped point is interpolated in its measured table where the point is not on its grid. The wrong-arc finding names both timing_types, and the value findings of the table stay, so a recovery and removal pair shipped with exchanged timing_types gives two wrong-arc findings beside the value findings of both tables. The written cell carries each measured table under its own timing_type.
+
+Where push-out and pass-fail lie more than 100 ps apart at a point whose written value is the push-out one, ``findings.md`` lists the point in its section of criterion gaps, with both values and the criterion written, and ``criterion_gaps.csv`` beside ``findings.csv`` holds the same rows. A gap judges no shipped entry, so it is neither a finding nor ranked. It arises where a slow control ramp releases the cell's internal reset well before its 50 % crossing, so that pass-fail accepts a release long after the clock edge while the output is already pushed out, and the written push-out value stands. The summary of each corner and netlist, the ranked list and the findings summary give the number of gap points of each table.
 
 The function of the ff or latch group gives the recovery and removal of each clear or preset pin against the capturing edge, which is the closing edge of a latch, as a rise table where the control is released by a rising edge. A flop with two controls and both clear_preset_var1 and clear_preset_var2 also gets the non-sequential setup and hold of each control against the release of the other. The characterisation stage measures every table that the function gives. A table that the shipped cell lacks is measured on the grid of another recovery, removal or non-sequential table of the pin, or else of the cell. A shipped table of the same kind that differs in edge, related pin or sense is a wrong arc, and the function's table is measured on its grid and written in its place. Both pulse senses of the clock and of each control are measured as before, and a sense that the shipped cell lacks is written, and is a missing arc, only where the cell needs more than the full ramp at some slew. The edge, clear and preset arcs of the outputs, the setup and hold arcs of the data pins and the pulse-width groups are checked against the function too. Delay, setup and hold groups are not written yet, so their wrong arcs are reported and not corrected.
 
-The findings are ranked by action (avoid the cell, re-characterise an optimistic entry or a structure, widen the margin, re-characterise a pessimistic entry), then by the size of the error in ps, largest first, then by cell, pin, timing_type, related pin, table, corner, netlist and index point. A finding without an error, such as a missing arc or an unstable point, goes ahead of the sized ones of its action. For a table that turns, the margin to its envelope is the size.
+The findings are ranked by action (avoid the cell, re-characterise an optimistic entry or a structure, widen the margin, re-characterise a pessimistic entry), then by the size of the error in ps, largest first, then by cell, pin, timing_type, related pin, table, corner, netlist and index point. A finding without an error, such as a missing arc, a table that carries another arc's values or an unstable point, goes ahead of the sized ones of its action. For a table that turns, the margin to its envelope is the size.
 
 Each corner and netlist gets one error histogram per arc class (recovery, removal, pulse width and non-sequential), ``hist_CLASS.png`` made with Matplotlib, with its counts in ``hist_CLASS.csv``. The bins have a fixed width on multiples of it, the smallest of 1, 2, 5, 10, 20, 50, 100, 200 and 500 ps that keeps the class within 40 bins, and a bin holds the errors from its lower edge up to but not including its upper edge.
 

@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from ebpulse import arcs, kit, report, structure
+from ebpulse import arcs, kit, report, structure, tables
 from ebpulse.decks import full_ramp
 
 PS = 1e-12
@@ -380,21 +380,68 @@ def _shipped_at(shipped, unit, x, y):
     return shipped["values"][row][column] * unit / PS
 
 
-def unstable_findings(results):
+def _ps(seconds):
+    return f"{seconds / PS:.1f} ps"
+
+
+def _changes_text(changes):
+    return ", ".join(
+        f"to {'pass' if passed else 'fail'} between {_ps(low)} and {_ps(high)}" for low, high, passed in changes
+    )
+
+
+def _passfail_changes(state, source):
+    """The verdict changes of a state whose pass-fail window is not monotonic, or None."""
+    passfail = state.get("passfail")
+    if passfail is None or passfail.get("status") != "non_monotonic":
+        return None
+    changes = passfail.get("changes")
+    if not _window_changes(changes):
+        raise QaError(f"{source}: state {state.get('state')} has a pass-fail window that is not monotonic but no verdict "
+                      "changes that such a window gives")
+    return changes
+
+
+def _window_changes(changes):
+    """Whether changes are those of a window that is not monotonic: ordered, alternating, and more
+    than one or a single one from pass to fail."""
+    if not isinstance(changes, list) or not changes:
+        return False
+    for change in changes:
+        if not isinstance(change, list) or len(change) != 3 or not isinstance(change[2], bool):
+            return False
+        if not all(isinstance(time, (int, float)) and not isinstance(time, bool) and math.isfinite(time) for time in change[:2]):
+            return False
+        if not change[0] < change[1]:
+            return False
+    for before, after in zip(changes, changes[1:]):
+        if before[2] == after[2] or not before[1] <= after[0]:
+            return False
+    return len(changes) > 1 or changes[0][2] is False
+
+
+def unstable_findings(results, source):
+    """Points where the pass-fail verdict of a state changes more than once along the swept time."""
     cell = results["cell"]
     findings = []
     for arc in results["arcs"]:
         index_1 = arc["index_1_seconds"]
         index_2 = arc["index_2_seconds"]
         for point in arc["points"]:
-            states = point.get("states") or []
-            reasons = [f"the pass-fail window of state {state.get('state')} is not monotonic"
-                       for state in states if state.get("status") == "non_monotonic"]
-            if point.get("status") == "non_monotonic" and not reasons:
-                reasons.append("the pass-fail window is not monotonic")
-            value, passfail = point.get("value"), point.get("passfail_value")
-            if value is not None and passfail is not None and femtoseconds(abs(value - passfail) / PS) > CRITERIA_LIMIT_PS:
-                reasons.append(f"push-out and pass-fail differ by {abs(value - passfail) / PS:.1f} ps")
+            reasons = []
+            marked = [state for state in point["states"] if state["status"] == "non_monotonic"]
+            if point["status"] == "non_monotonic" and not marked:
+                raise QaError(f"{source}: a point of {arc['pin']} {arc['timing_type']} is marked not monotonic, but none of its states is")
+            for state in marked:
+                changes = _passfail_changes(state, source)
+                if changes is None:
+                    if (state.get("pushout") or {}).get("status") != "non_monotonic":
+                        raise QaError(f"{source}: state {state.get('state')} is marked not monotonic, but neither of its searches is")
+                    continue
+                # a single change from pass to fail is a wrong sense, not a cell that fails between two passes
+                if len(changes) > 1:
+                    reasons.append(f"the pass-fail verdict of state {state['state']} changes {len(changes)} times, "
+                                   + _changes_text(changes))
             if not reasons:
                 continue
             findings.append(
@@ -404,8 +451,7 @@ def unstable_findings(results):
                     index_2=None if point.get("y") is None or index_2 is None else _find(index_2, point["y"]),
                     related_slew_ps=point["x"] / PS,
                     constrained_slew_ps=None if point.get("y") is None else point["y"] / PS,
-                    measured_ps=None if value is None else value / PS,
-                    criterion=point.get("criterion"),
+                    criterion="passfail",
                     rule="unstable",
                     action=AVOID,
                     severity="high",
@@ -415,10 +461,181 @@ def unstable_findings(results):
     return findings
 
 
+# push-out and pass-fail far apart: a note on the criterion, judging no shipped entry
+
+GAP_COLUMNS = (
+    "corner",
+    "netlist",
+    "cell",
+    "pin",
+    "timing_type",
+    "related_pin",
+    "table",
+    "related_slew_ps",
+    "constrained_slew_ps",
+    "pushout_ps",
+    "passfail_ps",
+    "gap_ps",
+    "written",
+)
+GAP_NUMBERS = ("related_slew_ps", "constrained_slew_ps", "pushout_ps", "passfail_ps", "gap_ps")
+
+
+def criterion_gaps(results):
+    gaps = []
+    for arc in results["arcs"]:
+        for point in arc["points"]:
+            value, passfail = point.get("value"), point.get("passfail_value")
+            if value is None or passfail is None or point.get("criterion") != "pushout":
+                continue
+            gap = (value - passfail) / PS
+            if femtoseconds(abs(gap)) <= CRITERIA_LIMIT_PS:
+                continue
+            gaps.append({
+                "cell": results["cell"],
+                **{name: arc[name] for name in ("pin", "timing_type", "related_pin", "table")},
+                "related_slew_ps": point["x"] / PS,
+                "constrained_slew_ps": None if point.get("y") is None else point["y"] / PS,
+                "pushout_ps": value / PS,
+                "passfail_ps": passfail / PS,
+                "gap_ps": gap,
+                "written": point["criterion"],
+            })
+    return gaps
+
+
+def gap_counts(gaps):
+    """Points with a criterion gap, for each table, in the order of its first gap."""
+    counts = {}
+    for gap in gaps:
+        key = (gap["netlist"], gap["corner"], gap["cell"], gap["pin"], gap["timing_type"], gap["related_pin"], gap["table"])
+        entry = counts.setdefault(key, {"first": gap, "points": 0, "least": gap["gap_ps"], "largest": gap["gap_ps"]})
+        entry["points"] += 1
+        entry["least"] = min(entry["least"], gap["gap_ps"])
+        entry["largest"] = max(entry["largest"], gap["gap_ps"])
+    return list(counts.values())
+
+
+def gap_count_lines(gaps, with_corner=False):
+    columns = ["cell", "arc", "points", "gap (ps)"]
+    if with_corner:
+        columns[:0] = ["corner"]
+    lines = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
+    for entry in gap_counts(gaps):
+        first = entry["first"]
+        cells = [first["cell"], _arc_label(first), str(entry["points"]), f"{entry['least']:.1f} to {entry['largest']:.1f}"]
+        if with_corner:
+            cells[:0] = [first["corner"]]
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def _arc_label(item):
+    arc = " ".join(part for part in (item["pin"], item["timing_type"], item["table"]) if part)
+    if item["related_pin"]:
+        arc += f" against {item['related_pin']}"
+    return arc
+
+
+# a shipped table that carries another arc's values
+
+SWAP_MAJORITY = 0.5
+SWAP_CLOSER = 0.5
+
+
+def _measured_on(arc, x, y):
+    """The measured value of an arc at a point, interpolated between its grid points, or None."""
+    if arc["status"] not in ("measured", "excluded") or arc["values_seconds"] is None:
+        return None
+    try:
+        return tables.interpolate(arc["index_1_seconds"], arc["index_2_seconds"], arc["values_seconds"], x, y)
+    except tables.TableError:
+        return None
+
+
+def exchange_verdict(shipped_ps, own_ps, other_ps):
+    """Whether a shipped table agrees with another arc's measurement rather than with its own.
+
+    Each list holds the values at the same points. The table is taken for the other arc where it
+    agrees with it within the value rule's tolerance at more than half of the points, agrees with
+    its own at fewer points, and lies at most half as far from it at the median."""
+    count = len(shipped_ps)
+    if count == 0 or len(own_ps) != count or len(other_ps) != count:
+        raise QaError("an exchange check needs the shipped, own and other values at the same points")
+    own_errors = [abs(kit - own) for kit, own in zip(shipped_ps, own_ps)]
+    other_errors = [abs(kit - other) for kit, other in zip(shipped_ps, other_ps)]
+    own_agree = sum(1 for error, own in zip(own_errors, own_ps) if femtoseconds(error) <= femtoseconds(tolerance_ps(own)))
+    other_agree = sum(
+        1 for error, other in zip(other_errors, other_ps) if femtoseconds(error) <= femtoseconds(tolerance_ps(other))
+    )
+    own_median, other_median = _median(own_errors), _median(other_errors)
+    exchanged = (
+        other_agree > SWAP_MAJORITY * count
+        and own_agree < other_agree
+        and femtoseconds(other_median) <= femtoseconds(SWAP_CLOSER * own_median)
+    )
+    return exchanged, own_agree, other_agree, own_median, other_median
+
+
+def _median(values):
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
+
+
+def exchange_findings(conventions, results, source):
+    """Shipped constraint tables whose values belong to another measured arc of the same pins."""
+    try:
+        rows = report.compare(conventions, results)
+    except (report.ReportError, KeyError, TypeError, IndexError) as error:
+        raise QaError(f"{source}: {error}") from None
+    measured = [arc for arc in results["arcs"] if arc["status"] in ("measured", "excluded")]
+    findings = []
+    shipped_arcs = {}
+    for row in rows:
+        if row["timing_type"] == structure.PULSE_TYPE or row["own_ps"] is None:
+            continue
+        shipped_arcs.setdefault((row["pin"], row["related_pin"], row["timing_type"], row["table"]), []).append(row)
+    for (pin, related_pin, timing_type, table), points in shipped_arcs.items():
+        for other in measured:
+            if (other["pin"], other["related_pin"], other["table"]) != (pin, related_pin, table):
+                continue
+            if other["timing_type"] == timing_type or other["timing_type"] == structure.PULSE_TYPE:
+                continue
+            values = [_measured_on(other, row["related_slew_ps"] * PS, None if row["constrained_slew_ps"] is None
+                                   else row["constrained_slew_ps"] * PS) for row in points]
+            kept = [(row, value / PS) for row, value in zip(points, values) if value is not None]
+            if not kept:
+                continue
+            exchanged, own_agree, other_agree, own_median, other_median = exchange_verdict(
+                [row["kit_ps"] for row, _ in kept], [row["own_ps"] for row, _ in kept], [value for _, value in kept]
+            )
+            if not exchanged:
+                continue
+            findings.append(
+                blank(
+                    cell=results["cell"],
+                    pin=pin,
+                    timing_type=timing_type,
+                    related_pin=related_pin,
+                    table=table,
+                    rule="wrong arc",
+                    action=RECHARACTERISE,
+                    severity="high",
+                    detail=f"the shipped {timing_type} table agrees with the measured {other['timing_type']} at "
+                    f"{other_agree} of {len(kept)} points (median error {other_median:.1f} ps) and with its own "
+                    f"measurement at {own_agree} (median error {own_median:.1f} ps), so it carries the values of "
+                    f"{other['timing_type']}; the written cell carries the measured {timing_type}",
+                )
+            )
+    return findings
+
+
 def judge(conventions, named_results, netlist):
-    """Every finding of one corner and netlist, the structure differences and the entries not compared."""
+    """Every finding of one corner and netlist, the structure differences, the entries not compared,
+    the notes and the criterion gaps."""
     corner = conventions["corner"]
-    findings, differences, skipped = [], [], []
+    findings, differences, skipped, gaps = [], [], [], []
     notes = []
     seen = set()
     shipped = conventions.get("shipped", True)
@@ -443,13 +660,17 @@ def judge(conventions, named_results, netlist):
                 findings += found
                 skipped += missed
                 findings += monotonic_findings(conventions, results)
-            findings += unstable_findings(results)
+                findings += exchange_findings(conventions, results, source)
+            findings += unstable_findings(results, source)
+            gaps += criterion_gaps(results)
         except (KeyError, TypeError, IndexError) as error:
             raise QaError(f"{source}: results are not complete: {error!r}") from None
     mark = "yes" if conventions["extrapolated"] else "no"
     for finding in findings:
         finding.update(corner=corner, netlist=netlist, extrapolated=mark)
-    return rank(findings), differences, skipped, notes
+    for gap in gaps:
+        gap.update(corner=corner, netlist=netlist)
+    return rank(findings), differences, skipped, notes, gaps
 
 
 # ranking across corners
@@ -557,57 +778,79 @@ def write_histograms(findings, folder, corner, netlist):
 
 # files
 
-def format_value(name, value):
+def format_value(name, value, numbers=NUMBERS):
     if value is None:
         return ""
-    if name in NUMBERS:
+    if name in numbers:
         return f"{value:.3f}"
     return str(value)
 
 
-def write_csv(findings, path):
+def write_rows(rows, path, columns=COLUMNS, numbers=NUMBERS):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
-        for finding in findings:
-            writer.writerow([format_value(name, finding[name]) for name in COLUMNS])
+        writer.writerow(columns)
+        for row in rows:
+            writer.writerow([format_value(name, row[name], numbers) for name in columns])
 
 
-def read_csv(path):
+def write_csv(findings, path):
+    write_rows(findings, path)
+
+
+def read_rows(path, what, columns, numbers):
     path = Path(path)
     try:
         handle = open(path, newline="")
     except FileNotFoundError:
-        raise QaError(f"missing findings file: {path}") from None
+        raise QaError(f"missing {what} file: {path}") from None
     except OSError as error:
-        raise QaError(f"cannot read findings file {path}: {error}") from None
-    findings = []
+        raise QaError(f"cannot read {what} file {path}: {error}") from None
+    rows = []
     with handle:
         reader = csv.reader(handle)
         header = next(reader, None)
-        if header is None or tuple(header) != COLUMNS:
-            raise QaError(f"{path}: the first line is not the findings header")
+        if header is None or tuple(header) != columns:
+            raise QaError(f"{path}: the first line is not the {what} header")
         for number, line in enumerate(reader, start=2):
-            if len(line) != len(COLUMNS):
-                raise QaError(f"{path}, line {number}: {len(line)} fields, not {len(COLUMNS)}")
-            finding = {}
-            for name, text in zip(COLUMNS, line):
-                finding[name] = _parsed(name, text, path, number)
-            if finding["rule"] not in RULES:
-                raise QaError(f"{path}, line {number}: rule {finding['rule']!r} is not one of {', '.join(RULES)}")
-            if finding["action"] not in ACTION_RANK:
-                raise QaError(f"{path}, line {number}: action {finding['action']!r} is not one of {', '.join(ACTION_RANK)}")
-            if finding["severity"] not in SEVERITIES:
-                raise QaError(f"{path}, line {number}: severity {finding['severity']!r} is not one of {', '.join(SEVERITIES)}")
-            findings.append(finding)
+            if len(line) != len(columns):
+                raise QaError(f"{path}, line {number}: {len(line)} fields, not {len(columns)}")
+            rows.append((number, {name: _parsed(name, text, path, number, numbers) for name, text in zip(columns, line)}))
+    return rows
+
+
+def read_gaps(path):
+    gaps = []
+    for number, gap in read_rows(path, "criterion gap", GAP_COLUMNS, GAP_NUMBERS):
+        for name in ("corner", "netlist", "cell", "pin", "timing_type", "table", "pushout_ps", "passfail_ps", "gap_ps", "written"):
+            if gap[name] is None:
+                raise QaError(f"{path}, line {number}: no {name}")
+        gaps.append(gap)
+    return gaps
+
+
+def gaps_beside(findings_path):
+    return Path(findings_path).parent / "criterion_gaps.csv"
+
+
+def read_csv(path):
+    findings = []
+    for number, finding in read_rows(path, "findings", COLUMNS, NUMBERS):
+        if finding["rule"] not in RULES:
+            raise QaError(f"{path}, line {number}: rule {finding['rule']!r} is not one of {', '.join(RULES)}")
+        if finding["action"] not in ACTION_RANK:
+            raise QaError(f"{path}, line {number}: action {finding['action']!r} is not one of {', '.join(ACTION_RANK)}")
+        if finding["severity"] not in SEVERITIES:
+            raise QaError(f"{path}, line {number}: severity {finding['severity']!r} is not one of {', '.join(SEVERITIES)}")
+        findings.append(finding)
     return findings
 
 
-def _parsed(name, text, path, number):
+def _parsed(name, text, path, number, numbers=NUMBERS):
     if text == "":
         return None
     try:
-        if name in NUMBERS:
+        if name in numbers:
             value = float(text)
             if not math.isfinite(value):
                 raise ValueError(text)
@@ -665,7 +908,21 @@ def grouped(findings):
     return list(groups.values())
 
 
-def summary(findings, command, ranked_path):
+GAP_NOTE = (
+    "Push-out and pass-fail lie more than 100 ps apart at these points. A slow control ramp releases the "
+    "internal reset well before its 50 % crossing, so pass-fail accepts a release long after the clock edge while "
+    "the output is already pushed out, and the push-out value is written. A gap judges no shipped entry, so it is "
+    "not a finding and is not ranked."
+)
+
+
+def gap_section(gaps, with_corner=False):
+    if not gaps:
+        return ["No point has push-out and pass-fail more than 100 ps apart."]
+    return [GAP_NOTE, ""] + gap_count_lines(gaps, with_corner)
+
+
+def summary(findings, command, ranked_path, gaps):
     lines = [
         "# Findings summary",
         "",
@@ -691,6 +948,8 @@ def summary(findings, command, ranked_path):
             worst = "" if group["worst"] is None else f"{group['worst']:+.1f}"
             lines.append(f"| {first['corner']} | {first['cell']} | {arc} | {first['rule']} | {first['action']} "
                          f"| {group['count']} | {worst} |")
+        lines += ["", "Criterion gaps, points of each table:", ""]
+        lines += gap_section([gap for gap in gaps if gap["netlist"] == netlist], with_corner=True)
     return "\n".join(lines) + "\n"
 
 
@@ -705,7 +964,7 @@ def summary_lines(findings):
     return lines
 
 
-def markdown(corner, netlist, findings, differences, skipped, notes, histograms, cells):
+def markdown(corner, netlist, findings, differences, skipped, notes, histograms, cells, gaps):
     raised = [finding for finding in findings if finding["rule"] != "agrees"]
     compared = sum(1 for finding in findings if finding["rule"] in ("value", "agrees"))
     lines = [f"# Findings, {corner}, {netlist} netlist", ""]
@@ -723,8 +982,19 @@ def markdown(corner, netlist, findings, differences, skipped, notes, histograms,
     for note in notes:
         lines += ["", note + "."]
     lines += ["", "## Summary", ""] + summary_lines(findings)
+    lines += ["", f"{len(gaps)} points of {len(gap_counts(gaps))} tables show a criterion gap:", ""]
+    lines += gap_count_lines(gaps) if gaps else ["none."]
     lines += ["", "## Ranked findings", ""]
     lines += findings_table(raised) if raised else ["No finding."]
+    lines += ["", "## Criterion gaps", ""]
+    if gaps:
+        lines += [GAP_NOTE, "", "| cell | arc | point | push-out (ps) | pass-fail (ps) | gap (ps) | written |", "|---|---|---|---|---|---|---|"]
+        for gap in gaps:
+            point = f"{gap['related_slew_ps']:.1f}" + ("" if gap["constrained_slew_ps"] is None else f", {gap['constrained_slew_ps']:.1f}")
+            lines.append(f"| {gap['cell']} | {_arc_label(gap)} | {point} ps | {gap['pushout_ps']:.1f} | {gap['passfail_ps']:.1f} "
+                         f"| {gap['gap_ps']:.1f} | {gap['written']} |")
+    else:
+        lines.append("No point has push-out and pass-fail more than 100 ps apart.")
     lines += ["", "## Differences from the shipped structure", ""]
     if differences:
         lines += ["| cell | shipped | rule | reason | written cell |", "|---|---|---|---|---|"]
@@ -768,21 +1038,23 @@ def write_findings(conventions_path, netlist, result_paths, folder):
     named = [(str(path), load(path, "results")) for path in result_paths]
     if not named:
         raise QaError("no results files given")
-    findings, differences, skipped, notes = judge(conventions, named, netlist)
+    findings, differences, skipped, notes, gaps = judge(conventions, named, netlist)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    write_rows(gaps, gaps_beside(folder / "findings.csv"), GAP_COLUMNS, GAP_NUMBERS)
     write_csv(findings, folder / "findings.csv")
     histograms = write_histograms(findings, folder, conventions["corner"], netlist)
     cells = [results["cell"] for _, results in named]
-    text = markdown(conventions["corner"], netlist, findings, differences, skipped, notes, histograms, cells)
+    text = markdown(conventions["corner"], netlist, findings, differences, skipped, notes, histograms, cells, gaps)
     (folder / "findings.md").write_text(text)
     return findings
 
 
 def write_ranked(paths, output, csv_output, summary_output, command):
-    findings = []
+    findings, gaps = [], []
     for path in paths:
         findings += read_csv(path)
+        gaps += read_gaps(gaps_beside(path))
     findings = rank(findings)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     write_csv(findings, csv_output)
@@ -806,8 +1078,10 @@ def write_ranked(paths, output, csv_output, summary_output, command):
         lines += summary_lines(chosen) + [""]
         lines.append(f"{agreeing} compared entries agree within the tolerance.")
         lines += [""] + (findings_table(raised, with_corner=True) if raised else ["No finding."])
+        lines += ["", "Criterion gaps, points of each table:", ""]
+        lines += gap_section([gap for gap in gaps if gap["netlist"] == netlist], with_corner=True)
     Path(output).write_text("\n".join(lines) + "\n")
-    Path(summary_output).write_text(summary(findings, command, output))
+    Path(summary_output).write_text(summary(findings, command, output, gaps))
     return findings
 
 
@@ -819,7 +1093,8 @@ def main(argv=None):
     one.add_argument("--netlist", required=True)
     one.add_argument("--output", required=True, help="folder for findings.csv, findings.md and the histograms")
     one.add_argument("results", nargs="+")
-    ranked = commands.add_parser("rank", help="the findings of every built corner, ranked")
+    ranked = commands.add_parser("rank", help="the findings of every built corner, ranked, with the criterion gaps "
+                                 "read from criterion_gaps.csv beside each findings file")
     ranked.add_argument("--output", required=True)
     ranked.add_argument("--csv", required=True)
     ranked.add_argument("--summary", required=True)

@@ -74,7 +74,7 @@ def replace_arc(results, new):
 
 
 def judged(record, results, netlist="extracted"):
-    findings, _, _, _ = qa.judge(record, [("results_dfrtp_1.json", results)], netlist)
+    findings, _, _, _, _ = qa.judge(record, [("results_dfrtp_1.json", results)], netlist)
     return findings
 
 
@@ -237,7 +237,7 @@ def test_error_against_hand_calculation(empty_kit_root):
 def test_point_without_measured_value_is_listed_not_judged(empty_kit_root):
     results = measured()
     set_value(results, "removal_rising", "rise_constraint", 2, 2, None)
-    findings, _, skipped, _ = qa.judge(shipped("base"), [("results_dfrtp_1.json", results)], "extracted")
+    findings, _, skipped, _, _ = qa.judge(shipped("base"), [("results_dfrtp_1.json", results)], "extracted")
     assert not matching(findings, timing_type="removal_rising", index_1=2, index_2=2)
     assert [(cell, reason) for cell, _, _, reason in skipped] == [(CELL, "no measured value, status measured")]
 
@@ -406,41 +406,258 @@ def test_ramp_floor_needs_an_optimistic_entry(empty_kit_root):
 
 # unstable
 
-@pytest.mark.parametrize(
-    "passfail_ps, fires",
-    [(152.3 - 100.01, True), (152.3 - 99.99, False), (152.3 + 100.01, True), (152.3 + 99.99, False)],
-)
-def test_push_out_against_pass_fail(empty_kit_root, passfail_ps, fires):
-    results = measured()
-    arc_of(results, "recovery_rising", "rise_constraint")["points"][4]["passfail_value"] = passfail_ps * PS
-    found = matching(judged(shipped("base"), results), rule="unstable")
-    assert len(found) == (1 if fires else 0)
-    if fires:
-        assert (found[0]["index_1"], found[0]["index_2"], found[0]["action"]) == (1, 1, AVOID)
-        assert "push-out and pass-fail differ by 100.0 ps" in found[0]["detail"]
+# passes up to 340 ps, fails from 350 ps and passes again from 370 ps
+TWO_CHANGES = [[3.4e-10, 3.5e-10, False], [3.6e-10, 3.7e-10, True]]
 
 
-def test_non_monotonic_state_is_unstable(empty_kit_root):
+def not_monotonic(arc, position, changes=TWO_CHANGES, search="passfail", state=1):
+    """One state of a point whose window is not monotonic, written as characterise writes it."""
+    point = arc["points"][position]
+    window = {"status": "non_monotonic", "value": None, "bracket": None, "simulations": 11, "changes": changes}
+    found = {"status": "found", "value": point["passfail_value"], "bracket": None, "simulations": 7}
+    point["states"][state].update(
+        status="non_monotonic", value=None, criterion=search,
+        passfail=window if search == "passfail" else found, pushout=window if search == "pushout" else None,
+    )
+    point.update(status="non_monotonic", value=None, passfail_value=None)
+    row, column = (0, position) if arc["index_2_seconds"] is None else divmod(position, len(arc["index_2_seconds"]))
+    arc["values_seconds"][row][column] = None
+
+
+def removal(results):
+    return arc_of(results, "removal_rising", "rise_constraint")
+
+
+def test_two_verdict_changes_are_unstable(empty_kit_root):
     results = measured()
-    point = arc_of(results, "removal_rising", "rise_constraint")["points"][2]
-    point["states"][1]["status"] = "non_monotonic"
+    not_monotonic(removal(results), 2)
     entry = only(judged(shipped("base"), results), rule="unstable")
-    assert (entry["timing_type"], entry["index_1"], entry["index_2"], entry["action"]) == ("removal_rising", 0, 2, AVOID)
-    assert "state D=1 is not monotonic" in entry["detail"]
+    assert (entry["timing_type"], entry["index_1"], entry["index_2"]) == ("removal_rising", 0, 2)
+    assert (entry["action"], entry["criterion"], entry["measured_ps"]) == (AVOID, "passfail", None)
+    assert entry["detail"] == ("the pass-fail verdict of state D=1 changes 2 times, "
+                               "to fail between 340.0 ps and 350.0 ps, to pass between 360.0 ps and 370.0 ps")
 
 
-def test_non_monotonic_point_is_unstable(empty_kit_root):
+def test_two_verdict_changes_of_a_pulse_point(empty_kit_root):
     results = measured()
-    point = arc_of(results, "min_pulse_width", "fall_constraint", pin="CLK")["points"][1]
-    point.update(status="non_monotonic", value=None, passfail_value=None, states=[])
+    not_monotonic(arc_of(results, "min_pulse_width", "fall_constraint", pin="CLK"), 1, state=0)
     entry = only(judged(shipped("base"), results), rule="unstable")
     assert (entry["pin"], entry["index_1"], entry["index_2"], entry["action"]) == ("CLK", 1, None, AVOID)
+    assert "state D=0 RESET_B=1 changes 2 times, to fail between 340.0 ps" in entry["detail"]
+
+
+def test_one_verdict_change_is_not_unstable(empty_kit_root):
+    results = measured()
+    not_monotonic(removal(results), 2, TWO_CHANGES[:1])
+    assert not matching(judged(shipped("base"), results), rule="unstable")
+
+
+def test_push_out_window_alone_is_not_unstable(empty_kit_root):
+    results = measured()
+    not_monotonic(removal(results), 2, search="pushout")
+    assert not matching(judged(shipped("base"), results), rule="unstable")
+
+
+def marked_state_without_window(results):
+    removal(results)["points"][2]["states"][1]["status"] = "non_monotonic"
+
+
+def window_with_changes(changes):
+    def change(results):
+        not_monotonic(removal(results), 2, changes)
+    return change
+
+
+def marked_point_without_state(results):
+    point = arc_of(results, "min_pulse_width", "fall_constraint", pin="CLK")["points"][1]
+    point.update(status="non_monotonic", value=None, passfail_value=None)
+
+
+GARBLED_WINDOWS = [
+    (marked_state_without_window, "state D=1 is marked not monotonic, but neither of its searches is"),
+    (window_with_changes(None), "state D=1 has a pass-fail window that is not monotonic but no verdict changes"),
+    (window_with_changes([]), "state D=1 has a pass-fail window that is not monotonic but no verdict changes"),
+    (window_with_changes([[3.4e-10, 3.5e-10]]), "state D=1 has a pass-fail window that is not monotonic but no verdict changes"),
+    (marked_point_without_state, "a point of CLK min_pulse_width is marked not monotonic, but none of its states is"),
+]
+
+
+@pytest.mark.parametrize("change, words", GARBLED_WINDOWS)
+def test_garbled_window_fails_naming_the_file(empty_kit_root, change, words):
+    results = measured()
+    change(results)
+    with pytest.raises(QaError, match=re.escape(f"results_dfrtp_1.json: {words}")):
+        judged(shipped("base"), results)
+
+
+# changes that no search writes
+@pytest.mark.parametrize(
+    "changes",
+    [
+        pytest.param([[3.4e-10, 3.5e-10, True]], id="one change to pass"),
+        pytest.param([[3.4e-10, 3.5e-10, False], [3.6e-10, 3.7e-10, False]], id="verdicts that do not alternate"),
+        pytest.param([[3.6e-10, 3.7e-10, True], [3.4e-10, 3.5e-10, False]], id="changes out of order"),
+        pytest.param([[3.5e-10, 3.4e-10, True], [3.6e-10, 3.7e-10, False]], id="a change with its ends reversed"),
+        pytest.param([[3.4e-10, "far", True], [3.6e-10, 3.7e-10, False]], id="a swept time that is no number"),
+    ],
+)
+def test_changes_that_no_search_writes_fail(empty_kit_root, changes):
+    results = measured()
+    not_monotonic(removal(results), 2, changes)
+    with pytest.raises(QaError, match="results_dfrtp_1.json"):
+        judged(shipped("base"), results)
 
 
 def test_unstable_ranks_first(empty_kit_root):
     results = measured()
-    arc_of(results, "removal_rising", "rise_constraint")["points"][2]["states"][0]["status"] = "non_monotonic"
+    not_monotonic(removal(results), 2)
     assert judged(shipped("base"), results)[0]["rule"] == "unstable"
+
+
+# criterion gaps
+
+def recovery(results):
+    return arc_of(results, "recovery_rising", "rise_constraint")
+
+
+def widen(arc, position, gap_ps):
+    point = arc["points"][position]
+    point["passfail_value"] = point["value"] - gap_ps * PS
+
+
+@pytest.mark.parametrize("gap_ps, listed", [(100.0, False), (101.0, True), (-100.0, False), (-101.0, True)])
+def test_criterion_gap_past_100_ps(empty_kit_root, gap_ps, listed):
+    results = measured()
+    widen(recovery(results), 4, gap_ps)
+    findings, _, _, _, gaps = qa.judge(shipped("base"), [("results_dfrtp_1.json", results)], "extracted")
+    assert findings == judged(shipped("base"), measured())
+    assert len(gaps) == (1 if listed else 0)
+    if listed:
+        [gap] = gaps
+        assert (gap["timing_type"], gap["related_slew_ps"], gap["constrained_slew_ps"], gap["written"]) == (
+            "recovery_rising", pytest.approx(500.0), pytest.approx(500.0), "pushout")
+        assert (gap["pushout_ps"], gap["passfail_ps"], gap["gap_ps"]) == (
+            pytest.approx(152.3), pytest.approx(152.3 - gap_ps), pytest.approx(gap_ps))
+
+
+def test_no_gap_where_pass_fail_is_written(empty_kit_root):
+    results = measured()
+    widen(removal(results), 4, 150.0)
+    assert qa.criterion_gaps(results) == []
+
+
+def test_criterion_gaps_in_the_files(tmp_path, record_file):
+    results = measured()
+    widen(recovery(results), 4, 101.0)
+    widen(recovery(results), 5, -120.0)
+    widen(arc_of(results, "min_pulse_width", "rise_constraint", pin="CLK"), 0, 150.0)
+    path = tmp_path / "results_dfrtp_1.json"
+    path.write_text(json.dumps(results))
+    # one corner
+    output = tmp_path / CORNER
+    assert findings_command(record_file, output, path) == 0
+    gaps = qa.read_gaps(output / "criterion_gaps.csv")
+    assert [(gap["pin"], gap["timing_type"], gap["gap_ps"]) for gap in gaps] == [
+        ("RESET_B", "recovery_rising", 101.0), ("RESET_B", "recovery_rising", -120.0), ("CLK", "min_pulse_width", 150.0)]
+    assert {entry["rule"] for entry in qa.read_csv(output / "findings.csv")} == {"value", "agrees"}
+    recovery_count = f"| {CELL} | RESET_B recovery_rising rise_constraint against CLK | 2 | -120.0 to 101.0 |"
+    text = (output / "findings.md").read_text()
+    summary = text[text.index("## Summary"):text.index("## Ranked findings")]
+    assert "3 points of 2 tables show a criterion gap:" in summary
+    assert recovery_count in summary
+    assert f"| {CELL} | CLK min_pulse_width rise_constraint against CLK | 1 | 150.0 to 150.0 |" in summary
+    section = text[text.index("## Criterion gaps"):text.index("## Differences from the shipped structure")]
+    # push-out 152.3 ps, pass-fail 152.3 - 101 = 51.3 ps
+    assert (f"| {CELL} | RESET_B recovery_rising rise_constraint against CLK | 500.0, 500.0 ps | 152.3 | 51.3 | 101.0 "
+            "| pushout |") in section
+    # ranked
+    assert rank_command(tmp_path, output / "findings.csv") == 0
+    assert qa.read_csv(tmp_path / "ranked.csv") == qa.rank(qa.read_csv(output / "findings.csv"))
+    for written in (tmp_path / "summary.md", tmp_path / "ranked" / "findings.md"):
+        assert f"| {CORNER} {recovery_count}" in written.read_text()
+
+
+# wrong arc by measured behaviour
+
+def reversed_arcs(results):
+    results["arcs"].reverse()
+    return results
+
+
+def test_exchanged_timing_types_are_wrong_arcs(empty_kit_root):
+    findings = judged(shipped("exchanged"), measured())
+    assert judged(shipped("exchanged"), reversed_arcs(measured())) == findings
+    wrong = matching(findings, rule="wrong arc")
+    assert [entry["timing_type"] for entry in wrong] == ["recovery_rising", "removal_rising"]
+    for entry in wrong:
+        assert (entry["pin"], entry["related_pin"], entry["table"]) == ("RESET_B", "CLK", "rise_constraint")
+        assert (entry["action"], entry["severity"]) == (RECHARACTERISE, "high")
+        assert "recovery_rising" in entry["detail"] and "removal_rising" in entry["detail"]
+    # removal's values lie 2.2, 2.3, 6.7, 10.8, 12.4 and 12.4 ps from the measured removal, within 5 %;
+    # recovery's values agree with the measured recovery at the 5 points where the base case agrees
+    assert "agrees with the measured removal_rising at 6 of 9 points" in wrong[0]["detail"]
+    assert "agrees with the measured recovery_rising at 5 of 9 points" in wrong[1]["detail"]
+    assert len(matching(findings, rule="value", timing_type="recovery_rising")) == 9
+    assert len(matching(findings, rule="value", timing_type="removal_rising")) == 9
+
+
+def test_tables_near_each_other_are_not_exchanged(empty_kit_root):
+    results = measured()
+    # each shipped table is its own measurement, and the two lie 1.5 ps apart, within the 2 ps floor
+    removal(results)["values_seconds"] = [[value + 1.5 * PS for value in row] for row in recovery(results)["values_seconds"]]
+    findings = judged(shipped("near_pair"), results)
+    assert not matching(findings, rule="wrong arc")
+    assert {entry["rule"] for entry in findings if entry["pin"] == "RESET_B" and entry["table"] == "rise_constraint"} == {
+        "agrees"}
+
+
+def test_one_table_exchanged_alone(empty_kit_root):
+    findings = judged(shipped("exchanged_alone"), measured())
+    entry = only(findings, rule="wrong arc")
+    assert entry["timing_type"] == "recovery_rising"
+    assert "so it carries the values of removal_rising" in entry["detail"]
+    assert len(matching(findings, rule="value", timing_type="recovery_rising")) == 9
+
+
+def around(errors_ps):
+    return [100.0 + error for error in errors_ps]
+
+
+SHIPPED = around([0.0] * 9)
+# 5 % of 300 ps is 15 ps, so no point agrees
+FAR = around([200.0] * 9)
+
+
+@pytest.mark.parametrize(
+    "own, other, expected",
+    [
+        # majority; with 4 of 9 the median 100 ps is still half of 200 ps
+        (FAR, around([0.0] * 5 + [100.0] * 4), (True, 0, 5, 200.0, 0.0)),
+        (FAR, around([0.0] * 4 + [100.0] * 5), (False, 0, 4, 200.0, 100.0)),
+        # own agreements; 4 ps lies within 5 % of 104 ps
+        (around([4.0] * 5 + [100.0] * 4), around([0.0] * 6 + [100.0] * 3), (True, 5, 6, 4.0, 0.0)),
+        (around([4.0] * 6 + [100.0] * 3), around([0.0] * 6 + [100.0] * 3), (False, 6, 6, 4.0, 0.0)),
+        # median ratio, the fifth of nine errors
+        (around([0, 0, 0, 0, 2, 50, 50, 50, 50]), around([0, 0, 0, 0, 1, 1, 50, 50, 50]), (True, 5, 6, 2.0, 1.0)),
+        (around([0, 0, 0, 0, 2, 50, 50, 50, 50]), around([0, 0, 0, 0, 1.001, 1.001, 50, 50, 50]), (False, 5, 6, 2.0, 1.001)),
+    ],
+)
+def test_exchange_verdict_at_its_limits(own, other, expected):
+    assert qa.exchange_verdict(SHIPPED, own, other) == pytest.approx(expected)
+
+
+def test_exchange_verdict_in_both_orders():
+    other = around([0.0] * 5 + [100.0] * 4)
+    assert qa.exchange_verdict(SHIPPED, FAR, other) == (True, 0, 5, 200.0, 0.0)
+    assert qa.exchange_verdict(SHIPPED, other, FAR) == (False, 5, 0, 0.0, 200.0)
+
+
+@pytest.mark.parametrize(
+    "shipped_ps, own, other", [(SHIPPED, FAR[:8], FAR), (SHIPPED, FAR, FAR[:8]), (SHIPPED[:8], FAR, FAR), ([], [], [])]
+)
+def test_exchange_verdict_needs_the_same_points(shipped_ps, own, other):
+    with pytest.raises(QaError, match="the same points"):
+        qa.exchange_verdict(shipped_ps, own, other)
 
 
 # extrapolated
@@ -450,8 +667,8 @@ def test_extrapolated_corner_marks_every_finding(empty_kit_root):
     assert record["extrapolated"] is True
     results = measured()
     results["corner"] = "tt_130C_1v80"
-    arc_of(results, "removal_rising", "rise_constraint")["points"][2]["states"][0]["status"] = "non_monotonic"
-    findings, _, _, notes = qa.judge(record, [("results_dfrtp_1.json", results)], "extracted")
+    not_monotonic(removal(results), 2)
+    findings, _, _, notes, _ = qa.judge(record, [("results_dfrtp_1.json", results)], "extracted")
     assert [(entry["rule"], entry["extrapolated"]) for entry in findings] == [("unstable", "yes")]
     assert notes and "has no shipped Liberty" in notes[0]
 
@@ -465,7 +682,7 @@ def test_extrapolated_corner_is_named_in_the_findings_file(tmp_path, empty_kit_r
     record = record_for(tmp_path, conventions("tt_130C_1v80", ["dfrtp_1"], liberty=liberty("base"), base=CORNER))
     results = measured()
     results["corner"] = "tt_130C_1v80"
-    arc_of(results, "removal_rising", "rise_constraint")["points"][2]["states"][0]["status"] = "non_monotonic"
+    not_monotonic(removal(results), 2)
     path = tmp_path / "results_dfrtp_1.json"
     path.write_text(json.dumps(results))
     assert findings_command(record, tmp_path / "qa", path) == 0
@@ -544,6 +761,7 @@ def other_corner(results):
         (without_points, "results are not complete"),
         (without_values, "values_seconds"),
         (other_corner, f"holds {SLOW} extracted, not {CORNER} extracted"),
+        *GARBLED_WINDOWS,
     ],
 )
 def test_findings_command_fails_on_results(tmp_path, record_file, capsys, change, words):
@@ -604,6 +822,35 @@ def test_rank_command_fails_on_missing_findings(tmp_path, capsys):
     assert f"missing findings file: {path}" in capsys.readouterr().err
 
 
+def good_gaps(path):
+    gap = dict(corner=CORNER, netlist="extracted", cell=CELL, pin="RESET_B", timing_type="recovery_rising", related_pin="CLK",
+               table="rise_constraint", related_slew_ps=500.0, constrained_slew_ps=500.0, pushout_ps=152.3, passfail_ps=51.3,
+               gap_ps=101.0, written="pushout")
+    qa.write_rows([gap], path, qa.GAP_COLUMNS, qa.GAP_NUMBERS)
+    return path.read_text().splitlines()
+
+
+@pytest.mark.parametrize(
+    "garble, words",
+    [
+        (None, "missing criterion gap file"),
+        (lambda lines: ["corner,cell"] + lines[1:], "the first line is not the criterion gap header"),
+        (lambda lines: lines[:1] + [lines[1].replace(",101.000,", ",wide,")], "gap_ps 'wide' is not a number"),
+    ],
+)
+def test_rank_command_fails_on_criterion_gaps(tmp_path, capsys, garble, words):
+    findings = tmp_path / "findings.csv"
+    good_csv(findings)
+    path = tmp_path / "criterion_gaps.csv"
+    if garble is not None:
+        path.write_text("\n".join(garble(good_gaps(path))) + "\n")
+    assert rank_command(tmp_path, findings) == 1
+    error = capsys.readouterr().err
+    assert str(path) in error
+    assert words in error
+    assert not (tmp_path / "ranked.csv").exists()
+
+
 def test_good_findings_file_reads_back(tmp_path):
     path = tmp_path / "findings.csv"
     good_csv(path)
@@ -615,8 +862,10 @@ def test_good_findings_file_reads_back(tmp_path):
 
 def ranked_list():
     return [
-        finding(corner=SLOW, rule="unstable", action=AVOID, severity="high", index_1=1, index_2=1),
+        finding(corner=SLOW, rule="unstable", action=AVOID, severity="high", criterion="passfail", index_1=1, index_2=1),
         finding(corner=CORNER, rule="wrong arc", action=RECHARACTERISE, severity="high", timing_type="recovery_falling"),
+        finding(corner=SLOW, rule="wrong arc", action=RECHARACTERISE, severity="high", timing_type="recovery_rising",
+                detail="the shipped recovery_rising table agrees with the measured removal_rising at 6 of 9 points"),
         finding(corner=SLOW, rule="missing arc", action=RECHARACTERISE, severity="high", timing_type="removal_rising"),
         finding(corner=CORNER, rule="value", action=RECHARACTERISE, severity="high", error_ps=55.3, index_1=1, index_2=2),
         finding(corner=SLOW, rule="ramp floor", action=RECHARACTERISE, pin="CLK", timing_type="min_pulse_width",
@@ -644,6 +893,13 @@ def test_rank_of_reversed_findings():
     assert qa.rank(list(reversed(expected))) == expected
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_wrong_arc_by_values_ranks_with_the_unsized_re_characterisations(order):
+    unstable, structural, exchanged, missing, largest = ranked_list()[:5]
+    given = [largest, missing, exchanged, structural, unstable][::order]
+    assert qa.rank(given) == [unstable, structural, exchanged, missing, largest]
+
+
 @pytest.mark.parametrize(
     "name, first, second",
     [
@@ -656,6 +912,7 @@ def test_rank_of_reversed_findings():
         ("index_1", 0, 1),
         ("index_2", 1, 2),
         ("rule", "value", "ramp floor"),
+        ("detail", "recovery_falling where the flop calls for recovery_rising", "the shipped recovery_falling table agrees"),
     ],
 )
 def test_rank_ties_broken_in_key_order(name, first, second):

@@ -74,6 +74,25 @@ def test_pass_to_fail_as_time_grows_is_non_monotonic():
     assert outcome.value is None
 
 
+def test_record_of_a_window_that_is_not_monotonic():
+    # the scan tries -10, -5, 0, 5 and 10 ps around 0, and the cell passes on [-7, 2) ps only
+    outcome = search.search(lambda swept: -7 * PS <= swept < 2 * PS, 0.0)
+    changes = outcome.record()["changes"]
+    assert [passed for _, _, passed in changes] == [True, False]
+    assert [(low / PS, high / PS) for low, high, _ in changes] == [(pytest.approx(-10.0), pytest.approx(-5.0)),
+                                                                   (pytest.approx(0.0), pytest.approx(5.0))]
+
+
+def test_record_of_a_single_change_to_fail():
+    changes = search.search(lambda swept: swept < 3 * PS, 0.0).record()["changes"]
+    assert [(low / PS, high / PS, passed) for low, high, passed in changes] == [
+        (pytest.approx(0.0), pytest.approx(5.0), False)]
+
+
+def test_found_point_records_no_changes():
+    assert "changes" not in search.search(boundary_at(1.1 * PS), 0.0).record()
+
+
 # no change
 
 
