@@ -9,8 +9,10 @@ SUBMIT ?=
 CORNER ?= tt_025C_1v80
 SECTION = $(firstword $(subst _, ,$(CORNER)))
 SAMPLE_CELLS = dfrtp_1 dfrtp_4 dfstp_2 dfbbn_1 dlrtp_1 sdfrtp_1
-CELLS_plain ?= dfrtp_1 dfstp_2
-CELLS_extracted ?= dfrtp_1 dfstp_2
+# the combinational cells onto which Yosys maps the counter; ABC needs the buffer in the library
+COUNTER_CELLS = buf_1 inv_1 nand2_1
+CELLS_plain ?= dfrtp_1 dfstp_2 $(COUNTER_CELLS)
+CELLS_extracted ?= dfrtp_1 dfstp_2 $(COUNTER_CELLS)
 # cells that do not fit the CI budget, characterised and signed off by make all, the longest first
 REVIEW_CELLS = sdfrtp_1 dfbbn_1 dfrtp_4 dlrtp_1
 CELLS_bare ?= dfrtp_1 dfstp_2
@@ -32,7 +34,7 @@ cell_libs = $(foreach cell,$(call full,$(filter-out $(LEFT_OUT_$(1)),$(CELLS_$(1
 merged = build/lib/$(CORNER)/$(1)/ebpulse__$(CORNER).lib
 
 METHOD = ebpulse/arcs.py ebpulse/search.py ebpulse/characterise.py ebpulse/decks.py ebpulse/runner.py ebpulse/tables.py ebpulse/structure.py \
-         decks/session.sp decks/constraint.sp decks/capacitance.sp decks/pulse.sp
+         decks/session.sp decks/constraint.sp decks/capacitance.sp decks/pulse.sp decks/delay.sp
 # the bare subcircuit is a study, measured on the shipped grid alone and written into no library
 SEARCH_bare = --grid-only
 ESTIMATE = build/estimate/hd.json
@@ -70,8 +72,12 @@ check-pending: | $(STAMP)
 	$(PYTHON) -m ebpulse.pending signoff/pending
 
 # conventions
-$(CONVENTIONS): $(KIT_LIBERTY) ebpulse/conventions.py | $(STAMP)
-	$(PYTHON) -m ebpulse.conventions $(CORNER) $(call full,$(SAMPLE_CELLS)) --output $@
+$(CONVENTIONS): $(KIT_LIBERTY) ebpulse/conventions.py build/lists/$(CORNER)/conventions.cells | $(STAMP)
+	$(PYTHON) -m ebpulse.conventions $(CORNER) $(call full,$(SAMPLE_CELLS) $(COUNTER_CELLS)) --output $@
+
+build/lists/$(CORNER)/conventions.cells: FORCE
+	@mkdir -p $(dir $@)
+	@echo $(SAMPLE_CELLS) $(COUNTER_CELLS) | cmp -s - $@ || echo $(SAMPLE_CELLS) $(COUNTER_CELLS) > $@
 
 $(DIGEST): | $(STAMP)
 	@mkdir -p $(dir $@)

@@ -179,5 +179,5 @@ Cases of the second reading
      - The SDF stands on the pending list.
    * - C6
      - The written library kept the wrong or missing arcs that QA reports.
-     - The characterisation stage measures every recovery, removal and non-sequential table that the function gives, on a shipped grid where the shipped cell lacks it or ships it wrongly, and the writer puts it in place of the wrong one, listing the replaced table. QA lists each difference from the shipped structure. Delay groups are not written yet, so their wrong arcs are reported and not corrected, and stand on the pending list.
-     - ``tests/test_structure.py`` (missing and wrong arcs planned, measured on the right grid and written) and ``tests/test_qa.py``.
+     - The characterisation stage measures every recovery, removal and non-sequential table that the function gives, on a shipped grid where the shipped cell lacks it or ships it wrongly, and the writer puts it in place of the wrong one, listing the replaced table. QA lists each difference from the shipped structure. A flop's delay group is measured only in the tables that the function gives, so a preset group that also ships fall tables, as dfbbn_1's from SET_B to Q does, is written with its rise tables alone and the fall tables are listed as wrong. The latch's delays are not built yet, so dlrtp_1's clear arc with rise tables stays uncorrected on the pending list.
+     - ``tests/test_structure.py`` (missing and wrong arcs planned, measured on the right grid and written), ``tests/test_delay.py`` (the delay tables that a wrong group keeps) and ``tests/test_qa.py``.

@@ -174,6 +174,29 @@ A latch's control pulses are taken with the latch closed. While it is open, a re
 
 A pulse narrower than the full ramp of its slew never reaches the rail, so each point first tries the full-ramp width. When every state works there, the value is the full-ramp width and the point is marked ramp-limited. Otherwise the searches run upward from it. A table whose every point is ramp-limited has no failure mode, is recorded as unconstrained and gets no arc. Where a table changes from a point that needs more than the ramp to a ramp-limited one, the slew at which the cell's width meets the ramp is found by bisection on the slew to 1 ps, and that slew and the slews 10 % either side of it join the index.
 
+Delay and slew
+--------------
+
+The delay and slew tables (cell_rise, cell_fall, rise_transition and fall_transition) of a flop's outputs are measured for every shipped timing group of type rising_edge, falling_edge, clear or preset, on the shipped grid of input transition and output load. A table that the function does not give, such as the fall tables that dfbbn_1's preset group from SET_B to Q ships beside its rise tables, is a wrong arc and is not measured. The combinational cells onto which Yosys maps the counter, buf_1, inv_1 and nand2_1, get the same tables for each combinational group. The latch's delays are not built yet.
+
+Each point is one transient for each state. For a flop, a capture on the active clock edge first stores the state opposite to the one that the timed edge gives, and the output, which drives the point's load from the start, is given 1 ns plus 20 ns for each picofarad of load to settle. The clock then returns to idle where the state holds it there, and the data pins move to the state's levels. The timed edge then follows with the point's slew while the output drives the point's load, and the other output keeps the 0.5 fF of the constraint searches. For a combinational cell the other inputs simply hold the state's levels. The delay runs from the input's crossing of the input threshold to the output's crossing of the output threshold, 50 % in the hd corners, and the transition is the time between the output's 20 and 80 % crossings divided by ``slew_derate_from_library``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - states measured
+   * - rising_edge or falling_edge of Q or Q_N
+     - every level of the data pins that moves the output the table's way (D = 1 for dfrtp_1's cell_rise, four states of D, SCD and SCE for sdfrtp_1)
+   * - clear or preset of Q or Q_N
+     - the clock low and high, and every level of the data pins, with the other control released
+   * - combinational arc
+     - every level of the other inputs under which the pin moves the output the table's way and its timing_sense allows
+
+The largest delay of the states is written in the delay table and the largest transition in the slew table, so a delay is that of the slowest state that the group's ``when`` allows. A point whose output does not reach the far rail within 10 % of VDD, or crosses none of its thresholds, fails, and its table is left out. The delay and the slew table of one output edge share their transients.
+
+Each transient runs with a 5 ps time step. A 30 ps transition of dfrtp_1 read with it lies within 0.3 ps of the value with a 1 ps step, where a 10 ps step puts it 1.2 ps off, against a bound of 2 ps. The output is sampled 1 ns plus 20 ns for each picofarad of load after the end of the timed ramp. The tables are refined and checked at unseen points as the constraint tables are, with the load as index_2. A delay table is written only together with the slew table of the same edge, since STA wants both, and one left without its partner is listed as ``unpaired`` in ``CELL.omitted.json``.
+
 Search
 ------
 
@@ -260,7 +283,7 @@ The error is the measured value minus the shipped one. A larger value is the str
      - avoid the cell at that corner and slew
      - high
 
-An entry within the tolerance is kept in ``findings.csv`` with the rule ``agrees`` and no action, so that the histograms can be counted again from that file. Each finding names the corner, netlist, cell, pin, timing_type, related pin, table, index point (its positions and both slews), the shipped and measured values, the criterion, the error in ps and %, the tolerance, the rule, the action with its margin, the severity and the extrapolated mark, which every finding of a corner outside -40 to 125 C carries.
+An entry within the tolerance is kept in ``findings.csv`` with the rule ``agrees`` and no action, so that the histograms can be counted again from that file. Each finding names the corner, netlist, cell, pin, timing_type, related pin, table, index point (its positions and both slews, or the input slew and the load of a delay or slew entry), the shipped and measured values, the criterion, the error in ps and %, the tolerance, the rule, the action with its margin, the severity and the extrapolated mark, which every finding of a corner outside -40 to 125 C carries.
 
 A row of a table turns when it falls back from its running maximum and climbs from its running minimum. The turn is the shortfall of the cheaper of the two envelopes, taken where it is largest, and the tolerance is taken on the measured value there. Both the shipped table and ebpulse's refined table are checked.
 
@@ -270,11 +293,11 @@ A shipped constraint table is taken for another arc by its values where, at the 
 
 Where push-out and pass-fail lie more than 100 ps apart at a point whose written value is the push-out one, ``findings.md`` lists the point in its section of criterion gaps, with both values and the criterion written, and ``criterion_gaps.csv`` beside ``findings.csv`` holds the same rows. A gap judges no shipped entry, so it is neither a finding nor ranked. It arises where a slow control ramp releases the cell's internal reset well before its 50 % crossing, so that pass-fail accepts a release long after the clock edge while the output is already pushed out, and the written push-out value stands. The summary of each corner and netlist, the ranked list and the findings summary give the number of gap points of each table.
 
-The function of the ff or latch group gives the recovery and removal of each clear or preset pin against the capturing edge, which is the closing edge of a latch, as a rise table where the control is released by a rising edge. A flop with two controls and both clear_preset_var1 and clear_preset_var2 also gets the non-sequential setup and hold of each control against the release of the other. The characterisation stage measures every table that the function gives. A table that the shipped cell lacks is measured on the grid of another recovery, removal or non-sequential table of the pin, or else of the cell. A shipped table of the same kind that differs in edge, related pin or sense is a wrong arc, and the function's table is measured on its grid and written in its place. Both pulse senses of the clock and of each control are measured as before, and a sense that the shipped cell lacks is written, and is a missing arc, only where the cell needs more than the full ramp at some slew. The edge, clear and preset arcs of the outputs, the setup and hold arcs of the data pins and the pulse-width groups are checked against the function too. Delay, setup and hold groups are not written yet, so their wrong arcs are reported and not corrected.
+The function of the ff or latch group gives the recovery and removal of each clear or preset pin against the capturing edge, which is the closing edge of a latch, as a rise table where the control is released by a rising edge. A flop with two controls and both clear_preset_var1 and clear_preset_var2 also gets the non-sequential setup and hold of each control against the release of the other. The characterisation stage measures every table that the function gives. A table that the shipped cell lacks is measured on the grid of another recovery, removal or non-sequential table of the pin, or else of the cell. A shipped table of the same kind that differs in edge, related pin or sense is a wrong arc, and the function's table is measured on its grid and written in its place. Both pulse senses of the clock and of each control are measured as before, and a sense that the shipped cell lacks is written, and is a missing arc, only where the cell needs more than the full ramp at some slew. The edge, clear and preset arcs of the outputs, the setup and hold arcs of the data pins and the pulse-width groups are checked against the function too. A delay group is written with the tables that the function gives and its other tables are listed as wrong, while setup and hold groups are not written yet, so their wrong arcs are reported and not corrected. The value rule judges delay and slew entries as it judges constraints, a positive error being a shipped delay that STA would take as faster than the cell, and the rules on turning tables, exchanged timing_types and criterion gaps apply to constraint tables alone.
 
 The findings are ranked by action (avoid the cell, re-characterise an optimistic entry or a structure, widen the margin, re-characterise a pessimistic entry), then by the size of the error in ps, largest first, then by cell, pin, timing_type, related pin, table, corner, netlist and index point. A finding without an error, such as a missing arc, a table that carries another arc's values or an unstable point, goes ahead of the sized ones of its action. For a table that turns, the margin to its envelope is the size.
 
-Each corner and netlist gets one error histogram per arc class (recovery, removal, pulse width and non-sequential), ``hist_CLASS.png`` made with Matplotlib, with its counts in ``hist_CLASS.csv``. The bins have a fixed width on multiples of it, the smallest of 1, 2, 5, 10, 20, 50, 100, 200 and 500 ps that keeps the class within 40 bins, and a bin holds the errors from its lower edge up to but not including its upper edge.
+Each corner and netlist gets one error histogram per arc class (recovery, removal, pulse width, non-sequential, delay and slew), ``hist_CLASS.png`` made with Matplotlib, with its counts in ``hist_CLASS.csv``. The bins have a fixed width on multiples of it, the smallest of 1, 2, 5, 10, 20, 50, 100, 200 and 500 ps that keeps the class within 40 bins, and a bin holds the errors from its lower edge up to but not including its upper edge.
 
 Measured accuracy
 -----------------
@@ -326,6 +349,8 @@ signoff's median is taken at the written index points, with the kit's table inte
 The kit's tables were made on layout-extracted cells. The bare subcircuit carries no diffusion areas and no wiring capacitance, so a bare flop switches its internal nodes much earlier than the kit's, and its recovery and removal entries lie far from the kit's. With the estimate, the plain library lies within its bound. In the CI sample, at the median of the entries that both tables hold, the extracted values lie 4.3 ps above the plain ones for recovery, 21.2 ps for removal and 0.0 ps for pulse width. Over the six cells they lie 2.4 ps above for recovery, 8.4 ps for removal, 0.0 ps for pulse width and 15.6 ps for the non-sequential entries (``reports/review/netlists_tt_025C_1v80.md``).
 
 signoff computes its own median, kit_median_error_tt_025C_1v80_constraints_pct, on the written tables. Its last runs gave 8.5 % for the extracted library and 9.6 % for the plain one of the CI sample (``signoff run signoff/extracted.toml`` and ``signoff/plain.toml``), and 9.5 % for the extracted library of the five review cells that it holds (``signoff run signoff/review.toml`` in ``make all``).
+
+The delay and slew tables of the CI sample, dfrtp_1, dfstp_2, buf_1, inv_1 and nand2_1, hold 686 delay and 686 slew entries on the shipped grid of each netlist (``make reports``). On the extracted netlists the delay entries lie 6.2 % from the kit's at the median and the slew entries 8.5 %, on the plain netlists 6.3 and 7.9 %. Falling outputs lie within about 4 to 7 % at the median of each table, while rising outputs are slower than the kit's, most of all inv_1's rise transition (29.7 %) and cell_rise (25.1 %), nand2_1's rise tables (18 to 21 %) and dfrtp_1's rise transition (21.6 %). signoff's median of the delays and slews, kit_median_error_tt_025C_1v80_extracted_pct, was 7.1 % for the extracted library and 7.0 % for the plain one against its 10 %, and its arcs check, which simulates every delay and slew table at one grid point and one point between them, passed on both.
 
 Findings
 ~~~~~~~~

@@ -840,3 +840,210 @@ def pulse_arcs(structure, pin, high, degrade_pct):
             arcs.append(PulseArc(pin, high, function, state, degrade_pct))
         return arcs
     raise ArcError(f"{pin} is neither the clock nor a control of the flop")
+
+
+# delay and slew of the outputs
+
+DELAY_TYPES = {"rising_edge": "clock", "falling_edge": "clock", "clear": "control", "preset": "control"}
+# the output settles in about a nanosecond plus its load's share, 20 ns a picofarad being ample for hd's weakest drives
+DELAY_SETTLE = 1.0 * NS
+DELAY_SETTLE_PER_FARAD = 20.0 * NS / 1e-12
+
+
+@dataclass(frozen=True)
+class DelayArc:
+    """One edge on the clock or a control, timed to one output.
+
+    A capture sets the state that the edge changes, the data pins then take the state's levels,
+    and the timed edge follows with the slew of the point. A control edge finds the clock at the
+    state's level: the capture leaves it there, so the clock never moves while the data does."""
+
+    pin: str
+    output: str
+    output_rising: bool
+    function: Flop
+    state: dict
+    kind: str = "delay"
+
+    @property
+    def role(self):
+        return "clock" if self.pin == self.function.clock else "control"
+
+    @property
+    def has_pushout(self):
+        return False
+
+    def _released(self):
+        return _released(self.function)
+
+    def new_state(self):
+        if self.role == "clock":
+            return evaluate(self.function.next_state, dict(self._data(), **self._released()))
+        return self.function.controls[self.pin][1]
+
+    def _data(self):
+        return {pin: level for pin, level in self.state.items() if pin != self.function.clock}
+
+    def _captures(self, wanted):
+        """Levels of the data pins under which a capture stores the wanted state."""
+        free = list(self._data())
+        for levels in itertools.product((False, True), repeat=len(free)):
+            values = dict(self._released(), **dict(zip(free, levels)))
+            if evaluate(self.function.next_state, values) == wanted:
+                return dict(zip(free, levels))
+        raise ArcError(f"no data state stores {int(wanted)} in the flop")
+
+    def outputs(self):
+        return [{"pin": self.output, "level": self.output_rising, "rising": self.output_rising}]
+
+    def plan(self, slew, load, waveforms):
+        clock = self.function.clock
+        active = self.function.clock_rising
+        old = self._captures(not self.new_state())
+        levels = dict(self._released(), **old)
+        levels[clock] = not active
+        edges = {pin: [] for pin in self.function.inputs}
+        time = 0.3 * NS
+        edges[clock].append(PulseArc._placed(time, active, PREPARE_SLEW, waveforms))
+        # the capture drives the point's load, so the output settles for as long as the timed edge's own does
+        time += PREPARE_STEP + load * DELAY_SETTLE_PER_FARAD
+        if self.role == "clock" or self.state[clock] != active:
+            edges[clock].append(PulseArc._placed(time, not active, PREPARE_SLEW, waveforms))
+            time += PREPARE_STEP
+        moved = [pin for pin, level in self._data().items() if level != old[pin]]
+        for pin in moved:
+            edges[pin].append(PulseArc._placed(time, self._data()[pin], PREPARE_SLEW, waveforms))
+        if moved:
+            time += PREPARE_STEP
+        if self.role == "clock":
+            rising = active
+        else:
+            rising = self.function.controls[self.pin][0]
+        return _timed(self, levels, edges, PulseArc._placed(time, rising, slew, waveforms), load, waveforms)
+
+    def passes(self, measures, vdd):
+        return judged(measures, vdd, [(self.output, self.output_rising)], whole=False)
+
+
+def _timed(arc, levels, edges, timed, load, waveforms):
+    """The trial of a delay arc whose timed edge follows the edges already placed."""
+    edges[arc.pin].append(timed)
+    sample = waveforms.end(timed) + DELAY_SETTLE + load * DELAY_SETTLE_PER_FARAD
+    return {
+        "levels": levels,
+        "edges": edges,
+        "sample": sample,
+        "stop": sample + 0.05 * NS,
+        "hold_from": waveforms.start(timed),
+        "outputs": arc.outputs(),
+        "cause_middle": timed.middle,
+    }
+
+
+def delay_arcs(structure, pin, output, timing_type, output_rising, when=None):
+    """Every state of the other inputs in which an edge of pin moves output the wanted way."""
+    function = sequential(structure)
+    if isinstance(function, Latch):
+        raise ArcError("delays of a latch are not built yet")
+    if timing_type not in DELAY_TYPES:
+        raise ArcError(f"{timing_type} is not a delay arc of a flop")
+    levels = dict(function.outputs(True))
+    if output not in levels:
+        raise ArcError(f"{output} does not follow the flop's state")
+    follows = levels[output]
+    data_pins = [name for name in function.inputs if name != function.clock and name not in function.controls]
+    released = _released(function)
+    states = []
+    if DELAY_TYPES[timing_type] == "clock":
+        if pin != function.clock:
+            raise ArcError(f"{timing_type} of {output} is related to {pin}, not to the clock {function.clock}")
+        if (timing_type == "rising_edge") != function.clock_rising:
+            raise ArcError(f"{timing_type} does not match the flop's clock edge")
+        for data in itertools.product((False, True), repeat=len(data_pins)):
+            state = dict(zip(data_pins, data))
+            stored = evaluate(function.next_state, dict(state, **released))
+            if (stored == follows) == output_rising:
+                states.append(state)
+    else:
+        if pin not in function.controls:
+            raise ArcError(f"{timing_type} of {output} is related to {pin}, which is no clear or preset pin")
+        _, asserted_state = function.controls[pin]
+        # clear and preset name the level that the output goes to, so RESET_B presets an inverted output
+        driven = asserted_state == follows
+        if (timing_type == "preset") != driven:
+            raise ArcError(f"{timing_type} of {output} is related to {pin}, which drives {output} to {int(driven)}")
+        if driven != output_rising:
+            raise ArcError(f"{pin} moves {output} the other way")
+        for clock_level in (False, True):
+            for data in itertools.product((False, True), repeat=len(data_pins)):
+                state = dict(zip(data_pins, data))
+                state[function.clock] = clock_level
+                states.append(state)
+    if when is not None:
+        states = [state for state in states if evaluate(when, dict(state, **released))]
+    if not states:
+        raise ArcError(f"no state moves {output} {'up' if output_rising else 'down'} on an edge of {pin}")
+    return [DelayArc(pin, output, output_rising, function, state) for state in states]
+
+
+# combinational cells
+
+@dataclass(frozen=True)
+class CombinationalArc:
+    """One edge on an input of a combinational cell with the other inputs held at the state's levels."""
+
+    pin: str
+    output: str
+    output_rising: bool
+    input_rising: bool
+    function: str
+    inputs: tuple
+    state: dict
+    kind: str = "delay"
+
+    has_pushout = DelayArc.has_pushout
+    outputs = DelayArc.outputs
+    passes = DelayArc.passes
+
+    def plan(self, slew, load, waveforms):
+        levels = dict(self.state)
+        levels[self.pin] = not self.input_rising
+        edges = {pin: [] for pin in self.inputs}
+        return _timed(self, levels, edges, PulseArc._placed(0.3 * NS, self.input_rising, slew, waveforms), load, waveforms)
+
+
+UNATE = {"positive_unate": (True,), "negative_unate": (False,), "non_unate": (True, False)}
+
+
+def combinational_arcs(structure, pin, output, timing_sense, output_rising, when=None):
+    """Every state of the other inputs, and each input edge that the sense allows, that moves the output
+    the wanted way."""
+    cell = structure.get("name", "the cell")
+    if structure.get("sequential"):
+        raise ArcError(f"{cell} has a sequential group, so its delays are not combinational")
+    pins = {item["name"]: item for item in structure["pins"]}
+    function = (pins.get(output) or {}).get("attributes", {}).get("function")
+    if function is None:
+        raise ArcError(f"{cell}: output {output} has no function")
+    inputs = tuple(name for name, item in pins.items() if item["attributes"].get("direction") == "input")
+    if pin not in inputs:
+        raise ArcError(f"{cell}: {pin} is not an input")
+    if timing_sense not in UNATE:
+        raise ArcError(f"{cell}: timing_sense {timing_sense!r} is not one of {', '.join(UNATE)}")
+    others = [name for name in inputs if name != pin]
+    arcs = []
+    for levels in itertools.product((False, True), repeat=len(others)):
+        state = dict(zip(others, levels))
+        if when is not None and not evaluate(when, dict(state, **{pin: True})):
+            continue
+        for input_rising in (True, False):
+            before = evaluate(function, dict(state, **{pin: not input_rising}))
+            after = evaluate(function, dict(state, **{pin: input_rising}))
+            if before == after or after != output_rising:
+                continue
+            if (input_rising == output_rising) not in UNATE[timing_sense]:
+                continue
+            arcs.append(CombinationalArc(pin, output, output_rising, input_rising, function, inputs, state))
+    if not arcs:
+        raise ArcError(f"{cell}: no state moves {output} {'up' if output_rising else 'down'} on an edge of {pin}")
+    return arcs

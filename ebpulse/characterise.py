@@ -1,5 +1,6 @@
 import argparse
 import hashlib
+import itertools
 import json
 import os
 import sys
@@ -25,7 +26,11 @@ NON_SEQUENTIAL_TYPES = tuple(arcs.NON_SEQUENTIAL)
 PULSE_TYPE = "min_pulse_width"
 PULSE_TABLES = {True: "rise_constraint", False: "fall_constraint"}
 LOAD_FARADS = 0.5e-15
-KINDS = ("capacitance", "constraint", "pulse")
+KINDS = ("capacitance", "constraint", "pulse", "delay")
+DELAY_TABLES = {"cell_rise": ("delay", True), "cell_fall": ("delay", False),
+                "rise_transition": ("transition", True), "fall_transition": ("transition", False)}
+# a time step of 5 ps reads a 30 ps transition within 0.3 ps of a 1 ps step, where 10 ps is 1.2 ps off
+DELAY_STEP = 5e-12
 METHOD_FILES = ("arcs.py", "search.py", "characterise.py", "decks.py", "runner.py", "tables.py", "structure.py")
 REFINEMENT_ROUNDS = 5
 BEND_CLOSURE = 1e-12
@@ -60,6 +65,8 @@ def plan(conventions, cell_name):
     if structure is None:
         raise CharacteriseError(f"{cell_name} is not in the conventions of {conventions['corner']}")
     named = dict(structure, name=cell_name)
+    if not structure.get("sequential"):
+        return delay_specs(conventions, named, None)
     function = arcs.sequential(named)
     matched, differences = cell_structure.compare_constraints(named)
     matched = {(item.pin, item.related_pin, item.timing_type, item.table) for item in matched}
@@ -107,6 +114,7 @@ def plan(conventions, cell_name):
             rule=difference.rule,
         )
         specs.append(spec)
+    specs += delay_specs(conventions, named, function)
     for pin in [function.clock] + sorted(function.controls):
         for high in (True, False):
             table_name = PULSE_TABLES[high]
@@ -147,6 +155,49 @@ def plan(conventions, cell_name):
     return specs
 
 
+def delay_specs(conventions, structure, function):
+    """The delay and slew tables of each shipped edge, clear and preset group of a flop's outputs, or
+    of each combinational group of a cell without a sequential group (function None).
+
+    A table that the function does not give is a wrong arc, which QA reports and no table replaces
+    yet, and a latch's delays are not built yet."""
+    if isinstance(function, arcs.Latch):
+        return []
+    kinds = arcs.DELAY_TYPES if function is not None else ("combinational",)
+    capacitance = conventions["library"]["capacitance_unit_farads"]
+    specs = []
+    for pin in structure["pins"]:
+        for group in pin["timing"]:
+            if group["timing_type"] not in kinds:
+                continue
+            if function is None:
+                fitting = sorted(group["tables"])
+            else:
+                fitting = cell_structure.fitting_tables(structure, pin["name"], group)
+            for table_name, table in sorted(group["tables"].items()):
+                if table_name not in DELAY_TABLES or table_name not in fitting:
+                    continue
+                if table["index_2"] is None:
+                    raise CharacteriseError(f"{pin['name']} {group['timing_type']} {table_name}: one-dimensional table")
+                specs.append({
+                    "kind": "delay",
+                    "pin": pin["name"],
+                    "related_pin": group["related_pin"],
+                    "timing_type": group["timing_type"],
+                    "when": group["when"],
+                    "timing_sense": group["timing_sense"],
+                    "table": table_name,
+                    "degrade_pct": None,
+                    "index_1": [seconds(value, conventions) for value in table["index_1"]],
+                    "index_2": [value * capacitance for value in table["index_2"]],
+                    "shipped": [[seconds(value, conventions) for value in row] for row in table["values"]],
+                    "origin": "shipped",
+                    "replaces": None,
+                    "rule": None,
+                })
+    return specs
+
+
 def constraint_spec(conventions, pin, related_pin, timing_type, table_name, group, table):
     if table["index_2"] is None:
         raise CharacteriseError(f"{pin} {timing_type}: one-dimensional table")
@@ -169,6 +220,11 @@ def constraint_spec(conventions, pin, related_pin, timing_type, table_name, grou
 
 def arcs_for(structure, spec):
     degrade = spec["degrade_pct"]
+    if spec["kind"] == "delay":
+        _, rising = DELAY_TABLES[spec["table"]]
+        if spec["timing_type"] == "combinational":
+            return arcs.combinational_arcs(structure, spec["related_pin"], spec["pin"], spec["timing_sense"], rising, spec["when"])
+        return arcs.delay_arcs(structure, spec["related_pin"], spec["pin"], spec["timing_type"], rising, spec["when"])
     if spec["kind"] == "control":
         arc_set = arcs.control_arcs(structure, spec["timing_type"], spec["pin"], degrade or 0.0)
     elif spec["kind"] == "non_seq":
@@ -204,6 +260,8 @@ class Characterisation:
         self.waveforms = waveforms
         self.vdd = vdd
         self.modules = {kind: trial_template(kind)[0] for kind in KINDS}
+        # the delay and the slew table of one output edge share their trials
+        self.delays = {}
 
     def placed(self, rising, slew, start):
         ramp = self.waveforms.ramp(arcs.Edge(0.0, rising, slew))
@@ -244,6 +302,66 @@ class Characterisation:
             f"kind=capacitance pin={pin} rise_farads={result['rise_farads']:.6e} fall_farads={result['fall_farads']:.6e}"
         )
         return result
+
+    # delay and slew
+
+    def delay_trial(self, arc, slew, load):
+        key = (type(arc).__name__, arc.pin, arc.output, arc.output_rising, getattr(arc, "input_rising", None),
+               tuple(sorted(arc.state.items())), slew, load)
+        if key in self.delays:
+            return self.delays[key]
+        setup = arc.plan(slew, load, self.waveforms)
+        module = self.modules["delay"]
+        thresholds = self.waveforms.thresholds
+        sense = "rise" if arc.output_rising else "fall"
+        trial = {
+            "sources": source_lines(setup["edges"], setup["levels"], self.waveforms, setup["stop"]),
+            "load_name": f"cload_{arc.output.lower()}",
+            "load": f"{load:.6e}",
+            "restore": f"{LOAD_FARADS:.6e}",
+            "step": f"{DELAY_STEP:.3e}",
+            "stop": f"{setup['stop']:.6e}",
+            "node": arc.output.lower(),
+            "sample": f"{setup['sample']:.6e}",
+            "from": f"{setup['hold_from']:.6e}",
+            "sense": sense,
+            "middle": f"{self.vdd * thresholds[f'output_threshold_pct_{sense}'] / 100.0:.6g}",
+            "lower": f"{self.vdd * thresholds[f'slew_lower_threshold_pct_{sense}'] / 100.0:.6g}",
+            "upper": f"{self.vdd * thresholds[f'slew_upper_threshold_pct_{sense}'] / 100.0:.6g}",
+        }
+        measures = self.session.trial(module, module.trial(trial))
+        result = {"status": "no_edge", "delay": None, "transition": None}
+        if arc.passes(measures, self.vdd) and None not in (measures["delay"], measures["lower"], measures["upper"]):
+            result = {
+                "status": search.FOUND,
+                "delay": measures["delay"] - setup["cause_middle"],
+                "transition": abs(measures["upper"] - measures["lower"]) / self.waveforms.derate,
+            }
+        self.delays[key] = result
+        return result
+
+    def delay_point(self, spec, arc_set, x, y):
+        """The slowest state of one point: the largest delay, or the largest transition."""
+        measure, _ = DELAY_TABLES[spec["table"]]
+        states = []
+        for arc in arc_set:
+            result = self.delay_trial(arc, x, y)
+            states.append(dict(result, state=arcs.state_label(arc.state), value=result[measure], criterion=measure))
+            self.session.point(
+                f"kind=delay table={spec['pin']}/{spec['related_pin']}/{spec['timing_type']}/{spec['table']} x={x:.6e}"
+                f" y={y:.6e} state={states[-1]['state'].replace(' ', ',')} status={result['status']} value={result[measure]!r}"
+            )
+        failed = [state for state in states if state["status"] != search.FOUND]
+        return {
+            "x": x,
+            "y": y,
+            "status": failed[0]["status"] if failed else search.FOUND,
+            "value": None if failed else max(state["value"] for state in states),
+            "passfail_value": None,
+            "criterion": measure,
+            "ramp_limited": False,
+            "states": states,
+        }
 
     # one transient
 
@@ -369,6 +487,8 @@ class Characterisation:
 
     def point(self, spec, arc_set, x, y, prediction, last_step, offset, guide=None):
         """The worst state of one point, or the first that failed."""
+        if spec["kind"] == "delay":
+            return self.delay_point(spec, arc_set, x, y)
         states = []
         for arc in arc_set:
             result = self.state(arc, x, None if spec["kind"] == "pulse" else y, prediction, last_step, offset, guide)
@@ -425,6 +545,11 @@ def row_predictions(spec, row, shift):
 def measure_grid(characterisation, spec, arc_set, known):
     """Round 0: every point of the shipped grid, a table row at a time."""
     index_1, index_2 = spec["index_1"], spec["index_2"]
+    if spec["kind"] == "delay":
+        for x in index_1:
+            for y in index_2:
+                known[(x, y)] = characterisation.delay_point(spec, arc_set, x, y)
+        return known
     shift = 0.0
     offset = 20 * search.PS
     for row, x in enumerate(index_1 if index_2 is not None else [None]):
@@ -569,8 +694,10 @@ def characterise(
     run = Run(conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version, margins)
     specs = plan(conventions, cell_name)
     arc_sets = [arcs_for(run.structure, spec) for spec in specs]
-    function = arcs.sequential(run.structure)
-    capacitance_levels = capacitance_states(function, run.cell.inputs)
+    if run.structure.get("sequential"):
+        capacitance_levels = capacitance_states(arcs.sequential(run.structure), run.cell.inputs)
+    else:
+        capacitance_levels = sensitising_states(run.structure, run.cell.inputs)
 
     # round 0: capacitance, the shipped grid and the bend of each pulse table
     def grid_work(characterisation):
@@ -737,12 +864,14 @@ def unseen_check(states, specs, cell_name, measure_unseen):
 def _prediction(state, spec, x, y):
     """A refinement or unseen point starts from the measured points interpolated around it: the
     written value and the pass-fail boundary each from its own table, with the step between the
-    neighbours as the last step that sets the window."""
+    neighbours as the last step that sets the window. A delay point is measured directly."""
+    if spec["kind"] == "delay":
+        return None
     return {name: _interpolated(state, x, y, name) for name in ("value", "passfail_value")}
 
 
 def _guide(start):
-    return {"value": start["value"], "passfail": start["passfail_value"]}
+    return None if start is None else {"value": start["value"], "passfail": start["passfail_value"]}
 
 
 def _interpolated(state, x, y, name):
@@ -803,6 +932,13 @@ def assemble(spec, state, refined):
         else:
             reason = "unseen-point search failed: " + ", ".join(item["status"] for item in state["unseen"]["failed_points"])
     criteria = {record.get("criterion") for record in records if record["status"] == search.FOUND}
+    if spec["kind"] == "delay":
+        axes = {"variable_1": "input_net_transition", "variable_2": "total_output_net_capacitance",
+                "index_1_seconds": index_1, "index_2_farads": index_2}
+    else:
+        axes = {"variable_1": "related_pin_transition",
+                "variable_2": None if index_2 is None else "constrained_pin_transition",
+                "index_1_seconds": index_1, "index_2_seconds": index_2}
     return {
         "pin": spec["pin"],
         "related_pin": spec["related_pin"],
@@ -816,10 +952,7 @@ def assemble(spec, state, refined):
         "degrade_pct": spec["degrade_pct"],
         "status": status,
         "reason": reason,
-        "variable_1": "related_pin_transition",
-        "variable_2": None if index_2 is None else "constrained_pin_transition",
-        "index_1_seconds": index_1,
-        "index_2_seconds": index_2,
+        **axes,
         "values_seconds": values,
         "criterion": criteria.pop() if len(criteria) == 1 else ("mixed" if criteria else None),
         "points": records,
@@ -853,6 +986,25 @@ def capacitance_states(function, inputs):
                     active_high, _ = function.controls[other]
                     levels[other] = not active_high
         states[pin] = levels
+    return states
+
+
+def sensitising_states(structure, inputs):
+    """Levels of the other inputs under which an input moves the output of a combinational cell, the
+    lowest such levels first, so that each pin is measured with the output switching."""
+    functions = [pin["attributes"]["function"] for pin in structure["pins"] if pin["attributes"].get("function")]
+    if len(functions) != 1:
+        raise CharacteriseError(f"{structure['name']}: {len(functions)} outputs with a function, not one")
+    states = {}
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        for levels in itertools.product((False, True), repeat=len(others)):
+            values = dict(zip(others, levels))
+            if arcs.evaluate(functions[0], dict(values, **{pin: False})) != arcs.evaluate(functions[0], dict(values, **{pin: True})):
+                states[pin] = dict(values, **{pin: False})
+                break
+        else:
+            raise CharacteriseError(f"{structure['name']}: no state lets {pin} move the output")
     return states
 
 

@@ -16,8 +16,15 @@ TEMPLATE_PREFIX = "ebpulse_"
 STATUSES = ("measured", "failed", "unconstrained", "excluded")
 # a shipped table, or one that the function calls for and the shipped cell lacks or ships wrongly
 ORIGINS = ("shipped", "implied")
-CRITERIA = ("pushout", "passfail")
+CONSTRAINT_CRITERIA = ("pushout", "passfail")
+CRITERIA = CONSTRAINT_CRITERIA + ("delay", "transition")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
+# the criterion of each delay table
+DELAY_TABLES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition"}
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+# STA wants an output edge's delay and slew together, so neither is written alone
+DELAY_PARTNERS = {"cell_rise": "rise_transition", "rise_transition": "cell_rise",
+                  "cell_fall": "fall_transition", "fall_transition": "cell_fall"}
 THRESHOLDS = (
     "input_threshold_pct_fall",
     "input_threshold_pct_rise",
@@ -36,10 +43,11 @@ TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
 CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
 INPUT_DIRECTIONS = ("input", "inout")
 
-# Only variables measured in time are listed, since the results carry their indices in seconds.
+# The results carry a delay table's index_2, the output load, in farads and every other index in seconds.
 TEMPLATE_STEMS = {
     ("related_pin_transition", "constrained_pin_transition"): "constraint",
     ("related_pin_transition", None): "constraint",
+    DELAY_VARIABLES: "delay",
 }
 
 INDENT = "    "
@@ -286,13 +294,35 @@ def increasing(points, where):
         raise LibertyError(f"{where}: index points {points!r} are not strictly increasing")
 
 
+def check_axes(arc, where):
+    """A delay table's second index is the load in farads, a constraint table's a slew in seconds."""
+    if arc["table"] in DELAY_TABLES:
+        if "index_2_seconds" in arc:
+            raise LibertyError(f"{where}: a delay table has index_2_seconds, but its index_2 is the load, index_2_farads")
+        variables = (need(arc, "variable_1", where), need(arc, "variable_2", where))
+        if variables != DELAY_VARIABLES:
+            raise LibertyError(f"{where}: variables {variables!r} are not those of a delay table, {DELAY_VARIABLES!r}")
+    elif "index_2_farads" in arc:
+        raise LibertyError(f"{where}: a constraint table has index_2_farads, but its index_2 is a slew, index_2_seconds")
+
+
 def measured_table(arc, conventions, where):
     criterion = need(arc, "criterion", where)
     if criterion not in CRITERIA:
         raise LibertyError(f"{where}: criterion {criterion!r} is not one of {', '.join(CRITERIA)}")
+    wanted = DELAY_TABLES.get(arc["table"])
+    if wanted is not None and criterion != wanted:
+        raise LibertyError(f"{where}: a {arc['table']} table is measured to the criterion {wanted}, not {criterion}")
+    if wanted is None and criterion not in CONSTRAINT_CRITERIA:
+        raise LibertyError(f"{where}: a {arc['table']} table is measured to {' or '.join(CONSTRAINT_CRITERIA)}, not {criterion}")
     variables = (need(arc, "variable_1", where), need(arc, "variable_2", where))
     if variables not in TEMPLATE_STEMS:
         raise LibertyError(f"{where}: variables {variables!r} have no table template in the writer")
+    stem = TEMPLATE_STEMS[variables]
+    if stem == "delay":
+        index_2_key, index_2_unit = "index_2_farads", to_library_capacitance
+    else:
+        index_2_key, index_2_unit = "index_2_seconds", to_library_time
     index_1 = finite_list(need(arc, "index_1_seconds", where), f"{where} index_1_seconds")
     increasing(index_1, where)
     rows = need(arc, "values_seconds", where)
@@ -303,12 +333,12 @@ def measured_table(arc, conventions, where):
             raise LibertyError(f"{where}: a one-dimensional table has index_2_seconds")
         index_2 = None
         shape = (1, len(index_1))
-        name = f"{TEMPLATE_PREFIX}{TEMPLATE_STEMS[variables]}_{len(index_1)}"
+        name = f"{TEMPLATE_PREFIX}{stem}_{len(index_1)}"
     else:
-        index_2 = finite_list(need(arc, "index_2_seconds", where), f"{where} index_2_seconds")
+        index_2 = finite_list(need(arc, index_2_key, where), f"{where} {index_2_key}")
         increasing(index_2, where)
         shape = (len(index_1), len(index_2))
-        name = f"{TEMPLATE_PREFIX}{TEMPLATE_STEMS[variables]}_{len(index_1)}x{len(index_2)}"
+        name = f"{TEMPLATE_PREFIX}{stem}_{len(index_1)}x{len(index_2)}"
     if len(rows) != shape[0] or any(not isinstance(row, list) or len(row) != shape[1] for row in rows):
         raise LibertyError(f"{where}: values_seconds is not {shape[0]} rows of {shape[1]} entries")
     rows = [[finite(value, f"{where} values_seconds") for value in row] for row in rows]
@@ -317,7 +347,7 @@ def measured_table(arc, conventions, where):
         "template": name,
         "template_lines": template_lines(name, [variable for variable in variables if variable], sizes),
         "index_1": [to_library_time(point, conventions) for point in index_1],
-        "index_2": None if index_2 is None else [to_library_time(point, conventions) for point in index_2],
+        "index_2": None if index_2 is None else [index_2_unit(point, conventions) for point in index_2],
         "rows": [[to_library_time(value, conventions) for value in row] for row in rows],
         "criterion": criterion,
     }
@@ -334,6 +364,7 @@ def read_arcs(results, conventions, pins, source):
             raise LibertyError(f"{where}: pin or related_pin is not a pin of the cell")
         if arc["table"] not in TABLES:
             raise LibertyError(f"{where}: table {arc['table']!r} is not one of {', '.join(TABLES)}")
+        check_axes(arc, where)
         when = need(arc, "when", where)
         status = need(arc, "status", where)
         if status not in STATUSES:
@@ -345,6 +376,9 @@ def read_arcs(results, conventions, pins, source):
         if origin not in ORIGINS:
             raise LibertyError(f"{where}: origin {origin!r} is not one of {', '.join(ORIGINS)}")
         if status == "measured":
+            # a group that the shipped cell lacks would be written without the timing_sense of its delays
+            if origin == "implied" and arc["table"] in DELAY_TABLES:
+                raise LibertyError(f"{where}: a delay table that no shipped group holds, and the results give no timing_sense for it")
             arcs[key] = {"status": status, "table": measured_table(arc, conventions, where), "where": where, "origin": origin}
             if origin == "implied":
                 arcs[key]["replaces"] = arc.get("replaces")
@@ -398,8 +432,11 @@ def timing_lines(group, tables, where):
         if group.get(key) is not None:
             lines.append(f"{indent}{INDENT}{key} : {quote(group[key], f'{where} {key}')};")
     criteria = {table["criterion"] for table in tables.values()}
+    constraint = criteria & set(CONSTRAINT_CRITERIA)
+    if constraint and constraint != criteria:
+        raise LibertyError(f"{where}: the group mixes constraint tables with delay or transition tables")
     pushout = criteria == {"pushout"}
-    if len(criteria) > 1:
+    if len(constraint) > 1:
         raise LibertyError(f"{where}: the group mixes pushout and passfail tables, so violation_delay_degrade_pct cannot be written")
     if pushout:
         percent = group.get("violation_delay_degrade_pct")
@@ -458,6 +495,7 @@ def cell_lines(conventions, results, area, cell, conventions_source, results_sou
                 for key, arc in arcs.items() if arc.get("replaces")}
     wrong = wrong_tables(shipped, cell)
     held = set()
+    dropped = set()
 
     def append_group(group, tables, group_place):
         group_lines, pushout = timing_lines(group, tables, group_place)
@@ -494,8 +532,22 @@ def cell_lines(conventions, results, area, cell, conventions_source, results_sou
                     raise LibertyError(f"{arc['where']}: the shipped timing group has no {kind} table")
                 tables[kind] = arc["table"]
                 carried.add(base + (kind,))
+            unpaired = {}
+            for kind, partner in DELAY_PARTNERS.items():
+                if kind in tables and partner in shipped_tables and partner not in tables:
+                    unpaired[kind] = partner
+            for kind in unpaired:
+                del tables[kind]
+                carried.discard(base + (kind,))
+                dropped.add(base + (kind,))
             for kind in shipped_tables:
                 arc = arcs.get(base + (kind,))
+                if kind in unpaired:
+                    label = Shipped(name, base[1], base[2], kind, base[3]).label()
+                    held.add(label)
+                    omitted.append({"pin": name, "related_pin": base[1], "timing_type": base[2], "when": base[3], "table": kind,
+                                    "status": "unpaired", "reason": f"measured, but written only with {unpaired[kind]}, which is not written"})
+                    continue
                 if kind in tables:
                     continue
                 entry = {"pin": name, "related_pin": base[1], "timing_type": base[2], "when": base[3], "table": kind}
@@ -529,7 +581,7 @@ def cell_lines(conventions, results, area, cell, conventions_source, results_sou
     lines.append(f"{INDENT}}}")
 
     for key, arc in arcs.items():
-        if arc["status"] == "measured" and key not in carried:
+        if arc["status"] == "measured" and key not in carried and key not in dropped:
             raise LibertyError(f"{arc['where']}: measured, but the shipped cell has no such timing group")
     for label, arc in replaced.items():
         if label not in held:

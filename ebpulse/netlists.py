@@ -4,6 +4,9 @@ import statistics
 import sys
 from pathlib import Path
 
+from ebpulse import report
+
+# classes of the constraint tables; a delay table is classed by its table
 CLASSES = {
     "recovery_rising": "recovery",
     "recovery_falling": "recovery",
@@ -31,29 +34,43 @@ def differences(plain, extracted):
     by_key = {(arc["pin"], arc["timing_type"], arc["table"]): arc for arc in extracted["arcs"]}
     for arc in plain["arcs"]:
         other = by_key.get((arc["pin"], arc["timing_type"], arc["table"]))
-        if other is None or arc["timing_type"] not in CLASSES:
+        if report.is_delay(arc):
+            name = report.DELAY_CLASSES[arc["table"]]
+        else:
+            name = CLASSES.get(arc["timing_type"])
+        if other is None or name is None:
             continue
         for point in _points(arc):
             value = _value_at(other, *point[:2])
             if point[2] is None or value is None:
                 continue
-            found.setdefault(CLASSES[arc["timing_type"]], []).append((value - point[2]) * 1e12)
+            found.setdefault(name, []).append((value - point[2]) * 1e12)
     return found
 
 
 def _points(arc):
-    if arc["index_2_seconds"] is None:
+    index_2 = _second_index(arc)
+    if index_2 is None:
         return [(x, None, arc["values_seconds"][0][i]) for i, x in enumerate(arc["index_1_seconds"])]
     return [
         (x, y, arc["values_seconds"][i][j])
         for i, x in enumerate(arc["index_1_seconds"])
-        for j, y in enumerate(arc["index_2_seconds"])
+        for j, y in enumerate(index_2)
     ]
 
 
+def _second_index(arc):
+    try:
+        return report.second_index(arc)
+    except report.ReportError as error:
+        raise NetlistsError(str(error)) from None
+
+
 def _value_at(arc, x, y):
+    # index_2 holds loads of a delay table, slews otherwise
+    tolerance = report.LOAD_TOLERANCE if report.is_delay(arc) else report.SLEW_TOLERANCE
     for other_x, other_y, value in _points(arc):
-        if abs(other_x - x) <= 1e-15 and (y is None or abs(other_y - y) <= 1e-15):
+        if abs(other_x - x) <= report.SLEW_TOLERANCE and (y is None or abs(other_y - y) <= tolerance):
             return value
     return None
 
@@ -67,7 +84,7 @@ def markdown(corner, classes, source):
         "| arc class | entries | median difference (ps) | worst difference (ps) |",
         "|---|---|---|---|",
     ]
-    for name in ("recovery", "removal", "pulse width", "non-sequential"):
+    for name in report.CLASSES:
         values = classes.get(name, [])
         if not values:
             lines.append(f"| {name} | 0 | | |")

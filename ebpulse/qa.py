@@ -25,8 +25,8 @@ ACTION_RANK = {AVOID: 0, RECHARACTERISE: 1, WIDEN: 2, PESSIMISTIC: 3, NONE: 4}
 RULES = ("value", "agrees", "missing arc", "wrong arc", "not monotonic", "header corner", "ramp floor", "unstable")
 SEVERITIES = ("high", "medium", "low", "none")
 
-# arc classes of the histograms, by the start of the timing_type
-CLASSES = (("recovery", "recovery_"), ("removal", "removal_"), ("pulse_width", "min_pulse_width"), ("non_sequential", "non_seq_"))
+# arc classes of the histograms, named as their files are
+CLASSES = tuple(name.replace(" ", "_").replace("-", "_") for name in report.CLASSES)
 BIN_WIDTHS_PS = (1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0, 200.0, 500.0)
 BIN_LIMIT = 40
 
@@ -42,6 +42,7 @@ COLUMNS = (
     "index_2",
     "related_slew_ps",
     "constrained_slew_ps",
+    "load_ff",
     "shipped_ps",
     "measured_ps",
     "criterion",
@@ -55,7 +56,8 @@ COLUMNS = (
     "extrapolated",
     "detail",
 )
-NUMBERS = ("related_slew_ps", "constrained_slew_ps", "shipped_ps", "measured_ps", "error_ps", "error_pct", "tolerance_ps", "margin_ps")
+NUMBERS = ("related_slew_ps", "constrained_slew_ps", "load_ff", "shipped_ps", "measured_ps", "error_ps", "error_pct", "tolerance_ps",
+           "margin_ps")
 POSITIONS = ("index_1", "index_2")
 
 
@@ -98,11 +100,12 @@ def value_verdict(error_ps, measured_ps):
     return "agrees", NONE, None, "none"
 
 
-def arc_class(timing_type):
-    for name, start in CLASSES:
-        if timing_type.startswith(start):
-            return name
-    raise QaError(f"timing_type {timing_type} belongs to no arc class")
+def arc_class(timing_type, table):
+    try:
+        name = report.arc_class(timing_type, table)
+    except report.ReportError as error:
+        raise QaError(str(error)) from None
+    return CLASSES[report.CLASSES.index(name)]
 
 
 # tables that turn along the constrained-pin slew
@@ -190,6 +193,9 @@ def structure_findings(conventions, results, source):
     """Missing and wrong arcs, and what the written cell carries for each."""
     cell = results["cell"]
     shape = dict(conventions["cells"][cell], name=cell)
+    # a combinational cell has no sequential function to hold its groups to
+    if not shape.get("sequential"):
+        return [], []
     try:
         _, differences = structure.compare_constraints(shape)
         others = structure.other_differences(shape)
@@ -226,7 +232,12 @@ def structure_findings(conventions, results, source):
         add(shipped or wanted, difference.rule, difference.reason, _written(arc, wanted), "" if shipped is None else shipped.label())
     for difference in others:
         shipped = difference.shipped
-        written = "not written" if shipped.timing_type == structure.PULSE_TYPE else "delay, setup and hold groups are not written yet"
+        if shipped.timing_type == structure.PULSE_TYPE:
+            written = "not written"
+        elif set(shipped.table.split(",")) <= set(report.DELAY_CLASSES):
+            written = "left out of the written cell; no table replaces a wrong delay group yet"
+        else:
+            written = "setup and hold groups are not written yet"
         add(shipped, "wrong arc", difference.reason, written, shipped.label())
     # senses of the pulse widths that the shipped cell lacks
     for arc in results["arcs"]:
@@ -260,6 +271,7 @@ def value_findings(conventions, results, source):
             index_2=row["index_2_position"],
             related_slew_ps=row["related_slew_ps"],
             constrained_slew_ps=row["constrained_slew_ps"],
+            load_ff=row["load_ff"],
             shipped_ps=row["kit_ps"],
             criterion=row["criterion"],
         )
@@ -300,6 +312,8 @@ def _point_text(row):
     text = f"{row['related_slew_ps']:.1f} ps"
     if row.get("constrained_slew_ps") is not None:
         text += f", {row['constrained_slew_ps']:.1f} ps"
+    if row.get("load_ff") is not None:
+        text += f", {row['load_ff']:.2f} fF"
     return text
 
 
@@ -315,7 +329,7 @@ def monotonic_findings(conventions, results):
     unit = conventions["library"]["time_unit_seconds"]
     findings = []
     for arc in results["arcs"]:
-        if arc.get("origin") != "shipped" or arc["index_2_seconds"] is None:
+        if report.is_delay(arc) or arc.get("origin") != "shipped" or arc["index_2_seconds"] is None:
             continue
         shipped = report.shipped_table(conventions, cell, arc["pin"], arc["related_pin"], arc["timing_type"], arc["table"])
         measured_rows = arc["values_seconds"]
@@ -425,6 +439,9 @@ def unstable_findings(results, source):
     cell = results["cell"]
     findings = []
     for arc in results["arcs"]:
+        # a delay point has no pass-fail verdict
+        if report.is_delay(arc):
+            continue
         index_1 = arc["index_1_seconds"]
         index_2 = arc["index_2_seconds"]
         for point in arc["points"]:
@@ -484,6 +501,8 @@ GAP_NUMBERS = ("related_slew_ps", "constrained_slew_ps", "pushout_ps", "passfail
 def criterion_gaps(results):
     gaps = []
     for arc in results["arcs"]:
+        if report.is_delay(arc):
+            continue
         for point in arc["points"]:
             value, passfail = point.get("value"), point.get("passfail_value")
             if value is None or passfail is None or point.get("criterion") != "pushout":
@@ -589,11 +608,11 @@ def exchange_findings(conventions, results, source):
         rows = report.compare(conventions, results)
     except (report.ReportError, KeyError, TypeError, IndexError) as error:
         raise QaError(f"{source}: {error}") from None
-    measured = [arc for arc in results["arcs"] if arc["status"] in ("measured", "excluded")]
+    measured = [arc for arc in results["arcs"] if arc["status"] in ("measured", "excluded") and not report.is_delay(arc)]
     findings = []
     shipped_arcs = {}
     for row in rows:
-        if row["timing_type"] == structure.PULSE_TYPE or row["own_ps"] is None:
+        if row["timing_type"] == structure.PULSE_TYPE or report.is_delay(row) or row["own_ps"] is None:
             continue
         shipped_arcs.setdefault((row["pin"], row["related_pin"], row["timing_type"], row["table"]), []).append(row)
     for (pin, related_pin, timing_type, table), points in shipped_arcs.items():
@@ -737,10 +756,12 @@ def histogram(errors):
 
 
 def class_errors(findings):
-    errors = {name: [] for name, _ in CLASSES}
+    errors = {name: [] for name in CLASSES}
     for finding in findings:
         if finding["rule"] in ("value", "agrees"):
-            errors[arc_class(finding["timing_type"])].append(finding["error_ps"])
+            # binned as judged and as findings.csv holds it, so that an error of -30 ps less float noise
+            # counts in the bin from -30 ps
+            errors[arc_class(finding["timing_type"], finding["table"])].append(femtoseconds(finding["error_ps"]))
     return errors
 
 
@@ -882,6 +903,8 @@ def findings_table(findings, with_corner=False):
             point += f" {_cell(finding['related_slew_ps'])}" + (
                 "" if finding["constrained_slew_ps"] is None else f", {_cell(finding['constrained_slew_ps'])}"
             ) + " ps"
+            if finding["load_ff"] is not None:
+                point += f", {_cell(finding['load_ff'], 2)} fF"
         action = finding["action"]
         if finding["margin_ps"] is not None:
             action += f" by {finding['margin_ps']:.0f} ps"

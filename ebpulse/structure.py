@@ -162,7 +162,8 @@ def other_differences(structure):
     """Shipped timing groups outside recovery, removal and non-sequential arcs that disagree with the
     function: an edge arc on the wrong edge, a clear arc with rise tables or a preset arc with fall
     tables, a setup or hold arc on the wrong edge, a pulse width of a pin that is neither clock nor
-    control. Delay, setup and hold groups are not written yet, so their differences are reported only."""
+    control. A delay group is written with the tables that fitting_tables keeps, and setup and hold groups
+    are not written yet, so their differences are reported only."""
     function = arcs.sequential(structure)
     outputs = dict(function.outputs(True))
     data_pins = _data_pins(function)
@@ -177,6 +178,20 @@ def other_differences(structure):
             if reason is not None:
                 found.append(Difference("wrong arc", item, None, reason))
     return found
+
+
+def fitting_tables(structure, pin, group):
+    """The delay tables of one shipped output group that the function gives: all of them, none where
+    the group is on the wrong edge or control, or those of the driven sense where a clear or preset
+    group also ships the other sense."""
+    function = arcs.sequential(structure)
+    outputs = dict(function.outputs(True))
+    data_pins = _data_pins(function)
+    return [
+        table
+        for table in sorted(group["tables"])
+        if _delay_reason(function, outputs, data_pins, pin, dict(group, tables={table: group["tables"][table]})) is None
+    ]
 
 
 def _data_pins(function):

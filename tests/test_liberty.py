@@ -20,6 +20,7 @@ from ebpulse.liberty import (
 )
 
 CASES = Path(__file__).parent / "cases" / "liberty"
+DELAY_ARCS = Path(__file__).parent / "cases" / "delay" / "liberty_arcs.json"
 CONVENTIONS = CASES / "conventions_tt_025C_1v80.json"
 LEF = CASES / "cells.lef"
 RESET_FLOP = "sky130_fd_sc_hd__dfrtp_1"
@@ -422,6 +423,177 @@ def test_command_line_writes_both_files(tmp_path):
         check=True, cwd=Path(__file__).parent.parent,
     )
     assert sorted(path.name for path in output.parent.iterdir()) == [f"{RESET_FLOP}.lib", f"{RESET_FLOP}.omitted.json"]
+
+
+# delay tables
+
+def with_delays():
+    results = load(RESULTS[RESET_FLOP])
+    results["arcs"] += load(DELAY_ARCS)
+    return results
+
+
+def delay_arc(results, timing_type="rising_edge", table="cell_rise"):
+    return arc_in(results, "Q", timing_type, table)
+
+
+def test_delay_table_in_library_units(tmp_path):
+    output = build(tmp_path, results=with_delays())
+    (table,) = timing_of(pin_of(cell_of(output), "Q"), "rising_edge").get_groups("cell_rise")
+    assert table.args == ["ebpulse_delay_2x2"]
+    # hand calculation: 1.234e-10 s / 1e-9 s per ns = 0.1234 ns; 2.5e-15 F / 1e-12 F per pF = 0.0025 pF
+    assert table.get_array("values").tolist()[0] == pytest.approx([0.1234, 0.15], abs=1e-10)
+    assert table.get_array("index_1").tolist()[0] == pytest.approx([0.01, 0.5], abs=1e-10)
+    assert table.get_array("index_2").tolist()[0] == pytest.approx([0.0005, 0.0025], abs=1e-10)
+    text = output.read_text()
+    assert '"0.1234000000, 0.1500000000"' in text
+    assert 'index_2("0.0005000000, 0.0025000000");' in text
+
+
+def test_delay_loads_in_femtofarads(tmp_path):
+    conventions = load(CONVENTIONS)
+    conventions["library"]["units"]["capacitive_load_unit"] = [1.0, "ff"]
+    conventions["library"]["capacitance_unit_farads"] = 1e-15
+    assert 'index_2("0.5000000000, 2.5000000000");' in build(tmp_path, conventions=conventions, results=with_delays()).read_text()
+
+
+def test_delay_templates_name_both_variables(tmp_path):
+    library = library_of(build(tmp_path, results=with_delays()))
+    templates = {group.args[0].value: group for group in library.get_groups("lu_table_template")}
+    for name in ("ebpulse_delay_2x2", "ebpulse_delay_3x2"):
+        assert templates[name]["variable_1"] == "input_net_transition"
+        assert templates[name]["variable_2"] == "total_output_net_capacitance"
+
+
+def test_delay_groups_keep_timing_sense_and_carry_no_degrade(tmp_path):
+    output = pin_of(cell_of(build(tmp_path, results=with_delays())), "Q")
+    edge, clear = timing_of(output, "rising_edge"), timing_of(output, "clear")
+    assert (edge["related_pin"], edge["timing_sense"]) == ("CLK", "non_unate")
+    assert (clear["related_pin"], clear["timing_sense"]) == ("RESET_B", "positive_unate")
+    for group in (edge, clear):
+        assert "violation_delay_degrade_pct" not in attribute_names(group)
+    assert [table.group_name for table in edge.groups] == ["cell_rise", "rise_transition"]
+
+
+def test_failed_delay_table_is_listed(tmp_path):
+    output = build(tmp_path, results=with_delays())
+    listing = load(output.with_name(f"{RESET_FLOP}.omitted.json"))
+    entries = {(entry["pin"], entry["timing_type"], entry["table"]): entry for entry in listing["omitted"]}
+    assert entries[("Q", "rising_edge", "cell_fall")]["status"] == "failed"
+    assert entries[("Q", "rising_edge", "cell_fall")]["reason"] == "no output edge at the 0.5 ns slew"
+    assert entries[("Q", "rising_edge", "fall_transition")]["reason"] == "not built yet"
+    assert ("Q", "clear", "cell_fall") not in entries
+
+
+def test_delay_is_written_only_with_its_slew(tmp_path):
+    results = with_delays()
+    delay_arc(results, table="rise_transition").update(status="excluded", reason="unseen-point check missed")
+    output = build(tmp_path, results=results)
+    assert not [group for group in pin_of(cell_of(output), "Q").get_groups("timing") if group["timing_type"] == "rising_edge"]
+    listing = load(output.with_name(f"{RESET_FLOP}.omitted.json"))
+    entries = {(entry["timing_type"], entry["table"]): entry for entry in listing["omitted"] if entry["pin"] == "Q"}
+    assert entries[("rising_edge", "cell_rise")]["status"] == "unpaired"
+    assert "rise_transition" in entries[("rising_edge", "cell_rise")]["reason"]
+    assert entries[("rising_edge", "rise_transition")]["status"] == "excluded"
+
+
+def without_delay_lines(text):
+    """The library text without the delay templates and without the timing groups of Q."""
+    kept, skipping, in_output = [], None, False
+    for line in text.splitlines():
+        if skipping is not None:
+            if line == skipping:
+                skipping = None
+            continue
+        if line.startswith(f'{" " * 4}lu_table_template ("ebpulse_delay_'):
+            skipping = " " * 4 + "}"
+            continue
+        if line.startswith(" " * 8 + "pin ("):
+            in_output = line == ' ' * 8 + 'pin ("Q") {'
+        if in_output and line == " " * 12 + "timing () {":
+            skipping = " " * 12 + "}"
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def test_constraint_output_is_unchanged_by_delay_tables(tmp_path):
+    plain = build(tmp_path).read_text()
+    folder = tmp_path / "delays"
+    folder.mkdir()
+    text = build(folder, results=with_delays()).read_text()
+    assert "ebpulse_delay_" in text
+    assert without_delay_lines(text) == plain
+
+
+def put(key, value):
+    def change(arc):
+        arc[key] = value
+    return change
+
+
+def drop(key):
+    def change(arc):
+        del arc[key]
+    return change
+
+
+def implied(arc):
+    arc.update(origin="implied", rule="missing arc")
+
+
+@pytest.mark.parametrize(
+    "change, words",
+    [
+        (put("index_2_seconds", [1e-11, 5e-10]), "a delay table has index_2_seconds"),
+        (drop("index_2_farads"), "has no 'index_2_farads'"),
+        (put("variable_1", "related_pin_transition"), "are not those of a delay table"),
+        (put("variable_2", None), "are not those of a delay table"),
+        (put("criterion", "pushout"), "is measured to the criterion delay, not pushout"),
+        (implied, "no timing_sense"),
+    ],
+)
+def test_garbled_delay_arc_is_refused(tmp_path, change, words):
+    results = with_delays()
+    change(delay_arc(results))
+    with pytest.raises(LibertyError, match="results.json: arc 'Q rising_edge cell_rise related to CLK'") as caught:
+        build(tmp_path, results=results)
+    assert words in str(caught.value)
+    assert_nothing_written(tmp_path / "lib")
+
+
+@pytest.mark.parametrize(
+    "change, words",
+    [
+        (put("index_2_farads", [5e-16, 2.5e-15, 1e-14]), "a constraint table has index_2_farads"),
+        (put("criterion", "delay"), "is measured to pushout or passfail, not delay"),
+    ],
+)
+def test_garbled_constraint_arc_is_refused(tmp_path, change, words):
+    results = with_delays()
+    change(arc_in(results, "RESET_B", "recovery_rising", "rise_constraint"))
+    with pytest.raises(LibertyError, match="results.json: arc 'RESET_B recovery_rising rise_constraint related to CLK'") as caught:
+        build(tmp_path, results=results)
+    assert words in str(caught.value)
+    assert_nothing_written(tmp_path / "lib")
+
+
+def test_failed_delay_arc_with_index_2_seconds_is_refused(tmp_path):
+    results = with_delays()
+    delay_arc(results, table="cell_fall")["index_2_seconds"] = None
+    failing(tmp_path, "arc 'Q rising_edge cell_fall related to CLK': a delay table has index_2_seconds", results=results)
+
+
+def test_opensta_reads_delay_tables(tmp_path):
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    merged = tmp_path / "merged.lib"
+    write_merged(merged, [build(tmp_path, results=with_delays()), build(tmp_path, SET_FLOP)])
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {merged}\nreport_lib_cell ebpulse__tt_025C_1v80/{RESET_FLOP}\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    lines = (run.stdout + run.stderr).splitlines()
+    assert run.returncode == 0
+    assert not [line for line in lines if "Warning" in line or "Error" in line]
 
 
 # conversion

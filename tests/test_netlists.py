@@ -74,3 +74,55 @@ def test_garbled_input_fails(tmp_path):
     plain.write_text("{not json")
     assert netlists.main(["--corner", "tt_025C_1v80", "--plain", str(plain), "--extracted", str(plain),
                           "--output", str(tmp_path / "out.md")]) == 1
+
+
+# delay and slew tables
+
+FF = 1e-15
+
+
+def output_arc(table, loads, values):
+    return {
+        "pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "table": table,
+        "variable_1": "input_net_transition", "variable_2": "total_output_net_capacitance",
+        "index_1_seconds": [1e-11, 5e-10], "index_2_farads": loads, "values_seconds": values,
+    }
+
+
+def with_outputs(netlist, delay, slew, loads=(0.5 * FF, 2.5 * FF)):
+    found = results(netlist, [[0, 0], [0, 0]], [0, 0])
+    found["arcs"] += [output_arc("cell_rise", list(loads), delay), output_arc("rise_transition", list(loads), slew)]
+    return found
+
+
+def test_delay_and_slew_differences_by_class():
+    plain = with_outputs("plain", [[3e-10, 3.2e-10], [3.4e-10, 3.6e-10]], [[3e-11, 5e-11], [3.1e-11, 5.1e-11]])
+    extracted = with_outputs("extracted", [[3.1e-10, 3.25e-10], [3.3e-10, 3.6e-10]], [[3.2e-11, 5e-11], [3e-11, None]])
+    found = netlists.differences(plain, extracted)
+    # extracted minus plain: +10, +5, -10 and 0 ps; +2, 0 and -1 ps, the slew without a value left out
+    assert found["delay"] == pytest.approx([10.0, 5.0, -10.0, 0.0])
+    assert found["slew"] == pytest.approx([2.0, 0.0, -1.0])
+    assert found["recovery"] == pytest.approx([0.0, 0.0, 0.0, 0.0])
+
+
+def test_loads_apart_by_a_fraction_of_a_femtofarad_are_other_points():
+    plain = with_outputs("plain", [[3e-10, 3.2e-10], [3.4e-10, 3.6e-10]], [[3e-11, 5e-11], [3.1e-11, 5.1e-11]])
+    extracted = with_outputs("extracted", [[3.1e-10, 3.25e-10], [3.3e-10, 3.6e-10]], [[3.2e-11, 5e-11], [3e-11, 5e-11]],
+                             loads=(0.7 * FF, 2.5 * FF))
+    found = netlists.differences(plain, extracted)
+    assert found["delay"] == pytest.approx([5.0, 0.0])
+
+
+def test_garbled_delay_table_fails():
+    plain = with_outputs("plain", [[3e-10, 3.2e-10], [3.4e-10, 3.6e-10]], [[3e-11, 5e-11], [3.1e-11, 5.1e-11]])
+    plain["arcs"][2]["index_2_seconds"] = [1e-11, 5e-10]
+    with pytest.raises(netlists.NetlistsError, match="Q rising_edge cell_rise has index_2_seconds"):
+        netlists.differences(plain, with_outputs("extracted", [[0, 0], [0, 0]], [[0, 0], [0, 0]]))
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["ascending", "descending"])
+def test_delay_and_slew_classes_in_the_report(order):
+    text = netlists.markdown("tt_025C_1v80", {"delay": [-10.0, 4.0, 30.0][::order], "slew": [2.0, -6.0][::order]}, "a test")
+    assert "| delay | 3 | +4.0 | +30.0 |" in text
+    assert "| slew | 2 | -2.0 | -6.0 |" in text
+    assert "| non-sequential | 0 | | |" in text

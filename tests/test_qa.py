@@ -799,7 +799,7 @@ def good_csv(path):
     "garble, words",
     [
         (lambda lines: ["corner,cell"] + lines[1:], "the first line is not the findings header"),
-        (lambda lines: lines[:1] + [lines[1].rsplit(",", 3)[0]], "line 2: 20 fields, not 23"),
+        (lambda lines: lines[:1] + [lines[1].rsplit(",", 3)[0]], "line 2: 21 fields, not 24"),
         (lambda lines: lines[:1] + [lines[1].replace(",3.200,", ",three,")], "error_ps 'three' is not a number"),
         (lambda lines: lines[:1] + [lines[1].replace(",0,1,", ",0,one,")], "index_2 'one' is not a number"),
         (lambda lines: lines[:1] + [lines[1].replace(",value,", ",guess,")], "rule 'guess'"),
@@ -962,6 +962,158 @@ def test_histogram_value_on_a_bin_edge():
 def test_histogram_widens_its_bins_past_40():
     bins = qa.histogram([0.0, 45.0])
     assert (bins[0], bins[-1], len(bins)) == ((0.0, 2.0, 1), (44.0, 46.0, 1), 23)
+
+
+# delay and slew entries
+
+DELAY_CASE = ROOT / "tests" / "cases" / "delay"
+DELAY_CLASSES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
+
+
+def delay_shipped():
+    return conventions(CORNER, ["dfrtp_1"], liberty=DELAY_CASE / f"sky130_fd_sc_hd__{CORNER}.lib")
+
+
+def delay_measured():
+    return json.loads((DELAY_CASE / "results_dfrtp_1.json").read_text())
+
+
+def output_arc(results, timing_type, table):
+    [arc] = [arc for arc in results["arcs"] if (arc["pin"], arc["timing_type"], arc["table"]) == ("Q", timing_type, table)]
+    return arc
+
+
+def test_delay_entry_against_hand_calculation(empty_kit_root):
+    entry = only(judged(delay_shipped(), delay_measured()), table="cell_rise", index_1=0, index_2=0)
+    # shipped 0.3000 ns = 300 ps; measured 3.234e-10 s = 323.4 ps; error +23.4 ps, optimistic
+    # tolerance 0.05 * 323.4 = 16.17 ps; 23.4 is past 20 ps, so re-characterise; 23.4 / 323.4 = 7.2356 %
+    assert (entry["shipped_ps"], entry["measured_ps"]) == (pytest.approx(300.0), pytest.approx(323.4))
+    assert entry["error_ps"] == pytest.approx(23.4)
+    assert entry["error_pct"] == pytest.approx(7.235622, abs=1e-5)
+    assert entry["tolerance_ps"] == pytest.approx(16.17)
+    assert (entry["related_slew_ps"], entry["constrained_slew_ps"], entry["load_ff"]) == (pytest.approx(10.0), None, pytest.approx(0.5))
+    assert (entry["rule"], entry["action"], entry["criterion"]) == ("value", RECHARACTERISE, "delay")
+
+
+@pytest.mark.parametrize(
+    "timing_type, table, index_1, index_2, error, action, margin",
+    [
+        # shipped 30 ps, measured 36 ps: past the 2 ps floor, so widen by 6 ps
+        ("rising_edge", "rise_transition", 0, 0, 6.0, WIDEN, 6.0),
+        # shipped 41 ps, measured 35 ps
+        ("rising_edge", "fall_transition", 1, 1, -6.0, PESSIMISTIC, None),
+        # shipped 450 ps, measured 420 ps, against 21 ps
+        ("rising_edge", "cell_fall", 1, 2, -30.0, PESSIMISTIC, None),
+        # shipped 350 ps, measured 362 ps, within 18.1 ps
+        ("rising_edge", "cell_fall", 0, 1, 12.0, NONE, None),
+        ("clear", "fall_transition", 1, 2, 0.0, NONE, None),
+    ],
+)
+def test_delay_and_slew_verdicts(empty_kit_root, timing_type, table, index_1, index_2, error, action, margin):
+    entry = only(judged(delay_shipped(), delay_measured()), timing_type=timing_type, table=table, index_1=index_1, index_2=index_2)
+    assert entry["error_ps"] == pytest.approx(error, abs=1e-9)
+    assert (entry["action"], entry["margin_ps"]) == (action, margin)
+
+
+def test_delay_case_has_only_value_rows(empty_kit_root):
+    findings, differences, skipped, _, gaps = qa.judge(delay_shipped(), [("results_dfrtp_1.json", delay_measured())], "extracted")
+    assert {entry["rule"] for entry in findings} == {"value", "agrees"}
+    assert len(findings) == 24 + 36
+    assert (differences, skipped, gaps) == ([], [], [])
+
+
+def test_delay_classes_by_table(empty_kit_root):
+    assert qa.arc_class("rising_edge", "cell_rise") == "delay"
+    assert qa.arc_class("clear", "fall_transition") == "slew"
+    assert qa.arc_class("non_seq_setup_rising", "rise_constraint") == "non_sequential"
+    with pytest.raises(QaError, match="setup_rising rise_constraint belongs to no arc class"):
+        qa.arc_class("setup_rising", "rise_constraint")
+
+
+def test_histogram_counts_of_delays_and_slews(tmp_path, empty_kit_root):
+    results = tmp_path / "results_dfrtp_1.json"
+    results.write_text(json.dumps(delay_measured()))
+    output = tmp_path / "qa"
+    assert findings_command(record_for(tmp_path, delay_shipped()), output, results) == 0
+    with open(output / "findings.csv", newline="") as handle:
+        rows = [row for row in csv.DictReader(handle) if row["rule"] in ("value", "agrees")]
+    for name in ("delay", "slew"):
+        errors = [float(row["error_ps"]) for row in rows if DELAY_CLASSES.get(row["table"]) == name]
+        with open(output / f"hist_{name}.csv", newline="") as handle:
+            bins = [(float(row["low_ps"]), float(row["high_ps"]), int(row["entries"])) for row in csv.DictReader(handle)]
+        assert [sum(1 for error in errors if low <= error < high) for low, high, _ in bins] == [count for _, _, count in bins]
+        assert sum(count for _, _, count in bins) == len(errors) == 18
+        assert (output / f"hist_{name}.png").read_bytes()[:8] == PNG
+    # slew errors: +6, -6 and 16 near zero; 2 ps bins from -6 to +8
+    with open(output / "hist_slew.csv", newline="") as handle:
+        slew_bins = [(float(row["low_ps"]), int(row["entries"])) for row in csv.DictReader(handle)]
+    assert slew_bins[0] == (-6.0, 1) and slew_bins[-1] == (6.0, 1)
+    text = (output / "findings.md").read_text()
+    assert "| delay | 18 | hist_delay.png |" in text and "| slew | 18 | hist_slew.png |" in text
+    assert "| pulse width | 6 | hist_pulse_width.png |" in text
+
+
+def test_delay_findings_read_back_with_their_load(tmp_path, empty_kit_root):
+    results = tmp_path / "results_dfrtp_1.json"
+    results.write_text(json.dumps(delay_measured()))
+    output = tmp_path / "qa"
+    assert findings_command(record_for(tmp_path, delay_shipped()), output, results) == 0
+    entry = only(qa.read_csv(output / "findings.csv"), table="rise_transition", index_1=0, index_2=0)
+    assert (entry["load_ff"], entry["constrained_slew_ps"], entry["margin_ps"]) == (0.5, None, 6.0)
+    assert only(qa.read_csv(output / "findings.csv"), table="rise_constraint", timing_type="recovery_rising",
+                index_1=1, index_2=1)["load_ff"] is None
+    assert "| (0, 0) 10.0 ps, 0.50 fF | 30.0 | 36.0 | transition |" in (output / "findings.md").read_text()
+
+
+def test_delay_tables_that_turn_are_not_judged_for_monotony(empty_kit_root):
+    record = delay_shipped()
+    [output] = [pin for pin in record["cells"][CELL]["pins"] if pin["name"] == "Q"]
+    [edge] = [group for group in output["timing"] if group["timing_type"] == "rising_edge"]
+    edge["tables"]["cell_rise"]["values"][0] = [0.3, 0.2, 0.39]
+    results = delay_measured()
+    output_arc(results, "rising_edge", "rise_transition")["values_seconds"][0] = [3.6e-11, 2e-11, 1.4e-10]
+    findings = judged(record, results)
+    assert not matching(findings, rule="not monotonic")
+    assert only(findings, table="cell_rise", index_1=0, index_2=1)["error_ps"] == pytest.approx(120.0)
+
+
+def test_delay_points_give_no_criterion_gap(empty_kit_root):
+    results = delay_measured()
+    for point in output_arc(results, "rising_edge", "cell_rise")["points"]:
+        point["passfail_value"] = point["value"] - 150 * PS
+    assert qa.criterion_gaps(results) == []
+
+
+def test_wrong_delay_group_is_left_out(empty_kit_root):
+    results = measured()
+    entry = only(judged(shipped("clear_rise"), results), rule="wrong arc")
+    assert "left out of the written cell; no table replaces a wrong delay group yet" in entry["detail"]
+
+
+def garbled_delay_arc(change):
+    def garble(results):
+        change(output_arc(results, "rising_edge", "cell_rise"))
+    return garble
+
+
+@pytest.mark.parametrize(
+    "change, words",
+    [
+        (garbled_delay_arc(lambda arc: arc.update(index_2_seconds=[1e-11, 5e-10, 1.5e-9])), "cell_rise has index_2_seconds"),
+        (garbled_delay_arc(lambda arc: arc.pop("index_2_farads")), "index_2_farads"),
+        (garbled_delay_arc(lambda arc: arc.update(values_seconds=[[3.234e-10, 3.2e-10]])), "results_dfrtp_1.json"),
+    ],
+)
+def test_findings_command_fails_on_garbled_delay_arcs(tmp_path, empty_kit_root, capsys, change, words):
+    path = tmp_path / "results_dfrtp_1.json"
+    results = delay_measured()
+    change(results)
+    path.write_text(json.dumps(results))
+    assert findings_command(record_for(tmp_path, delay_shipped()), tmp_path / "qa", path) == 1
+    error = capsys.readouterr().err
+    assert str(path) in error
+    assert words in error
+    assert not (tmp_path / "qa" / "findings.csv").exists()
 
 
 # ranked findings across corners

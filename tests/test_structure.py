@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from ebpulse import arcs, characterise
-from ebpulse.characterise import CharacteriseError, plan
+from ebpulse.characterise import CharacteriseError
 from ebpulse.conventions import conventions
 from ebpulse.liberty import LibertyError, render_cell
 from ebpulse.structure import (
@@ -381,6 +381,11 @@ def test_grid_ignores_setup_hold_and_pulse_tables(record):
 
 
 # constraint plan
+
+# the constraint tables of the plan; its delay tables have tests of their own
+def plan(record, cell):
+    return [spec for spec in characterise.plan(record, cell) if spec["kind"] != "delay"]
+
 
 def spec_of(specs, pin_name, timing_type, table_name="rise_constraint"):
     (found,) = [

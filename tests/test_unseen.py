@@ -3,7 +3,7 @@ import json
 import pytest
 
 from ebpulse import tables
-from ebpulse.unseen import UnseenError, judge, main
+from ebpulse.unseen import UnseenError, judge, main, table_label
 
 PS = 1e-12
 NS = 1e-9
@@ -163,6 +163,72 @@ def test_main_fails_when_one_written_table_misses(tmp_path, capsys):
     assert printed[1].startswith(f"FAIL  {CELL} RESET_B recovery_rising rise_constraint: written, worst +")
 
 
+# delay and slew tables
+
+FF = 1e-15
+LOADS = [0.5 * FF, 2.5 * FF, 10 * FF]
+# every corner differs
+DELAY_VALUES = [[300 * PS, 320 * PS, 390 * PS], [340 * PS, 362 * PS, 431 * PS], [420 * PS, 445 * PS, 517 * PS]]
+
+
+def delay_arc(misses=(0.0, 0.0, 0.0, 0.0), **changes):
+    draws = [(1.2 * NS, 6 * FF), (0.2 * NS, 1.1 * FF), (0.7 * NS, 3 * FF), (0.05 * NS, 0.6 * FF)]
+    points = [(x, y, direct_for(INDEX, LOADS, DELAY_VALUES, x, y, miss * PS)) for (x, y), miss in zip(draws, misses)]
+    arc = {
+        "pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "table": "cell_rise", "status": "measured",
+        "reason": None, "variable_1": "input_net_transition", "variable_2": "total_output_net_capacitance",
+        "index_1_seconds": INDEX, "index_2_farads": LOADS, "values_seconds": DELAY_VALUES,
+        "unseen": tables.check(INDEX, LOADS, DELAY_VALUES, points),
+    }
+    return dict(arc, **changes)
+
+
+def test_delay_table_checked_along_its_load():
+    (line,) = judge(results(delay_arc((1.0, -3.0, 25.0, 0.5))))
+    assert (line["table"], line["status"], line["passed"]) == (f"{CELL} Q rising_edge cell_rise", "written", False)
+    # at (0.7 ns, 3 fF) the miss of 25 ps is past 5 % of the direct value
+    assert (line["worst"]["x"], line["worst"]["y"]) == (0.7 * NS, 3 * FF)
+    assert line["worst"]["miss"] == pytest.approx(25 * PS)
+
+
+def test_delay_interpolation_in_the_last_intervals():
+    # hand calculation at 1.2 ns and 6 fF, in the last interval of both axes:
+    # index_1 fraction (1.2 - 0.5) / (1.5 - 0.5) = 0.7, index_2 fraction (6 - 2.5) / (10 - 2.5) = 7/15
+    # along index_2 at 0.5 ns: 362 + 7/15 * (431 - 362) = 394.2 ps; at 1.5 ns: 445 + 7/15 * (517 - 445) = 478.6 ps
+    # along index_1: 394.2 + 0.7 * (478.6 - 394.2) = 453.28 ps
+    assert tables.interpolate(INDEX, LOADS, DELAY_VALUES, 1.2 * NS, 6 * FF) == pytest.approx(453.28 * PS)
+    (line,) = judge(results(delay_arc()))
+    assert line["passed"] is True
+
+
+def test_main_names_the_load_of_a_delay_table(tmp_path, capsys):
+    path = write(tmp_path, "dfrtp_1.json", results(delay_arc((1.0, -3.0, 25.0, 0.5)), recovery_arc()))
+    report = tmp_path / "unseen.md"
+    assert main([path, "--output", str(report)]) == 1
+    printed = capsys.readouterr().out.splitlines()
+    # interpolated at (0.7 ns, 3 fF): 362 + 69 / 15 = 366.6 ps and 445 + 72 / 15 = 449.8 ps, then
+    # 366.6 + 0.2 * 83.2 = 383.24 ps; direct 383.24 - 25 = 358.24 ps, bound 0.05 * 358.24 = 17.91 ps
+    assert printed[0] == (f"FAIL  {CELL} Q rising_edge cell_rise: written, worst +25.00 ps against 17.91 ps "
+                          "at slew 700.0 ps, load 3.00 fF")
+    assert printed[1].startswith(f"pass  {CELL} RESET_B recovery_rising rise_constraint: written, worst +1.00 ps against 2.00 ps at slews")
+    text = report.read_text()
+    assert f"| {CELL} Q rising_edge cell_rise | written | +25.00 | 17.91 | slew 700.0 ps, load 3.00 fF |" in text
+
+
+@pytest.mark.parametrize(
+    "changes, words",
+    [
+        ({"index_2_seconds": LOADS}, "has index_2_seconds"),
+        ({"variable_2": "constrained_pin_transition"}, "not those of a delay table"),
+    ],
+)
+def test_main_fails_on_a_garbled_delay_table(tmp_path, capsys, changes, words):
+    path = write(tmp_path, "dfrtp_1.json", results(delay_arc(**changes)))
+    assert main([path]) == 1
+    error = capsys.readouterr().err
+    assert path in error and words in error
+
+
 def test_main_fails_on_a_missing_results_file(tmp_path, capsys):
     assert main([str(tmp_path / "nokit" / "dfrtp_1.json")]) == 1
     assert "dfrtp_1.json" in capsys.readouterr().err
@@ -195,3 +261,11 @@ def test_main_fails_on_an_empty_set_of_tables(tmp_path, capsys):
     path = write(tmp_path, "dfrtp_1.json", results())
     assert main([path]) == 1
     assert "no table to check" in capsys.readouterr().err
+
+
+def test_label_of_a_gate_names_its_input():
+    results = {"cell": "sky130_fd_sc_hd__nand2_1"}
+    arc = {"pin": "Y", "related_pin": "B", "timing_type": "combinational", "table": "cell_rise"}
+    assert table_label(results, arc) == "sky130_fd_sc_hd__nand2_1 Y combinational cell_rise against B"
+    flop = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "table": "cell_rise"}
+    assert table_label({"cell": "sky130_fd_sc_hd__dfrtp_1"}, flop) == "sky130_fd_sc_hd__dfrtp_1 Q rising_edge cell_rise"

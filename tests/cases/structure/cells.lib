@@ -25,6 +25,12 @@ library ("ebpulse_structure_tt_025C_1v80") {
         index_1("1, 2");
         index_2("1, 2, 3");
     }
+    lu_table_template ("delay_2_2") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("0.01, 1.5");
+        index_2("0.0005, 0.17");
+    }
     lu_table_template ("ramp_2_3") {
         variable_1 : "input_net_transition";
         variable_2 : "normalized_voltage";
@@ -141,28 +147,46 @@ library ("ebpulse_structure_tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
-                cell_rise ("scalar") {
-                    values("0.35");
+                cell_rise ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.35, 1.05", \
+                        "0.525, 1.225");
                 }
-                cell_fall ("scalar") {
-                    values("0.38");
+                cell_fall ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.38, 1.14", \
+                        "0.57, 1.33");
                 }
-                rise_transition ("scalar") {
-                    values("0.05");
+                rise_transition ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.05, 0.15", \
+                        "0.075, 0.175");
                 }
-                fall_transition ("scalar") {
-                    values("0.04");
+                fall_transition ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.04, 0.12", \
+                        "0.06, 0.14");
                 }
             }
             timing () {
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";
                 timing_type : "clear";
-                cell_fall ("scalar") {
-                    values("0.3");
+                cell_fall ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.3, 0.9", \
+                        "0.45, 1.05");
                 }
-                fall_transition ("scalar") {
-                    values("0.04");
+                fall_transition ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.04, 0.12", \
+                        "0.06, 0.14");
                 }
             }
         }
@@ -279,39 +303,63 @@ library ("ebpulse_structure_tt_025C_1v80") {
                 related_pin : "CLK_N";
                 timing_sense : "non_unate";
                 timing_type : "falling_edge";
-                cell_rise ("scalar") {
-                    values("0.4");
+                cell_rise ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.4, 1.2", \
+                        "0.6, 1.4");
                 }
-                cell_fall ("scalar") {
-                    values("0.42");
+                cell_fall ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.42, 1.26", \
+                        "0.63, 1.47");
                 }
             }
             timing () {
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";
                 timing_type : "clear";
-                cell_fall ("scalar") {
-                    values("0.33");
+                cell_fall ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.33, 0.99", \
+                        "0.495, 1.155");
                 }
-                fall_transition ("scalar") {
-                    values("0.05");
+                fall_transition ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.05, 0.15", \
+                        "0.075, 0.175");
                 }
             }
             timing () {
                 related_pin : "SET_B";
                 timing_sense : "negative_unate";
                 timing_type : "preset";
-                cell_rise ("scalar") {
-                    values("0.29");
+                cell_rise ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.29, 0.87", \
+                        "0.435, 1.015");
                 }
-                cell_fall ("scalar") {
-                    values("0.36");
+                cell_fall ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.36, 1.08", \
+                        "0.54, 1.26");
                 }
-                rise_transition ("scalar") {
-                    values("0.06");
+                rise_transition ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.06, 0.18", \
+                        "0.09, 0.21");
                 }
-                fall_transition ("scalar") {
-                    values("0.05");
+                fall_transition ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.05, 0.15", \
+                        "0.075, 0.175");
                 }
             }
         }
@@ -322,33 +370,51 @@ library ("ebpulse_structure_tt_025C_1v80") {
                 related_pin : "CLK_N";
                 timing_sense : "non_unate";
                 timing_type : "falling_edge";
-                cell_rise ("scalar") {
-                    values("0.45");
+                cell_rise ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.45, 1.35", \
+                        "0.675, 1.575");
                 }
-                cell_fall ("scalar") {
-                    values("0.43");
+                cell_fall ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.43, 1.29", \
+                        "0.645, 1.505");
                 }
             }
             timing () {
                 related_pin : "RESET_B";
                 timing_sense : "negative_unate";
                 timing_type : "preset";
-                cell_rise ("scalar") {
-                    values("0.37");
+                cell_rise ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.37, 1.11", \
+                        "0.555, 1.295");
                 }
-                rise_transition ("scalar") {
-                    values("0.07");
+                rise_transition ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.07, 0.21", \
+                        "0.105, 0.245");
                 }
             }
             timing () {
                 related_pin : "SET_B";
                 timing_sense : "positive_unate";
                 timing_type : "clear";
-                cell_rise ("scalar") {
-                    values("0.41");
+                cell_rise ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.41, 1.23", \
+                        "0.615, 1.435");
                 }
-                cell_fall ("scalar") {
-                    values("0.34");
+                cell_fall ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.34, 1.02", \
+                        "0.51, 1.19");
                 }
             }
         }
@@ -530,33 +596,51 @@ library ("ebpulse_structure_tt_025C_1v80") {
                 related_pin : "D";
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
-                cell_rise ("scalar") {
-                    values("0.32");
+                cell_rise ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.32, 0.96", \
+                        "0.48, 1.12");
                 }
-                cell_fall ("scalar") {
-                    values("0.34");
+                cell_fall ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.34, 1.02", \
+                        "0.51, 1.19");
                 }
             }
             timing () {
                 related_pin : "GATE";
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
-                cell_rise ("scalar") {
-                    values("0.36");
+                cell_rise ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.36, 1.08", \
+                        "0.54, 1.26");
                 }
-                cell_fall ("scalar") {
-                    values("0.39");
+                cell_fall ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.39, 1.17", \
+                        "0.585, 1.365");
                 }
             }
             timing () {
                 related_pin : "RESET_B";
                 timing_sense : "positive_unate";
                 timing_type : "clear";
-                cell_fall ("scalar") {
-                    values("0.31");
+                cell_fall ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.31, 0.93", \
+                        "0.465, 1.085");
                 }
-                fall_transition ("scalar") {
-                    values("0.04");
+                fall_transition ("delay_2_2") {
+                    index_1("0.01, 1.5");
+                    index_2("0.0005, 0.17");
+                    values("0.04, 0.12", \
+                        "0.06, 0.14");
                 }
             }
         }

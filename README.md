@@ -1,6 +1,6 @@
 # ebpulse
 
-ebpulse measures the recovery, removal, non-sequential and pulse-width constraints of sky130_fd_sc_hd flops and latches with ngspice, compares them with the entries that the kit ships, and writes its own Liberty views of the measured cells, one library on the Magic-extracted netlists and one on the plain netlists with a pre-layout estimate of their capacitance. Every number in a written view comes from the project's own ngspice runs. doc/method.rst describes the method as built, and doc/design_review.rst the faults that the plan's review found and what covers each.
+ebpulse measures the recovery, removal, non-sequential and pulse-width constraints of sky130_fd_sc_hd flops and latches with ngspice, together with the delay and slew tables of the flops and of the combinational cells onto which Yosys maps a small counter. It compares them with the entries that the kit ships and writes its own Liberty views of the measured cells, one library on the Magic-extracted netlists and one on the plain netlists with a pre-layout estimate of their capacitance. Every number in a written view comes from the project's own ngspice runs. doc/method.rst describes the method as built, and doc/design_review.rst the faults that the plan's review found and what covers each.
 
 ## Setting up and running
 
@@ -9,7 +9,7 @@ Two commands set everything up on a fresh machine of the project's kind, with th
 | command | what it does |
 |---|---|
 | `make qa` | makes the Python environment in `.venv`, extracts the sample cells and the training cells of the estimate, fits the estimate, characterises the sample cells, writes both Liberty views and their comparison with the kit, and writes the QA findings with their actions and error histograms |
-| `make check` | runs the tests, the same characterisation, the unseen-point check, `signoff run signoff/extracted.toml` and `signoff run signoff/plain.toml`, and fails when any of them fails or when `signoff/pending` holds an accuracy check |
+| `make check` | runs the tests (among them the counter of `designs/counter.v` mapped by Yosys onto both committed libraries), the same characterisation, the unseen-point check, `signoff run signoff/extracted.toml` and `signoff run signoff/plain.toml`, and fails when any of them fails or when `signoff/pending` holds an accuracy check |
 
 `.ci/run` installs the Debian packages that the build uses, runs `make check` on every core and prints `signoff/pending`. It passes on a clean clone with an empty HOME and without the caller's environment, as a batch job runs it:
 
@@ -26,7 +26,7 @@ The sample is dfrtp_1, dfrtp_4, dfstp_2, dfbbn_1, dlrtp_1 and sdfrtp_1 on both n
 | ngspice 45 | every simulation, one process per cell, corner and netlist |
 | Magic | the flat extraction of each cell's layout |
 | signoff | sign-off of the written library; the project does not write, wrap or test its checks |
-| OpenSTA (`sta`) and Yosys | read the written Liberty in the tests |
+| OpenSTA (`sta`) and Yosys | read the written Liberty in the tests; Yosys maps the counter onto it (`python -m ebpulse.mapping`) |
 | Python 3.11 with liberty-parser, Jinja2, NumPy, Matplotlib and pytest | the stages, the histograms and the tests, installed by `make` into `.venv` |
 
 Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, which lists every figure not yet met and every part of the design not yet built. No release is made while that list holds a row.
@@ -49,14 +49,14 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 ## Status
 
-The CI sample is dfrtp_1 and dfstp_2 on both netlists at tt_025C_1v80. Both libraries are written, refined, checked at unseen points and signed off in CI. signoff puts their recovery, removal and pulse-width tables 8.5 % from the kit's at the median on the extracted netlists and 9.6 % on the plain netlists, against locked bounds of 10 and 25 % (`signoff run signoff/extracted.toml` and `signoff/plain.toml`, figure kit_median_error_tt_025C_1v80_constraints_pct). ebpulse's own comparison on the shipped grid puts them 3.9 % from the kit's at the median on the extracted netlists and 7.8 % on the plain netlists, over 54 entries each (`make reports`, `reports/kit_tt_025C_1v80_extracted.md` and `reports/kit_tt_025C_1v80_plain.md`). Every written table passes the check at unseen points (`reports/unseen_tt_025C_1v80_extracted.md` and `reports/unseen_tt_025C_1v80_plain.md`).
+The CI sample is dfrtp_1 and dfstp_2 with the counter's combinational cells buf_1, inv_1 and nand2_1, on both netlists at tt_025C_1v80. Both libraries carry the recovery, removal and pulse-width tables of the flops and the delay and slew tables of every cell, refined, checked at unseen points and signed off in CI. signoff puts the flops' constraint tables 8.5 % from the kit's at the median on the extracted netlists and 9.6 % on the plain netlists, against locked bounds of 10 and 25 % (figure kit_median_error_tt_025C_1v80_constraints_pct), and the delay and slew tables 7.1 % and 7.0 % from the kit's, against 10 % (figure kit_median_error_tt_025C_1v80_extracted_pct; `signoff run signoff/extracted.toml` and `signoff/plain.toml`). ebpulse's own comparison on the shipped grid puts the 54 constraint entries 3.9 % from the kit's at the median on the extracted netlists and 7.8 % on the plain netlists, the 686 delay entries 6.2 and 6.3 % and the 686 slew entries 8.5 and 7.9 % (`make reports`, `reports/kit_tt_025C_1v80_extracted.md` and `_plain.md`). Every written table passes the check at unseen points (`reports/unseen_tt_025C_1v80_extracted.md` and `_plain.md`). Yosys maps the counter of `designs/counter.v` onto either committed library as four dfrtp_1, eight inv_1 and nine nand2_1 (`tests/test_mapping.py`); ABC needs the buffer in the library, though the counter uses none.
 
-`make all` characterises the six cells on both netlists, with dfbbn_1's falling-edge and non-sequential arcs judged on Q and Q_N, dlrtp_1's arcs against the GATE fall, and every steering state of sdfrtp_1. Every table settles within five refinement rounds, and every table but dfbbn_1's SET_B removal_falling on either netlist passes the check at unseen points (`reports/review/`). On the extracted netlists the six lie 11.7 % from the kit by signoff's median, past the locked 10 %, and dfbbn_1 alone 16.8 %. dfbbn_1 is therefore left out of the extracted library, whose other five cells lie 9.5 % (`signoff run signoff/review.toml`, SIGNOFF OPEN on that row alone). ebpulse's own comparison on the shipped grid puts the six 7.3 % from the kit on the extracted netlists and 9.7 % on the plain netlists, over 216 entries each (`reports/review/kit_tt_025C_1v80_extracted.md` and `_plain.md`). The plain library of the six is not signed off, because signoff holds a configuration that names its own netlist to the extracted bound of 10 %, where the six plain cells lie 13.0 %.
+The cells' falling outputs lie close to the kit, within about 4 to 7 % at the median of each table, and their rising outputs lie slower. inv_1's rise transition is 29.7 % slower at the median and 448.5 ps slower at 181 fF, its cell_rise 25.1 %, nand2_1's rise tables 18 to 21 % and dfrtp_1's rise transition 21.6 %. QA therefore finds most of the shipped delay and slew entries optimistic. Of the 1372 delay and slew entries on the extracted netlists, 512 agree within the tolerance, 424 call for re-characterisation, 392 for a wider margin and 44 are pessimistic (`make findings`, `reports/findings.md`).
 
-QA judges the 54 shipped entries of the CI sample on the extracted netlists (`make findings` at tt_025C_1v80, summary committed as `reports/findings.md`). 31 agree within the tolerance of 5 % or 2 ps. Twelve are optimistic by more than 20 ps and call for re-characterisation, the largest dfrtp_1's RESET_B low pulse width (+116.1 ps) and its recovery (up to +94.7 ps). Four are optimistic by less, so their margins are to be widened by up to 17 ps, and seven are pessimistic, dfrtp_1's removal by up to 55.0 ps. dfstp_2's SET_B recovery and removal tables turn along the SET_B slew by up to 25.2 ps, in the kit's tables and in ebpulse's, so their margins are to be widened to the tables' envelopes. The unstable rule fires on 30 points of dfrtp_1's recovery table, where the push-out bound lies 301 to 962 ps behind the pass-fail boundary, so QA's action for dfrtp_1 is to avoid the cell. Neither cell differs from its function in structure.
+QA's judgement of the 54 shipped constraint entries of the CI sample on the extracted netlists is unchanged in value: 31 agree within the tolerance of 5 % or 2 ps, twelve are optimistic by more than 20 ps, the largest dfrtp_1's RESET_B low pulse width (+116.1 ps) and its recovery (up to +94.7 ps), four are optimistic by less and seven are pessimistic, dfrtp_1's removal by up to 55.0 ps. dfstp_2's SET_B recovery and removal tables turn along the SET_B slew by up to 25.2 ps, in the kit's tables and in ebpulse's, so their margins are to be widened to the tables' envelopes. The unstable rule now fires only where the pass-fail verdict changes more than once along the swept time, and no point of the sample does that. The 30 points of dfrtp_1's recovery table where the push-out bound lies 301.0 to 961.7 ps behind the pass-fail boundary, which the rule used to rank first with the action to avoid the cell, are listed as criterion gaps in their own section, 40 points with gaps of 159.7 to 948.8 ps on the plain netlist. No shipped constraint table of the sample carries another arc's values, and neither cell differs from its function in structure.
 
-QA of the six cells on the extracted netlists judges 216 shipped entries (`make all`, summary committed as `reports/review/findings.md`). 88 agree within the tolerance, 53 are optimistic by more than 20 ps, the largest dfbbn_1's RESET_B removal (+125.7 ps), 20 call for a wider margin and 55 are pessimistic, the largest dfbbn_1's RESET_B recovery (-112.1 ps). 30 table rows turn along the constrained-pin slew. The unstable rule fires on 185 points of the recovery tables of dfrtp_1, dfrtp_4, sdfrtp_1 and of dfbbn_1's RESET_B. QA also finds three shipped delay groups that disagree with the function. dfbbn_1's preset arc from SET_B to Q carries fall tables, its clear arc from SET_B to Q_N carries rise tables, and dlrtp_1's clear arc from RESET_B to Q carries rise tables. They stay uncorrected until delay tables are written, and stand on `signoff/pending`.
+`make all` characterises the six cells on both netlists, with dfbbn_1's falling-edge and non-sequential arcs judged on Q and Q_N, dlrtp_1's arcs against the GATE fall, and every steering state of sdfrtp_1. Its last run predates the delay and slew tables, the counter's cells and the changed QA rules, so the review libraries in `liberty/*/review/` carry constraints only and `reports/review/findings.md` still ranks 185 criterion-gap points of the recovery tables of dfrtp_1, dfrtp_4, sdfrtp_1 and dfbbn_1's RESET_B as unstable, until the next `make all`. In that run every table settled within five refinement rounds, and every table but dfbbn_1's SET_B removal_falling on either netlist passed the check at unseen points. On the extracted netlists the six lay 11.7 % from the kit by signoff's median, past the locked 10 %, and dfbbn_1 alone 16.8 %. dfbbn_1 is therefore left out of the extracted library, whose other five cells lay 9.5 % (`signoff run signoff/review.toml`, SIGNOFF OPEN on that row alone). The plain library of the six is not signed off, because signoff holds a configuration that names its own netlist to the extracted bound of 10 %, where the six plain cells lay 13.0 %.
 
 The kit's bare subcircuits lie 40.9 % from the kit at the median (`make study-bare`), because they carry neither junction nor wiring capacitance. The plain netlists therefore carry a pre-layout estimate of both, fitted on 57 other sequential cells (`reports/estimate_tt_025C_1v80.md`).
 
-The CI stages take 37.3 minutes held to two cores, against the 45 minutes that the CI sample may take (`make budget` on commit c8fabf6, `reports/budget.md`). The extracted sessions of dfrtp_4, dfbbn_1 and sdfrtp_1 alone took 1693 s, 7463 s and 4675 s on a loaded machine, so they run at review. dlrtp_1's took 880 s and might fit, but with it the CI extracted library would lie 10.8 % from the kit, so it also runs at review. Each of them stands on `signoff/pending` with its reason. The push-out search, which closes its bracket by false position, takes 17.6 simulations a point against 18.8 when the same session closes it by halving.
+The CI stages took 37.3 minutes held to two cores, against the 45 minutes that the CI sample may take (`make budget` on commit c8fabf6, `reports/budget.md`). That budget predates the delay and slew tables and the counter's cells, whose stages were not timed again, and stands on `signoff/pending`. The extracted sessions of dfrtp_4, dfbbn_1 and sdfrtp_1 alone took 1693 s, 7463 s and 4675 s on a loaded machine, so they run at review. dlrtp_1's took 880 s and might fit, but with it the CI extracted library would lie 10.8 % from the kit, so it also runs at review. Each of them stands on `signoff/pending` with its reason. The push-out search, which closes its bracket by false position, takes 17.6 simulations a point against 18.8 when the same session closes it by halving.

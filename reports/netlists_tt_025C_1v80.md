@@ -8,3 +8,5 @@ Each entry is the extracted value minus the plain value at an index point that b
 | removal | 33 | +21.2 | +54.4 |
 | pulse width | 27 | +0.0 | -34.2 |
 | non-sequential | 0 | | |
+| delay | 723 | +2.7 | -79.6 |
+| slew | 686 | +1.0 | -77.3 |
