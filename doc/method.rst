@@ -355,7 +355,7 @@ The delay and slew tables of the CI sample, dfrtp_1, dfstp_2, buf_1, inv_1 and n
 Findings
 ~~~~~~~~
 
-QA's findings on the extracted netlists at tt_025C_1v80 are counted below, those of the CI sample from ``make findings`` (``reports/findings.md``) and those of the six cells from ``make all`` (``reports/review/findings.md``).
+QA's findings on the extracted netlists at tt_025C_1v80 are counted below, those of the CI sample from ``make findings`` (``reports/findings.md``) and those of the six cells from the last ``make all``, made with commit bcd6bf8 before the delay tables (``reports/review/findings.md``). The constraint rows count recovery, removal, non-sequential and pulse-width entries.
 
 .. list-table::
    :header-rows: 1
@@ -363,16 +363,16 @@ QA's findings on the extracted netlists at tt_025C_1v80 are counted below, those
    * - rule and action
      - CI sample
      - the six
-   * - entries within the tolerance
+   * - constraint entries within the tolerance
      - 31 of 54
      - 88 of 216
-   * - value, re-characterise
+   * - constraint value, re-characterise
      - 12
      - 53
-   * - value, widen the margin
+   * - constraint value, widen the margin
      - 4
      - 20
-   * - value, re-characterise (pessimistic)
+   * - constraint value, re-characterise (pessimistic)
      - 7
      - 55
    * - not monotonic, widen the margin
@@ -382,9 +382,24 @@ QA's findings on the extracted netlists at tt_025C_1v80 are counted below, those
      - 0
      - 3
    * - unstable, avoid the cell
+     - 0
+     - 0
+   * - criterion gaps, points listed and not ranked
      - 30
      - 185
+   * - delay and slew entries within the tolerance
+     - 512 of 1372
+     - not measured
+   * - delay and slew value, re-characterise
+     - 424
+     - not measured
+   * - delay and slew value, widen the margin
+     - 392
+     - not measured
+   * - delay and slew value, re-characterise (pessimistic)
+     - 44
+     - not measured
 
-The unstable rule fires on the recovery tables of dfrtp_1, dfrtp_4, sdfrtp_1 and on dfbbn_1's RESET_B recovery, where the push-out bound lies 128 to 1059 ps behind the pass-fail boundary. The pass-fail criterion judges only the final level of Q, and at a slow RESET_B ramp it accepts a release long after the clock edge: dfrtp_1's pass-fail boundary at a 10 ps clock slew lies at -275 ps for a 10 ps RESET_B slew and at -698 ps for a 1.5 ns one, where the push-out bound gives -202 and +264 ps. The rule reads so large a spread as an unstable cell, and QA reports it as the rule gives it. The three wrong arcs are shipped delay groups, dfbbn_1's preset arc from SET_B to Q with fall tables and its clear arc from SET_B to Q_N with rise tables, and dlrtp_1's clear arc from RESET_B to Q with rise tables. No recovery, removal, non-sequential or pulse-width table of the six cells is missing or wrong, so the written cells keep the shipped structure.
+No point of either run changes its pass-fail verdict more than once, so the unstable rule does not fire. The criterion gaps lie on the recovery tables of dfrtp_1, dfrtp_4, sdfrtp_1 and on dfbbn_1's RESET_B recovery, where the push-out bound lies 128 to 1059 ps behind the pass-fail boundary. The pass-fail criterion judges only the final level of Q, and at a slow RESET_B ramp it accepts a release long after the clock edge. dfrtp_1's pass-fail boundary at a 10 ps clock slew lies at -275 ps for a 10 ps RESET_B slew and at -698 ps for a 1.5 ns one, where the push-out bound gives -202 and +264 ps. Before the rule was corrected, the same 185 points were ranked first as unstable with the action to avoid the cell. No shipped constraint table of either run agrees with another measured arc rather than its own. The three wrong arcs are shipped delay groups, dfbbn_1's preset arc from SET_B to Q with fall tables and its clear arc from SET_B to Q_N with rise tables, and dlrtp_1's clear arc from RESET_B to Q with rise tables. No recovery, removal, non-sequential or pulse-width table of the six cells is missing or wrong, so the written cells keep the shipped structure of those tables.
 
 The estimate itself is reported by ``make estimate`` and committed as ``reports/estimate_tt_025C_1v80.md``. Fitted on 1166 nets of 57 training cells, it misses the extracted capacitance of a sample cell's net by 0.10 fF at the median. In relative terms the median error is 17 to 51 % by cell, and the worst nets are the small nodes between two series transistors, which extract at 0.005 to 0.010 fF and are estimated at about 0.1 fF.

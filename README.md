@@ -43,8 +43,9 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | Liberty of one cell, and merged | `build/lib/CORNER/NETLIST/CELL.lib`, `build/lib/CORNER/NETLIST/ebpulse__CORNER.lib` |
 | comparison with the kit | `build/reports/CORNER/NETLIST/kit.md` and `kit.csv` |
 | unseen-point check | `build/reports/CORNER/NETLIST/unseen.md` |
-| QA findings of one corner and netlist | `build/reports/CORNER/NETLIST/findings.csv`, `findings.md`, and `hist_CLASS.png` with its counts in `hist_CLASS.csv` for each arc class |
+| QA findings of one corner and netlist | `build/reports/CORNER/NETLIST/findings.csv`, `findings.md`, `criterion_gaps.csv`, and `hist_CLASS.png` with its counts in `hist_CLASS.csv` for each arc class |
 | findings of every built corner, ranked | `build/reports/findings.md`, `findings.csv` and the short `findings_summary.md` |
+| the counter mapped by Yosys | `FOLDER/mapped.v`, `stat.txt` and `yosys.log` of `python -m ebpulse.mapping --liberty LIB --verilog designs/counter.v --top counter --output FOLDER` |
 | committed sample and reports | `liberty/extracted/`, `liberty/plain/`, `reports/`, and for the review run `liberty/extracted/review/`, `liberty/plain/review/`, `reports/review/` |
 
 ## Status
@@ -55,7 +56,9 @@ The cells' falling outputs lie close to the kit, within about 4 to 7 % at the me
 
 QA's judgement of the 54 shipped constraint entries of the CI sample on the extracted netlists is unchanged in value: 31 agree within the tolerance of 5 % or 2 ps, twelve are optimistic by more than 20 ps, the largest dfrtp_1's RESET_B low pulse width (+116.1 ps) and its recovery (up to +94.7 ps), four are optimistic by less and seven are pessimistic, dfrtp_1's removal by up to 55.0 ps. dfstp_2's SET_B recovery and removal tables turn along the SET_B slew by up to 25.2 ps, in the kit's tables and in ebpulse's, so their margins are to be widened to the tables' envelopes. The unstable rule now fires only where the pass-fail verdict changes more than once along the swept time, and no point of the sample does that. The 30 points of dfrtp_1's recovery table where the push-out bound lies 301.0 to 961.7 ps behind the pass-fail boundary, which the rule used to rank first with the action to avoid the cell, are listed as criterion gaps in their own section, 40 points with gaps of 159.7 to 948.8 ps on the plain netlist. No shipped constraint table of the sample carries another arc's values, and neither cell differs from its function in structure.
 
-`make all` characterises the six cells on both netlists, with dfbbn_1's falling-edge and non-sequential arcs judged on Q and Q_N, dlrtp_1's arcs against the GATE fall, and every steering state of sdfrtp_1. Its last run predates the delay and slew tables, the counter's cells and the changed QA rules, so the review libraries in `liberty/*/review/` carry constraints only and `reports/review/findings.md` still ranks 185 criterion-gap points of the recovery tables of dfrtp_1, dfrtp_4, sdfrtp_1 and dfbbn_1's RESET_B as unstable, until the next `make all`. In that run every table settled within five refinement rounds, and every table but dfbbn_1's SET_B removal_falling on either netlist passed the check at unseen points. On the extracted netlists the six lay 11.7 % from the kit by signoff's median, past the locked 10 %, and dfbbn_1 alone 16.8 %. dfbbn_1 is therefore left out of the extracted library, whose other five cells lay 9.5 % (`signoff run signoff/review.toml`, SIGNOFF OPEN on that row alone). The plain library of the six is not signed off, because signoff holds a configuration that names its own netlist to the extracted bound of 10 %, where the six plain cells lay 13.0 %.
+`make all` characterises the six cells on both netlists, with dfbbn_1's falling-edge and non-sequential arcs judged on Q and Q_N, dlrtp_1's arcs against the GATE fall, and every steering state of sdfrtp_1. Its last run was made with commit bcd6bf8, before the delay and slew tables, so the review libraries in `liberty/*/review/` carry constraints only, and they equal those of the run before it (`signoff run signoff/review.toml`, rebuilt item). Every table settles within five refinement rounds, and every table but dfbbn_1's SET_B removal_falling on either netlist passes the check at unseen points (`reports/review/`). On the extracted netlists the six lie 11.7 % from the kit by signoff's median, past the locked 10 %, and dfbbn_1 alone 16.8 %. dfbbn_1 is therefore left out of the extracted library, whose other five cells lie 9.5 % (`signoff run signoff/review.toml`, SIGNOFF OPEN on that row alone). ebpulse's own comparison on the shipped grid puts the six 7.3 % from the kit on the extracted netlists and 9.7 % on the plain netlists, over 216 entries each (`reports/review/kit_tt_025C_1v80_extracted.md` and `_plain.md`). The plain library of the six is not signed off, because signoff holds a configuration that names its own netlist to the extracted bound of 10 %, where the six plain cells lie 13.0 %.
+
+QA of the six cells on the extracted netlists judges 216 shipped entries (that run, summary committed as `reports/review/findings.md`). 88 agree within the tolerance, 53 are optimistic by more than 20 ps, the largest dfbbn_1's RESET_B removal (+125.7 ps), 20 call for a wider margin and 55 are pessimistic, the largest dfbbn_1's RESET_B recovery (-112.1 ps). 30 table rows turn along the constrained-pin slew. The 185 points that the unstable rule used to rank with the action to avoid the cell are now criterion gaps, 30 of dfrtp_1's recovery table, 55 of dfrtp_4's, 44 of sdfrtp_1's and 56 of dfbbn_1's RESET_B recovery, 128.1 to 1059.1 ps apart, and no point of the six changes its pass-fail verdict more than once. No shipped constraint table of the six carries another arc's values. QA finds three shipped delay groups that disagree with the function. dfbbn_1's preset arc from SET_B to Q carries fall tables, its clear arc from SET_B to Q_N carries rise tables, and dlrtp_1's clear arc from RESET_B to Q carries rise tables. The method now measures the two groups of dfbbn_1 in their right sense alone, which the next `make all` writes, while dlrtp_1's waits for the latch's delays on `signoff/pending`.
 
 The kit's bare subcircuits lie 40.9 % from the kit at the median (`make study-bare`), because they carry neither junction nor wiring capacitance. The plain netlists therefore carry a pre-layout estimate of both, fitted on 57 other sequential cells (`reports/estimate_tt_025C_1v80.md`).
 

@@ -4,14 +4,10 @@ Made by `make findings`. Each row gathers the findings of one arc, rule and acti
 
 ## Extracted netlist
 
-216 shipped entries compared, 88 within the tolerance, 346 findings.
+216 shipped entries compared, 88 within the tolerance, 161 findings.
 
 | corner | cell | arc | rule | action | findings | largest (ps) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | sky130_fd_sc_hd__dfbbn_1 | RESET_B recovery_falling rise_constraint against CLK_N | unstable | avoid the cell | 56 |  |
-| tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_1 | RESET_B recovery_rising rise_constraint against CLK | unstable | avoid the cell | 30 |  |
-| tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | RESET_B recovery_rising rise_constraint against CLK | unstable | avoid the cell | 55 |  |
-| tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | RESET_B recovery_rising rise_constraint against CLK | unstable | avoid the cell | 44 |  |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfbbn_1 | Q preset cell_fall,cell_rise,fall_transition,rise_transition against SET_B | wrong arc | re-characterise | 1 |  |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfbbn_1 | Q_N clear cell_fall,cell_rise,fall_transition,rise_transition against SET_B | wrong arc | re-characterise | 1 |  |
 | tt_025C_1v80 | sky130_fd_sc_hd__dlrtp_1 | Q clear cell_fall,cell_rise,fall_transition,rise_transition against RESET_B | wrong arc | re-characterise | 1 |  |
@@ -63,16 +59,23 @@ Made by `make findings`. Each row gathers the findings of one arc, rule and acti
 | tt_025C_1v80 | sky130_fd_sc_hd__dlrtp_1 | RESET_B removal_falling rise_constraint against GATE | value | re-characterise (pessimistic) | 1 | -7.0 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dlrtp_1 | RESET_B min_pulse_width fall_constraint against RESET_B | value | re-characterise (pessimistic) | 1 | -6.6 |
 
+Criterion gaps, points of each table:
+
+Push-out and pass-fail lie more than 100 ps apart at these points. A slow control ramp releases the internal reset well before its 50 % crossing, so pass-fail accepts a release long after the clock edge while the output is already pushed out, and the push-out value is written. A gap judges no shipped entry, so it is not a finding and is not ranked.
+
+| corner | cell | arc | points | gap (ps) |
+|---|---|---|---|---|
+| tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_1 | RESET_B recovery_rising rise_constraint against CLK | 30 | 301.0 to 961.7 |
+| tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | RESET_B recovery_rising rise_constraint against CLK | 44 | 176.0 to 987.0 |
+| tt_025C_1v80 | sky130_fd_sc_hd__dfbbn_1 | RESET_B recovery_falling rise_constraint against CLK_N | 56 | 128.1 to 177.7 |
+| tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | RESET_B recovery_rising rise_constraint against CLK | 55 | 162.6 to 1059.1 |
+
 ## Plain netlist, beside the extracted findings
 
-216 shipped entries compared, 79 within the tolerance, 363 findings.
+216 shipped entries compared, 79 within the tolerance, 165 findings.
 
 | corner | cell | arc | rule | action | findings | largest (ps) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | sky130_fd_sc_hd__dfbbn_1 | RESET_B recovery_falling rise_constraint against CLK_N | unstable | avoid the cell | 64 |  |
-| tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_1 | RESET_B recovery_rising rise_constraint against CLK | unstable | avoid the cell | 40 |  |
-| tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | RESET_B recovery_rising rise_constraint against CLK | unstable | avoid the cell | 50 |  |
-| tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | RESET_B recovery_rising rise_constraint against CLK | unstable | avoid the cell | 44 |  |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfbbn_1 | Q preset cell_fall,cell_rise,fall_transition,rise_transition against SET_B | wrong arc | re-characterise | 1 |  |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfbbn_1 | Q_N clear cell_fall,cell_rise,fall_transition,rise_transition against SET_B | wrong arc | re-characterise | 1 |  |
 | tt_025C_1v80 | sky130_fd_sc_hd__dlrtp_1 | Q clear cell_fall,cell_rise,fall_transition,rise_transition against RESET_B | wrong arc | re-characterise | 1 |  |
@@ -131,3 +134,14 @@ Made by `make findings`. Each row gathers the findings of one arc, rule and acti
 | tt_025C_1v80 | sky130_fd_sc_hd__dfbbn_1 | SET_B removal_falling rise_constraint against CLK_N | value | re-characterise (pessimistic) | 3 | -28.1 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dlrtp_1 | RESET_B removal_falling rise_constraint against GATE | value | re-characterise (pessimistic) | 2 | -17.3 |
 | tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | CLK min_pulse_width fall_constraint against CLK | value | re-characterise (pessimistic) | 1 | -17.1 |
+
+Criterion gaps, points of each table:
+
+Push-out and pass-fail lie more than 100 ps apart at these points. A slow control ramp releases the internal reset well before its 50 % crossing, so pass-fail accepts a release long after the clock edge while the output is already pushed out, and the push-out value is written. A gap judges no shipped entry, so it is not a finding and is not ranked.
+
+| corner | cell | arc | points | gap (ps) |
+|---|---|---|---|---|
+| tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_1 | RESET_B recovery_rising rise_constraint against CLK | 40 | 159.7 to 948.8 |
+| tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | RESET_B recovery_rising rise_constraint against CLK | 44 | 173.0 to 972.0 |
+| tt_025C_1v80 | sky130_fd_sc_hd__dfbbn_1 | RESET_B recovery_falling rise_constraint against CLK_N | 64 | 119.3 to 173.5 |
+| tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | RESET_B recovery_rising rise_constraint against CLK | 50 | 152.0 to 1043.4 |

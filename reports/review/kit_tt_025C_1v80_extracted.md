@@ -43,12 +43,12 @@ The error of an entry is the measured value minus the shipped one at the same in
 
 | cell | simulations | wall time (s) |
 |---|---|---|
-| sky130_fd_sc_hd__dfbbn_1 | 28949 | 6147.5 |
-| sky130_fd_sc_hd__dfrtp_1 | 4044 | 615.7 |
-| sky130_fd_sc_hd__dfrtp_4 | 5628 | 1093.2 |
-| sky130_fd_sc_hd__dfstp_2 | 3198 | 601.2 |
-| sky130_fd_sc_hd__dlrtp_1 | 3888 | 463.4 |
-| sky130_fd_sc_hd__sdfrtp_1 | 19002 | 3685.8 |
+| sky130_fd_sc_hd__dfbbn_1 | 28949 | 7782.0 |
+| sky130_fd_sc_hd__dfrtp_1 | 4044 | 743.6 |
+| sky130_fd_sc_hd__dfrtp_4 | 5628 | 1361.9 |
+| sky130_fd_sc_hd__dfstp_2 | 3198 | 845.9 |
+| sky130_fd_sc_hd__dlrtp_1 | 3888 | 546.2 |
+| sky130_fd_sc_hd__sdfrtp_1 | 19002 | 4595.8 |
 
 Senses that get no Liberty arc:
 

@@ -43,12 +43,12 @@ The error of an entry is the measured value minus the shipped one at the same in
 
 | cell | simulations | wall time (s) |
 |---|---|---|
-| sky130_fd_sc_hd__dfbbn_1 | 24777 | 4692.1 |
-| sky130_fd_sc_hd__dfrtp_1 | 4712 | 650.3 |
-| sky130_fd_sc_hd__dfrtp_4 | 5274 | 824.4 |
-| sky130_fd_sc_hd__dfstp_2 | 4311 | 657.2 |
-| sky130_fd_sc_hd__dlrtp_1 | 3886 | 381.3 |
-| sky130_fd_sc_hd__sdfrtp_1 | 19012 | 3241.4 |
+| sky130_fd_sc_hd__dfbbn_1 | 24777 | 5804.8 |
+| sky130_fd_sc_hd__dfrtp_1 | 4712 | 912.2 |
+| sky130_fd_sc_hd__dfrtp_4 | 5274 | 1142.4 |
+| sky130_fd_sc_hd__dfstp_2 | 4311 | 970.6 |
+| sky130_fd_sc_hd__dlrtp_1 | 3886 | 445.1 |
+| sky130_fd_sc_hd__sdfrtp_1 | 19012 | 3907.5 |
 
 Senses that get no Liberty arc:
 
