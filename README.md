@@ -17,7 +17,7 @@ Two commands set everything up on a fresh machine of the project's kind, with th
 
 `make samples` copies the merged libraries and the reports into `liberty/` and `reports/`. `make budget` times one dfrtp_1 session with an empty cache, runs it once more with the push-out bracket closed by halving, and then times each stage of `make check` alone on two cores in a clean clone, into `reports/budget.md`. `make study-bare` measures dfrtp_1 and dfstp_2 on the kit's bare subcircuits, a study that is held to no bound.
 
-The sample is dfrtp_1, dfrtp_4, dfstp_2, dfbbn_1, dlrtp_1 and sdfrtp_1 on both netlists at tt_025C_1v80. CI characterises and signs off dfrtp_1 and dfstp_2. `make all` characterises all six on both netlists and signs off the extracted library of the six with `signoff/review.toml`, and `make samples-review` copies both libraries and their reports into the `review` folders of `liberty/` and `reports/`.
+The sample is dfrtp_1, dfrtp_4, dfstp_2, dfbbn_1, dlrtp_1 and sdfrtp_1 on both netlists at tt_025C_1v80, with the combinational cells buf_1, inv_1 and nand2_1 onto which Yosys maps the counter. CI characterises and signs off dfrtp_1, dfstp_2 and the three combinational cells. `make all` characterises all six on both netlists and signs off the extracted library of the six with `signoff/review.toml`, and `make samples-review` copies both libraries and their reports into the `review` folders of `liberty/` and `reports/`.
 
 ## Tools
 
@@ -50,11 +50,11 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 ## Status
 
-The CI sample is dfrtp_1 and dfstp_2 with the counter's combinational cells buf_1, inv_1 and nand2_1, on both netlists at tt_025C_1v80. Both libraries carry the recovery, removal and pulse-width tables of the flops and the delay and slew tables of every cell, refined, checked at unseen points and signed off in CI. signoff puts the flops' constraint tables 8.5 % from the kit's at the median on the extracted netlists and 9.6 % on the plain netlists, against locked bounds of 10 and 25 % (figure kit_median_error_tt_025C_1v80_constraints_pct), and the delay and slew tables 7.1 % and 7.0 % from the kit's, against 10 % (figure kit_median_error_tt_025C_1v80_extracted_pct; `signoff run signoff/extracted.toml` and `signoff/plain.toml`). ebpulse's own comparison on the shipped grid puts the 54 constraint entries 3.9 % from the kit's at the median on the extracted netlists and 7.8 % on the plain netlists, the 686 delay entries 6.2 and 6.3 % and the 686 slew entries 8.5 and 7.9 % (`make reports`, `reports/kit_tt_025C_1v80_extracted.md` and `_plain.md`). Every written table passes the check at unseen points (`reports/unseen_tt_025C_1v80_extracted.md` and `_plain.md`). Yosys maps the counter of `designs/counter.v` onto either committed library as four dfrtp_1, eight inv_1 and nine nand2_1 (`tests/test_mapping.py`); ABC needs the buffer in the library, though the counter uses none.
+The CI sample is dfrtp_1 and dfstp_2 with the counter's combinational cells buf_1, inv_1 and nand2_1, on both netlists at tt_025C_1v80. Both libraries carry the recovery, removal and pulse-width tables of the flops and the delay and slew tables of every cell, refined, checked at unseen points and signed off in CI. signoff puts the flops' constraint tables 8.5 % from the kit's at the median on the extracted netlists and 9.6 % on the plain netlists, against locked bounds of 10 and 25 % (figure kit_median_error_tt_025C_1v80_constraints_pct), and the delay and slew tables 7.1 % and 7.0 % from the kit's, against 10 % (figure kit_median_error_tt_025C_1v80_extracted_pct, both from `signoff run signoff/extracted.toml` and `signoff/plain.toml`). ebpulse's own comparison on the shipped grid puts the 54 constraint entries 3.9 % from the kit's at the median on the extracted netlists and 7.8 % on the plain netlists, the 686 delay entries 6.2 and 6.3 % and the 686 slew entries 8.5 and 7.9 % (`make reports`, `reports/kit_tt_025C_1v80_extracted.md` and `_plain.md`). Every written table passes the check at unseen points (`reports/unseen_tt_025C_1v80_extracted.md` and `_plain.md`). Yosys maps the counter of `designs/counter.v` onto either committed library as four dfrtp_1, eight inv_1 and nine nand2_1 (`tests/test_mapping.py`). ABC needs the buffer in the library, though the counter uses none.
 
-The cells' falling outputs lie close to the kit, within about 4 to 7 % at the median of each table, and their rising outputs lie slower. inv_1's rise transition is 29.7 % slower at the median and 448.5 ps slower at 181 fF, its cell_rise 25.1 %, nand2_1's rise tables 18 to 21 % and dfrtp_1's rise transition 21.6 %. QA therefore finds most of the shipped delay and slew entries optimistic. Of the 1372 delay and slew entries on the extracted netlists, 512 agree within the tolerance, 424 call for re-characterisation, 392 for a wider margin and 44 are pessimistic (`make findings`, `reports/findings.md`).
+The cells' falling outputs lie close to the kit, within about 4 to 7 % at the median of each table, and their rising outputs are slower. inv_1's rise transition is 29.7 % slower at the median and 448.5 ps slower at 181 fF, its cell_rise 25.1 %, nand2_1's rise tables 18 to 21 % and dfrtp_1's rise transition 21.6 %. QA therefore finds most of the shipped delay and slew entries optimistic. Of the 1372 delay and slew entries on the extracted netlists, 512 agree within the tolerance, 424 call for re-characterisation, 392 for a wider margin and 44 are pessimistic (`make findings`, `reports/findings.md`).
 
-QA's judgement of the 54 shipped constraint entries of the CI sample on the extracted netlists is unchanged in value: 31 agree within the tolerance of 5 % or 2 ps, twelve are optimistic by more than 20 ps, the largest dfrtp_1's RESET_B low pulse width (+116.1 ps) and its recovery (up to +94.7 ps), four are optimistic by less and seven are pessimistic, dfrtp_1's removal by up to 55.0 ps. dfstp_2's SET_B recovery and removal tables turn along the SET_B slew by up to 25.2 ps, in the kit's tables and in ebpulse's, so their margins are to be widened to the tables' envelopes. The unstable rule now fires only where the pass-fail verdict changes more than once along the swept time, and no point of the sample does that. The 30 points of dfrtp_1's recovery table where the push-out bound lies 301.0 to 961.7 ps behind the pass-fail boundary, which the rule used to rank first with the action to avoid the cell, are listed as criterion gaps in their own section, 40 points with gaps of 159.7 to 948.8 ps on the plain netlist. No shipped constraint table of the sample carries another arc's values, and neither cell differs from its function in structure.
+QA's judgement of the 54 shipped constraint entries of the CI sample on the extracted netlists is unchanged in value. 31 agree within the tolerance of 5 % or 2 ps, twelve are optimistic by more than 20 ps, the largest dfrtp_1's RESET_B low pulse width (+116.1 ps) and its recovery (up to +94.7 ps), four are optimistic by less and seven are pessimistic, dfrtp_1's removal by up to 55.0 ps. dfstp_2's SET_B recovery and removal tables turn along the SET_B slew by up to 25.2 ps, in the kit's tables and in ebpulse's, so their margins are to be widened to the tables' envelopes. The unstable rule now fires only where the pass-fail verdict changes more than once along the swept time, and no point of the sample does that. The 30 points of dfrtp_1's recovery table where the push-out bound lies 301.0 to 961.7 ps behind the pass-fail boundary, which the rule used to rank first with the action to avoid the cell, are listed as criterion gaps in their own section, 40 points with gaps of 159.7 to 948.8 ps on the plain netlist. No shipped constraint table of the sample carries another arc's values, and neither cell differs from its function in structure.
 
 `make all` characterises the six cells on both netlists, with dfbbn_1's falling-edge and non-sequential arcs judged on Q and Q_N, dlrtp_1's arcs against the GATE fall, and every steering state of sdfrtp_1. Its last run was made with commit bcd6bf8, before the delay and slew tables, so the review libraries in `liberty/*/review/` carry constraints only, and they equal those of the run before it (`signoff run signoff/review.toml`, rebuilt item). Every table settles within five refinement rounds, and every table but dfbbn_1's SET_B removal_falling on either netlist passes the check at unseen points (`reports/review/`). On the extracted netlists the six lie 11.7 % from the kit by signoff's median, past the locked 10 %, and dfbbn_1 alone 16.8 %. dfbbn_1 is therefore left out of the extracted library, whose other five cells lie 9.5 % (`signoff run signoff/review.toml`, SIGNOFF OPEN on that row alone). ebpulse's own comparison on the shipped grid puts the six 7.3 % from the kit on the extracted netlists and 9.7 % on the plain netlists, over 216 entries each (`reports/review/kit_tt_025C_1v80_extracted.md` and `_plain.md`). The plain library of the six is not signed off, because signoff holds a configuration that names its own netlist to the extracted bound of 10 %, where the six plain cells lie 13.0 %.
 
