@@ -19,6 +19,10 @@ CELLS_bare ?= dfrtp_1 dfstp_2
 # cells that are characterised and reported but left out of the merged library, each on signoff/pending
 # with its measured error: dfbbn_1 takes the extracted library of the six past its kit median bound
 LEFT_OUT_extracted ?= dfbbn_1
+# constraint families left out of a written library, each on signoff/pending with its error against the kit
+LEFT_OUT_ARCS_extracted ?= setup hold
+# setup and hold tables do not fit the CI budget, so CI measures without them and make all with them
+WITHOUT ?= setup hold
 NETLISTS = plain extracted
 LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 KIT_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(CORNER).lib
@@ -75,6 +79,10 @@ check-pending: | $(STAMP)
 $(CONVENTIONS): $(KIT_LIBERTY) ebpulse/conventions.py build/lists/$(CORNER)/conventions.cells | $(STAMP)
 	$(PYTHON) -m ebpulse.conventions $(CORNER) $(call full,$(SAMPLE_CELLS) $(COUNTER_CELLS)) --output $@
 
+build/lists/$(CORNER)/without: FORCE
+	@mkdir -p $(dir $@)
+	@echo $(WITHOUT) | cmp -s - $@ || echo $(WITHOUT) > $@
+
 build/lists/$(CORNER)/conventions.cells: FORCE
 	@mkdir -p $(dir $@)
 	@echo $(SAMPLE_CELLS) $(COUNTER_CELLS) | cmp -s - $@ || echo $(SAMPLE_CELLS) $(COUNTER_CELLS) > $@
@@ -124,18 +132,21 @@ estimate: build/reports/$(CORNER)/estimate.md
 
 # characterisation: one ngspice session per cell, corner, netlist and round
 define characterisation
-build/results/$(CORNER)/$(1)/%.json: $(call netlist_$(1),%) $(CONVENTIONS) $(DIGEST) $(METHOD) | $(STAMP)
+build/results/$(CORNER)/$(1)/%.json: $(call netlist_$(1),%) $(CONVENTIONS) $(DIGEST) $(METHOD) build/lists/$(CORNER)/without | $(STAMP)
 	$$(SUBMIT) $$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell $$* --netlist-kind $(1) \
-	  --netlist $$< --digest $(DIGEST) --output $$@ $$(SEARCH_$(1))
+	  --netlist $$< --digest $(DIGEST) --output $$@ $$(SEARCH_$(1)) $(addprefix --without ,$(WITHOUT))
 
-build/lib/$(CORNER)/$(1)/%.lib: build/results/$(CORNER)/$(1)/%.json $(CONVENTIONS) ebpulse/liberty.py ebpulse/lef.py | $(STAMP)
-	$$(PYTHON) -m ebpulse.liberty cell --conventions $(CONVENTIONS) --results $$< --lef $(LEF) --output $$@
+build/lib/$(CORNER)/$(1)/%.lib: build/results/$(CORNER)/$(1)/%.json $(CONVENTIONS) ebpulse/liberty.py ebpulse/lef.py \
+                                build/lists/$(CORNER)/$(1).cells | $(STAMP)
+	$$(PYTHON) -m ebpulse.liberty cell --conventions $(CONVENTIONS) --results $$< --lef $(LEF) --output $$@ \
+	  $(addprefix --leave-out ,$(LEFT_OUT_ARCS_$(1)))
 
 # the cell list is rewritten only when it changes, so that the merged library and the reports
 # follow a change of the sample in either direction
 build/lists/$(CORNER)/$(1).cells: FORCE
 	@mkdir -p $$(dir $$@)
-	@echo $(CELLS_$(1)) without $(LEFT_OUT_$(1)) | cmp -s - $$@ || echo $(CELLS_$(1)) without $(LEFT_OUT_$(1)) > $$@
+	@echo $(CELLS_$(1)) without $(LEFT_OUT_$(1)) $(LEFT_OUT_ARCS_$(1)) | cmp -s - $$@ || \
+	  echo $(CELLS_$(1)) without $(LEFT_OUT_$(1)) $(LEFT_OUT_ARCS_$(1)) > $$@
 
 $(call merged,$(1)): $(call cell_libs,$(1)) build/lists/$(CORNER)/$(1).cells
 	$$(PYTHON) -m ebpulse.liberty merge --output $$@ $$(filter %.lib,$$^)
@@ -183,7 +194,7 @@ build/reports/$(CORNER)/netlists.md: $(call results,plain) $(call results,extrac
 # the cells outside the CI sample
 all:
 	$(MAKE) characterise views reports findings check-unseen CELLS_plain="$(CELLS_plain) $(REVIEW_CELLS)" \
-	  CELLS_extracted="$(CELLS_extracted) $(REVIEW_CELLS)"
+	  CELLS_extracted="$(CELLS_extracted) $(REVIEW_CELLS)" WITHOUT=
 	signoff run signoff/review.toml
 
 FORCE:
@@ -207,7 +218,7 @@ samples: views reports findings check-unseen
 
 samples-review:
 	$(MAKE) samples SAMPLES=review/ CELLS_plain="$(CELLS_plain) $(REVIEW_CELLS)" \
-	  CELLS_extracted="$(CELLS_extracted) $(REVIEW_CELLS)"
+	  CELLS_extracted="$(CELLS_extracted) $(REVIEW_CELLS)" WITHOUT=
 
 signoff: signoff-extracted signoff-plain
 

@@ -9,7 +9,7 @@ tran {{ t.step }} {{ t.stop }}
 meas tran final{{ output.suffix }} find v({{ output.node }}) at={{ t.sample }}
 meas tran highest{{ output.suffix }} max v({{ output.node }}) from={{ t.hold_from }} to={{ t.sample }}
 meas tran lowest{{ output.suffix }} min v({{ output.node }}) from={{ t.hold_from }} to={{ t.sample }}
-meas tran delay{{ output.suffix }} when v({{ output.node }})={{ t.output_middle }} {{ output.sense }}=1
+meas tran delay{{ output.suffix }} when v({{ output.node }})={{ t.output_middle }} {{ output.sense }}=1 td={{ t.hold_from }}
 {% endfor %}
 destroy all
 {% endmacro %}

@@ -1,7 +1,7 @@
 Method
 ======
 
-ebpulse measures recovery, removal, non-sequential constraints and minimum pulse width of sky130_fd_sc_hd flops and latches with ngspice and writes the results as Liberty tables on the shipped index grid, refined where interpolation needs it. This page describes what is built now. The parts of the plan that are not built yet stand on ``signoff/pending``.
+ebpulse measures recovery, removal, setup, hold, non-sequential constraints, minimum pulse width, delay and slew of sky130_fd_sc_hd flops and latches with ngspice and writes the results as Liberty tables on the shipped index grid, refined where interpolation needs it. This page describes what is built now. The parts of the plan that are not built yet stand on ``signoff/pending``.
 
 Stages
 ------
@@ -98,6 +98,44 @@ The transparent latch passes the release of RESET_B to Q before it closes, so it
 
 Where a cell has two outputs that follow its state, Q and Q_N of dfbbn_1, each transient measures both, and a trial passes only when both do.
 
+Setup and hold
+--------------
+
+Every data pin that steers the stored state gets setup and hold tables against the capturing edge, one for each edge of the data (rise_constraint and fall_constraint). That is D for dfrtp_1, dfrtp_4, dfstp_2, dfbbn_1 and dlrtp_1, and D, SCD and SCE for sdfrtp_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - swept time
+     - state
+     - pass
+     - written value
+   * - setup_rising of a flop
+     - data edge to the CLK rise
+     - Q stored at the level opposite to the one the edge brings, by a capture 2 ns ahead
+     - Q ends at the level captured after the data edge
+     - push-out: CLK-to-Q delay at most 1 + p/100 times the delay with the data edge 2 ns further ahead
+   * - hold_rising of a flop
+     - CLK rise to the data edge
+     - Q stored at the level opposite to the one held before the edge, and the data moved to that level 1 ns ahead
+     - Q ends at the level held before the data edge
+     - push-out: CLK-to-Q delay at most 1 + p/100 times the delay with the data edge 2 ns further after the clock
+   * - setup_falling of dlrtp_1
+     - data edge to the GATE fall
+     - GATE high, D at the level before its edge, so Q follows it
+     - Q ends at D's new level after the latch closes
+     - push-out: D-to-Q delay, from the data edge, at most 1 + p/100 times the delay with the data edge 2 ns further ahead of closing
+   * - hold_falling of dlrtp_1
+     - GATE fall to the data edge
+     - as for the latch's setup
+     - Q keeps the old D, judged by its highest and lowest value over the whole transient
+     - pass-fail
+
+dfbbn_1 times D against the CLK_N fall in the same way. Every state of the other data pins in which the constrained edge changes the stored value is measured, and the largest value of each point is written. For sdfrtp_1 that is SCE low with SCD at either level for D, SCE high with D at either level for SCD, and the two states with D and SCD unequal for SCE.
+
+The flop's hold is written to its push-out bound, which lies on the passing side of the pass-fail boundary. Its pass-fail criterion reads Q at the sample, 2 ns after the later edge, so a glitch of Q after it reached the captured level that is gone by the sample is not judged. The plan's highest and lowest value of Q over the interval in which it must hold stands on ``signoff/pending``. The CLK-to-Q delay is read from the first crossing of Q after the timed edges begin, so the preparation capture cannot be taken for it.
+
 Non-sequential constraints
 --------------------------
 
@@ -177,9 +215,9 @@ A pulse narrower than the full ramp of its slew never reaches the rail, so each 
 Delay and slew
 --------------
 
-The delay and slew tables (cell_rise, cell_fall, rise_transition and fall_transition) of a flop's outputs are measured for every shipped timing group of type rising_edge, falling_edge, clear or preset, on the shipped grid of input transition and output load. A table that the function does not give, such as the fall tables that dfbbn_1's preset group from SET_B to Q ships beside its rise tables, is a wrong arc and is not measured. The combinational cells onto which Yosys maps the counter, buf_1, inv_1 and nand2_1, get the same tables for each combinational group. The latch's delays are not built yet.
+The delay and slew tables (cell_rise, cell_fall, rise_transition and fall_transition) of a flop's outputs are measured for every shipped timing group of type rising_edge, falling_edge, clear or preset, on the shipped grid of input transition and output load. A table that the function does not give, such as the fall tables that dfbbn_1's preset group from SET_B to Q ships beside its rise tables, is a wrong arc and is not measured. dlrtp_1's rising_edge group from GATE, its combinational group from D and its clear group from RESET_B are measured in the same way. The combinational cells onto which Yosys maps the counter, buf_1, inv_1 and nand2_1, get the same tables for each combinational group.
 
-Each point is one transient for each state. For a flop, a capture on the active clock edge first stores the state opposite to the one that the timed edge gives, and the output, which drives the point's load from the start, is given 1 ns plus 20 ns for each picofarad of load to settle. The clock then returns to idle where the state holds it there, and the data pins move to the state's levels. The timed edge then follows with the point's slew while the output drives the point's load, and the other output keeps the 0.5 fF of the constraint searches. For a combinational cell the other inputs simply hold the state's levels. The delay runs from the input's crossing of the input threshold to the output's crossing of the output threshold, 50 % in the hd corners, and the transition is the time between the output's 20 and 80 % crossings divided by ``slew_derate_from_library``.
+Each point is one transient for each state. For a flop, a capture on the active clock edge first stores the state opposite to the one that the timed edge gives, and the output, which drives the point's load from the start, is given 1 ns plus 20 ns for each picofarad of load to settle. The clock then returns to idle where the state holds it there, and the data pins move to the state's levels. The timed edge then follows with the point's slew while the output drives the point's load, and the other output keeps the 0.5 fF of the constraint searches. For the latch's opening edge and for a control edge that finds the latch closed, the latch is first opened on data of the other state and closed, and the data then move to the state's levels. The latch's data arc is taken with GATE held high, so Q follows D from the start. For a combinational cell the other inputs simply hold the state's levels. The delay runs from the input's crossing of the input threshold to the output's crossing of the output threshold, 50 % in the hd corners, and the transition is the time between the output's 20 and 80 % crossings divided by ``slew_derate_from_library``.
 
 .. list-table::
    :header-rows: 1
@@ -190,6 +228,12 @@ Each point is one transient for each state. For a flop, a capture on the active 
      - every level of the data pins that moves the output the table's way (D = 1 for dfrtp_1's cell_rise, four states of D, SCD and SCE for sdfrtp_1)
    * - clear or preset of Q or Q_N
      - the clock low and high, and every level of the data pins, with the other control released
+   * - rising_edge of dlrtp_1's Q from GATE
+     - D at the level that Q takes, after the latch held the other
+   * - combinational arc of dlrtp_1's Q from D
+     - GATE high, D's edge the way Q moves
+   * - clear of dlrtp_1's Q from RESET_B
+     - GATE low with D at either level and Q stored high, and GATE high with D high
    * - combinational arc
      - every level of the other inputs under which the pin moves the output the table's way and its timing_sense allows
 
@@ -291,13 +335,13 @@ The unstable rule looks at every point of a written table, refined points includ
 
 A shipped constraint table is taken for another arc by its values where, at the shipped points, it agrees with another measured arc of the same pin, related pin and table within the value rule's tolerance at more than half of the points, agrees with its own measured arc at fewer points than that, and lies at most half as far from the other arc as from its own at the median of the absolute errors. The other arc's value at a shipped point is interpolated in its measured table where the point is not on its grid. The wrong-arc finding names both timing_types, and the value findings of the table stay, so a recovery and removal pair shipped with exchanged timing_types gives two wrong-arc findings beside the value findings of both tables. The written cell carries each measured table under its own timing_type.
 
-Where push-out and pass-fail lie more than 100 ps apart at a point whose written value is the push-out one, ``findings.md`` lists the point in its section of criterion gaps, with both values and the criterion written, and ``criterion_gaps.csv`` beside ``findings.csv`` holds the same rows. A gap judges no shipped entry, so it is neither a finding nor ranked. It arises where a slow control ramp releases the cell's internal reset well before its 50 % crossing, so that pass-fail accepts a release long after the clock edge while the output is already pushed out, and the written push-out value stands. The summary of each corner and netlist, the ranked list and the findings summary give the number of gap points of each table.
+Where push-out and pass-fail lie more than 100 ps apart at a point whose written value is the push-out one, ``findings.md`` lists the point in its section of criterion gaps, with both values and the criterion written, and ``criterion_gaps.csv`` beside ``findings.csv`` holds the same rows. A gap judges no shipped entry, so it is neither a finding nor ranked. On a recovery table it arises where a slow control ramp releases the cell's internal reset well before its 50 % crossing, so that pass-fail accepts a release long after the clock edge while the output is already pushed out, and the written push-out value stands. The summary of each corner and netlist, the ranked list and the findings summary give the number of gap points of each table.
 
-The function of the ff or latch group gives the recovery and removal of each clear or preset pin against the capturing edge, which is the closing edge of a latch, as a rise table where the control is released by a rising edge. A flop with two controls and both clear_preset_var1 and clear_preset_var2 also gets the non-sequential setup and hold of each control against the release of the other. The characterisation stage measures every table that the function gives. A table that the shipped cell lacks is measured on the grid of another recovery, removal or non-sequential table of the pin, or else of the cell. A shipped table of the same kind that differs in edge, related pin or sense is a wrong arc, and the function's table is measured on its grid and written in its place. Both pulse senses of the clock and of each control are measured as before, and a sense that the shipped cell lacks is written, and is a missing arc, only where the cell needs more than the full ramp at some slew. The edge, clear and preset arcs of the outputs, the setup and hold arcs of the data pins and the pulse-width groups are checked against the function too. A delay group is written with the tables that the function gives and its other tables are listed as wrong, while setup and hold groups are not written yet, so their wrong arcs are reported and not corrected. The value rule judges delay and slew entries as it judges constraints, a positive error being a shipped delay that STA would take as faster than the cell, and the rules on turning tables, exchanged timing_types and criterion gaps apply to constraint tables alone.
+The function of the ff or latch group gives the recovery and removal of each clear or preset pin against the capturing edge, which is the closing edge of a latch, as a rise table where the control is released by a rising edge. A flop with two controls and both clear_preset_var1 and clear_preset_var2 also gets the non-sequential setup and hold of each control against the release of the other. The characterisation stage measures every table that the function gives. A table that the shipped cell lacks is measured on the grid of another recovery, removal or non-sequential table of the pin, or else of the cell. A shipped table of the same kind that differs in edge, related pin or sense is a wrong arc, and the function's table is measured on its grid and written in its place. Both pulse senses of the clock and of each control are measured as before, and a sense that the shipped cell lacks is written, and is a missing arc, only where the cell needs more than the full ramp at some slew. The edge, clear and preset arcs of the outputs, the setup and hold arcs of the data pins and the pulse-width groups are checked against the function too. A delay group is written with the tables that the function gives and its other tables are listed as wrong. A setup or hold table on the wrong edge or related pin is replaced by the function's table of the same sense, measured on its grid. The value rule judges delay and slew entries as it judges constraints, a positive error being a shipped delay that STA would take as faster than the cell, and the rules on turning tables, exchanged timing_types and criterion gaps apply to constraint tables alone.
 
 The findings are ranked by action (avoid the cell, re-characterise an optimistic entry or a structure, widen the margin, re-characterise a pessimistic entry), then by the size of the error in ps, largest first, then by cell, pin, timing_type, related pin, table, corner, netlist and index point. A finding without an error, such as a missing arc, a table that carries another arc's values or an unstable point, goes ahead of the sized ones of its action. For a table that turns, the margin to its envelope is the size.
 
-Each corner and netlist gets one error histogram per arc class (recovery, removal, pulse width, non-sequential, delay and slew), ``hist_CLASS.png`` made with Matplotlib, with its counts in ``hist_CLASS.csv``. The bins have a fixed width on multiples of it, the smallest of 1, 2, 5, 10, 20, 50, 100, 200 and 500 ps that keeps the class within 40 bins, and a bin holds the errors from its lower edge up to but not including its upper edge.
+Each corner and netlist gets one error histogram per arc class (recovery, removal, pulse width, non-sequential, setup, hold, delay and slew), ``hist_CLASS.png`` made with Matplotlib, with its counts in ``hist_CLASS.csv``. The bins have a fixed width on multiples of it, the smallest of 1, 2, 5, 10, 20, 50, 100, 200 and 500 ps that keeps the class within 40 bins, and a bin holds the errors from its lower edge up to but not including its upper edge.
 
 Measured accuracy
 -----------------

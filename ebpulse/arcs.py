@@ -464,6 +464,163 @@ def control_arcs(structure, timing_type, control, degrade_pct):
     return arcs
 
 
+# setup and hold of the data pins
+
+SETUP = ("setup_rising", "setup_falling")
+HOLD = ("hold_rising", "hold_falling")
+
+
+def _levels_of(function, state, pin, level):
+    return dict(_released(function), **dict(state, **{pin: level}))
+
+
+@dataclass(frozen=True)
+class DataArc:
+    """One edge of a data pin against a flop's capturing edge, with the other data pins at the state's levels.
+
+    Setup captures the level after the data edge and hold the level before it. A capture ahead of
+    the timed edges stores the other level, so that Q moves on the timed clock edge and its
+    clock-to-Q delay can be pushed out."""
+
+    kind: str
+    pin: str
+    rising: bool
+    function: Flop
+    state: dict
+    degrade_pct: float
+
+    @property
+    def has_pushout(self):
+        return True
+
+    def captured(self):
+        level = self.rising if self.kind == "setup" else not self.rising
+        return evaluate(self.function.next_state, _levels_of(self.function, self.state, self.pin, level))
+
+    def outputs(self):
+        levels = self.function.outputs(self.captured())
+        return _output_lines(levels, levels)
+
+    def trial(self, swept, related_slew, constrained_slew, waveforms):
+        function = self.function
+        clock = function.clock
+        active = function.clock_rising
+        stored = not self.captured()
+        # the prepared capture stores the other level: for setup the data's level before its edge, for hold after it
+        prepared = not self.rising if self.kind == "setup" else self.rising
+        levels = dict(_released(function), **self.state)
+        levels[self.pin] = prepared
+        levels[clock] = not active
+        if evaluate(function.next_state, _levels_of(function, self.state, self.pin, prepared)) != stored:
+            raise ArcError(f"the capture ahead of {self.kind} of {self.pin} does not store {int(stored)}")
+        edges = {pin: [] for pin in function.inputs}
+        time = 0.3 * NS
+        edges[clock].append(PulseArc._placed(time, active, PREPARE_SLEW, waveforms))
+        time += PREPARE_STEP
+        edges[clock].append(PulseArc._placed(time, not active, PREPARE_SLEW, waveforms))
+        time += PREPARE_STEP
+        if prepared == self.rising:
+            edges[self.pin].append(PulseArc._placed(time, not self.rising, PREPARE_SLEW, waveforms))
+            time += PREPARE_STEP
+        # setup sweeps data edge to clock edge, hold clock edge to data edge
+        timed = {clock: Edge(0.0, active, related_slew),
+                 self.pin: Edge(-swept if self.kind == "setup" else swept, self.rising, constrained_slew)}
+        shift = time - min(waveforms.start(edge) for edge in timed.values())
+        for pin, edge in timed.items():
+            edges[pin].append(Edge(edge.middle + shift, edge.rising, edge.slew))
+        sample = max(waveforms.end(edge_list[-1]) for edge_list in edges.values() if edge_list) + SAMPLE_AFTER
+        outputs = self.outputs()
+        return {
+            "levels": levels,
+            "edges": edges,
+            "sample": sample,
+            "stop": sample + 0.05 * NS,
+            "hold_from": time,
+            "output": function.output,
+            "output_rising": outputs[0]["level"],
+            "outputs": outputs,
+            "cause_middle": edges[clock][-1].middle,
+            "expected": outputs[0]["level"],
+        }
+
+    def passes(self, measures, vdd):
+        return _outputs_pass(self, measures, vdd, whole=False)
+
+
+@dataclass(frozen=True)
+class LatchDataArc:
+    """One edge of D against the closing edge of a latch's enable.
+
+    The open latch passes D to Q, so setup is judged by Q after closing and pushed out on D's own
+    path to Q. Hold keeps the old D: Q holds it from the start of the trial to the sample."""
+
+    kind: str
+    pin: str
+    rising: bool
+    function: Latch
+    state: dict
+    degrade_pct: float
+
+    @property
+    def has_pushout(self):
+        return self.kind == "setup"
+
+    def captured(self):
+        level = self.rising if self.kind == "setup" else not self.rising
+        return evaluate(self.function.data_in, _levels_of(self.function, self.state, self.pin, level))
+
+    outputs = DataArc.outputs
+
+    def initial_levels(self):
+        levels = dict(_released(self.function), **self.state)
+        levels[self.pin] = not self.rising
+        levels[self.function.enable] = self.function.enable_high
+        return levels
+
+    def edges(self, swept, related_slew, constrained_slew, waveforms):
+        # setup sweeps data edge to closing edge, hold closing edge to data edge
+        closing = Edge(0.0, not self.function.enable_high, related_slew)
+        data = Edge(-swept if self.kind == "setup" else swept, self.rising, constrained_slew)
+        placed = _shifted({self.function.enable: closing, self.pin: data}, waveforms)
+        return {pin: [edge] for pin, edge in placed.items()}
+
+    def trial(self, swept, related_slew, constrained_slew, waveforms):
+        setup = _two_edges(self, swept, related_slew, constrained_slew, waveforms, self.pin)
+        return dict(setup, output_rising=self.captured() != self.function.output_inverted)
+
+    def passes(self, measures, vdd):
+        return _outputs_pass(self, measures, vdd, whole=self.kind == "hold")
+
+
+def data_arcs(structure, timing_type, pin, table, degrade_pct):
+    """Every state of the other data pins in which the constrained edge of pin changes what is stored."""
+    function = sequential(structure)
+    kind = "setup" if timing_type in SETUP else "hold" if timing_type in HOLD else None
+    if kind is None:
+        raise ArcError(f"{timing_type} is not a setup or hold arc")
+    if table not in ("rise_constraint", "fall_constraint"):
+        raise ArcError(f"{table} is not a constraint table")
+    if pin == function.clock or pin in function.controls or pin not in function.inputs:
+        raise ArcError(f"{pin} is not a data pin of the {'latch' if isinstance(function, Latch) else 'flop'}")
+    latch_cell = isinstance(function, Latch)
+    capturing = (not function.enable_high) if latch_cell else function.clock_rising
+    if timing_type.endswith("_rising") != capturing:
+        raise ArcError(f"{timing_type} does not match the {'latch' if latch_cell else 'flop'}'s capturing edge")
+    rising = table == "rise_constraint"
+    others = [name for name in function.inputs if name not in (pin, function.clock) and name not in function.controls]
+    arc_class = LatchDataArc if latch_cell else DataArc
+    arcs = []
+    for levels in itertools.product((False, True), repeat=len(others)):
+        state = dict(zip(others, levels))
+        before = evaluate(function.next_state, _levels_of(function, state, pin, not rising))
+        after = evaluate(function.next_state, _levels_of(function, state, pin, rising))
+        if before != after:
+            arcs.append(arc_class(kind, pin, rising, function, state, degrade_pct))
+    if not arcs:
+        raise ArcError(f"no state lets an edge of {pin} change what the {'latch' if latch_cell else 'flop'} stores")
+    return arcs
+
+
 # release of one control against the release of the other
 
 NON_SEQUENTIAL = {
@@ -944,7 +1101,7 @@ def delay_arcs(structure, pin, output, timing_type, output_rising, when=None):
     """Every state of the other inputs in which an edge of pin moves output the wanted way."""
     function = sequential(structure)
     if isinstance(function, Latch):
-        raise ArcError("delays of a latch are not built yet")
+        return latch_delay_arcs(function, pin, output, timing_type, output_rising, when)
     if timing_type not in DELAY_TYPES:
         raise ArcError(f"{timing_type} is not a delay arc of a flop")
     levels = dict(function.outputs(True))
@@ -984,6 +1141,140 @@ def delay_arcs(structure, pin, output, timing_type, output_rising, when=None):
     if not states:
         raise ArcError(f"no state moves {output} {'up' if output_rising else 'down'} on an edge of {pin}")
     return [DelayArc(pin, output, output_rising, function, state) for state in states]
+
+
+@dataclass(frozen=True)
+class LatchDelayArc:
+    """One edge on a latch's enable, data or control, timed to one output.
+
+    The opening edge of the enable passes the data pins' levels to Q from a latch that stored the
+    other state. The data pins' own arc is taken with the latch held open. A control edge finds the
+    enable at the state's level, with the other state stored or passed."""
+
+    pin: str
+    output: str
+    output_rising: bool
+    function: Latch
+    state: dict
+    kind: str = "delay"
+
+    has_pushout = DelayArc.has_pushout
+    outputs = DelayArc.outputs
+    passes = DelayArc.passes
+
+    @property
+    def role(self):
+        if self.pin == self.function.enable:
+            return "enable"
+        return "control" if self.pin in self.function.controls else "data"
+
+    def _data(self):
+        return {pin: level for pin, level in self.state.items() if pin != self.function.enable}
+
+    def _stores(self, wanted):
+        """Levels of the data pins under which the open latch holds the wanted state."""
+        free = list(self._data())
+        for levels in itertools.product((False, True), repeat=len(free)):
+            if evaluate(self.function.data_in, dict(_released(self.function), **dict(zip(free, levels)))) == wanted:
+                return dict(zip(free, levels))
+        raise ArcError(f"no data state gives the latch the state {int(wanted)}")
+
+    def new_state(self):
+        if self.role == "control":
+            return self.function.controls[self.pin][1]
+        return evaluate(self.function.data_in, dict(_released(self.function), **self._data()))
+
+    def plan(self, slew, load, waveforms):
+        enable = self.function.enable
+        opened = self.function.enable_high
+        levels = dict(_released(self.function), **self._data())
+        edges = {pin: [] for pin in self.function.inputs}
+        time = 0.3 * NS
+        if self.role == "data":
+            levels[enable] = opened
+            levels[self.pin] = not self.state[self.pin]
+            rising = self.state[self.pin]
+        else:
+            closed_before = self.role == "enable" or not self.state[enable] == opened
+            levels[enable] = opened if not closed_before else not opened
+            if closed_before:
+                # open on data of the other state, close, then set the state's data
+                old = self._stores(not self.new_state())
+                levels.update(old)
+                edges[enable].append(PulseArc._placed(time, opened, PREPARE_SLEW, waveforms))
+                time += PREPARE_STEP + load * DELAY_SETTLE_PER_FARAD
+                edges[enable].append(PulseArc._placed(time, not opened, PREPARE_SLEW, waveforms))
+                time += PREPARE_STEP
+                moved = [pin for pin, level in self._data().items() if level != old[pin]]
+                for pin in moved:
+                    edges[pin].append(PulseArc._placed(time, self._data()[pin], PREPARE_SLEW, waveforms))
+                if moved:
+                    time += PREPARE_STEP
+            if self.role == "enable":
+                rising = opened
+            else:
+                rising = self.function.controls[self.pin][0]
+        return _timed(self, levels, edges, PulseArc._placed(time, rising, slew, waveforms), load, waveforms)
+
+
+LATCH_DELAY_TYPES = {"rising_edge": "enable", "falling_edge": "enable", "combinational": "data",
+                     "clear": "control", "preset": "control"}
+
+
+def latch_delay_arcs(function, pin, output, timing_type, output_rising, when=None):
+    """Every state in which an edge of pin moves a latch's output the wanted way."""
+    if timing_type not in LATCH_DELAY_TYPES:
+        raise ArcError(f"{timing_type} is not a delay arc of a latch")
+    levels = dict(function.outputs(True))
+    if output not in levels:
+        raise ArcError(f"{output} does not follow the latch's state")
+    follows = levels[output]
+    released = _released(function)
+    data_pins = [name for name in function.inputs if name != function.enable and name not in function.controls]
+    role = LATCH_DELAY_TYPES[timing_type]
+    states = []
+    if role == "enable":
+        if pin != function.enable:
+            raise ArcError(f"{timing_type} of {output} is related to {pin}, not to the enable {function.enable}")
+        if (timing_type == "rising_edge") != function.enable_high:
+            raise ArcError(f"{timing_type} does not match the latch's opening edge")
+        for data in itertools.product((False, True), repeat=len(data_pins)):
+            state = dict(zip(data_pins, data))
+            if (evaluate(function.data_in, dict(state, **released)) == follows) == output_rising:
+                states.append(state)
+    elif role == "data":
+        if pin not in data_pins:
+            raise ArcError(f"{timing_type} of {output} is related to {pin}, which is no data pin of the latch")
+        others = [name for name in data_pins if name != pin]
+        for data in itertools.product((False, True), repeat=len(others)):
+            base = dict(zip(others, data))
+            for edge in (True, False):
+                before = evaluate(function.data_in, dict(base, **released, **{pin: not edge}))
+                after = evaluate(function.data_in, dict(base, **released, **{pin: edge}))
+                if before != after and (after == follows) == output_rising:
+                    states.append(dict(base, **{pin: edge}))
+    else:
+        if pin not in function.controls:
+            raise ArcError(f"{timing_type} of {output} is related to {pin}, which is no clear or preset pin")
+        _, asserted_state = function.controls[pin]
+        driven = asserted_state == follows
+        if (timing_type == "preset") != driven:
+            raise ArcError(f"{timing_type} of {output} is related to {pin}, which drives {output} to {int(driven)}")
+        if driven != output_rising:
+            raise ArcError(f"{pin} moves {output} the other way")
+        for enable_level in (False, True):
+            for data in itertools.product((False, True), repeat=len(data_pins)):
+                state = dict(zip(data_pins, data))
+                # an open latch passes its data, so only data of the other state leaves an edge to time
+                if enable_level == function.enable_high and evaluate(function.data_in, dict(state, **released)) == asserted_state:
+                    continue
+                state[function.enable] = enable_level
+                states.append(state)
+    if when is not None:
+        states = [state for state in states if evaluate(when, dict(state, **released))]
+    if not states:
+        raise ArcError(f"no state moves {output} {'up' if output_rising else 'down'} on an edge of {pin}")
+    return [LatchDelayArc(pin, output, output_rising, function, state) for state in states]
 
 
 # combinational cells

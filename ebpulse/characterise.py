@@ -23,6 +23,8 @@ from ebpulse.runner import (
 
 CONTROL_TYPES = arcs.RECOVERY + arcs.REMOVAL
 NON_SEQUENTIAL_TYPES = tuple(arcs.NON_SEQUENTIAL)
+DATA_TYPES = arcs.SETUP + arcs.HOLD
+DATA_FAMILIES = ("setup", "hold")
 PULSE_TYPE = "min_pulse_width"
 PULSE_TABLES = {True: "rise_constraint", False: "fall_constraint"}
 LOAD_FARADS = 0.5e-15
@@ -156,14 +158,17 @@ def plan(conventions, cell_name):
 
 
 def delay_specs(conventions, structure, function):
-    """The delay and slew tables of each shipped edge, clear and preset group of a flop's outputs, or
-    of each combinational group of a cell without a sequential group (function None).
+    """The delay and slew tables of each shipped edge, clear and preset group of a flop's or a latch's
+    outputs, with a latch's combinational arc from its data, or of each combinational group of a cell
+    without a sequential group (function None).
 
-    A table that the function does not give is a wrong arc, which QA reports and no table replaces
-    yet, and a latch's delays are not built yet."""
-    if isinstance(function, arcs.Latch):
-        return []
-    kinds = arcs.DELAY_TYPES if function is not None else ("combinational",)
+    A table that the function does not give is a wrong arc, which QA reports and no table replaces yet."""
+    if function is None:
+        kinds = ("combinational",)
+    elif isinstance(function, arcs.Latch):
+        kinds = arcs.LATCH_DELAY_TYPES
+    else:
+        kinds = arcs.DELAY_TYPES
     capacitance = conventions["library"]["capacitance_unit_farads"]
     specs = []
     for pin in structure["pins"]:
@@ -202,7 +207,7 @@ def constraint_spec(conventions, pin, related_pin, timing_type, table_name, grou
     if table["index_2"] is None:
         raise CharacteriseError(f"{pin} {timing_type}: one-dimensional table")
     return {
-        "kind": "control" if timing_type in CONTROL_TYPES else "non_seq",
+        "kind": "control" if timing_type in CONTROL_TYPES else "data" if timing_type in DATA_TYPES else "non_seq",
         "pin": pin,
         "related_pin": related_pin,
         "timing_type": timing_type,
@@ -222,11 +227,13 @@ def arcs_for(structure, spec):
     degrade = spec["degrade_pct"]
     if spec["kind"] == "delay":
         _, rising = DELAY_TABLES[spec["table"]]
-        if spec["timing_type"] == "combinational":
+        if spec["timing_type"] == "combinational" and not structure.get("sequential"):
             return arcs.combinational_arcs(structure, spec["related_pin"], spec["pin"], spec["timing_sense"], rising, spec["when"])
         return arcs.delay_arcs(structure, spec["related_pin"], spec["pin"], spec["timing_type"], rising, spec["when"])
     if spec["kind"] == "control":
         arc_set = arcs.control_arcs(structure, spec["timing_type"], spec["pin"], degrade or 0.0)
+    elif spec["kind"] == "data":
+        arc_set = arcs.data_arcs(structure, spec["timing_type"], spec["pin"], spec["table"], degrade or 0.0)
     elif spec["kind"] == "non_seq":
         arc_set = arcs.non_sequential_arcs(
             structure, spec["timing_type"], spec["pin"], spec["related_pin"], spec["table"], degrade or 0.0
@@ -687,12 +694,19 @@ def decode(items):
     return {(x, y): value for x, y, value in items}
 
 
+def family(spec):
+    return spec["timing_type"].rsplit("_", 1)[0] if spec["kind"] == "data" else None
+
+
 def characterise(
-    conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version=None, refine=True, margins=True
+    conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version=None, refine=True, margins=True, without=()
 ):
+    unknown = sorted(set(without) - set(DATA_FAMILIES))
+    if unknown:
+        raise CharacteriseError(f"cannot measure without {', '.join(unknown)}: only {' and '.join(DATA_FAMILIES)} may be left out")
     version = version or ngspice_version()
     run = Run(conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version, margins)
-    specs = plan(conventions, cell_name)
+    specs = [spec for spec in plan(conventions, cell_name) if family(spec) not in without]
     arc_sets = [arcs_for(run.structure, spec) for spec in specs]
     if run.structure.get("sequential"):
         capacitance_levels = capacitance_states(arcs.sequential(run.structure), run.cell.inputs)
@@ -766,6 +780,7 @@ def characterise(
         "conditions": {"voltage": run.vdd, "temperature": conventions["temperature"], "load_farads": LOAD_FARADS},
         "capacitance": first["capacitance"],
         "arcs": arc_results,
+        "without": sorted(without),
         "session": {
             "ngspice": version,
             "sessions": sessions,
@@ -1023,6 +1038,14 @@ def main(argv=None):
         action="store_true",
         help="close the push-out bracket by halving on verdicts, for the budget's count of what false position saves",
     )
+    parser.add_argument(
+        "--without",
+        action="append",
+        default=[],
+        choices=DATA_FAMILIES,
+        metavar="FAMILY",
+        help="leave the setup or hold tables unmeasured, as CI does for its budget",
+    )
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
     try:
@@ -1042,6 +1065,7 @@ def main(argv=None):
             digest,
             refine=not arguments.grid_only,
             margins=not arguments.pushout_verdicts,
+            without=arguments.without,
         )
         output = Path(arguments.output)
         output.parent.mkdir(parents=True, exist_ok=True)

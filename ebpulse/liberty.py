@@ -14,6 +14,8 @@ from ebpulse.structure import Shipped, StructureError, compare_constraints, othe
 LIBRARY_PREFIX = "ebpulse__"
 TEMPLATE_PREFIX = "ebpulse_"
 STATUSES = ("measured", "failed", "unconstrained", "excluded")
+# constraint families that a library may leave out whole, each standing on signoff/pending with its kit error
+FAMILIES = ("setup", "hold")
 # a shipped table, or one that the function calls for and the shipped cell lacks or ships wrongly
 ORIGINS = ("shipped", "implied")
 CONSTRAINT_CRITERIA = ("pushout", "passfail")
@@ -451,12 +453,30 @@ def timing_lines(group, tables, where):
     return lines, pushout
 
 
-def cell_lines(conventions, results, area, cell, conventions_source, results_source):
+def left_out(arcs, families):
+    """The arcs with every measured table of the families marked as left out of the library."""
+    unknown = sorted(set(families) - set(FAMILIES))
+    if unknown:
+        raise LibertyError(f"cannot leave out {', '.join(unknown)}: a library leaves out only {' and '.join(FAMILIES)} tables")
+    marked = {}
+    for key, arc in arcs.items():
+        if arc["status"] == "measured" and key[2].rsplit("_", 1)[0] in families:
+            arc = {"status": "left out", "where": arc["where"],
+                   "reason": f"measured, but the {key[2].rsplit('_', 1)[0]} tables are left out of this library "
+                             "(signoff/pending gives their error against the kit)"}
+        marked[key] = arc
+    return marked
+
+
+def cell_lines(conventions, results, area, cell, conventions_source, results_source, families=()):
     shipped = need(need(conventions, "cells", conventions_source), cell, conventions_source)
     where = f"{conventions_source}: cell {cell}"
     pins = need(shipped, "pins", where)
     pin_names = [need(pin, "name", where) for pin in pins]
-    arcs = read_arcs(results, conventions, set(pin_names), results_source)
+    arcs = left_out(read_arcs(results, conventions, set(pin_names), results_source), families)
+    unmeasured = results.get("without", [])
+    if not isinstance(unmeasured, list) or any(item not in FAMILIES for item in unmeasured):
+        raise LibertyError(f"{results_source}: without {unmeasured!r} is not a list of {' and '.join(FAMILIES)}")
     capacitances = need(results, "capacitance", results_source)
     for name in capacitances:
         if name not in pin_names:
@@ -558,6 +578,8 @@ def cell_lines(conventions, results, area, cell, conventions_source, results_sou
                     entry.update(status="replaced", reason=f"wrong arc, written as {arc_label(replacement['arc'])}")
                 elif label in wrong:
                     entry.update(status="wrong arc", reason=wrong[label])
+                elif arc is None and base[2].rsplit("_", 1)[0] in unmeasured:
+                    entry.update(status="absent", reason=f"not measured in this build, which leaves out the {base[2].rsplit('_', 1)[0]} tables")
                 elif arc is None:
                     entry.update(status="absent", reason="not built yet")
                 else:
@@ -610,13 +632,13 @@ def wrong_tables(shipped, cell):
     return wrong
 
 
-def render_cell(conventions, results, area, cell, conventions_source="conventions", results_source="results"):
+def render_cell(conventions, results, area, cell, conventions_source="conventions", results_source="results", families=()):
     check_units(conventions, conventions_source)
     check_identity(conventions, results, cell, conventions_source, results_source)
     area = finite(area, f"area of {cell}")
     if area <= 0:
         raise LibertyError(f"area of {cell} is {area!r}, not positive")
-    body, defines, templates, omitted = cell_lines(conventions, results, area, cell, conventions_source, results_source)
+    body, defines, templates, omitted = cell_lines(conventions, results, area, cell, conventions_source, results_source, families)
     header = assemble_header(common_header(conventions, conventions_source), defines, templates, conventions_source)
     return "\n".join(header + [""] + body + ["}"]) + "\n", omitted
 
@@ -772,7 +794,7 @@ def omitted_path(output):
     return output.with_name(f"{output.stem}.omitted.json")
 
 
-def write_cell(conventions_path, results_path, lef_path, output_path):
+def write_cell(conventions_path, results_path, lef_path, output_path, families=()):
     output = Path(output_path)
     if output.suffix != ".lib":
         raise LibertyError(f"output {output} does not end in .lib")
@@ -784,7 +806,7 @@ def write_cell(conventions_path, results_path, lef_path, output_path):
         area = cell_area(lef_path, cell)
     except LefError as error:
         raise LibertyError(str(error)) from error
-    text, omitted = render_cell(conventions, results, area, cell, str(conventions_path), str(results_path))
+    text, omitted = render_cell(conventions, results, area, cell, str(conventions_path), str(results_path), families)
     listing = {"cell": cell, "corner": results["corner"], "netlist": need(results, "netlist", str(results_path)), "omitted": omitted}
     write_atomically([(omitted_path(output), json.dumps(listing, indent=2) + "\n"), (output, text)])
 
@@ -801,13 +823,15 @@ def main(argv=None):
     cell.add_argument("--results", required=True)
     cell.add_argument("--lef", required=True)
     cell.add_argument("--output", required=True)
+    cell.add_argument("--leave-out", action="append", default=[], choices=FAMILIES, metavar="FAMILY",
+                      help="leave the measured tables of a constraint family out of the library")
     merge = commands.add_parser("merge", help="merge one-cell libraries of one corner and netlist")
     merge.add_argument("--output", required=True)
     merge.add_argument("libraries", nargs="+")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "cell":
-            write_cell(arguments.conventions, arguments.results, arguments.lef, arguments.output)
+            write_cell(arguments.conventions, arguments.results, arguments.lef, arguments.output, arguments.leave_out)
         else:
             write_merged(arguments.output, arguments.libraries)
     except LibertyError as error:

@@ -17,6 +17,10 @@ CLASSES = {
     "non_seq_setup_falling": "non-sequential",
     "non_seq_hold_rising": "non-sequential",
     "non_seq_hold_falling": "non-sequential",
+    "setup_rising": "setup",
+    "setup_falling": "setup",
+    "hold_rising": "hold",
+    "hold_falling": "hold",
 }
 
 
@@ -31,14 +35,17 @@ def differences(plain, extracted):
     if plain["netlist"] != "plain" or extracted["netlist"] != "extracted":
         raise NetlistsError(f"{plain['cell']}: the results are {plain['netlist']} and {extracted['netlist']}, not plain and extracted")
     found = {}
-    by_key = {(arc["pin"], arc["timing_type"], arc["table"]): arc for arc in extracted["arcs"]}
+    # a gate has one combinational arc from each input, so the related pin is part of the key
+    by_key = {_key(arc): arc for arc in extracted["arcs"]}
     for arc in plain["arcs"]:
-        other = by_key.get((arc["pin"], arc["timing_type"], arc["table"]))
+        other = by_key.get(_key(arc))
         if report.is_delay(arc):
             name = report.DELAY_CLASSES[arc["table"]]
         else:
             name = CLASSES.get(arc["timing_type"])
-        if other is None or name is None:
+            if name is None:
+                raise NetlistsError(f"{plain['cell']} {arc['pin']} {arc['timing_type']} {arc['table']} belongs to no arc class")
+        if other is None:
             continue
         for point in _points(arc):
             value = _value_at(other, *point[:2])
@@ -46,6 +53,10 @@ def differences(plain, extracted):
                 continue
             found.setdefault(name, []).append((value - point[2]) * 1e12)
     return found
+
+
+def _key(arc):
+    return (arc["pin"], arc["related_pin"], arc["timing_type"], arc["table"])
 
 
 def _points(arc):

@@ -202,6 +202,9 @@ def structure_findings(conventions, results, source):
     except (structure.StructureError, arcs.ArcError) as error:
         raise QaError(f"{cell}: {error}") from None
     measured = {arc_key(arc): arc for arc in results["arcs"]}
+    unmeasured = results.get("without", [])
+    if not isinstance(unmeasured, list) or any(item not in ("setup", "hold") for item in unmeasured):
+        raise QaError(f"{source}: without {unmeasured!r} is not a list of setup and hold")
     findings, listed = [], []
 
     def add(item, rule, reason, written, shipped_label):
@@ -225,6 +228,11 @@ def structure_findings(conventions, results, source):
         arc = None
         if wanted is not None:
             arc = measured.get((wanted.pin, wanted.related_pin, wanted.timing_type, wanted.table))
+            if arc is None and wanted.family[1] in unmeasured:
+                add(shipped or wanted, difference.rule, difference.reason,
+                    f"{wanted.label()} not measured in this build, which leaves out the {wanted.family[1]} tables",
+                    "" if shipped is None else shipped.label())
+                continue
             if arc is None or arc.get("origin") != "implied":
                 raise QaError(f"{source}: no measured {wanted.label()}, which the function calls for; characterise {cell} again")
             if difference.rule == "missing arc" and arc["status"] == "unconstrained":
@@ -232,12 +240,10 @@ def structure_findings(conventions, results, source):
         add(shipped or wanted, difference.rule, difference.reason, _written(arc, wanted), "" if shipped is None else shipped.label())
     for difference in others:
         shipped = difference.shipped
-        if shipped.timing_type == structure.PULSE_TYPE:
-            written = "not written"
-        elif set(shipped.table.split(",")) <= set(report.DELAY_CLASSES):
+        if set(shipped.table.split(",")) <= set(report.DELAY_CLASSES):
             written = "left out of the written cell; no table replaces a wrong delay group yet"
         else:
-            written = "setup and hold groups are not written yet"
+            written = "not written"
         add(shipped, "wrong arc", difference.reason, written, shipped.label())
     # senses of the pulse widths that the shipped cell lacks
     for arc in results["arcs"]:
@@ -411,9 +417,15 @@ def _passfail_changes(state, source):
         return None
     changes = passfail.get("changes")
     if not _window_changes(changes):
-        raise QaError(f"{source}: state {state.get('state')} has a pass-fail window that is not monotonic but no verdict "
+        raise QaError(f"{source}: {_state_name(state)} has a pass-fail window that is not monotonic but no verdict "
                       "changes that such a window gives")
     return changes
+
+
+def _state_name(state):
+    # a data arc of a flop without other data pins has one state, with an empty label
+    label = state.get("state")
+    return "the single state" if label == "" else f"state {label}"
 
 
 def _window_changes(changes):
@@ -453,11 +465,11 @@ def unstable_findings(results, source):
                 changes = _passfail_changes(state, source)
                 if changes is None:
                     if (state.get("pushout") or {}).get("status") != "non_monotonic":
-                        raise QaError(f"{source}: state {state.get('state')} is marked not monotonic, but neither of its searches is")
+                        raise QaError(f"{source}: {_state_name(state)} is marked not monotonic, but neither of its searches is")
                     continue
                 # a single change from pass to fail is a wrong sense, not a cell that fails between two passes
                 if len(changes) > 1:
-                    reasons.append(f"the pass-fail verdict of state {state['state']} changes {len(changes)} times, "
+                    reasons.append(f"the pass-fail verdict of {_state_name(state)} changes {len(changes)} times, "
                                    + _changes_text(changes))
             if not reasons:
                 continue
@@ -932,10 +944,10 @@ def grouped(findings):
 
 
 GAP_NOTE = (
-    "Push-out and pass-fail lie more than 100 ps apart at these points. A slow control ramp releases the "
-    "internal reset well before its 50 % crossing, so pass-fail accepts a release long after the clock edge while "
-    "the output is already pushed out, and the push-out value is written. A gap judges no shipped entry, so it is "
-    "not a finding and is not ranked."
+    "Push-out and pass-fail lie more than 100 ps apart at these points, and the push-out value is written. On a "
+    "recovery table a slow control ramp releases the internal reset well before its 50 % crossing, so pass-fail "
+    "accepts a release long after the clock edge while the output is already pushed out. A gap judges no shipped "
+    "entry, so it is not a finding and is not ranked."
 )
 
 

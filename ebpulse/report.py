@@ -5,8 +5,10 @@ import sys
 from pathlib import Path
 
 # arc classes: constraint tables by the start of the timing_type, delay tables by the table
+# a prefix matches the start of the name and non_seq_ comes first, so non_seq_setup_rising stays
+# non-sequential and setup_ and hold_ take the data pins' tables alone
 CONSTRAINT_CLASSES = (("recovery", "recovery_"), ("removal", "removal_"), ("pulse width", "min_pulse_width"),
-                      ("non-sequential", "non_seq_"))
+                      ("non-sequential", "non_seq_"), ("setup", "setup_"), ("hold", "hold_"))
 DELAY_CLASSES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
 CLASSES = tuple(name for name, _ in CONSTRAINT_CLASSES) + ("delay", "slew")
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")

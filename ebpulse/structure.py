@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass
 
 from ebpulse import arcs
@@ -73,9 +74,28 @@ def release_table(function, control):
     return "fall_constraint" if active_high else "rise_constraint"
 
 
+def data_pins(function):
+    """The inputs that steer the stored state: every input but the clock or enable and the controls
+    whose flip changes next_state or data_in in some state of the others."""
+    released = {pin: not active_high for pin, (active_high, _) in function.controls.items()}
+    candidates = [pin for pin in function.inputs if pin != function.clock and pin not in function.controls]
+    steering = []
+    for pin in candidates:
+        others = [other for other in candidates if other != pin]
+        for levels in itertools.product((False, True), repeat=len(others)):
+            values = dict(released, **dict(zip(others, levels)))
+            if arcs.evaluate(function.next_state, dict(values, **{pin: False})) != arcs.evaluate(
+                function.next_state, dict(values, **{pin: True})
+            ):
+                steering.append(pin)
+                break
+    return steering
+
+
 def expected_constraints(function):
-    """Recovery and removal of every control against the capturing edge, and the non-sequential
-    setup and hold of each control against the release of the other where both may be asserted."""
+    """Recovery and removal of every control against the capturing edge, the non-sequential setup
+    and hold of each control against the release of the other where both may be asserted, and setup
+    and hold of both edges of every data pin against the capturing edge."""
     edge = edge_name(capturing_rising(function))
     expected = []
     for control in sorted(function.controls):
@@ -90,10 +110,14 @@ def expected_constraints(function):
                 expected.append(
                     Expected(control, related, f"{kind}_{related_edge}", release_table(function, control), "non_seq")
                 )
+    for pin in sorted(data_pins(function)):
+        for kind in ("setup", "hold"):
+            for table in CONSTRAINT_TABLES:
+                expected.append(Expected(pin, function.clock, f"{kind}_{edge}", table, "data"))
     return expected
 
 
-CONSTRAINT_FAMILIES = ("recovery", "removal", "non_seq_setup", "non_seq_hold")
+CONSTRAINT_FAMILIES = ("recovery", "removal", "non_seq_setup", "non_seq_hold", "setup", "hold")
 
 
 def shipped_constraints(structure):
@@ -110,7 +134,7 @@ def shipped_constraints(structure):
 
 
 def compare_constraints(structure):
-    """Pair the shipped recovery, removal and non-sequential tables with the function's.
+    """Pair the shipped recovery, removal, non-sequential, setup and hold tables with the function's.
 
     Returns the shipped tables that match and the differences: a missing arc for each table of the
     function that the shipped cell lacks, and a wrong arc for each shipped table that the function
@@ -127,7 +151,10 @@ def compare_constraints(structure):
     open_items = [item for item in expected if (item.pin, item.related_pin, item.timing_type, item.table) not in taken]
     differences = []
     for item in unmatched:
-        candidates = [other for other in open_items if other.family == item.family]
+        # a data pin's family holds both senses, so a table of the same sense is taken first
+        candidates = sorted(
+            (other for other in open_items if other.family == item.family), key=lambda other: other.table != item.table
+        )
         replacement = candidates[0] if candidates else None
         if replacement is not None:
             open_items.remove(replacement)
@@ -141,7 +168,10 @@ def compare_constraints(structure):
 
 def _wrong_reason(item, replacement, function):
     if replacement is None:
-        if item.pin not in function.controls:
+        if item.family[1] in ("setup", "hold"):
+            if item.pin not in data_pins(function):
+                return f"{item.pin} is not a data pin of the {_kind(function)}"
+        elif item.pin not in function.controls:
             return f"{item.pin} is not a clear or preset pin of the {_kind(function)}"
         return f"the {_kind(function)} calls for no {item.timing_type} of {item.pin} beside the tables it ships"
     parts = []
@@ -150,7 +180,8 @@ def _wrong_reason(item, replacement, function):
     if item.related_pin != replacement.related_pin:
         parts.append(f"related to {item.related_pin} where the {_kind(function)} calls for {replacement.related_pin}")
     if item.table != replacement.table:
-        parts.append(f"a {item.table} table where the release of {item.pin} calls for a {replacement.table}")
+        edge = "release" if replacement.kind in ("control", "non_seq") else "data edge"
+        parts.append(f"a {item.table} table where the {edge} of {item.pin} calls for a {replacement.table}")
     return ", ".join(parts)
 
 
@@ -159,22 +190,22 @@ def _kind(function):
 
 
 def other_differences(structure):
-    """Shipped timing groups outside recovery, removal and non-sequential arcs that disagree with the
-    function: an edge arc on the wrong edge, a clear arc with rise tables or a preset arc with fall
-    tables, a setup or hold arc on the wrong edge, a pulse width of a pin that is neither clock nor
-    control. A delay group is written with the tables that fitting_tables keeps, and setup and hold groups
-    are not written yet, so their differences are reported only."""
+    """Shipped timing groups outside the constraint families that disagree with the function: an edge
+    arc on the wrong edge, a clear arc with rise tables or a preset arc with fall tables, a pulse width
+    of a pin that is neither clock nor control. A delay group is written with the tables that
+    fitting_tables keeps, so these differences are reported only."""
     function = arcs.sequential(structure)
     outputs = dict(function.outputs(True))
-    data_pins = _data_pins(function)
     found = []
     for pin in structure["pins"]:
         for group in pin["timing"]:
+            if group["timing_type"].rsplit("_", 1)[0] in CONSTRAINT_FAMILIES:
+                continue
             item = Shipped(pin["name"], group["related_pin"], group["timing_type"], ",".join(sorted(group["tables"])), group["when"])
             if group["timing_type"] == PULSE_TYPE:
                 reason = _pulse_reason(function, pin["name"], group)
             else:
-                reason = _delay_reason(function, outputs, data_pins, pin["name"], group)
+                reason = _delay_reason(function, outputs, pin["name"], group)
             if reason is not None:
                 found.append(Difference("wrong arc", item, None, reason))
     return found
@@ -186,24 +217,14 @@ def fitting_tables(structure, pin, group):
     group also ships the other sense."""
     function = arcs.sequential(structure)
     outputs = dict(function.outputs(True))
-    data_pins = _data_pins(function)
     return [
         table
         for table in sorted(group["tables"])
-        if _delay_reason(function, outputs, data_pins, pin, dict(group, tables={table: group["tables"][table]})) is None
+        if _delay_reason(function, outputs, pin, dict(group, tables={table: group["tables"][table]})) is None
     ]
 
 
-def _data_pins(function):
-    names = set()
-    for pin in function.inputs:
-        if pin == function.clock or pin in function.controls:
-            continue
-        names.add(pin)
-    return names
-
-
-def _delay_reason(function, outputs, data_pins, pin, group):
+def _delay_reason(function, outputs, pin, group):
     timing_type = group["timing_type"]
     related = group["related_pin"]
     tables = set(group["tables"])
@@ -227,12 +248,6 @@ def _delay_reason(function, outputs, data_pins, pin, group):
         if extra:
             return f"a {timing_type} arc with {' and '.join(extra)} tables, though {timing_type} only drives {pin} {'high' if level else 'low'}"
         return None
-    if pin in data_pins and timing_type.split("_")[0] in ("setup", "hold"):
-        edge = edge_name(capturing_rising(function))
-        if related != function.clock:
-            return f"a {timing_type} arc related to {related}, which is not the {_clock_word(function)}"
-        if not timing_type.endswith(edge):
-            return f"{timing_type} where {function.clock} captures on its {edge} edge"
     return None
 
 
@@ -250,7 +265,7 @@ def _clock_word(function):
 
 def constraint_grid(structure, pin, family):
     """The shipped grid that a missing table is measured on: the pin's own table of the family first,
-    then any two-dimensional recovery, removal or non-sequential table of the pin, then of the cell."""
+    then any two-dimensional constraint table of the pin, then of the cell."""
     shipped = shipped_constraints(structure)
     tables = {}
     for candidate in structure["pins"]:
@@ -266,4 +281,4 @@ def constraint_grid(structure, pin, family):
         group, table = tables[(item.pin, item.related_pin, item.timing_type, item.when, item.table)]
         if table["index_2"] is not None:
             return group, table
-    raise StructureError(f"{structure.get('name', 'the cell')}: no shipped recovery, removal or non-sequential table to take a grid from")
+    raise StructureError(f"{structure.get('name', 'the cell')}: no shipped two-dimensional constraint table to take a grid from")

@@ -5,10 +5,13 @@ import pytest
 
 from ebpulse.arcs import (
     ArcError,
+    DataArc,
     Flop,
     Latch,
     LatchControlArc,
+    LatchDataArc,
     control_arcs,
+    data_arcs,
     evaluate,
     flop,
     judged,
@@ -829,3 +832,223 @@ def test_wrong_non_sequential_arc_fails(arguments, message):
 def test_non_sequential_arc_of_a_latch_fails():
     with pytest.raises(ArcError, match="has no ff group"):
         non_sequential_arcs(DLRTP, "non_seq_setup_rising", "RESET_B", "GATE", "rise_constraint", 0.0)
+
+
+# setup and hold of the data pins
+
+PREPARE_HALF_RAMP = 0.01 / 0.6 / 2 * NS
+
+
+def data_arc(structure, timing_type, table="rise_constraint", pin_name="D"):
+    [arc] = data_arcs(structure, timing_type, pin_name, table, 10.0)
+    return arc
+
+
+@pytest.mark.parametrize(
+    "timing_type, pin_name, table, states, levels",
+    [
+        ("setup_rising", "SCE", "rise_constraint", [{"D": False, "SCD": True}, {"D": True, "SCD": False}],
+         [True, False]),
+        ("hold_rising", "SCE", "rise_constraint", [{"D": False, "SCD": True}, {"D": True, "SCD": False}],
+         [False, True]),
+        ("setup_rising", "SCE", "fall_constraint", [{"D": False, "SCD": True}, {"D": True, "SCD": False}],
+         [False, True]),
+        ("setup_rising", "D", "rise_constraint", [{"SCD": False, "SCE": False}, {"SCD": True, "SCE": False}],
+         [True, True]),
+        ("hold_rising", "SCD", "fall_constraint", [{"D": False, "SCE": True}, {"D": True, "SCE": True}],
+         [True, True]),
+    ],
+    ids=["SCE rise setup", "SCE rise hold", "SCE fall setup", "D rise setup", "SCD fall hold"],
+)
+def test_scan_flop_data_arcs_keep_the_states_that_steer(timing_type, pin_name, table, states, levels):
+    arc_set = data_arcs(SCAN_FLOP, timing_type, pin_name, table, 10.0)
+    assert all(isinstance(arc, DataArc) for arc in arc_set)
+    assert [arc.state for arc in arc_set] == states
+    assert [arc.outputs()[0]["level"] for arc in arc_set] == levels
+    assert all(arc.has_pushout for arc in arc_set)
+
+
+def test_data_arcs_of_d_flop_and_latch():
+    setup = data_arc(RESET_FLOP, "setup_rising", "fall_constraint")
+    assert (setup.kind, setup.pin, setup.rising, setup.state) == ("setup", "D", False, {})
+    assert setup.outputs() == [{"pin": "Q", "level": False, "rising": False}]
+    latch_hold = data_arc(DLRTP, "hold_falling")
+    assert isinstance(latch_hold, LatchDataArc)
+    assert (latch_hold.kind, latch_hold.rising, latch_hold.state) == ("hold", True, {})
+    assert not latch_hold.has_pushout
+    assert data_arc(DLRTP, "setup_falling").has_pushout
+
+
+@pytest.mark.parametrize(
+    "structure, timing_type, pin_name, table, message",
+    [
+        (RESET_FLOP, "setup_rising", "RESET_B", "rise_constraint", "RESET_B is not a data pin of the flop"),
+        (RESET_FLOP, "hold_rising", "CLK", "rise_constraint", "CLK is not a data pin of the flop"),
+        (RESET_FLOP, "setup_rising", "Q", "rise_constraint", "Q is not a data pin of the flop"),
+        (DLRTP, "setup_falling", "GATE", "rise_constraint", "GATE is not a data pin of the latch"),
+        (RESET_FLOP, "setup_falling", "D", "rise_constraint", "setup_falling does not match the flop's capturing edge"),
+        (FALLING_FLOP, "hold_rising", "D", "rise_constraint", "hold_rising does not match the flop's capturing edge"),
+        (DLRTP, "setup_rising", "D", "rise_constraint", "setup_rising does not match the latch's capturing edge"),
+        (RESET_FLOP, "setup_rising", "D", "cell_rise", "cell_rise is not a constraint table"),
+        (RESET_FLOP, "setup_rising", "D", None, "None is not a constraint table"),
+        (RESET_FLOP, "recovery_rising", "D", "rise_constraint", "recovery_rising is not a setup or hold arc"),
+        (RESET_FLOP, "non_seq_setup_rising", "D", "rise_constraint", "non_seq_setup_rising is not a setup or hold arc"),
+    ],
+    ids=["control", "clock", "output", "latch enable", "flop edge", "falling flop edge", "latch edge",
+         "delay table", "no table", "recovery", "non-sequential setup"],
+)
+def test_wrong_data_arc_fails(structure, timing_type, pin_name, table, message):
+    with pytest.raises(ArcError, match=message):
+        data_arcs(structure, timing_type, pin_name, table, 10.0)
+
+
+def test_data_arc_of_input_that_steers_nothing_fails():
+    structure = flop_structure(next_state="D", data=("D", "TE"))
+    assert len(data_arcs(structure, "setup_rising", "D", "rise_constraint", 10.0)) == 2
+    with pytest.raises(ArcError, match="no state lets an edge of TE change what the flop stores"):
+        data_arcs(structure, "setup_rising", "TE", "rise_constraint", 10.0)
+
+
+def test_data_arc_of_unreadable_next_state_fails():
+    with pytest.raises(ArcError, match="cannot read the function"):
+        data_arcs(flop_structure(next_state="D &"), "setup_rising", "D", "rise_constraint", 10.0)
+
+
+def test_flop_setup_trial_matches_hand_calculation():
+    arc = data_arc(RESET_FLOP, "setup_rising")
+    trial = arc.trial(0.1 * NS, 0.5 * NS, 0.5 * NS, WAVEFORMS)
+    # D waits low while a capture stores 0, then rises 0.1 ns ahead of the timed clock edge
+    assert trial["levels"] == {"CLK": False, "D": False, "RESET_B": True}
+    capture_rise, capture_fall, clock = trial["edges"]["CLK"]
+    [data] = trial["edges"]["D"]
+    assert trial["edges"]["RESET_B"] == []
+    assert capture_rise.rising and not capture_fall.rising and clock.rising and data.rising
+    assert capture_rise.middle == pytest.approx(0.3 * NS + PREPARE_HALF_RAMP)
+    assert capture_fall.middle == pytest.approx(1.3 * NS + PREPARE_HALF_RAMP)
+    assert trial["hold_from"] == pytest.approx(2.3 * NS)
+    assert WAVEFORMS.start(data) == pytest.approx(2.3 * NS)
+    assert WAVEFORMS.end(capture_fall) < trial["hold_from"]
+    assert data.middle == pytest.approx(2.716667 * NS, abs=1e-15)
+    assert clock.middle == pytest.approx(2.816667 * NS, abs=1e-15)
+    assert data.middle - clock.middle == pytest.approx(-0.1 * NS)
+    assert trial["cause_middle"] == clock.middle
+    assert trial["sample"] == pytest.approx(5.233333 * NS, abs=1e-15)
+    assert trial["outputs"] == [{"pin": "Q", "level": True, "rising": True}]
+    assert trial["expected"] is True and trial["output_rising"] is True
+
+
+def test_flop_hold_trial_matches_hand_calculation():
+    arc = data_arc(RESET_FLOP, "hold_rising")
+    trial = arc.trial(0.1 * NS, 0.5 * NS, 0.5 * NS, WAVEFORMS)
+    # a capture of D high stores 1, D falls to its level before the edge, then the clock leads D by 0.1 ns
+    assert trial["levels"] == {"CLK": False, "D": True, "RESET_B": True}
+    capture_rise, capture_fall, clock = trial["edges"]["CLK"]
+    moved, data = trial["edges"]["D"]
+    assert not moved.rising and data.rising and clock.rising
+    assert capture_fall.middle < moved.middle < trial["hold_from"]
+    assert moved.middle == pytest.approx(2.3 * NS + PREPARE_HALF_RAMP)
+    assert trial["hold_from"] == pytest.approx(3.3 * NS)
+    assert WAVEFORMS.start(clock) == pytest.approx(3.3 * NS)
+    assert clock.middle == pytest.approx(3.716667 * NS, abs=1e-15)
+    assert data.middle == pytest.approx(3.816667 * NS, abs=1e-15)
+    assert data.middle - clock.middle == pytest.approx(0.1 * NS)
+    assert trial["cause_middle"] == clock.middle
+    assert trial["sample"] == pytest.approx(6.233333 * NS, abs=1e-15)
+    assert trial["outputs"] == [{"pin": "Q", "level": False, "rising": False}]
+    assert trial["expected"] is False
+
+
+@pytest.mark.parametrize(
+    "related_slew, constrained_slew, first, last",
+    [(0.5 * NS, 0.1 * NS, "CLK", "CLK"), (0.1 * NS, 0.5 * NS, "D", "D")],
+    ids=["slow clock", "slow data"],
+)
+def test_negative_setup_puts_data_after_clock(related_slew, constrained_slew, first, last):
+    trial = data_arc(RESET_FLOP, "setup_rising").trial(-0.2 * NS, related_slew, constrained_slew, WAVEFORMS)
+    timed = {"CLK": trial["edges"]["CLK"][-1], "D": trial["edges"]["D"][-1]}
+    assert timed["D"].middle - timed["CLK"].middle == pytest.approx(0.2 * NS)
+    starts = {pin_name: WAVEFORMS.start(edge) for pin_name, edge in timed.items()}
+    ends = {pin_name: WAVEFORMS.end(edge) for pin_name, edge in timed.items()}
+    assert min(starts, key=starts.get) == first
+    assert starts[first] == pytest.approx(trial["hold_from"])
+    assert max(ends, key=ends.get) == last
+    assert trial["sample"] == pytest.approx(ends[last] + 2.0 * NS)
+
+
+def test_falling_flop_hold_captures_on_falling_edges():
+    arc = data_arc(FALLING_FLOP, "hold_falling", "fall_constraint")
+    trial = arc.trial(0.1 * NS, 0.5 * NS, 0.5 * NS, WAVEFORMS)
+    assert trial["levels"] == {"CLK_N": True, "D": False, "RESET_B": True}
+    assert [edge.rising for edge in trial["edges"]["CLK_N"]] == [False, True, False]
+    assert [edge.rising for edge in trial["edges"]["D"]] == [True, False]
+    assert trial["outputs"] == [{"pin": "Q", "level": True, "rising": True}]
+
+
+def test_scan_flop_setup_holds_the_other_data_pins_still():
+    arc = data_arcs(SCAN_FLOP, "setup_rising", "SCE", "rise_constraint", 10.0)[1]
+    trial = arc.trial(0.1 * NS, 0.5 * NS, 0.5 * NS, WAVEFORMS)
+    assert trial["levels"] == {"CLK": False, "D": True, "SCD": False, "SCE": False, "RESET_B": True}
+    assert trial["edges"]["D"] == [] and trial["edges"]["SCD"] == []
+    assert [edge.rising for edge in trial["edges"]["SCE"]] == [True]
+    assert trial["expected"] is False
+
+
+@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
+def test_flop_data_arcs_judge_the_final_value(timing_type):
+    arc = data_arc(RESET_FLOP, timing_type)
+    target = VDD if arc.outputs()[0]["level"] else 0.0
+    toward_other = -1.0 if target else 1.0
+    # a late capture moves Q late but settles, which the push-out judges
+    assert arc.passes(measures(target + toward_other * 0.179, highest=VDD, lowest=0.0), VDD)
+    assert not arc.passes(measures(target + toward_other * 0.181), VDD)
+
+
+def test_latch_setup_trial_matches_hand_calculation():
+    arc = data_arc(DLRTP, "setup_falling")
+    trial = arc.trial(0.1 * NS, 0.5 * NS, 0.5 * NS, WAVEFORMS)
+    assert trial["levels"] == {"D": False, "GATE": True, "RESET_B": True}
+    [closing] = trial["edges"]["GATE"]
+    [data] = trial["edges"]["D"]
+    assert not closing.rising and data.rising
+    assert WAVEFORMS.start(data) == pytest.approx(0.3 * NS)
+    assert data.middle == pytest.approx(0.716667 * NS, abs=1e-15)
+    assert closing.middle == pytest.approx(0.816667 * NS, abs=1e-15)
+    # the open latch passes D to Q, so the delay runs from the data edge
+    assert trial["cause_middle"] == data.middle
+    assert trial["sample"] == pytest.approx(3.233333 * NS, abs=1e-15)
+    assert trial["outputs"] == [{"pin": "Q", "level": True, "rising": True}]
+    assert trial["expected"] is True and trial["output_rising"] is True
+
+
+def test_latch_hold_trial_matches_hand_calculation():
+    arc = data_arc(DLRTP, "hold_falling")
+    trial = arc.trial(0.1 * NS, 0.5 * NS, 0.5 * NS, WAVEFORMS)
+    assert trial["levels"] == {"D": False, "GATE": True, "RESET_B": True}
+    [closing] = trial["edges"]["GATE"]
+    [data] = trial["edges"]["D"]
+    assert WAVEFORMS.start(closing) == pytest.approx(0.3 * NS)
+    assert data.middle - closing.middle == pytest.approx(0.1 * NS)
+    assert trial["hold_from"] == pytest.approx(0.2 * NS)
+    assert trial["outputs"] == [{"pin": "Q", "level": False, "rising": False}]
+    assert trial["expected"] is False and trial["output_rising"] is False
+
+
+def test_latch_setup_judges_the_final_value_alone():
+    arc = data_arc(DLRTP, "setup_falling")
+    assert arc.passes(measures(VDD - 0.179, lowest=0.0), VDD)
+    assert not arc.passes(measures(VDD - 0.181, lowest=0.0), VDD)
+
+
+def test_latch_hold_judges_the_whole_interval():
+    arc = data_arc(DLRTP, "hold_falling")
+    assert arc.passes(measures(0.0, highest=0.179), VDD)
+    assert not arc.passes(measures(0.0, highest=0.181), VDD)
+    assert not arc.passes(measures(0.181, highest=0.181), VDD)
+    falling = data_arc(DLRTP, "hold_falling", "fall_constraint")
+    assert falling.passes(measures(VDD, lowest=VDD - 0.179), VDD)
+    assert not falling.passes(measures(VDD, lowest=VDD - 0.181), VDD)
+
+
+def test_latch_hold_without_extremes_fails():
+    with pytest.raises(KeyError, match="highest"):
+        data_arc(DLRTP, "hold_falling").passes({"final": 0.0, "lowest": 0.0}, VDD)

@@ -131,7 +131,12 @@ def test_when_keeps_only_its_states(structure, arguments, when, expected):
 @pytest.mark.parametrize(
     "structure, arguments, message",
     [
-        (DLRTP, ("GATE", "Q", "rising_edge", True), "latch"),
+        (DLRTP, ("GATE", "Q", "falling_edge", True), "does not match the latch's opening edge"),
+        (DLRTP, ("RESET_B", "Q", "rising_edge", True), "not to the enable GATE"),
+        (DLRTP, ("GATE", "Q", "combinational", True), "no data pin of the latch"),
+        (DLRTP, ("D", "Q", "clear", False), "no clear or preset pin"),
+        (DLRTP, ("RESET_B", "Q", "preset", True), "drives Q to 0"),
+        (DLRTP, ("GATE", "Q", "setup_falling", True), "not a delay arc of a latch"),
         (DFBBN, ("CLK_N", "Q", "rising_edge", True), "does not match the flop's clock edge"),
         (DFRTP, ("D", "Q", "rising_edge", True), "not to the clock CLK"),
         (DFBBN, ("SET_B", "Q", "clear", False), "SET_B"),
@@ -141,7 +146,12 @@ def test_when_keeps_only_its_states(structure, arguments, when, expected):
         (DFRTP, ("CLK", "D", "rising_edge", True), "does not follow the flop's state"),
     ],
     ids=[
-        "latch",
+        "closing edge of a latch",
+        "edge arc of a latch related to its control",
+        "latch data arc related to the enable",
+        "latch clear related to data",
+        "latch preset from a clear pin",
+        "constraint type as a latch delay",
         "rising edge of a falling-edge flop",
         "edge arc related to data",
         "clear related to a preset pin",
@@ -538,9 +548,75 @@ def test_delay_specs_skip_the_tables_that_the_function_calls_wrong(empty_kit_roo
     assert specs[1]["shipped"][0] == pytest.approx([0.3521 * NS, 0.4418 * NS])
 
 
-def test_latch_has_no_delay_specs(empty_kit_root):
-    _, specs = specs_of(case_conventions("dlrtp_1"), "sky130_fd_sc_hd__dlrtp_1")
-    assert specs == []
+def test_delay_specs_of_a_latch(empty_kit_root):
+    structure, specs = specs_of(case_conventions("dlrtp_1"), "sky130_fd_sc_hd__dlrtp_1")
+    assert [(spec["related_pin"], spec["timing_type"], spec["table"]) for spec in specs] == [
+        ("D", "combinational", "cell_fall"),
+        ("D", "combinational", "cell_rise"),
+        ("GATE", "rising_edge", "cell_fall"),
+        ("GATE", "rising_edge", "cell_rise"),
+        ("RESET_B", "clear", "cell_fall"),
+    ]
+    assert specs[1]["shipped"][1] == pytest.approx([0.3126 * NS, 0.5731 * NS])
+    assert [len(arcs_for(structure, spec)) for spec in specs] == [1, 1, 1, 1, 3]
+    assert all(type(arc).__name__ == "LatchDelayArc" for spec in specs for arc in arcs_for(structure, spec))
+
+
+# latch arcs
+
+
+def test_states_of_the_latch_arcs():
+    assert states_of(DLRTP, "GATE", "Q", "rising_edge", True) == [{"D": True}]
+    assert states_of(DLRTP, "GATE", "Q", "rising_edge", False) == [{"D": False}]
+    assert states_of(DLRTP, "D", "Q", "combinational", True) == [{"D": True}]
+    assert states_of(DLRTP, "D", "Q", "combinational", False) == [{"D": False}]
+    # the open latch with D low holds Q low already, so the clear has no edge to time there
+    assert sorted(arcs.state_label(state) for state in states_of(DLRTP, "RESET_B", "Q", "clear", False)) == [
+        "D=0 GATE=0",
+        "D=1 GATE=0",
+        "D=1 GATE=1",
+    ]
+
+
+LATCH_ARCS = [
+    ("GATE", "rising_edge", True, {"D": True}),
+    ("GATE", "rising_edge", False, {"D": False}),
+    ("D", "combinational", True, {"D": True}),
+    ("D", "combinational", False, {"D": False}),
+    ("RESET_B", "clear", False, {"D": False, "GATE": False}),
+    ("RESET_B", "clear", False, {"D": True, "GATE": False}),
+    ("RESET_B", "clear", False, {"D": True, "GATE": True}),
+]
+
+
+def latch_state(levels, stored):
+    """The state of a latch after levels hold, from the state stored before them."""
+    if not levels["RESET_B"]:
+        return False
+    return levels["D"] if levels["GATE"] else stored
+
+
+@pytest.mark.parametrize("pin, timing_type, rising, state", LATCH_ARCS,
+                         ids=[f"{pin} {kind} {int(rising)} {arcs.state_label(state)}" for pin, kind, rising, state in LATCH_ARCS])
+def test_latch_plan_holds_the_other_state_until_the_timed_edge(pin, timing_type, rising, state):
+    (arc,) = [arc for arc in delay_arcs(DLRTP, pin, "Q", timing_type, rising) if arc.state == state]
+    plan = arc.plan(0.5 * NS, 0.013 * PF, WAVEFORMS)
+    source_lines(plan["edges"], plan["levels"], WAVEFORMS, plan["stop"])
+    timed = plan["edges"][pin][-1]
+    assert all(edge.middle < timed.middle for edges in plan["edges"].values() for edge in edges if edge is not timed)
+    # replay the edges in time order: the state before the timed edge is the other one, after it the wanted one
+    events = sorted((edge.middle, name, edge.rising) for name, edges in plan["edges"].items() for edge in edges)
+    levels = dict(plan["levels"])
+    stored = latch_state(levels, not rising)
+    for _, name, level in events[:-1]:
+        levels[name] = level
+        stored = latch_state(levels, stored)
+    assert stored is (not rising)
+    levels[pin] = timed.rising
+    assert latch_state(levels, stored) is rising
+    assert {name: levels[name] for name in state} == state
+    assert plan["cause_middle"] == timed.middle
+    assert plan["hold_from"] == pytest.approx(WAVEFORMS.start(timed))
 
 
 def test_one_dimensional_delay_table_fails(empty_kit_root):

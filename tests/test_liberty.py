@@ -690,3 +690,99 @@ def test_yosys_reads_merged_library(tmp_path, two_cells):
     write_merged(merged, two_cells)
     run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {merged}"], capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stderr
+
+
+# constraint families left out of a library
+
+
+def with_setup_and_hold(results):
+    results = copy.deepcopy(results)
+    (recovery,) = [arc for arc in results["arcs"] if arc["timing_type"] == "recovery_rising"]
+    for timing_type in ("setup_rising", "hold_rising"):
+        for table in ("rise_constraint", "fall_constraint"):
+            results["arcs"].append(dict(copy.deepcopy(recovery), pin="D", timing_type=timing_type, table=table))
+    return results
+
+
+def built_leaving_out(tmp_path, families):
+    results_path = saved(tmp_path, "results.json", with_setup_and_hold(load(RESULTS[RESET_FLOP])))
+    output = output_for(tmp_path)
+    write_cell(CONVENTIONS, results_path, LEF, output, families)
+    return output, load(output.with_name(f"{output.stem}.omitted.json"))["omitted"]
+
+
+def timing_types_of(path, pin):
+    (group,) = [item for item in cell_of(path).get_groups("pin") if item.args[0] == pin]
+    return sorted(str(timing["timing_type"]).strip('"') for timing in group.get_groups("timing"))
+
+
+def test_measured_setup_and_hold_are_written(tmp_path):
+    output, omitted = built_leaving_out(tmp_path, [])
+    assert timing_types_of(output, "D") == ["hold_rising", "setup_rising"]
+    assert not [entry for entry in omitted if entry["pin"] == "D"]
+
+
+@pytest.mark.parametrize("families, written", [(["setup"], ["hold_rising"]), (["hold"], ["setup_rising"]),
+                                               (["setup", "hold"], [])])
+def test_left_out_families_are_listed_not_written(tmp_path, families, written):
+    output, omitted = built_leaving_out(tmp_path, families)
+    assert timing_types_of(output, "D") == written
+    listed = sorted((entry["timing_type"], entry["table"]) for entry in omitted if entry["pin"] == "D")
+    assert listed == sorted((f"{family}_rising", table) for family in families
+                            for table in ("rise_constraint", "fall_constraint"))
+    assert all(entry["status"] == "left out" and "signoff/pending" in entry["reason"]
+               for entry in omitted if entry["pin"] == "D")
+    # the other constraints stay as they were
+    assert timing_types_of(output, "RESET_B") == ["recovery_rising", "removal_rising"]
+
+
+def test_only_setup_and_hold_may_be_left_out(tmp_path):
+    with pytest.raises(LibertyError, match="cannot leave out recovery"):
+        built_leaving_out(tmp_path, ["recovery"])
+
+
+def test_command_line_refuses_an_unknown_family(tmp_path, capsys):
+    with pytest.raises(SystemExit) as exit_info:
+        main(["cell", "--conventions", str(CONVENTIONS), "--results", str(RESULTS[RESET_FLOP]), "--lef", str(LEF),
+              "--output", str(output_for(tmp_path)), "--leave-out", "removal"])
+    assert exit_info.value.code == 2
+    assert "invalid choice: 'removal'" in capsys.readouterr().err
+    assert not output_for(tmp_path).exists()
+
+
+# constraint families left out of the measurement
+
+
+def omitted_without(tmp_path, without):
+    results = dict(load(RESULTS[RESET_FLOP]), without=without)
+    output = build(tmp_path, results=results)
+    listing = load(output.with_name(f"{RESET_FLOP}.omitted.json"))["omitted"]
+    return {(entry["timing_type"], entry["table"]): entry for entry in listing if entry["pin"] == "D"}
+
+
+def test_unmeasured_families_are_listed_as_such(tmp_path):
+    entries = omitted_without(tmp_path, ["setup", "hold"])
+    assert sorted(entries) == [(timing_type, table) for timing_type in ("hold_rising", "setup_rising")
+                               for table in ("fall_constraint", "rise_constraint")]
+    for (timing_type, _), entry in entries.items():
+        family = timing_type.split("_")[0]
+        assert (entry["status"], entry["reason"]) == (
+            "absent", f"not measured in this build, which leaves out the {family} tables")
+
+
+def test_family_left_in_reads_not_built_yet(tmp_path):
+    entries = omitted_without(tmp_path, ["setup"])
+    assert entries[("setup_rising", "rise_constraint")]["reason"].startswith("not measured in this build")
+    assert {entries[("hold_rising", table)]["reason"] for table in ("rise_constraint", "fall_constraint")} == {"not built yet"}
+
+
+@pytest.mark.parametrize("without", [
+    "setup",
+    ["recovery"],
+    [["setup"]],
+])
+def test_garbled_without_names_the_results(tmp_path, without):
+    results = dict(load(RESULTS[RESET_FLOP]), without=without)
+    with pytest.raises(LibertyError, match=r"results\.json: without .* is not a list of setup and hold"):
+        build(tmp_path, results=results)
+    assert_nothing_written(output_for(tmp_path).parent)

@@ -13,6 +13,7 @@ def results(netlist, recovery, pulse, cell="sky130_fd_sc_hd__dfrtp_1"):
         "arcs": [
             {
                 "pin": "RESET_B",
+                "related_pin": "CLK",
                 "timing_type": "recovery_rising",
                 "table": "rise_constraint",
                 "index_1_seconds": [1e-11, 5e-10],
@@ -21,6 +22,7 @@ def results(netlist, recovery, pulse, cell="sky130_fd_sc_hd__dfrtp_1"):
             },
             {
                 "pin": "CLK",
+                "related_pin": "CLK",
                 "timing_type": "min_pulse_width",
                 "table": "rise_constraint",
                 "index_1_seconds": [1e-11, 5e-10],
@@ -126,3 +128,54 @@ def test_delay_and_slew_classes_in_the_report(order):
     assert "| delay | 3 | +4.0 | +30.0 |" in text
     assert "| slew | 2 | -2.0 | -6.0 |" in text
     assert "| non-sequential | 0 | | |" in text
+
+
+# setup and hold tables and the arcs of a gate
+
+
+def data_arc(timing_type, values):
+    return {
+        "pin": "D", "related_pin": "CLK", "timing_type": timing_type, "table": "rise_constraint",
+        "index_1_seconds": [1e-11, 5e-10], "index_2_seconds": [1e-11, 5e-10], "values_seconds": values,
+    }
+
+
+def with_data(netlist, setup, hold):
+    found = results(netlist, [[0, 0], [0, 0]], [0, 0])
+    found["arcs"] += [data_arc("setup_rising", setup), data_arc("hold_rising", hold)]
+    return found
+
+
+def test_setup_and_hold_differences_by_class():
+    plain = with_data("plain", [[6e-11, 1.7e-10], [-1.4e-11, 9e-11]], [[-3e-11, -1.3e-10], [3.5e-11, -6e-11]])
+    extracted = with_data("extracted", [[6.5e-11, 1.7e-10], [-1e-11, 9.8e-11]], [[-2.8e-11, -1.4e-10], [3.5e-11, -5.2e-11]])
+    found = netlists.differences(plain, extracted)
+    # extracted minus plain: +5, 0, +4 and +8 ps of setup; +2, -10, 0 and +8 ps of hold
+    assert found["setup"] == pytest.approx([5.0, 0.0, 4.0, 8.0])
+    assert found["hold"] == pytest.approx([2.0, -10.0, 0.0, 8.0])
+    text = netlists.markdown("tt_025C_1v80", found, "a test")
+    assert "| setup | 4 | +4.5 | +8.0 |" in text
+    assert "| hold | 4 | +1.0 | -10.0 |" in text
+
+
+def test_constraint_arc_of_no_class_fails():
+    plain = with_data("plain", [[0, 0], [0, 0]], [[0, 0], [0, 0]])
+    plain["arcs"][-1]["timing_type"] = "nochange_high_high"
+    with pytest.raises(netlists.NetlistsError, match="D nochange_high_high rise_constraint belongs to no arc class"):
+        netlists.differences(plain, with_data("extracted", [[0, 0], [0, 0]], [[0, 0], [0, 0]]))
+
+
+def gate(netlist, from_a, from_b):
+    arcs = []
+    for related_pin, values in (("A", from_a), ("B", from_b)):
+        arc = output_arc("cell_rise", [0.5 * FF, 2.5 * FF], values)
+        arc.update(pin="Y", related_pin=related_pin, timing_type="combinational")
+        arcs.append(arc)
+    return {"cell": "sky130_fd_sc_hd__nand2_1", "corner": "tt_025C_1v80", "netlist": netlist, "arcs": arcs}
+
+
+def test_arcs_of_a_gate_are_paired_by_their_input():
+    plain = gate("plain", [[4e-11, 6e-11], [8e-11, 1e-10]], [[5e-11, 7e-11], [9e-11, 1.1e-10]])
+    extracted = gate("extracted", [[4.2e-11, 6.2e-11], [8.2e-11, 1.02e-10]], [[5.1e-11, 7.1e-11], [9.1e-11, 1.11e-10]])
+    # +2 ps from A and +1 ps from B; the plain A arc set against the extracted B arc would give +11 ps
+    assert netlists.differences(plain, extracted)["delay"] == pytest.approx([2.0] * 4 + [1.0] * 4)

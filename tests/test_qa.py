@@ -22,7 +22,8 @@ SLOW = "ss_100C_1v60"
 PS = 1e-12
 CHECK = [1e-11, 5e-10, 1.5e-9]
 PNG = b"\x89PNG\r\n\x1a\n"
-CLASS_STARTS = {"recovery": "recovery_", "removal": "removal_", "pulse_width": "min_pulse_width", "non_sequential": "non_seq_"}
+CLASS_STARTS = {"recovery": "recovery_", "removal": "removal_", "pulse_width": "min_pulse_width", "non_sequential": "non_seq_",
+                "setup": "setup_", "hold": "hold_"}
 
 
 def liberty(case, corner=CORNER):
@@ -245,7 +246,8 @@ def test_point_without_measured_value_is_listed_not_judged(empty_kit_root):
 def test_base_case_has_only_value_rows(empty_kit_root):
     findings = judged(shipped("base"), measured())
     assert {entry["rule"] for entry in findings} == {"value", "agrees"}
-    assert len(findings) == 9 + 9 + 2 + 2 + 2
+    # recovery, removal, three pulse senses, and D's setup and hold in both senses
+    assert len(findings) == 9 + 9 + 2 + 2 + 2 + 4 * 9
 
 
 # structure rules
@@ -751,6 +753,14 @@ def other_corner(results):
     results["corner"] = SLOW
 
 
+def setup_with_loads(results):
+    arc_of(results, "setup_rising", "rise_constraint", pin="D")["index_2_farads"] = [5e-16, 2.5e-15, 1e-14]
+
+
+def setup_without_slews(results):
+    del arc_of(results, "setup_rising", "fall_constraint", pin="D")["index_2_seconds"]
+
+
 @pytest.mark.parametrize(
     "change, words",
     [
@@ -761,6 +771,8 @@ def other_corner(results):
         (without_points, "results are not complete"),
         (without_values, "values_seconds"),
         (other_corner, f"holds {SLOW} extracted, not {CORNER} extracted"),
+        (setup_with_loads, "D setup_rising rise_constraint has index_2_farads"),
+        (setup_without_slews, "index_2_seconds"),
         *GARBLED_WINDOWS,
     ],
 )
@@ -952,7 +964,7 @@ def test_histogram_counts_against_findings(tmp_path, empty_kit_root, case):
         assert sum(count for _, _, count in bins) == len(errors)
         assert (output / f"hist_{name}.png").read_bytes()[:8] == PNG
     counted = {name: sum(1 for row in rows if row["timing_type"].startswith(start)) for name, start in CLASS_STARTS.items()}
-    assert counted == {"recovery": 9, "removal": 9, "pulse_width": 6, "non_sequential": 0}
+    assert counted == {"recovery": 9, "removal": 9, "pulse_width": 6, "non_sequential": 0, "setup": 18, "hold": 18}
 
 
 def test_histogram_value_on_a_bin_edge():
@@ -1018,7 +1030,7 @@ def test_delay_and_slew_verdicts(empty_kit_root, timing_type, table, index_1, in
 def test_delay_case_has_only_value_rows(empty_kit_root):
     findings, differences, skipped, _, gaps = qa.judge(delay_shipped(), [("results_dfrtp_1.json", delay_measured())], "extracted")
     assert {entry["rule"] for entry in findings} == {"value", "agrees"}
-    assert len(findings) == 24 + 36
+    assert len(findings) == 24 + 36 + 36
     assert (differences, skipped, gaps) == ([], [], [])
 
 
@@ -1026,8 +1038,11 @@ def test_delay_classes_by_table(empty_kit_root):
     assert qa.arc_class("rising_edge", "cell_rise") == "delay"
     assert qa.arc_class("clear", "fall_transition") == "slew"
     assert qa.arc_class("non_seq_setup_rising", "rise_constraint") == "non_sequential"
-    with pytest.raises(QaError, match="setup_rising rise_constraint belongs to no arc class"):
-        qa.arc_class("setup_rising", "rise_constraint")
+    assert qa.arc_class("non_seq_hold_falling", "fall_constraint") == "non_sequential"
+    assert qa.arc_class("setup_rising", "fall_constraint") == "setup"
+    assert qa.arc_class("hold_falling", "rise_constraint") == "hold"
+    with pytest.raises(QaError, match="nochange_high_high rise_constraint belongs to no arc class"):
+        qa.arc_class("nochange_high_high", "rise_constraint")
 
 
 def test_histogram_counts_of_delays_and_slews(tmp_path, empty_kit_root):
@@ -1116,6 +1131,152 @@ def test_findings_command_fails_on_garbled_delay_arcs(tmp_path, empty_kit_root, 
     assert not (tmp_path / "qa" / "findings.csv").exists()
 
 
+# setup and hold of the data pins
+
+def data_arc(results, timing_type, table):
+    return arc_of(results, timing_type, table, pin="D")
+
+
+def data_group(record, timing_type):
+    [pin] = [pin for pin in record["cells"][CELL]["pins"] if pin["name"] == "D"]
+    [group] = [group for group in pin["timing"] if group["timing_type"] == timing_type]
+    return group
+
+
+@pytest.mark.parametrize(
+    "timing_type, table, index_1, index_2, shipped_ps, measured_ps, error, percent, tolerance, action, margin",
+    [
+        # shipped 0.085 ns = 85 ps, measured 9.86e-11 s = 98.6 ps: +13.6 ps, 13.6 / 98.6 = 13.7931 %;
+        # past 0.05 * 98.6 = 4.93 ps and within 20 ps, so widen by 14 ps
+        ("setup_rising", "rise_constraint", 1, 1, 85.0, 98.6, 13.6, 13.793103, 4.93, WIDEN, 14.0),
+        # shipped -0.495 ns = -495 ps, measured -4.512e-10 s = -451.2 ps: -451.2 + 495 = +43.8 ps, the shipped hold
+        # lets D change 43.8 ps too soon; 43.8 / 451.2 = 9.7074 %, past 20 ps, so re-characterise
+        ("hold_rising", "fall_constraint", 0, 2, -495.0, -451.2, 43.8, 9.707447, 22.56, RECHARACTERISE, None),
+    ],
+)
+def test_setup_and_hold_errors_against_hand_calculation(empty_kit_root, timing_type, table, index_1, index_2, shipped_ps,
+                                                        measured_ps, error, percent, tolerance, action, margin):
+    entry = only(judged(shipped("base"), measured()), pin="D", timing_type=timing_type, table=table, index_1=index_1,
+                 index_2=index_2)
+    assert (entry["shipped_ps"], entry["measured_ps"]) == (pytest.approx(shipped_ps, abs=1e-9), pytest.approx(measured_ps, abs=1e-9))
+    assert entry["error_ps"] == pytest.approx(error, abs=1e-9)
+    assert entry["error_pct"] == pytest.approx(percent, abs=1e-5)
+    assert entry["tolerance_ps"] == pytest.approx(tolerance, abs=1e-9)
+    assert (entry["related_slew_ps"], entry["constrained_slew_ps"]) == (
+        pytest.approx([10.0, 500.0, 1500.0][index_1]), pytest.approx([10.0, 500.0, 1500.0][index_2]))
+    assert (entry["rule"], entry["action"], entry["margin_ps"], entry["criterion"]) == ("value", action, margin, "pushout")
+
+
+def test_setup_and_hold_histograms(tmp_path, record_file):
+    output = tmp_path / "qa"
+    assert findings_command(record_file, output, RESULTS) == 0
+    bins = {}
+    for name in ("setup", "hold"):
+        with open(output / f"hist_{name}.csv", newline="") as handle:
+            bins[name] = [(float(row["low_ps"]), float(row["high_ps"]), int(row["entries"])) for row in csv.DictReader(handle)]
+        assert sum(count for _, _, count in bins[name]) == 18
+        assert (output / f"hist_{name}.png").read_bytes()[:8] == PNG
+    # setup errors run from -29.5 to +13.6 ps and hold errors from -1.7 to +43.8 ps, both past 40 bins of 1 ps
+    assert (bins["setup"][0], bins["setup"][-1], len(bins["setup"])) == ((-30.0, -28.0, 1), (12.0, 14.0, 1), 22)
+    assert (bins["hold"][0], bins["hold"][-1], len(bins["hold"])) == ((-2.0, 0.0, 1), (42.0, 44.0, 1), 23)
+    text = (output / "findings.md").read_text()
+    assert "| setup | 18 | hist_setup.png |" in text and "| hold | 18 | hist_hold.png |" in text
+
+
+def test_missing_setup_table_is_a_missing_arc(empty_kit_root):
+    results = measured()
+    data_arc(results, "setup_rising", "fall_constraint").update(origin="implied", rule="missing arc")
+    findings = judged(shipped("missing_setup"), results)
+    entry = only(findings, rule="missing arc")
+    assert (entry["pin"], entry["timing_type"], entry["related_pin"], entry["table"]) == (
+        "D", "setup_rising", "CLK", "fall_constraint")
+    assert (entry["action"], entry["severity"]) == (RECHARACTERISE, "high")
+    assert "the shipped cell has no setup_rising fall_constraint of D" in entry["detail"]
+    assert "written as D setup_rising fall_constraint against CLK" in entry["detail"]
+    assert not matching(findings, timing_type="setup_rising", table="fall_constraint", rule="value")
+    assert len(matching(findings, timing_type="setup_rising", table="rise_constraint")) == 9
+
+
+def test_missing_setup_table_without_measurement_fails(empty_kit_root):
+    with pytest.raises(QaError, match="no measured D setup_rising fall_constraint against CLK, which the function calls for"):
+        judged(shipped("missing_setup"), measured())
+
+
+def setup_unmeasured(without):
+    results = measured()
+    results["arcs"] = [arc for arc in results["arcs"] if arc["timing_type"] != "setup_rising"]
+    results["without"] = without
+    return results
+
+
+def setup_on_the_falling_edge():
+    record = shipped("base")
+    data_group(record, "setup_rising")["timing_type"] = "setup_falling"
+    return record
+
+
+def test_missing_setup_table_not_measured_in_this_build(empty_kit_root):
+    entry = only(judged(shipped("missing_setup"), setup_unmeasured(["setup", "hold"])), rule="missing arc")
+    assert (entry["pin"], entry["timing_type"], entry["table"], entry["action"]) == (
+        "D", "setup_rising", "fall_constraint", RECHARACTERISE)
+    assert entry["detail"] == ("the shipped cell has no setup_rising fall_constraint of D; D setup_rising fall_constraint "
+                               "against CLK not measured in this build, which leaves out the setup tables")
+
+
+def test_setup_on_the_wrong_edge_not_measured_in_this_build(empty_kit_root):
+    wrong = matching(judged(setup_on_the_falling_edge(), setup_unmeasured(["setup"])), rule="wrong arc")
+    assert [(entry["timing_type"], entry["table"]) for entry in wrong] == [
+        ("setup_falling", "fall_constraint"), ("setup_falling", "rise_constraint")]
+    assert all("not measured in this build, which leaves out the setup tables" in entry["detail"] for entry in wrong)
+
+
+@pytest.mark.parametrize("record", [lambda: shipped("missing_setup"), setup_on_the_falling_edge], ids=["missing", "wrong edge"])
+def test_setup_left_in_without_measurement_fails(empty_kit_root, record):
+    with pytest.raises(QaError, match="no measured D setup_rising fall_constraint against CLK, which the function calls for"):
+        judged(record(), setup_unmeasured(["hold"]))
+
+
+def test_setup_and_hold_exchanged_are_wrong_arcs(empty_kit_root):
+    record = shipped("base")
+    setup, hold = data_group(record, "setup_rising"), data_group(record, "hold_rising")
+    setup["tables"]["rise_constraint"], hold["tables"]["rise_constraint"] = hold["tables"]["rise_constraint"], setup["tables"]["rise_constraint"]
+    wrong = matching(judged(record, measured()), rule="wrong arc")
+    assert [(entry["pin"], entry["timing_type"], entry["table"]) for entry in wrong] == [
+        ("D", "hold_rising", "rise_constraint"), ("D", "setup_rising", "rise_constraint")]
+    # the hold values lie within the tolerance of the measured hold but at (2, 2), 4.8 ps against 4.01 ps, and the
+    # setup values within that of the measured setup but at (1, 1), 13.6 ps against 4.93 ps
+    assert "agrees with the measured setup_rising at 8 of 9 points" in wrong[0]["detail"]
+    assert "agrees with the measured hold_rising at 8 of 9 points" in wrong[1]["detail"]
+
+
+def test_shipped_setup_table_turning(empty_kit_root):
+    record = shipped("base")
+    data_group(record, "setup_rising")["tables"]["fall_constraint"]["values"][1] = [0.005, 0.205, 0.150]
+    # the row falls by 55 ps from its running maximum, against 5 % of the measured 498.1 ps
+    entry = only(judged(record, measured()), rule="not monotonic")
+    assert (entry["pin"], entry["timing_type"], entry["table"], entry["index_1"], entry["index_2"]) == (
+        "D", "setup_rising", "fall_constraint", 1, 2)
+    assert (entry["action"], entry["margin_ps"]) == (WIDEN, 55.0)
+    assert "the shipped table turns by 55.0 ps" in entry["detail"]
+
+
+def test_hold_point_with_two_verdict_changes_is_unstable(empty_kit_root):
+    results = measured()
+    not_monotonic(data_arc(results, "hold_rising", "rise_constraint"), 4, state=0)
+    entry = only(judged(shipped("base"), results), rule="unstable")
+    assert (entry["pin"], entry["timing_type"], entry["index_1"], entry["index_2"], entry["action"]) == (
+        "D", "hold_rising", 1, 1, AVOID)
+    assert entry["detail"].startswith("the pass-fail verdict of the single state changes 2 times, to fail between 340.0 ps")
+
+
+def test_setup_criterion_gap(empty_kit_root):
+    results = measured()
+    widen(data_arc(results, "setup_rising", "rise_constraint"), 4, 150.0)
+    [gap] = qa.criterion_gaps(results)
+    assert (gap["pin"], gap["timing_type"], gap["table"], gap["written"]) == ("D", "setup_rising", "rise_constraint", "pushout")
+    assert (gap["pushout_ps"], gap["gap_ps"]) == (pytest.approx(98.6), pytest.approx(150.0))
+
+
 # ranked findings across corners
 
 def shifted(results, corner, netlist, scale=1.0, offset_ps=0.0):
@@ -1152,3 +1313,9 @@ def test_rank_command_across_two_corners(tmp_path, empty_kit_root):
     assert rows and all(line.split(" | ")[1] == CORNER for line in rows)
     summary = (tmp_path / "summary.md").read_text()
     assert summary.index("## Extracted netlist") < summary.index("## Plain netlist, beside the extracted findings")
+
+
+@pytest.mark.parametrize("without", ["setup", ["recovery"], [["setup"]]], ids=["string", "recovery", "nested"])
+def test_garbled_without_fails(empty_kit_root, without):
+    with pytest.raises(QaError, match=r"without .* is not a list of setup and hold"):
+        judged(shipped("base"), setup_unmeasured(without))

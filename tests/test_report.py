@@ -321,14 +321,15 @@ def test_main_reports_delays_and_slews(tmp_path, empty_kit_root):
     assert "| delay | 18 | 0.0 | +0.0 |" in text
     assert "| slew | 18 | 0.0 | +0.0 |" in text
     base = report.constraint_median(compare(delay_record(), load(DELAY_RESULTS)))
-    assert base[0] == 23
-    assert f"Median over all 23 constraint entries: {base[1]:.1f} %." in text
+    # 23 recovery, removal and pulse-width entries with a percentage and 36 of D's setup and hold
+    assert base[0] == 23 + 36
+    assert f"Median over all 59 constraint entries: {base[1]:.1f} %." in text
     with open(table, newline="") as handle:
         rows = list(csv.DictReader(handle))
     [first] = [entry for entry in rows if entry["table"] == "cell_rise" and entry["index_1_position"] == "0"
                and entry["index_2_position"] == "0"]
     assert (first["class"], first["constrained_slew_ps"], float(first["load_ff"])) == ("delay", "", pytest.approx(0.5))
-    assert {entry["class"] for entry in rows} == {"recovery", "removal", "pulse width", "delay", "slew"}
+    assert {entry["class"] for entry in rows} == {"recovery", "removal", "pulse width", "setup", "hold", "delay", "slew"}
 
 
 def garbled_delay(change):
@@ -373,3 +374,38 @@ def test_main_with_delay_arc_lacking_its_loads_fails(tmp_path, capsys, empty_kit
     assert report.main(line) == 1
     assert "index_2_farads" in capsys.readouterr().err
     assert not output.exists()
+
+
+# setup and hold of the data pins
+
+
+def qa_record():
+    return conventions("tt_025C_1v80", ["dfrtp_1"], liberty=QA_CASES / "sky130_fd_sc_hd__tt_025C_1v80.lib")
+
+
+def test_setup_and_hold_rows_are_classed_and_counted(empty_kit_root):
+    rows = compare(qa_record(), load(QA_CASES / "results_dfrtp_1.json"))
+    assert {(row["timing_type"], row["class"]) for row in rows if row["pin"] == "D"} == {("setup_rising", "setup"),
+                                                                                         ("hold_rising", "hold")}
+    summary = {item["class"]: item for item in class_summary(rows)}
+    # sorted setup errors: the ninth and tenth of 18 are both +1.8 ps, and the hold ones both +1.9 ps
+    assert (summary["setup"]["entries"], summary["setup"]["median_ps"]) == (18, pytest.approx(1.8))
+    assert (summary["hold"]["entries"], summary["hold"]["median_ps"]) == (18, pytest.approx(1.9))
+    assert (summary["non-sequential"]["entries"], summary["recovery"]["entries"]) == (0, 9)
+    # shipped -0.495 ns, measured -451.2 ps: +43.8 ps on a magnitude of 495 ps
+    row = entry([row for row in rows if row["table"] == "fall_constraint"], "hold_rising", 10.0, 1500.0)
+    assert (row["kit_ps"], row["own_ps"], row["error_ps"]) == (pytest.approx(-495.0), pytest.approx(-451.2), pytest.approx(43.8))
+    assert row["error_pct"] == pytest.approx(100 * 43.8 / 495.0)
+
+
+def test_main_reports_setup_and_hold(tmp_path, capsys, empty_kit_root):
+    record = saved(tmp_path, "conventions.json", qa_record())
+    line = ["--corner", "tt_025C_1v80", "--netlist", "extracted", "--conventions", str(record), str(QA_CASES / "results_dfrtp_1.json")]
+    assert report.main(line) == 0
+    text = capsys.readouterr().out
+    assert "| sky130_fd_sc_hd__dfrtp_1 | D | setup_rising against CLK | rise_constraint | pushout | measured | 9 |" in text
+    [setup] = [row for row in text.splitlines() if row.startswith("| setup |")]
+    [hold] = [row for row in text.splitlines() if row.startswith("| hold |")]
+    assert setup.startswith("| setup | 18 | ") and setup.endswith("| +1.8 |")
+    assert hold.startswith("| hold | 18 | ") and hold.endswith("| +1.9 |")
+    assert "Median over all 59 constraint entries" in text

@@ -1,5 +1,6 @@
 import copy
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -13,6 +14,7 @@ from ebpulse.structure import (
     StructureError,
     compare_constraints,
     constraint_grid,
+    data_pins,
     expected_constraints,
     other_differences,
     shipped_constraints,
@@ -70,12 +72,21 @@ def key(item):
     return (item.pin, item.related_pin, item.timing_type, item.table)
 
 
+def data_entries(pin_name, related, edge):
+    return [
+        Expected(pin_name, related, f"{kind}_{edge}", table, "data")
+        for kind in ("setup", "hold")
+        for table in ("rise_constraint", "fall_constraint")
+    ]
+
+
 # tables the function calls for
 
 def test_expected_of_rising_flop_with_clear(record):
     assert expected_constraints(function_of(record, FLOP)) == [
         Expected("RESET_B", "CLK", "recovery_rising", "rise_constraint", "control"),
         Expected("RESET_B", "CLK", "removal_rising", "rise_constraint", "control"),
+        *data_entries("D", "CLK", "rising"),
     ]
 
 
@@ -89,6 +100,7 @@ def test_expected_of_falling_flop_with_clear_and_preset(record):
         Expected("RESET_B", "SET_B", "non_seq_hold_rising", "rise_constraint", "non_seq"),
         Expected("SET_B", "RESET_B", "non_seq_setup_rising", "rise_constraint", "non_seq"),
         Expected("SET_B", "RESET_B", "non_seq_hold_rising", "rise_constraint", "non_seq"),
+        *data_entries("D", "CLK_N", "falling"),
     ]
 
 
@@ -96,6 +108,7 @@ def test_expected_of_latch_against_closing_edge(record):
     assert expected_constraints(function_of(record, LATCH)) == [
         Expected("RESET_B", "GATE", "recovery_falling", "rise_constraint", "control"),
         Expected("RESET_B", "GATE", "removal_falling", "rise_constraint", "control"),
+        *data_entries("D", "GATE", "falling"),
     ]
 
 
@@ -111,6 +124,10 @@ def test_expected_of_low_enable_latch_is_rising():
     assert [(item.related_pin, item.timing_type) for item in expected_constraints(arcs.sequential(structure))] == [
         ("GATE_N", "recovery_rising"),
         ("GATE_N", "removal_rising"),
+        ("GATE_N", "setup_rising"),
+        ("GATE_N", "setup_rising"),
+        ("GATE_N", "hold_rising"),
+        ("GATE_N", "hold_rising"),
     ]
 
 
@@ -124,14 +141,67 @@ def test_expected_of_active_high_clear_is_fall_table():
         },
         "pins": [pin("CLK", "input"), pin("D", "input"), pin("Q", "output", "IQ"), pin("RESET", "input")],
     }
-    assert {item.table for item in expected_constraints(arcs.sequential(structure))} == {"fall_constraint"}
+    expected = expected_constraints(arcs.sequential(structure))
+    assert {item.table for item in expected if item.kind == "control"} == {"fall_constraint"}
+    assert [item.table for item in expected if item.kind == "data"] == ["rise_constraint", "fall_constraint"] * 2
 
 
 def test_two_controls_without_both_asserted_level_have_no_non_sequential_arcs():
     structure = copy.deepcopy(DFBBN)
     del structure["sequential"]["attributes"]["clear_preset_var2"]
     kinds = {item.kind for item in expected_constraints(arcs.sequential(structure))}
-    assert kinds == {"control"}
+    assert kinds == {"control", "data"}
+
+
+def scan_flop(next_state="(D&!SCE) | (SCD&SCE)", data=("D", "SCD", "SCE")):
+    return {
+        "name": "sky130_fd_sc_hd__sdfrtp_1",
+        "sequential": {
+            "group": "ff",
+            "names": ["IQ", "IQ_N"],
+            "attributes": {"clear": "!RESET_B", "clocked_on": "CLK", "next_state": next_state},
+        },
+        "pins": [pin("CLK", "input"), *(pin(name, "input") for name in data), pin("Q", "output", "IQ"),
+                 pin("RESET_B", "input")],
+    }
+
+
+def test_data_pins_of_flop_and_latch(record):
+    assert data_pins(function_of(record, FLOP)) == ["D"]
+    assert data_pins(function_of(record, BOTH)) == ["D"]
+    assert data_pins(function_of(record, LATCH)) == ["D"]
+
+
+def test_data_pins_of_scan_flop():
+    assert data_pins(arcs.sequential(scan_flop())) == ["D", "SCD", "SCE"]
+
+
+@pytest.mark.parametrize(
+    "next_state, expected",
+    [
+        ("D & E & F", ["D", "E", "F"]),
+        ("D | (E & !E)", ["D"]),
+        ("D | (E & !E & F)", ["D"]),
+        ("D", ["D"]),
+    ],
+    ids=["steers in one state", "named but never steers", "two that never steer", "not named"],
+)
+def test_data_pins_are_the_inputs_that_steer(next_state, expected):
+    assert data_pins(arcs.sequential(scan_flop(next_state, ("D", "E", "F")))) == expected
+
+
+@pytest.mark.parametrize("next_state", ["D &", "D & Z", ""])
+def test_data_pins_of_unreadable_next_state_fail(next_state):
+    function = arcs.sequential(scan_flop(next_state))
+    with pytest.raises(arcs.ArcError):
+        data_pins(function)
+
+
+def test_expected_of_scan_flop_lists_data_pins_in_name_order():
+    structure = scan_flop(data=("SCE", "SCD", "D"))
+    expected = expected_constraints(arcs.sequential(structure))
+    assert [item.kind for item in expected[:2]] == ["control", "control"]
+    assert expected[2:] == [entry for name in ("D", "SCD", "SCE") for entry in data_entries(name, "CLK", "rising")]
 
 
 @pytest.mark.parametrize("clear", ["!(RESET_B)", "!RESET_B & D", ""])
@@ -196,11 +266,114 @@ def test_recovery_of_data_pin_has_no_replacement(record):
     recovery = copy.deepcopy(group_of(flop_of(record), "RESET_B", "recovery_rising"))
     pin_of(flop_of(record), "D")["timing"].append(recovery)
     matched, (difference,) = compare_constraints(cell_of(record))
-    assert len(matched) == 2
+    assert {key(item) for item in matched} == {key(item) for item in expected_constraints(function_of(record, FLOP))}
     assert difference.rule == "wrong arc"
     assert difference.shipped.pin == "D"
     assert difference.replacement is None
     assert difference.reason == "D is not a clear or preset pin of the flop"
+
+
+def test_setup_on_wrong_edge(record):
+    group_of(record["cells"][BOTH], "D", "setup_falling")["timing_type"] = "setup_rising"
+    _, differences = compare_constraints(cell_of(record, BOTH))
+    assert {difference.shipped.label() for difference in differences} == {
+        "D setup_rising rise_constraint against CLK_N",
+        "D setup_rising fall_constraint against CLK_N",
+    }
+    assert all(difference.rule == "wrong arc" for difference in differences)
+    assert {difference.replacement for difference in differences} == set(data_entries("D", "CLK_N", "falling")[:2])
+    reasons = {difference.reason for difference in differences}
+    assert all(reason.startswith("setup_rising where the flop calls for setup_falling") for reason in reasons)
+    # setup and hold groups are paired by compare_constraints alone
+    assert [item for item in other_differences(cell_of(record, BOTH)) if item.shipped.pin == "D"] == []
+
+
+@pytest.mark.parametrize(
+    "senses",
+    [
+        ("rise_constraint",),
+        ("fall_constraint",),
+        ("rise_constraint", "fall_constraint"),
+    ],
+    ids=["rise alone", "fall alone", "both senses"],
+)
+def test_setup_on_wrong_edge_keeps_its_sense(record, senses):
+    group = group_of(flop_of(record), "D", "setup_rising")
+    group["timing_type"] = "setup_falling"
+    for name in set(group["tables"]) - set(senses):
+        del group["tables"][name]
+    _, differences = compare_constraints(cell_of(record))
+    wrong = [difference for difference in differences if difference.rule == "wrong arc"]
+    assert {(difference.shipped.table, difference.replacement.table) for difference in wrong} == {
+        (sense, sense) for sense in senses
+    }
+    reason = "setup_falling where the flop calls for setup_rising"
+    assert [difference.reason for difference in wrong] == [reason] * len(senses)
+    missing = [difference.replacement.table for difference in differences if difference.rule == "missing arc"]
+    assert missing == [sense for sense in ("rise_constraint", "fall_constraint") if sense not in senses]
+
+
+@pytest.mark.parametrize(
+    "senses",
+    [("rise_constraint",), ("rise_constraint", "fall_constraint")],
+    ids=["rise alone", "both senses"],
+)
+def test_hold_related_to_wrong_pin_is_replaced(record, senses):
+    group = group_of(flop_of(record), "D", "hold_rising")
+    group["related_pin"] = "RESET_B"
+    for name in set(group["tables"]) - set(senses):
+        del group["tables"][name]
+    _, differences = compare_constraints(cell_of(record))
+    wrong = [difference for difference in differences if difference.rule == "wrong arc"]
+    assert [difference.shipped.related_pin for difference in wrong] == ["RESET_B"] * len(senses)
+    assert {difference.replacement for difference in wrong} == {
+        Expected("D", "CLK", "hold_rising", sense, "data") for sense in senses
+    }
+    assert {(difference.shipped.table, difference.replacement.table) for difference in wrong} == {
+        (sense, sense) for sense in senses
+    }
+    assert {difference.reason for difference in wrong} == {"related to RESET_B where the flop calls for CLK"}
+
+
+def test_setup_of_control_pin_has_no_replacement(record):
+    setup = copy.deepcopy(group_of(flop_of(record), "D", "setup_rising"))
+    pin_of(flop_of(record), "RESET_B")["timing"].append(setup)
+    _, differences = compare_constraints(cell_of(record))
+    assert [(difference.shipped.pin, difference.replacement) for difference in differences] == [("RESET_B", None)] * 2
+    assert {difference.reason for difference in differences} == {"RESET_B is not a data pin of the flop"}
+
+
+def test_hold_of_input_that_steers_nothing_has_no_replacement(record):
+    hold = copy.deepcopy(group_of(record["cells"][LATCH], "D", "hold_falling"))
+    spare = pin("TE", "input")
+    spare["timing"].append(hold)
+    record["cells"][LATCH]["pins"].append(spare)
+    matched, differences = compare_constraints(cell_of(record, LATCH))
+    assert len(matched) == 6
+    assert [(difference.shipped.pin, difference.replacement) for difference in differences] == [("TE", None)] * 2
+    assert {difference.reason for difference in differences} == {"TE is not a data pin of the latch"}
+
+
+def test_setup_of_data_pin_beside_the_right_one_has_no_replacement(record):
+    extra = copy.deepcopy(group_of(flop_of(record), "D", "setup_rising"))
+    extra["related_pin"] = "RESET_B"
+    pin_of(flop_of(record), "D")["timing"].append(extra)
+    _, differences = compare_constraints(cell_of(record))
+    assert [difference.replacement for difference in differences] == [None, None]
+    assert {difference.reason for difference in differences} == {
+        "the flop calls for no setup_rising of D beside the tables it ships"
+    }
+
+
+def test_missing_hold_of_latch(record):
+    drop(record["cells"][LATCH], "D", "hold_falling")
+    _, differences = compare_constraints(cell_of(record, LATCH))
+    assert [difference.rule for difference in differences] == ["missing arc", "missing arc"]
+    assert [difference.replacement for difference in differences] == data_entries("D", "GATE", "falling")[2:]
+    assert [difference.reason for difference in differences] == [
+        "the shipped cell has no hold_falling rise_constraint of D",
+        "the shipped cell has no hold_falling fall_constraint of D",
+    ]
 
 
 def test_missing_removal(record):
@@ -249,7 +422,7 @@ def test_two_wrong_recoveries_share_one_replacement(record, sense_first):
     assert left.reason == f"the flop calls for no {left.shipped.timing_type} of RESET_B beside the tables it ships"
 
 
-# delay, setup, hold and pulse groups against the function
+# delay, clear, preset and pulse groups against the function
 
 def test_preset_with_fall_and_clear_with_rise(record):
     found = {(item.shipped.pin, item.shipped.related_pin): item for item in other_differences(cell_of(record, BOTH))}
@@ -278,12 +451,6 @@ def test_edge_arc_of_latch_on_closing_edge(record):
     group_of(record["cells"][LATCH], "Q", "rising_edge")["timing_type"] = "falling_edge"
     (found,) = other_differences(cell_of(record, LATCH))
     assert found.reason == "falling_edge where the enable GATE acts on its rising edge"
-
-
-def test_setup_on_wrong_edge(record):
-    group_of(record["cells"][BOTH], "D", "setup_falling")["timing_type"] = "setup_rising"
-    found = [item for item in other_differences(cell_of(record, BOTH)) if item.shipped.pin == "D"]
-    assert [item.reason for item in found] == ["setup_rising where CLK_N captures on its falling edge"]
 
 
 def test_clear_arc_where_control_drives_high(record):
@@ -372,11 +539,47 @@ def test_grid_skips_one_dimensional_table():
     assert grid_of(structure, "RESET_B", "recovery") == 0.05
 
 
-def test_grid_ignores_setup_hold_and_pulse_tables(record):
+@pytest.mark.parametrize("setup_first", [True, False])
+def test_grid_of_data_pin_from_own_family(setup_first):
+    groups = [constraint_group("CLK_N", "setup_falling", 0.02), constraint_group("CLK_N", "hold_falling", 0.05)]
+    if not setup_first:
+        groups.reverse()
+    structure = grid_cell([constraint_group("CLK_N", "recovery_falling", 0.07)], [])
+    pin_of(structure, "D")["timing"] = groups
+    assert grid_of(structure, "D", "setup") == 0.02
+    assert grid_of(structure, "D", "hold") == 0.05
+
+
+@pytest.mark.parametrize("reset_first", [True, False])
+def test_grid_of_data_pin_from_pin_before_cell(reset_first):
+    structure = grid_cell([constraint_group("CLK_N", "recovery_falling", 0.07)], [])
+    pin_of(structure, "D")["timing"] = [constraint_group("CLK_N", "hold_falling", 0.05)]
+    if reset_first:
+        structure["pins"].sort(key=lambda entry: entry["name"] != "RESET_B")
+    assert grid_of(structure, "D", "setup") == 0.05
+    assert grid_of(structure, "RESET_B", "removal") == 0.07
+
+
+def test_grid_falls_back_to_setup_and_hold_tables(record):
     structure = cell_of(record)
     drop(structure, "RESET_B", "recovery_rising")
     drop(structure, "RESET_B", "removal_rising")
-    with pytest.raises(StructureError, match=f"{FLOP}: no shipped recovery, removal or non-sequential table"):
+    group, found = constraint_grid(structure, "RESET_B", "removal")
+    assert (group["related_pin"], group["timing_type"]) == ("CLK", "setup_rising")
+    assert found["index_2"] == pytest.approx([0.01, 0.5, 1.5])
+
+
+def drop_constraint_grids(structure):
+    for pin_name, timing_type in (("RESET_B", "recovery_rising"), ("RESET_B", "removal_rising"),
+                                  ("D", "setup_rising"), ("D", "hold_rising")):
+        drop(structure, pin_name, timing_type)
+
+
+def test_grid_ignores_pulse_and_delay_tables(record):
+    structure = cell_of(record)
+    drop_constraint_grids(structure)
+    # the grid error still names only the older families, though setup and hold tables also give grids
+    with pytest.raises(StructureError, match=f"{FLOP}: no shipped .* table to take a grid from"):
         constraint_grid(structure, "RESET_B", "removal")
 
 
@@ -408,6 +611,8 @@ def test_plan_of_good_cell_is_the_shipped_tables(record):
     assert constraint == {key(item) for item in shipped_constraints(cell_of(record))}
     pulses = {(spec["pin"], spec["table"]) for spec in specs if spec["kind"] == "pulse"}
     assert pulses == {(name, sense) for name in ("CLK", "RESET_B") for sense in ("rise_constraint", "fall_constraint")}
+    data = {(spec["pin"], spec["timing_type"], spec["table"]) for spec in specs if spec["kind"] == "data"}
+    assert data == {(item.pin, item.timing_type, item.table) for item in data_entries("D", "CLK", "rising")}
     removal = spec_of(specs, "RESET_B", "removal_rising")
     assert removal["shipped"][1] == in_seconds([0.42, 0.46, 0.6])
 
@@ -423,6 +628,32 @@ def test_plan_implies_missing_removal(record):
     assert removal["index_1"] == in_seconds([0.02, 0.9])
     assert removal["index_2"] == in_seconds([0.02, 0.45, 0.9])
     assert removal["degrade_pct"] == 12.5
+
+
+def test_plan_implies_missing_hold_on_the_setup_grid(record):
+    drop(flop_of(record), "D", "hold_rising")
+    specs = plan(record, FLOP)
+    for sense in ("rise_constraint", "fall_constraint"):
+        hold = spec_of(specs, "D", "hold_rising", sense)
+        assert (hold["origin"], hold["rule"], hold["shipped"]) == ("implied", "missing arc", None)
+        assert (hold["related_pin"], hold["kind"], hold["when"]) == ("CLK", "data", None)
+        assert hold["index_1"] == in_seconds([0.01, 1.5])
+        assert hold["index_2"] == in_seconds([0.01, 0.5, 1.5])
+        assert hold["degrade_pct"] == 10.0
+    assert spec_of(specs, "D", "setup_rising")["origin"] == "shipped"
+
+
+def test_plan_replaces_wrong_edge_hold(record):
+    group = group_of(flop_of(record), "D", "hold_rising")
+    group["timing_type"] = "hold_falling"
+    del group["tables"]["fall_constraint"]
+    specs = plan(record, FLOP)
+    assert not [spec for spec in specs if spec["timing_type"] == "hold_falling"]
+    replaced = spec_of(specs, "D", "hold_rising")
+    assert (replaced["origin"], replaced["rule"]) == ("implied", "wrong arc")
+    assert replaced["replaces"] == "D hold_falling rise_constraint against CLK"
+    missing = spec_of(specs, "D", "hold_rising", "fall_constraint")
+    assert (missing["origin"], missing["rule"], missing["replaces"]) == ("implied", "missing arc", None)
 
 
 def test_plan_replaces_wrong_arc(record):
@@ -448,7 +679,8 @@ def test_plan_replaces_wrong_sense_on_its_grid(record):
     implied = spec_of(specs, "RESET_B", "removal_rising")
     assert implied["replaces"] == "RESET_B removal_rising fall_constraint against CLK"
     assert implied["index_1"] == in_seconds([0.05, 1.2])
-    assert not [spec for spec in specs if spec["table"] == "fall_constraint" and spec["kind"] != "pulse"]
+    assert not [spec for spec in specs if spec["pin"] == "RESET_B" and spec["table"] == "fall_constraint"
+                and spec["kind"] != "pulse"]
 
 
 @pytest.mark.parametrize("reset_first", [True, False])
@@ -488,8 +720,7 @@ def test_plan_without_pulse_tables_fails(record):
 
 
 def test_plan_without_constraint_grid_fails(record):
-    drop(flop_of(record), "RESET_B", "recovery_rising")
-    drop(flop_of(record), "RESET_B", "removal_rising")
+    drop_constraint_grids(flop_of(record))
     with pytest.raises(StructureError):
         plan(record, FLOP)
 
@@ -508,8 +739,7 @@ def test_plan_pulse_related_to_another_pin_is_replaced(record):
 
 
 def test_command_line_reports_missing_grid(record, tmp_path, monkeypatch, capsys):
-    drop(flop_of(record), "RESET_B", "recovery_rising")
-    drop(flop_of(record), "RESET_B", "removal_rising")
+    drop_constraint_grids(flop_of(record))
     conventions_path = tmp_path / "conventions.json"
     conventions_path.write_text(json.dumps(record))
     (tmp_path / "cell.spice").write_text("* netlist\n")
@@ -526,7 +756,7 @@ def test_command_line_reports_missing_grid(record, tmp_path, monkeypatch, capsys
         "--output", str(tmp_path / "results.json"),
     ])
     assert status == 1
-    assert "no shipped recovery, removal or non-sequential table" in capsys.readouterr().err
+    assert re.search(r"no shipped .* table to take a grid from", capsys.readouterr().err)
 
 
 # written Liberty

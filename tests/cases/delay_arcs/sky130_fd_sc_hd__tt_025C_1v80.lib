@@ -294,6 +294,19 @@ library ("ebpulse_delay_arcs_tt_025C_1v80") {
             direction : "output";
             function : "IQ";
             timing () {
+                related_pin : "D";
+                cell_rise ("delay_2_2") {
+                    values("0.2584, 0.5190", \
+                        "0.3126, 0.5731");
+                }
+                cell_fall ("delay_2_2") {
+                    values("0.2711, 0.4902", \
+                        "0.3398, 0.5569");
+                }
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+            }
+            timing () {
                 related_pin : "GATE";
                 cell_rise ("delay_2_2") {
                     values("0.2911, 0.5473", \

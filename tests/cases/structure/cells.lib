@@ -283,6 +283,12 @@ library ("ebpulse_structure_tt_025C_1v80") {
                     values("0.14, 0.17, 0.33", \
                         "0.1, 0.13, 0.29");
                 }
+                fall_constraint ("check_2_3") {
+                    index_1("0.01, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("0.21, 0.26, 0.47", \
+                        "0.17, 0.22, 0.43");
+                }
             }
             timing () {
                 related_pin : "CLK_N";
@@ -293,6 +299,12 @@ library ("ebpulse_structure_tt_025C_1v80") {
                     index_2("0.01, 0.5, 1.5");
                     values("-0.05, -0.08, -0.2", \
                         "0.0, -0.03, -0.15");
+                }
+                fall_constraint ("check_2_3") {
+                    index_1("0.01, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("-0.08, -0.12, -0.29", \
+                        "-0.03, -0.07, -0.24");
                 }
             }
         }
@@ -563,6 +575,12 @@ library ("ebpulse_structure_tt_025C_1v80") {
                     values("0.11, 0.14, 0.3", \
                         "0.07, 0.1, 0.26");
                 }
+                fall_constraint ("check_2_3") {
+                    index_1("0.01, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("0.16, 0.21, 0.4", \
+                        "0.12, 0.17, 0.36");
+                }
             }
             timing () {
                 related_pin : "GATE";
@@ -573,6 +591,12 @@ library ("ebpulse_structure_tt_025C_1v80") {
                     index_2("0.01, 0.5, 1.5");
                     values("-0.03, -0.06, -0.18", \
                         "0.02, -0.01, -0.13");
+                }
+                fall_constraint ("check_2_3") {
+                    index_1("0.01, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("-0.07, -0.11, -0.26", \
+                        "-0.02, -0.06, -0.21");
                 }
             }
         }

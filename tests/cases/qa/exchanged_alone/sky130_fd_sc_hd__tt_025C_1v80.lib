@@ -85,6 +85,36 @@ library ("ebpulse_qa_tt_025C_1v80") {
             direction : "input";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
+            timing () {
+                related_pin : "CLK";
+                rise_constraint ("check_3_3") {
+                    values("0.060, 0.170, 0.250", \
+                        "-0.015, 0.085, 0.150", \
+                        "-0.050, 0.045, 0.105");
+                }
+                fall_constraint ("check_3_3") {
+                    values("0.110, 0.320, 0.630", \
+                        "0.005, 0.205, 0.500", \
+                        "-0.090, 0.115, 0.410");
+                }
+                timing_type : "setup_rising";
+                violation_delay_degrade_pct : 10.0;
+            }
+            timing () {
+                related_pin : "CLK";
+                rise_constraint ("check_3_3") {
+                    values("-0.030, -0.135, -0.190", \
+                        "0.035, -0.065, -0.115", \
+                        "0.060, -0.035, -0.085");
+                }
+                fall_constraint ("check_3_3") {
+                    values("-0.040, -0.240, -0.495", \
+                        "0.070, -0.125, -0.390", \
+                        "0.150, -0.045, -0.310");
+                }
+                timing_type : "hold_rising";
+                violation_delay_degrade_pct : 10.0;
+            }
         }
         pin ("CLK") {
             capacitance : 0.0018;

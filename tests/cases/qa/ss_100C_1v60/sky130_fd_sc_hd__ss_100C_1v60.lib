@@ -85,6 +85,36 @@ library ("ebpulse_qa_ss_100C_1v60") {
             direction : "input";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
+            timing () {
+                related_pin : "CLK";
+                rise_constraint ("check_3_3") {
+                    values("0.0750, 0.2125, 0.3125", \
+                        "-0.0188, 0.1063, 0.1875", \
+                        "-0.0625, 0.0563, 0.1313");
+                }
+                fall_constraint ("check_3_3") {
+                    values("0.1375, 0.4000, 0.7875", \
+                        "0.0063, 0.2563, 0.6250", \
+                        "-0.1125, 0.1438, 0.5125");
+                }
+                timing_type : "setup_rising";
+                violation_delay_degrade_pct : 10.0;
+            }
+            timing () {
+                related_pin : "CLK";
+                rise_constraint ("check_3_3") {
+                    values("-0.0375, -0.1688, -0.2375", \
+                        "0.0438, -0.0813, -0.1438", \
+                        "0.0750, -0.0438, -0.1063");
+                }
+                fall_constraint ("check_3_3") {
+                    values("-0.0500, -0.3000, -0.6188", \
+                        "0.0875, -0.1563, -0.4875", \
+                        "0.1875, -0.0563, -0.3875");
+                }
+                timing_type : "hold_rising";
+                violation_delay_degrade_pct : 10.0;
+            }
         }
         pin ("CLK") {
             capacitance : 0.0018;

@@ -70,7 +70,7 @@ Made by `make findings`. Each row gathers the findings of one arc, rule and acti
 
 Criterion gaps, points of each table:
 
-Push-out and pass-fail lie more than 100 ps apart at these points. A slow control ramp releases the internal reset well before its 50 % crossing, so pass-fail accepts a release long after the clock edge while the output is already pushed out, and the push-out value is written. A gap judges no shipped entry, so it is not a finding and is not ranked.
+Push-out and pass-fail lie more than 100 ps apart at these points, and the push-out value is written. On a recovery table a slow control ramp releases the internal reset well before its 50 % crossing, so pass-fail accepts a release long after the clock edge while the output is already pushed out. A gap judges no shipped entry, so it is not a finding and is not ranked.
 
 | corner | cell | arc | points | gap (ps) |
 |---|---|---|---|---|
@@ -144,7 +144,7 @@ Push-out and pass-fail lie more than 100 ps apart at these points. A slow contro
 
 Criterion gaps, points of each table:
 
-Push-out and pass-fail lie more than 100 ps apart at these points. A slow control ramp releases the internal reset well before its 50 % crossing, so pass-fail accepts a release long after the clock edge while the output is already pushed out, and the push-out value is written. A gap judges no shipped entry, so it is not a finding and is not ranked.
+Push-out and pass-fail lie more than 100 ps apart at these points, and the push-out value is written. On a recovery table a slow control ramp releases the internal reset well before its 50 % crossing, so pass-fail accepts a release long after the clock edge while the output is already pushed out. A gap judges no shipped entry, so it is not a finding and is not ranked.
 
 | corner | cell | arc | points | gap (ps) |
 |---|---|---|---|---|

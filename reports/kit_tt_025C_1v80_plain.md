@@ -49,6 +49,8 @@ The error of an entry is the measured value minus the shipped one at the same in
 | removal | 18 | 4.9 | -19.2 |
 | pulse width | 18 | 0.0 | +0.0 |
 | non-sequential | 0 |  |  |
+| setup | 0 |  |  |
+| hold | 0 |  |  |
 | delay | 686 | 6.3 | +9.2 |
 | slew | 686 | 7.9 | +5.4 |
 

@@ -8,5 +8,7 @@ Each entry is the extracted value minus the plain value at an index point that b
 | removal | 33 | +21.2 | +54.4 |
 | pulse width | 27 | +0.0 | -34.2 |
 | non-sequential | 0 | | |
-| delay | 723 | +2.7 | -79.6 |
-| slew | 686 | +1.0 | -77.3 |
+| setup | 0 | | |
+| hold | 0 | | |
+| delay | 723 | +1.0 | -46.7 |
+| slew | 686 | +0.4 | +8.9 |
