@@ -1,0 +1,74 @@
+# Unseen-point check, tt_025C_1v80, plain netlist
+
+Four points off the grid of each table, drawn with a fixed seed, measured directly by the same search and compared with the bilinear interpolation of the written table (make check-unseen). The bound is 5 % of the direct result or 2 ps, whichever is larger. A delay or slew table is checked along its input slew and its output load.
+
+| table | status | worst miss (ps) | bound there (ps) | at |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1 D setup_rising fall_constraint | written | -13.39 | 14.51 | slews 1450.1 ps, 772.4 ps |
+| sky130_fd_sc_hd__dfrtp_1 D setup_rising rise_constraint | written | -0.98 | 3.53 | slews 1146.5 ps, 349.4 ps |
+| sky130_fd_sc_hd__dfrtp_1 D hold_rising fall_constraint | written | +1.22 | 6.83 | slews 1232.2 ps, 582.8 ps |
+| sky130_fd_sc_hd__dfrtp_1 D hold_rising rise_constraint | written | +2.05 | 4.89 | slews 969.0 ps, 875.5 ps |
+| sky130_fd_sc_hd__dfrtp_1 RESET_B recovery_rising rise_constraint | written | +1.22 | 2.00 | slews 464.2 ps, 1279.7 ps |
+| sky130_fd_sc_hd__dfrtp_1 RESET_B removal_rising rise_constraint | written | -21.58 | 38.35 | slews 1053.9 ps, 986.1 ps |
+| sky130_fd_sc_hd__dfrtp_1 Q rising_edge cell_fall | written | -5.45 | 28.33 | slew 507.8 ps, load 21.31 fF |
+| sky130_fd_sc_hd__dfrtp_1 Q rising_edge cell_rise | written | -5.76 | 30.02 | slew 812.4 ps, load 14.15 fF |
+| sky130_fd_sc_hd__dfrtp_1 Q rising_edge fall_transition | written | +0.60 | 13.39 | slew 213.5 ps, load 59.80 fF |
+| sky130_fd_sc_hd__dfrtp_1 Q rising_edge rise_transition | written | +0.04 | 56.83 | slew 130.1 ps, load 107.03 fF |
+| sky130_fd_sc_hd__dfrtp_1 Q clear cell_fall | written | -5.12 | 33.53 | slew 714.4 ps, load 44.43 fF |
+| sky130_fd_sc_hd__dfrtp_1 Q clear fall_transition | written | +1.33 | 2.00 | slew 373.4 ps, load 1.48 fF |
+| sky130_fd_sc_hd__dfrtp_1 CLK min_pulse_width rise_constraint | written | +1.92 | 8.83 | slews 79.7 ps |
+| sky130_fd_sc_hd__dfrtp_1 CLK min_pulse_width fall_constraint | written | +3.64 | 12.71 | slews 119.4 ps |
+| sky130_fd_sc_hd__dfrtp_1 RESET_B min_pulse_width rise_constraint | unconstrained |  |  |  |
+| sky130_fd_sc_hd__dfrtp_1 RESET_B min_pulse_width fall_constraint | written | +0.00 | 112.37 | slews 1348.4 ps |
+| sky130_fd_sc_hd__dfstp_2 D setup_rising fall_constraint | written | -10.24 | 15.13 | slews 1158.7 ps, 982.9 ps |
+| sky130_fd_sc_hd__dfstp_2 D setup_rising rise_constraint | written | +1.00 | 3.28 | slews 36.4 ps, 31.9 ps |
+| sky130_fd_sc_hd__dfstp_2 D hold_rising fall_constraint | written | -0.88 | 9.08 | slews 1390.1 ps, 1011.1 ps |
+| sky130_fd_sc_hd__dfstp_2 D hold_rising rise_constraint | written | +2.85 | 4.00 | slews 1493.5 ps, 673.3 ps |
+| sky130_fd_sc_hd__dfstp_2 SET_B recovery_rising rise_constraint | written | +1.62 | 8.74 | slews 416.1 ps, 1127.1 ps |
+| sky130_fd_sc_hd__dfstp_2 SET_B removal_rising rise_constraint | written | -10.86 | 14.60 | slews 1080.2 ps, 241.8 ps |
+| sky130_fd_sc_hd__dfstp_2 Q rising_edge cell_fall | written | -4.60 | 22.78 | slew 418.2 ps, load 0.74 fF |
+| sky130_fd_sc_hd__dfstp_2 Q rising_edge cell_rise | written | -7.15 | 36.16 | slew 1096.0 ps, load 14.51 fF |
+| sky130_fd_sc_hd__dfstp_2 Q rising_edge fall_transition | written | +0.07 | 2.21 | slew 488.6 ps, load 13.24 fF |
+| sky130_fd_sc_hd__dfstp_2 Q rising_edge rise_transition | written | +0.07 | 44.95 | slew 430.4 ps, load 168.55 fF |
+| sky130_fd_sc_hd__dfstp_2 Q preset cell_rise | written | -10.65 | 67.98 | slew 1271.0 ps, load 128.43 fF |
+| sky130_fd_sc_hd__dfstp_2 Q preset rise_transition | written | +0.35 | 6.19 | slew 670.9 ps, load 20.61 fF |
+| sky130_fd_sc_hd__dfstp_2 CLK min_pulse_width rise_constraint | written | -0.00 | 91.61 | slews 1099.4 ps |
+| sky130_fd_sc_hd__dfstp_2 CLK min_pulse_width fall_constraint | written | +0.00 | 96.12 | slews 1153.4 ps |
+| sky130_fd_sc_hd__dfstp_2 SET_B min_pulse_width rise_constraint | unconstrained |  |  |  |
+| sky130_fd_sc_hd__dfstp_2 SET_B min_pulse_width fall_constraint | written | +3.18 | 19.73 | slews 135.5 ps |
+| sky130_fd_sc_hd__dlrtp_1 D setup_falling fall_constraint | written | +0.25 | 2.00 | slews 427.5 ps, 426.5 ps |
+| sky130_fd_sc_hd__dlrtp_1 D setup_falling rise_constraint | written | -0.89 | 5.33 | slews 1461.1 ps, 293.7 ps |
+| sky130_fd_sc_hd__dlrtp_1 D hold_falling fall_constraint | written | +1.41 | 2.00 | slews 1435.4 ps, 1255.1 ps |
+| sky130_fd_sc_hd__dlrtp_1 D hold_falling rise_constraint | written | -5.88 | 11.05 | slews 100.1 ps, 100.4 ps |
+| sky130_fd_sc_hd__dlrtp_1 RESET_B recovery_falling rise_constraint | written | +10.46 | 17.19 | slews 1136.5 ps, 161.1 ps |
+| sky130_fd_sc_hd__dlrtp_1 RESET_B removal_falling rise_constraint | written | -12.18 | 14.52 | slews 911.0 ps, 1200.2 ps |
+| sky130_fd_sc_hd__dlrtp_1 Q combinational cell_fall against D | written | -6.55 | 34.99 | slew 1140.8 ps, load 43.73 fF |
+| sky130_fd_sc_hd__dlrtp_1 Q combinational cell_rise against D | written | -3.08 | 29.91 | slew 1323.8 ps, load 19.07 fF |
+| sky130_fd_sc_hd__dlrtp_1 Q combinational fall_transition against D | written | +0.34 | 21.15 | slew 1145.3 ps, load 98.63 fF |
+| sky130_fd_sc_hd__dlrtp_1 Q combinational rise_transition against D | written | +0.04 | 30.66 | slew 1213.2 ps, load 57.16 fF |
+| sky130_fd_sc_hd__dlrtp_1 Q rising_edge cell_fall | written | -6.81 | 30.23 | slew 1030.4 ps, load 56.30 fF |
+| sky130_fd_sc_hd__dlrtp_1 Q rising_edge cell_rise | written | -6.20 | 28.71 | slew 1129.1 ps, load 10.56 fF |
+| sky130_fd_sc_hd__dlrtp_1 Q rising_edge fall_transition | written | +0.82 | 9.70 | slew 1452.5 ps, load 44.05 fF |
+| sky130_fd_sc_hd__dlrtp_1 Q rising_edge rise_transition | written | +0.20 | 18.58 | slew 1152.0 ps, load 34.11 fF |
+| sky130_fd_sc_hd__dlrtp_1 Q clear cell_fall | written | -10.70 | 28.35 | slew 1244.1 ps, load 13.83 fF |
+| sky130_fd_sc_hd__dlrtp_1 Q clear fall_transition | written | +0.80 | 12.60 | slew 1143.1 ps, load 56.55 fF |
+| sky130_fd_sc_hd__dlrtp_1 GATE min_pulse_width rise_constraint | written | +0.44 | 10.82 | slews 15.6 ps |
+| sky130_fd_sc_hd__dlrtp_1 GATE min_pulse_width fall_constraint | unconstrained |  |  |  |
+| sky130_fd_sc_hd__dlrtp_1 RESET_B min_pulse_width rise_constraint | unconstrained |  |  |  |
+| sky130_fd_sc_hd__dlrtp_1 RESET_B min_pulse_width fall_constraint | written | -0.00 | 94.92 | slews 1139.1 ps |
+| sky130_fd_sc_hd__buf_1 X combinational cell_fall against A | written | -4.98 | 23.73 | slew 1363.6 ps, load 12.29 fF |
+| sky130_fd_sc_hd__buf_1 X combinational cell_rise against A | written | -5.08 | 9.55 | slew 979.6 ps, load 6.15 fF |
+| sky130_fd_sc_hd__buf_1 X combinational fall_transition against A | written | +0.32 | 7.09 | slew 322.9 ps, load 24.22 fF |
+| sky130_fd_sc_hd__buf_1 X combinational rise_transition against A | written | -0.08 | 28.20 | slew 911.4 ps, load 41.60 fF |
+| sky130_fd_sc_hd__inv_1 Y combinational cell_fall against A | written | -9.28 | 14.80 | slew 406.8 ps, load 41.91 fF |
+| sky130_fd_sc_hd__inv_1 Y combinational cell_rise against A | written | -5.63 | 14.77 | slew 652.1 ps, load 6.09 fF |
+| sky130_fd_sc_hd__inv_1 Y combinational fall_transition against A | written | +19.15 | 28.25 | slew 805.8 ps, load 121.41 fF |
+| sky130_fd_sc_hd__inv_1 Y combinational rise_transition against A | written | -3.63 | 9.01 | slew 629.6 ps, load 6.50 fF |
+| sky130_fd_sc_hd__nand2_1 Y combinational cell_fall against A | written | -9.30 | 41.43 | slew 1077.6 ps, load 79.97 fF |
+| sky130_fd_sc_hd__nand2_1 Y combinational cell_rise against A | written | -21.12 | 36.22 | slew 942.7 ps, load 35.95 fF |
+| sky130_fd_sc_hd__nand2_1 Y combinational fall_transition against A | written | +19.16 | 32.06 | slew 829.5 ps, load 81.56 fF |
+| sky130_fd_sc_hd__nand2_1 Y combinational rise_transition against A | written | +18.72 | 39.80 | slew 962.9 ps, load 72.06 fF |
+| sky130_fd_sc_hd__nand2_1 Y combinational cell_fall against B | written | -6.43 | 38.55 | slew 1077.6 ps, load 79.97 fF |
+| sky130_fd_sc_hd__nand2_1 Y combinational cell_rise against B | written | -19.49 | 36.92 | slew 942.7 ps, load 35.95 fF |
+| sky130_fd_sc_hd__nand2_1 Y combinational fall_transition against B | written | +12.98 | 31.23 | slew 829.5 ps, load 81.56 fF |
+| sky130_fd_sc_hd__nand2_1 Y combinational rise_transition against B | written | +18.44 | 40.25 | slew 962.9 ps, load 72.06 fF |
