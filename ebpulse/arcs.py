@@ -506,7 +506,7 @@ class DataArc:
         clock = function.clock
         active = function.clock_rising
         stored = not self.captured()
-        # the prepared capture stores the other level: for setup the data's level before its edge, for hold after it
+        # the prepared capture stores the other level, from the data's level before its edge for setup and after it for hold
         prepared = not self.rising if self.kind == "setup" else self.rising
         levels = dict(_released(function), **self.state)
         levels[self.pin] = prepared

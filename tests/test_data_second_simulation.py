@@ -20,7 +20,7 @@ NS = 1e-9
 SLEW = 0.01 * NS
 FAST = 0.01 * NS
 FAR_AHEAD = 2 * NS
-# the test's own schedule, unlike ebpulse's: a capture at 1 ns, the clock back low at 2 ns, the data set at 3 ns
+# the test's own schedule differs from ebpulse's, with a capture at 1 ns, the clock back low at 2 ns and the data set at 3 ns
 CAPTURE = 1.0 * NS
 TIMED = 5.0 * NS
 
@@ -73,7 +73,7 @@ def hold_point(conventions, tmp_path_factory):
     return measure(conventions, "hold_rising", tmp_path_factory.mktemp("hold") / "run")
 
 
-# the test's own decks: D rises once against one rising edge of CLK, Q starts at the other level
+# the test's own decks, with one rise of D against one rising edge of CLK and Q at the other level before
 
 
 def pwl(initial, edges, vdd, stop):
@@ -160,8 +160,8 @@ def test_value_against_direct_transients(kind, conventions, request):
     assert passes(*direct["passing"], reference, conventions, entry["degrade_pct"], level)
 
 
-# signoff/pending lists this miss: at the written hold the session's 10 ps step reads Q 198.9 ps after the
-# clock edge, direct transients at a 1 ps step 197.8 ps, while both give the reference within 0.1 ps
+# signoff/pending lists this miss. At the written hold the session's 10 ps step reads Q 198.9 ps after the
+# clock edge and direct transients at a 1 ps step 197.8 ps, while both give the reference within 0.1 ps.
 HOLD_MISS = pytest.mark.xfail(
     strict=True, reason="hold push-out 9.41 % against 8.84 % by direct transients at a 1 ps step, past 0.5 points"
 )

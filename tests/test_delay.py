@@ -604,7 +604,7 @@ def test_latch_plan_holds_the_other_state_until_the_timed_edge(pin, timing_type,
     source_lines(plan["edges"], plan["levels"], WAVEFORMS, plan["stop"])
     timed = plan["edges"][pin][-1]
     assert all(edge.middle < timed.middle for edges in plan["edges"].values() for edge in edges if edge is not timed)
-    # replay the edges in time order: the state before the timed edge is the other one, after it the wanted one
+    # replayed in time order, the edges leave the other state before the timed edge and the wanted one after it
     events = sorted((edge.middle, name, edge.rising) for name, edges in plan["edges"].items() for edge in edges)
     levels = dict(plan["levels"])
     stored = latch_state(levels, not rising)

@@ -578,8 +578,7 @@ def drop_constraint_grids(structure):
 def test_grid_ignores_pulse_and_delay_tables(record):
     structure = cell_of(record)
     drop_constraint_grids(structure)
-    # the grid error still names only the older families, though setup and hold tables also give grids
-    with pytest.raises(StructureError, match=f"{FLOP}: no shipped .* table to take a grid from"):
+    with pytest.raises(StructureError, match=f"{FLOP}: no shipped two-dimensional constraint table to take a grid from"):
         constraint_grid(structure, "RESET_B", "removal")
 
 
@@ -756,7 +755,7 @@ def test_command_line_reports_missing_grid(record, tmp_path, monkeypatch, capsys
         "--output", str(tmp_path / "results.json"),
     ])
     assert status == 1
-    assert re.search(r"no shipped .* table to take a grid from", capsys.readouterr().err)
+    assert "no shipped two-dimensional constraint table to take a grid from" in capsys.readouterr().err
 
 
 # written Liberty
