@@ -34,7 +34,7 @@ Findings of the plan's review
      - high
      - dlrtp_1 is transparent while GATE is high, so a clock-to-Q push-out against GATE fall has no edge and gives a recovery of about +2.19 ns.
      - Latch arcs against the GATE fall are judged on Q after closing and timed on the constrained pin's own path. The recovery's push-out delay runs from the release of RESET_B to Q, against the same delay with the release 2 ns and both ramps ahead of closing. Removal holds Q at the reset value over the whole transient.
-     - ``tests/test_arcs.py`` (the edges, levels and bands of the latch's recovery and removal). ``tests/test_cell_second_simulation.py`` (dlrtp_1's recovery at 0.01 ns slews against direct transients 1 ps either side of the written value, and its reference delay within 1 ps). dlrtp_1 is characterised and signed off at review by ``make all``.
+     - ``tests/test_arcs.py`` (the edges, levels and bands of the latch's recovery and removal). ``tests/test_cell_second_simulation.py`` (dlrtp_1's recovery at 0.01 ns slews against direct transients 1 ps either side of the written value, and its reference delay within 1 ps, and the same for its setup_falling of D, whose written value passes 1 ps below as well, a miss that ``signoff/pending`` lists). dlrtp_1 is characterised and signed off at review by ``make all``.
    * - R5
      - medium
      - Each refinement round changed the one deck of the cell, so every round ran the whole session again, and three rounds of random midpoints could not close the bend of a pulse-width table.

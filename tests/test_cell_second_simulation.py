@@ -253,6 +253,80 @@ def test_latch_pushout_against_direct_delays(latch_recovery, latch_direct):
     assert latch_recovery["pushout"]["pushout_pct"] == pytest.approx(100 * (delay / reference - 1), abs=0.5)
 
 
+# latch setup of D against the closing fall of GATE
+
+
+@pytest.fixture(scope="module")
+def latch_setup(conventions, tmp_path_factory):
+    """ebpulse's setup point of D's rise against the fall of GATE at the smallest slews."""
+    entry = table_entry(conventions, LATCH, "D", "setup_falling", "GATE")
+    (arc,) = arcs.data_arcs(structure_of(conventions, LATCH), "setup_falling", "D", "rise_constraint", entry["degrade_pct"])
+    assert isinstance(arc, arcs.LatchDataArc) and arc.state == {}
+    folder = tmp_path_factory.mktemp("latch_setup_session") / "run"
+    result = measured_state(folder, conventions, LATCH, arc, SLEW, SLEW, entry["shipped"][0][0])
+    assert result["status"] == search.FOUND
+    assert result["criterion"] == "pushout"
+    return result
+
+
+def latch_setup_transients(folder, conventions, sweeps):
+    """Final Q and its delay from D's rise, one transient per swept time, the latch open at the start with D low."""
+    vdd = conventions["voltage"]
+    ramp = full_ramp(conventions)
+    trials = [placed(swept, ramp) for swept in sweeps]
+    runs = [
+        ([("gate", edge(fall, False, ramp, vdd, stop)), ("d", edge(rise, True, ramp, vdd, stop))], stop, sample, "rise", 0.0)
+        for fall, rise, sample, stop in trials
+    ]
+    fall, rise, _, stop = trials[0]
+    sources = {
+        "gate": f"pwl({edge(fall, False, ramp, vdd, stop)})",
+        "d": f"pwl({edge(rise, True, ramp, vdd, stop)})",
+        "reset_b": f"{vdd}",
+    }
+    measured = batch(folder, f"setup of {LATCH} against GATE by direct transients", conventions, LATCH, sources, runs)
+    return [(final, None if cross is None else cross - rise) for (final, cross), (_, rise, _, _) in zip(measured, trials)]
+
+
+@pytest.fixture(scope="module")
+def latch_setup_direct(latch_setup, conventions, tmp_path_factory):
+    value = latch_setup["value"]
+    far = FAR_AHEAD + 2 * full_ramp(conventions)
+    sweeps = {"failing": value - PS, "value": value, "passing": value + PS, "far": far}
+    folder = tmp_path_factory.mktemp("latch_setup_direct") / "run"
+    return dict(zip(sweeps, latch_setup_transients(folder, conventions, list(sweeps.values()))))
+
+
+# signoff/pending lists both misses. Q follows D's rise so steeply near the written setup, 4.6 ps of delay for
+# 1 ps of swept time, that the session's 10 ps step puts the push-out boundary about 1 ps late.
+LATCH_SETUP_MISS = pytest.mark.xfail(
+    strict=True, reason="the written setup 156.6 ps also passes 1 ps below by direct transients, where Q follows D's "
+    "rise 256.2 ps later against a bound of 256.3 ps"
+)
+LATCH_SETUP_PUSHOUT_MISS = pytest.mark.xfail(
+    strict=True, reason="push-out 9.95 % at the written setup against 7.94 % by direct transients, past 0.5 points; the "
+    "session reads Q 256.1 ps after D's rise where direct transients at a 1 ps step read 251.5 ps"
+)
+
+
+@LATCH_SETUP_MISS
+def test_latch_setup_against_direct_transients(latch_setup_direct, conventions):
+    vdd = conventions["voltage"]
+    final, reference = latch_setup_direct["far"]
+    assert at_rail(final, True, vdd)
+    assert reference is not None and reference > 0
+    assert not latch_passes(latch_setup_direct["failing"], reference, vdd, DEGRADE_PCT)
+    assert latch_passes(latch_setup_direct["passing"], reference, vdd, DEGRADE_PCT)
+
+
+@LATCH_SETUP_PUSHOUT_MISS
+def test_latch_setup_pushout_against_direct_delays(latch_setup, latch_setup_direct):
+    delay, reference = latch_setup_direct["value"][1], latch_setup_direct["far"][1]
+    assert delay is not None
+    assert latch_setup["reference_delay"] == pytest.approx(reference, abs=1 * PS)
+    assert latch_setup["pushout"]["pushout_pct"] == pytest.approx(100 * (delay / reference - 1), abs=0.5)
+
+
 # non-sequential setup of RESET_B against the release of SET_B on dfbbn_1
 
 

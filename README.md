@@ -47,6 +47,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | findings of every built corner, ranked | `build/reports/findings.md`, `findings.csv` and the short `findings_summary.md` |
 | the counter mapped by Yosys | `FOLDER/mapped.v`, `stat.txt` and `yosys.log` of `python -m ebpulse.mapping --liberty LIB --verilog designs/counter.v --top counter --output FOLDER` |
 | committed sample and reports | `liberty/extracted/`, `liberty/plain/`, `reports/`, and for the review run `liberty/extracted/review/`, `liberty/plain/review/`, `reports/review/` |
+| reports of the run of dfrtp_1, dfstp_2 and dlrtp_1 with setup and hold | `reports/setup_hold/` |
 
 ## Status
 
