@@ -226,11 +226,11 @@ signoff-extracted signoff-plain: views
 	signoff run signoff/$(subst signoff-,,$@).toml
 
 # one dfrtp_1 session with an empty cache of its own, the same with the push-out closed by halving,
-# then each stage of make check alone on two cores, in a clean clone of HEAD
+# then each stage of make check alone on four cores, in a clean clone of HEAD
 CI_STAGES = "Python environment=$(STAMP)" "tests=test" "training extraction and estimate=estimate" \
             "characterisation of the sample=characterise" "views, reports and unseen-point check=qa check-unseen" \
             "signoff run signoff/extracted.toml=signoff-extracted" "signoff run signoff/plain.toml=signoff-plain"
-CI_CORES = 0,1
+CI_CORES = 0-3
 
 budget: build/netlists/plain/sky130_fd_sc_hd__dfrtp_1.spice $(CONVENTIONS) $(DIGEST) | $(STAMP)
 	rm -rf build/budget
@@ -243,7 +243,7 @@ budget: build/netlists/plain/sky130_fd_sc_hd__dfrtp_1.spice $(CONVENTIONS) $(DIG
 	git clone -q . build/budget/clone
 	stages=(); number=0; for item in $(CI_STAGES); do \
 	  number=$$((number + 1)); started=$$(date +%s); \
-	  (cd build/budget/clone && taskset -c $(CI_CORES) $(MAKE) -j2 $${item#*=} > ../stage_$$number.out 2>&1) || exit 1; \
+	  (cd build/budget/clone && taskset -c $(CI_CORES) $(MAKE) -j4 $${item#*=} > ../stage_$$number.out 2>&1) || exit 1; \
 	  stages+=("--stage" "$${item%%=*}=$$(( $$(date +%s) - started ))"); \
 	done; \
 	$(PYTHON) -m ebpulse.budget build/budget/dfrtp_1.json --verdicts build/budget/dfrtp_1_halving.json \

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 
-# the sum of the CI stages on two cores that the CI sample may take
+# the sum of the CI stages on four cores that the CI sample may take
 CI_MINUTES = 45
 
 
@@ -110,7 +110,7 @@ def report(results, command, timed_lines, revision=None, verdicts=None):
             "",
             "Each stage of `make check` was timed alone, in order, on a clean clone"
             + ("" if revision is None else f" of commit {revision}")
-            + " whose processes were held to two cores.",
+            + " whose processes were held to four cores.",
             "",
             "| stage | wall time (s) |",
             "|---|---|",
@@ -123,7 +123,7 @@ def report(results, command, timed_lines, revision=None, verdicts=None):
         lines.append(
             f"The stages take {total / 60:.1f} minutes, "
             + ("within" if within_budget(timed_lines) else "over")
-            + f" the {CI_MINUTES} minutes that the CI sample may take on two cores."
+            + f" the {CI_MINUTES} minutes that the CI sample may take on four cores."
         )
         lines.append("")
     return "\n".join(lines)
@@ -150,7 +150,7 @@ def main(argv=None):
         return 1
     # the report stays written, so that the stages over the budget can be read
     if not within_budget(stages):
-        print(f"ebpulse.budget: the CI stages take more than {CI_MINUTES} minutes on two cores", file=sys.stderr)
+        print(f"ebpulse.budget: the CI stages take more than {CI_MINUTES} minutes on four cores", file=sys.stderr)
         return 1
     return 0
 

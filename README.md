@@ -15,7 +15,7 @@ Two commands set everything up on a fresh machine of the project's kind, with th
 
     env -i HOME=$(mktemp -d) PATH="$PATH" PDK_ROOT="$PDK_ROOT" bash .ci/run
 
-`make samples` copies the merged libraries and the reports into `liberty/` and `reports/`. `make budget` times one dfrtp_1 session with an empty cache, runs it once more with the push-out bracket closed by halving, and then times each stage of `make check` alone on two cores in a clean clone, into `reports/budget.md`. `make study-bare` measures dfrtp_1 and dfstp_2 on the kit's bare subcircuits, a study that is held to no bound.
+`make samples` copies the merged libraries and the reports into `liberty/` and `reports/`. `make budget` times one dfrtp_1 session with an empty cache, runs it once more with the push-out bracket closed by halving, and then times each stage of `make check` alone on four cores in a clean clone, into `reports/budget.md`. `make study-bare` measures dfrtp_1 and dfstp_2 on the kit's bare subcircuits, a study that is held to no bound.
 
 The sample is dfrtp_1, dfrtp_4, dfstp_2, dfbbn_1, dlrtp_1 and sdfrtp_1 on both netlists at tt_025C_1v80, with the combinational cells buf_1, inv_1 and nand2_1 onto which Yosys maps the counter. CI characterises and signs off dfrtp_1, dfstp_2 and the three combinational cells without their setup and hold tables, which do not fit its budget (`WITHOUT` in the Makefile). `make all` characterises all six on both netlists with every table and signs off the extracted library of the six with `signoff/review.toml`, and `make samples-review` copies both libraries and their reports into the `review` folders of `liberty/` and `reports/`.
 
