@@ -159,16 +159,16 @@ Cases of the second reading
      - test or run
    * - C1
      - Flop hold values have no bound on clock-to-Q delay, so a hold time within 0.5 ps of capture failure could be written.
-     - Not built yet. The hold search is to use push-out, the clock-to-Q delay at most 1 + p/100 times the delay with D held long after the edge, and write that result. The written group carries violation_delay_degrade_pct only where the value was measured to it.
-     - Setup and hold stand on the pending list.
+     - Fixed. The flop hold is searched to push-out, the clock-to-Q delay at most 1 + p/100 times the delay with D held 2 ns after the edge, and that result is written on the passing side of the pass-fail boundary. The pass-fail criterion keeps Q within 10 % of VDD of the captured level from the moment it reaches that band to the sample, so a glitch that is gone by the sample fails. The written group carries violation_delay_degrade_pct only where the value was measured to it. The extracted library leaves setup and hold out, as the pending list records with their error against the kit.
+     - ``tests/test_data_second_simulation.py`` (dfrtp_1's hold and its pass-fail boundary against direct transients 1 ps either side, the push-out against the ratio of two direct delays, one listed miss). ``tests/test_arcs.py`` (a hold whose Q leaves the band before the sample, and one beyond the rail just inside and just past the band, for both captured levels).
    * - C2
      - One Liberty value covers several cell states, and nothing took the worst.
-     - Fixed for the arcs that are built. Recovery and removal measure every state of the data pins that steers the capture. A CLK pulse is measured with D at 0 and at 1, and an asserting RESET_B or SET_B pulse with CLK low and with CLK high. sdfrtp_1's recovery and removal are measured in each of the four states of D, SCD and SCE that steer the capture, its CLK pulses in each of the eight, and dfbbn_1's non-sequential arcs with CLK_N and D at each of their four levels. The largest value of each point is written. On the extracted dfrtp_1 the RESET_B low pulse at 0.01 ns slew needs 180 ps with CLK low and 297 ps with CLK high (``make qa``, the states of that point in ``build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__dfrtp_1.json``). Setup and hold are not built yet.
+     - Fixed for the arcs that are built. Recovery and removal measure every state of the data pins that steers the capture. A CLK pulse is measured with D at 0 and at 1, and an asserting RESET_B or SET_B pulse with CLK low and with CLK high. sdfrtp_1's recovery and removal are measured in each of the four states of D, SCD and SCE that steer the capture, its CLK pulses in each of the eight, and dfbbn_1's non-sequential arcs with CLK_N and D at each of their four levels. The largest value of each point is written. On the extracted dfrtp_1 the RESET_B low pulse at 0.01 ns slew needs 180 ps with CLK low and 297 ps with CLK high (``make qa``, the states of that point in ``build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__dfrtp_1.json``). Setup and hold are measured in every state of the other data pins in which the data edge changes what is stored, and the largest value is written.
      - The ``states`` of each point in the results file. ``tests/test_pulse.py`` (the larger of two states in both orders).
    * - C3
      - The latch's removal and hold criterion passes on both sides of the failing band.
-     - The search accepts only a change from fail to pass as the swept time grows, and records a single change from pass to fail as non-monotonic. The latch's removal holds Q to the reset value, a fixed expected value, by its highest and lowest value over the whole transient. The latch's hold, held to the old D, waits for setup and hold.
-     - ``tests/test_search.py`` (a change from pass to fail). ``tests/test_arcs.py`` (the latch's removal judged over the whole interval, just inside and just past the band).
+     - The search accepts only a change from fail to pass as the swept time grows, and records a single change from pass to fail as non-monotonic. The latch's removal holds Q to the reset value, a fixed expected value, by its highest and lowest value over the whole transient. The latch's hold keeps Q at the old D by the same highest and lowest value.
+     - ``tests/test_search.py`` (a change from pass to fail). ``tests/test_arcs.py`` (the latch's removal and hold judged over the whole interval, just inside and just past the band).
    * - C4
      - A glitch on Q between two sampled times passed the removal check.
      - Fixed. Removal requires the final value and the highest and lowest value of Q over the whole interval from before the first edge to the sample time within 10 % of VDD of the asserted level.
@@ -179,5 +179,5 @@ Cases of the second reading
      - The SDF stands on the pending list.
    * - C6
      - The written library kept the wrong or missing arcs that QA reports.
-     - The characterisation stage measures every recovery, removal and non-sequential table that the function gives, on a shipped grid where the shipped cell lacks it or ships it wrongly, and the writer puts it in place of the wrong one, listing the replaced table. QA lists each difference from the shipped structure. A flop's delay group is measured only in the tables that the function gives, so a preset group that also ships fall tables, as dfbbn_1's from SET_B to Q does, is written with its rise tables alone and the fall tables are listed as wrong. The latch's delays are not built yet, so dlrtp_1's clear arc with rise tables stays uncorrected on the pending list.
+     - The characterisation stage measures every recovery, removal and non-sequential table that the function gives, on a shipped grid where the shipped cell lacks it or ships it wrongly, and the writer puts it in place of the wrong one, listing the replaced table. QA lists each difference from the shipped structure. A flop's delay group is measured only in the tables that the function gives, so a preset group that also ships fall tables, as dfbbn_1's from SET_B to Q does, is written with its rise tables alone and the fall tables are listed as wrong. The latch's delay groups follow the same rule, so dlrtp_1's clear arc from RESET_B is written with its fall tables alone. The committed review library predates the latch's delays and keeps the shipped arc, as the pending list records.
      - ``tests/test_structure.py`` (missing and wrong arcs planned, measured on the right grid and written), ``tests/test_delay.py`` (the delay tables that a wrong group keeps) and ``tests/test_qa.py``.

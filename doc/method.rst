@@ -134,7 +134,7 @@ Every data pin that steers the stored state gets setup and hold tables against t
 
 dfbbn_1 times D against the CLK_N fall in the same way. Every state of the other data pins in which the constrained edge changes the stored value is measured, and the largest value of each point is written. For sdfrtp_1 that is SCE low with SCD at either level for D, SCE high with D at either level for SCD, and the two states with D and SCD unequal for SCE.
 
-The flop's hold is written to its push-out bound, which lies on the passing side of the pass-fail boundary. Its pass-fail criterion reads Q at the sample, 2 ns after the later edge, so a glitch of Q after it reached the captured level that is gone by the sample is not judged. The plan's highest and lowest value of Q over the interval in which it must hold stands on ``signoff/pending``. The CLK-to-Q delay is read from the first crossing of Q after the timed edges begin, so the preparation capture cannot be taken for it.
+The flop's hold is written to its push-out bound, which lies on the passing side of the pass-fail boundary. Its pass-fail criterion keeps Q within 10 % of VDD of the captured level from the moment Q first reaches that band to the sample, 2 ns after the later edge. Q starts at the other level, so the trial reads the first crossing of the band's inner edge back toward the other rail after the timed edges begin, and the highest and lowest value of Q, and fails where Q crosses back before the sample or passes beyond the rail by 10 % of VDD. A glitch that is gone by the sample therefore fails. The CLK-to-Q delay is read from the first crossing of Q after the timed edges begin, so the preparation capture cannot be taken for it.
 
 CI measures the CI sample without its setup and hold tables, because their refinement more than triples the simulations of a flop's session (18,034 against 5,106 for dfrtp_1 on the extracted netlist, the first in a run of the CI sample with them, the second in the CI run of commit 8afbf13, whose method made both). ``make all`` measures them for every cell. A shipped setup or hold table that a build does not measure is listed in ``CELL.omitted.json`` as not measured in this build. A written library may also leave the measured setup or hold tables out whole (``LEFT_OUT_ARCS`` in the Makefile), and each family left out stands on ``signoff/pending`` with its error against the kit.
 
@@ -396,7 +396,7 @@ The kit's tables were made on layout-extracted cells. The bare subcircuit carrie
 
 signoff computes its own median, kit_median_error_tt_025C_1v80_constraints_pct, on the written tables. Its last runs gave 8.5 % for the extracted library and 9.6 % for the plain one of the CI sample (``signoff run signoff/extracted.toml`` and ``signoff/plain.toml``), and 9.5 % for the extracted library of the five review cells that it holds (``signoff run signoff/review.toml`` in ``make all``).
 
-The setup and hold tables of dfrtp_1, dfstp_2 and dlrtp_1 come from a run of those cells with every table, whose reports are committed in ``reports/setup_hold/``. Their 54 setup entries lie 19.1 % from the kit's at the median on the extracted netlists and 24.3 % on the plain ones, their 54 hold entries 16.4 and 23.3 %. signoff puts the extracted library of dfrtp_1, dfstp_2 and the counter's cells with them 17.0 % from the kit by its constraint median, and the plain one 22.4 %. The extracted library therefore leaves them out, as ``signoff/pending`` records.
+The setup and hold tables of dfrtp_1, dfstp_2 and dlrtp_1 come from a run of those cells with every table, whose reports are committed in ``reports/setup_hold/``. That run judged the flop hold's pass-fail criterion by Q at the sample alone, before the interval after Q reaches its band was judged, and has not been repeated since. Their 54 setup entries lie 19.1 % from the kit's at the median on the extracted netlists and 24.3 % on the plain ones, their 54 hold entries 16.4 and 23.3 %. signoff puts the extracted library of dfrtp_1, dfstp_2 and the counter's cells with them 17.0 % from the kit by its constraint median, and the plain one 22.4 %. The extracted library therefore leaves them out, as ``signoff/pending`` records.
 
 The delay and slew tables of the CI sample, dfrtp_1, dfstp_2, buf_1, inv_1 and nand2_1, hold 686 delay and 686 slew entries on the shipped grid of each netlist (``make reports``). On the extracted netlists the delay entries lie 6.2 % from the kit's at the median and the slew entries 8.5 %, on the plain netlists 6.3 and 7.9 %. Falling outputs lie within about 4 to 7 % at the median of each table, while rising outputs are slower than the kit's, most of all inv_1's rise transition (29.7 %) and cell_rise (25.1 %), nand2_1's rise tables (18 to 21 %) and dfrtp_1's rise transition (21.6 %). signoff's median of the delays and slews, kit_median_error_tt_025C_1v80_extracted_pct, was 7.1 % for the extracted library and 7.0 % for the plain one against its 10 %, and its arcs check, which simulates every delay and slew table at one grid point and one point between them, passed on both.
 

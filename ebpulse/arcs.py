@@ -257,6 +257,27 @@ def judged(measures, vdd, outputs, whole):
     return True
 
 
+def held(measures, vdd, outputs):
+    """Whether every output ends within the rail band of its level and, once there, never leaves it.
+
+    The output starts at the other level, so it leaves the band only by crossing the band's inner
+    edge back (the leave measure) or by passing beyond the rail by more than the band."""
+    if not judged(measures, vdd, outputs, whole=False):
+        return False
+    band = RAIL_BAND * vdd
+    for position, (_, level) in enumerate(outputs):
+        suffix = measure_suffix(position)
+        far = measures[("highest" if level else "lowest") + suffix]
+        if measures["leave" + suffix] is not None or abs(far - (vdd if level else 0.0)) >= band:
+            return False
+    return True
+
+
+def band_edge(level, vdd):
+    """The inner edge of the rail band of a level, and the sense in which the output leaves the band there."""
+    return (vdd * (1 - RAIL_BAND), "fall") if level else (vdd * RAIL_BAND, "rise")
+
+
 def measure_suffix(position):
     return "" if position == 0 else f"_{position + 1}"
 
@@ -541,9 +562,12 @@ class DataArc:
             "outputs": outputs,
             "cause_middle": edges[clock][-1].middle,
             "expected": outputs[0]["level"],
+            "guarded": self.kind == "hold",
         }
 
     def passes(self, measures, vdd):
+        if self.kind == "hold":
+            return held(measures, vdd, [(line["pin"], line["level"]) for line in self.outputs()])
         return _outputs_pass(self, measures, vdd, whole=False)
 
 

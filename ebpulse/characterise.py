@@ -384,6 +384,10 @@ class Characterisation:
             {"node": line["pin"].lower(), "suffix": arcs.measure_suffix(position), "sense": "rise" if line["rising"] else "fall"}
             for position, line in enumerate(setup["outputs"])
         ]
+        if setup.get("guarded"):
+            for output, line in zip(outputs, setup["outputs"]):
+                level, sense = arcs.band_edge(line["level"], self.vdd)
+                output["leave"] = {"level": f"{level:.6g}", "sense": sense}
         trial = {
             "sources": source_lines(setup["edges"], setup["levels"], self.waveforms, setup["stop"]),
             "step": f"{arcs.STEP:.3e}",

@@ -11,12 +11,14 @@ SUPPLY_NODES = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr"}
 STEP = "1p"
 
 
-def batch(folder, title, conventions, cell, sources, trials, others=()):
+def batch(folder, title, conventions, cell, sources, trials, others=(), leave=None):
     """Final Q and the time of its first crossing of mid-rail, one transient per trial, in one ngspice batch run.
 
     sources maps each input node to its first PWL text or DC level; a trial is (alterations, stop, sample,
     sense, crossing_from), where alterations are (node, PWL text) pairs. others are further output nodes,
     each with the sense of its own crossing, whose final level and crossing follow Q's in each result.
+    leave is a (level, sense) of Q; where given, each result ends with the time of Q's first crossing of
+    that level in that sense between crossing_from and the sample, or None.
     """
     vdd = conventions["voltage"]
     subckt = subckt_text(kit.spice_path(), cell)
@@ -48,6 +50,8 @@ def batch(folder, title, conventions, cell, sources, trials, others=()):
                 f"meas tran final{index}{suffix} find v({node}) at={sample:.9e}",
                 f"meas tran cross{index}{suffix} when v({node})={vdd / 2} {output_sense}=1 td={crossing_from:.9e}",
             ]
+        if leave is not None:
+            lines.append(f"meas tran leave{index} when v(q)={leave[0]} {leave[1]}=1 td={crossing_from:.9e} to={sample:.9e}")
         lines.append("destroy all")
     lines += [".endc", ".end"]
     folder.mkdir()
@@ -56,7 +60,7 @@ def batch(folder, title, conventions, cell, sources, trials, others=()):
     run = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "direct.out").write_text(run.stdout + run.stderr)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    printed = dict(re.findall(r"^((?:final|cross)\d+(?:_\d+)?)\s+=\s+(\S+)", run.stdout, re.MULTILINE))
+    printed = dict(re.findall(r"^((?:final|cross|leave)\d+(?:_\d+)?)\s+=\s+(\S+)", run.stdout, re.MULTILINE))
     results = []
     for index in range(len(trials)):
         result = ()
@@ -64,5 +68,8 @@ def batch(folder, title, conventions, cell, sources, trials, others=()):
             assert f"final{index}{suffix}" in printed, f"no final{index}{suffix} in {folder / 'direct.out'}"
             cross = printed.get(f"cross{index}{suffix}")
             result += (float(printed[f"final{index}{suffix}"]), None if cross is None else float(cross))
+        if leave is not None:
+            left = printed.get(f"leave{index}")
+            result += (None if left is None else float(left),)
         results.append(result)
     return results

@@ -10,6 +10,7 @@ from ebpulse.arcs import (
     Latch,
     LatchControlArc,
     LatchDataArc,
+    band_edge,
     control_arcs,
     data_arcs,
     evaluate,
@@ -403,11 +404,12 @@ def removal(structure, control):
     return arc
 
 
-def measures(final, highest=None, lowest=None):
+def measures(final, highest=None, lowest=None, leave=None):
     return {
         "final": final,
         "highest": final if highest is None else highest,
         "lowest": final if lowest is None else lowest,
+        "leave": leave,
     }
 
 
@@ -1001,6 +1003,51 @@ def test_flop_data_arcs_judge_the_final_value(timing_type):
     # a late capture moves Q late but settles, which the push-out judges
     assert arc.passes(measures(target + toward_other * 0.179, highest=VDD, lowest=0.0), VDD)
     assert not arc.passes(measures(target + toward_other * 0.181), VDD)
+
+
+# flop hold judged over the interval in which Q must hold
+
+
+@pytest.mark.parametrize("table", ["rise_constraint", "fall_constraint"])
+def test_flop_hold_fails_when_q_leaves_the_band_before_the_sample(table):
+    arc = data_arc(RESET_FLOP, "hold_rising", table)
+    level = arc.outputs()[0]["level"]
+    target = VDD if level else 0.0
+    # Q comes from the other rail, so its extreme on that side is the rail it left
+    start, end = (0.0, VDD) if level else (VDD, 0.0)
+    settled = measures(target, highest=max(start, end), lowest=min(start, end))
+    assert arc.passes(settled, VDD)
+    assert not arc.passes(dict(settled, leave=3.1 * NS), VDD)
+
+
+@pytest.mark.parametrize("table", ["rise_constraint", "fall_constraint"])
+def test_flop_hold_band_beyond_the_rail(table):
+    arc = data_arc(RESET_FLOP, "hold_rising", table)
+    level = arc.outputs()[0]["level"]
+    beyond = 1.0 if level else -1.0
+    far = "highest" if level else "lowest"
+    near = "lowest" if level else "highest"
+    target = VDD if level else 0.0
+    inside = measures(target, leave=None)
+    inside.update({far: target + beyond * 0.179, near: VDD - target})
+    assert arc.passes(inside, VDD)
+    assert not arc.passes(dict(inside, **{far: target + beyond * 0.181}), VDD)
+
+
+def test_flop_hold_guards_its_trial_and_setup_does_not():
+    assert data_arc(RESET_FLOP, "hold_rising").trial(0.1 * NS, 0.5 * NS, 0.5 * NS, WAVEFORMS)["guarded"] is True
+    assert data_arc(RESET_FLOP, "setup_rising").trial(0.1 * NS, 0.5 * NS, 0.5 * NS, WAVEFORMS)["guarded"] is False
+
+
+def test_flop_setup_ignores_a_leave_measure():
+    arc = data_arc(RESET_FLOP, "setup_rising")
+    target = VDD if arc.outputs()[0]["level"] else 0.0
+    assert arc.passes(measures(target, highest=VDD, lowest=0.0, leave=3.1 * NS), VDD)
+
+
+@pytest.mark.parametrize("level, edge, sense", [(True, 1.62, "fall"), (False, 0.18, "rise")])
+def test_band_edge_of_each_level(level, edge, sense):
+    assert band_edge(level, VDD) == (pytest.approx(edge), sense)
 
 
 def test_latch_setup_trial_matches_hand_calculation():

@@ -88,9 +88,10 @@ def pwl(initial, edges, vdd, stop):
     return " ".join(f"{time:.9e} {value}" for time, value in points)
 
 
-def direct_transients(folder, conventions, kind, sweeps):
+def direct_transients(folder, conventions, kind, sweeps, leave=None):
     """Final Q and CLK-to-Q delay of one transient per swept time: setup sweeps D's rise ahead of the
-    clock edge with Q low before it, hold sweeps it after the edge with Q high before it."""
+    clock edge with Q low before it, hold sweeps it after the edge with Q high before it. With leave,
+    each result also gives the time at which Q crossed that (level, sense) before the sample, or None."""
     vdd = conventions["voltage"]
     trials = []
     for swept in sweeps:
@@ -118,10 +119,10 @@ def direct_transients(folder, conventions, kind, sweeps):
         "d": f"pwl({pwl(initial, data_edges, vdd, stop)})",
         "reset_b": f"{vdd}",
     }
-    measured = batch(folder, f"{kind} of {CELL} by direct transients", conventions, CELL, sources, runs)
+    measured = batch(folder, f"{kind} of {CELL} by direct transients", conventions, CELL, sources, runs, leave=leave)
     return [
-        (final, None if cross is None else cross - clock)
-        for (final, cross), (clock, *_) in zip(measured, trials)
+        (final, None if cross is None else cross - clock, *left)
+        for (final, cross, *left), (clock, *_) in zip(measured, trials)
     ]
 
 
@@ -180,3 +181,22 @@ def test_pushout_against_ratio_of_direct_delays(kind, request):
 def test_hold_pushout_lies_on_the_passing_side_of_pass_fail(hold_point):
     _, result = hold_point
     assert result["value"] >= result["passfail"]["value"]
+
+
+# hold pass-fail judged over the interval in which Q must hold
+
+
+@pytest.fixture(scope="module")
+def hold_passfail_direct(conventions, hold_point, tmp_path_factory):
+    value = hold_point[1]["passfail"]["value"]
+    folder = tmp_path_factory.mktemp("hold_passfail_direct") / "run"
+    # Q falls to the captured 0, so it leaves the band by rising through its inner edge
+    leave = (0.1 * conventions["voltage"], "rise")
+    return direct_transients(folder, conventions, "hold", [value - PS, value + PS], leave=leave)
+
+
+def test_hold_passfail_against_direct_transients(conventions, hold_passfail_direct):
+    vdd = conventions["voltage"]
+    (failing_final, _, failing_leave), (passing_final, _, passing_leave) = hold_passfail_direct
+    assert not (abs(failing_final) < 0.1 * vdd and failing_leave is None)
+    assert abs(passing_final) < 0.1 * vdd and passing_leave is None

@@ -2,7 +2,7 @@ import copy
 
 import pytest
 
-from ebpulse.decks import DeckError, Edge, Waveforms, cell_from_structure, full_ramp
+from ebpulse.decks import DeckError, Edge, Waveforms, cell_from_structure, full_ramp, trial_template
 
 NS = 1e-9
 VDD = 1.8
@@ -187,3 +187,29 @@ def test_unknown_pg_type_fails(pg_type):
         structure["pg_pins"][1]["attributes"]["pg_type"] = pg_type
     with pytest.raises(DeckError, match=f"{NAME}: supply pin VNB has pg_type"):
         cell_from_structure(NAME, ".subckt\n", PORTS, structure)
+
+
+# constraint trial
+
+
+def constraint_trial(leave):
+    output = {"node": "q", "suffix": "", "sense": "fall"}
+    if leave:
+        output["leave"] = {"level": "0.18", "sense": "rise"}
+    return {
+        "sources": [],
+        "step": "1.000e-11",
+        "stop": "4.000000e-09",
+        "sample": "3.950000e-09",
+        "hold_from": "1.200000e-09",
+        "output_middle": "0.9",
+        "outputs": [output],
+    }
+
+
+def test_constraint_trial_measures_the_leave_only_when_guarded():
+    module, _ = trial_template("constraint")
+    guarded = module.trial(constraint_trial(True))
+    assert "meas tran leave when v(q)=0.18 rise=1 td=1.200000e-09 to=3.950000e-09" in guarded
+    assert "leave" not in module.trial(constraint_trial(False))
+    assert {"leave", "leave_2"} <= set(module.may_fail)

@@ -53,7 +53,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 The CI sample is dfrtp_1 and dfstp_2 with the counter's combinational cells buf_1, inv_1 and nand2_1, on both netlists at tt_025C_1v80. Both libraries carry the recovery, removal and pulse-width tables of the flops and the delay and slew tables of every cell, refined, checked at unseen points and signed off in CI. signoff puts the flops' constraint tables 8.5 % from the kit's at the median on the extracted netlists and 9.6 % on the plain netlists, against locked bounds of 10 and 25 % (figure kit_median_error_tt_025C_1v80_constraints_pct), and the delay and slew tables 7.1 % and 7.0 % from the kit's, against 10 % (figure kit_median_error_tt_025C_1v80_extracted_pct, both from `signoff run signoff/extracted.toml` and `signoff/plain.toml`). ebpulse's own comparison on the shipped grid puts the 54 constraint entries 3.9 % from the kit's at the median on the extracted netlists and 7.8 % on the plain netlists, the 686 delay entries 6.2 and 6.3 % and the 686 slew entries 8.5 and 7.9 % (`make reports`, `reports/kit_tt_025C_1v80_extracted.md` and `_plain.md`). Every written table passes the check at unseen points (`reports/unseen_tt_025C_1v80_extracted.md` and `_plain.md`). Yosys maps the counter of `designs/counter.v` onto either committed library as four dfrtp_1, eight inv_1 and nine nand2_1 (`tests/test_mapping.py`). ABC needs the buffer in the library, though the counter uses none.
 
-CI measures the CI sample without its setup and hold tables, since with them the extracted dfrtp_1 session alone takes 18,034 simulations against 5,106 without. A run of dfrtp_1, dfstp_2 and dlrtp_1 with every table on both netlists (`make views reports findings check-unseen` with `WITHOUT=`, `LEFT_OUT_ARCS_extracted=` and those cells, reports in `reports/setup_hold/`) wrote every setup and hold table, refined within five rounds and passing the check at unseen points, and signoff's arcs check passed each of them at its grid point. ebpulse's own comparison puts the 54 setup entries of the three flops 19.1 % from the kit at the median on the extracted netlists and the 54 hold entries 16.4 %, 24.3 and 23.3 % on the plain netlists. With them written, signoff puts the extracted library of dfrtp_1, dfstp_2 and the counter's cells 17.0 % from the kit by its constraint median, past the locked 10 %, so the extracted library leaves the setup and hold tables out (`LEFT_OUT_ARCS_extracted`) and they stand on `signoff/pending` with that error. The plain library of the same cells with them lies 22.4 %, within its 25 %. Of the 108 shipped setup and hold entries of the three flops on the extracted netlists, 16 agree within the tolerance, 32 are optimistic by more than 20 ps, the largest dfstp_2's D setup fall (+110.1 ps), 17 call for a wider margin and 43 are pessimistic, the largest dfstp_2's D hold fall (-84.4 ps). The written hold is the push-out bound, and the pass-fail boundary lies 101.0 to 118.0 ps below it at four points of the two hold fall tables.
+CI measures the CI sample without its setup and hold tables, since with them the extracted dfrtp_1 session alone takes 18,034 simulations against 5,106 without. A run of dfrtp_1, dfstp_2 and dlrtp_1 with every table on both netlists (`make views reports findings check-unseen` with `WITHOUT=`, `LEFT_OUT_ARCS_extracted=` and those cells, reports in `reports/setup_hold/`) wrote every setup and hold table, refined within five rounds and passing the check at unseen points, and signoff's arcs check passed each of them at its grid point. ebpulse's own comparison puts the 54 setup entries of the three flops 19.1 % from the kit at the median on the extracted netlists and the 54 hold entries 16.4 %, 24.3 and 23.3 % on the plain netlists. With them written, signoff puts the extracted library of dfrtp_1, dfstp_2 and the counter's cells 17.0 % from the kit by its constraint median, past the locked 10 %, so the extracted library leaves the setup and hold tables out (`LEFT_OUT_ARCS_extracted`) and they stand on `signoff/pending` with that error. The plain library of the same cells with them lies 22.4 %, within its 25 %. Of the 108 shipped setup and hold entries of the three flops on the extracted netlists, 16 agree within the tolerance, 32 are optimistic by more than 20 ps, the largest dfstp_2's D setup fall (+110.1 ps), 17 call for a wider margin and 43 are pessimistic, the largest dfstp_2's D hold fall (-84.4 ps). The written hold is the push-out bound, and the pass-fail boundary lies 101.0 to 118.0 ps below it at four points of the two hold fall tables. That run judged the flop hold's pass-fail criterion by Q at the sample alone, before the interval after Q reaches its band was judged, and has not been repeated since.
 
 dlrtp_1's delay and slew tables are built too, its rising_edge arc from GATE, its combinational arc from D and its clear arc from RESET_B in the fall sense alone. In the same run they pass the check at unseen points and signoff's arcs check, and QA reports the shipped clear arc's rise tables as a wrong arc.
 
