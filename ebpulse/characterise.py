@@ -24,7 +24,6 @@ from ebpulse.runner import (
 CONTROL_TYPES = arcs.RECOVERY + arcs.REMOVAL
 NON_SEQUENTIAL_TYPES = tuple(arcs.NON_SEQUENTIAL)
 DATA_TYPES = arcs.SETUP + arcs.HOLD
-DATA_FAMILIES = ("setup", "hold")
 PULSE_TYPE = "min_pulse_width"
 PULSE_TABLES = {True: "rise_constraint", False: "fall_constraint"}
 LOAD_FARADS = 0.5e-15
@@ -699,15 +698,17 @@ def decode(items):
 
 
 def family(spec):
-    return spec["timing_type"].rsplit("_", 1)[0] if spec["kind"] == "data" else None
+    return cell_structure.family_of(spec["timing_type"]) if spec["kind"] == "data" else None
 
 
 def characterise(
     conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version=None, refine=True, margins=True, without=()
 ):
-    unknown = sorted(set(without) - set(DATA_FAMILIES))
+    unknown = sorted(set(without) - set(cell_structure.DATA_FAMILIES))
     if unknown:
-        raise CharacteriseError(f"cannot measure without {', '.join(unknown)}: only {' and '.join(DATA_FAMILIES)} may be left out")
+        raise CharacteriseError(
+            f"cannot measure without {', '.join(unknown)}: only {' and '.join(cell_structure.DATA_FAMILIES)} may be left out"
+        )
     version = version or ngspice_version()
     run = Run(conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version, margins)
     specs = [spec for spec in plan(conventions, cell_name) if family(spec) not in without]
@@ -1046,7 +1047,7 @@ def main(argv=None):
         "--without",
         action="append",
         default=[],
-        choices=DATA_FAMILIES,
+        choices=cell_structure.DATA_FAMILIES,
         metavar="FAMILY",
         help="leave the setup or hold tables unmeasured, as CI does for its budget",
     )

@@ -9,13 +9,11 @@ from pathlib import Path
 
 from ebpulse.arcs import ArcError
 from ebpulse.lef import LefError, cell_area
-from ebpulse.structure import Shipped, StructureError, compare_constraints, other_differences
+from ebpulse.structure import DATA_FAMILIES, Shipped, StructureError, compare_constraints, family_of, other_differences
 
 LIBRARY_PREFIX = "ebpulse__"
 TEMPLATE_PREFIX = "ebpulse_"
 STATUSES = ("measured", "failed", "unconstrained", "excluded")
-# constraint families that a library may leave out whole, each standing on signoff/pending with its kit error
-FAMILIES = ("setup", "hold")
 # a shipped table, or one that the function calls for and the shipped cell lacks or ships wrongly
 ORIGINS = ("shipped", "implied")
 CONSTRAINT_CRITERIA = ("pushout", "passfail")
@@ -455,14 +453,14 @@ def timing_lines(group, tables, where):
 
 def left_out(arcs, families):
     """The arcs with every measured table of the families marked as left out of the library."""
-    unknown = sorted(set(families) - set(FAMILIES))
+    unknown = sorted(set(families) - set(DATA_FAMILIES))
     if unknown:
-        raise LibertyError(f"cannot leave out {', '.join(unknown)}: a library leaves out only {' and '.join(FAMILIES)} tables")
+        raise LibertyError(f"cannot leave out {', '.join(unknown)}: a library leaves out only {' and '.join(DATA_FAMILIES)} tables")
     marked = {}
     for key, arc in arcs.items():
-        if arc["status"] == "measured" and key[2].rsplit("_", 1)[0] in families:
+        if arc["status"] == "measured" and family_of(key[2]) in families:
             arc = {"status": "left out", "where": arc["where"],
-                   "reason": f"measured, but the {key[2].rsplit('_', 1)[0]} tables are left out of this library "
+                   "reason": f"measured, but the {family_of(key[2])} tables are left out of this library "
                              "(signoff/pending gives their error against the kit)"}
         marked[key] = arc
     return marked
@@ -475,8 +473,8 @@ def cell_lines(conventions, results, area, cell, conventions_source, results_sou
     pin_names = [need(pin, "name", where) for pin in pins]
     arcs = left_out(read_arcs(results, conventions, set(pin_names), results_source), families)
     unmeasured = results.get("without", [])
-    if not isinstance(unmeasured, list) or any(item not in FAMILIES for item in unmeasured):
-        raise LibertyError(f"{results_source}: without {unmeasured!r} is not a list of {' and '.join(FAMILIES)}")
+    if not isinstance(unmeasured, list) or any(item not in DATA_FAMILIES for item in unmeasured):
+        raise LibertyError(f"{results_source}: without {unmeasured!r} is not a list of {' and '.join(DATA_FAMILIES)}")
     capacitances = need(results, "capacitance", results_source)
     for name in capacitances:
         if name not in pin_names:
@@ -578,8 +576,8 @@ def cell_lines(conventions, results, area, cell, conventions_source, results_sou
                     entry.update(status="replaced", reason=f"wrong arc, written as {arc_label(replacement['arc'])}")
                 elif label in wrong:
                     entry.update(status="wrong arc", reason=wrong[label])
-                elif arc is None and base[2].rsplit("_", 1)[0] in unmeasured:
-                    entry.update(status="absent", reason=f"not measured in this build, which leaves out the {base[2].rsplit('_', 1)[0]} tables")
+                elif arc is None and family_of(base[2]) in unmeasured:
+                    entry.update(status="absent", reason=f"not measured in this build, which leaves out the {family_of(base[2])} tables")
                 elif arc is None:
                     entry.update(status="absent", reason="not built yet")
                 else:
@@ -823,7 +821,7 @@ def main(argv=None):
     cell.add_argument("--results", required=True)
     cell.add_argument("--lef", required=True)
     cell.add_argument("--output", required=True)
-    cell.add_argument("--leave-out", action="append", default=[], choices=FAMILIES, metavar="FAMILY",
+    cell.add_argument("--leave-out", action="append", default=[], choices=DATA_FAMILIES, metavar="FAMILY",
                       help="leave the measured tables of a constraint family out of the library")
     merge = commands.add_parser("merge", help="merge one-cell libraries of one corner and netlist")
     merge.add_argument("--output", required=True)

@@ -203,7 +203,7 @@ def structure_findings(conventions, results, source):
         raise QaError(f"{cell}: {error}") from None
     measured = {arc_key(arc): arc for arc in results["arcs"]}
     unmeasured = results.get("without", [])
-    if not isinstance(unmeasured, list) or any(item not in ("setup", "hold") for item in unmeasured):
+    if not isinstance(unmeasured, list) or any(item not in structure.DATA_FAMILIES for item in unmeasured):
         raise QaError(f"{source}: without {unmeasured!r} is not a list of setup and hold")
     findings, listed = [], []
 

@@ -12,6 +12,16 @@ class StructureError(Exception):
     pass
 
 
+# the data pins' constraints, which a build may measure or write without
+DATA_FAMILIES = ("setup", "hold")
+CONSTRAINT_FAMILIES = ("recovery", "removal", "non_seq_setup", "non_seq_hold") + DATA_FAMILIES
+
+
+def family_of(timing_type):
+    """The family of a timing_type without its edge, recovery of recovery_rising."""
+    return timing_type.rsplit("_", 1)[0]
+
+
 @dataclass(frozen=True)
 class Expected:
     """One constraint table that the cell's function calls for."""
@@ -24,7 +34,7 @@ class Expected:
 
     @property
     def family(self):
-        return (self.pin, self.timing_type.rsplit("_", 1)[0])
+        return (self.pin, family_of(self.timing_type))
 
     def label(self):
         return f"{self.pin} {self.timing_type} {self.table} against {self.related_pin}"
@@ -40,7 +50,7 @@ class Shipped:
 
     @property
     def family(self):
-        return (self.pin, self.timing_type.rsplit("_", 1)[0])
+        return (self.pin, family_of(self.timing_type))
 
     def label(self):
         text = f"{self.pin} {self.timing_type} {self.table} against {self.related_pin}"
@@ -111,20 +121,18 @@ def expected_constraints(function):
                     Expected(control, related, f"{kind}_{related_edge}", release_table(function, control), "non_seq")
                 )
     for pin in sorted(data_pins(function)):
-        for kind in ("setup", "hold"):
+        for kind in DATA_FAMILIES:
             for table in CONSTRAINT_TABLES:
                 expected.append(Expected(pin, function.clock, f"{kind}_{edge}", table, "data"))
     return expected
 
-
-CONSTRAINT_FAMILIES = ("recovery", "removal", "non_seq_setup", "non_seq_hold", "setup", "hold")
 
 
 def shipped_constraints(structure):
     found = []
     for pin in structure["pins"]:
         for group in pin["timing"]:
-            family = group["timing_type"].rsplit("_", 1)[0]
+            family = family_of(group["timing_type"])
             if family not in CONSTRAINT_FAMILIES:
                 continue
             for table in sorted(group["tables"]):
@@ -168,7 +176,7 @@ def compare_constraints(structure):
 
 def _wrong_reason(item, replacement, function):
     if replacement is None:
-        if item.family[1] in ("setup", "hold"):
+        if item.family[1] in DATA_FAMILIES:
             if item.pin not in data_pins(function):
                 return f"{item.pin} is not a data pin of the {_kind(function)}"
         elif item.pin not in function.controls:
@@ -199,7 +207,7 @@ def other_differences(structure):
     found = []
     for pin in structure["pins"]:
         for group in pin["timing"]:
-            if group["timing_type"].rsplit("_", 1)[0] in CONSTRAINT_FAMILIES:
+            if family_of(group["timing_type"]) in CONSTRAINT_FAMILIES:
                 continue
             item = Shipped(pin["name"], group["related_pin"], group["timing_type"], ",".join(sorted(group["tables"])), group["when"])
             if group["timing_type"] == PULSE_TYPE:
