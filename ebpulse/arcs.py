@@ -457,6 +457,16 @@ def _released(function):
     return {pin: not active_high for pin, (active_high, _) in function.controls.items()}
 
 
+def _first_levels(pins, fixed, expression, wanted):
+    """The first levels of pins, counting up from all low, under which the expression with the fixed
+    levels gives the wanted value, or None."""
+    for levels in itertools.product((False, True), repeat=len(pins)):
+        values = dict(zip(pins, levels))
+        if evaluate(expression, dict(fixed, **values)) == wanted:
+            return values
+    return None
+
+
 def control_arcs(structure, timing_type, control, degrade_pct):
     function = sequential(structure)
     if control not in function.controls:
@@ -779,7 +789,7 @@ class PulseArc:
         return asserted_state != self.function.output_inverted
 
     def _deasserted(self):
-        return {pin: not active_high for pin, (active_high, _) in self.function.controls.items()}
+        return _released(self.function)
 
     def _data(self):
         return {pin: level for pin, level in self.state.items() if pin != self.function.clock}
@@ -868,12 +878,11 @@ class PulseArc:
 
     def _data_for(self, wanted):
         """Levels of the data pins under which a capture sets Q to the wanted level."""
-        free = list(self._data())
-        for levels in itertools.product((False, True), repeat=len(free)):
-            values = dict(self._deasserted(), **dict(zip(free, levels)))
-            if (evaluate(self.function.next_state, values) != self.function.output_inverted) == wanted:
-                return dict(zip(free, levels))
-        raise ArcError(f"no data state gives {self.function.output}={int(wanted)}")
+        state = wanted != self.function.output_inverted
+        levels = _first_levels(list(self._data()), self._deasserted(), self.function.next_state, state)
+        if levels is None:
+            raise ArcError(f"no data state gives {self.function.output}={int(wanted)}")
+        return levels
 
     def _edge(self, start, rising, waveforms):
         return self._placed(start, rising, PREPARE_SLEW, waveforms)
@@ -936,11 +945,10 @@ class LatchPulseArc:
 
     def _opposite_data(self, wanted):
         """Levels of the data pins under which the open latch holds the wanted state."""
-        for levels in itertools.product((False, True), repeat=len(self.state)):
-            data = dict(zip(self.state, levels))
-            if self.data_state(data) == wanted:
-                return data
-        raise ArcError(f"no data state gives {self.function.output} the state {int(wanted)}")
+        levels = _first_levels(list(self.state), _released(self.function), self.function.data_in, wanted)
+        if levels is None:
+            raise ArcError(f"no data state gives {self.function.output} the state {int(wanted)}")
+        return levels
 
     def plan(self, width, slew, waveforms):
         enable = self.function.enable
@@ -1067,12 +1075,10 @@ class DelayArc:
 
     def _captures(self, wanted):
         """Levels of the data pins under which a capture stores the wanted state."""
-        free = list(self._data())
-        for levels in itertools.product((False, True), repeat=len(free)):
-            values = dict(self._released(), **dict(zip(free, levels)))
-            if evaluate(self.function.next_state, values) == wanted:
-                return dict(zip(free, levels))
-        raise ArcError(f"no data state stores {int(wanted)} in the flop")
+        levels = _first_levels(list(self._data()), self._released(), self.function.next_state, wanted)
+        if levels is None:
+            raise ArcError(f"no data state stores {int(wanted)} in the flop")
+        return levels
 
     def outputs(self):
         return [{"pin": self.output, "level": self.output_rising, "rising": self.output_rising}]
@@ -1197,11 +1203,10 @@ class LatchDelayArc:
 
     def _stores(self, wanted):
         """Levels of the data pins under which the open latch holds the wanted state."""
-        free = list(self._data())
-        for levels in itertools.product((False, True), repeat=len(free)):
-            if evaluate(self.function.data_in, dict(_released(self.function), **dict(zip(free, levels)))) == wanted:
-                return dict(zip(free, levels))
-        raise ArcError(f"no data state gives the latch the state {int(wanted)}")
+        levels = _first_levels(list(self._data()), _released(self.function), self.function.data_in, wanted)
+        if levels is None:
+            raise ArcError(f"no data state gives the latch the state {int(wanted)}")
+        return levels
 
     def new_state(self):
         if self.role == "control":
