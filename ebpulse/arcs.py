@@ -626,6 +626,19 @@ class LatchDataArc:
         return _outputs_pass(self, measures, vdd, whole=self.kind == "hold")
 
 
+def steering_states(function, pin):
+    """Every state of the other data pins in which the level of pin changes what is stored."""
+    others = [name for name in function.inputs if name not in (pin, function.clock) and name not in function.controls]
+    states = []
+    for levels in itertools.product((False, True), repeat=len(others)):
+        state = dict(zip(others, levels))
+        if evaluate(function.next_state, _levels_of(function, state, pin, False)) != evaluate(
+            function.next_state, _levels_of(function, state, pin, True)
+        ):
+            states.append(state)
+    return states
+
+
 def data_arcs(structure, timing_type, pin, table, degrade_pct):
     """Every state of the other data pins in which the constrained edge of pin changes what is stored."""
     function = sequential(structure)
@@ -641,15 +654,8 @@ def data_arcs(structure, timing_type, pin, table, degrade_pct):
     if timing_type.endswith("_rising") != capturing:
         raise ArcError(f"{timing_type} does not match the {'latch' if latch_cell else 'flop'}'s capturing edge")
     rising = table == "rise_constraint"
-    others = [name for name in function.inputs if name not in (pin, function.clock) and name not in function.controls]
     arc_class = LatchDataArc if latch_cell else DataArc
-    arcs = []
-    for levels in itertools.product((False, True), repeat=len(others)):
-        state = dict(zip(others, levels))
-        before = evaluate(function.next_state, _levels_of(function, state, pin, not rising))
-        after = evaluate(function.next_state, _levels_of(function, state, pin, rising))
-        if before != after:
-            arcs.append(arc_class(kind, pin, rising, function, state, degrade_pct))
+    arcs = [arc_class(kind, pin, rising, function, state, degrade_pct) for state in steering_states(function, pin)]
     if not arcs:
         raise ArcError(f"no state lets an edge of {pin} change what the {'latch' if latch_cell else 'flop'} stores")
     return arcs

@@ -1,4 +1,3 @@
-import itertools
 from dataclasses import dataclass
 
 from ebpulse import arcs
@@ -87,19 +86,8 @@ def release_table(function, control):
 def data_pins(function):
     """The inputs that steer the stored state: every input but the clock or enable and the controls
     whose flip changes next_state or data_in in some state of the others."""
-    released = {pin: not active_high for pin, (active_high, _) in function.controls.items()}
     candidates = [pin for pin in function.inputs if pin != function.clock and pin not in function.controls]
-    steering = []
-    for pin in candidates:
-        others = [other for other in candidates if other != pin]
-        for levels in itertools.product((False, True), repeat=len(others)):
-            values = dict(released, **dict(zip(others, levels)))
-            if arcs.evaluate(function.next_state, dict(values, **{pin: False})) != arcs.evaluate(
-                function.next_state, dict(values, **{pin: True})
-            ):
-                steering.append(pin)
-                break
-    return steering
+    return [pin for pin in candidates if arcs.steering_states(function, pin)]
 
 
 def expected_constraints(function):
