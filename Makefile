@@ -43,13 +43,13 @@ METHOD = ebpulse/arcs.py ebpulse/search.py ebpulse/characterise.py ebpulse/decks
 SEARCH_bare = --grid-only
 ESTIMATE = build/estimate/hd.json
 
-.PHONY: all qa findings check test test-sessions test-others characterise views reports samples signoff signoff-plain signoff-extracted budget \
-        samples-review check-pending check-unseen estimate study-bare clean FORCE
+.PHONY: all qa findings check test test-sessions test-groups test-data test-others characterise views reports samples signoff signoff-plain signoff-extracted budget \
+        samples-review check-pending check-unseen check-sdf check-counter sdf counter estimate study-bare clean FORCE
 
 qa: views reports findings
 
-check: test check-pending qa check-unseen signoff
-	@echo "make check: tests, characterisation, reports and signoff passed"
+check: test check-pending qa check-unseen check-sdf check-counter signoff
+	@echo "make check: tests, characterisation, reports, SDF, the counter and signoff passed"
 
 # python environment: only the dependencies are installed, so that a patched copy of the
 # project runs its own code from its working tree
@@ -60,16 +60,19 @@ $(STAMP): pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r $(VENV)/requirements.txt
 	touch $@
 
-# two pytest processes of about equal length, so that the tests take both cores of a small machine
-SESSION_TESTS = tests/test_second_simulation.py tests/test_pulse_second_simulation.py tests/test_cell_second_simulation.py
+# four pytest processes of about equal length, so that the tests take the four cores of the CI budget
+TEST_PARTS = sessions groups data
+TESTS_sessions = tests/test_second_simulation.py tests/test_pulse_second_simulation.py tests/test_cell_second_simulation.py
+TESTS_groups = tests/test_groups.py
+TESTS_data = tests/test_data_second_simulation.py tests/test_runner.py
 
-test: test-sessions test-others
+test: $(addprefix test-,$(TEST_PARTS)) test-others
 
-test-sessions: $(STAMP)
-	$(PYTHON) -m pytest -q $(SESSION_TESTS)
+$(addprefix test-,$(TEST_PARTS)): test-%: $(STAMP)
+	$(PYTHON) -m pytest -q $(TESTS_$*)
 
 test-others: $(STAMP)
-	$(PYTHON) -m pytest -q tests $(addprefix --ignore=,$(SESSION_TESTS))
+	$(PYTHON) -m pytest -q tests $(addprefix --ignore=,$(foreach part,$(TEST_PARTS),$(TESTS_$(part))))
 
 # an accuracy check never stands on the pending list
 check-pending: | $(STAMP)
@@ -130,6 +133,36 @@ build/reports/$(CORNER)/estimate.md: $(ESTIMATE) $(foreach cell,$(call full,$(SA
 
 estimate: build/reports/$(CORNER)/estimate.md
 
+# a cell whose single session would set a stage's wall time runs in sessions by arc group, each a
+# target of its own, and its results are merged from them; the signoff fault that rebuilds the
+# extracted dfrtp_1 alone splits it the same way
+SPLIT_CELLS_plain ?= sdfrtp_1 dfbbn_1
+SPLIT_CELLS_extracted ?= sdfrtp_1 dfbbn_1
+SPLIT_CELLS_bare ?=
+
+ifneq ($(MAKECMDGOALS),clean)
+include build/groups/$(CORNER).mk
+endif
+
+build/groups/$(CORNER).mk: $(CONVENTIONS) ebpulse/characterise.py | $(STAMP)
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m ebpulse.characterise groups --conventions $(CONVENTIONS) $(call full,$(SAMPLE_CELLS)) > $@.partial
+	mv $@.partial $@
+
+define split_characterisation
+build/results/$(CORNER)/$(1)/$(2).json: $(foreach group,$(GROUPS_$(2)),build/groups/$(CORNER)/$(1)/$(2)/$(group).json) \
+                                         $(CONVENTIONS) ebpulse/characterise.py | $(STAMP)
+	$$(PYTHON) -m ebpulse.characterise merge --conventions $(CONVENTIONS) --cell $(2) --output $$@ \
+	  $$(filter build/groups/%,$$^)
+
+build/groups/$(CORNER)/$(1)/$(2)/%.json: $(call netlist_$(1),$(2)) $(CONVENTIONS) $(DIGEST) $(METHOD) \
+                                          build/lists/$(CORNER)/without | $(STAMP)
+	$$(SUBMIT) $$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell $(2) --netlist-kind $(1) \
+	  --netlist $$< --digest $(DIGEST) --group $$* --output $$@ $$(SEARCH_$(1)) $(addprefix --without ,$(WITHOUT))
+endef
+$(foreach netlist,$(NETLISTS) bare,$(foreach cell,$(call full,$(SPLIT_CELLS_$(netlist))),\
+  $(eval $(call split_characterisation,$(netlist),$(cell)))))
+
 # characterisation: one ngspice session per cell, corner, netlist and round
 define characterisation
 build/results/$(CORNER)/$(1)/%.json: $(call netlist_$(1),%) $(CONVENTIONS) $(DIGEST) $(METHOD) build/lists/$(CORNER)/without | $(STAMP)
@@ -185,6 +218,71 @@ findings: build/reports/findings.md
 # the bare subcircuit, held to no bound
 study-bare: build/reports/$(CORNER)/bare/kit.md
 
+# SDF of each cell at one stated slew and load, with which the harness drives and loads every pin,
+# and the counter's SDF at the slews and loads that OpenSTA gives each of its instances
+SDF_SLEW = 0.1
+SDF_LOAD = 0.005
+HARNESS = verilog/harness.v
+COUNTER = designs/counter.v
+
+define sdf_and_counter
+build/sdf/$(CORNER)/$(1)/ebpulse__$(CORNER).sdf: $(call merged,$(1)) $(HARNESS) ebpulse/sdf.py ebpulse/mapping.py \
+                                                ebpulse/tables.py | $(STAMP)
+	rm -f $$(@D)/sky130_fd_sc_hd__*.sdf
+	$$(PYTHON) -m ebpulse.sdf cells --liberty $$< --harness $(HARNESS) --slew $(SDF_SLEW) --load $(SDF_LOAD) --output $$(@D)
+	$$(PYTHON) -m ebpulse.sdf merge --output $$@ $$(@D)/sky130_fd_sc_hd__*.sdf
+
+build/counter/$(CORNER)/$(1)/mapped.v: $(call merged,$(1)) $(COUNTER) ebpulse/counter.py ebpulse/mapping.py | $(STAMP)
+	$$(PYTHON) -m ebpulse.counter map --liberty $$< --output $$(@D)
+
+build/counter/$(CORNER)/$(1)/slews.csv: build/counter/$(CORNER)/$(1)/mapped.v $(call merged,$(1)) sta/counter.tcl sta/counter.sdc \
+                                        ebpulse/counter.py | $(STAMP)
+	$$(PYTHON) -m ebpulse.counter slews --liberty $(call merged,$(1)) --netlist $$< --output $$@
+
+build/sdf/$(CORNER)/$(1)/counter.sdf: build/counter/$(CORNER)/$(1)/slews.csv build/counter/$(CORNER)/$(1)/mapped.v \
+                                      $(call merged,$(1)) ebpulse/sdf.py ebpulse/mapping.py ebpulse/tables.py | $(STAMP)
+	$$(PYTHON) -m ebpulse.sdf design --liberty $(call merged,$(1)) --netlist build/counter/$(CORNER)/$(1)/mapped.v --top counter \
+	  --slews $$< --output $$@
+
+build/counter/$(CORNER)/$(1)/timing.json: build/counter/$(CORNER)/$(1)/mapped.v build/sdf/$(CORNER)/$(1)/counter.sdf \
+                                          $(call merged,$(1)) sta/counter.tcl sta/counter.sdc ebpulse/counter.py | $(STAMP)
+	$$(PYTHON) -m ebpulse.counter time --liberty $(call merged,$(1)) --netlist $$< --sdf build/sdf/$(CORNER)/$(1)/counter.sdf \
+	  --output $$@
+endef
+$(foreach netlist,$(NETLISTS),$(eval $(call sdf_and_counter,$(netlist))))
+
+# the kit's library gets no SDF of ebpulse's
+build/counter/$(CORNER)/kit/mapped.v: $(KIT_LIBERTY) $(COUNTER) ebpulse/counter.py ebpulse/mapping.py | $(STAMP)
+	$(PYTHON) -m ebpulse.counter map --liberty $< --output $(@D)
+
+build/counter/$(CORNER)/kit/timing.json: build/counter/$(CORNER)/kit/mapped.v $(KIT_LIBERTY) sta/counter.tcl sta/counter.sdc \
+                                         ebpulse/counter.py | $(STAMP)
+	$(PYTHON) -m ebpulse.counter time --liberty $(KIT_LIBERTY) --netlist $< --output $@
+
+sdf: $(foreach netlist,$(NETLISTS),build/sdf/$(CORNER)/$(netlist)/ebpulse__$(CORNER).sdf build/sdf/$(CORNER)/$(netlist)/counter.sdf)
+
+# every SDF written, read by ebpulse's reader and by OpenSTA against its netlist
+check-sdf: sdf
+	for netlist in $(NETLISTS); do \
+	  folder=build/sdf/$(CORNER)/$$netlist; library=build/lib/$(CORNER)/$$netlist/ebpulse__$(CORNER).lib; \
+	  $(PYTHON) -m ebpulse.sdf check --liberty $$library --netlist $$folder/harness.v --top harness \
+	    $$folder/sky130_fd_sc_hd__*.sdf $$folder/ebpulse__$(CORNER).sdf && \
+	  $(PYTHON) -m ebpulse.sdf check --liberty $$library --netlist build/counter/$(CORNER)/$$netlist/mapped.v --top counter \
+	    $$folder/counter.sdf && \
+	  $(PYTHON) -m ebpulse.sdf readback --liberty $$library --netlist $$folder/harness.v --top harness \
+	    --sdf $$folder/ebpulse__$(CORNER).sdf --log $$folder/readback_harness.log && \
+	  $(PYTHON) -m ebpulse.sdf readback --liberty $$library --netlist build/counter/$(CORNER)/$$netlist/mapped.v --top counter \
+	    --sdf $$folder/counter.sdf --log $$folder/readback_counter.log || exit 1; \
+	done
+	@echo "check-sdf: every SDF read back by ebpulse and by OpenSTA"
+
+# the counter on ebpulse's two libraries and on the kit's, side by side
+build/reports/$(CORNER)/counter.md: $(foreach name,$(NETLISTS) kit,build/counter/$(CORNER)/$(name)/timing.json) ebpulse/counter.py | $(STAMP)
+	$(PYTHON) -m ebpulse.counter report --output $@ --command "make check-counter" \
+	  $(foreach name,$(NETLISTS) kit,$(name)=build/counter/$(CORNER)/$(name)/timing.json)
+
+check-counter: build/reports/$(CORNER)/counter.md
+
 build/reports/$(CORNER)/netlists.md: $(call results,plain) $(call results,extracted) \
                                      $(foreach netlist,$(NETLISTS),build/lists/$(CORNER)/$(netlist).cells) ebpulse/netlists.py | $(STAMP)
 	$(PYTHON) -m ebpulse.netlists --corner $(CORNER) --plain $(call results,plain) --extracted $(call results,extracted) \
@@ -205,7 +303,7 @@ check-unseen: $(foreach netlist,$(NETLISTS),build/reports/$(CORNER)/$(netlist)/u
 # the committed copies of the CI sample, or of the review run in folders named review
 SAMPLES ?=
 
-samples: views reports findings check-unseen
+samples: views reports findings check-unseen $(if $(SAMPLES),,check-counter)
 	mkdir -p liberty/extracted/$(SAMPLES) liberty/plain/$(SAMPLES) reports/$(SAMPLES)
 	for netlist in $(NETLISTS); do \
 	  cp build/reports/$(CORNER)/$$netlist/unseen.md reports/$(SAMPLES)unseen_$(CORNER)_$$netlist.md && \
@@ -213,6 +311,8 @@ samples: views reports findings check-unseen
 	  cp build/lib/$(CORNER)/$$netlist/ebpulse__$(CORNER).lib liberty/$$netlist/$(SAMPLES) || exit 1; \
 	done
 	cp build/reports/$(CORNER)/netlists.md reports/$(SAMPLES)netlists_$(CORNER).md
+	$(if $(SAMPLES),,cp build/reports/$(CORNER)/counter.md reports/counter_$(CORNER).md)
+	$(if $(SAMPLES),,awk -f sta/first_of_each_cell.awk build/sdf/$(CORNER)/extracted/counter.sdf > reports/counter_$(CORNER)_extracted.sdf)
 	cp build/reports/findings_summary.md reports/$(SAMPLES)findings.md
 	cp build/reports/$(CORNER)/estimate.md reports/estimate_$(CORNER).md
 
@@ -229,6 +329,7 @@ signoff-extracted signoff-plain: views
 # then each stage of make check alone on four cores, in a clean clone of HEAD
 CI_STAGES = "Python environment=$(STAMP)" "tests=test" "training extraction and estimate=estimate" \
             "characterisation of the sample=characterise" "views, reports and unseen-point check=qa check-unseen" \
+            "SDF and counter checks=check-sdf check-counter" \
             "signoff run signoff/extracted.toml=signoff-extracted" "signoff run signoff/plain.toml=signoff-plain"
 CI_CORES = 0-3
 

@@ -63,8 +63,8 @@ Findings of the plan's review
    * - R10
      - medium
      - SDF 3.0 allows a negative limit only in SETUPHOLD and RECREM, and OpenSTA accepts the sign anyway.
-     - Not built yet. The SDF writer and reader stand on the pending list.
-     - None yet.
+     - Fixed. A recovery and removal pair with a negative member is written as RECREM, and one whose partner the library leaves out goes into RECREM with the partner's value empty. The writer stops rather than write a negative RECOVERY, REMOVAL or WIDTH, and ebpulse's own reader refuses one, since OpenSTA takes it silently.
+     - ``tests/test_sdf.py`` (a zero and a -1 fs single-valued check, unequal recovery and removal in both orders into RECREM, a lone negative recovery, a negative single-valued check read back). ``make check-sdf`` in CI.
 
 Findings of the second review
 -----------------------------
@@ -133,8 +133,8 @@ The third review of the plan looked at the cost of a table (a warm-started searc
    * - R18
      - medium
      - Sessions split by pin and timing_type load the models once each, so a cell with many short sessions saves less than its simulations suggest.
-     - Not built yet. Only dfbbn_1 and sdfrtp_1 are to be split, and costs are to be reported as sessions with their model loads.
-     - None yet. The split sessions stand on the pending list.
+     - Holds. Only dfbbn_1 and sdfrtp_1 are split by default, each group a make target with its own run folder and cache entries. dfrtp_1 and dfstp_2 run whole in CI, and the sign-off fault that rebuilds the extracted dfrtp_1 alone splits it. The merged session record names every session with its group, simulations and model load.
+     - ``tests/test_groups.py`` (the merged results of the one-point conventions equal one session point for point, and the merge refuses a missing, repeated or foreign group and a missing or repeated table).
    * - R19
      - medium
      - A cache keyed on the deck text alone lets two arc groups of one cell, or the two runs of the steering-state study, share an entry.
@@ -175,8 +175,8 @@ Cases of the second reading
      - ``tests/test_arcs.py`` (a removal whose final value is right but whose highest or lowest value strays past the band, just inside and just outside it). The release pulse of a control is judged the same way.
    * - C5
      - SDF for a design used stated slews instead of each instance's slews.
-     - Not built yet. The design SDF is to look each check up at the instance's own slews from OpenSTA.
-     - The SDF stands on the pending list.
+     - Fixed. The counter's SDF looks each check up at the instance's own pin slews, and each IOPATH at its input's slew and its output's load, read from OpenSTA on the same library. The counter's clock is given the inputs' transition, since an ideal clock has a slew of 0 at the flops.
+     - ``tests/test_sdf.py`` (the slew of the check's edge chosen in both orders, a missing instance or pin, a slew off the table, the interpolation off the grid in both axes and in the last interval on a table whose corners all differ, one value by hand). ``make check-sdf`` in CI.
    * - C6
      - The written library kept the wrong or missing arcs that QA reports.
      - The characterisation stage measures every recovery, removal and non-sequential table that the function gives, on a shipped grid where the shipped cell lacks it or ships it wrongly, and the writer puts it in place of the wrong one, listing the replaced table. QA lists each difference from the shipped structure. A flop's delay group is measured only in the tables that the function gives, so a preset group that also ships fall tables, as dfbbn_1's from SET_B to Q does, is written with its rise tables alone and the fall tables are listed as wrong. The latch's delay groups follow the same rule, so dlrtp_1's clear arc from RESET_B is written with its fall tables alone. The committed review library predates the latch's delays and keeps the shipped arc, as the pending list records.

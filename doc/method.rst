@@ -21,8 +21,8 @@ Each stage reads only what the stage before it wrote, and make decides what is s
      - ``python -m ebpulse.extract CELL``, ``python -m ebpulse.estimate fit`` and ``python -m ebpulse.netlist CELL --estimate``
      - ``build/extracted/CELL.spice`` (Magic's flat extraction with ground and coupling capacitance and no resistance, in the schematic's port order), ``build/estimate/hd.json`` (the fitted net capacitance) and ``build/netlists/plain/CELL.spice`` (the kit's .subckt with the pre-layout estimate)
    * - characterisation
-     - ``python -m ebpulse.characterise``
-     - ``build/runs/CORNER/NETLIST/CELL/``, ``build/cache/KEY.json`` and ``build/results/CORNER/NETLIST/CELL.json``
+     - ``python -m ebpulse.characterise``, with ``--group`` and ``merge`` for a cell split by arc group
+     - ``build/runs/CORNER/NETLIST/CELL/``, ``build/cache/KEY.json`` and ``build/results/CORNER/NETLIST/CELL.json``, with ``build/groups/CORNER/NETLIST/CELL/GROUP.json`` for each group of a split cell
    * - views
      - ``python -m ebpulse.liberty cell`` and ``merge``
      - ``build/lib/CORNER/NETLIST/CELL.lib`` with ``CELL.omitted.json``, and the merged ``ebpulse__CORNER.lib``
@@ -32,6 +32,12 @@ Each stage reads only what the stage before it wrote, and make decides what is s
    * - QA
      - ``python -m ebpulse.qa findings`` and ``rank``
      - ``build/reports/CORNER/NETLIST/findings.csv``, ``findings.md`` and the error histograms, and the ranked ``build/reports/findings.md`` with its summary
+   * - SDF
+     - ``python -m ebpulse.sdf cells``, ``merge`` and ``design``
+     - ``build/sdf/CORNER/NETLIST/CELL.sdf``, the merged ``ebpulse__CORNER.sdf`` with its ``harness.v``, and the counter's ``counter.sdf``
+   * - counter
+     - ``python -m ebpulse.counter map``, ``slews``, ``time`` and ``report``
+     - ``build/counter/CORNER/NAME/mapped.v``, ``slews.csv`` and ``timing.json`` for the extracted, plain and kit libraries, and ``build/reports/CORNER/counter.md``
 
 Plain netlist
 -------------
@@ -269,6 +275,13 @@ Cache
 
 A finished session's parsed results are stored under the SHA-256 of the session deck, the text of the init file, the measurement templates, the job (cell, corner, netlist kind, tables and their shipped entries, and a digest of the method's sources), the ngspice version line and a digest of the model files that the corner's section of the combined library loads.
 
+Sessions by arc group
+---------------------
+
+A cell whose single session would set a stage's wall time is measured in sessions by arc group, each a make target with a run folder, an ngspice process and cache entries of its own, and its results are merged from them. A group is one constrained or output pin with one timing_type, such as ``RESET_B.recovery_rising`` or ``Q.rising_edge``, and the pin capacitance is a group of its own. ``python -m ebpulse.characterise groups`` lists the groups of each sample cell for make, ``--group`` measures one of them through the same grid, refinement and unseen-point sessions as a whole cell, and ``python -m ebpulse.characterise merge`` puts the tables back in the plan's order. The merge refuses a missing, repeated or foreign group and a table that is missing or comes twice. The merged session record names each session after its group, with its simulations and model load, because every group loads the models again. A group whose tables a build leaves unmeasured runs no session.
+
+dfbbn_1 and sdfrtp_1 are split by default (``SPLIT_CELLS_plain`` and ``SPLIT_CELLS_extracted`` in the Makefile). dfrtp_1 and dfstp_2 run whole in CI, where their four sessions of about the same length keep four cores busy and a split would only add model loads. The sign-off fault that doubles a channel length in dfrtp_1's extracted netlist splits dfrtp_1, because there its single session would set the wall time of the whole sign-off run. On the one-point conventions of the tests the merged results equal those of one session point for point (``tests/test_groups.py``).
+
 Liberty
 -------
 
@@ -344,6 +357,26 @@ The function of the ff or latch group gives the recovery and removal of each cle
 The findings are ranked by action (avoid the cell, re-characterise an optimistic entry or a structure, widen the margin, re-characterise a pessimistic entry), then by the size of the error in ps, largest first, then by cell, pin, timing_type, related pin, table, corner, netlist and index point. A finding without an error, such as a missing arc, a table that carries another arc's values or an unstable point, goes ahead of the sized ones of its action. For a table that turns, the margin to its envelope is the size.
 
 Each corner and netlist gets one error histogram per arc class (recovery, removal, pulse width, non-sequential, setup, hold, delay and slew), ``hist_CLASS.png`` made with Matplotlib, with its counts in ``hist_CLASS.csv``. The bins have a fixed width on multiples of it, the smallest of 1, 2, 5, 10, 20, 50, 100, 200 and 500 ps that keeps the class within 40 bins, and a bin holds the errors from its lower edge up to but not including its upper edge.
+
+SDF
+---
+
+``python -m ebpulse.sdf`` writes SDF 3.0 from a written library. TIMESCALE follows the library's time unit, and each value is written as the same number three times. ``verilog/harness.v`` holds one instance of each sample cell and each of the counter's cells, named after the cell, and is made by ``python -m ebpulse.sdf harness``. For each netlist, ``build/sdf/CORNER/NETLIST/CELL.sdf`` holds the CELL entry of one cell's instance and ``ebpulse__CORNER.sdf`` merges them. ``harness.v`` beside them keeps the instances of the library's own cells, so that OpenSTA links it with that library alone.
+
+In these files every check is the measured table at one stated slew on both axes, 0.1 ns, with which the harness drives every pin, and every IOPATH is the delay table at that slew and a load of 0.005 pF (``SDF_SLEW`` and ``SDF_LOAD`` in the Makefile). The checks are RECOVERY, REMOVAL and WIDTH, with SETUPHOLD where the library carries setup and hold tables, and IOPATH entries for the edge, clear, preset and combinational arcs. A recovery and removal pair with a negative member is written as RECREM, because SDF 3.0 allows a negative limit only there and in SETUPHOLD. A negative limit whose partner the library leaves out goes into the same pair with the partner's value empty, as dfbbn_1's SET_B recovery in the plain library of the review does. A single-valued check is never written negative, and the writer stops instead. Non-sequential setup and hold have no SDF check, and the writer names each one it leaves out.
+
+The counter's SDF, ``build/sdf/CORNER/NETLIST/counter.sdf``, covers every instance of the mapped counter. Each check is looked up at that instance's own slews, the related pin's at its active edge and the constrained pin's at the edge that the check is about, and each IOPATH at its input's slew and its output's load, all read from OpenSTA on the same library (``python -m ebpulse.counter slews``). A fixed slew could accept a pulse that the Liberty table rejects at the instance's real slew. The clock is ideal in the counter's constraints, so it is given the inputs' 0.1 ns transition at the flops. Without that, OpenSTA would look the checks up at a clock slew of 0, below the first index of every table.
+
+``make check-sdf`` reads every SDF written twice. ebpulse's own reader (``python -m ebpulse.sdf check``) refuses an instance that the netlist lacks, a negative value in a single-valued check, a check or IOPATH that no Liberty arc of the cell gives, a CELLTYPE that is not the instance's cell, and a garbled or truncated file, each with the file and line. OpenSTA then reads each merged and design SDF against its netlist (``python -m ebpulse.sdf readback``), and any warning or error fails. OpenSTA only warns about an instance it cannot find and exits with status 0, and it takes a negative single-valued check or a check without an arc silently, so the project's reader is the check of those cases.
+
+The counter in OpenSTA
+----------------------
+
+``designs/counter.v`` is a four-bit counter with an active-low asynchronous reset. ``python -m ebpulse.counter map`` maps it by Yosys onto the extracted library, the plain library and the kit's library of the corner, each with ``dfflibmap`` and ``abc`` on that library alone. On ebpulse's libraries it takes four dfrtp_1, eight inv_1 and nine nand2_1. On the kit's it takes four dfrtp_1 with a21oi_1, clkinv_1, lpflow_isobufsrc_1, nand3_1, xnor2_1 and xor2_1, so only the flops are common to the three netlists.
+
+``python -m ebpulse.counter time`` times each netlist on its own library by ``sta/counter.tcl`` with the constraints of ``sta/counter.sdc``, and with the counter's SDF on ebpulse's libraries. The clock period is 10 ns, reset_n is released 0.5 ns after the clock edge, inputs switch in 0.1 ns and outputs drive 0.005 pF. OpenSTA reports setup and hold in the clock's path group, recovery and removal in the asynchronous group with ``sta_recovery_removal_checks_enabled`` set, and the pulse width of the clock pins. The script prints each report in a section of its own, and the parser fails on a missing section, a line it does not recognise, a report that fills its row limit, or a missing end line. OpenSTA checks pulse width only on clock pins, so ebpulse checks each flop's RESET_B or SET_B low pulse itself. It takes the fall_constraint of the pin's min_pulse_width table at the pin's fall transition and sets it against a stated reset pulse of 0.5 ns.
+
+``make check-counter`` writes ``build/reports/CORNER/counter.md`` with the worst slack of each check type on each library side by side and the number of recovery, removal and pulse-width checks evaluated on each, and fails when any count is zero. ebpulse's libraries carry no setup or hold table in CI, so their setup and hold rows read none.
 
 Measured accuracy
 -----------------

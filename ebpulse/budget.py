@@ -18,6 +18,9 @@ def simulations_per_point(results):
     """Simulations of each criterion and point, pass-fail and push-out counted apart."""
     counts = {"passfail": [], "pushout": []}
     for arc in results["arcs"]:
+        # a delay point is one transient for each state, with no search to count
+        if arc.get("kind") == "delay":
+            continue
         for point in arc["points"]:
             for state in point.get("states", []):
                 counts["passfail"].append(state["passfail"]["simulations"])

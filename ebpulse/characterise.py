@@ -222,6 +222,25 @@ def constraint_spec(conventions, pin, related_pin, timing_type, table_name, grou
     }
 
 
+# sessions by arc group
+
+CAPACITANCE_GROUP = "capacitance"
+
+
+def group_of(spec):
+    """The session group of a table: its constrained or output pin and its timing_type."""
+    return f"{spec['pin']}.{spec['timing_type']}"
+
+
+def groups(conventions, cell_name):
+    """The session groups of a cell, the pin capacitance first, each group's tables in plan order."""
+    found = []
+    for spec in plan(conventions, cell_name):
+        if group_of(spec) not in found:
+            found.append(group_of(spec))
+    return [CAPACITANCE_GROUP] + found
+
+
 def arcs_for(structure, spec):
     degrade = spec["degrade_pct"]
     if spec["kind"] == "delay":
@@ -630,7 +649,7 @@ def failures(known, points):
 class Run:
     """The sessions of one cell, corner and netlist: the grid, refinement rounds and unseen points."""
 
-    def __init__(self, conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version, margins=True):
+    def __init__(self, conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version, margins=True, group=None):
         self.conventions = conventions
         self.cell_name = cell_name
         self.netlist_kind = netlist_kind
@@ -640,6 +659,10 @@ class Run:
         self.waveforms = Waveforms(self.vdd, library["thresholds"], library["slew_derate_from_library"])
         self.cell = cell_from_structure(cell_name, subckt, ports(subckt), self.structure)
         self.runs = Path(runs) / conventions["corner"] / netlist_kind / cell_name
+        if group is not None:
+            # the groups of a cell run side by side, each in a run folder of its own
+            self.runs = self.runs / group
+        self.group = group
         self.cache = cache
         self.digest = digest
         self.version = version
@@ -659,7 +682,7 @@ class Run:
     def session(self, name, job, work):
         """Run one ngspice session, or take its results from the cache."""
         job = dict(job, cell=self.cell_name, corner=self.conventions["corner"], netlist=self.netlist_kind,
-                   session=name, method=self.method, margins=self.margins)
+                   session=name, method=self.method, margins=self.margins, group=self.group)
         spinit = kit.spinit_path()
         key = cache_key(self.deck, KINDS, job, self.version, self.digest, spinit.read_text())
         cached = cache_read(self.cache, key)
@@ -702,25 +725,34 @@ def family(spec):
 
 
 def characterise(
-    conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version=None, refine=True, margins=True, without=()
+    conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version=None, refine=True, margins=True, without=(),
+    group=None,
 ):
     unknown = sorted(set(without) - set(cell_structure.DATA_FAMILIES))
     if unknown:
         raise CharacteriseError(
             f"cannot measure without {', '.join(unknown)}: only {' and '.join(cell_structure.DATA_FAMILIES)} may be left out"
         )
+    if group is not None and group not in groups(conventions, cell_name):
+        raise CharacteriseError(f"{cell_name} has no session group {group}")
     version = version or ngspice_version()
-    run = Run(conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version, margins)
-    specs = [spec for spec in plan(conventions, cell_name) if family(spec) not in without]
+    run = Run(conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version, margins, group)
+    specs = [
+        spec
+        for spec in plan(conventions, cell_name)
+        if family(spec) not in without and group in (None, group_of(spec))
+    ]
     arc_sets = [arcs_for(run.structure, spec) for spec in specs]
-    if run.structure.get("sequential"):
+    if group not in (None, CAPACITANCE_GROUP):
+        capacitance_levels = {}
+    elif run.structure.get("sequential"):
         capacitance_levels = capacitance_states(arcs.sequential(run.structure), run.cell.inputs)
     else:
         capacitance_levels = sensitising_states(run.structure, run.cell.inputs)
 
     # round 0: capacitance, the shipped grid and the bend of each pulse table
     def grid_work(characterisation):
-        capacitance = {pin: characterisation.capacitance(pin, capacitance_levels[pin]) for pin in run.cell.inputs}
+        capacitance = {pin: characterisation.capacitance(pin, levels) for pin, levels in capacitance_levels.items()}
         measured = []
         for spec, arc_set in zip(specs, arc_sets):
             known = measure_grid(characterisation, spec, arc_set, {})
@@ -728,7 +760,11 @@ def characterise(
             measured.append({"known": encode(known), "bend": bend})
         return {"capacitance": capacitance, "tables": measured}
 
-    first = run.session("grid", {"tables": specs, "capacitance": capacitance_levels}, grid_work)
+    if specs or capacitance_levels:
+        first = run.session("grid", {"tables": specs, "capacitance": capacitance_levels}, grid_work)
+    else:
+        # a group whose every table is left unmeasured runs no session
+        first = {"capacitance": {}, "tables": []}
     states = []
     for spec, measured in zip(specs, first["tables"]):
         known = decode(measured["known"])
@@ -777,7 +813,6 @@ def characterise(
     arc_results = [
         assemble(spec, state, refine) for spec, state in zip(specs, states)
     ]
-    sessions = run.sessions
     results = {
         "cell": cell_name,
         "corner": conventions["corner"],
@@ -786,17 +821,84 @@ def characterise(
         "capacitance": first["capacitance"],
         "arcs": arc_results,
         "without": sorted(without),
-        "session": {
-            "ngspice": version,
-            "sessions": sessions,
-            "simulations": sum(item["simulations"] for item in sessions),
-            "wall_seconds": round(sum(item["wall_seconds"] for item in sessions), 1),
-            "load_seconds": max(item["load_seconds"] for item in sessions),
-            "peak_memory_kilobytes": max(item["peak_memory_kilobytes"] for item in sessions),
-            "from_cache": all(item["from_cache"] for item in sessions),
-        },
+        "session": session_summary(version, run.sessions),
     }
+    if group is not None:
+        results["group"] = group
     return results
+
+
+def session_summary(version, sessions):
+    return {
+        "ngspice": version,
+        "sessions": sessions,
+        "simulations": sum(item["simulations"] for item in sessions),
+        "wall_seconds": round(sum(item["wall_seconds"] for item in sessions), 1),
+        "load_seconds": max((item["load_seconds"] for item in sessions), default=0.0),
+        "peak_memory_kilobytes": max((item["peak_memory_kilobytes"] for item in sessions), default=0),
+        "from_cache": bool(sessions) and all(item["from_cache"] for item in sessions),
+    }
+
+
+def arc_identity(item):
+    return (item["kind"], item["pin"], item["related_pin"], item["timing_type"], item["table"], item["when"])
+
+
+def merge(conventions, cell_name, parts):
+    """The results of a cell from the results of each of its session groups, in plan order."""
+    wanted = groups(conventions, cell_name)
+    by_group = {}
+    for source, part in parts:
+        for key, expected in (("cell", cell_name), ("corner", conventions["corner"])):
+            if part.get(key) != expected:
+                raise CharacteriseError(f"{source}: {key} {part.get(key)!r}, not {expected}")
+        group = part.get("group")
+        if group not in wanted:
+            raise CharacteriseError(f"{source}: {group!r} is not a session group of {cell_name}")
+        if group in by_group:
+            raise CharacteriseError(f"{source}: group {group} is given twice")
+        by_group[group] = (source, part)
+    missing = [group for group in wanted if group not in by_group]
+    if missing:
+        raise CharacteriseError(f"{cell_name}: no results of the groups {', '.join(missing)}")
+    ordered = [by_group[group] for group in wanted]
+    first_source, first = ordered[0]
+    for source, part in ordered[1:]:
+        for key in ("netlist", "conditions", "without"):
+            if part.get(key) != first.get(key):
+                raise CharacteriseError(f"{source}: {key} differs from that of {first_source}")
+        if part["session"]["ngspice"] != first["session"]["ngspice"]:
+            raise CharacteriseError(f"{source}: ngspice differs from that of {first_source}")
+    order = [
+        arc_identity(spec)
+        for spec in plan(conventions, cell_name)
+        if family(spec) not in first["without"]
+    ]
+    found = {}
+    for source, part in ordered:
+        for item in part["arcs"]:
+            identity = arc_identity(item)
+            if identity not in order or identity in found:
+                raise CharacteriseError(f"{source}: table {' '.join(map(str, identity))} is not one of the plan's or comes twice")
+            found[identity] = item
+    absent = [" ".join(map(str, identity)) for identity in order if identity not in found]
+    if absent:
+        raise CharacteriseError(f"{cell_name}: no group measured {'; '.join(absent)}")
+    sessions = [
+        dict(record, name=f"{group}/{record['name']}")
+        for group, (_, part) in zip(wanted, ordered)
+        for record in part["session"]["sessions"]
+    ]
+    return {
+        "cell": cell_name,
+        "corner": conventions["corner"],
+        "netlist": first["netlist"],
+        "conditions": first["conditions"],
+        "capacitance": by_group[CAPACITANCE_GROUP][1]["capacitance"],
+        "arcs": [found[identity] for identity in order],
+        "without": first["without"],
+        "session": session_summary(first["session"]["ngspice"], sessions),
+    }
 
 
 def usable(state):
@@ -1028,7 +1130,60 @@ def sensitising_states(structure, inputs):
     return states
 
 
+def write_results(results, output):
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    partial = output.with_name(output.name + ".partial")
+    partial.write_text(json.dumps(results, indent=1, sort_keys=True))
+    os.replace(partial, output)
+
+
+def merge_main(argv):
+    parser = argparse.ArgumentParser(prog="ebpulse.characterise merge")
+    parser.add_argument("--conventions", required=True)
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--output", required=True)
+    parser.add_argument("parts", nargs="+", metavar="GROUP.json")
+    arguments = parser.parse_args(argv)
+    try:
+        conventions = json.loads(Path(arguments.conventions).read_text())
+        cell = kit.full_name(arguments.cell)
+        parts = [(path, json.loads(Path(path).read_text())) for path in arguments.parts]
+        results = merge(conventions, cell, parts)
+        write_results(results, arguments.output)
+        session = results["session"]
+        print(
+            f"ebpulse.characterise: {cell} {conventions['corner']} {results['netlist']}: "
+            f"{session['simulations']} simulations in {len(session['sessions'])} sessions of {len(parts)} groups"
+        )
+    except (CharacteriseError, kit.KitError, OSError, KeyError, TypeError, ValueError) as error:
+        print(f"ebpulse.characterise merge: {arguments.cell}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def groups_main(argv):
+    parser = argparse.ArgumentParser(prog="ebpulse.characterise groups")
+    parser.add_argument("--conventions", required=True)
+    parser.add_argument("cells", nargs="+")
+    arguments = parser.parse_args(argv)
+    try:
+        conventions = json.loads(Path(arguments.conventions).read_text())
+        for name in arguments.cells:
+            cell = kit.full_name(name)
+            print(f"GROUPS_{cell} = {' '.join(groups(conventions, cell))}")
+    except (CharacteriseError, cell_structure.StructureError, arcs.ArcError, kit.KitError, OSError, KeyError, ValueError) as error:
+        print(f"ebpulse.characterise groups: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["merge"]:
+        return merge_main(argv[1:])
+    if argv[:1] == ["groups"]:
+        return groups_main(argv[1:])
     parser = argparse.ArgumentParser(prog="ebpulse.characterise")
     parser.add_argument("--conventions", required=True)
     parser.add_argument("--cell", required=True)
@@ -1051,6 +1206,7 @@ def main(argv=None):
         metavar="FAMILY",
         help="leave the setup or hold tables unmeasured, as CI does for its budget",
     )
+    parser.add_argument("--group", help="measure one session group of the cell, for a merge of its groups")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
     try:
@@ -1071,15 +1227,13 @@ def main(argv=None):
             refine=not arguments.grid_only,
             margins=not arguments.pushout_verdicts,
             without=arguments.without,
+            group=arguments.group,
         )
-        output = Path(arguments.output)
-        output.parent.mkdir(parents=True, exist_ok=True)
-        partial = output.with_name(output.name + ".partial")
-        partial.write_text(json.dumps(results, indent=1, sort_keys=True))
-        os.replace(partial, output)
+        write_results(results, arguments.output)
         session = results["session"]
         print(
-            f"ebpulse.characterise: {cell} {conventions['corner']} {arguments.netlist_kind}: "
+            f"ebpulse.characterise: {cell} {conventions['corner']} {arguments.netlist_kind}"
+            + ("" if arguments.group is None else f" {arguments.group}") + ": "
             f"{session['simulations']} simulations in {len(session['sessions'])} sessions, {session['wall_seconds']} s"
             + (" (cache)" if session["from_cache"] else "")
         )

@@ -8,6 +8,7 @@ import subprocess
 import sys
 import tempfile
 from collections import Counter
+from dataclasses import dataclass, field
 from pathlib import Path
 
 TIME_LIMIT = 300
@@ -18,9 +19,10 @@ SCRIPT = "map.ys"
 FLOP_GROUPS = ("ff", "ff_bank")
 TOKEN = re.compile(r'/\*.*?(?:\*/|\Z)|"[^"]*(?:"|\Z)|[{};]|[^{};"/]+|/', re.DOTALL)
 GROUP_HEADER = re.compile(r"^(\w+)\s*\((.*)\)$", re.DOTALL)
-DECLARATION = re.compile(r"^(input|output|inout|wire)\s+(\[\d+:\d+\]\s*)?\\?\S+\s*;$")
+DECLARATION = re.compile(r"^(input|output|inout|wire)\s+(\[\d+:\d+\]\s*)?(\\?\S+?)\s*;$")
+MODULE = re.compile(r"^module\s+(\\?\S+?)\s*\((.*)\);$")
 INSTANCE = re.compile(r"^(\\\S+|[A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*(/\*.*?\*/\s*)?\($")
-CONNECTION = re.compile(r"^\.(\\\S+|\w+)\s*\(.*\)\s*,?$")
+CONNECTION = re.compile(r"^\.(\\\S+|\w+)\s*\((.*)\)\s*,?$")
 ASSIGN = re.compile(r"^assign\s+(.+?)\s*=\s*(.+?)\s*;$")
 OPERATOR = re.compile(r"[~!&|^?+\-*/%<>=]")
 ESCAPED = re.compile(r"\\\S+")
@@ -82,38 +84,92 @@ def library_cells(liberty):
     return cells
 
 
-def netlist_cells(text, where="mapped netlist"):
-    """How many instances of each cell type a netlist written by Yosys's write_verilog -noexpr holds."""
-    counts = Counter()
-    inside = False
+@dataclass
+class Instance:
+    cell: str
+    name: str
+    line: int
+    connections: dict = field(default_factory=dict)
+
+
+@dataclass
+class Module:
+    name: str
+    ports: list
+    line: int
+    declarations: dict = field(default_factory=dict)
+    instances: list = field(default_factory=list)
+
+
+def identifier(written):
+    """A Verilog name as the netlist means it, without the backslash of an escaped name."""
+    return written.removeprefix("\\")
+
+
+def read_netlist(text, where="mapped netlist"):
+    """The modules of a netlist written by Yosys's write_verilog -noattr -noexpr, by name."""
+    modules = {}
+    module = None
+    instance = None
     for number, line in enumerate(text.splitlines(), start=1):
         stripped = line.strip()
-        if inside:
+        if instance is not None:
             if stripped == ");":
-                inside = False
-            elif not CONNECTION.match(stripped):
+                instance = None
+                continue
+            connection = CONNECTION.match(stripped)
+            if not connection:
                 raise MappingError(f"{where}:{number}: unparsed port connection: {stripped!r}")
+            pin = identifier(connection.group(1))
+            if pin in instance.connections:
+                raise MappingError(f"{where}:{number}: pin {pin} of {instance.name} is connected twice")
+            instance.connections[pin] = connection.group(2).strip()
             continue
-        if not stripped or stripped == "endmodule" or DECLARATION.match(stripped):
+        if not stripped or (stripped.startswith("/*") and stripped.endswith("*/")):
             continue
-        if stripped.startswith("/*") and stripped.endswith("*/"):
+        header = MODULE.match(stripped)
+        if header:
+            if module is not None:
+                raise MappingError(f"{where}:{number}: module {header.group(1)} begins inside module {module.name}")
+            name = identifier(header.group(1))
+            if name in modules:
+                raise MappingError(f"{where}:{number}: module {name} is written twice")
+            ports = [identifier(port.strip()) for port in header.group(2).split(",") if port.strip()]
+            module = Module(name, ports, number)
+            modules[name] = module
             continue
-        if re.match(r"^module\s+\\?\S+?\s*\(.*\);$", stripped):
+        if module is None:
+            raise MappingError(f"{where}:{number}: unparsed line outside a module: {stripped!r}")
+        if stripped == "endmodule":
+            module = None
+            continue
+        declaration = DECLARATION.match(stripped)
+        if declaration:
+            kind, width, name = declaration.groups()
+            if kind != "wire" or identifier(name) not in module.declarations:
+                module.declarations[identifier(name)] = (kind, (width or "").strip())
             continue
         assign = ASSIGN.match(stripped)
         if assign:
             if OPERATOR.search(ESCAPED.sub("", assign.group(2))):
                 raise MappingError(f"{where}:{number}: logic left unmapped as an expression: {stripped!r}")
             continue
-        instance = INSTANCE.match(stripped)
-        if instance:
-            counts[instance.group(1).removeprefix("\\")] += 1
-            inside = True
+        found = INSTANCE.match(stripped)
+        if found:
+            instance = Instance(identifier(found.group(1)), identifier(found.group(2)), number)
+            module.instances.append(instance)
             continue
         raise MappingError(f"{where}:{number}: unparsed line: {stripped!r}")
-    if inside:
+    if instance is not None:
         raise MappingError(f"{where}: the last instance has no closing ');'; the netlist is truncated")
-    return counts
+    if module is not None:
+        raise MappingError(f"{where}: module {module.name} has no endmodule; the netlist is truncated")
+    return modules
+
+
+def netlist_cells(text, where="mapped netlist"):
+    """How many instances of each cell type a netlist written by Yosys's write_verilog -noexpr holds."""
+    return Counter(instance.cell for module in read_netlist(text, where).values() for instance in module.instances)
 
 
 def check_cells(counts, cells, liberty):

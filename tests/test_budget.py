@@ -54,6 +54,13 @@ def test_passfail_and_pushout_counted_apart():
     assert counts["pushout"] == [12, 7]
 
 
+def test_delay_points_are_not_searched_and_not_counted():
+    delay_state = {"criterion": "delay", "delay": 3.5e-10, "state": "D=0", "status": "found", "transition": 3e-11, "value": 3.5e-10}
+    with_delays = copy.deepcopy(RESULTS)
+    with_delays["arcs"].append({"kind": "delay", "timing_type": "rising_edge", "points": [{"states": [delay_state]}]})
+    assert simulations_per_point(with_delays) == simulations_per_point(RESULTS)
+
+
 def test_every_state_of_a_point_counts():
     scan = {"arcs": [{"points": [{"states": [state(10, 4), state(12, 5), state(11)]}]}]}
     assert simulations_per_point(scan) == {"passfail": [10, 12, 11], "pushout": [5, 6]}

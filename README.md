@@ -9,7 +9,7 @@ Two commands set everything up on a fresh machine of the project's kind, with th
 | command | what it does |
 |---|---|
 | `make qa` | makes the Python environment in `.venv`, extracts the sample cells and the training cells of the estimate, fits the estimate, characterises the sample cells, writes both Liberty views and their comparison with the kit, and writes the QA findings with their actions and error histograms |
-| `make check` | runs the tests (among them the counter of `designs/counter.v` mapped by Yosys onto both committed libraries), the same characterisation, the unseen-point check, `signoff run signoff/extracted.toml` and `signoff run signoff/plain.toml`, and fails when any of them fails or when `signoff/pending` holds an accuracy check |
+| `make check` | runs the tests, the same characterisation, the unseen-point check, the SDF check, the counter timed by OpenSTA on both libraries and the kit's, `signoff run signoff/extracted.toml` and `signoff run signoff/plain.toml`, and fails when any of them fails or when `signoff/pending` holds an accuracy check |
 
 `.ci/run` installs the Debian packages that the build uses, runs `make check` on every core and prints `signoff/pending`. It passes on a clean clone with an empty HOME and without the caller's environment, as a batch job runs it:
 
@@ -26,7 +26,7 @@ The sample is dfrtp_1, dfrtp_4, dfstp_2, dfbbn_1, dlrtp_1 and sdfrtp_1 on both n
 | ngspice 45 | every simulation, one process per cell, corner and netlist |
 | Magic | the flat extraction of each cell's layout |
 | signoff | sign-off of the written library; the project does not write, wrap or test its checks |
-| OpenSTA (`sta`) and Yosys | read the written Liberty in the tests; Yosys maps the counter onto it (`python -m ebpulse.mapping`) |
+| OpenSTA (`sta`) and Yosys | Yosys maps the counter onto each library; OpenSTA times it, gives each instance's slews for its SDF and reads every SDF back |
 | Python 3.11 with liberty-parser, Jinja2, NumPy, Matplotlib and pytest | the stages, the histograms and the tests, installed by `make` into `.venv` |
 
 Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, which lists every figure not yet met and every part of the design not yet built. No release is made while that list holds a row.
@@ -45,7 +45,11 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | unseen-point check | `build/reports/CORNER/NETLIST/unseen.md` |
 | QA findings of one corner and netlist | `build/reports/CORNER/NETLIST/findings.csv`, `findings.md`, `criterion_gaps.csv`, and `hist_CLASS.png` with its counts in `hist_CLASS.csv` for each arc class |
 | findings of every built corner, ranked | `build/reports/findings.md`, `findings.csv` and the short `findings_summary.md` |
-| the counter mapped by Yosys | `FOLDER/mapped.v`, `stat.txt` and `yosys.log` of `python -m ebpulse.mapping --liberty LIB --verilog designs/counter.v --top counter --output FOLDER` |
+| results of one session group of a split cell | `build/groups/CORNER/NETLIST/CELL/GROUP.json` |
+| SDF of one cell, merged, and the harness it annotates | `build/sdf/CORNER/NETLIST/CELL.sdf`, `ebpulse__CORNER.sdf` and `harness.v`, made from `verilog/harness.v` |
+| the counter mapped by Yosys, its slews and its timing | `build/counter/CORNER/NAME/mapped.v`, `slews.csv` and `timing.json` for NAME extracted, plain and kit, and the counter's SDF `build/sdf/CORNER/NETLIST/counter.sdf` |
+| the counter's timing on the three libraries | `build/reports/CORNER/counter.md`, committed as `reports/counter_CORNER.md` |
+| sample of the counter's SDF, the first instance of each cell | `reports/counter_CORNER_extracted.sdf`, cut by `make samples` |
 | committed sample and reports | `liberty/extracted/`, `liberty/plain/`, `reports/`, and for the review run `liberty/extracted/review/`, `liberty/plain/review/`, `reports/review/` |
 | reports of the run of dfrtp_1, dfstp_2 and dlrtp_1 with setup and hold | `reports/setup_hold/` |
 
@@ -54,6 +58,8 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 The CI sample is dfrtp_1 and dfstp_2 with the counter's combinational cells buf_1, inv_1 and nand2_1, on both netlists at tt_025C_1v80. Both libraries carry the recovery, removal and pulse-width tables of the flops and the delay and slew tables of every cell, refined, checked at unseen points and signed off in CI. signoff puts the flops' constraint tables 8.5 % from the kit's at the median on the extracted netlists and 9.6 % on the plain netlists, against locked bounds of 10 and 25 % (figure kit_median_error_tt_025C_1v80_constraints_pct), and the delay and slew tables 7.1 % and 7.0 % from the kit's, against 10 % (figure kit_median_error_tt_025C_1v80_extracted_pct, both from `signoff run signoff/extracted.toml` and `signoff/plain.toml`). ebpulse's own comparison on the shipped grid puts the 54 constraint entries 3.9 % from the kit's at the median on the extracted netlists and 7.8 % on the plain netlists, the 686 delay entries 6.2 and 6.3 % and the 686 slew entries 8.5 and 7.9 % (`make reports`, `reports/kit_tt_025C_1v80_extracted.md` and `_plain.md`). Every written table passes the check at unseen points (`reports/unseen_tt_025C_1v80_extracted.md` and `_plain.md`). Yosys maps the counter of `designs/counter.v` onto either committed library as four dfrtp_1, eight inv_1 and nine nand2_1 (`tests/test_mapping.py`). ABC needs the buffer in the library, though the counter uses none.
 
 CI measures the CI sample without its setup and hold tables, since with them the extracted dfrtp_1 session alone takes 18,034 simulations against 5,106 without. A run of dfrtp_1, dfstp_2 and dlrtp_1 with every table on both netlists (`make views reports findings check-unseen` with `WITHOUT=`, `LEFT_OUT_ARCS_extracted=` and those cells, reports in `reports/setup_hold/`) wrote every setup and hold table, refined within five rounds and passing the check at unseen points, and signoff's arcs check passed each of them at its grid point. ebpulse's own comparison puts the 54 setup entries of the three flops 19.1 % from the kit at the median on the extracted netlists and the 54 hold entries 16.4 %, 24.3 and 23.3 % on the plain netlists. With them written, signoff puts the extracted library of dfrtp_1, dfstp_2 and the counter's cells 17.0 % from the kit by its constraint median, past the locked 10 %, so the extracted library leaves the setup and hold tables out (`LEFT_OUT_ARCS_extracted`) and they stand on `signoff/pending` with that error. The plain library of the same cells with them lies 22.4 %, within its 25 %. Of the 108 shipped setup and hold entries of the three flops on the extracted netlists, 16 agree within the tolerance, 32 are optimistic by more than 20 ps, the largest dfstp_2's D setup fall (+110.1 ps), 17 call for a wider margin and 43 are pessimistic, the largest dfstp_2's D hold fall (-84.4 ps). The written hold is the push-out bound, and the pass-fail boundary lies 101.0 to 118.0 ps below it at four points of the two hold fall tables. That run judged the flop hold's pass-fail criterion by Q at the sample alone, before the interval after Q reaches its band was judged, and has not been repeated since.
+
+Yosys maps the counter of `designs/counter.v` onto each written library and onto the kit's, and OpenSTA times it on each (`make check-counter`, `reports/counter_tt_025C_1v80.md`). On both of ebpulse's libraries it evaluates 4 recovery, 4 removal and 8 clock pulse-width checks, and ebpulse checks the 4 RESET_B low pulses itself, as OpenSTA checks pulse width on clock pins only. The worst removal slack is 0.173 ns on the extracted library, 0.160 ns on the plain one and 0.150 ns on the kit's, and the reset pulse of 0.5 ns keeps 0.148, 0.139 and 0.199 ns. The counter's SDF gives every instance its checks at its own slews (the first instance of each cell in `reports/counter_tt_025C_1v80_extracted.sdf`, from the same run), and every SDF written is read back by ebpulse's reader and by OpenSTA without a warning (`make check-sdf`).
 
 dlrtp_1's delay and slew tables are built too, its rising_edge arc from GATE, its combinational arc from D and its clear arc from RESET_B in the fall sense alone. In the same run they pass the check at unseen points and signoff's arcs check, and QA reports the shipped clear arc's rise tables as a wrong arc.
 
