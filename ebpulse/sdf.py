@@ -1,10 +1,8 @@
 import argparse
-import contextlib
 import csv
 import math
 import os
 import re
-import signal
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -22,7 +20,6 @@ INDENT = "  "
 HARNESS = "harness"
 SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "read_sdf.tcl"
 MARKER = "ebpulse.sdf: read-back done"
-TIME_LIMIT = 300
 SLEW_HEADER = ["instance", "pin", "rise_transition", "fall_transition", "load"]
 SECONDS = {"ns": 1e-9, "pf": 1e-12}
 
@@ -1056,21 +1053,13 @@ def merge(paths, output, command):
 
 def run_sta(environment, log):
     try:
-        process = subprocess.Popen(
+        process = subprocess.run(
             ["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=environment, stdin=subprocess.DEVNULL,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, start_new_session=True,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
         )
     except FileNotFoundError:
         raise SdfError("OpenSTA (sta) is not on PATH") from None
-    try:
-        output, _ = process.communicate(timeout=TIME_LIMIT)
-    except subprocess.TimeoutExpired:
-        with contextlib.suppress(ProcessLookupError):
-            os.killpg(process.pid, signal.SIGKILL)
-        output, _ = process.communicate()
-        Path(log).write_text(output)
-        raise SdfError(f"OpenSTA did not finish within its limit of {TIME_LIMIT} s (log {log})") from None
-    return process.returncode, output
+    return process.returncode, process.stdout
 
 
 def read_back(liberty, netlist, top, sdf, log):
