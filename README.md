@@ -73,4 +73,4 @@ QA of the six cells on the extracted netlists judges 216 shipped entries (that r
 
 The kit's bare subcircuits lie 40.9 % from the kit at the median (`make study-bare`), because they carry neither junction nor wiring capacitance. The plain netlists therefore carry a pre-layout estimate of both, fitted on 57 other sequential cells (`reports/estimate_tt_025C_1v80.md`).
 
-The CI stages took 37.3 minutes held to two cores, against the 45 minutes that the CI sample may take (`make budget` on commit c8fabf6, `reports/budget.md`). That budget predates the delay and slew tables and the counter's cells, whose stages were not timed again, and stands on `signoff/pending`. The extracted sessions of dfrtp_4, dfbbn_1 and sdfrtp_1 alone took 1693 s, 7463 s and 4675 s on a loaded machine, so they run at review. dlrtp_1's took 880 s and might fit, but with it the CI extracted library would lie 10.8 % from the kit, so it also runs at review. Each of them stands on `signoff/pending` with its reason. The push-out search, which closes its bracket by false position, takes 17.6 simulations a point against 18.8 when the same session closes it by halving.
+The CI stages took 36.8 minutes held to four cores, against the 45 minutes that the CI sample may take (`make budget` on commit f1d1a31, `reports/budget.md`). The characterisation of the sample took 1262 s of it and `signoff run signoff/extracted.toml` 594 s, most of which is the fault that rebuilds the extracted dfrtp_1 in sessions by arc group. The 8.2 minutes left hold none of the other cells, since the four sessions of dfrtp_1 and dfstp_2 already keep the four cores busy. The extracted sessions of dfrtp_4, dfbbn_1 and sdfrtp_1 alone took 1693 s, 7463 s and 4675 s on a loaded machine before the delay tables were built, so they run at review. dlrtp_1's took 880 s, and with it the CI extracted library would also lie 10.8 % from the kit, so it runs at review too. Each of them stands on `signoff/pending` with its reason. The push-out search, which closes its bracket by false position, takes 13.1 simulations a point in the timed dfrtp_1 grid session against 14.7 when the same session closes it by halving.
