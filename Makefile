@@ -44,7 +44,7 @@ SEARCH_bare = --grid-only
 ESTIMATE = build/estimate/hd.json
 
 .PHONY: all qa findings check test test-sessions test-groups test-data test-others characterise views reports samples signoff signoff-plain signoff-extracted budget \
-        samples-review check-pending check-unseen check-sdf check-counter sdf counter estimate study-bare clean FORCE
+        samples-review check-pending check-unseen check-sdf check-counter sdf estimate study-bare clean FORCE
 
 qa: views reports findings
 

@@ -232,13 +232,13 @@ def group_of(spec):
     return f"{spec['pin']}.{spec['timing_type']}"
 
 
-def groups(conventions, cell_name):
+def groups(conventions, cell_name, planned=None):
     """The session groups of a cell, the pin capacitance first, each group's tables in plan order."""
-    found = []
-    for spec in plan(conventions, cell_name):
+    found = [CAPACITANCE_GROUP]
+    for spec in plan(conventions, cell_name) if planned is None else planned:
         if group_of(spec) not in found:
             found.append(group_of(spec))
-    return [CAPACITANCE_GROUP] + found
+    return found
 
 
 def arcs_for(structure, spec):
@@ -733,15 +733,12 @@ def characterise(
         raise CharacteriseError(
             f"cannot measure without {', '.join(unknown)}: only {' and '.join(cell_structure.DATA_FAMILIES)} may be left out"
         )
-    if group is not None and group not in groups(conventions, cell_name):
+    planned = plan(conventions, cell_name)
+    if group is not None and group not in groups(conventions, cell_name, planned):
         raise CharacteriseError(f"{cell_name} has no session group {group}")
     version = version or ngspice_version()
     run = Run(conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version, margins, group)
-    specs = [
-        spec
-        for spec in plan(conventions, cell_name)
-        if family(spec) not in without and group in (None, group_of(spec))
-    ]
+    specs = [spec for spec in planned if family(spec) not in without and group in (None, group_of(spec))]
     arc_sets = [arcs_for(run.structure, spec) for spec in specs]
     if group not in (None, CAPACITANCE_GROUP):
         capacitance_levels = {}
@@ -752,7 +749,9 @@ def characterise(
 
     # round 0: capacitance, the shipped grid and the bend of each pulse table
     def grid_work(characterisation):
-        capacitance = {pin: characterisation.capacitance(pin, levels) for pin, levels in capacitance_levels.items()}
+        capacitance = {}
+        if capacitance_levels:
+            capacitance = {pin: characterisation.capacitance(pin, capacitance_levels[pin]) for pin in run.cell.inputs}
         measured = []
         for spec, arc_set in zip(specs, arc_sets):
             known = measure_grid(characterisation, spec, arc_set, {})
@@ -846,7 +845,8 @@ def arc_identity(item):
 
 def merge(conventions, cell_name, parts):
     """The results of a cell from the results of each of its session groups, in plan order."""
-    wanted = groups(conventions, cell_name)
+    planned = plan(conventions, cell_name)
+    wanted = groups(conventions, cell_name, planned)
     by_group = {}
     for source, part in parts:
         for key, expected in (("cell", cell_name), ("corner", conventions["corner"])):
@@ -869,11 +869,7 @@ def merge(conventions, cell_name, parts):
                 raise CharacteriseError(f"{source}: {key} differs from that of {first_source}")
         if part["session"]["ngspice"] != first["session"]["ngspice"]:
             raise CharacteriseError(f"{source}: ngspice differs from that of {first_source}")
-    order = [
-        arc_identity(spec)
-        for spec in plan(conventions, cell_name)
-        if family(spec) not in first["without"]
-    ]
+    order = [arc_identity(spec) for spec in planned if family(spec) not in first["without"]]
     found = {}
     for source, part in ordered:
         for item in part["arcs"]:

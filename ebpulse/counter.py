@@ -11,7 +11,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from ebpulse import conventions, mapping, netlist, tables
+from ebpulse import arcs, conventions, kit, mapping, netlist, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "counter.v"
@@ -53,7 +53,6 @@ COLUMNS = re.compile(r"^\s*Required\s+Actual$")
 PATH_HEADING = re.compile(r"^Endpoint\s+Delay\s+Delay\s+Slack$")
 WIDTH_HEADING = re.compile(r"^Pin\s+Width\s+Width\s+Slack$")
 NO_PATHS = "No paths found."
-ACTIVE_LOW = re.compile(r"^!\(?(\w+)\)?$")
 
 
 class CounterError(Exception):
@@ -328,17 +327,12 @@ def low_pulse_tables(liberty, cells):
             structure = conventions.cell_structure(library, cell, lookup)
             if structure["sequential"] is None:
                 continue
-            for role in ("clear", "preset"):
-                written = structure["sequential"]["attributes"].get(role)
-                if written is None:
-                    continue
-                match = ACTIVE_LOW.match(written.replace(" ", ""))
-                if not match:
-                    raise CounterError(
-                        f"{liberty}: the {role} of {cell} is {written!r}, and ebpulse checks only an active-low pin"
-                    )
-                pin = match.group(1)
+            for pin, (active_high, _) in sorted(arcs.sequential(dict(structure, name=cell)).controls.items()):
+                if active_high:
+                    raise CounterError(f"{liberty}: {pin} of {cell} is active high, and ebpulse checks only an active-low pin")
                 found[(cell, pin)] = low_pulse_table(structure, cell, pin, lookup, factors["time_unit_seconds"], liberty)
+    except arcs.ArcError as error:
+        raise CounterError(f"{liberty}: {error}") from None
     except conventions.ConventionsError as error:
         raise CounterError(str(error)) from None
     except conventions.LibertyProblem as error:
@@ -559,7 +553,7 @@ def markdown(named, command):
         lines.append(f"| {LABELS[check]} | " + " | ".join(str(record["checks"][check]["count"]) for _, record in named) + " |")
     lines += ["", "A count of zero fails the report.", "", "## Libraries", "", "| library | Liberty | SDF | cells |", "|---|---|---|---|"]
     for name, record in named:
-        lines.append(f"| {name} | {record['liberty']} | {record['sdf'] or 'none'} | {cells_text(record['cells'])} |")
+        lines.append(f"| {name} | {kit.shown(record['liberty'])} | {record['sdf'] or 'none'} | {cells_text(record['cells'])} |")
     lines += ["", f"This report was written by `{command}`.", ""]
     return "\n".join(lines)
 

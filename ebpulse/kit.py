@@ -45,6 +45,15 @@ def pdk_root():
     return Path(root)
 
 
+def shown(path):
+    """A path as a committed file gives it, with the kit's folder written as $PDK_ROOT."""
+    text = str(path)
+    root = os.environ.get("PDK_ROOT", "").rstrip("/")
+    if root and text.startswith(root + "/"):
+        return "$PDK_ROOT" + text[len(root):]
+    return text
+
+
 def require(path):
     path = Path(path)
     if not path.is_file():

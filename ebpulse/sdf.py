@@ -89,13 +89,7 @@ def verilog_name(name):
 
 
 def command_text(words):
-    root = os.environ.get("PDK_ROOT")
-    shown = []
-    for word in map(str, words):
-        if root and word.startswith(root.rstrip("/") + "/"):
-            word = "$PDK_ROOT" + word[len(root.rstrip("/")):]
-        shown.append(word)
-    return "python -m ebpulse.sdf " + " ".join(shown)
+    return "python -m ebpulse.sdf " + " ".join(kit.shown(word) for word in words)
 
 
 # liberty

@@ -621,3 +621,20 @@ def test_shipped_tt_structure(shipped):
         assert table["template"] == "vio_3_3_1"
         assert len(table["values"]) == len(table["index_1"]) == 3
         assert shipped["cells"][cell]["sequential"]["group"] == "ff"
+
+
+# paths as committed files give them
+
+
+@pytest.mark.parametrize(
+    "path, written",
+    [
+        ("/data/pdk/sky130A/libs.ref/cell.lib", "$PDK_ROOT/sky130A/libs.ref/cell.lib"),
+        ("/data/pdk2/sky130A/cell.lib", "/data/pdk2/sky130A/cell.lib"),
+        ("build/lib/cell.lib", "build/lib/cell.lib"),
+    ],
+    ids=["under the kit", "a sibling folder", "relative"],
+)
+def test_shown_path_names_the_kit_folder(monkeypatch, path, written):
+    monkeypatch.setenv("PDK_ROOT", "/data/pdk/")
+    assert kit.shown(path) == written

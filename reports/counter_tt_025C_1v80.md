@@ -36,6 +36,6 @@ A count of zero fails the report.
 |---|---|---|---|
 | plain | build/lib/tt_025C_1v80/plain/ebpulse__tt_025C_1v80.lib | build/sdf/tt_025C_1v80/plain/counter.sdf | 4 sky130_fd_sc_hd__dfrtp_1, 8 sky130_fd_sc_hd__inv_1, 9 sky130_fd_sc_hd__nand2_1 |
 | extracted | build/lib/tt_025C_1v80/extracted/ebpulse__tt_025C_1v80.lib | build/sdf/tt_025C_1v80/extracted/counter.sdf | 4 sky130_fd_sc_hd__dfrtp_1, 8 sky130_fd_sc_hd__inv_1, 9 sky130_fd_sc_hd__nand2_1 |
-| kit | /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib | none | 1 sky130_fd_sc_hd__a21oi_1, 1 sky130_fd_sc_hd__clkinv_1, 4 sky130_fd_sc_hd__dfrtp_1, 1 sky130_fd_sc_hd__lpflow_isobufsrc_1, 1 sky130_fd_sc_hd__nand3_1, 1 sky130_fd_sc_hd__xnor2_1, 1 sky130_fd_sc_hd__xor2_1 |
+| kit | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib | none | 1 sky130_fd_sc_hd__a21oi_1, 1 sky130_fd_sc_hd__clkinv_1, 4 sky130_fd_sc_hd__dfrtp_1, 1 sky130_fd_sc_hd__lpflow_isobufsrc_1, 1 sky130_fd_sc_hd__nand3_1, 1 sky130_fd_sc_hd__xnor2_1, 1 sky130_fd_sc_hd__xor2_1 |
 
 This report was written by `make check-counter`.
