@@ -37,7 +37,13 @@ results = $(foreach cell,$(call full,$(CELLS_$(1))),build/results/$(CORNER)/$(1)
 cell_libs = $(foreach cell,$(call full,$(filter-out $(LEFT_OUT_$(1)),$(CELLS_$(1)))),build/lib/$(CORNER)/$(1)/$(cell).lib)
 merged = build/lib/$(CORNER)/$(1)/ebpulse__$(CORNER).lib
 
-METHOD = ebpulse/arcs.py ebpulse/search.py ebpulse/characterise.py ebpulse/decks.py ebpulse/runner.py ebpulse/tables.py ebpulse/structure.py \
+# the code of each stage; the views, reports and the design are cheap to remake, so they follow the whole package
+EXTRACTION_CODE = ebpulse/netlists/extraction.py ebpulse/netlists/subcircuit.py ebpulse/kit.py ebpulse/common.py
+NETLISTS_CODE = $(EXTRACTION_CODE) ebpulse/netlists/estimate.py ebpulse/netlists/plain.py
+PACKAGE = $(wildcard ebpulse/*.py ebpulse/*/*.py)
+# every file that can change a measured value: the modules that the method digest covers, and the decks
+METHOD = $(wildcard ebpulse/simulation/*.py ebpulse/arcs/*.py ebpulse/characterise/*.py) \
+         ebpulse/netlists/subcircuit.py ebpulse/kit.py ebpulse/common.py \
          decks/session.sp decks/constraint.sp decks/capacitance.sp decks/pulse.sp decks/delay.sp
 # the bare subcircuit is a study, measured on the shipped grid alone and written into no library
 SEARCH_bare = --grid-only
@@ -79,7 +85,7 @@ check-pending: | $(STAMP)
 	$(PYTHON) -m ebpulse.pending signoff/pending
 
 # conventions
-$(CONVENTIONS): $(KIT_LIBERTY) ebpulse/conventions.py build/lists/$(CORNER)/conventions.cells | $(STAMP)
+$(CONVENTIONS): $(KIT_LIBERTY) ebpulse/conventions.py ebpulse/kit.py build/lists/$(CORNER)/conventions.cells | $(STAMP)
 	$(PYTHON) -m ebpulse.conventions $(CORNER) $(call full,$(SAMPLE_CELLS) $(COUNTER_CELLS)) --output $@
 
 build/lists/$(CORNER)/without: FORCE
@@ -92,19 +98,19 @@ build/lists/$(CORNER)/conventions.cells: FORCE
 
 $(DIGEST): | $(STAMP)
 	@mkdir -p $(dir $@)
-	$(PYTHON) -c 'import sys; from ebpulse import kit, runner; print(runner.model_digest(kit.models_path(), sys.argv[1]))' \
+	$(PYTHON) -c 'import sys; from ebpulse import kit; from ebpulse.simulation import ngspice; print(ngspice.model_digest(kit.models_path(), sys.argv[1]))' \
 	  $(SECTION) > $@.partial
 	mv $@.partial $@
 
 # netlists
-build/netlists/plain/%.spice: $(KIT_SPICE) $(ESTIMATE) ebpulse/netlist.py ebpulse/estimate.py | $(STAMP)
-	$(PYTHON) -m ebpulse.netlist $* --estimate $(ESTIMATE) --output $@
+build/netlists/plain/%.spice: $(KIT_SPICE) $(ESTIMATE) $(NETLISTS_CODE) | $(STAMP)
+	$(PYTHON) -m ebpulse.netlists.plain $* --estimate $(ESTIMATE) --output $@
 
-build/netlists/bare/%.spice: $(KIT_SPICE) ebpulse/netlist.py | $(STAMP)
-	$(PYTHON) -m ebpulse.netlist $* --bare --output $@
+build/netlists/bare/%.spice: $(KIT_SPICE) $(NETLISTS_CODE) | $(STAMP)
+	$(PYTHON) -m ebpulse.netlists.plain $* --bare --output $@
 
-build/extracted/%.spice: $(KIT_LAYOUTS)/%.mag $(KIT_SPICE) magic/extract.tcl ebpulse/extract.py | $(STAMP)
-	$(PYTHON) -m ebpulse.extract $* --output $@ --run build/runs/extract/$*
+build/extracted/%.spice: $(KIT_LAYOUTS)/%.mag $(KIT_SPICE) magic/extract.tcl $(EXTRACTION_CODE) | $(STAMP)
+	$(PYTHON) -m ebpulse.netlists.extraction $* --output $@ --run build/runs/extract/$*
 
 netlist_plain = build/netlists/plain/$(1).spice
 netlist_extracted = build/extracted/$(1).spice
@@ -116,20 +122,20 @@ include build/estimate/training.mk
 endif
 
 # make reads the list of training cells from the estimate's own code and starts again
-build/estimate/training.mk: ebpulse/estimate.py | $(STAMP)
+build/estimate/training.mk: ebpulse/netlists/estimate.py | $(STAMP)
 	@mkdir -p $(dir $@)
-	$(PYTHON) -m ebpulse.estimate training > $@.partial
+	$(PYTHON) -m ebpulse.netlists.estimate training > $@.partial
 	mv $@.partial $@
 
-build/estimate/extracted/%.spice: $(KIT_LAYOUTS)/%.mag $(KIT_SPICE) magic/extract.tcl ebpulse/extract.py | $(STAMP)
-	$(PYTHON) -m ebpulse.extract $* --output $@ --run build/runs/extract/$*
+build/estimate/extracted/%.spice: $(KIT_LAYOUTS)/%.mag $(KIT_SPICE) magic/extract.tcl $(EXTRACTION_CODE) | $(STAMP)
+	$(PYTHON) -m ebpulse.netlists.extraction $* --output $@ --run build/runs/extract/$*
 
-$(ESTIMATE): $(foreach cell,$(call full,$(TRAINING_CELLS)),build/estimate/extracted/$(cell).spice) ebpulse/estimate.py | $(STAMP)
-	$(PYTHON) -m ebpulse.estimate fit --output $@ $(filter %.spice,$^)
+$(ESTIMATE): $(foreach cell,$(call full,$(TRAINING_CELLS)),build/estimate/extracted/$(cell).spice) $(NETLISTS_CODE) | $(STAMP)
+	$(PYTHON) -m ebpulse.netlists.estimate fit --output $@ $(filter %.spice,$^)
 
 build/reports/$(CORNER)/estimate.md: $(ESTIMATE) $(foreach cell,$(call full,$(SAMPLE_CELLS)),build/extracted/$(cell).spice) \
-                                     ebpulse/estimate.py | $(STAMP)
-	$(PYTHON) -m ebpulse.estimate report --estimate $(ESTIMATE) --output $@ --command "make estimate" $(filter %.spice,$^)
+                                     $(NETLISTS_CODE) | $(STAMP)
+	$(PYTHON) -m ebpulse.netlists.estimate report --estimate $(ESTIMATE) --output $@ --command "make estimate" $(filter %.spice,$^)
 
 estimate: build/reports/$(CORNER)/estimate.md
 
@@ -144,14 +150,14 @@ ifneq ($(MAKECMDGOALS),clean)
 include build/groups/$(CORNER).mk
 endif
 
-build/groups/$(CORNER).mk: $(CONVENTIONS) ebpulse/characterise.py | $(STAMP)
+build/groups/$(CORNER).mk: $(CONVENTIONS) $(METHOD) | $(STAMP)
 	@mkdir -p $(dir $@)
 	$(PYTHON) -m ebpulse.characterise groups --conventions $(CONVENTIONS) $(call full,$(SAMPLE_CELLS)) > $@.partial
 	mv $@.partial $@
 
 define split_characterisation
 build/results/$(CORNER)/$(1)/$(2).json: $(foreach group,$(GROUPS_$(2)),build/groups/$(CORNER)/$(1)/$(2)/$(group).json) \
-                                         $(CONVENTIONS) ebpulse/characterise.py | $(STAMP)
+                                         $(CONVENTIONS) $(METHOD) | $(STAMP)
 	$$(PYTHON) -m ebpulse.characterise merge --conventions $(CONVENTIONS) --cell $(2) --output $$@ \
 	  $$(filter build/groups/%,$$^)
 
@@ -169,9 +175,9 @@ build/results/$(CORNER)/$(1)/%.json: $(call netlist_$(1),%) $(CONVENTIONS) $(DIG
 	$$(SUBMIT) $$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell $$* --netlist-kind $(1) \
 	  --netlist $$< --digest $(DIGEST) --output $$@ $$(SEARCH_$(1)) $(addprefix --without ,$(WITHOUT))
 
-build/lib/$(CORNER)/$(1)/%.lib: build/results/$(CORNER)/$(1)/%.json $(CONVENTIONS) ebpulse/liberty.py ebpulse/lef.py \
+build/lib/$(CORNER)/$(1)/%.lib: build/results/$(CORNER)/$(1)/%.json $(CONVENTIONS) $(PACKAGE) \
                                 build/lists/$(CORNER)/$(1).cells | $(STAMP)
-	$$(PYTHON) -m ebpulse.liberty cell --conventions $(CONVENTIONS) --results $$< --lef $(LEF) --output $$@ \
+	$$(PYTHON) -m ebpulse.views.liberty cell --conventions $(CONVENTIONS) --results $$< --lef $(LEF) --output $$@ \
 	  $(addprefix --leave-out ,$(LEFT_OUT_ARCS_$(1)))
 
 # the cell list is rewritten only when it changes, so that the merged library and the reports
@@ -182,19 +188,18 @@ build/lists/$(CORNER)/$(1).cells: FORCE
 	  echo $(CELLS_$(1)) without $(LEFT_OUT_$(1)) $(LEFT_OUT_ARCS_$(1)) > $$@
 
 $(call merged,$(1)): $(call cell_libs,$(1)) build/lists/$(CORNER)/$(1).cells
-	$$(PYTHON) -m ebpulse.liberty merge --output $$@ $$(filter %.lib,$$^)
+	$$(PYTHON) -m ebpulse.views.liberty merge --output $$@ $$(filter %.lib,$$^)
 
-build/reports/$(CORNER)/$(1)/unseen.md: $(call results,$(1)) build/lists/$(CORNER)/$(1).cells ebpulse/unseen.py \
-                                        ebpulse/tables.py | $(STAMP)
-	$$(PYTHON) -m ebpulse.unseen --output $$@ $(call results,$(1))
+build/reports/$(CORNER)/$(1)/unseen.md: $(call results,$(1)) build/lists/$(CORNER)/$(1).cells $(PACKAGE) | $(STAMP)
+	$$(PYTHON) -m ebpulse.qa.unseen --output $$@ $(call results,$(1))
 
 build/reports/$(CORNER)/$(1)/findings.csv: $(call results,$(1)) build/lists/$(CORNER)/$(1).cells $(CONVENTIONS) \
-                                           ebpulse/qa.py ebpulse/report.py ebpulse/structure.py | $(STAMP)
+                                           $(PACKAGE) | $(STAMP)
 	$$(PYTHON) -m ebpulse.qa findings --conventions $(CONVENTIONS) --netlist $(1) --output $$(@D) $(call results,$(1))
 
 build/reports/$(CORNER)/$(1)/kit.md: $(call results,$(1)) build/lists/$(CORNER)/$(1).cells $(CONVENTIONS) \
-                                     ebpulse/report.py | $(STAMP)
-	$$(PYTHON) -m ebpulse.report --corner $(CORNER) --netlist $(1) --conventions $(CONVENTIONS) \
+                                     $(PACKAGE) | $(STAMP)
+	$$(PYTHON) -m ebpulse.qa.comparison --corner $(CORNER) --netlist $(1) --conventions $(CONVENTIONS) \
 	  --output $$@ --csv $$(@:.md=.csv) $(call results,$(1))
 endef
 $(foreach netlist,$(NETLISTS) bare,$(eval $(call characterisation,$(netlist))))
@@ -209,7 +214,7 @@ reports: $(foreach netlist,$(NETLISTS),build/reports/$(CORNER)/$(netlist)/kit.md
 # QA: the findings of each netlist at this corner, then the ranked list across every corner built
 FINDINGS = $(foreach netlist,$(NETLISTS),build/reports/$(CORNER)/$(netlist)/findings.csv)
 
-build/reports/findings.md: $(FINDINGS) ebpulse/qa.py | $(STAMP)
+build/reports/findings.md: $(FINDINGS) $(PACKAGE) | $(STAMP)
 	$(PYTHON) -m ebpulse.qa rank --output $@ --csv build/reports/findings.csv --summary build/reports/findings_summary.md \
 	  --command "make findings" $(sort $(FINDINGS) $(foreach netlist,$(NETLISTS),$(wildcard build/reports/*/$(netlist)/findings.csv)))
 
@@ -226,38 +231,37 @@ HARNESS = verilog/harness.v
 COUNTER = designs/counter.v
 
 define sdf_and_counter
-build/sdf/$(CORNER)/$(1)/ebpulse__$(CORNER).sdf: $(call merged,$(1)) $(HARNESS) ebpulse/sdf.py ebpulse/mapping.py \
-                                                ebpulse/tables.py | $(STAMP)
+build/sdf/$(CORNER)/$(1)/ebpulse__$(CORNER).sdf: $(call merged,$(1)) $(HARNESS) $(PACKAGE) | $(STAMP)
 	rm -f $$(@D)/sky130_fd_sc_hd__*.sdf
-	$$(PYTHON) -m ebpulse.sdf cells --liberty $$< --harness $(HARNESS) --slew $(SDF_SLEW) --load $(SDF_LOAD) --output $$(@D)
-	$$(PYTHON) -m ebpulse.sdf merge --output $$@ $$(@D)/sky130_fd_sc_hd__*.sdf
+	$$(PYTHON) -m ebpulse.views.sdf cells --liberty $$< --harness $(HARNESS) --slew $(SDF_SLEW) --load $(SDF_LOAD) --output $$(@D)
+	$$(PYTHON) -m ebpulse.views.sdf merge --output $$@ $$(@D)/sky130_fd_sc_hd__*.sdf
 
-build/counter/$(CORNER)/$(1)/mapped.v: $(call merged,$(1)) $(COUNTER) ebpulse/counter.py ebpulse/mapping.py | $(STAMP)
-	$$(PYTHON) -m ebpulse.counter map --liberty $$< --output $$(@D)
+build/counter/$(CORNER)/$(1)/mapped.v: $(call merged,$(1)) $(COUNTER) $(PACKAGE) | $(STAMP)
+	$$(PYTHON) -m ebpulse.design.counter map --liberty $$< --output $$(@D)
 
 build/counter/$(CORNER)/$(1)/slews.csv: build/counter/$(CORNER)/$(1)/mapped.v $(call merged,$(1)) sta/counter.tcl sta/counter.sdc \
-                                        ebpulse/counter.py | $(STAMP)
-	$$(PYTHON) -m ebpulse.counter slews --liberty $(call merged,$(1)) --netlist $$< --output $$@
+                                        $(PACKAGE) | $(STAMP)
+	$$(PYTHON) -m ebpulse.design.counter slews --liberty $(call merged,$(1)) --netlist $$< --output $$@
 
 build/sdf/$(CORNER)/$(1)/counter.sdf: build/counter/$(CORNER)/$(1)/slews.csv build/counter/$(CORNER)/$(1)/mapped.v \
-                                      $(call merged,$(1)) ebpulse/sdf.py ebpulse/mapping.py ebpulse/tables.py | $(STAMP)
-	$$(PYTHON) -m ebpulse.sdf design --liberty $(call merged,$(1)) --netlist build/counter/$(CORNER)/$(1)/mapped.v --top counter \
+                                      $(call merged,$(1)) $(PACKAGE) | $(STAMP)
+	$$(PYTHON) -m ebpulse.views.sdf design --liberty $(call merged,$(1)) --netlist build/counter/$(CORNER)/$(1)/mapped.v --top counter \
 	  --slews $$< --output $$@
 
 build/counter/$(CORNER)/$(1)/timing.json: build/counter/$(CORNER)/$(1)/mapped.v build/sdf/$(CORNER)/$(1)/counter.sdf \
-                                          $(call merged,$(1)) sta/counter.tcl sta/counter.sdc ebpulse/counter.py | $(STAMP)
-	$$(PYTHON) -m ebpulse.counter time --liberty $(call merged,$(1)) --netlist $$< --sdf build/sdf/$(CORNER)/$(1)/counter.sdf \
+                                          $(call merged,$(1)) sta/counter.tcl sta/counter.sdc $(PACKAGE) | $(STAMP)
+	$$(PYTHON) -m ebpulse.design.counter time --liberty $(call merged,$(1)) --netlist $$< --sdf build/sdf/$(CORNER)/$(1)/counter.sdf \
 	  --output $$@
 endef
 $(foreach netlist,$(NETLISTS),$(eval $(call sdf_and_counter,$(netlist))))
 
 # the kit's library gets no SDF of ebpulse's
-build/counter/$(CORNER)/kit/mapped.v: $(KIT_LIBERTY) $(COUNTER) ebpulse/counter.py ebpulse/mapping.py | $(STAMP)
-	$(PYTHON) -m ebpulse.counter map --liberty $< --output $(@D)
+build/counter/$(CORNER)/kit/mapped.v: $(KIT_LIBERTY) $(COUNTER) $(PACKAGE) | $(STAMP)
+	$(PYTHON) -m ebpulse.design.counter map --liberty $< --output $(@D)
 
 build/counter/$(CORNER)/kit/timing.json: build/counter/$(CORNER)/kit/mapped.v $(KIT_LIBERTY) sta/counter.tcl sta/counter.sdc \
-                                         ebpulse/counter.py | $(STAMP)
-	$(PYTHON) -m ebpulse.counter time --liberty $(KIT_LIBERTY) --netlist $< --output $@
+                                         $(PACKAGE) | $(STAMP)
+	$(PYTHON) -m ebpulse.design.counter time --liberty $(KIT_LIBERTY) --netlist $< --output $@
 
 sdf: $(foreach netlist,$(NETLISTS),build/sdf/$(CORNER)/$(netlist)/ebpulse__$(CORNER).sdf build/sdf/$(CORNER)/$(netlist)/counter.sdf)
 
@@ -265,27 +269,27 @@ sdf: $(foreach netlist,$(NETLISTS),build/sdf/$(CORNER)/$(netlist)/ebpulse__$(COR
 check-sdf: sdf
 	for netlist in $(NETLISTS); do \
 	  folder=build/sdf/$(CORNER)/$$netlist; library=build/lib/$(CORNER)/$$netlist/ebpulse__$(CORNER).lib; \
-	  $(PYTHON) -m ebpulse.sdf check --liberty $$library --netlist $$folder/harness.v --top harness \
+	  $(PYTHON) -m ebpulse.views.sdf check --liberty $$library --netlist $$folder/harness.v --top harness \
 	    $$folder/sky130_fd_sc_hd__*.sdf $$folder/ebpulse__$(CORNER).sdf && \
-	  $(PYTHON) -m ebpulse.sdf check --liberty $$library --netlist build/counter/$(CORNER)/$$netlist/mapped.v --top counter \
+	  $(PYTHON) -m ebpulse.views.sdf check --liberty $$library --netlist build/counter/$(CORNER)/$$netlist/mapped.v --top counter \
 	    $$folder/counter.sdf && \
-	  $(PYTHON) -m ebpulse.sdf readback --liberty $$library --netlist $$folder/harness.v --top harness \
+	  $(PYTHON) -m ebpulse.views.sdf readback --liberty $$library --netlist $$folder/harness.v --top harness \
 	    --sdf $$folder/ebpulse__$(CORNER).sdf --log $$folder/readback_harness.log && \
-	  $(PYTHON) -m ebpulse.sdf readback --liberty $$library --netlist build/counter/$(CORNER)/$$netlist/mapped.v --top counter \
+	  $(PYTHON) -m ebpulse.views.sdf readback --liberty $$library --netlist build/counter/$(CORNER)/$$netlist/mapped.v --top counter \
 	    --sdf $$folder/counter.sdf --log $$folder/readback_counter.log || exit 1; \
 	done
 	@echo "check-sdf: every SDF read back by ebpulse and by OpenSTA"
 
 # the counter on ebpulse's two libraries and on the kit's, side by side
-build/reports/$(CORNER)/counter.md: $(foreach name,$(NETLISTS) kit,build/counter/$(CORNER)/$(name)/timing.json) ebpulse/counter.py | $(STAMP)
-	$(PYTHON) -m ebpulse.counter report --output $@ --command "make check-counter" \
+build/reports/$(CORNER)/counter.md: $(foreach name,$(NETLISTS) kit,build/counter/$(CORNER)/$(name)/timing.json) $(PACKAGE) | $(STAMP)
+	$(PYTHON) -m ebpulse.design.counter report --output $@ --command "make check-counter" \
 	  $(foreach name,$(NETLISTS) kit,$(name)=build/counter/$(CORNER)/$(name)/timing.json)
 
 check-counter: build/reports/$(CORNER)/counter.md
 
 build/reports/$(CORNER)/netlists.md: $(call results,plain) $(call results,extracted) \
-                                     $(foreach netlist,$(NETLISTS),build/lists/$(CORNER)/$(netlist).cells) ebpulse/netlists.py | $(STAMP)
-	$(PYTHON) -m ebpulse.netlists --corner $(CORNER) --plain $(call results,plain) --extracted $(call results,extracted) \
+                                     $(foreach netlist,$(NETLISTS),build/lists/$(CORNER)/$(netlist).cells) $(PACKAGE) | $(STAMP)
+	$(PYTHON) -m ebpulse.qa.netlists --corner $(CORNER) --plain $(call results,plain) --extracted $(call results,extracted) \
 	  --output $@
 
 # the review run: every sample cell on both netlists, and the sign-off of the extracted library with

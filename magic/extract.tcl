@@ -1,4 +1,4 @@
-# run by ebpulse.extract in the cell's run folder, with EBPULSE_CELL and
+# run by ebpulse.netlists.extraction in the cell's run folder, with EBPULSE_CELL and
 # EBPULSE_LAYOUT set
 
 proc fail {message} {

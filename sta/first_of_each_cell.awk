@@ -1,4 +1,4 @@
-# the header and the first CELL entry of each CELLTYPE of an SDF written by ebpulse.sdf
+# the header and the first CELL entry of each CELLTYPE of an SDF written by ebpulse.views.sdf
 NR == 1 { print; print "// cut by make samples to its header and the first CELL entry of each CELLTYPE"; next }
 /^  \(CELL$/ { inside = 1; block = $0 "\n"; next }
 inside {

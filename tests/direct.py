@@ -3,8 +3,8 @@ import shutil
 import subprocess
 
 from ebpulse import kit
-from ebpulse.characterise import LOAD_FARADS
-from ebpulse.netlist import ports, subckt_text
+from ebpulse.characterise.run import LOAD_FARADS
+from ebpulse.netlists.subcircuit import ports, subckt_text
 
 SUPPLY_NODES = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr"}
 # a finer step than the search's, so that the direct transients do not share its time grid

@@ -1,8 +1,8 @@
 from ebpulse import kit
-from ebpulse.characterise import LOAD_FARADS, Characterisation
-from ebpulse.decks import Waveforms, cell_from_structure, render_session
-from ebpulse.netlist import ports, subckt_text
-from ebpulse.runner import Session
+from ebpulse.characterise.run import LOAD_FARADS, Characterisation
+from ebpulse.simulation.decks import Waveforms, cell_from_structure, render_session
+from ebpulse.netlists.subcircuit import ports, subckt_text
+from ebpulse.simulation.ngspice import Session
 
 PS = 1e-12
 

@@ -3,25 +3,19 @@ import re
 
 import pytest
 
-from ebpulse.arcs import (
-    ArcError,
+from ebpulse.arcs.function import ArcError, Flop, Latch, evaluate, flop, latch, sequential
+from ebpulse.arcs.kinds import (
     DataArc,
-    Flop,
-    Latch,
     LatchControlArc,
     LatchDataArc,
     band_edge,
     control_arcs,
     data_arcs,
-    evaluate,
-    flop,
     judged,
-    latch,
     measure_suffix,
     non_sequential_arcs,
-    sequential,
 )
-from ebpulse.decks import Edge, Waveforms
+from ebpulse.simulation.decks import Edge, Waveforms
 from tests.cells import DFBBN, DLRTP, HD_THRESHOLDS, pin
 
 NS = 1e-9

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse import counter
-from ebpulse.counter import (
+from ebpulse.design import counter
+from ebpulse.design.counter import (
     CounterError,
     low_pulse_tables,
     main,
@@ -162,7 +162,7 @@ def test_zero_count_fails_report(tmp_path, capsys):
     output = tmp_path / "counter.md"
     assert main(["report", "--output", str(output), "--command", "make counter", *items]) == 1
     assert capsys.readouterr().err.splitlines() == [
-        "ebpulse.counter: extracted (liberty/extracted/ebpulse__tt_025C_1v80.lib): OpenSTA evaluated no recovery check"
+        "ebpulse.design.counter: extracted (liberty/extracted/ebpulse__tt_025C_1v80.lib): OpenSTA evaluated no recovery check"
     ]
     text = output.read_text()
     assert "| recovery | 0 | 1 |" in text

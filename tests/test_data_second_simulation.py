@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse import arcs, search
-from ebpulse.characterise import plan
+from ebpulse.arcs import kinds as arcs
+from ebpulse.simulation import search
+from ebpulse.characterise.run import plan
 from tests.direct import batch
 from tests.sessions import measured_state
 

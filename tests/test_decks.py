@@ -2,7 +2,7 @@ import copy
 
 import pytest
 
-from ebpulse.decks import DeckError, Edge, Waveforms, cell_from_structure, full_ramp, trial_template
+from ebpulse.simulation.decks import DeckError, Edge, Waveforms, cell_from_structure, full_ramp, trial_template
 
 NS = 1e-9
 VDD = 1.8

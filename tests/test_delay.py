@@ -5,9 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse import arcs, kit, search
-from ebpulse.arcs import ArcError, DELAY_SETTLE, DELAY_SETTLE_PER_FARAD, delay_arcs, evaluate
-from ebpulse.characterise import (
+from ebpulse.arcs import kinds as arcs
+from ebpulse import kit
+from ebpulse.simulation import search
+from ebpulse.arcs.function import ArcError, evaluate
+from ebpulse.arcs.kinds import DELAY_SETTLE, DELAY_SETTLE_PER_FARAD, delay_arcs
+from ebpulse.characterise.run import (
     LOAD_FARADS,
     Characterisation,
     CharacteriseError,
@@ -19,8 +22,8 @@ from ebpulse.characterise import (
     sensitising_states,
 )
 from ebpulse.conventions import conventions
-from ebpulse.decks import Waveforms
-from ebpulse.runner import measures_of, source_lines
+from ebpulse.simulation.decks import Waveforms
+from ebpulse.simulation.ngspice import measures_of, source_lines
 from tests.cells import DFBBN, DLRTP, HD_THRESHOLDS, pin
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -4,10 +4,27 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse import estimate, extract, kit, netlist
-from ebpulse.estimate import (
-    COEFFICIENTS, SAMPLE_CELLS, TRAINING_CELLS, EstimateError, Net, cell_errors, compare, estimated_netlist,
-    evaluate, extracted_nets, features, fit, load, main, read_subckt, targets,
+from ebpulse.netlists import estimate
+from ebpulse.netlists import extraction
+from ebpulse import kit
+from ebpulse.netlists import subcircuit
+from ebpulse.netlists.estimate import (
+    COEFFICIENTS,
+    SAMPLE_CELLS,
+    TRAINING_CELLS,
+    EstimateError,
+    Net,
+    cell_errors,
+    compare,
+    estimated_netlist,
+    evaluate,
+    extracted_nets,
+    features,
+    fit,
+    load,
+    main,
+    read_subckt,
+    targets,
 )
 
 CASES = Path(__file__).parent / "cases" / "estimate"
@@ -82,7 +99,7 @@ def test_no_cell_in_use_carries_a_multiplier_or_fingers():
     spice = kit.spice_path()
     parameters = set()
     for cell in SAMPLE_CELLS + TRAINING_CELLS:
-        for words in extract.element_lines(netlist.subckt_text(spice, kit.full_name(cell))):
+        for words in extraction.element_lines(subcircuit.subckt_text(spice, kit.full_name(cell))):
             parameters.update(word.split("=", 1)[0].lower() for word in words if "=" in word)
     assert parameters == {"w", "l"}
 
@@ -185,7 +202,7 @@ def test_training_list_matches_kit_liberty():
 def test_cli_prints_training_cells_for_make(capsys):
     assert main(["training"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == "# written by ebpulse.estimate training"
+    assert lines[0] == "# written by ebpulse.netlists.estimate training"
     assert lines[1].split() == ["TRAINING_CELLS", "="] + list(TRAINING_CELLS)
     assert len(lines) == 2
 
@@ -205,7 +222,7 @@ def fitted(tmp_path_factory):
 def test_cli_fit_writes_record(fitted):
     output, _ = fitted
     record = json.loads(output.read_text())
-    assert record["generator"] == "ebpulse.estimate fit"
+    assert record["generator"] == "ebpulse.netlists.estimate fit"
     assert record["nets"] == 5 * 57
     assert record["training_cells"] == [kit.full_name(cell) for cell in TRAINING_CELLS]
     assert load(output) == pytest.approx(TRUE_COEFFICIENTS, rel=1e-4)
@@ -217,7 +234,7 @@ def test_cli_fit_without_every_training_cell_fails(fitted, tmp_path, capsys):
     output.write_text("left from an earlier run\n")
     assert main(["fit", "--output", str(output)] + [str(path) for path in paths[1:]]) == 1
     message = capsys.readouterr().err
-    assert message == f"ebpulse.estimate: the training set lacks {TRAINING_CELLS[0]}\n"
+    assert message == f"ebpulse.netlists.estimate: the training set lacks {TRAINING_CELLS[0]}\n"
     assert not output.exists()
 
 
@@ -274,13 +291,13 @@ def test_negative_estimate_writes_comment_and_no_capacitor():
 
 
 def test_estimated_netlist_keeps_kit_subckt_and_devices():
-    schematic = netlist.subckt_text(kit.spice_path(), FLOP)
+    schematic = subcircuit.subckt_text(kit.spice_path(), FLOP)
     text = estimated_netlist(schematic, TRUE_COEFFICIENTS, FLOP, "hd.json")
     lines = text.splitlines()
-    assert lines[0].startswith("* estimated plain netlist of sky130_fd_sc_hd__dfrtp_1, written by ebpulse.netlist")
+    assert lines[0].startswith("* estimated plain netlist of sky130_fd_sc_hd__dfrtp_1, written by ebpulse.netlists.plain from")
     assert lines[1] == schematic.splitlines()[0] and lines[-1] == ".ends"
-    assert netlist.ports(text) == netlist.ports(schematic)
-    extract.check_devices(text, schematic, FLOP)
+    assert subcircuit.ports(text) == subcircuit.ports(schematic)
+    extraction.check_devices(text, schematic, FLOP)
     capacitors = [line.split() for line in lines if line.startswith("C")]
     assert len(capacitors) == 17 and all(words[2] == "VGND" for words in capacitors)
 
@@ -315,12 +332,12 @@ def test_report_names_negative_estimate_as_zero():
 def extracted_flop(tmp_path_factory):
     folder = tmp_path_factory.mktemp("extract")
     output = folder / f"{FLOP}.spice"
-    extract.extract("dfrtp_1", output, folder / "run")
+    extraction.extract("dfrtp_1", output, folder / "run")
     return output
 
 
 def test_flop_extraction_has_schematic_features(extracted_flop):
-    schematic = netlist.subckt_text(kit.spice_path(), FLOP)
+    schematic = subcircuit.subckt_text(kit.spice_path(), FLOP)
     extracted = rounded(features(extracted_flop.read_text(), FLOP))
     assert extracted == rounded(features(schematic, FLOP))
     assert len(extracted) == 17
@@ -340,7 +357,7 @@ def test_cli_report_of_training_cell_fails(fitted, tmp_path, capsys):
     estimate_path, paths = fitted
     arguments = ["report", "--estimate", str(estimate_path), "--output", str(tmp_path / "estimate.md"), str(paths[0])]
     assert main(arguments) == 1
-    assert capsys.readouterr().err == f"ebpulse.estimate: {paths[0]}: {kit.full_name(TRAINING_CELLS[0])} is not a sample cell\n"
+    assert capsys.readouterr().err == f"ebpulse.netlists.estimate: {paths[0]}: {kit.full_name(TRAINING_CELLS[0])} is not a sample cell\n"
     assert not (tmp_path / "estimate.md").exists()
 
 
@@ -348,4 +365,4 @@ def test_cli_report_of_record_without_fit_figures_fails(tmp_path, capsys):
     record = estimate_file(tmp_path / "hd.json")
     arguments = ["report", "--estimate", str(record), "--output", str(tmp_path / "estimate.md"), str(CASES / "nand_inv_extracted.spice")]
     assert main(arguments) == 1
-    assert capsys.readouterr().err == f"ebpulse.estimate: {record}: the record has no nets, so it was not written by ebpulse.estimate fit\n"
+    assert capsys.readouterr().err == f"ebpulse.netlists.estimate: {record}: the record has no nets, so it was not written by ebpulse.netlists.estimate fit\n"

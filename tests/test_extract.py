@@ -6,10 +6,20 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse import kit, netlist
-from ebpulse.extract import (
-    ExtractError, capacitors, check_devices, devices, extract, layout_well_labels, log_problems, main,
-    run_magic, schematic_order, spice_number,
+from ebpulse import kit
+from ebpulse.netlists import subcircuit
+from ebpulse.netlists.extraction import (
+    ExtractError,
+    capacitors,
+    check_devices,
+    devices,
+    extract,
+    layout_well_labels,
+    log_problems,
+    main,
+    run_magic,
+    schematic_order,
+    spice_number,
 )
 
 CASES = Path(__file__).parent / "cases" / "extract"
@@ -82,7 +92,7 @@ def test_log_problems():
 def test_ports_take_schematic_order():
     text = inverter(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y", ".subckt sky130_fd_sc_hd__inv_1 Y VPWR VPB\n+ VNB VGND A")
     ordered = schematic_order(text, INVERTER_PORTS, INVERTER)
-    assert netlist.ports(ordered) == INVERTER_PORTS
+    assert subcircuit.ports(ordered) == INVERTER_PORTS
     assert ordered.splitlines()[1:] == inverter().splitlines()[1:]
 
 
@@ -133,7 +143,7 @@ def test_two_well_nodes_are_not_guessed():
 def test_merged_port_with_same_port_number_joins_subckt_line():
     text = inverter(" VGND VNB", " VNB").replace("VGND", "VNB")
     ordered = schematic_order(text, INVERTER_PORTS, INVERTER, port_numbers={"VGND": 2, "VNB": 2, "Y": 6})
-    assert netlist.ports(ordered) == INVERTER_PORTS
+    assert subcircuit.ports(ordered) == INVERTER_PORTS
     assert "VGND" not in terminal_nodes(ordered)
 
 
@@ -156,20 +166,20 @@ def test_well_labels_of_layout():
 # devices and values
 
 def test_devices_of_case_match_kit_schematic():
-    schematic = netlist.subckt_text(kit.spice_path(), INVERTER)
+    schematic = subcircuit.subckt_text(kit.spice_path(), INVERTER)
     check_devices(inverter(), schematic, INVERTER)
     assert devices(inverter(), INVERTER) == devices(schematic, INVERTER)
 
 
 @pytest.mark.parametrize("old, new", [("w=0.65 ", "w=0.64 "), ("l=0.15\nX1", "l=0.15u\nX1"), ("sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8")])
 def test_device_size_or_model_mismatch_fails(old, new):
-    schematic = netlist.subckt_text(kit.spice_path(), INVERTER)
+    schematic = subcircuit.subckt_text(kit.spice_path(), INVERTER)
     with pytest.raises(ExtractError, match=f"{INVERTER}: extracted devices differ from the schematic"):
         check_devices(inverter(old, new), schematic, INVERTER)
 
 
 def test_device_sizes_on_continuation_line_are_read():
-    schematic = netlist.subckt_text(kit.spice_path(), INVERTER)
+    schematic = subcircuit.subckt_text(kit.spice_path(), INVERTER)
     text = inverter(" ps=1.82 w=0.65 l=0.15\n", "\n+ ps=1.82 w=0.65\n+ l=0.15\n")
     check_devices(text, schematic, INVERTER)
     with pytest.raises(ExtractError, match="differ from the schematic"):
@@ -177,7 +187,7 @@ def test_device_sizes_on_continuation_line_are_read():
 
 
 def test_missing_device_fails():
-    schematic = netlist.subckt_text(kit.spice_path(), INVERTER)
+    schematic = subcircuit.subckt_text(kit.spice_path(), INVERTER)
     text = "\n".join(line for line in inverter().splitlines() if not line.startswith("X1")) + "\n"
     with pytest.raises(ExtractError, match="appears 0 times in the layout and 1 in the schematic"):
         check_devices(text, schematic, INVERTER)
@@ -215,14 +225,14 @@ def flop(tmp_path_factory):
 
 def test_flop_ports_in_schematic_order(flop):
     text, _ = flop
-    assert netlist.ports(text) == FLOP_PORTS
+    assert subcircuit.ports(text) == FLOP_PORTS
     assert text.startswith(f".subckt {FLOP} ") and text.rstrip().endswith(".ends")
     assert not re.search(r"^\s*\.(end|option|lib|include)\b(?!s)", text, re.IGNORECASE | re.MULTILINE)
 
 
 def test_flop_transistors_per_model_equal_kit(flop):
     text, _ = flop
-    schematic = netlist.subckt_text(kit.spice_path(), FLOP)
+    schematic = subcircuit.subckt_text(kit.spice_path(), FLOP)
 
     def per_model(netlist_text):
         return Counter(line.split()[5] for line in netlist_text.splitlines() if line.startswith("X"))

@@ -4,9 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse import characterise, kit
-from ebpulse.characterise import CharacteriseError, arc_identity, group_of, groups, main, merge
-from ebpulse.netlist import subckt_text
+from ebpulse.characterise import run as characterise
+from ebpulse import kit
+from ebpulse.characterise.run import CharacteriseError, arc_identity, group_of, groups, main, merge
+from ebpulse.netlists.subcircuit import subckt_text
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__dfrtp_1"

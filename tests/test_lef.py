@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from ebpulse import kit
-from ebpulse.lef import LefError, cell_area, macro_sizes
+from ebpulse.netlists.lef import LefError, cell_area, macro_sizes
 
 CASE = Path(__file__).parent / "cases" / "liberty" / "cells.lef"
 RESET_FLOP = "sky130_fd_sc_hd__dfrtp_1"

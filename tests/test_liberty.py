@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from ebpulse.liberty import (
+from ebpulse.views.liberty import (
     LibertyError,
     main,
     merge_libraries,
@@ -418,7 +418,7 @@ def test_command_line_error_is_one_line(tmp_path, capsys):
 def test_command_line_writes_both_files(tmp_path):
     output = output_for(tmp_path)
     subprocess.run(
-        [sys.executable, "-m", "ebpulse.liberty", "cell", "--conventions", str(CONVENTIONS),
+        [sys.executable, "-m", "ebpulse.views.liberty", "cell", "--conventions", str(CONVENTIONS),
          "--results", str(RESULTS[RESET_FLOP]), "--lef", str(LEF), "--output", str(output)],
         check=True, cwd=Path(__file__).parent.parent,
     )

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse import mapping
-from ebpulse.mapping import MappingError, check_cells, library_cells, main, map_design, netlist_cells
+from ebpulse.design import mapping
+from ebpulse.design.mapping import MappingError, check_cells, library_cells, main, map_design, netlist_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "mapping"
@@ -97,14 +97,14 @@ def test_missing_liberty_fails(tmp_path, capsys):
     arguments = ["--liberty", str(liberty), "--verilog", str(COUNTER), "--top", "counter"]
     assert main(arguments + ["--output", str(tmp_path / "mapped")]) == 1
     message = capsys.readouterr().err
-    assert message.strip() == f"ebpulse.mapping: missing Liberty file: {liberty}"
+    assert message.strip() == f"ebpulse.design.mapping: missing Liberty file: {liberty}"
 
 
 def test_missing_verilog_fails(tmp_path, capsys):
     verilog = tmp_path / "nodesign.v"
     arguments = ["--liberty", str(CELLS), "--verilog", str(verilog), "--top", "counter"]
     assert main(arguments + ["--output", str(tmp_path / "mapped")]) == 1
-    assert capsys.readouterr().err.strip() == f"ebpulse.mapping: missing Verilog file: {verilog}"
+    assert capsys.readouterr().err.strip() == f"ebpulse.design.mapping: missing Verilog file: {verilog}"
 
 
 def test_garbled_liberty_fails(tmp_path):

@@ -2,8 +2,8 @@ import json
 
 import pytest
 
-from ebpulse import estimate, netlist
-from ebpulse.netlist import NetlistError, ports, subckt_text
+from ebpulse.netlists import estimate, plain
+from ebpulse.netlists.subcircuit import NetlistError, ports, subckt_text
 
 FLOP = "sky130_fd_sc_hd__dfrtp_1"
 
@@ -94,7 +94,7 @@ def test_cli_writes_the_cell(tmp_path, monkeypatch):
     kit_tree(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     output = tmp_path / "netlists" / f"{FLOP}.spice"
-    assert netlist.main(["dfrtp_1", "--output", str(output), "--bare"]) == 0
+    assert plain.main(["dfrtp_1", "--output", str(output), "--bare"]) == 0
     assert output.read_text() == subckt_text(spice_file(tmp_path), FLOP)
     assert ports(output.read_text()) == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
 
@@ -103,7 +103,7 @@ def test_cli_with_missing_kit_fails(tmp_path, monkeypatch, capsys):
     kit_tree(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     output = tmp_path / "netlists" / f"{FLOP}.spice"
-    assert netlist.main(["dfrtp_1", "--output", str(output), "--bare", "--kit", "nokit"]) == 1
+    assert plain.main(["dfrtp_1", "--output", str(output), "--bare", "--kit", "nokit"]) == 1
     message = capsys.readouterr().err
     assert "missing kit" in message
     assert "nokit" in message
@@ -115,7 +115,7 @@ def test_cli_with_missing_cell_fails(tmp_path, monkeypatch, capsys):
     kit_tree(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     output = tmp_path / "netlists" / "cell.spice"
-    assert netlist.main(["dfrtp_4", "--output", str(output), "--bare"]) == 1
+    assert plain.main(["dfrtp_4", "--output", str(output), "--bare"]) == 1
     assert "no .subckt sky130_fd_sc_hd__dfrtp_4" in capsys.readouterr().err
     assert not output.exists()
 
@@ -123,7 +123,7 @@ def test_cli_with_missing_cell_fails(tmp_path, monkeypatch, capsys):
 def test_cli_without_pdk_root_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     output = tmp_path / "cell.spice"
-    assert netlist.main(["dfrtp_1", "--output", str(output), "--bare"]) == 1
+    assert plain.main(["dfrtp_1", "--output", str(output), "--bare"]) == 1
     assert "PDK_ROOT is not set" in capsys.readouterr().err
     assert not output.exists()
 
@@ -140,7 +140,7 @@ def test_cli_writes_the_estimated_cell(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     output = tmp_path / "netlists" / f"{FLOP}.spice"
     record = estimate_record(tmp_path / "hd.json")
-    assert netlist.main(["dfrtp_1", "--output", str(output), "--estimate", str(record)]) == 0
+    assert plain.main(["dfrtp_1", "--output", str(output), "--estimate", str(record)]) == 0
     lines = output.read_text().splitlines()
     assert lines[1:4] == [".subckt sky130_fd_sc_hd__dfrtp_1 CLK D", "+ RESET_B VGND VNB", "+ VPB VPWR Q"]
     assert lines[4] == "X0 VGND D a_1_1# VNB sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15"
@@ -159,15 +159,15 @@ def test_cli_with_garbled_estimate_fails(tmp_path, monkeypatch, capsys):
     output = tmp_path / "netlists" / f"{FLOP}.spice"
     record = tmp_path / "hd.json"
     record.write_text("{")
-    assert netlist.main(["dfrtp_1", "--output", str(output), "--estimate", str(record)]) == 1
+    assert plain.main(["dfrtp_1", "--output", str(output), "--estimate", str(record)]) == 1
     message = capsys.readouterr().err
-    assert message.startswith(f"ebpulse.netlist: {record}: not an estimate record") and message.count("\n") == 1
+    assert message.startswith(f"ebpulse.netlists.plain: {record}: not an estimate record") and message.count("\n") == 1
     assert not output.exists()
 
 
 @pytest.mark.parametrize("choice", [[], ["--bare", "--estimate", "hd.json"]])
 def test_cli_needs_exactly_one_of_estimate_and_bare(tmp_path, choice, capsys):
     with pytest.raises(SystemExit) as stopped:
-        netlist.main(["dfrtp_1", "--output", str(tmp_path / "cell.spice")] + choice)
+        plain.main(["dfrtp_1", "--output", str(tmp_path / "cell.spice")] + choice)
     assert stopped.value.code == 2
     assert "--estimate" in capsys.readouterr().err

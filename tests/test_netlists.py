@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from ebpulse import netlists
+from ebpulse.qa import netlists
 
 
 def results(netlist, recovery, pulse, cell="sky130_fd_sc_hd__dfrtp_1"):

@@ -2,9 +2,10 @@ import math
 
 import pytest
 
-from ebpulse import arcs, search
-from ebpulse.characterise import BEND_CLOSURE, Characterisation, assemble, each_output, find_bend, within
-from ebpulse.decks import Edge, Waveforms
+from ebpulse.arcs import kinds as arcs
+from ebpulse.simulation import search
+from ebpulse.characterise.run import BEND_CLOSURE, Characterisation, assemble, each_output, find_bend, within
+from ebpulse.simulation.decks import Edge, Waveforms
 from tests.cells import DFBBN, DLRTP, HD_THRESHOLDS, pin
 
 PS = 1e-12

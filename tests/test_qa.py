@@ -9,9 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse import qa
+from ebpulse.qa import findings as qa
 from ebpulse.conventions import ConventionsError, conventions, write_conventions
-from ebpulse.qa import AVOID, NONE, PESSIMISTIC, RECHARACTERISE, WIDEN, QaError
+from ebpulse.qa.findings import AVOID, NONE, PESSIMISTIC, RECHARACTERISE, WIDEN, QaError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "qa"

@@ -1,8 +1,10 @@
 import pytest
 
-from ebpulse import characterise, search, tables
-from ebpulse.characterise import REFINEMENT_ROUNDS, Run, assemble, refinement, unseen_check
-from ebpulse.decks import Waveforms
+from ebpulse.characterise import run as characterise
+from ebpulse.simulation import search
+from ebpulse.characterise import tables
+from ebpulse.characterise.run import REFINEMENT_ROUNDS, Run, assemble, refinement, unseen_check
+from ebpulse.simulation.decks import Waveforms
 from tests.cells import HD_THRESHOLDS
 
 PS = 1e-12

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse import report
+from ebpulse.qa import comparison
 from ebpulse.conventions import conventions
-from ebpulse.report import ReportError, arc_summary, class_summary, compare
+from ebpulse.qa.comparison import ReportError, arc_summary, class_summary, compare
 
 CASES = Path(__file__).parent / "cases" / "report"
 CONVENTIONS = CASES / "conventions_tt_025C_1v80.json"
@@ -172,7 +172,7 @@ def arguments(results, corner="tt_025C_1v80", netlist="extracted", output=None):
 
 def test_main_writes_the_report(tmp_path, capsys):
     output = tmp_path / "kit.md"
-    assert report.main(arguments([RESULTS], output=output)) == 0
+    assert comparison.main(arguments([RESULTS], output=output)) == 0
     text = output.read_text()
     assert "| sky130_fd_sc_hd__dfrtp_1 | RESET_B | recovery_rising against CLK | rise_constraint " in text
     assert "| 4 | 22.5 | +50.0 |" in text
@@ -188,7 +188,7 @@ def test_results_of_another_corner_or_netlist_fail(tmp_path, capsys, field, othe
     results[field] = other
     path = saved(tmp_path, "results.json", results)
     output = tmp_path / "kit.md"
-    assert report.main(arguments([RESULTS, path], output=output)) == 1
+    assert comparison.main(arguments([RESULTS, path], output=output)) == 1
     assert f"{path} holds" in capsys.readouterr().err
     assert not output.exists()
 
@@ -198,7 +198,7 @@ def test_main_with_missing_shipped_table_fails(tmp_path, capsys):
     results["arcs"][1]["timing_type"] = "removal_falling"
     path = saved(tmp_path, "results.json", results)
     output = tmp_path / "kit.md"
-    assert report.main(arguments([path], output=output)) == 1
+    assert comparison.main(arguments([path], output=output)) == 1
     assert "no shipped removal_falling" in capsys.readouterr().err
     assert not output.exists()
 
@@ -206,12 +206,12 @@ def test_main_with_missing_shipped_table_fails(tmp_path, capsys):
 def test_main_with_garbled_results_fails(tmp_path, capsys):
     path = tmp_path / "results.json"
     path.write_text(RESULTS.read_text()[:200])
-    assert report.main(arguments([path], output=tmp_path / "kit.md")) == 1
-    assert "ebpulse.report:" in capsys.readouterr().err
+    assert comparison.main(arguments([path], output=tmp_path / "kit.md")) == 1
+    assert "ebpulse.qa.comparison:" in capsys.readouterr().err
 
 
 def test_main_with_missing_results_fails(tmp_path, capsys):
-    assert report.main(arguments([tmp_path / "absent.json"], output=tmp_path / "kit.md")) == 1
+    assert comparison.main(arguments([tmp_path / "absent.json"], output=tmp_path / "kit.md")) == 1
     assert "absent.json" in capsys.readouterr().err
 
 
@@ -219,7 +219,7 @@ def test_main_with_arc_lacking_a_field_fails(tmp_path, capsys):
     results = copy.deepcopy(load(RESULTS))
     del results["arcs"][0]["values_seconds"]
     path = saved(tmp_path, "results.json", results)
-    assert report.main(arguments([path], output=tmp_path / "kit.md")) == 1
+    assert comparison.main(arguments([path], output=tmp_path / "kit.md")) == 1
     assert "values_seconds" in capsys.readouterr().err
 
 
@@ -289,7 +289,7 @@ def test_class_medians_in_both_orders(order):
     rows = [class_row("delay", -30.0, 20.0), class_row("delay", 2.0, 1.0), class_row("delay", 10.0, 5.0),
             class_row("slew", -2.0, 4.0), class_row("slew", 4.0, 10.0), class_row("slew", None, None)][::order]
     summary = {item["class"]: item for item in class_summary(rows)}
-    assert [item["class"] for item in class_summary(rows)] == list(report.CLASSES)
+    assert [item["class"] for item in class_summary(rows)] == list(comparison.CLASSES)
     assert (summary["delay"]["entries"], summary["delay"]["median_ps"], summary["delay"]["median_pct"]) == (3, 2.0, 5.0)
     # the row without a value counts as an entry and stays out of the medians
     assert (summary["slew"]["entries"], summary["slew"]["median_ps"], summary["slew"]["median_pct"]) == (3, 1.0, 7.0)
@@ -299,12 +299,12 @@ def test_class_medians_in_both_orders(order):
 def test_constraint_median_leaves_out_delays():
     rows = [class_row("recovery", 5.0, 3.0), class_row("pulse width", 1.0, 1.0), class_row("removal", 9.0, 30.0),
             class_row("delay", 90.0, 90.0), class_row("slew", 80.0, 80.0)]
-    assert report.constraint_median(rows) == (3, 3.0)
+    assert comparison.constraint_median(rows) == (3, 3.0)
 
 
 def test_markdown_gives_the_class_medians():
     rows = [class_row("delay", -30.0, 20.0), class_row("delay", 2.0, 1.0), class_row("delay", 10.0, 5.0)]
-    text = report.markdown("tt_025C_1v80", "extracted", arc_summary(rows), {}, (), class_summary(rows))
+    text = comparison.markdown("tt_025C_1v80", "extracted", arc_summary(rows), {}, (), class_summary(rows))
     assert "| delay | 3 | 5.0 | +2.0 |" in text
     assert "| non-sequential | 0 |  |  |" in text
 
@@ -314,13 +314,13 @@ def test_main_reports_delays_and_slews(tmp_path, empty_kit_root):
     output, table = tmp_path / "kit.md", tmp_path / "kit.csv"
     line = ["--corner", "tt_025C_1v80", "--netlist", "extracted", "--conventions", str(record), "--output", str(output),
             "--csv", str(table), str(DELAY_RESULTS)]
-    assert report.main(line) == 0
+    assert comparison.main(line) == 0
     text = output.read_text()
     assert "| sky130_fd_sc_hd__dfrtp_1 | Q | rising_edge against CLK | cell_rise | delay | measured | 6 |" in text
     # cell_rise, cell_fall and the clear cell_fall: 13 of the 18 errors are within 1e-13 ps of zero
     assert "| delay | 18 | 0.0 | +0.0 |" in text
     assert "| slew | 18 | 0.0 | +0.0 |" in text
-    base = report.constraint_median(compare(delay_record(), load(DELAY_RESULTS)))
+    base = comparison.constraint_median(compare(delay_record(), load(DELAY_RESULTS)))
     # 23 recovery, removal and pulse-width entries with a percentage and 36 of D's setup and hold
     assert base[0] == 23 + 36
     assert f"Median over all 59 constraint entries: {base[1]:.1f} %." in text
@@ -371,7 +371,7 @@ def test_main_with_delay_arc_lacking_its_loads_fails(tmp_path, capsys, empty_kit
     path = saved(tmp_path, "results.json", garbled_delay(lambda arc: arc.pop("index_2_farads")))
     output = tmp_path / "kit.md"
     line = ["--corner", "tt_025C_1v80", "--netlist", "extracted", "--conventions", str(record), "--output", str(output), str(path)]
-    assert report.main(line) == 1
+    assert comparison.main(line) == 1
     assert "index_2_farads" in capsys.readouterr().err
     assert not output.exists()
 
@@ -401,7 +401,7 @@ def test_setup_and_hold_rows_are_classed_and_counted(empty_kit_root):
 def test_main_reports_setup_and_hold(tmp_path, capsys, empty_kit_root):
     record = saved(tmp_path, "conventions.json", qa_record())
     line = ["--corner", "tt_025C_1v80", "--netlist", "extracted", "--conventions", str(record), str(QA_CASES / "results_dfrtp_1.json")]
-    assert report.main(line) == 0
+    assert comparison.main(line) == 0
     text = capsys.readouterr().out
     assert "| sky130_fd_sc_hd__dfrtp_1 | D | setup_rising against CLK | rise_constraint | pushout | measured | 9 |" in text
     [setup] = [row for row in text.splitlines() if row.startswith("| setup |")]

@@ -6,10 +6,10 @@ from pathlib import Path
 import pytest
 
 from ebpulse import kit
-from ebpulse.characterise import KINDS, characterise
-from ebpulse.decks import Cell, render_session
-from ebpulse.netlist import subckt_text
-from ebpulse.runner import SessionError, cache_key, model_digest, parse_trial, session_environment
+from ebpulse.characterise.run import KINDS, characterise
+from ebpulse.simulation.decks import Cell, render_session
+from ebpulse.netlists.subcircuit import subckt_text
+from ebpulse.simulation.ngspice import SessionError, cache_key, model_digest, parse_trial, session_environment
 
 CASES = Path(__file__).parent / "cases" / "runner"
 CELL = "sky130_fd_sc_hd__dfrtp_1"

@@ -1,7 +1,7 @@
 import pytest
 
-from ebpulse import search
-from ebpulse.search import CLOSURE, LIMIT, NS, PS
+from ebpulse.simulation import search
+from ebpulse.simulation.search import CLOSURE, LIMIT, NS, PS
 
 # a swept time passes at and above its boundary, as for recovery
 

@@ -5,11 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse import arcs, characterise
-from ebpulse.characterise import CharacteriseError
+from ebpulse.arcs import kinds as arcs
+from ebpulse.characterise import run as characterise
+from ebpulse.characterise.run import CharacteriseError
 from ebpulse.conventions import conventions
-from ebpulse.liberty import LibertyError, render_cell
-from ebpulse.structure import (
+from ebpulse.views.liberty import LibertyError, render_cell
+from ebpulse.arcs.structure import (
     Expected,
     StructureError,
     compare_constraints,

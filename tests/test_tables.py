@@ -1,7 +1,7 @@
 import pytest
 
-from ebpulse import tables
-from ebpulse.tables import TableError
+from ebpulse.characterise import tables
+from ebpulse.characterise.tables import TableError
 
 NS = 1e-9
 PS = 1e-12

@@ -2,8 +2,8 @@ import json
 
 import pytest
 
-from ebpulse import tables
-from ebpulse.unseen import UnseenError, judge, main, table_label
+from ebpulse.characterise import tables
+from ebpulse.qa.unseen import UnseenError, judge, main, table_label
 
 PS = 1e-12
 NS = 1e-9
@@ -247,7 +247,7 @@ GARBLED = {
 def test_main_fails_on_a_garbled_results_file(tmp_path, capsys, content):
     path = write(tmp_path, "dfrtp_1.json", content)
     assert main([path]) == 1
-    assert capsys.readouterr().err.startswith("ebpulse.unseen: ")
+    assert capsys.readouterr().err.startswith("ebpulse.qa.unseen: ")
 
 
 @pytest.mark.parametrize("content", GARBLED.values(), ids=GARBLED.keys())

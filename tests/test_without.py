@@ -4,8 +4,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from ebpulse import characterise
-from ebpulse.characterise import CharacteriseError, family, main, plan
+from ebpulse.characterise import run as characterise
+from ebpulse.characterise.run import CharacteriseError, family, main, plan
 
 CONVENTIONS = Path(__file__).parent / "cases" / "liberty" / "conventions_tt_025C_1v80.json"
 CELL = "sky130_fd_sc_hd__dfrtp_1"

@@ -8,7 +8,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from ebpulse.decks import pwl_text, template_text
+from ebpulse.simulation.decks import pwl_text, template_text
 
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 RESULT = re.compile(r"^(\w+)\s+=\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+at=\s*\S+|\s+from=\s*\S+\s+to=\s*\S+)?\s*$")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import jinja2
 
-DECKS = Path(__file__).resolve().parent.parent / "decks"
+DECKS = Path(__file__).resolve().parent.parent.parent / "decks"
 
 # the pg_type of a supply pin names the net that feeds it
 SUPPLY_NETS = {"primary_power": "vpwr", "primary_ground": "vgnd", "nwell": "vpwr", "pwell": "vgnd"}

@@ -1,9 +1,4 @@
-import argparse
-import os
-import sys
 from pathlib import Path
-
-from ebpulse import estimate, kit
 
 
 class NetlistError(Exception):
@@ -44,37 +39,3 @@ def ports(text):
     if words is None:
         raise NetlistError("no .subckt line")
     return [word for word in words if "=" not in word]
-
-
-def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ebpulse.netlist")
-    parser.add_argument("cell")
-    parser.add_argument("--output", required=True)
-    parser.add_argument("--kit", default=kit.KIT)
-    kind = parser.add_mutually_exclusive_group(required=True)
-    kind.add_argument("--estimate", help="coefficients of the pre-layout capacitance estimate")
-    kind.add_argument("--bare", action="store_true", help="the kit subcircuit as it stands, for the bare study")
-    arguments = parser.parse_args(argv)
-    try:
-        cell = kit.full_name(arguments.cell)
-        text = subckt_text(kit.spice_path(arguments.kit), cell)
-        if arguments.estimate:
-            coefficients = estimate.load(arguments.estimate)
-            text = estimate.estimated_netlist(text, coefficients, cell, arguments.estimate)
-        write_atomic(arguments.output, text)
-    except (kit.KitError, NetlistError, estimate.EstimateError, OSError) as error:
-        print(f"ebpulse.netlist: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -8,9 +8,11 @@ from pathlib import Path
 
 import numpy
 
-from ebpulse import extract, kit, netlist
+from ebpulse import kit
+from ebpulse.common import write_text
+from ebpulse.netlists import extraction, subcircuit
 
-GENERATOR = "ebpulse.estimate fit"
+GENERATOR = "ebpulse.netlists.estimate fit"
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 GROUND = "VGND"
 # diffusion beside the gate that the kit's schematic symbols give an unlaid-out transistor (um)
@@ -73,21 +75,21 @@ class Transistor:
 
 def number(text, where):
     try:
-        return extract.spice_number(text, where)
-    except extract.ExtractError as error:
+        return extraction.spice_number(text, where)
+    except extraction.ExtractError as error:
         raise EstimateError(str(error))
 
 
 def transistors(text, where):
     """Every X element as a transistor with W and L in um, refusing any other element but capacitors."""
     found = []
-    for words in extract.element_lines(text):
+    for words in extraction.element_lines(text):
         kind = words[0][0].upper()
         if kind == "C":
             continue
         if kind != "X":
             raise EstimateError(f"{where}: element {words[0]} is neither a transistor nor a capacitor")
-        nodes = extract.positional(words)
+        nodes = extraction.positional(words)
         if len(nodes) != 5:
             raise EstimateError(f"{where}: {' '.join(words)!r} is not X DRAIN GATE SOURCE BULK MODEL")
         values = {}
@@ -113,8 +115,8 @@ def transistors(text, where):
 
 def capacitors(text, where):
     try:
-        found = extract.capacitors(text)
-    except extract.ExtractError as error:
+        found = extraction.capacitors(text)
+    except extraction.ExtractError as error:
         raise EstimateError(f"{where}: {error}")
     for first, second, _ in found:
         if first == second:
@@ -124,8 +126,8 @@ def capacitors(text, where):
 
 def subckt_ports(text, where):
     try:
-        return netlist.ports(text)
-    except netlist.NetlistError as error:
+        return subcircuit.ports(text)
+    except subcircuit.NetlistError as error:
         raise EstimateError(f"{where}: {error}")
 
 
@@ -179,8 +181,8 @@ def read_subckt(path):
     if len(words) < 2:
         raise EstimateError(f"{path}: the .subckt line names no cell")
     try:
-        return words[1], netlist.subckt_text(path, words[1])
-    except netlist.NetlistError as error:
+        return words[1], subcircuit.subckt_text(path, words[1])
+    except subcircuit.NetlistError as error:
         raise EstimateError(str(error))
 
 
@@ -315,7 +317,7 @@ def estimated_netlist(schematic, coefficients, cell, source):
             continue
         body.append(f"C{number} {name} {GROUND} {value / FEMTOFARAD:.5f}f")
         number += 1
-    comment = f"* estimated plain netlist of {cell}, written by ebpulse.netlist from {source}"
+    comment = f"* estimated plain netlist of {cell}, written by ebpulse.netlists.plain from {source}"
     return "\n".join([comment] + lines[:header] + body + [ends]) + "\n"
 
 
@@ -423,7 +425,7 @@ def report(estimate_path, extracted_paths, kit_name, command):
             raise EstimateError(f"{path}: {cell} is not a sample cell")
         if cell in record["training_cells"]:
             raise EstimateError(f"{path}: {cell} was among the training cells")
-        schematic = netlist.subckt_text(spice, cell)
+        schematic = subcircuit.subckt_text(spice, cell)
         compared.append((cell, compare(schematic, text, coefficients, cell)))
     if not compared:
         raise EstimateError("no sample cell to report")
@@ -431,12 +433,12 @@ def report(estimate_path, extracted_paths, kit_name, command):
 
 
 def training_fragment():
-    return f"# written by ebpulse.estimate training\nTRAINING_CELLS = {' '.join(TRAINING_CELLS)}\n"
+    return f"# written by ebpulse.netlists.estimate training\nTRAINING_CELLS = {' '.join(TRAINING_CELLS)}\n"
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(prog="ebpulse.estimate")
+    parser = argparse.ArgumentParser(prog="ebpulse.netlists.estimate")
     commands = parser.add_subparsers(dest="action", required=True)
     fitting = commands.add_parser("fit", help="fit the coefficients on the extracted training cells")
     fitting.add_argument("extracted", nargs="+")
@@ -459,11 +461,11 @@ def main(argv=None):
             check_training_cells([cell for cell, _ in training])
             text = json.dumps(fit(training), indent=2) + "\n"
         else:
-            command = arguments.command or "python -m ebpulse.estimate " + shlex.join(argv)
+            command = arguments.command or "python -m ebpulse.netlists.estimate " + shlex.join(argv)
             text = report(arguments.estimate, arguments.extracted, arguments.kit, command)
-        netlist.write_atomic(arguments.output, text)
-    except (EstimateError, kit.KitError, netlist.NetlistError, OSError, KeyError, ValueError) as error:
-        print(f"ebpulse.estimate: {error}", file=sys.stderr)
+        write_text(arguments.output, text)
+    except (EstimateError, kit.KitError, subcircuit.NetlistError, OSError, KeyError, ValueError) as error:
+        print(f"ebpulse.netlists.estimate: {error}", file=sys.stderr)
         return 1
     return 0
 

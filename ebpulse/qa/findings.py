@@ -5,8 +5,12 @@ import math
 import sys
 from pathlib import Path
 
-from ebpulse import arcs, kit, report, structure, tables
-from ebpulse.decks import full_ramp
+from ebpulse import kit
+from ebpulse.arcs import structure
+from ebpulse.arcs.function import ArcError
+from ebpulse.characterise import tables
+from ebpulse.qa import comparison
+from ebpulse.simulation.decks import full_ramp
 
 PS = 1e-12
 TOLERANCE_FLOOR_PS = 2.0
@@ -26,7 +30,7 @@ RULES = ("value", "agrees", "missing arc", "wrong arc", "not monotonic", "header
 SEVERITIES = ("high", "medium", "low", "none")
 
 # arc classes of the histograms, named as their files are
-CLASSES = tuple(name.replace(" ", "_").replace("-", "_") for name in report.CLASSES)
+CLASSES = tuple(name.replace(" ", "_").replace("-", "_") for name in comparison.CLASSES)
 BIN_WIDTHS_PS = (1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0, 200.0, 500.0)
 BIN_LIMIT = 40
 
@@ -102,10 +106,10 @@ def value_verdict(error_ps, measured_ps):
 
 def arc_class(timing_type, table):
     try:
-        name = report.arc_class(timing_type, table)
-    except report.ReportError as error:
+        name = comparison.arc_class(timing_type, table)
+    except comparison.ReportError as error:
         raise QaError(str(error)) from None
-    return CLASSES[report.CLASSES.index(name)]
+    return CLASSES[comparison.CLASSES.index(name)]
 
 
 # tables that turn along the constrained-pin slew
@@ -199,7 +203,7 @@ def structure_findings(conventions, results, source):
     try:
         _, differences = structure.compare_constraints(shape)
         others = structure.other_differences(shape)
-    except (structure.StructureError, arcs.ArcError) as error:
+    except (structure.StructureError, ArcError) as error:
         raise QaError(f"{cell}: {error}") from None
     measured = {arc_key(arc): arc for arc in results["arcs"]}
     unmeasured = results.get("without", [])
@@ -240,7 +244,7 @@ def structure_findings(conventions, results, source):
         add(shipped or wanted, difference.rule, difference.reason, _written(arc, wanted), "" if shipped is None else shipped.label())
     for difference in others:
         shipped = difference.shipped
-        if set(shipped.table.split(",")) <= set(report.DELAY_CLASSES):
+        if set(shipped.table.split(",")) <= set(comparison.DELAY_CLASSES):
             written = "left out of the written cell; no table replaces a wrong delay group yet"
         else:
             written = "not written"
@@ -266,8 +270,8 @@ def _written(arc, wanted):
 def value_findings(conventions, results, source):
     library = conventions["library"]
     try:
-        rows = report.compare(conventions, results)
-    except (report.ReportError, KeyError, TypeError, IndexError) as error:
+        rows = comparison.compare(conventions, results)
+    except (comparison.ReportError, KeyError, TypeError, IndexError) as error:
         raise QaError(f"{source}: {error}") from None
     findings, skipped = [], []
     for row in rows:
@@ -335,9 +339,9 @@ def monotonic_findings(conventions, results):
     unit = conventions["library"]["time_unit_seconds"]
     findings = []
     for arc in results["arcs"]:
-        if report.is_delay(arc) or arc.get("origin") != "shipped" or arc["index_2_seconds"] is None:
+        if comparison.is_delay(arc) or arc.get("origin") != "shipped" or arc["index_2_seconds"] is None:
             continue
-        shipped = report.shipped_table(conventions, cell, arc["pin"], arc["related_pin"], arc["timing_type"], arc["table"])
+        shipped = comparison.shipped_table(conventions, cell, arc["pin"], arc["related_pin"], arc["timing_type"], arc["table"])
         measured_rows = arc["values_seconds"]
         tables = [
             (
@@ -452,7 +456,7 @@ def unstable_findings(results, source):
     findings = []
     for arc in results["arcs"]:
         # a delay point has no pass-fail verdict
-        if report.is_delay(arc):
+        if comparison.is_delay(arc):
             continue
         index_1 = arc["index_1_seconds"]
         index_2 = arc["index_2_seconds"]
@@ -513,7 +517,7 @@ GAP_NUMBERS = ("related_slew_ps", "constrained_slew_ps", "pushout_ps", "passfail
 def criterion_gaps(results):
     gaps = []
     for arc in results["arcs"]:
-        if report.is_delay(arc):
+        if comparison.is_delay(arc):
             continue
         for point in arc["points"]:
             value, passfail = point.get("value"), point.get("passfail_value")
@@ -617,14 +621,14 @@ def _median(values):
 def exchange_findings(conventions, results, source):
     """Shipped constraint tables whose values belong to another measured arc of the same pins."""
     try:
-        rows = report.compare(conventions, results)
-    except (report.ReportError, KeyError, TypeError, IndexError) as error:
+        rows = comparison.compare(conventions, results)
+    except (comparison.ReportError, KeyError, TypeError, IndexError) as error:
         raise QaError(f"{source}: {error}") from None
-    measured = [arc for arc in results["arcs"] if arc["status"] in ("measured", "excluded") and not report.is_delay(arc)]
+    measured = [arc for arc in results["arcs"] if arc["status"] in ("measured", "excluded") and not comparison.is_delay(arc)]
     findings = []
     shipped_arcs = {}
     for row in rows:
-        if row["timing_type"] == structure.PULSE_TYPE or report.is_delay(row) or row["own_ps"] is None:
+        if row["timing_type"] == structure.PULSE_TYPE or comparison.is_delay(row) or row["own_ps"] is None:
             continue
         shipped_arcs.setdefault((row["pin"], row["related_pin"], row["timing_type"], row["table"]), []).append(row)
     for (pin, related_pin, timing_type, table), points in shipped_arcs.items():

@@ -3,7 +3,8 @@ import json
 import sys
 from pathlib import Path
 
-from ebpulse import report, tables
+from ebpulse.characterise import tables
+from ebpulse.qa import comparison
 
 
 class UnseenError(Exception):
@@ -24,14 +25,14 @@ def judge(results):
     for arc in results["arcs"]:
         label = table_label(results, arc)
         unseen = arc.get("unseen")
-        delay = report.is_delay(arc)
+        delay = comparison.is_delay(arc)
         if arc["status"] == "measured":
             if unseen is None or "points" not in unseen:
                 raise UnseenError(f"{label} is written but was never checked at unseen points")
             # the check is done again here on the written grid, so a table changed after the session fails
             again = tables.check(
                 arc["index_1_seconds"],
-                report.second_index(arc),
+                comparison.second_index(arc),
                 arc["values_seconds"],
                 [(point["x"], point["y"], point["direct"]) for point in unseen["points"]],
             )
@@ -90,7 +91,7 @@ def markdown(all_lines, source, libraries):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ebpulse.unseen")
+    parser = argparse.ArgumentParser(prog="ebpulse.qa.unseen")
     parser.add_argument("results", nargs="+")
     parser.add_argument("--output")
     parser.add_argument("--source", default="make check-unseen")
@@ -103,8 +104,8 @@ def main(argv=None):
             all_lines += judge(results)
             if (results["corner"], results["netlist"]) not in libraries:
                 libraries.append((results["corner"], results["netlist"]))
-        except (UnseenError, report.ReportError, tables.TableError, OSError, KeyError, TypeError, ValueError) as error:
-            print(f"ebpulse.unseen: {path}: {error!s}", file=sys.stderr)
+        except (UnseenError, comparison.ReportError, tables.TableError, OSError, KeyError, TypeError, ValueError) as error:
+            print(f"ebpulse.qa.unseen: {path}: {error!s}", file=sys.stderr)
             return 1
     for line in all_lines:
         print(describe(line))
@@ -112,7 +113,7 @@ def main(argv=None):
         Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
         Path(arguments.output).write_text(markdown(all_lines, arguments.source, libraries))
     if not all_lines:
-        print("ebpulse.unseen: no table to check", file=sys.stderr)
+        print("ebpulse.qa.unseen: no table to check", file=sys.stderr)
         return 1
     return 0 if all(line["passed"] for line in all_lines) else 1
 

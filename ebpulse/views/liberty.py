@@ -1,15 +1,14 @@
 import argparse
 import json
 import math
-import os
 import re
 import sys
-import tempfile
 from pathlib import Path
 
-from ebpulse.arcs import ArcError
-from ebpulse.lef import LefError, cell_area
-from ebpulse.structure import DATA_FAMILIES, Shipped, StructureError, compare_constraints, family_of, other_differences
+from ebpulse.arcs.function import ArcError
+from ebpulse.arcs.structure import DATA_FAMILIES, Shipped, StructureError, compare_constraints, family_of, other_differences
+from ebpulse.common import load_json, number, write_atomically
+from ebpulse.netlists.lef import LefError, cell_area
 
 LIBRARY_PREFIX = "ebpulse__"
 TEMPLATE_PREFIX = "ebpulse_"
@@ -67,11 +66,6 @@ def to_library_capacitance(farads, conventions):
 
 # formatting
 
-def number(value):
-    text = f"{value:.10f}"
-    return "0.0000000000" if text == "-0.0000000000" else text
-
-
 def quote(value, where):
     if not isinstance(value, str) or '"' in value or "\n" in value:
         raise LibertyError(f"{where}: {value!r} cannot be written as a Liberty string")
@@ -124,23 +118,6 @@ def template_lines(name, variables, sizes):
 
 
 # reading
-
-def load_json(path, what):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise LibertyError(f"missing {what} file: {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise LibertyError(f"cannot read {what} file {path}: {error}") from None
-    try:
-        content = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise LibertyError(f"{what} file {path} is not valid JSON: {error}") from None
-    if not isinstance(content, dict):
-        raise LibertyError(f"{what} file {path} does not hold a JSON object")
-    return content
-
 
 def need(mapping, key, where):
     if not isinstance(mapping, dict):
@@ -754,39 +731,6 @@ def merge_libraries(paths):
 
 # writing
 
-def write_atomically(files):
-    # Temporary files are created private, so give them the mode a plain open() would.
-    mask = os.umask(0)
-    os.umask(mask)
-    temporaries = []
-    replaced = []
-    target = None
-    try:
-        for path, text in files:
-            target = path
-            path.parent.mkdir(parents=True, exist_ok=True)
-            handle = tempfile.NamedTemporaryFile(
-                "w", dir=path.parent, prefix=f".{path.name}.", suffix=".partial", delete=False
-            )
-            temporaries.append((handle.name, path))
-            with handle:
-                handle.write(text)
-            os.chmod(handle.name, 0o666 & ~mask)
-        for name, path in temporaries:
-            target = path
-            os.replace(name, path)
-            replaced.append(path)
-    except OSError as error:
-        # A file already moved into place would pair with an old or missing partner, so remove it.
-        for path in replaced:
-            path.unlink(missing_ok=True)
-        raise LibertyError(f"cannot write {target}: {error.strerror or error}") from None
-    finally:
-        for name, _ in temporaries:
-            if os.path.exists(name):
-                os.unlink(name)
-
-
 def omitted_path(output):
     output = Path(output)
     return output.with_name(f"{output.stem}.omitted.json")
@@ -797,8 +741,8 @@ def write_cell(conventions_path, results_path, lef_path, output_path, families=(
     if output.suffix != ".lib":
         raise LibertyError(f"output {output} does not end in .lib")
     cell = output.stem
-    conventions = load_json(conventions_path, "conventions")
-    results = load_json(results_path, "results")
+    conventions = load_json(conventions_path, "conventions", LibertyError)
+    results = load_json(results_path, "results", LibertyError)
     check_identity(conventions, results, cell, str(conventions_path), str(results_path))
     try:
         area = cell_area(lef_path, cell)
@@ -806,15 +750,15 @@ def write_cell(conventions_path, results_path, lef_path, output_path, families=(
         raise LibertyError(str(error)) from error
     text, omitted = render_cell(conventions, results, area, cell, str(conventions_path), str(results_path), families)
     listing = {"cell": cell, "corner": results["corner"], "netlist": need(results, "netlist", str(results_path)), "omitted": omitted}
-    write_atomically([(omitted_path(output), json.dumps(listing, indent=2) + "\n"), (output, text)])
+    write_atomically([(omitted_path(output), json.dumps(listing, indent=2) + "\n"), (output, text)], LibertyError)
 
 
 def write_merged(output_path, paths):
-    write_atomically([(Path(output_path), merge_libraries(paths))])
+    write_atomically([(Path(output_path), merge_libraries(paths))], LibertyError)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ebpulse.liberty")
+    parser = argparse.ArgumentParser(prog="python -m ebpulse.views.liberty")
     commands = parser.add_subparsers(dest="command", required=True)
     cell = commands.add_parser("cell", help="write one cell's library and its list of omitted tables")
     cell.add_argument("--conventions", required=True)
@@ -833,7 +777,7 @@ def main(argv=None):
         else:
             write_merged(arguments.output, arguments.libraries)
     except LibertyError as error:
-        print(f"ebpulse.liberty: {' '.join(str(error).split())}", file=sys.stderr)
+        print(f"ebpulse.views.liberty: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     return 0
 

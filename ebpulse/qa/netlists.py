@@ -4,7 +4,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from ebpulse import report
+from ebpulse.qa import comparison
 
 # classes of the constraint tables; a delay table is classed by its table
 CLASSES = {
@@ -39,8 +39,8 @@ def differences(plain, extracted):
     by_key = {_key(arc): arc for arc in extracted["arcs"]}
     for arc in plain["arcs"]:
         other = by_key.get(_key(arc))
-        if report.is_delay(arc):
-            name = report.DELAY_CLASSES[arc["table"]]
+        if comparison.is_delay(arc):
+            name = comparison.DELAY_CLASSES[arc["table"]]
         else:
             name = CLASSES.get(arc["timing_type"])
             if name is None:
@@ -72,16 +72,16 @@ def _points(arc):
 
 def _second_index(arc):
     try:
-        return report.second_index(arc)
-    except report.ReportError as error:
+        return comparison.second_index(arc)
+    except comparison.ReportError as error:
         raise NetlistsError(str(error)) from None
 
 
 def _value_at(arc, x, y):
     # index_2 holds loads of a delay table, slews otherwise
-    tolerance = report.LOAD_TOLERANCE if report.is_delay(arc) else report.SLEW_TOLERANCE
+    tolerance = comparison.LOAD_TOLERANCE if comparison.is_delay(arc) else comparison.SLEW_TOLERANCE
     for other_x, other_y, value in _points(arc):
-        if abs(other_x - x) <= report.SLEW_TOLERANCE and (y is None or abs(other_y - y) <= tolerance):
+        if abs(other_x - x) <= comparison.SLEW_TOLERANCE and (y is None or abs(other_y - y) <= tolerance):
             return value
     return None
 
@@ -95,7 +95,7 @@ def markdown(corner, classes, source):
         "| arc class | entries | median difference (ps) | worst difference (ps) |",
         "|---|---|---|---|",
     ]
-    for name in report.CLASSES:
+    for name in comparison.CLASSES:
         values = classes.get(name, [])
         if not values:
             lines.append(f"| {name} | 0 | | |")
@@ -106,7 +106,7 @@ def markdown(corner, classes, source):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ebpulse.netlists")
+    parser = argparse.ArgumentParser(prog="ebpulse.qa.netlists")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--plain", nargs="+", required=True)
     parser.add_argument("--extracted", nargs="+", required=True)
@@ -130,7 +130,7 @@ def main(argv=None):
         Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
         Path(arguments.output).write_text(markdown(arguments.corner, classes, arguments.source))
     except (NetlistsError, OSError, KeyError, ValueError) as error:
-        print(f"ebpulse.netlists: {error}", file=sys.stderr)
+        print(f"ebpulse.qa.netlists: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -11,9 +11,13 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from ebpulse import arcs, conventions, kit, mapping, netlist, tables
+from ebpulse import conventions, kit
+from ebpulse.arcs.function import ArcError, sequential
+from ebpulse.characterise import tables
+from ebpulse.common import write_text
+from ebpulse.design import mapping
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parent.parent.parent
 DESIGN = ROOT / "designs" / "counter.v"
 TOP = "counter"
 SCRIPT = ROOT / "sta" / "counter.tcl"
@@ -118,7 +122,7 @@ def run_sta(pass_name, liberty, netlist_path, log, sdf=None):
         )
     except FileNotFoundError:
         raise CounterError("OpenSTA (sta) is not on PATH") from None
-    netlist.write_atomic(log, done.stdout)
+    write_text(log, done.stdout)
     if done.returncode != 0:
         problem = first_problem(done.stdout) or "no message"
         raise CounterError(f"OpenSTA's {pass_name} pass on {liberty} exited with {done.returncode}: {problem} (log {log})")
@@ -327,11 +331,11 @@ def low_pulse_tables(liberty, cells):
             structure = conventions.cell_structure(library, cell, lookup)
             if structure["sequential"] is None:
                 continue
-            for pin, (active_high, _) in sorted(arcs.sequential(dict(structure, name=cell)).controls.items()):
+            for pin, (active_high, _) in sorted(sequential(dict(structure, name=cell)).controls.items()):
                 if active_high:
                     raise CounterError(f"{liberty}: {pin} of {cell} is active high, and ebpulse checks only an active-low pin")
                 found[(cell, pin)] = low_pulse_table(structure, cell, pin, lookup, factors["time_unit_seconds"], liberty)
-    except arcs.ArcError as error:
+    except ArcError as error:
         raise CounterError(f"{liberty}: {error}") from None
     except conventions.ConventionsError as error:
         raise CounterError(str(error)) from None
@@ -401,7 +405,7 @@ def write_slews(liberty, netlist_path, output):
     output = Path(output)
     output.unlink(missing_ok=True)
     pins = slews(liberty, netlist_path, log_path(output, "slews"))
-    netlist.write_atomic(output, slews_csv(pins))
+    write_text(output, slews_csv(pins))
     return pins
 
 
@@ -430,7 +434,7 @@ def write_timing(liberty, netlist_path, output, sdf=None):
     output = Path(output)
     output.unlink(missing_ok=True)
     record = timing(liberty, netlist_path, output, sdf)
-    netlist.write_atomic(output, json.dumps(record, indent=2) + "\n")
+    write_text(output, json.dumps(record, indent=2) + "\n")
     return record
 
 
@@ -446,7 +450,7 @@ def load_timing(path):
         raise CounterError(f"{path}: not a timing record ({error})") from None
     checks = record.get("checks") if isinstance(record, dict) else None
     if not isinstance(checks, dict) or not isinstance(record.get("stated"), dict):
-        raise CounterError(f"{path}: not a timing record of ebpulse.counter")
+        raise CounterError(f"{path}: not a timing record of ebpulse.design.counter")
     for name in STATED:
         value = record["stated"].get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -562,13 +566,13 @@ def write_report(items, output, command):
     output = Path(output)
     output.unlink(missing_ok=True)
     named = named_timings(items)
-    netlist.write_atomic(output, markdown(named, command))
+    write_text(output, markdown(named, command))
     return zero_counts(named)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(prog="ebpulse.counter")
+    parser = argparse.ArgumentParser(prog="ebpulse.design.counter")
     commands = parser.add_subparsers(dest="action", required=True)
     mapped = commands.add_parser("map", help="map the counter onto a library")
     mapped.add_argument("--liberty", required=True)
@@ -600,14 +604,14 @@ def main(argv=None):
                 found = record["checks"][check]
                 print(f"{check} {slack_text(found)} {found['count']}")
         else:
-            command = arguments.command or "python -m ebpulse.counter " + shlex.join(argv)
+            command = arguments.command or "python -m ebpulse.design.counter " + shlex.join(argv)
             zeros = write_report(arguments.timings, arguments.output, command)
             for line in zeros:
-                print(f"ebpulse.counter: {line}", file=sys.stderr)
+                print(f"ebpulse.design.counter: {line}", file=sys.stderr)
             if zeros:
                 return 1
     except (CounterError, mapping.MappingError, OSError) as error:
-        print(f"ebpulse.counter: {error}", file=sys.stderr)
+        print(f"ebpulse.design.counter: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -241,7 +241,7 @@ def markdown(corner, netlist, summaries, sessions, unwritten=(), classes=()):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ebpulse.report")
+    parser = argparse.ArgumentParser(prog="ebpulse.qa.comparison")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--conventions", required=True)
@@ -278,7 +278,7 @@ def main(argv=None):
                     handle.write(",".join("" if row[name] is None else str(row[name]) for name in columns) + "\n")
         sys.stdout.write(text)
     except (ReportError, OSError, KeyError, ValueError) as error:
-        print(f"ebpulse.report: {error}", file=sys.stderr)
+        print(f"ebpulse.qa.comparison: {error}", file=sys.stderr)
         return 1
     return 0
 

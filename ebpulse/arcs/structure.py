@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
-from ebpulse import arcs
+from ebpulse.arcs.function import Flop, Latch, sequential
+from ebpulse.arcs.kinds import steering_states
 
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 DELAY_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -73,7 +74,7 @@ def edge_name(rising):
 
 def capturing_rising(function):
     """The edge that captures data and that the controls are timed against: a latch closes on it."""
-    if isinstance(function, arcs.Latch):
+    if isinstance(function, Latch):
         return not function.enable_high
     return function.clock_rising
 
@@ -87,7 +88,7 @@ def data_pins(function):
     """The inputs that steer the stored state: every input but the clock or enable and the controls
     whose flip changes next_state or data_in in some state of the others."""
     candidates = [pin for pin in function.inputs if pin != function.clock and pin not in function.controls]
-    return [pin for pin in candidates if arcs.steering_states(function, pin)]
+    return [pin for pin in candidates if steering_states(function, pin)]
 
 
 def expected_constraints(function):
@@ -100,7 +101,7 @@ def expected_constraints(function):
         table = release_table(function, control)
         for kind in ("recovery", "removal"):
             expected.append(Expected(control, function.clock, f"{kind}_{edge}", table, "control"))
-    if isinstance(function, arcs.Flop) and len(function.controls) == 2 and function.both_asserted is not None:
+    if isinstance(function, Flop) and len(function.controls) == 2 and function.both_asserted is not None:
         for control in sorted(function.controls):
             (related,) = [pin for pin in function.controls if pin != control]
             related_edge = edge_name(not function.controls[related][0])
@@ -136,7 +137,7 @@ def compare_constraints(structure):
     function that the shipped cell lacks, and a wrong arc for each shipped table that the function
     does not give. A wrong table of the right family but the wrong edge, related pin or sense is
     replaced by the function's table of that family."""
-    function = arcs.sequential(structure)
+    function = sequential(structure)
     expected = expected_constraints(function)
     wanted = {(item.pin, item.related_pin, item.timing_type, item.table): item for item in expected}
     shipped = shipped_constraints(structure)
@@ -182,7 +183,7 @@ def _wrong_reason(item, replacement, function):
 
 
 def _kind(function):
-    return "latch" if isinstance(function, arcs.Latch) else "flop"
+    return "latch" if isinstance(function, Latch) else "flop"
 
 
 def other_differences(structure):
@@ -190,7 +191,7 @@ def other_differences(structure):
     arc on the wrong edge, a clear arc with rise tables or a preset arc with fall tables, a pulse width
     of a pin that is neither clock nor control. A delay group is written with the tables that
     fitting_tables keeps, so these differences are reported only."""
-    function = arcs.sequential(structure)
+    function = sequential(structure)
     outputs = dict(function.outputs(True))
     found = []
     for pin in structure["pins"]:
@@ -211,7 +212,7 @@ def fitting_tables(structure, pin, group):
     """The delay tables of one shipped output group that the function gives: all of them, none where
     the group is on the wrong edge or control, or those of the driven sense where a clear or preset
     group also ships the other sense."""
-    function = arcs.sequential(structure)
+    function = sequential(structure)
     outputs = dict(function.outputs(True))
     return [
         table
@@ -225,7 +226,7 @@ def _delay_reason(function, outputs, pin, group):
     related = group["related_pin"]
     tables = set(group["tables"])
     if pin in outputs and timing_type in ("rising_edge", "falling_edge"):
-        opening = function.clock_rising if isinstance(function, arcs.Flop) else function.enable_high
+        opening = function.clock_rising if isinstance(function, Flop) else function.enable_high
         if related != function.clock:
             return f"an edge arc related to {related}, which is not the {_clock_word(function)}"
         if timing_type != f"{edge_name(opening)}_edge":
@@ -256,7 +257,7 @@ def _pulse_reason(function, pin, group):
 
 
 def _clock_word(function):
-    return "enable" if isinstance(function, arcs.Latch) else "clock"
+    return "enable" if isinstance(function, Latch) else "clock"
 
 
 def constraint_grid(structure, pin, family):

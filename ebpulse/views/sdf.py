@@ -8,18 +8,19 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ebpulse import conventions, kit, tables
-from ebpulse.liberty import LibertyError, number, write_atomically
-from ebpulse.mapping import MappingError, library_cells, read_netlist
+from ebpulse import conventions, kit
+from ebpulse.characterise import tables
+from ebpulse.common import number, write_atomically
+from ebpulse.design.mapping import MappingError, library_cells, read_netlist
 
 SDF_VERSION = "3.0"
 VENDOR = "ebpulse"
-PROGRAM = "ebpulse.sdf"
+PROGRAM = "ebpulse.views.sdf"
 DIVIDER = "/"
 INDENT = "  "
 HARNESS = "harness"
-SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "read_sdf.tcl"
-MARKER = "ebpulse.sdf: read-back done"
+SCRIPT = Path(__file__).resolve().parent.parent.parent / "sta" / "read_sdf.tcl"
+MARKER = "ebpulse.views.sdf: read-back done"
 SLEW_HEADER = ["instance", "pin", "rise_transition", "fall_transition", "load"]
 SECONDS = {"ns": 1e-9, "pf": 1e-12}
 
@@ -89,7 +90,7 @@ def verilog_name(name):
 
 
 def command_text(words):
-    return "python -m ebpulse.sdf " + " ".join(kit.shown(word) for word in words)
+    return "python -m ebpulse.views.sdf " + " ".join(kit.shown(word) for word in words)
 
 
 # liberty
@@ -420,15 +421,12 @@ def render(command, header, cells):
 
 
 def write_files(files):
-    try:
-        write_atomically([(Path(path), text) for path, text in files])
-    except LibertyError as error:
-        raise SdfError(str(error)) from None
+    write_atomically([(Path(path), text) for path, text in files], SdfError)
 
 
 def print_notes(notes):
     for note in sorted(notes):
-        print(f"ebpulse.sdf: note: {note}", file=sys.stderr)
+        print(f"ebpulse.views.sdf: note: {note}", file=sys.stderr)
 
 
 # netlists
@@ -1081,7 +1079,7 @@ def read_back(liberty, netlist, top, sdf, log):
 # command line
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ebpulse.sdf")
+    parser = argparse.ArgumentParser(prog="python -m ebpulse.views.sdf")
     commands = parser.add_subparsers(dest="command", required=True)
     harness = commands.add_parser("harness", help="write a Verilog harness with one instance of each named cell")
     harness.add_argument("--liberty", required=True)
@@ -1137,12 +1135,12 @@ def main(argv=None):
         elif arguments.command == "check":
             failures = check_files(arguments.liberty, arguments.netlist, arguments.top, arguments.sdf)
             for failure in failures:
-                print(f"ebpulse.sdf: {failure}", file=sys.stderr)
+                print(f"ebpulse.views.sdf: {failure}", file=sys.stderr)
             return 1 if failures else 0
         else:
             read_back(arguments.liberty, arguments.netlist, arguments.top, arguments.sdf, arguments.log)
     except (SdfError, OSError) as error:
-        print(f"ebpulse.sdf: {error}", file=sys.stderr)
+        print(f"ebpulse.views.sdf: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -7,11 +7,14 @@ import sys
 import time
 from pathlib import Path
 
-from ebpulse import arcs, kit, search, tables
-from ebpulse import structure as cell_structure
-from ebpulse.decks import DeckError, Waveforms, cell_from_structure, render_session, trial_template
-from ebpulse.netlist import ports
-from ebpulse.runner import (
+from ebpulse import kit
+from ebpulse.arcs import kinds as arcs
+from ebpulse.arcs import structure as cell_structure
+from ebpulse.characterise import tables
+from ebpulse.netlists.subcircuit import ports
+from ebpulse.simulation import search
+from ebpulse.simulation.decks import DeckError, Waveforms, cell_from_structure, render_session, trial_template
+from ebpulse.simulation.ngspice import (
     Session,
     SessionError,
     cache_key,
@@ -32,7 +35,9 @@ DELAY_TABLES = {"cell_rise": ("delay", True), "cell_fall": ("delay", False),
                 "rise_transition": ("transition", True), "fall_transition": ("transition", False)}
 # a time step of 5 ps reads a 30 ps transition within 0.3 ps of a 1 ps step, where 10 ps is 1.2 ps off
 DELAY_STEP = 5e-12
-METHOD_FILES = ("arcs.py", "search.py", "characterise.py", "decks.py", "runner.py", "tables.py", "structure.py")
+# the package parts whose code can change a measured value; the Makefile's METHOD names the same files
+METHOD_FOLDERS = ("simulation", "arcs", "characterise")
+METHOD_MODULES = ("kit.py", "common.py", "netlists/subcircuit.py")
 REFINEMENT_ROUNDS = 5
 BEND_CLOSURE = 1e-12
 BEND_LIMIT = 20
@@ -43,11 +48,19 @@ class CharacteriseError(Exception):
     pass
 
 
+def method_files():
+    package = Path(__file__).resolve().parent.parent
+    files = [path for folder in METHOD_FOLDERS for path in (package / folder).glob("*.py")]
+    files += [package / name for name in METHOD_MODULES]
+    return sorted(path.relative_to(package).as_posix() for path in files)
+
+
 def method_digest():
+    """The digest of the method's code, each file named by its place in the package, so that a moved file counts."""
     hasher = hashlib.sha256()
-    folder = Path(__file__).resolve().parent
-    for name in METHOD_FILES:
-        hasher.update((folder / name).read_bytes())
+    package = Path(__file__).resolve().parent.parent
+    for name in method_files():
+        hasher.update(name.encode() + b"\0" + (package / name).read_bytes() + b"\0")
     return hasher.hexdigest()
 
 

@@ -262,7 +262,7 @@ def map_design(verilog, liberty, top, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ebpulse.mapping")
+    parser = argparse.ArgumentParser(prog="ebpulse.design.mapping")
     parser.add_argument("--liberty", required=True)
     parser.add_argument("--verilog", required=True)
     parser.add_argument("--top", required=True)
@@ -271,7 +271,7 @@ def main(argv=None):
     try:
         counts = map_design(arguments.verilog, arguments.liberty, arguments.top, arguments.output)
     except (MappingError, OSError) as error:
-        print(f"ebpulse.mapping: {error}", file=sys.stderr)
+        print(f"ebpulse.design.mapping: {error}", file=sys.stderr)
         return 1
     for cell, count in sorted(counts.items()):
         print(f"{count} {cell}")

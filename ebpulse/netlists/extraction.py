@@ -6,9 +6,11 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from ebpulse import kit, netlist
+from ebpulse import kit
+from ebpulse.common import write_text
+from ebpulse.netlists import subcircuit
 
-SCRIPT = Path(__file__).resolve().parent.parent / "magic" / "extract.tcl"
+SCRIPT = Path(__file__).resolve().parent.parent.parent / "magic" / "extract.tcl"
 # the kit magicrc names the unlabelled substrate through its SUB variable
 SUBSTRATE = "VSUBS"
 WELL_NODE = re.compile(r"^w_n?\d+_n?\d+#$")
@@ -161,8 +163,8 @@ def well_mapping(text, ports, well_labels):
 def schematic_order(text, schematic_ports, cell, well_labels=None, port_numbers=None):
     """The extracted .subckt with Magic's well names mapped and its ports in the schematic's order."""
     try:
-        ports = netlist.ports(text)
-    except netlist.NetlistError:
+        ports = subcircuit.ports(text)
+    except subcircuit.NetlistError:
         raise ExtractError(f"{cell}: extracted text has no .subckt line")
     mapping = well_mapping(text, ports, well_labels or {})
     text = rename_nodes(text, mapping)
@@ -261,8 +263,8 @@ def run_magic(cell, layout, run_dir, kit_name=kit.KIT):
     if not spice.is_file() or not ext.is_file():
         raise ExtractError(f"{cell}: Magic wrote no netlist (log {log})")
     try:
-        text = netlist.subckt_text(spice, cell)
-    except netlist.NetlistError as error:
+        text = subcircuit.subckt_text(spice, cell)
+    except subcircuit.NetlistError as error:
         raise ExtractError(f"{cell}: Magic wrote no subcircuit ({error})")
     return text, ext.read_text(), shorted
 
@@ -273,8 +275,8 @@ def extract(cell, output, run_dir, kit_name=kit.KIT):
     output.unlink(missing_ok=True)
     try:
         layout = kit.layout_path(cell, kit_name)
-        schematic = netlist.subckt_text(kit.spice_path(kit_name), cell)
-    except (kit.KitError, netlist.NetlistError) as error:
+        schematic = subcircuit.subckt_text(kit.spice_path(kit_name), cell)
+    except (kit.KitError, subcircuit.NetlistError) as error:
         raise ExtractError(f"{cell}: {error}")
     text, ext_text, shorted = run_magic(cell, layout, run_dir, kit_name)
     numbers = ext_port_numbers(ext_text)
@@ -282,15 +284,15 @@ def extract(cell, output, run_dir, kit_name=kit.KIT):
         if numbers.get(first) is None or numbers.get(first) != numbers.get(second):
             raise ExtractError(f"{cell}: the layout shorts ports {first} and {second}, which its labels keep apart")
     text = schematic_order(
-        text, netlist.ports(schematic), cell, layout_well_labels(layout.read_text()), numbers
+        text, subcircuit.ports(schematic), cell, layout_well_labels(layout.read_text()), numbers
     )
     check_devices(text, schematic, cell)
-    netlist.write_atomic(output, text)
+    write_text(output, text)
     return text
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ebpulse.extract")
+    parser = argparse.ArgumentParser(prog="ebpulse.netlists.extraction")
     parser.add_argument("cell")
     parser.add_argument("--output", required=True)
     parser.add_argument("--run", required=True, help="run folder for Magic's files")
@@ -299,7 +301,7 @@ def main(argv=None):
     try:
         extract(arguments.cell, arguments.output, arguments.run, arguments.kit)
     except (ExtractError, OSError) as error:
-        print(f"ebpulse.extract: {error}", file=sys.stderr)
+        print(f"ebpulse.netlists.extraction: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,0 +1,5 @@
+import sys
+
+from ebpulse.characterise.run import main
+
+sys.exit(main())

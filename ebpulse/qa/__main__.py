@@ -1,0 +1,5 @@
+import sys
+
+from ebpulse.qa.findings import main
+
+sys.exit(main())
