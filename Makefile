@@ -50,12 +50,12 @@ SEARCH_bare = --grid-only
 ESTIMATE = build/estimate/hd.json
 
 .PHONY: all qa findings check test test-sessions test-groups test-data test-others characterise views reports samples signoff signoff-plain signoff-extracted budget \
-        samples-review check-pending check-unseen check-sdf check-counter sdf estimate study-bare clean FORCE
+        samples-review check-pending check-layout check-unseen check-sdf check-counter sdf estimate study-bare clean FORCE
 
 qa: views reports findings
 
-check: test check-pending qa check-unseen check-sdf check-counter signoff
-	@echo "make check: tests, characterisation, reports, SDF, the counter and signoff passed"
+check: test check-pending check-layout qa check-unseen check-sdf check-counter signoff
+	@echo "make check: tests, layout, characterisation, reports, SDF, the counter and signoff passed"
 
 # python environment: only the dependencies are installed, so that a patched copy of the
 # project runs its own code from its working tree
@@ -84,8 +84,12 @@ test-others: $(STAMP)
 check-pending: | $(STAMP)
 	$(PYTHON) -m ebpulse.pending signoff/pending
 
+# one folder a stage, no import of a later stage, no loop, no module past 600 lines
+check-layout: | $(STAMP)
+	$(PYTHON) -m ebpulse.layout
+
 # conventions
-$(CONVENTIONS): $(KIT_LIBERTY) ebpulse/conventions.py ebpulse/kit.py build/lists/$(CORNER)/conventions.cells | $(STAMP)
+$(CONVENTIONS): $(KIT_LIBERTY) ebpulse/conventions.py ebpulse/liberty_values.py ebpulse/kit.py build/lists/$(CORNER)/conventions.cells | $(STAMP)
 	$(PYTHON) -m ebpulse.conventions $(CORNER) $(call full,$(SAMPLE_CELLS) $(COUNTER_CELLS)) --output $@
 
 build/lists/$(CORNER)/without: FORCE
