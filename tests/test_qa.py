@@ -9,9 +9,30 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse.qa import findings as qa
 from ebpulse.conventions import ConventionsError, conventions, write_conventions
-from ebpulse.qa.findings import AVOID, NONE, PESSIMISTIC, RECHARACTERISE, WIDEN, QaError
+from ebpulse.qa.__main__ import main
+from ebpulse.qa.files import read_csv, read_gaps, write_csv, write_rows
+from ebpulse.qa.findings import judge
+from ebpulse.qa.gaps import GAP_COLUMNS, GAP_NUMBERS, criterion_gaps
+from ebpulse.qa.histograms import histogram
+from ebpulse.qa.ranking import rank
+from ebpulse.qa.rules import (
+    AVOID,
+    NONE,
+    PESSIMISTIC,
+    RECHARACTERISE,
+    WIDEN,
+    QaError,
+    arc_class,
+    blank,
+    exchange_verdict,
+    header_findings,
+    percent,
+    ramp_ps,
+    tolerance_ps,
+    turn,
+    value_verdict,
+)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "qa"
@@ -75,7 +96,7 @@ def replace_arc(results, new):
 
 
 def judged(record, results, netlist="extracted"):
-    findings, _, _, _, _ = qa.judge(record, [("results_dfrtp_1.json", results)], netlist)
+    findings, _, _, _, _ = judge(record, [("results_dfrtp_1.json", results)], netlist)
     return findings
 
 
@@ -93,12 +114,12 @@ def finding(**fields):
     defaults = dict(corner=CORNER, netlist="extracted", cell=CELL, pin="RESET_B", timing_type="recovery_rising",
                     related_pin="CLK", table="rise_constraint", rule="value", action=WIDEN, severity="medium",
                     extrapolated="no")
-    return qa.blank(**{**defaults, **fields})
+    return blank(**{**defaults, **fields})
 
 
 def findings_command(record_path, output, *results):
-    return qa.main(["findings", "--conventions", str(record_path), "--netlist", "extracted", "--output", str(output),
-                    *[str(path) for path in results]])
+    return main(["findings", "--conventions", str(record_path), "--netlist", "extracted", "--output", str(output),
+                 *[str(path) for path in results]])
 
 
 def record_for(folder, record):
@@ -133,7 +154,7 @@ def record_file(tmp_path, empty_kit_root):
     ],
 )
 def test_value_verdict_at_its_limits(error, measured_ps, rule, action, margin, severity):
-    assert qa.value_verdict(error, measured_ps) == (rule, action, margin, severity)
+    assert value_verdict(error, measured_ps) == (rule, action, margin, severity)
 
 
 @pytest.mark.parametrize(
@@ -151,12 +172,12 @@ def test_value_verdict_at_its_limits(error, measured_ps, rule, action, margin, s
     ],
 )
 def test_negative_zero_and_one_ps_measurements(error, measured_ps, action):
-    assert qa.value_verdict(error, measured_ps)[1] == action
+    assert value_verdict(error, measured_ps)[1] == action
 
 
 @pytest.mark.parametrize("measured_ps, tolerance", [(0.0, 2.0), (1.0, 2.0), (39.99, 2.0), (40.0, 2.0), (41.0, 2.05), (-100.0, 5.0)])
 def test_tolerance_on_the_measured_magnitude(measured_ps, tolerance):
-    assert qa.tolerance_ps(measured_ps) == pytest.approx(tolerance)
+    assert tolerance_ps(measured_ps) == pytest.approx(tolerance)
 
 
 @pytest.mark.parametrize(
@@ -164,7 +185,7 @@ def test_tolerance_on_the_measured_magnitude(measured_ps, tolerance):
     [(1.0, 39.99, None), (1.0, -39.99, None), (1.0, 40.0, 2.5), (1.0, -40.0, 2.5), (-1.0, 40.0, -2.5)],
 )
 def test_percentage_from_40_ps(error, measured_ps, expected):
-    found = qa.percent(error, measured_ps)
+    found = percent(error, measured_ps)
     assert found == (None if expected is None else pytest.approx(expected))
 
 
@@ -238,7 +259,7 @@ def test_error_against_hand_calculation(empty_kit_root):
 def test_point_without_measured_value_is_listed_not_judged(empty_kit_root):
     results = measured()
     set_value(results, "removal_rising", "rise_constraint", 2, 2, None)
-    findings, _, skipped, _, _ = qa.judge(shipped("base"), [("results_dfrtp_1.json", results)], "extracted")
+    findings, _, skipped, _, _ = judge(shipped("base"), [("results_dfrtp_1.json", results)], "extracted")
     assert not matching(findings, timing_type="removal_rising", index_1=2, index_2=2)
     assert [(cell, reason) for cell, _, _, reason in skipped] == [(CELL, "no measured value, status measured")]
 
@@ -319,7 +340,7 @@ def test_missing_pulse_sense_is_a_missing_arc(empty_kit_root):
     [([10.0, 7.9, 30.0], 2.1, 1), ([30.0, 7.9, 10.0], 2.1, 2), ([1.0, 2.0, 3.0], 0.0, 0), ([3.0, 2.0, 1.0], 0.0, 0)],
 )
 def test_turn_of_a_row(values, size, position):
-    found = qa.turn(values)
+    found = turn(values)
     assert found == (pytest.approx(size), position)
 
 
@@ -350,19 +371,19 @@ def test_measured_table_turning_past_the_tolerance(empty_kit_root):
 # header corner
 
 def test_header_temperature_against_file_name(empty_kit_root):
-    [entry] = qa.header_findings(shipped("header"))
+    [entry] = header_findings(shipped("header"))
     assert (entry["rule"], entry["action"]) == ("header corner", RECHARACTERISE)
     assert "temperature 25.01 C against 25 C of the deck's corner" in entry["detail"]
     assert "temperature 25.01 C against 25 C of the file name" in entry["detail"]
 
 
 def test_header_at_25_C_is_silent(empty_kit_root):
-    assert qa.header_findings(shipped("base")) == []
+    assert header_findings(shipped("base")) == []
 
 
 def test_header_against_deck_corner(empty_kit_root):
     record = conventions(SLOW, ["dfrtp_1"], liberty=liberty("base"))
-    [entry] = qa.header_findings(record)
+    [entry] = header_findings(record)
     assert f"operating_conditions {CORNER} against {SLOW} of the deck's corner" in entry["detail"]
     assert "of the file name" not in entry["detail"]
 
@@ -373,7 +394,7 @@ def test_shipped_file_name_without_corner_fails(tmp_path, empty_kit_root, name):
     path.write_bytes(liberty("base").read_bytes())
     record = conventions(CORNER, ["dfrtp_1"], liberty=path)
     with pytest.raises(QaError, match=f"shipped file {name}"):
-        qa.judge(record, [("results_dfrtp_1.json", measured())], "extracted")
+        judge(record, [("results_dfrtp_1.json", measured())], "extracted")
 
 
 # ramp floor
@@ -388,7 +409,7 @@ def ramp_results(clk_rise_ps, clk_fall_ps=80.3, reset_fall_ps=80.3):
 
 def test_full_ramp_of_the_case(empty_kit_root):
     # 30 ps slew * 1.0 derate / ((80 - 20) / 100) = 50 ps
-    assert qa.ramp_ps(30.0, True, shipped("ramp_floor")["library"]) == pytest.approx(50.0)
+    assert ramp_ps(30.0, True, shipped("ramp_floor")["library"]) == pytest.approx(50.0)
 
 
 def test_pulse_width_on_the_ramp_floor(empty_kit_root):
@@ -531,7 +552,7 @@ def widen(arc, position, gap_ps):
 def test_criterion_gap_past_100_ps(empty_kit_root, gap_ps, listed):
     results = measured()
     widen(recovery(results), 4, gap_ps)
-    findings, _, _, _, gaps = qa.judge(shipped("base"), [("results_dfrtp_1.json", results)], "extracted")
+    findings, _, _, _, gaps = judge(shipped("base"), [("results_dfrtp_1.json", results)], "extracted")
     assert findings == judged(shipped("base"), measured())
     assert len(gaps) == (1 if listed else 0)
     if listed:
@@ -545,7 +566,7 @@ def test_criterion_gap_past_100_ps(empty_kit_root, gap_ps, listed):
 def test_no_gap_where_pass_fail_is_written(empty_kit_root):
     results = measured()
     widen(removal(results), 4, 150.0)
-    assert qa.criterion_gaps(results) == []
+    assert criterion_gaps(results) == []
 
 
 def test_criterion_gaps_in_the_files(tmp_path, record_file):
@@ -558,10 +579,10 @@ def test_criterion_gaps_in_the_files(tmp_path, record_file):
     # one corner
     output = tmp_path / CORNER
     assert findings_command(record_file, output, path) == 0
-    gaps = qa.read_gaps(output / "criterion_gaps.csv")
+    gaps = read_gaps(output / "criterion_gaps.csv")
     assert [(gap["pin"], gap["timing_type"], gap["gap_ps"]) for gap in gaps] == [
         ("RESET_B", "recovery_rising", 101.0), ("RESET_B", "recovery_rising", -120.0), ("CLK", "min_pulse_width", 150.0)]
-    assert {entry["rule"] for entry in qa.read_csv(output / "findings.csv")} == {"value", "agrees"}
+    assert {entry["rule"] for entry in read_csv(output / "findings.csv")} == {"value", "agrees"}
     recovery_count = f"| {CELL} | RESET_B recovery_rising rise_constraint against CLK | 2 | -120.0 to 101.0 |"
     text = (output / "findings.md").read_text()
     summary = text[text.index("## Summary"):text.index("## Ranked findings")]
@@ -574,7 +595,7 @@ def test_criterion_gaps_in_the_files(tmp_path, record_file):
             "| pushout |") in section
     # ranked
     assert rank_command(tmp_path, output / "findings.csv") == 0
-    assert qa.read_csv(tmp_path / "ranked.csv") == qa.rank(qa.read_csv(output / "findings.csv"))
+    assert read_csv(tmp_path / "ranked.csv") == rank(read_csv(output / "findings.csv"))
     for written in (tmp_path / "summary.md", tmp_path / "ranked" / "findings.md"):
         assert f"| {CORNER} {recovery_count}" in written.read_text()
 
@@ -645,13 +666,13 @@ FAR = around([200.0] * 9)
     ],
 )
 def test_exchange_verdict_at_its_limits(own, other, expected):
-    assert qa.exchange_verdict(SHIPPED, own, other) == pytest.approx(expected)
+    assert exchange_verdict(SHIPPED, own, other) == pytest.approx(expected)
 
 
 def test_exchange_verdict_in_both_orders():
     other = around([0.0] * 5 + [100.0] * 4)
-    assert qa.exchange_verdict(SHIPPED, FAR, other) == (True, 0, 5, 200.0, 0.0)
-    assert qa.exchange_verdict(SHIPPED, other, FAR) == (False, 5, 0, 0.0, 200.0)
+    assert exchange_verdict(SHIPPED, FAR, other) == (True, 0, 5, 200.0, 0.0)
+    assert exchange_verdict(SHIPPED, other, FAR) == (False, 5, 0, 0.0, 200.0)
 
 
 @pytest.mark.parametrize(
@@ -659,7 +680,7 @@ def test_exchange_verdict_in_both_orders():
 )
 def test_exchange_verdict_needs_the_same_points(shipped_ps, own, other):
     with pytest.raises(QaError, match="the same points"):
-        qa.exchange_verdict(shipped_ps, own, other)
+        exchange_verdict(shipped_ps, own, other)
 
 
 # extrapolated
@@ -670,7 +691,7 @@ def test_extrapolated_corner_marks_every_finding(empty_kit_root):
     results = measured()
     results["corner"] = "tt_130C_1v80"
     not_monotonic(removal(results), 2)
-    findings, _, _, notes, _ = qa.judge(record, [("results_dfrtp_1.json", results)], "extracted")
+    findings, _, _, notes, _ = judge(record, [("results_dfrtp_1.json", results)], "extracted")
     assert [(entry["rule"], entry["extrapolated"]) for entry in findings] == [("unstable", "yes")]
     assert notes and "has no shipped Liberty" in notes[0]
 
@@ -794,16 +815,16 @@ def test_findings_command_fails_on_results(tmp_path, record_file, capsys, change
 def test_results_given_twice_fail(empty_kit_root):
     results = measured()
     with pytest.raises(QaError, match=f"second.json: results of {CELL} are given twice"):
-        qa.judge(shipped("base"), [("first.json", results), ("second.json", results)], "extracted")
+        judge(shipped("base"), [("first.json", results), ("second.json", results)], "extracted")
 
 
 def rank_command(tmp_path, *paths):
-    return qa.main(["rank", "--output", str(tmp_path / "ranked" / "findings.md"), "--csv", str(tmp_path / "ranked.csv"),
-                    "--summary", str(tmp_path / "summary.md"), *[str(path) for path in paths]])
+    return main(["rank", "--output", str(tmp_path / "ranked" / "findings.md"), "--csv", str(tmp_path / "ranked.csv"),
+                 "--summary", str(tmp_path / "summary.md"), *[str(path) for path in paths]])
 
 
 def good_csv(path):
-    qa.write_csv([finding(error_ps=3.2, measured_ps=13.2, shipped_ps=10.0, margin_ps=4.0, index_1=0, index_2=1)], path)
+    write_csv([finding(error_ps=3.2, measured_ps=13.2, shipped_ps=10.0, margin_ps=4.0, index_1=0, index_2=1)], path)
     return path.read_text().splitlines()
 
 
@@ -838,7 +859,7 @@ def good_gaps(path):
     gap = dict(corner=CORNER, netlist="extracted", cell=CELL, pin="RESET_B", timing_type="recovery_rising", related_pin="CLK",
                table="rise_constraint", related_slew_ps=500.0, constrained_slew_ps=500.0, pushout_ps=152.3, passfail_ps=51.3,
                gap_ps=101.0, written="pushout")
-    qa.write_rows([gap], path, qa.GAP_COLUMNS, qa.GAP_NUMBERS)
+    write_rows([gap], path, GAP_COLUMNS, GAP_NUMBERS)
     return path.read_text().splitlines()
 
 
@@ -866,7 +887,7 @@ def test_rank_command_fails_on_criterion_gaps(tmp_path, capsys, garble, words):
 def test_good_findings_file_reads_back(tmp_path):
     path = tmp_path / "findings.csv"
     good_csv(path)
-    [entry] = qa.read_csv(path)
+    [entry] = read_csv(path)
     assert (entry["error_ps"], entry["margin_ps"], entry["index_1"], entry["index_2"]) == (3.2, 4.0, 0, 1)
 
 
@@ -897,19 +918,19 @@ def test_rank_of_shuffled_findings(seed):
     expected = ranked_list()
     shuffled = copy.deepcopy(expected)
     random.Random(seed).shuffle(shuffled)
-    assert qa.rank(shuffled) == expected
+    assert rank(shuffled) == expected
 
 
 def test_rank_of_reversed_findings():
     expected = ranked_list()
-    assert qa.rank(list(reversed(expected))) == expected
+    assert rank(list(reversed(expected))) == expected
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_wrong_arc_by_values_ranks_with_the_unsized_re_characterisations(order):
     unstable, structural, exchanged, missing, largest = ranked_list()[:5]
     given = [largest, missing, exchanged, structural, unstable][::order]
-    assert qa.rank(given) == [unstable, structural, exchanged, missing, largest]
+    assert rank(given) == [unstable, structural, exchanged, missing, largest]
 
 
 @pytest.mark.parametrize(
@@ -931,14 +952,14 @@ def test_rank_ties_broken_in_key_order(name, first, second):
     fields = dict(error_ps=12.4, margin_ps=13.0, index_1=0, index_2=0)
     earlier = finding(**{**fields, name: first})
     later = finding(**{**fields, name: second})
-    assert qa.rank([later, earlier]) == [earlier, later]
-    assert qa.rank([earlier, later]) == [earlier, later]
+    assert rank([later, earlier]) == [earlier, later]
+    assert rank([earlier, later]) == [earlier, later]
 
 
 def test_rank_takes_the_magnitude_of_the_size():
     small = finding(rule="agrees", action=NONE, severity="none", error_ps=1.5)
     large = finding(rule="agrees", action=NONE, severity="none", error_ps=-1.9, pin="SET_B")
-    assert qa.rank([small, large]) == [large, small]
+    assert rank([small, large]) == [large, small]
 
 
 # histograms
@@ -968,11 +989,11 @@ def test_histogram_counts_against_findings(tmp_path, empty_kit_root, case):
 
 
 def test_histogram_value_on_a_bin_edge():
-    assert qa.histogram([-1.0, 0.0, 1.0, 1.5]) == [(-1.0, 0.0, 1), (0.0, 1.0, 1), (1.0, 2.0, 2)]
+    assert histogram([-1.0, 0.0, 1.0, 1.5]) == [(-1.0, 0.0, 1), (0.0, 1.0, 1), (1.0, 2.0, 2)]
 
 
 def test_histogram_widens_its_bins_past_40():
-    bins = qa.histogram([0.0, 45.0])
+    bins = histogram([0.0, 45.0])
     assert (bins[0], bins[-1], len(bins)) == ((0.0, 2.0, 1), (44.0, 46.0, 1), 23)
 
 
@@ -1028,21 +1049,21 @@ def test_delay_and_slew_verdicts(empty_kit_root, timing_type, table, index_1, in
 
 
 def test_delay_case_has_only_value_rows(empty_kit_root):
-    findings, differences, skipped, _, gaps = qa.judge(delay_shipped(), [("results_dfrtp_1.json", delay_measured())], "extracted")
+    findings, differences, skipped, _, gaps = judge(delay_shipped(), [("results_dfrtp_1.json", delay_measured())], "extracted")
     assert {entry["rule"] for entry in findings} == {"value", "agrees"}
     assert len(findings) == 24 + 36 + 36
     assert (differences, skipped, gaps) == ([], [], [])
 
 
 def test_delay_classes_by_table(empty_kit_root):
-    assert qa.arc_class("rising_edge", "cell_rise") == "delay"
-    assert qa.arc_class("clear", "fall_transition") == "slew"
-    assert qa.arc_class("non_seq_setup_rising", "rise_constraint") == "non_sequential"
-    assert qa.arc_class("non_seq_hold_falling", "fall_constraint") == "non_sequential"
-    assert qa.arc_class("setup_rising", "fall_constraint") == "setup"
-    assert qa.arc_class("hold_falling", "rise_constraint") == "hold"
+    assert arc_class("rising_edge", "cell_rise") == "delay"
+    assert arc_class("clear", "fall_transition") == "slew"
+    assert arc_class("non_seq_setup_rising", "rise_constraint") == "non_sequential"
+    assert arc_class("non_seq_hold_falling", "fall_constraint") == "non_sequential"
+    assert arc_class("setup_rising", "fall_constraint") == "setup"
+    assert arc_class("hold_falling", "rise_constraint") == "hold"
     with pytest.raises(QaError, match="nochange_high_high rise_constraint belongs to no arc class"):
-        qa.arc_class("nochange_high_high", "rise_constraint")
+        arc_class("nochange_high_high", "rise_constraint")
 
 
 def test_histogram_counts_of_delays_and_slews(tmp_path, empty_kit_root):
@@ -1073,9 +1094,9 @@ def test_delay_findings_read_back_with_their_load(tmp_path, empty_kit_root):
     results.write_text(json.dumps(delay_measured()))
     output = tmp_path / "qa"
     assert findings_command(record_for(tmp_path, delay_shipped()), output, results) == 0
-    entry = only(qa.read_csv(output / "findings.csv"), table="rise_transition", index_1=0, index_2=0)
+    entry = only(read_csv(output / "findings.csv"), table="rise_transition", index_1=0, index_2=0)
     assert (entry["load_ff"], entry["constrained_slew_ps"], entry["margin_ps"]) == (0.5, None, 6.0)
-    assert only(qa.read_csv(output / "findings.csv"), table="rise_constraint", timing_type="recovery_rising",
+    assert only(read_csv(output / "findings.csv"), table="rise_constraint", timing_type="recovery_rising",
                 index_1=1, index_2=1)["load_ff"] is None
     assert "| (0, 0) 10.0 ps, 0.50 fF | 30.0 | 36.0 | transition |" in (output / "findings.md").read_text()
 
@@ -1096,7 +1117,7 @@ def test_delay_points_give_no_criterion_gap(empty_kit_root):
     results = delay_measured()
     for point in output_arc(results, "rising_edge", "cell_rise")["points"]:
         point["passfail_value"] = point["value"] - 150 * PS
-    assert qa.criterion_gaps(results) == []
+    assert criterion_gaps(results) == []
 
 
 def test_wrong_delay_group_is_left_out(empty_kit_root):
@@ -1272,7 +1293,7 @@ def test_hold_point_with_two_verdict_changes_is_unstable(empty_kit_root):
 def test_setup_criterion_gap(empty_kit_root):
     results = measured()
     widen(data_arc(results, "setup_rising", "rise_constraint"), 4, 150.0)
-    [gap] = qa.criterion_gaps(results)
+    [gap] = criterion_gaps(results)
     assert (gap["pin"], gap["timing_type"], gap["table"], gap["written"]) == ("D", "setup_rising", "rise_constraint", "pushout")
     assert (gap["pushout_ps"], gap["gap_ps"]) == (pytest.approx(98.6), pytest.approx(150.0))
 
@@ -1295,12 +1316,12 @@ def test_rank_command_across_two_corners(tmp_path, empty_kit_root):
         results = tmp_path / f"results_{corner}_{netlist}.json"
         results.write_text(json.dumps(shifted(measured(), corner, netlist, scale, offset)))
         output = tmp_path / corner / netlist
-        assert qa.main(["findings", "--conventions", str(record), "--netlist", netlist, "--output", str(output), str(results)]) == 0
+        assert main(["findings", "--conventions", str(record), "--netlist", netlist, "--output", str(output), str(results)]) == 0
         files.append(output / "findings.csv")
     assert rank_command(tmp_path, *files) == 0
-    everything = [entry for path in files for entry in qa.read_csv(path)]
-    ranked = qa.read_csv(tmp_path / "ranked.csv")
-    assert ranked == qa.rank(everything)
+    everything = [entry for path in files for entry in read_csv(path)]
+    ranked = read_csv(tmp_path / "ranked.csv")
+    assert ranked == rank(everything)
     assert {entry["corner"] for entry in ranked} == {CORNER, SLOW}
     text = (tmp_path / "ranked" / "findings.md").read_text()
     extracted = text.index("## Extracted netlist")
