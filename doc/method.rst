@@ -18,25 +18,25 @@ Each stage reads only what the stage before it wrote, and make decides what is s
      - ``python -m ebpulse.conventions CORNER CELL ...``
      - ``build/conventions/CORNER.json``: units, thresholds, derate, operating conditions, driver waveform, and each cell's pins, sequential group and timing groups with the shipped tables
    * - netlists
-     - ``python -m ebpulse.extract CELL``, ``python -m ebpulse.estimate fit`` and ``python -m ebpulse.netlist CELL --estimate``
+     - ``python -m ebpulse.netlists.extraction CELL``, ``python -m ebpulse.netlists.estimate fit`` and ``python -m ebpulse.netlists.plain CELL --estimate``
      - ``build/extracted/CELL.spice`` (Magic's flat extraction with ground and coupling capacitance and no resistance, in the schematic's port order), ``build/estimate/hd.json`` (the fitted net capacitance) and ``build/netlists/plain/CELL.spice`` (the kit's .subckt with the pre-layout estimate)
    * - characterisation
      - ``python -m ebpulse.characterise``, with ``--group`` and ``merge`` for a cell split by arc group
      - ``build/runs/CORNER/NETLIST/CELL/``, ``build/cache/KEY.json`` and ``build/results/CORNER/NETLIST/CELL.json``, with ``build/groups/CORNER/NETLIST/CELL/GROUP.json`` for each group of a split cell
    * - views
-     - ``python -m ebpulse.liberty cell`` and ``merge``
+     - ``python -m ebpulse.views.liberty cell`` and ``merge``
      - ``build/lib/CORNER/NETLIST/CELL.lib`` with ``CELL.omitted.json``, and the merged ``ebpulse__CORNER.lib``
    * - reports
-     - ``python -m ebpulse.report``
-     - ``build/reports/CORNER/NETLIST/kit.md`` and ``kit.csv``, every measured entry against the shipped one
+     - ``python -m ebpulse.qa.comparison``, ``python -m ebpulse.qa.unseen`` and ``python -m ebpulse.qa.netlists``
+     - ``build/reports/CORNER/NETLIST/kit.md`` and ``kit.csv``, every measured entry against the shipped one, ``build/reports/CORNER/NETLIST/unseen.md``, every written table against direct searches at points off its grid, and ``build/reports/CORNER/netlists.md``, the extracted values against the plain ones
    * - QA
      - ``python -m ebpulse.qa findings`` and ``rank``
      - ``build/reports/CORNER/NETLIST/findings.csv``, ``findings.md`` and the error histograms, and the ranked ``build/reports/findings.md`` with its summary
    * - SDF
-     - ``python -m ebpulse.sdf cells``, ``merge`` and ``design``
+     - ``python -m ebpulse.views.sdf cells``, ``merge`` and ``design``
      - ``build/sdf/CORNER/NETLIST/CELL.sdf``, the merged ``ebpulse__CORNER.sdf`` with its ``harness.v``, and the counter's ``counter.sdf``
    * - counter
-     - ``python -m ebpulse.counter map``, ``slews``, ``time`` and ``report``
+     - ``python -m ebpulse.design.counter map``, ``slews``, ``time`` and ``report``
      - ``build/counter/CORNER/NAME/mapped.v``, ``slews.csv`` and ``timing.json`` for the extracted, plain and kit libraries, and ``build/reports/CORNER/counter.md``
 
 Plain netlist
@@ -223,7 +223,7 @@ A pulse narrower than the full ramp of its slew never reaches the rail, so each 
 Delay and slew
 --------------
 
-The delay and slew tables (cell_rise, cell_fall, rise_transition and fall_transition) of a flop's outputs are measured for every shipped timing group of type rising_edge, falling_edge, clear or preset, on the shipped grid of input transition and output load. A table that the function does not give, such as the fall tables that dfbbn_1's preset group from SET_B to Q ships beside its rise tables, is a wrong arc and is not measured. dlrtp_1's rising_edge group from GATE, its combinational group from D and its clear group from RESET_B are measured in the same way. The combinational cells onto which Yosys maps the counter, buf_1, inv_1 and nand2_1, get the same tables for each combinational group.
+The delay and slew tables (cell_rise, cell_fall, rise_transition and fall_transition) of a flop's outputs are measured for every shipped timing group of type rising_edge, falling_edge, clear or preset, on the shipped grid of input transition and output load. A table that the function does not give, such as the fall tables that dfbbn_1's preset group from SET_B to Q ships beside its rise tables, is a wrong arc and is not measured. dlrtp_1's rising_edge group from GATE, its combinational group from D and its clear group from RESET_B, in the fall sense alone, are measured in the same way. The combinational cells onto which Yosys maps the counter, buf_1, inv_1 and nand2_1, get the same tables for each combinational group.
 
 Each point is one transient for each state. For a flop, a capture on the active clock edge first stores the state opposite to the one that the timed edge gives, and the output, which drives the point's load from the start, is given 1 ns plus 20 ns for each picofarad of load to settle. The clock then returns to idle where the state holds it there, and the data pins move to the state's levels. The timed edge then follows with the point's slew while the output drives the point's load, and the other output keeps the 0.5 fF of the constraint searches. For the latch's opening edge and for a control edge that finds the latch closed, the latch is first opened on data of the other state and closed, and the data then move to the state's levels. The latch's data arc is taken with GATE held high, so Q follows D from the start. For a combinational cell the other inputs simply hold the state's levels. The delay runs from the input's crossing of the input threshold to the output's crossing of the output threshold, 50 % in the hd corners, and the transition is the time between the output's 20 and 80 % crossings divided by ``slew_derate_from_library``.
 
@@ -254,7 +254,7 @@ Search
 
 A point passes at and above its boundary. Its search starts from a prediction. The first point of a table row is the shipped entry moved by the distance that the first point of the row before showed, and the next points follow the slope of the two measured points before them on the row. Five swept times are scanned over a window of the larger of 20 ps and half the last step. Exactly one change from fail to pass is bisected until the bracket is at most 0.5 ps wide, and the value is the passing end. A window with no change is shifted once toward the side that it points to, then widened to 2 ns and to 8 ns. Two changes, or one from pass to fail, stop the point as non-monotonic, and a window that passes or fails everywhere stops it as unconstrained or not working. Each criterion of a point may use 40 simulations, counted. None of these outcomes yields a number, and a table with such a point is left out of the written library.
 
-The push-out search starts from the pass-fail result and brackets its boundary by the same scan. Inside the bracket each trial gives a margin, the push-out bound less the measured delay, which is continuous in the swept time, so the bracket closes by false position on the margins of its two ends rather than by halving. An end kept for a second step in a row counts half (the Illinois rule), each trial stays half a closure inside the bracket, so that a trial next to the boundary closes it, and within a radius of the middle that bounds the trials to those of halving plus one (the projection of the ITP method). Where an end has no margin, because the cell failed or gave no output edge there, the trial is the middle. The bracket closes at the same 0.5 ps, and the value is its passing end.
+The push-out search starts from the pass-fail result and brackets its boundary by the same scan. Inside the bracket each trial gives a margin, the push-out bound less the measured delay, which is continuous in the swept time, so the bracket closes by false position on the margins of its two ends rather than by halving. An end kept for a second step in a row counts half (the Illinois rule), each trial stays half a closure inside the bracket, so that a trial next to the boundary closes it, and within a radius of the middle that bounds the trials to those of halving plus one (the projection of the ITP method). Where an end has no margin, because the cell failed or gave no output edge there, the trial is the middle. The bracket closes at the same 0.5 ps, and the value is its passing end. In the plain dfrtp_1 session that ``make budget`` times (``reports/budget.md``), false position takes 13.1 push-out simulations a point, where the same session closing its brackets by halving takes 14.7.
 
 The push-out search uses one reference run for each point: the release 2 ns plus both full ramps ahead of the clock edge, or the pulse 2 ns wider than its full ramp. The reference depends only on the slews, so every point of a table is pushed out against the same delay. Where the delay grows slowly with the swept time, a small change of the reference would move the result by several ps.
 
@@ -281,6 +281,8 @@ Sessions by arc group
 A cell whose single session would set a stage's wall time is measured in sessions by arc group, each a make target with a run folder, an ngspice process and cache entries of its own, and its results are merged from them. A group is one constrained or output pin with one timing_type, such as ``RESET_B.recovery_rising`` or ``Q.rising_edge``, and the pin capacitance is a group of its own. ``python -m ebpulse.characterise groups`` lists the groups of each sample cell for make, ``--group`` measures one of them through the same grid, refinement and unseen-point sessions as a whole cell, and ``python -m ebpulse.characterise merge`` puts the tables back in the plan's order. The merge refuses a missing, repeated or foreign group and a table that is missing or comes twice. The merged session record names each session after its group, with its simulations and model load, because every group loads the models again. A group whose tables a build leaves unmeasured runs no session.
 
 dfbbn_1 and sdfrtp_1 are split by default (``SPLIT_CELLS_plain`` and ``SPLIT_CELLS_extracted`` in the Makefile). dfrtp_1 and dfstp_2 run whole in CI, where their four sessions of about the same length keep four cores busy and a split would only add model loads. The sign-off fault that doubles a channel length in dfrtp_1's extracted netlist splits dfrtp_1, because there its single session would set the wall time of the whole sign-off run. On the one-point conventions of the tests the merged results equal those of one session point for point (``tests/test_groups.py``).
+
+The CI stages took 36.8 minutes on four cores, against the 45 minutes that the CI sample may take (``make budget`` on commit f1d1a31, ``reports/budget.md``). The characterisation of the sample took 1262 s of it, and ``signoff run signoff/extracted.toml`` took 594 s, most of it in the fault that rebuilds the extracted dfrtp_1 in sessions by arc group. The 8.2 minutes left hold no other sample cell, because the characterisation stage has no idle core. The extracted sessions of dfrtp_4, dfbbn_1 and sdfrtp_1 took 1693 s, 7463 s and 4675 s on a loaded machine before the delay tables were built, and dlrtp_1's took 880 s. These four cells therefore run at review, and ``signoff/pending`` gives each with these times and its reason.
 
 Liberty
 -------
@@ -361,27 +363,43 @@ Each corner and netlist gets one error histogram per arc class (recovery, remova
 SDF
 ---
 
-``python -m ebpulse.sdf`` writes SDF 3.0 from a written library. TIMESCALE follows the library's time unit, and each value is written as the same number three times. ``verilog/harness.v`` holds one instance of each sample cell and each of the counter's cells, named after the cell, and is made by ``python -m ebpulse.sdf harness``. For each netlist, ``build/sdf/CORNER/NETLIST/CELL.sdf`` holds the CELL entry of one cell's instance and ``ebpulse__CORNER.sdf`` merges them. ``harness.v`` beside them keeps the instances of the library's own cells, so that OpenSTA links it with that library alone.
+``python -m ebpulse.views.sdf`` writes SDF 3.0 from a written library. TIMESCALE follows the library's time unit, and each value is written as the same number three times. ``verilog/harness.v`` holds one instance of each sample cell and each of the counter's cells, named after the cell, and is made by ``python -m ebpulse.views.sdf harness``. For each netlist, ``build/sdf/CORNER/NETLIST/CELL.sdf`` holds the CELL entry of one cell's instance and ``ebpulse__CORNER.sdf`` merges them. ``harness.v`` beside them keeps the instances of the library's own cells, so that OpenSTA links it with that library alone.
 
 In these files every check is the measured table at one stated slew on both axes, 0.1 ns, with which the harness drives every pin, and every IOPATH is the delay table at that slew and a load of 0.005 pF (``SDF_SLEW`` and ``SDF_LOAD`` in the Makefile). The checks are RECOVERY, REMOVAL and WIDTH, with SETUPHOLD where the library carries setup and hold tables, and IOPATH entries for the edge, clear, preset and combinational arcs. A recovery and removal pair with a negative member is written as RECREM, because SDF 3.0 allows a negative limit only there and in SETUPHOLD. A negative limit whose partner the library leaves out goes into the same pair with the partner's value empty, as dfbbn_1's SET_B recovery in the plain library of the review does. A single-valued check is never written negative, and the writer stops instead. Non-sequential setup and hold have no SDF check, and the writer names each one it leaves out.
 
-The counter's SDF, ``build/sdf/CORNER/NETLIST/counter.sdf``, covers every instance of the mapped counter. Each check is looked up at that instance's own slews, the related pin's at its active edge and the constrained pin's at the edge that the check is about, and each IOPATH at its input's slew and its output's load, all read from OpenSTA on the same library (``python -m ebpulse.counter slews``). A fixed slew could accept a pulse that the Liberty table rejects at the instance's real slew. The clock is ideal in the counter's constraints, so it is given the inputs' 0.1 ns transition at the flops. Without that, OpenSTA would look the checks up at a clock slew of 0, below the first index of every table.
+The counter's SDF, ``build/sdf/CORNER/NETLIST/counter.sdf``, covers every instance of the mapped counter. Each check is looked up at that instance's own slews, the related pin's at its active edge and the constrained pin's at the edge that the check is about, and each IOPATH at its input's slew and its output's load, all read from OpenSTA on the same library (``python -m ebpulse.design.counter slews``). ``make samples`` commits the first instance of each cell of the extracted counter's SDF as ``reports/counter_tt_025C_1v80_extracted.sdf``. A fixed slew could accept a pulse that the Liberty table rejects at the instance's real slew. The clock is ideal in the counter's constraints, so it is given the inputs' 0.1 ns transition at the flops. Without that, OpenSTA would look the checks up at a clock slew of 0, below the first index of every table.
 
-``make check-sdf`` reads every SDF written twice. ebpulse's own reader (``python -m ebpulse.sdf check``) refuses an instance that the netlist lacks, a negative value in a single-valued check, a check or IOPATH that no Liberty arc of the cell gives, a CELLTYPE that is not the instance's cell, and a garbled or truncated file, each with the file and line. OpenSTA then reads each merged and design SDF against its netlist (``python -m ebpulse.sdf readback``), and any warning or error fails. OpenSTA only warns about an instance it cannot find and exits with status 0, and it takes a negative single-valued check or a check without an arc silently, so the project's reader is the check of those cases.
+``make check-sdf`` reads every SDF written twice. ebpulse's own reader (``python -m ebpulse.views.sdf check``) refuses an instance that the netlist lacks, a negative value in a single-valued check, a check or IOPATH that no Liberty arc of the cell gives, a CELLTYPE that is not the instance's cell, and a garbled or truncated file, each with the file and line. OpenSTA then reads each merged and design SDF against its netlist (``python -m ebpulse.views.sdf readback``), and any warning or error fails. OpenSTA only warns about an instance it cannot find and exits with status 0, and it takes a negative single-valued check or a check without an arc silently, so the project's reader is the check of those cases. Every SDF that ``make check-sdf`` reads passes both without a warning.
 
 The counter in OpenSTA
 ----------------------
 
-``designs/counter.v`` is a four-bit counter with an active-low asynchronous reset. ``python -m ebpulse.counter map`` maps it by Yosys onto the extracted library, the plain library and the kit's library of the corner, each with ``dfflibmap`` and ``abc`` on that library alone. On ebpulse's libraries it takes four dfrtp_1, eight inv_1 and nine nand2_1. On the kit's it takes four dfrtp_1 with a21oi_1, clkinv_1, lpflow_isobufsrc_1, nand3_1, xnor2_1 and xor2_1, so only the flops are common to the three netlists.
+``designs/counter.v`` is a four-bit counter with an active-low asynchronous reset. ``python -m ebpulse.design.counter map`` maps it by Yosys onto the extracted library, the plain library and the kit's library of the corner, each with ``dfflibmap`` and ``abc`` on that library alone. On ebpulse's libraries it takes four dfrtp_1, eight inv_1 and nine nand2_1 (``tests/test_mapping.py``). ABC needs buf_1 in the library, though the counter uses none. On the kit's it takes four dfrtp_1 with a21oi_1, clkinv_1, lpflow_isobufsrc_1, nand3_1, xnor2_1 and xor2_1, so only the flops are common to the three netlists.
 
-``python -m ebpulse.counter time`` times each netlist on its own library by ``sta/counter.tcl`` with the constraints of ``sta/counter.sdc``, and with the counter's SDF on ebpulse's libraries. The clock period is 10 ns, reset_n is released 0.5 ns after the clock edge, inputs switch in 0.1 ns and outputs drive 0.005 pF. OpenSTA reports setup and hold in the clock's path group, recovery and removal in the asynchronous group with ``sta_recovery_removal_checks_enabled`` set, and the pulse width of the clock pins. The script prints each report in a section of its own, and the parser fails on a missing section, a line it does not recognise, a report that fills its row limit, or a missing end line. OpenSTA checks pulse width only on clock pins, so ebpulse checks each flop's RESET_B or SET_B low pulse itself. It takes the fall_constraint of the pin's min_pulse_width table at the pin's fall transition and sets it against a stated reset pulse of 0.5 ns.
+``python -m ebpulse.design.counter time`` times each netlist on its own library by ``sta/counter.tcl`` with the constraints of ``sta/counter.sdc``, and with the counter's SDF on ebpulse's libraries. The clock period is 10 ns, reset_n is released 0.5 ns after the clock edge, inputs switch in 0.1 ns and outputs drive 0.005 pF. OpenSTA reports setup and hold in the clock's path group, recovery and removal in the asynchronous group with ``sta_recovery_removal_checks_enabled`` set, and the pulse width of the clock pins. The script prints each report in a section of its own, and the parser fails on a missing section, a line it does not recognise, a report that fills its row limit, or a missing end line. OpenSTA checks pulse width only on clock pins, so ebpulse checks each flop's RESET_B or SET_B low pulse itself. It takes the fall_constraint of the pin's min_pulse_width table at the pin's fall transition and sets it against a stated reset pulse of 0.5 ns.
 
-``make check-counter`` writes ``build/reports/CORNER/counter.md`` with the worst slack of each check type on each library side by side and the number of recovery, removal and pulse-width checks evaluated on each, and fails when any count is zero. ebpulse's libraries carry no setup or hold table in CI, so their setup and hold rows read none.
+``make check-counter`` writes ``build/reports/CORNER/counter.md`` with the worst slack of each check type on each library side by side and the number of recovery, removal and pulse-width checks evaluated on each, and fails when any count is zero. ebpulse's libraries carry no setup or hold table in CI, so their setup and hold rows read none. On each of ebpulse's libraries OpenSTA evaluates 4 recovery, 4 removal and 8 clock pulse-width checks, and ebpulse checks the 4 RESET_B low pulses. The worst slacks of the run, committed as ``reports/counter_tt_025C_1v80.md``, are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - extracted
+     - plain
+     - kit
+   * - worst removal slack
+     - 0.173 ns
+     - 0.160 ns
+     - 0.150 ns
+   * - slack of the 0.5 ns reset pulse, ebpulse's check
+     - 0.148 ns
+     - 0.139 ns
+     - 0.199 ns
 
 Measured accuracy
 -----------------
 
-The figures below count recovery, removal, non-sequential and pulse-width entries on the shipped grid at tt_025C_1v80. Those of the CI sample come from ``make reports``, whose output is committed as ``reports/kit_tt_025C_1v80_extracted.md``, ``reports/kit_tt_025C_1v80_plain.md`` and ``reports/netlists_tt_025C_1v80.md``. Those of the six cells come from the reports of ``make all``, committed in ``reports/review/``, and those of the bare subcircuit from ``make study-bare``.
+The figures below count recovery, removal, non-sequential and pulse-width entries on the shipped grid at tt_025C_1v80. Those of the CI sample come from ``make reports``, whose output is committed as ``reports/kit_tt_025C_1v80_extracted.md``, ``reports/kit_tt_025C_1v80_plain.md`` and ``reports/netlists_tt_025C_1v80.md``. Those of the six cells come from the reports of ``make all``, committed in ``reports/review/``, and those of the bare subcircuit from ``make study-bare``. The locked bound is the one that signoff holds its own median to, and ebpulse's median is held to none. Every written table of the CI sample, constraint, delay and slew, passes the check at unseen points (``make check-unseen``, committed as ``reports/unseen_tt_025C_1v80_extracted.md`` and ``reports/unseen_tt_025C_1v80_plain.md``).
 
 .. list-table::
    :header-rows: 1
@@ -423,20 +441,20 @@ The figures below count recovery, removal, non-sequential and pulse-width entrie
      - 40.9 %
      - none
 
-signoff's median is taken at the written index points, with the kit's table interpolated there, so it counts the refined points and the bends of the pulse-width tables, and it is larger. By it, the extracted CI sample lies 8.5 % from the kit and the plain one 9.6 %. The six extracted cells lie 11.7 %, past the locked 10 %, and dfbbn_1 alone 16.8 %, so dfbbn_1 is left out of the extracted library, whose five other cells lie 9.5 %. On the shipped grid of the extracted netlists, dfbbn_1's recovery and removal tables against the CLK_N fall lie 15 to 35 % from the kit's at the median and dlrtp_1's against the GATE fall 13.5 and 16.2 %, with the largest errors at the largest slew of the related pin. The recovery and removal tables of the rising-edge flops lie 2.5 to 14.8 %, and dfbbn_1's non-sequential tables 5.5 to 11.1 %.
+signoff computes its own median, kit_median_error_tt_025C_1v80_constraints_pct, at the written index points, with the kit's table interpolated there, so it counts the refined points and the bends of the pulse-width tables and is larger. It puts the extracted library of the CI sample 8.5 % from the kit and the plain one 9.6 % (``signoff run signoff/extracted.toml`` and ``signoff/plain.toml`` in CI). With dlrtp_1, the extracted CI library would lie 10.8 %, past the locked 10 % (signoff's reference rows of ``signoff/extracted.toml`` and a trial run of dlrtp_1 alone), so dlrtp_1 stays at review. The six extracted cells of ``make all`` lie 11.7 %, past the locked 10 %, and dfbbn_1 alone 16.8 %, so dfbbn_1 is left out of the extracted library, whose five other cells lie 9.5 % (``signoff run signoff/review.toml``, SIGNOFF OPEN on that row alone). The plain library of the six is not signed off, because signoff holds a configuration that names its own netlist to the extracted bound of 10 %, and the six plain cells lie 13.0 % (a trial signoff run of the six plain cells, as ``signoff/pending`` records).
+
+The last ``make all`` was made with commit bcd6bf8, before the delay and slew tables were built, so the review libraries in ``liberty/extracted/review/`` and ``liberty/plain/review/`` carry constraints only. They equal those of the run before it (the rebuilt item of ``signoff run signoff/review.toml``). Every table of that run settles within five refinement rounds, and every table but dfbbn_1's SET_B removal_falling passes the check at unseen points on either netlist (``reports/review/``). On the shipped grid of the extracted netlists, dfbbn_1's recovery and removal tables against the CLK_N fall lie 15 to 35 % from the kit's at the median and dlrtp_1's against the GATE fall 13.5 and 16.2 %, with the largest errors at the largest slew of the related pin. The recovery and removal tables of the rising-edge flops lie 2.5 to 14.8 %, and dfbbn_1's non-sequential tables 5.5 to 11.1 %.
 
 The kit's tables were made on layout-extracted cells. The bare subcircuit carries no diffusion areas and no wiring capacitance, so a bare flop switches its internal nodes much earlier than the kit's, and its recovery and removal entries lie far from the kit's. With the estimate, the plain library lies within its bound. In the CI sample, at the median of the entries that both tables hold, the extracted values lie 4.3 ps above the plain ones for recovery, 21.2 ps for removal and 0.0 ps for pulse width. Over the six cells they lie 2.4 ps above for recovery, 8.4 ps for removal, 0.0 ps for pulse width and 15.6 ps for the non-sequential entries (``reports/review/netlists_tt_025C_1v80.md``).
 
-signoff computes its own median, kit_median_error_tt_025C_1v80_constraints_pct, on the written tables. Its last runs gave 8.5 % for the extracted library and 9.6 % for the plain one of the CI sample (``signoff run signoff/extracted.toml`` and ``signoff/plain.toml``), and 9.5 % for the extracted library of the five review cells that it holds (``signoff run signoff/review.toml`` in ``make all``).
+The setup and hold tables of dfrtp_1, dfstp_2 and dlrtp_1 come from a run of those cells with every table on both netlists, ``make views reports findings check-unseen`` with ``WITHOUT=``, ``LEFT_OUT_ARCS_extracted=`` and those cells, whose reports are committed in ``reports/setup_hold/``. It wrote every setup and hold table, each refined within five rounds and passing the check at unseen points, and signoff's arcs check passed each of them at its grid point. dlrtp_1's delay and slew tables of the same run pass the check at unseen points and signoff's arcs check too. The 54 setup entries of the three cells lie 19.1 % from the kit's at the median on the extracted netlists and 24.3 % on the plain ones, their 54 hold entries 16.4 and 23.3 %. signoff puts the extracted library of dfrtp_1, dfstp_2 and the counter's cells with them 17.0 % from the kit by its constraint median, past the locked 10 %, and the plain one 22.4 %, within its 25 %. The extracted library therefore leaves them out (``LEFT_OUT_ARCS_extracted``). At four points of the two hold fall tables of the flops, the pass-fail boundary lay 101.0 to 118.0 ps below the written push-out bound. That run judged the flop hold's pass-fail criterion by Q at the sample alone, before the interval after Q reaches its band was judged, and has not been repeated since.
 
-The setup and hold tables of dfrtp_1, dfstp_2 and dlrtp_1 come from a run of those cells with every table, whose reports are committed in ``reports/setup_hold/``. That run judged the flop hold's pass-fail criterion by Q at the sample alone, before the interval after Q reaches its band was judged, and has not been repeated since. Their 54 setup entries lie 19.1 % from the kit's at the median on the extracted netlists and 24.3 % on the plain ones, their 54 hold entries 16.4 and 23.3 %. signoff puts the extracted library of dfrtp_1, dfstp_2 and the counter's cells with them 17.0 % from the kit by its constraint median, and the plain one 22.4 %. The extracted library therefore leaves them out, as ``signoff/pending`` records.
-
-The delay and slew tables of the CI sample, dfrtp_1, dfstp_2, buf_1, inv_1 and nand2_1, hold 686 delay and 686 slew entries on the shipped grid of each netlist (``make reports``). On the extracted netlists the delay entries lie 6.2 % from the kit's at the median and the slew entries 8.5 %, on the plain netlists 6.3 and 7.9 %. Falling outputs lie within about 4 to 7 % at the median of each table, while rising outputs are slower than the kit's, most of all inv_1's rise transition (29.7 %) and cell_rise (25.1 %), nand2_1's rise tables (18 to 21 %) and dfrtp_1's rise transition (21.6 %). signoff's median of the delays and slews, kit_median_error_tt_025C_1v80_extracted_pct, was 7.1 % for the extracted library and 7.0 % for the plain one against its 10 %, and its arcs check, which simulates every delay and slew table at one grid point and one point between them, passed on both.
+The delay and slew tables of the CI sample, dfrtp_1, dfstp_2, buf_1, inv_1 and nand2_1, hold 686 delay and 686 slew entries on the shipped grid of each netlist (``make reports``). On the extracted netlists the delay entries lie 6.2 % from the kit's at the median and the slew entries 8.5 %, on the plain netlists 6.3 and 7.9 %. On the extracted netlists, falling outputs lie within about 4 to 7 % at the median of each table, while rising outputs are slower than the kit's, most of all inv_1's rise transition (29.7 % at the median, and 448.5 ps at 181 fF) and cell_rise (25.1 %), nand2_1's rise tables (18 to 21 %) and dfrtp_1's rise transition (21.6 %). signoff's median of the delays and slews, kit_median_error_tt_025C_1v80_extracted_pct, was 7.1 % for the extracted library and 7.0 % for the plain one against its 10 %, and its arcs check, which simulates every delay and slew table at one grid point and one point between them, passed on both (``signoff run signoff/extracted.toml`` and ``signoff/plain.toml`` in CI).
 
 Findings
 ~~~~~~~~
 
-QA's findings on the extracted netlists at tt_025C_1v80 are counted below, those of the CI sample from ``make findings`` (``reports/findings.md``) and those of the six cells from the last ``make all``, made with commit bcd6bf8 before the delay tables (``reports/review/findings.md``). The constraint rows count recovery, removal, non-sequential and pulse-width entries.
+QA's findings on the extracted netlists at tt_025C_1v80 are counted below, those of the CI sample from ``make findings`` (``reports/findings.md``) and those of the six cells from the last ``make all`` at commit bcd6bf8 (``reports/review/findings.md``). The constraint rows count recovery, removal, non-sequential and pulse-width entries.
 
 .. list-table::
    :header-rows: 1
@@ -481,6 +499,26 @@ QA's findings on the extracted netlists at tt_025C_1v80 are counted below, those
      - 44
      - not measured
 
-No point of either run changes its pass-fail verdict more than once, so the unstable rule does not fire. The criterion gaps lie on the recovery tables of dfrtp_1, dfrtp_4, sdfrtp_1 and on dfbbn_1's RESET_B recovery, where the push-out bound lies 128 to 1059 ps behind the pass-fail boundary. The pass-fail criterion judges only the final level of Q, and at a slow RESET_B ramp it accepts a release long after the clock edge. dfrtp_1's pass-fail boundary at a 10 ps clock slew lies at -275 ps for a 10 ps RESET_B slew and at -698 ps for a 1.5 ns one, where the push-out bound gives -202 and +264 ps. Before the rule was corrected, the same 185 points were ranked first as unstable with the action to avoid the cell. No shipped constraint table of either run agrees with another measured arc rather than its own. The three wrong arcs are shipped delay groups, dfbbn_1's preset arc from SET_B to Q with fall tables and its clear arc from SET_B to Q_N with rise tables, and dlrtp_1's clear arc from RESET_B to Q with rise tables. No recovery, removal, non-sequential or pulse-width table of the six cells is missing or wrong, so the written cells keep the shipped structure of those tables.
+The largest optimistic constraint entries of the CI sample are dfrtp_1's RESET_B low pulse width (+116.1 ps) and its recovery (up to +94.7 ps), and the largest pessimistic ones its removal (up to -55.0 ps). Of the six, the largest are dfbbn_1's RESET_B removal (+125.7 ps) and its RESET_B recovery (-112.1 ps). dfstp_2's SET_B recovery and removal tables turn along the SET_B slew by up to 25.2 ps, in the kit's tables and in ebpulse's, so their margins are to be widened to the tables' envelopes. Because the rising outputs are slower than the kit's, QA finds most of the shipped delay and slew entries of the CI sample optimistic.
+
+No point of either run changes its pass-fail verdict more than once, so the unstable rule does not fire. The criterion gaps of the six lie on recovery tables, 30 points of dfrtp_1's, 55 of dfrtp_4's, 44 of sdfrtp_1's and 56 of dfbbn_1's RESET_B recovery, where the push-out bound lies 128.1 to 1059.1 ps behind the pass-fail boundary. In the CI sample, dfrtp_1's 30 points lie 301.0 to 961.7 ps apart on the extracted netlist, and the plain netlist has 40 such points, 159.7 to 948.8 ps apart. The pass-fail criterion judges only the final level of Q, and at a slow RESET_B ramp it accepts a release long after the clock edge. In the extracted CI sample, dfrtp_1's pass-fail boundary at a 10 ps clock slew lies at -275 ps for a 10 ps RESET_B slew and at -698 ps for a 1.5 ns one, where the push-out bound gives -202 and +264 ps. Before the rule was corrected, the same 185 points were ranked first as unstable with the action to avoid the cell.
+
+No shipped constraint table of either run agrees with another measured arc rather than its own. No recovery, removal, non-sequential or pulse-width table of the six cells is missing or wrong, so the written cells keep the shipped structure of those tables, and neither flop of the CI sample differs from its function in structure. The three wrong arcs are shipped delay groups, dfbbn_1's preset arc from SET_B to Q with fall tables and its clear arc from SET_B to Q_N with rise tables, and dlrtp_1's clear arc from RESET_B to Q with rise tables. The method now measures each of them in its right sense alone, as the section Delay and slew describes, but the review libraries were written before that and keep them until the next ``make all``. The run with setup and hold already measured dlrtp_1's clear arc in its fall sense alone, and its QA reports the shipped rise tables as a wrong arc.
+
+The same run judged the 108 shipped setup and hold entries of dfrtp_1, dfstp_2 and dlrtp_1 on the extracted netlists (``reports/setup_hold/findings.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule and action
+     - setup and hold entries
+   * - within the tolerance
+     - 16 of 108
+   * - value, re-characterise
+     - 32, the largest dfstp_2's D setup_rising fall_constraint (+110.1 ps)
+   * - value, widen the margin
+     - 17
+   * - value, re-characterise (pessimistic)
+     - 43, the largest dfstp_2's D hold_rising fall_constraint (-84.4 ps)
 
 The estimate itself is reported by ``make estimate`` and committed as ``reports/estimate_tt_025C_1v80.md``. Fitted on 1166 nets of 57 training cells, it misses the extracted capacitance of a sample cell's net by 0.10 fF at the median. In relative terms the median error is 17 to 51 % by cell, and the worst nets are the small nodes between two series transistors, which extract at 0.005 to 0.010 fF and are estimated at about 0.1 fF.

@@ -55,22 +55,81 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 ## Status
 
-The CI sample is dfrtp_1 and dfstp_2 with the counter's combinational cells buf_1, inv_1 and nand2_1, on both netlists at tt_025C_1v80. Both libraries carry the recovery, removal and pulse-width tables of the flops and the delay and slew tables of every cell, refined, checked at unseen points and signed off in CI. signoff puts the flops' constraint tables 8.5 % from the kit's at the median on the extracted netlists and 9.6 % on the plain netlists, against locked bounds of 10 and 25 % (figure kit_median_error_tt_025C_1v80_constraints_pct), and the delay and slew tables 7.1 % and 7.0 % from the kit's, against 10 % (figure kit_median_error_tt_025C_1v80_extracted_pct, both from `signoff run signoff/extracted.toml` and `signoff/plain.toml`). ebpulse's own comparison on the shipped grid puts the 54 constraint entries 3.9 % from the kit's at the median on the extracted netlists and 7.8 % on the plain netlists, the 686 delay entries 6.2 and 6.3 % and the 686 slew entries 8.5 and 7.9 % (`make reports`, `reports/kit_tt_025C_1v80_extracted.md` and `_plain.md`). Every written table passes the check at unseen points (`reports/unseen_tt_025C_1v80_extracted.md` and `_plain.md`). Yosys maps the counter of `designs/counter.v` onto either committed library as four dfrtp_1, eight inv_1 and nine nand2_1 (`tests/test_mapping.py`). ABC needs the buffer in the library, though the counter uses none.
+The CI sample is dfrtp_1 and dfstp_2 with the counter's cells buf_1, inv_1 and nand2_1 on both netlists at tt_025C_1v80, measured without setup and hold tables and signed off in every CI run. The review run is `make all`, which measures all six sample cells on both netlists and was last made at commit bcd6bf8, before the delay and slew tables were built.
 
-CI measures the CI sample without its setup and hold tables, since with them the extracted dfrtp_1 session alone takes 18,034 simulations against 5,106 without. A run of dfrtp_1, dfstp_2 and dlrtp_1 with every table on both netlists (`make views reports findings check-unseen` with `WITHOUT=`, `LEFT_OUT_ARCS_extracted=` and those cells, reports in `reports/setup_hold/`) wrote every setup and hold table, refined within five rounds and passing the check at unseen points, and signoff's arcs check passed each of them at its grid point. ebpulse's own comparison puts the 54 setup entries of the three flops 19.1 % from the kit at the median on the extracted netlists and the 54 hold entries 16.4 %, 24.3 and 23.3 % on the plain netlists. With them written, signoff puts the extracted library of dfrtp_1, dfstp_2 and the counter's cells 17.0 % from the kit by its constraint median, past the locked 10 %, so the extracted library leaves the setup and hold tables out (`LEFT_OUT_ARCS_extracted`) and they stand on `signoff/pending` with that error. The plain library of the same cells with them lies 22.4 %, within its 25 %. Of the 108 shipped setup and hold entries of the three flops on the extracted netlists, 16 agree within the tolerance, 32 are optimistic by more than 20 ps, the largest dfstp_2's D setup fall (+110.1 ps), 17 call for a wider margin and 43 are pessimistic, the largest dfstp_2's D hold fall (-84.4 ps). The written hold is the push-out bound, and the pass-fail boundary lies 101.0 to 118.0 ps below it at four points of the two hold fall tables. That run judged the flop hold's pass-fail criterion by Q at the sample alone, before the interval after Q reaches its band was judged, and has not been repeated since.
-
-Yosys maps the counter of `designs/counter.v` onto each written library and onto the kit's, and OpenSTA times it on each (`make check-counter`, `reports/counter_tt_025C_1v80.md`). On both of ebpulse's libraries it evaluates 4 recovery, 4 removal and 8 clock pulse-width checks, and ebpulse checks the 4 RESET_B low pulses itself, as OpenSTA checks pulse width on clock pins only. The worst removal slack is 0.173 ns on the extracted library, 0.160 ns on the plain one and 0.150 ns on the kit's, and the reset pulse of 0.5 ns keeps 0.148, 0.139 and 0.199 ns. The counter's SDF gives every instance its checks at its own slews (the first instance of each cell in `reports/counter_tt_025C_1v80_extracted.sdf`, from the same run), and every SDF written is read back by ebpulse's reader and by OpenSTA without a warning (`make check-sdf`).
-
-dlrtp_1's delay and slew tables are built too, its rising_edge arc from GATE, its combinational arc from D and its clear arc from RESET_B in the fall sense alone. In the same run they pass the check at unseen points and signoff's arcs check, and QA reports the shipped clear arc's rise tables as a wrong arc.
-
-The cells' falling outputs lie close to the kit, within about 4 to 7 % at the median of each table, and their rising outputs are slower. inv_1's rise transition is 29.7 % slower at the median and 448.5 ps slower at 181 fF, its cell_rise 25.1 %, nand2_1's rise tables 18 to 21 % and dfrtp_1's rise transition 21.6 %. QA therefore finds most of the shipped delay and slew entries optimistic. Of the 1372 delay and slew entries on the extracted netlists, 512 agree within the tolerance, 424 call for re-characterisation, 392 for a wider margin and 44 are pessimistic (`make findings`, `reports/findings.md`).
-
-QA's judgement of the 54 shipped constraint entries of the CI sample on the extracted netlists is unchanged in value. 31 agree within the tolerance of 5 % or 2 ps, twelve are optimistic by more than 20 ps, the largest dfrtp_1's RESET_B low pulse width (+116.1 ps) and its recovery (up to +94.7 ps), four are optimistic by less and seven are pessimistic, dfrtp_1's removal by up to 55.0 ps. dfstp_2's SET_B recovery and removal tables turn along the SET_B slew by up to 25.2 ps, in the kit's tables and in ebpulse's, so their margins are to be widened to the tables' envelopes. The unstable rule now fires only where the pass-fail verdict changes more than once along the swept time, and no point of the sample does that. The 30 points of dfrtp_1's recovery table where the push-out bound lies 301.0 to 961.7 ps behind the pass-fail boundary, which the rule used to rank first with the action to avoid the cell, are listed as criterion gaps in their own section, 40 points with gaps of 159.7 to 948.8 ps on the plain netlist. No shipped constraint table of the sample carries another arc's values, and neither cell differs from its function in structure.
-
-`make all` characterises the six cells on both netlists, with dfbbn_1's falling-edge and non-sequential arcs judged on Q and Q_N, dlrtp_1's arcs against the GATE fall, and every steering state of sdfrtp_1. Its last run was made with commit bcd6bf8, before the delay and slew tables, so the review libraries in `liberty/*/review/` carry constraints only, and they equal those of the run before it (`signoff run signoff/review.toml`, rebuilt item). Every table settles within five refinement rounds, and every table but dfbbn_1's SET_B removal_falling on either netlist passes the check at unseen points (`reports/review/`). On the extracted netlists the six lie 11.7 % from the kit by signoff's median, past the locked 10 %, and dfbbn_1 alone 16.8 %. dfbbn_1 is therefore left out of the extracted library, whose other five cells lie 9.5 % (`signoff run signoff/review.toml`, SIGNOFF OPEN on that row alone). ebpulse's own comparison on the shipped grid puts the six 7.3 % from the kit on the extracted netlists and 9.7 % on the plain netlists, over 216 entries each (`reports/review/kit_tt_025C_1v80_extracted.md` and `_plain.md`). The plain library of the six is not signed off, because signoff holds a configuration that names its own netlist to the extracted bound of 10 %, where the six plain cells lie 13.0 %.
-
-QA of the six cells on the extracted netlists judges 216 shipped entries (that run, summary committed as `reports/review/findings.md`). 88 agree within the tolerance, 53 are optimistic by more than 20 ps, the largest dfbbn_1's RESET_B removal (+125.7 ps), 20 call for a wider margin and 55 are pessimistic, the largest dfbbn_1's RESET_B recovery (-112.1 ps). 30 table rows turn along the constrained-pin slew. The 185 points that the unstable rule used to rank with the action to avoid the cell are now criterion gaps, 30 of dfrtp_1's recovery table, 55 of dfrtp_4's, 44 of sdfrtp_1's and 56 of dfbbn_1's RESET_B recovery, 128.1 to 1059.1 ps apart, and no point of the six changes its pass-fail verdict more than once. No shipped constraint table of the six carries another arc's values. QA finds three shipped delay groups that disagree with the function. dfbbn_1's preset arc from SET_B to Q carries fall tables, its clear arc from SET_B to Q_N carries rise tables, and dlrtp_1's clear arc from RESET_B to Q carries rise tables. The method now measures the two groups of dfbbn_1 in their right sense alone, which the next `make all` writes, while dlrtp_1's waits for the latch's delays on `signoff/pending`.
-
-The kit's bare subcircuits lie 40.9 % from the kit at the median (`make study-bare`), because they carry neither junction nor wiring capacitance. The plain netlists therefore carry a pre-layout estimate of both, fitted on 57 other sequential cells (`reports/estimate_tt_025C_1v80.md`).
-
-The CI stages took 36.8 minutes held to four cores, against the 45 minutes that the CI sample may take (`make budget` on commit f1d1a31, `reports/budget.md`). The characterisation of the sample took 1262 s of it and `signoff run signoff/extracted.toml` 594 s, most of which is the fault that rebuilds the extracted dfrtp_1 in sessions by arc group. The 8.2 minutes left hold none of the other cells, since the four sessions of dfrtp_1 and dfstp_2 already keep the four cores busy. The extracted sessions of dfrtp_4, dfbbn_1 and sdfrtp_1 alone took 1693 s, 7463 s and 4675 s on a loaded machine before the delay tables were built, so they run at review. dlrtp_1's took 880 s, and with it the CI extracted library would also lie 10.8 % from the kit, so it runs at review too. Each of them stands on `signoff/pending` with its reason. The push-out search, which closes its bracket by false position, takes 13.1 simulations a point in the timed dfrtp_1 grid session against 14.7 when the same session closes it by halving.
+| figure | value | bound | run |
+|---|---|---|---|
+| signoff's constraint median against the kit, extracted library of the CI sample | 8.5 % | 10 % | `signoff run signoff/extracted.toml` in CI |
+| signoff's constraint median against the kit, plain library of the CI sample | 9.6 % | 25 % | `signoff run signoff/plain.toml` in CI |
+| signoff's delay and slew median against the kit, extracted library of the CI sample | 7.1 % | 10 % | `signoff run signoff/extracted.toml` in CI |
+| signoff's delay and slew median against the kit, plain library of the CI sample | 7.0 % | 10 % | `signoff run signoff/plain.toml` in CI |
+| median error of the CI sample's 54 constraint entries on the shipped grid | 3.9 % extracted, 7.8 % plain | none | `make reports` |
+| median error of the CI sample's 686 delay entries on the shipped grid | 6.2 % extracted, 6.3 % plain | none | `make reports` |
+| median error of the CI sample's 686 slew entries on the shipped grid | 8.5 % extracted, 7.9 % plain | none | `make reports` |
+| median error of the falling-output tables, extracted | about 4 to 7 % | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` |
+| median error of inv_1's rise transition, extracted | 29.7 %, and 448.5 ps at 181 fF | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` |
+| median error of inv_1's cell_rise, extracted | 25.1 % | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` |
+| median error of nand2_1's rise tables, extracted | 18 to 21 % | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` |
+| median error of dfrtp_1's rise transition, extracted | 21.6 % | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` |
+| CI sample's written tables at the unseen points | every table passes | 5 % or 2 ps at each point | `make check-unseen`, `reports/unseen_tt_025C_1v80_extracted.md` and `_plain.md` |
+| CI sample's shipped constraint entries within the tolerance, extracted | 31 of 54 | none | `make findings` |
+| CI sample's constraint entries optimistic by more than 20 ps | 12, the largest dfrtp_1's RESET_B low pulse width (+116.1 ps) and its recovery (up to +94.7 ps) | none | `make findings` |
+| CI sample's constraint entries optimistic by less | 4 | none | `make findings` |
+| CI sample's pessimistic constraint entries | 7, dfrtp_1's removal by up to 55.0 ps | none | `make findings` |
+| turn of dfstp_2's SET_B recovery and removal rows along the SET_B slew | up to 25.2 ps, margins to be widened to the envelopes | none | `make findings` |
+| points of the CI sample whose pass-fail verdict changes more than once | 0 | none | `make findings` |
+| criterion gaps of dfrtp_1's recovery table | 30 points, 301.0 to 961.7 ps, extracted, and 40 points, 159.7 to 948.8 ps, plain | none | `make findings` |
+| CI sample's shipped constraint tables that carry another arc's values | 0 | none | `make findings` |
+| CI sample's flops that differ from their function in structure | 0 | none | `make findings` |
+| CI sample's shipped delay and slew entries within the tolerance, extracted | 512 of 1372 | none | `make findings` |
+| delay and slew entries to re-characterise | 424 | none | `make findings` |
+| delay and slew entries whose margin is to be widened | 392 | none | `make findings` |
+| pessimistic delay and slew entries | 44 | none | `make findings` |
+| cells of the counter mapped onto either of ebpulse's libraries | four dfrtp_1, eight inv_1 and nine nand2_1 | none | `tests/test_mapping.py` |
+| checks that OpenSTA evaluates on each of ebpulse's libraries | 4 recovery, 4 removal and 8 clock pulse-width, with 4 RESET_B low pulses checked by ebpulse | at least 1 of each | `make check-counter` |
+| worst removal slack of the counter | 0.173 ns extracted, 0.160 ns plain, 0.150 ns kit | none | `make check-counter` |
+| slack of the counter's 0.5 ns reset pulse | 0.148 ns extracted, 0.139 ns plain, 0.199 ns kit | none | `make check-counter` |
+| warnings in reading back every SDF written, by ebpulse and by OpenSTA | 0 | 0 | `make check-sdf` |
+| time of the CI stages on four cores | 36.8 minutes | 45 minutes | `make budget` on commit f1d1a31 |
+| characterisation of the CI sample | 1262 s | none | `make budget` on commit f1d1a31 |
+| `signoff run signoff/extracted.toml` | 594 s, most of it the fault that rebuilds the extracted dfrtp_1 | none | `make budget` on commit f1d1a31 |
+| time that the budget leaves | 8.2 minutes, which holds no other cell | none | `make budget` on commit f1d1a31 |
+| push-out simulations a point in the timed dfrtp_1 session | 13.1 by false position, 14.7 by halving | none | `make budget`, `reports/budget.md` |
+| simulations of the extracted dfrtp_1 session with setup and hold | 18,034, so CI measures without them | none | a run of the CI sample with setup and hold |
+| simulations of the extracted dfrtp_1 session without setup and hold | 5,106 | none | the CI run of commit 8afbf13 |
+| extracted sessions of dfrtp_4, dfbbn_1 and sdfrtp_1 on a loaded machine, before the delay tables | 1693 s, 7463 s and 4675 s, so they run at review | none | `signoff/pending` |
+| extracted session of dlrtp_1, before the delay tables | 880 s, so it runs at review | none | `signoff/pending` |
+| signoff's constraint median of the CI extracted library with dlrtp_1 | 10.8 %, so dlrtp_1 runs at review | 10 % | signoff's reference rows and a trial run of dlrtp_1 alone, on `signoff/pending` |
+| setup and hold tables of dfrtp_1, dfstp_2 and dlrtp_1 refined | every table within five rounds | five rounds | the setup and hold run in `reports/setup_hold/` |
+| those setup and hold tables at the unseen points | every table passes | 5 % or 2 ps at each point | the setup and hold run in `reports/setup_hold/` |
+| signoff's arcs check of those setup and hold tables | each passes at its grid point | signoff's own | the setup and hold run in `reports/setup_hold/` |
+| median error of the 54 setup entries of the three cells | 19.1 % extracted, 24.3 % plain | none | the setup and hold run in `reports/setup_hold/` |
+| median error of the 54 hold entries of the three cells | 16.4 % extracted, 23.3 % plain | none | the setup and hold run in `reports/setup_hold/` |
+| signoff's constraint median, extracted library of dfrtp_1, dfstp_2 and the counter's cells with setup and hold | 17.0 %, so the extracted library leaves setup and hold out | 10 % | the setup and hold run in `reports/setup_hold/` |
+| signoff's constraint median, plain library of the same cells with setup and hold | 22.4 % | 25 % | the setup and hold run in `reports/setup_hold/` |
+| shipped setup and hold entries within the tolerance, extracted | 16 of 108 | none | the setup and hold run in `reports/setup_hold/` |
+| setup and hold entries optimistic by more than 20 ps | 32, the largest dfstp_2's D setup_rising fall_constraint (+110.1 ps) | none | the setup and hold run in `reports/setup_hold/` |
+| setup and hold entries whose margin is to be widened | 17 | none | the setup and hold run in `reports/setup_hold/` |
+| pessimistic setup and hold entries | 43, the largest dfstp_2's D hold_rising fall_constraint (-84.4 ps) | none | the setup and hold run in `reports/setup_hold/` |
+| pass-fail boundary below the written hold | 101.0 to 118.0 ps at four points of the two hold fall tables, by the earlier hold criterion | none | the setup and hold run in `reports/setup_hold/` |
+| dlrtp_1's delay and slew tables at the unseen points and in signoff's arcs check | every table passes both | 5 % or 2 ps at each unseen point, signoff's own in its check | the setup and hold run in `reports/setup_hold/` |
+| dlrtp_1's shipped clear arc | its rise tables a wrong arc | none | the setup and hold run in `reports/setup_hold/` |
+| review libraries against those of the run before | equal, constraints only | none | `signoff run signoff/review.toml`, rebuilt item, in `make all` at commit bcd6bf8 |
+| tables of the six refined | every table within five rounds | five rounds | `make all` at commit bcd6bf8 |
+| tables of the six at the unseen points | every table passes but dfbbn_1's SET_B removal_falling on either netlist, which is left out | 5 % or 2 ps at each point | `make all` at commit bcd6bf8, `reports/review/` |
+| signoff's constraint median, extracted library of the six | 11.7 % | 10 % | `signoff run signoff/review.toml` in `make all` at commit bcd6bf8 |
+| signoff's constraint median, extracted dfbbn_1 alone | 16.8 %, so dfbbn_1 is left out of the extracted library | 10 % | `signoff run signoff/review.toml` in `make all` at commit bcd6bf8 |
+| signoff's constraint median, extracted library of the other five | 9.5 %, SIGNOFF OPEN on the dfbbn_1 row alone | 10 % | `signoff run signoff/review.toml` in `make all` at commit bcd6bf8 |
+| median error of the six cells' 216 constraint entries on the shipped grid | 7.3 % extracted, 9.7 % plain | none | `make all` at commit bcd6bf8 |
+| signoff's constraint median, plain library of the six | 13.0 %, so it is not signed off | 10 %, the extracted bound that signoff's reference check holds | a trial signoff run of the six plain cells, on `signoff/pending` |
+| shipped constraint entries of the six within the tolerance, extracted | 88 of 216 | none | `make all` at commit bcd6bf8 |
+| constraint entries of the six optimistic by more than 20 ps | 53, the largest dfbbn_1's RESET_B removal (+125.7 ps) | none | `make all` at commit bcd6bf8 |
+| constraint entries of the six whose margin is to be widened | 20 | none | `make all` at commit bcd6bf8 |
+| pessimistic constraint entries of the six | 55, the largest dfbbn_1's RESET_B recovery (-112.1 ps) | none | `make all` at commit bcd6bf8 |
+| table rows of the six that turn along the constrained-pin slew | 30 | none | `make all` at commit bcd6bf8 |
+| criterion gaps of the six | 185 points, 30 of dfrtp_1's recovery, 55 of dfrtp_4's, 44 of sdfrtp_1's and 56 of dfbbn_1's RESET_B recovery, 128.1 to 1059.1 ps | none | `make all` at commit bcd6bf8 |
+| points of the six whose pass-fail verdict changes more than once | 0 | none | `make all` at commit bcd6bf8 |
+| shipped constraint tables of the six that carry another arc's values | 0 | none | `make all` at commit bcd6bf8 |
+| shipped delay groups that disagree with the function | 3, two of dfbbn_1 and one of dlrtp_1 | none | `make all` at commit bcd6bf8 |
+| median error of the bare subcircuits | 40.9 % | none | `make study-bare` |
+| training cells of the pre-layout estimate | 57 | none | `make estimate`, `reports/estimate_tt_025C_1v80.md` |
