@@ -449,7 +449,7 @@ The kit's tables were made on layout-extracted cells. The bare subcircuit carrie
 
 The setup and hold tables of dfrtp_1, dfstp_2 and dlrtp_1 come from a run of those cells with every table on both netlists, ``make views reports findings check-unseen`` with ``WITHOUT=``, ``LEFT_OUT_ARCS_extracted=`` and those cells, whose reports are committed in ``reports/setup_hold/``. It wrote every setup and hold table, each refined within five rounds and passing the check at unseen points, and signoff's arcs check passed each of them at its grid point. dlrtp_1's delay and slew tables of the same run pass the check at unseen points and signoff's arcs check too. The 54 setup entries of the three cells lie 19.1 % from the kit's at the median on the extracted netlists and 24.3 % on the plain ones, their 54 hold entries 16.4 and 23.3 %. signoff puts the extracted library of dfrtp_1, dfstp_2 and the counter's cells with them 17.0 % from the kit by its constraint median, past the locked 10 %, and the plain one 22.4 %, within its 25 %. The extracted library therefore leaves them out (``LEFT_OUT_ARCS_extracted``). At four points of the two hold fall tables of the flops, the pass-fail boundary lay 101.0 to 118.0 ps below the written push-out bound. That run judged the flop hold's pass-fail criterion by Q at the sample alone, before the interval after Q reaches its band was judged, and has not been repeated since.
 
-The delay and slew tables of the CI sample, dfrtp_1, dfstp_2, buf_1, inv_1 and nand2_1, hold 686 delay and 686 slew entries on the shipped grid of each netlist (``make reports``). On the extracted netlists the delay entries lie 6.2 % from the kit's at the median and the slew entries 8.5 %, on the plain netlists 6.3 and 7.9 %. On the extracted netlists, falling outputs lie within about 4 to 7 % at the median of each table, while rising outputs are slower than the kit's, most of all inv_1's rise transition (29.7 % at the median, and 448.5 ps at 181 fF) and cell_rise (25.1 %), nand2_1's rise tables (18 to 21 %) and dfrtp_1's rise transition (21.6 %). signoff's median of the delays and slews, kit_median_error_tt_025C_1v80_extracted_pct, was 7.1 % for the extracted library and 7.0 % for the plain one against its 10 %, and its arcs check, which simulates every delay and slew table at one grid point and one point between them, passed on both (``signoff run signoff/extracted.toml`` and ``signoff/plain.toml`` in CI).
+The delay and slew tables of the CI sample, dfrtp_1, dfstp_2, buf_1, inv_1 and nand2_1, hold 686 delay and 686 slew entries on the shipped grid of each netlist (``make reports``). On the extracted netlists the delay entries lie 6.2 % from the kit's at the median and the slew entries 8.5 %, on the plain netlists 6.3 and 7.9 %. On the extracted netlists, falling outputs lie 0.6 to 9.6 % from the kit at the median of each table, while rising outputs are slower than the kit's, most of all inv_1's rise transition (29.7 % at the median, and 448.5 ps at 181 fF) and cell_rise (25.1 %), nand2_1's rise tables (17.5 to 20.7 %) and dfrtp_1's rise transition (21.6 %). signoff's median of the delays and slews, kit_median_error_tt_025C_1v80_extracted_pct, was 7.1 % for the extracted library and 7.0 % for the plain one against its 10 %, and its arcs check, which simulates every delay and slew table at one grid point and one point between them, passed on both (``signoff run signoff/extracted.toml`` and ``signoff/plain.toml`` in CI).
 
 Findings
 ~~~~~~~~

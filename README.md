@@ -55,7 +55,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 ## Status
 
-The CI sample is dfrtp_1 and dfstp_2 with the counter's cells buf_1, inv_1 and nand2_1 on both netlists at tt_025C_1v80, measured without setup and hold tables and signed off in every CI run. The review run is `make all`, which measures all six sample cells on both netlists and was last made at commit bcd6bf8, before the delay and slew tables were built.
+The CI sample is dfrtp_1 and dfstp_2 with the counter's cells buf_1, inv_1 and nand2_1 on both netlists at tt_025C_1v80, measured without setup and hold tables and signed off in every CI run. The review run is `make all`, which measures all six sample cells on both netlists and was last made at commit bcd6bf8, before the delay and slew tables were built. QA's findings of both, counted by rule and action with their largest errors and the criterion gaps, are in the method's Findings section.
 
 | figure | value | bound | run |
 |---|---|---|---|
@@ -66,25 +66,12 @@ The CI sample is dfrtp_1 and dfstp_2 with the counter's cells buf_1, inv_1 and n
 | median error of the CI sample's 54 constraint entries on the shipped grid | 3.9 % extracted, 7.8 % plain | none | `make reports` |
 | median error of the CI sample's 686 delay entries on the shipped grid | 6.2 % extracted, 6.3 % plain | none | `make reports` |
 | median error of the CI sample's 686 slew entries on the shipped grid | 8.5 % extracted, 7.9 % plain | none | `make reports` |
-| median error of the falling-output tables, extracted | about 4 to 7 % | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` |
+| median error of the falling-output tables, extracted | 0.6 to 9.6 % by table | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` |
 | median error of inv_1's rise transition, extracted | 29.7 %, and 448.5 ps at 181 fF | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` |
 | median error of inv_1's cell_rise, extracted | 25.1 % | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` |
-| median error of nand2_1's rise tables, extracted | 18 to 21 % | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` |
+| median error of nand2_1's rise tables, extracted | 17.5 to 20.7 % | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` |
 | median error of dfrtp_1's rise transition, extracted | 21.6 % | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` |
 | CI sample's written tables at the unseen points | every table passes | 5 % or 2 ps at each point | `make check-unseen`, `reports/unseen_tt_025C_1v80_extracted.md` and `_plain.md` |
-| CI sample's shipped constraint entries within the tolerance, extracted | 31 of 54 | none | `make findings` |
-| CI sample's constraint entries optimistic by more than 20 ps | 12, the largest dfrtp_1's RESET_B low pulse width (+116.1 ps) and its recovery (up to +94.7 ps) | none | `make findings` |
-| CI sample's constraint entries optimistic by less | 4 | none | `make findings` |
-| CI sample's pessimistic constraint entries | 7, dfrtp_1's removal by up to 55.0 ps | none | `make findings` |
-| turn of dfstp_2's SET_B recovery and removal rows along the SET_B slew | up to 25.2 ps, margins to be widened to the envelopes | none | `make findings` |
-| points of the CI sample whose pass-fail verdict changes more than once | 0 | none | `make findings` |
-| criterion gaps of dfrtp_1's recovery table | 30 points, 301.0 to 961.7 ps, extracted, and 40 points, 159.7 to 948.8 ps, plain | none | `make findings` |
-| CI sample's shipped constraint tables that carry another arc's values | 0 | none | `make findings` |
-| CI sample's flops that differ from their function in structure | 0 | none | `make findings` |
-| CI sample's shipped delay and slew entries within the tolerance, extracted | 512 of 1372 | none | `make findings` |
-| delay and slew entries to re-characterise | 424 | none | `make findings` |
-| delay and slew entries whose margin is to be widened | 392 | none | `make findings` |
-| pessimistic delay and slew entries | 44 | none | `make findings` |
 | cells of the counter mapped onto either of ebpulse's libraries | four dfrtp_1, eight inv_1 and nine nand2_1 | none | `tests/test_mapping.py` |
 | checks that OpenSTA evaluates on each of ebpulse's libraries | 4 recovery, 4 removal and 8 clock pulse-width, with 4 RESET_B low pulses checked by ebpulse | at least 1 of each | `make check-counter` |
 | worst removal slack of the counter | 0.173 ns extracted, 0.160 ns plain, 0.150 ns kit | none | `make check-counter` |
@@ -107,10 +94,6 @@ The CI sample is dfrtp_1 and dfstp_2 with the counter's cells buf_1, inv_1 and n
 | median error of the 54 hold entries of the three cells | 16.4 % extracted, 23.3 % plain | none | the setup and hold run in `reports/setup_hold/` |
 | signoff's constraint median, extracted library of dfrtp_1, dfstp_2 and the counter's cells with setup and hold | 17.0 %, so the extracted library leaves setup and hold out | 10 % | the setup and hold run in `reports/setup_hold/` |
 | signoff's constraint median, plain library of the same cells with setup and hold | 22.4 % | 25 % | the setup and hold run in `reports/setup_hold/` |
-| shipped setup and hold entries within the tolerance, extracted | 16 of 108 | none | the setup and hold run in `reports/setup_hold/` |
-| setup and hold entries optimistic by more than 20 ps | 32, the largest dfstp_2's D setup_rising fall_constraint (+110.1 ps) | none | the setup and hold run in `reports/setup_hold/` |
-| setup and hold entries whose margin is to be widened | 17 | none | the setup and hold run in `reports/setup_hold/` |
-| pessimistic setup and hold entries | 43, the largest dfstp_2's D hold_rising fall_constraint (-84.4 ps) | none | the setup and hold run in `reports/setup_hold/` |
 | pass-fail boundary below the written hold | 101.0 to 118.0 ps at four points of the two hold fall tables, by the earlier hold criterion | none | the setup and hold run in `reports/setup_hold/` |
 | dlrtp_1's delay and slew tables at the unseen points and in signoff's arcs check | every table passes both | 5 % or 2 ps at each unseen point, signoff's own in its check | the setup and hold run in `reports/setup_hold/` |
 | dlrtp_1's shipped clear arc | its rise tables a wrong arc | none | the setup and hold run in `reports/setup_hold/` |
@@ -122,14 +105,5 @@ The CI sample is dfrtp_1 and dfstp_2 with the counter's cells buf_1, inv_1 and n
 | signoff's constraint median, extracted library of the other five | 9.5 %, SIGNOFF OPEN on the dfbbn_1 row alone | 10 % | `signoff run signoff/review.toml` in `make all` at commit bcd6bf8 |
 | median error of the six cells' 216 constraint entries on the shipped grid | 7.3 % extracted, 9.7 % plain | none | `make all` at commit bcd6bf8 |
 | signoff's constraint median, plain library of the six | 13.0 %, so it is not signed off | 10 %, the extracted bound that signoff's reference check holds | a trial signoff run of the six plain cells, on `signoff/pending` |
-| shipped constraint entries of the six within the tolerance, extracted | 88 of 216 | none | `make all` at commit bcd6bf8 |
-| constraint entries of the six optimistic by more than 20 ps | 53, the largest dfbbn_1's RESET_B removal (+125.7 ps) | none | `make all` at commit bcd6bf8 |
-| constraint entries of the six whose margin is to be widened | 20 | none | `make all` at commit bcd6bf8 |
-| pessimistic constraint entries of the six | 55, the largest dfbbn_1's RESET_B recovery (-112.1 ps) | none | `make all` at commit bcd6bf8 |
-| table rows of the six that turn along the constrained-pin slew | 30 | none | `make all` at commit bcd6bf8 |
-| criterion gaps of the six | 185 points, 30 of dfrtp_1's recovery, 55 of dfrtp_4's, 44 of sdfrtp_1's and 56 of dfbbn_1's RESET_B recovery, 128.1 to 1059.1 ps | none | `make all` at commit bcd6bf8 |
-| points of the six whose pass-fail verdict changes more than once | 0 | none | `make all` at commit bcd6bf8 |
-| shipped constraint tables of the six that carry another arc's values | 0 | none | `make all` at commit bcd6bf8 |
-| shipped delay groups that disagree with the function | 3, two of dfbbn_1 and one of dlrtp_1 | none | `make all` at commit bcd6bf8 |
 | median error of the bare subcircuits | 40.9 % | none | `make study-bare` |
 | training cells of the pre-layout estimate | 57 | none | `make estimate`, `reports/estimate_tt_025C_1v80.md` |
