@@ -6,17 +6,8 @@ from pathlib import Path
 import pytest
 
 from ebpulse.design import counter
-from ebpulse.design.counter import (
-    CounterError,
-    low_pulse_tables,
-    main,
-    parse_slews,
-    parse_timing,
-    reset_pulse_checks,
-    slews_csv,
-    summary,
-    worst,
-)
+from ebpulse.design.counter import low_pulse_tables, main, reset_pulse_checks, slews_csv, summary, worst
+from ebpulse.design.sta_report import CounterError, parse_slews, parse_timing
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "counter"

@@ -8,16 +8,9 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from ebpulse.views.liberty import (
-    LibertyError,
-    main,
-    merge_libraries,
-    number,
-    to_library_capacitance,
-    to_library_time,
-    write_cell,
-    write_merged,
-)
+from ebpulse.common import number
+from ebpulse.views.liberty import main, to_library_capacitance, to_library_time, write_cell
+from ebpulse.views.library import LibertyError, merge_libraries, write_merged
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 DELAY_ARCS = Path(__file__).parent / "cases" / "delay" / "liberty_arcs.json"

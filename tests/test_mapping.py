@@ -6,7 +6,9 @@ from pathlib import Path
 import pytest
 
 from ebpulse.design import mapping
-from ebpulse.design.mapping import MappingError, check_cells, library_cells, main, map_design, netlist_cells
+from ebpulse.design.mapping import check_cells, main, map_design
+from ebpulse.views.liberty_cells import library_cells
+from ebpulse.views.verilog import MappingError, netlist_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "mapping"

@@ -3,22 +3,13 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse.design.mapping import library_cells, read_netlist
-from ebpulse.views.sdf import (
-    Port,
-    SdfError,
-    check_files,
-    main,
-    merge,
-    read_back,
-    read_library,
-    read_sdf,
-    recovery_removal,
-    single,
-    write_cells,
-    write_design,
-    write_harness,
-)
+from ebpulse.views.liberty_cells import library_cells, read_library
+from ebpulse.views.opensta import read_back
+from ebpulse.views.sdf import main, merge
+from ebpulse.views.sdf_format import Port, SdfError
+from ebpulse.views.sdf_reader import check_files, read_sdf
+from ebpulse.views.sdf_writer import recovery_removal, single, write_cells, write_design, write_harness
+from ebpulse.views.verilog import read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sdf"

@@ -9,7 +9,8 @@ from ebpulse.arcs import kinds as arcs
 from ebpulse.characterise import run as characterise
 from ebpulse.characterise.run import CharacteriseError
 from ebpulse.conventions import conventions
-from ebpulse.views.liberty import LibertyError, render_cell
+from ebpulse.views.liberty import render_cell
+from ebpulse.views.library import LibertyError
 from ebpulse.arcs.structure import (
     Expected,
     StructureError,

@@ -6,7 +6,6 @@ import math
 import os
 import re
 import shlex
-import subprocess
 import sys
 from collections import Counter
 from pathlib import Path
@@ -16,18 +15,17 @@ from ebpulse.arcs.function import ArcError, sequential
 from ebpulse.characterise import tables
 from ebpulse.common import write_text
 from ebpulse.design import mapping
+from ebpulse.design.sta_report import ROW_LIMIT, CounterError, parse_slews, parse_timing
+from ebpulse.views import opensta
+from ebpulse.views.verilog import MappingError
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 DESIGN = ROOT / "designs" / "counter.v"
 TOP = "counter"
 SCRIPT = ROOT / "sta" / "counter.tcl"
 CONSTRAINTS = ROOT / "sta" / "counter.sdc"
-# OpenSTA lists at most this many rows in a report. A report that fills them fails, as it may
-# have left checks out.
-ROW_LIMIT = 1000
 NANOSECOND = 1e-9
 SLEW_COLUMNS = ("instance", "pin", "rise_transition", "fall_transition", "load")
-PASSES = {"slews": ("pins",), "time": ("clocks", "max", "min", "pulse_width")}
 CHECKS = ("setup", "hold", "recovery", "removal", "clock_pulse_width", "reset_pulse_width")
 COUNTED = ("recovery", "removal", "clock_pulse_width", "reset_pulse_width")
 LABELS = {
@@ -38,29 +36,10 @@ LABELS = {
     "clock_pulse_width": "pulse width of CLK",
     "reset_pulse_width": "low pulse width of RESET_B or SET_B (ebpulse's check)",
 }
-DELAYS = {"max": ("max_delay/setup", "setup", "recovery"), "min": ("min_delay/hold", "hold", "removal")}
-ASYNCHRONOUS = "asynchronous"
 STATED = ("clock_period", "input_transition", "output_load", "reset_arrival", "reset_pulse_width")
 
-NUMBER = r"-?\d+(?:\.\d+)?"
-SECTION = re.compile(r"^ebpulse section (\w+)$")
-END = "ebpulse end"
 PROBLEM = re.compile(r"^(Error\b.*|ebpulse counter error: .*)$")
 STATEMENT = re.compile(r"^set\s+(\w+)\s+(\S+)\s*$")
-PIN = re.compile(rf"^pin (\S+) (\S+) (\S+) (input|output) ({NUMBER}) ({NUMBER}) ({NUMBER}|none)$")
-CLOCK = re.compile(r"^clock (\S+)$")
-GROUP = re.compile(r"^(max_delay/setup|min_delay/hold) group (\S+)$")
-ENDPOINT = re.compile(rf"^(\S+) \((\S+)\)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) \((?:MET|VIOLATED)\)$")
-WIDTH = re.compile(rf"^(\S+) \((high|low)\)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) \((?:MET|VIOLATED)\)$")
-RULE = re.compile(r"^-+$")
-COLUMNS = re.compile(r"^\s*Required\s+Actual$")
-PATH_HEADING = re.compile(r"^Endpoint\s+Delay\s+Delay\s+Slack$")
-WIDTH_HEADING = re.compile(r"^Pin\s+Width\s+Width\s+Slack$")
-NO_PATHS = "No paths found."
-
-
-class CounterError(Exception):
-    pass
 
 
 # stated conditions
@@ -115,167 +94,12 @@ def run_sta(pass_name, liberty, netlist_path, log, sdf=None):
     environment.pop("EBPULSE_SDF", None)
     if sdf is not None:
         environment["EBPULSE_SDF"] = str(sdf)
-    try:
-        done = subprocess.run(
-            ["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=environment, stdin=subprocess.DEVNULL,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-        )
-    except FileNotFoundError:
-        raise CounterError("OpenSTA (sta) is not on PATH") from None
-    write_text(log, done.stdout)
-    if done.returncode != 0:
-        problem = first_problem(done.stdout) or "no message"
-        raise CounterError(f"OpenSTA's {pass_name} pass on {liberty} exited with {done.returncode}: {problem} (log {log})")
-    return done.stdout
-
-
-def sections(text, names, where):
-    found = {}
-    current = None
-    ended = False
-    for number, line in enumerate(text.splitlines(), start=1):
-        line = line.rstrip()
-        if ended:
-            if line:
-                raise CounterError(f"{where}:{number}: output after the end marker: {line!r}")
-            continue
-        if line == END:
-            ended = True
-            continue
-        match = SECTION.match(line)
-        if match:
-            name = match.group(1)
-            if name not in names:
-                raise CounterError(f"{where}:{number}: section {name} is not one of {', '.join(names)}")
-            if name in found:
-                raise CounterError(f"{where}:{number}: section {name} appears twice")
-            found[name] = []
-            current = name
-        elif current is not None:
-            found[current].append((number, line))
-        elif line:
-            raise CounterError(f"{where}:{number}: unparsed line before the first section: {line!r}")
-    if not ended:
-        raise CounterError(f"{where}: no end marker, so OpenSTA stopped before the end of its script")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CounterError(f"{where}: no {' or '.join(missing)} section")
-    return found
-
-
-def unparsed(where, number, section, line):
-    return CounterError(f"{where}:{number}: unparsed line in the {section} section: {line!r}")
-
-
-def parse_pins(lines, where):
-    pins = []
-    seen = set()
-    for number, line in lines:
-        if not line:
-            continue
-        match = PIN.match(line)
-        if not match:
-            raise unparsed(where, number, "pins", line)
-        instance, cell, pin, direction, rise, fall, load = match.groups()
-        if (direction == "output") != (load != "none"):
-            raise CounterError(f"{where}:{number}: {direction} pin {instance}/{pin} has load {load}")
-        if (instance, pin) in seen:
-            raise CounterError(f"{where}:{number}: pin {instance}/{pin} appears twice")
-        seen.add((instance, pin))
-        pins.append(
-            {
-                "instance": instance,
-                "cell": cell,
-                "pin": pin,
-                "direction": direction,
-                "rise_transition": float(rise),
-                "fall_transition": float(fall),
-                "load": None if load == "none" else float(load),
-            }
-        )
-    if not pins:
-        raise CounterError(f"{where}: the pins section lists no instance pin")
-    return pins
-
-
-def parse_clocks(lines, where):
-    clocks = []
-    for number, line in lines:
-        match = CLOCK.match(line)
-        if not match:
-            raise unparsed(where, number, "clocks", line)
-        clocks.append(match.group(1))
-    return clocks
-
-
-def parse_paths(lines, delay, clocks, where):
-    heading, clocked, asynchronous = DELAYS[delay]
-    rows = {clocked: [], asynchronous: []}
-    counts = Counter()
-    group = None
-    seen = set()
-    for number, line in lines:
-        if not line.strip() or line == NO_PATHS or COLUMNS.match(line) or PATH_HEADING.match(line) or RULE.match(line):
-            continue
-        match = GROUP.match(line)
-        if match:
-            if match.group(1) != heading:
-                raise CounterError(f"{where}:{number}: a {match.group(1)} group in the {delay} section")
-            group = match.group(2)
-            if group != ASYNCHRONOUS and group not in clocks:
-                raise CounterError(f"{where}:{number}: path group {group} is neither {ASYNCHRONOUS} nor a clock")
-            continue
-        match = ENDPOINT.match(line)
-        if not match or group is None:
-            raise unparsed(where, number, delay, line)
-        pin, cell, required, arrival, slack = match.groups()
-        if (group, pin) in seen:
-            raise CounterError(f"{where}:{number}: endpoint {pin} appears twice in path group {group}")
-        seen.add((group, pin))
-        counts[group] += 1
-        kind = asynchronous if group == ASYNCHRONOUS else clocked
-        rows[kind].append(
-            {"pin": pin, "cell": cell, "required": float(required), "arrival": float(arrival), "slack": float(slack)}
-        )
-    for name, count in counts.items():
-        if count >= ROW_LIMIT:
-            raise CounterError(f"{where}: path group {name} of the {delay} section fills the limit of {ROW_LIMIT} rows")
-    return rows
-
-
-def parse_widths(lines, where):
-    rows = []
-    seen = set()
-    for number, line in lines:
-        if not line.strip() or COLUMNS.match(line) or WIDTH_HEADING.match(line) or RULE.match(line):
-            continue
-        match = WIDTH.match(line)
-        if not match:
-            raise unparsed(where, number, "pulse_width", line)
-        pin, level, required, actual, slack = match.groups()
-        if (pin, level) in seen:
-            raise CounterError(f"{where}:{number}: the {level} pulse of {pin} appears twice")
-        seen.add((pin, level))
-        rows.append(
-            {"pin": pin, "level": level, "required": float(required), "actual": float(actual), "slack": float(slack)}
-        )
-    if len(rows) >= ROW_LIMIT:
-        raise CounterError(f"{where}: the pulse_width section fills the limit of {ROW_LIMIT} rows")
-    return rows
-
-
-def parse_slews(text, where):
-    return parse_pins(sections(text, PASSES["slews"], where)["pins"], where)
-
-
-def parse_timing(text, where):
-    found = sections(text, PASSES["time"], where)
-    clocks = parse_clocks(found["clocks"], where)
-    checks = {}
-    for delay in DELAYS:
-        checks.update(parse_paths(found[delay], delay, clocks, where))
-    checks["clock_pulse_width"] = parse_widths(found["pulse_width"], where)
-    return checks
+    returncode, output = opensta.run_sta(SCRIPT, environment, CounterError)
+    write_text(log, output)
+    if returncode != 0:
+        problem = first_problem(output) or "no message"
+        raise CounterError(f"OpenSTA's {pass_name} pass on {liberty} exited with {returncode}: {problem} (log {log})")
+    return output
 
 
 # worst slack
@@ -610,7 +434,7 @@ def main(argv=None):
                 print(f"ebpulse.design.counter: {line}", file=sys.stderr)
             if zeros:
                 return 1
-    except (CounterError, mapping.MappingError, OSError) as error:
+    except (CounterError, MappingError, OSError) as error:
         print(f"ebpulse.design.counter: {error}", file=sys.stderr)
         return 1
     return 0

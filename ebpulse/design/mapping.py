@@ -1,175 +1,21 @@
 import argparse
 import contextlib
 import os
-import re
 import shutil
 import signal
 import subprocess
 import sys
 import tempfile
-from collections import Counter
-from dataclasses import dataclass, field
 from pathlib import Path
+
+from ebpulse.views.liberty_cells import library_cells
+from ebpulse.views.verilog import MappingError, netlist_cells
 
 TIME_LIMIT = 300
 NETLIST = "mapped.v"
 STAT = "stat.txt"
 LOG = "yosys.log"
 SCRIPT = "map.ys"
-FLOP_GROUPS = ("ff", "ff_bank")
-TOKEN = re.compile(r'/\*.*?(?:\*/|\Z)|"[^"]*(?:"|\Z)|[{};]|[^{};"/]+|/', re.DOTALL)
-GROUP_HEADER = re.compile(r"^(\w+)\s*\((.*)\)$", re.DOTALL)
-DECLARATION = re.compile(r"^(input|output|inout|wire)\s+(\[\d+:\d+\]\s*)?(\\?\S+?)\s*;$")
-MODULE = re.compile(r"^module\s+(\\?\S+?)\s*\((.*)\);$")
-INSTANCE = re.compile(r"^(\\\S+|[A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*(/\*.*?\*/\s*)?\($")
-CONNECTION = re.compile(r"^\.(\\\S+|\w+)\s*\((.*)\)\s*,?$")
-ASSIGN = re.compile(r"^assign\s+(.+?)\s*=\s*(.+?)\s*;$")
-OPERATOR = re.compile(r"[~!&|^?+\-*/%<>=]")
-ESCAPED = re.compile(r"\\\S+")
-
-
-class MappingError(Exception):
-    pass
-
-
-def library_cells(liberty):
-    """Each cell of a Liberty file, with whether it holds a flop (an ff group)."""
-    liberty = Path(liberty)
-    try:
-        text = liberty.read_text()
-    except FileNotFoundError:
-        raise MappingError(f"missing Liberty file: {liberty}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MappingError(f"cannot read Liberty file {liberty}: {error}") from None
-
-    cells = {}
-    groups = []
-    header = []
-    for token in TOKEN.findall(text):
-        if token.startswith("/*"):
-            if len(token) < 4 or not token.endswith("*/"):
-                raise MappingError(f"{liberty}: a comment has no end; the file is truncated")
-        elif token.startswith('"'):
-            if len(token) < 2 or not token.endswith('"'):
-                raise MappingError(f"{liberty}: a string has no closing quote; the file is truncated")
-            header.append(token)
-        elif token == "{":
-            match = GROUP_HEADER.match("".join(header).strip())
-            kind, arguments = match.groups() if match else ("", "")
-            name = arguments.split(",")[0].strip().strip('"')
-            kinds = [group[0] for group in groups]
-            if not groups and kind != "library":
-                raise MappingError(f"{liberty}: not a Liberty library (no library group at the top)")
-            if kind == "cell" and kinds == ["library"]:
-                if not name or name in cells:
-                    raise MappingError(f"{liberty}: cell group {name!r} is unnamed or appears twice")
-                cells[name] = False
-            if kind in FLOP_GROUPS and kinds == ["library", "cell"]:
-                cells[groups[-1][1]] = True
-            groups.append((kind, name))
-            header = []
-        elif token == "}":
-            if not groups:
-                raise MappingError(f"{liberty}: a closing brace has no group to close")
-            groups.pop()
-            header = []
-        elif token == ";":
-            header = []
-        else:
-            header.append(token)
-    if groups:
-        raise MappingError(f"{liberty}: group {groups[-1][0]} {groups[-1][1]!r} has no closing brace; the file is truncated")
-    if not cells:
-        raise MappingError(f"{liberty}: the library has no cells")
-    return cells
-
-
-@dataclass
-class Instance:
-    cell: str
-    name: str
-    line: int
-    connections: dict = field(default_factory=dict)
-
-
-@dataclass
-class Module:
-    name: str
-    ports: list
-    line: int
-    declarations: dict = field(default_factory=dict)
-    instances: list = field(default_factory=list)
-
-
-def identifier(written):
-    """A Verilog name as the netlist means it, without the backslash of an escaped name."""
-    return written.removeprefix("\\")
-
-
-def read_netlist(text, where="mapped netlist"):
-    """The modules of a netlist written by Yosys's write_verilog -noattr -noexpr, by name."""
-    modules = {}
-    module = None
-    instance = None
-    for number, line in enumerate(text.splitlines(), start=1):
-        stripped = line.strip()
-        if instance is not None:
-            if stripped == ");":
-                instance = None
-                continue
-            connection = CONNECTION.match(stripped)
-            if not connection:
-                raise MappingError(f"{where}:{number}: unparsed port connection: {stripped!r}")
-            pin = identifier(connection.group(1))
-            if pin in instance.connections:
-                raise MappingError(f"{where}:{number}: pin {pin} of {instance.name} is connected twice")
-            instance.connections[pin] = connection.group(2).strip()
-            continue
-        if not stripped or (stripped.startswith("/*") and stripped.endswith("*/")):
-            continue
-        header = MODULE.match(stripped)
-        if header:
-            if module is not None:
-                raise MappingError(f"{where}:{number}: module {header.group(1)} begins inside module {module.name}")
-            name = identifier(header.group(1))
-            if name in modules:
-                raise MappingError(f"{where}:{number}: module {name} is written twice")
-            ports = [identifier(port.strip()) for port in header.group(2).split(",") if port.strip()]
-            module = Module(name, ports, number)
-            modules[name] = module
-            continue
-        if module is None:
-            raise MappingError(f"{where}:{number}: unparsed line outside a module: {stripped!r}")
-        if stripped == "endmodule":
-            module = None
-            continue
-        declaration = DECLARATION.match(stripped)
-        if declaration:
-            kind, width, name = declaration.groups()
-            if kind != "wire" or identifier(name) not in module.declarations:
-                module.declarations[identifier(name)] = (kind, (width or "").strip())
-            continue
-        assign = ASSIGN.match(stripped)
-        if assign:
-            if OPERATOR.search(ESCAPED.sub("", assign.group(2))):
-                raise MappingError(f"{where}:{number}: logic left unmapped as an expression: {stripped!r}")
-            continue
-        found = INSTANCE.match(stripped)
-        if found:
-            instance = Instance(identifier(found.group(1)), identifier(found.group(2)), number)
-            module.instances.append(instance)
-            continue
-        raise MappingError(f"{where}:{number}: unparsed line: {stripped!r}")
-    if instance is not None:
-        raise MappingError(f"{where}: the last instance has no closing ');'; the netlist is truncated")
-    if module is not None:
-        raise MappingError(f"{where}: module {module.name} has no endmodule; the netlist is truncated")
-    return modules
-
-
-def netlist_cells(text, where="mapped netlist"):
-    """How many instances of each cell type a netlist written by Yosys's write_verilog -noexpr holds."""
-    return Counter(instance.cell for module in read_netlist(text, where).values() for instance in module.instances)
 
 
 def check_cells(counts, cells, liberty):
