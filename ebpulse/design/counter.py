@@ -15,6 +15,7 @@ from ebpulse.arcs.function import ArcError, sequential
 from ebpulse.characterise import tables
 from ebpulse.common import write_text
 from ebpulse.design import mapping
+from ebpulse.liberty_values import LibertyProblem
 from ebpulse.design.sta_report import ROW_LIMIT, CounterError, parse_slews, parse_timing
 from ebpulse.views import opensta
 from ebpulse.views.verilog import MappingError
@@ -163,7 +164,7 @@ def low_pulse_tables(liberty, cells):
         raise CounterError(f"{liberty}: {error}") from None
     except conventions.ConventionsError as error:
         raise CounterError(str(error)) from None
-    except conventions.LibertyProblem as error:
+    except LibertyProblem as error:
         raise CounterError(f"{liberty}: {error}") from None
     return found
 

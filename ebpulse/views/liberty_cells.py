@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ebpulse import conventions
+from ebpulse.liberty_values import LibertyProblem, group_name
 from ebpulse.characterise import tables
 from ebpulse.views.sdf_format import SdfError
 from ebpulse.views.verilog import MappingError
@@ -110,12 +111,12 @@ def read_library(path, names):
     try:
         units, factors = conventions.units(library)
         lookup = conventions.templates(library)
-        found = [conventions.group_name(group, "library") for group in library.get_groups("cell")]
+        found = [group_name(group, "library") for group in library.get_groups("cell")]
         missing = sorted(set(names) - set(found))
         if missing:
-            raise conventions.LibertyProblem(f"the library has no cell {', '.join(missing)}")
+            raise LibertyProblem(f"the library has no cell {', '.join(missing)}")
         cells = {name: library_cell(conventions.cell_structure(library, name, lookup), name, lookup, path) for name in found}
-    except conventions.LibertyProblem as problem:
+    except LibertyProblem as problem:
         raise SdfError(f"{path}: {problem}") from None
     return Library(path, units["time_unit"], factors["time_unit_seconds"], factors["capacitance_unit_farads"], cells)
 
