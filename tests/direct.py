@@ -3,7 +3,7 @@ import shutil
 import subprocess
 
 from ebpulse import kit
-from ebpulse.characterise.run import LOAD_FARADS
+from ebpulse.characterise.measure import LOAD_FARADS
 from ebpulse.netlists.subcircuit import ports, subckt_text
 
 SUPPLY_NODES = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr"}

@@ -1,5 +1,5 @@
 from ebpulse import kit
-from ebpulse.characterise.run import LOAD_FARADS, Characterisation
+from ebpulse.characterise.measure import LOAD_FARADS, Characterisation
 from ebpulse.simulation.decks import Waveforms, cell_from_structure, render_session
 from ebpulse.netlists.subcircuit import ports, subckt_text
 from ebpulse.simulation.ngspice import Session

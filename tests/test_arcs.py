@@ -4,17 +4,10 @@ import re
 import pytest
 
 from ebpulse.arcs.function import ArcError, Flop, Latch, evaluate, flop, latch, sequential
-from ebpulse.arcs.kinds import (
-    DataArc,
-    LatchControlArc,
-    LatchDataArc,
-    band_edge,
-    control_arcs,
-    data_arcs,
-    judged,
-    measure_suffix,
-    non_sequential_arcs,
-)
+from ebpulse.arcs.control import LatchControlArc, control_arcs
+from ebpulse.arcs.data import DataArc, LatchDataArc, data_arcs
+from ebpulse.arcs.non_sequential import non_sequential_arcs
+from ebpulse.arcs.trial import band_edge, judged, measure_suffix
 from ebpulse.simulation.decks import Edge, Waveforms
 from tests.cells import DFBBN, DLRTP, HD_THRESHOLDS, pin
 

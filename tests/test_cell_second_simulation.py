@@ -5,9 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse.arcs import kinds as arcs
+from ebpulse.arcs.control import ControlArc, LatchControlArc, control_arcs
+from ebpulse.arcs.data import LatchDataArc, data_arcs
+from ebpulse.arcs.non_sequential import non_sequential_arcs
 from ebpulse.simulation import search
-from ebpulse.characterise.run import plan
+from ebpulse.characterise.plan import plan
 from tests.direct import batch
 from tests.sessions import measured_state, measured_states
 
@@ -122,8 +124,8 @@ def within_pushout(delays, references, degrade_pct):
 def flop_recovery(conventions, tmp_path_factory):
     """ebpulse's recovery point of RESET_B against the fall of CLK_N at the smallest slews."""
     entry = table_entry(conventions, FLOP, "RESET_B", "recovery_falling", "CLK_N")
-    (arc,) = arcs.control_arcs(structure_of(conventions, FLOP), "recovery_falling", "RESET_B", entry["degrade_pct"])
-    assert isinstance(arc, arcs.ControlArc) and arc.state == {"D": True}
+    (arc,) = control_arcs(structure_of(conventions, FLOP), "recovery_falling", "RESET_B", entry["degrade_pct"])
+    assert isinstance(arc, ControlArc) and arc.state == {"D": True}
     assert [line["pin"] for line in arc.outputs()] == ["Q", "Q_N"]
     folder = tmp_path_factory.mktemp("flop_session") / "run"
     result = measured_state(folder, conventions, FLOP, arc, SLEW, SLEW, entry["shipped"][0][0])
@@ -199,8 +201,8 @@ def test_falling_edge_pushout_against_ratio_of_direct_delays(flop_recovery, flop
 def latch_recovery(conventions, tmp_path_factory):
     """ebpulse's recovery point of RESET_B against the fall of GATE at the smallest slews."""
     entry = table_entry(conventions, LATCH, "RESET_B", "recovery_falling", "GATE")
-    (arc,) = arcs.control_arcs(structure_of(conventions, LATCH), "recovery_falling", "RESET_B", entry["degrade_pct"])
-    assert isinstance(arc, arcs.LatchControlArc) and arc.state == {"D": True}
+    (arc,) = control_arcs(structure_of(conventions, LATCH), "recovery_falling", "RESET_B", entry["degrade_pct"])
+    assert isinstance(arc, LatchControlArc) and arc.state == {"D": True}
     folder = tmp_path_factory.mktemp("latch_session") / "run"
     result = measured_state(folder, conventions, LATCH, arc, SLEW, SLEW, entry["shipped"][0][0])
     assert result["status"] == search.FOUND
@@ -261,8 +263,8 @@ def test_latch_pushout_against_direct_delays(latch_recovery, latch_direct):
 def latch_setup(conventions, tmp_path_factory):
     """ebpulse's setup point of D's rise against the fall of GATE at the smallest slews."""
     entry = table_entry(conventions, LATCH, "D", "setup_falling", "GATE")
-    (arc,) = arcs.data_arcs(structure_of(conventions, LATCH), "setup_falling", "D", "rise_constraint", entry["degrade_pct"])
-    assert isinstance(arc, arcs.LatchDataArc) and arc.state == {}
+    (arc,) = data_arcs(structure_of(conventions, LATCH), "setup_falling", "D", "rise_constraint", entry["degrade_pct"])
+    assert isinstance(arc, LatchDataArc) and arc.state == {}
     folder = tmp_path_factory.mktemp("latch_setup_session") / "run"
     result = measured_state(folder, conventions, LATCH, arc, SLEW, SLEW, entry["shipped"][0][0])
     assert result["status"] == search.FOUND
@@ -336,7 +338,7 @@ def non_sequential(conventions, tmp_path_factory):
     """ebpulse's worst state of the RESET_B release ahead of SET_B's, from both asserted, at the smallest slews."""
     entry = table_entry(conventions, FLOP, "RESET_B", "non_seq_setup_rising", "SET_B")
     structure = structure_of(conventions, FLOP)
-    arc_set = arcs.non_sequential_arcs(
+    arc_set = non_sequential_arcs(
         structure, "non_seq_setup_rising", "RESET_B", "SET_B", "rise_constraint", entry["degrade_pct"]
     )
     assert [arc.state for arc in arc_set] == [

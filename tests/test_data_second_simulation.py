@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse.arcs import kinds as arcs
+from ebpulse.arcs.data import data_arcs
 from ebpulse.simulation import search
-from ebpulse.characterise.run import plan
+from ebpulse.characterise.plan import plan
 from tests.direct import batch
 from tests.sessions import measured_state
 
@@ -57,7 +57,7 @@ def table_of(conventions, timing_type):
 def measure(conventions, timing_type, folder):
     entry = table_of(conventions, timing_type)
     structure = dict(conventions["cells"][CELL], name=CELL)
-    (arc,) = arcs.data_arcs(structure, timing_type, "D", "rise_constraint", entry["degrade_pct"])
+    (arc,) = data_arcs(structure, timing_type, "D", "rise_constraint", entry["degrade_pct"])
     result = measured_state(folder, conventions, CELL, arc, SLEW, SLEW, entry["shipped"][0][0])
     assert result["status"] == search.FOUND
     assert result["criterion"] == "pushout"

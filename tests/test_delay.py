@@ -5,22 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse.arcs import kinds as arcs
 from ebpulse import kit
 from ebpulse.simulation import search
-from ebpulse.arcs.function import ArcError, evaluate
-from ebpulse.arcs.kinds import DELAY_SETTLE, DELAY_SETTLE_PER_FARAD, delay_arcs
-from ebpulse.characterise.run import (
-    LOAD_FARADS,
-    Characterisation,
-    CharacteriseError,
-    _prediction,
-    arcs_for,
-    assemble,
-    delay_specs,
-    measure_grid,
-    sensitising_states,
-)
+from ebpulse.arcs.function import ArcError, evaluate, sequential, state_label
+from ebpulse.arcs.delay import DELAY_SETTLE, DELAY_SETTLE_PER_FARAD, combinational_arcs, delay_arcs
+from ebpulse.characterise.measure import LOAD_FARADS, Characterisation, measure_grid
+from ebpulse.characterise.plan import CharacteriseError, arcs_for, delay_specs, sensitising_states
+from ebpulse.characterise.refinement import _prediction, assemble
 from ebpulse.conventions import conventions
 from ebpulse.simulation.decks import Waveforms
 from ebpulse.simulation.ngspice import measures_of, source_lines
@@ -89,7 +80,7 @@ def test_clock_arc_of_a_plain_flop_has_one_state_each_way():
 
 def test_clear_arc_takes_every_clock_and_data_level():
     states = states_of(DFRTP, "RESET_B", "Q", "clear", False)
-    assert sorted(arcs.state_label(state) for state in states) == ["CLK=0 D=0", "CLK=0 D=1", "CLK=1 D=0", "CLK=1 D=1"]
+    assert sorted(state_label(state) for state in states) == ["CLK=0 D=0", "CLK=0 D=1", "CLK=1 D=0", "CLK=1 D=1"]
 
 
 @pytest.mark.parametrize(
@@ -99,7 +90,7 @@ def test_clear_arc_takes_every_clock_and_data_level():
 )
 def test_scan_flop_has_four_states_each_way(rising, expected):
     states = states_of(SDFXTP, "CLK", "Q", "rising_edge", rising)
-    assert sorted(states, key=arcs.state_label) == sorted(expected, key=arcs.state_label)
+    assert sorted(states, key=state_label) == sorted(expected, key=state_label)
 
 
 @pytest.mark.parametrize(
@@ -128,7 +119,7 @@ def test_controls_of_a_two_control_flop():
 )
 def test_when_keeps_only_its_states(structure, arguments, when, expected):
     states = states_of(structure, *arguments, when=when)
-    assert sorted(arcs.state_label(state) for state in states) == expected
+    assert sorted(state_label(state) for state in states) == expected
 
 
 @pytest.mark.parametrize(
@@ -300,7 +291,7 @@ def every_arc():
     ]:
         label = f"{kit.short_name(structure['name'])} {' '.join(map(str, arguments))}"
         for arc in delay_arcs(structure, *arguments):
-            found.append(pytest.param(arc, id=f"{label} {arcs.state_label(arc.state)}"))
+            found.append(pytest.param(arc, id=f"{label} {state_label(arc.state)}"))
     return found
 
 
@@ -443,7 +434,7 @@ def test_point_takes_the_largest_over_states(reverse, table, expected):
     point = characterisation.delay_point(table_spec(table), arc_set, 0.3 * NS, 5 * FF)
     assert point["status"] == search.FOUND
     assert point["value"] == pytest.approx(expected)
-    assert [state["state"] for state in point["states"]] == [arcs.state_label(arc.state) for arc in arc_set]
+    assert [state["state"] for state in point["states"]] == [state_label(arc.state) for arc in arc_set]
     assert len({state["value"] for state in point["states"]}) == 4
 
 
@@ -505,7 +496,7 @@ def case_conventions(*cells):
 
 def specs_of(record, cell):
     structure = dict(record["cells"][cell], name=cell)
-    return structure, delay_specs(record, structure, arcs.sequential(structure))
+    return structure, delay_specs(record, structure, sequential(structure))
 
 
 def test_delay_specs_of_a_flop(empty_kit_root):
@@ -574,7 +565,7 @@ def test_states_of_the_latch_arcs():
     assert states_of(DLRTP, "D", "Q", "combinational", True) == [{"D": True}]
     assert states_of(DLRTP, "D", "Q", "combinational", False) == [{"D": False}]
     # the open latch with D low holds Q low already, so the clear has no edge to time there
-    assert sorted(arcs.state_label(state) for state in states_of(DLRTP, "RESET_B", "Q", "clear", False)) == [
+    assert sorted(state_label(state) for state in states_of(DLRTP, "RESET_B", "Q", "clear", False)) == [
         "D=0 GATE=0",
         "D=1 GATE=0",
         "D=1 GATE=1",
@@ -600,7 +591,7 @@ def latch_state(levels, stored):
 
 
 @pytest.mark.parametrize("pin, timing_type, rising, state", LATCH_ARCS,
-                         ids=[f"{pin} {kind} {int(rising)} {arcs.state_label(state)}" for pin, kind, rising, state in LATCH_ARCS])
+                         ids=[f"{pin} {kind} {int(rising)} {state_label(state)}" for pin, kind, rising, state in LATCH_ARCS])
 def test_latch_plan_holds_the_other_state_until_the_timed_edge(pin, timing_type, rising, state):
     (arc,) = [arc for arc in delay_arcs(DLRTP, pin, "Q", timing_type, rising) if arc.state == state]
     plan = arc.plan(0.5 * NS, 0.013 * PF, WAVEFORMS)
@@ -752,13 +743,13 @@ def edges_and_states(found):
     ids=["inv rise", "inv fall", "nand2 A rise", "nand2 B fall", "xor2 positive", "xor2 negative", "xor2 non-unate"],
 )
 def test_combinational_states(structure, pin, sense, rising, expected):
-    found = arcs.combinational_arcs(structure, pin, "Y", sense, rising)
+    found = combinational_arcs(structure, pin, "Y", sense, rising)
     assert edges_and_states(found) == expected
     assert {(arc.pin, arc.output, arc.output_rising) for arc in found} == {(pin, "Y", rising)}
 
 
 def test_combinational_when_keeps_its_states():
-    found = arcs.combinational_arcs(XOR2, "A", "Y", "non_unate", True, when="!B")
+    found = combinational_arcs(XOR2, "A", "Y", "non_unate", True, when="!B")
     assert edges_and_states(found) == [(True, (("B", False),))]
 
 
@@ -775,11 +766,11 @@ def test_combinational_when_keeps_its_states():
 )
 def test_combinational_arc_that_the_function_does_not_give(structure, pin, output, sense, words):
     with pytest.raises(ArcError, match=words):
-        arcs.combinational_arcs(structure, pin, output, sense, True)
+        combinational_arcs(structure, pin, output, sense, True)
 
 
 def test_plan_of_a_combinational_arc():
-    (arc,) = arcs.combinational_arcs(NAND2, "B", "Y", "negative_unate", True)
+    (arc,) = combinational_arcs(NAND2, "B", "Y", "negative_unate", True)
     plan = arc.plan(0.3 * NS, 10 * FF, WAVEFORMS)
     assert plan["levels"] == {"A": True, "B": True}
     assert plan["edges"]["A"] == []

@@ -4,9 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse.characterise import run as characterise
 from ebpulse import kit
-from ebpulse.characterise.run import CharacteriseError, arc_identity, group_of, groups, main, merge
+from ebpulse.characterise.__main__ import main
+from ebpulse.characterise.cell import characterise
+from ebpulse.characterise.merge import arc_identity, merge, session_summary
+from ebpulse.characterise.plan import CharacteriseError, family, group_of, groups, plan
 from ebpulse.netlists.subcircuit import subckt_text
 
 CASES = Path(__file__).parent / "cases"
@@ -41,15 +43,15 @@ def test_groups_of_dfrtp_1_follow_the_plan():
 
 
 def test_every_table_of_the_plan_has_one_group():
-    specs = characterise.plan(full(), CELL)
+    specs = plan(full(), CELL)
     assert {group_of(spec) for spec in specs} == set(groups(full(), CELL)) - {"capacitance"}
     assert group_of(specs[0]) == f"{specs[0]['pin']}.{specs[0]['timing_type']}"
 
 
 def test_unknown_group_fails():
     with pytest.raises(CharacteriseError, match="has no session group Q.falling_edge"):
-        characterise.characterise(one_point(), CELL, "plain", "", "runs", "cache", "0" * 64, version=VERSION,
-                                  group="Q.falling_edge")
+        characterise(one_point(), CELL, "plain", "", "runs", "cache", "0" * 64, version=VERSION,
+                     group="Q.falling_edge")
 
 
 def test_groups_command_prints_make_variables(tmp_path, capsys):
@@ -75,7 +77,7 @@ def part(group, arcs, capacitance=None, simulations=10, without=()):
         "arcs": arcs,
         "without": sorted(without),
         "group": group,
-        "session": characterise.session_summary(VERSION, [
+        "session": session_summary(VERSION, [
             {"name": "grid", "simulations": simulations, "wall_seconds": 2.0, "load_seconds": 8.4,
              "peak_memory_kilobytes": 80000, "from_cache": False},
         ]),
@@ -88,7 +90,7 @@ def arc(spec, value):
 
 
 def parts_of(conventions, without=()):
-    specs = [spec for spec in characterise.plan(conventions, CELL) if characterise.family(spec) not in without]
+    specs = [spec for spec in plan(conventions, CELL) if family(spec) not in without]
     made = [("capacitance.json", part("capacitance", [], capacitance={"CLK": {"rise_farads": 1e-15}}, without=without))]
     for group in groups(conventions, CELL)[1:]:
         chosen = [arc(spec, position) for position, spec in enumerate(specs) if group_of(spec) == group]
@@ -171,11 +173,11 @@ def whole_and_merged(tmp_path_factory):
     subckt = subckt_text(kit.spice_path(), CELL)
     without = ("hold", "setup")
     arguments = dict(refine=False, without=without)
-    whole = characterise.characterise(one_point(), CELL, "plain", subckt, folder / "runs", folder / "cache", "3" * 64,
-                                      **arguments)
+    whole = characterise(one_point(), CELL, "plain", subckt, folder / "runs", folder / "cache", "3" * 64,
+                         **arguments)
     parts = [
-        (group, characterise.characterise(one_point(), CELL, "plain", subckt, folder / "runs", folder / "cache", "3" * 64,
-                                          group=group, **arguments))
+        (group, characterise(one_point(), CELL, "plain", subckt, folder / "runs", folder / "cache", "3" * 64,
+                             group=group, **arguments))
         for group in groups(one_point(), CELL)
     ]
     return whole, merge(one_point(), CELL, parts), parts

@@ -2,9 +2,12 @@ import math
 
 import pytest
 
-from ebpulse.arcs import kinds as arcs
+from ebpulse.arcs.function import ArcError
+from ebpulse.arcs.pulse import LatchPulseArc, pulse_arcs
+from ebpulse.arcs.trial import FAR_AHEAD, PREPARE_SLEW, PREPARE_STEP, SAMPLE_AFTER
 from ebpulse.simulation import search
-from ebpulse.characterise.run import BEND_CLOSURE, Characterisation, assemble, each_output, find_bend, within
+from ebpulse.characterise.measure import BEND_CLOSURE, Characterisation, each_output, find_bend, within
+from ebpulse.characterise.refinement import assemble
 from ebpulse.simulation.decks import Edge, Waveforms
 from tests.cells import DFBBN, DLRTP, HD_THRESHOLDS, pin
 
@@ -35,7 +38,7 @@ def full_ramp(slew):
 
 
 def arc_for(pin_name, high, **state):
-    (arc,) = [arc for arc in arcs.pulse_arcs(DFRTP, pin_name, high, DEGRADE) if arc.state == state]
+    (arc,) = [arc for arc in pulse_arcs(DFRTP, pin_name, high, DEGRADE) if arc.state == state]
     return arc
 
 
@@ -111,7 +114,7 @@ def test_ramp_limited_pulse_takes_the_full_ramp():
     assert result["passfail"]["simulations"] == 1
     assert result["pushout"] is None
     assert result["reference_delay"] == WIDE_DELAY
-    assert cell.calls == [floor, floor + arcs.FAR_AHEAD]
+    assert cell.calls == [floor, floor + FAR_AHEAD]
 
 
 def test_pulse_that_works_exactly_at_the_ramp_is_ramp_limited():
@@ -218,7 +221,7 @@ def pulse_spec(pin_name, high, shipped=None):
 
 
 def clock_point(cells, prediction):
-    arc_set = arcs.pulse_arcs(DFRTP, "CLK", True, DEGRADE)
+    arc_set = pulse_arcs(DFRTP, "CLK", True, DEGRADE)
     assert [arc.state for arc in arc_set] == [{"D": False}, {"D": True}]
     log = PointLog()
     characterisation = characterisation_with(ByState(cells), log)
@@ -274,7 +277,7 @@ def test_point_takes_the_first_failed_state(cells, status):
 
 
 def clock_table(cell, slews=SLEWS):
-    arc_set = arcs.pulse_arcs(DFRTP, "CLK", True, DEGRADE)
+    arc_set = pulse_arcs(DFRTP, "CLK", True, DEGRADE)
     spec = dict(pulse_spec("CLK", True), index_1=slews)
     characterisation = characterisation_with(cell, PointLog())
     known = {(slew, None): characterisation.point(spec, arc_set, slew, None, full_ramp(slew), None, 20 * PS) for slew in slews}
@@ -321,7 +324,7 @@ def test_table_without_a_bend(cell, slews, statuses, limited):
 
 
 def release_state(cell, shipped=None):
-    arc_set = arcs.pulse_arcs(DFRTP, "RESET_B", True, DEGRADE)
+    arc_set = pulse_arcs(DFRTP, "RESET_B", True, DEGRADE)
     assert [arc.role for arc in arc_set] == ["release", "release"]
     spec = pulse_spec("RESET_B", True, shipped)
     characterisation = characterisation_with(cell, PointLog())
@@ -383,14 +386,14 @@ def test_clock_high_pulse_after_reset():
     first, second = edges["CLK"]
     assert first.rising and not second.rising
     assert WAVEFORMS.end(release) < WAVEFORMS.start(first)
-    assert WAVEFORMS.start(first) - WAVEFORMS.start(release) == pytest.approx(arcs.PREPARE_STEP)
+    assert WAVEFORMS.start(first) - WAVEFORMS.start(release) == pytest.approx(PREPARE_STEP)
     times = crossings(WAVEFORMS, levels["CLK"], edges["CLK"], setup["stop"])
     assert len(times) == 2
     assert times[1] - times[0] == pytest.approx(width, abs=1e-6 * PS)
     assert setup["cause_middle"] == first.middle
     assert setup["expected"] is True and setup["output_rising"] is True
     assert setup["hold_from"] == WAVEFORMS.start(first)
-    assert setup["sample"] == pytest.approx(WAVEFORMS.end(second) + arcs.SAMPLE_AFTER)
+    assert setup["sample"] == pytest.approx(WAVEFORMS.end(second) + SAMPLE_AFTER)
 
 
 def test_clock_high_pulse_of_zero_clocks_in_the_old_value():
@@ -453,15 +456,15 @@ def test_reset_low_pulse_with_clock_low_returns_the_clock():
 
 
 def test_pulse_arcs_of_a_pin_that_is_neither_clock_nor_control_fail():
-    with pytest.raises(arcs.ArcError, match="D is neither"):
-        arcs.pulse_arcs(DFRTP, "D", True, DEGRADE)
+    with pytest.raises(ArcError, match="D is neither"):
+        pulse_arcs(DFRTP, "D", True, DEGRADE)
 
 
 # pulses of a latch
 
 
 def latch_arc(pin_name, high, d):
-    (arc,) = [arc for arc in arcs.pulse_arcs(DLRTP, pin_name, high, DEGRADE) if arc.state == {"D": d}]
+    (arc,) = [arc for arc in pulse_arcs(DLRTP, pin_name, high, DEGRADE) if arc.state == {"D": d}]
     return arc
 
 
@@ -475,8 +478,8 @@ def latch_arc(pin_name, high, d):
     ],
 )
 def test_latch_pulse_roles(pin_name, high, role, pushout):
-    arc_set = arcs.pulse_arcs(DLRTP, pin_name, high, DEGRADE)
-    assert all(isinstance(arc, arcs.LatchPulseArc) for arc in arc_set)
+    arc_set = pulse_arcs(DLRTP, pin_name, high, DEGRADE)
+    assert all(isinstance(arc, LatchPulseArc) for arc in arc_set)
     assert [arc.state for arc in arc_set] == [{"D": False}, {"D": True}]
     assert [arc.role for arc in arc_set] == [role, role]
     assert [arc.has_pushout for arc in arc_set] == [pushout, pushout]
@@ -485,15 +488,15 @@ def test_latch_pulse_roles(pin_name, high, role, pushout):
 def test_low_enable_opens_on_a_low_pulse_and_keeps_on_a_high_one():
     structure = dict(DLRTP, sequential=dict(DLRTP["sequential"], attributes={"data_in": "D", "enable": "!GATE_N"}))
     structure["pins"] = [pin("D", "input"), pin("GATE_N", "input"), pin("Q", "output", "IQ")]
-    assert [arc.role for arc in arcs.pulse_arcs(structure, "GATE_N", False, DEGRADE)] == ["open", "open"]
-    arc = arcs.pulse_arcs(structure, "GATE_N", True, DEGRADE)[1]
+    assert [arc.role for arc in pulse_arcs(structure, "GATE_N", False, DEGRADE)] == ["open", "open"]
+    arc = pulse_arcs(structure, "GATE_N", True, DEGRADE)[1]
     assert arc.role == "keep"
     assert arc.plan(1.0 * NS, 0.5 * NS, WAVEFORMS)["levels"] == {"D": True, "GATE_N": False}
 
 
 def test_latch_pulse_of_a_data_pin_fails():
-    with pytest.raises(arcs.ArcError, match="D is neither the enable nor a control of the latch"):
-        arcs.pulse_arcs(DLRTP, "D", True, DEGRADE)
+    with pytest.raises(ArcError, match="D is neither the enable nor a control of the latch"):
+        pulse_arcs(DLRTP, "D", True, DEGRADE)
 
 
 def test_gate_high_pulse_opens_after_the_opposite_data():
@@ -509,13 +512,13 @@ def test_gate_high_pulse_opens_after_the_opposite_data():
     assert data.rising
     # the latch takes D=0, closes, D moves to 1, then the pulse, one step apart
     starts = [WAVEFORMS.start(edge) for edge in (opening, closing, data, first)]
-    assert starts == pytest.approx([0.3 * NS + step * arcs.PREPARE_STEP for step in range(4)])
+    assert starts == pytest.approx([0.3 * NS + step * PREPARE_STEP for step in range(4)])
     assert WAVEFORMS.end(closing) < WAVEFORMS.start(data)
     assert WAVEFORMS.end(data) < WAVEFORMS.start(first)
     # the 0.5 ns pulse edges ramp in 0.8333 ns and cross 50 % half-way, at 3.7167 and 4.7167 ns
     times = crossings(WAVEFORMS, levels["GATE"], edges["GATE"], setup["stop"])
     assert len(times) == 4
-    assert times[0] == pytest.approx(0.3 * NS + 0.5 * full_ramp(arcs.PREPARE_SLEW))
+    assert times[0] == pytest.approx(0.3 * NS + 0.5 * full_ramp(PREPARE_SLEW))
     assert times[2] == pytest.approx(3.716667 * NS, abs=1e-15)
     assert times[3] == pytest.approx(4.716667 * NS, abs=1e-15)
     assert times[3] - times[2] == pytest.approx(width, abs=1e-6 * PS)
@@ -567,7 +570,7 @@ def test_reset_low_pulse_of_a_latch_is_taken_closed(d):
     assert not first.rising and second.rising
     assert [edge.rising for edge in edges["D"]] == ([] if d else [False])
     steps = 2 if d else 3
-    assert WAVEFORMS.start(first) == pytest.approx(0.3 * NS + steps * arcs.PREPARE_STEP)
+    assert WAVEFORMS.start(first) == pytest.approx(0.3 * NS + steps * PREPARE_STEP)
     assert WAVEFORMS.end(closing) < WAVEFORMS.start(first)
     times = crossings(WAVEFORMS, levels["RESET_B"], edges["RESET_B"], setup["stop"])
     assert times[1] - times[0] == pytest.approx(width, abs=1e-6 * PS)
@@ -595,7 +598,7 @@ Q_N_DELAY = 200 * PS
 
 
 def dfbbn_clock_arc():
-    (arc,) = [arc for arc in arcs.pulse_arcs(DFBBN, "CLK_N", False, DEGRADE) if arc.state == {"D": True}]
+    (arc,) = [arc for arc in pulse_arcs(DFBBN, "CLK_N", False, DEGRADE) if arc.state == {"D": True}]
     return arc
 
 

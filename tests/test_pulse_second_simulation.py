@@ -3,9 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse.arcs import kinds as arcs
+from ebpulse.arcs.pulse import pulse_arcs
 from ebpulse.simulation import search
-from ebpulse.characterise.run import arcs_for, plan
+from ebpulse.characterise.plan import arcs_for, plan
+from ebpulse.simulation.decks import Edge
 from tests.direct import batch
 from tests.sessions import measured_state, waveforms_of
 
@@ -43,10 +44,10 @@ def measured(conventions, low_pulse, tmp_path_factory):
     """ebpulse's CLK low pulse of dfrtp_1 at the smallest slew, in the state D=1."""
     structure = dict(conventions["cells"][CELL], name=CELL)
     arc_set = arcs_for(structure, low_pulse)
-    assert arc_set == arcs.pulse_arcs(structure, "CLK", False, low_pulse["degrade_pct"])
+    assert arc_set == pulse_arcs(structure, "CLK", False, low_pulse["degrade_pct"])
     (arc,) = [arc for arc in arc_set if arc.state == {"D": True}]
     # the case ships no values, so the search starts at the full-ramp width as for an unshipped table
-    floor = waveforms_of(conventions).ramp(arcs.Edge(0.0, False, SLEW))
+    floor = waveforms_of(conventions).ramp(Edge(0.0, False, SLEW))
     folder = tmp_path_factory.mktemp("session") / "run"
     result = measured_state(folder, conventions, CELL, arc, SLEW, None, floor)
     assert result["status"] == search.FOUND

@@ -1,9 +1,10 @@
 import pytest
 
-from ebpulse.characterise import run as characterise
+from ebpulse.characterise import cell
 from ebpulse.simulation import search
 from ebpulse.characterise import tables
-from ebpulse.characterise.run import REFINEMENT_ROUNDS, Run, assemble, refinement, unseen_check
+from ebpulse.characterise.cell import Run
+from ebpulse.characterise.refinement import REFINEMENT_ROUNDS, assemble, grid_of, refinement, unseen_check
 from ebpulse.simulation.decks import Waveforms
 from tests.cells import HD_THRESHOLDS
 
@@ -279,7 +280,7 @@ class Unseen:
         for position, draws, predictions in wanted:
             assert len(predictions) == len(draws)
             state = self.states[position]
-            values = characterise.grid_of(SPECS[position], state["known"], state["index_1"], state["index_2"])
+            values = grid_of(SPECS[position], state["known"], state["index_1"], state["index_2"])
             results = []
             for number, (x, y) in enumerate(draws):
                 value = tables.interpolate(state["index_1"], state["index_2"], values, x, y)
@@ -390,7 +391,7 @@ def run(tmp_path, monkeypatch):
     spinit.write_text("* spinit\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
     FakeSession.made = []
-    monkeypatch.setattr(characterise, "Session", FakeSession)
+    monkeypatch.setattr(cell, "Session", FakeSession)
     run = Run.__new__(Run)
     run.deck = "ebpulse session of a test cell\n.end\n"
     run.cell_name = CELL

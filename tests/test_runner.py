@@ -1,17 +1,21 @@
+import ast
 import json
 import os
+import shutil
 import signal
 from pathlib import Path
 
 import pytest
 
 from ebpulse import kit
-from ebpulse.characterise.run import KINDS, characterise
+from ebpulse.characterise.cell import characterise, method_digest, method_files
+from ebpulse.characterise.measure import KINDS
 from ebpulse.simulation.decks import Cell, render_session
 from ebpulse.netlists.subcircuit import subckt_text
 from ebpulse.simulation.ngspice import SessionError, cache_key, model_digest, parse_trial, session_environment
 
 CASES = Path(__file__).parent / "cases" / "runner"
+PACKAGE = Path(__file__).resolve().parents[1] / "ebpulse"
 CELL = "sky130_fd_sc_hd__dfrtp_1"
 CONSTRAINT_MEASURES = ["final", "highest", "lowest", "delay"]
 
@@ -239,6 +243,60 @@ def test_missing_model_section_fails(tmp_path):
     models = model_library(tmp_path)
     with pytest.raises(SessionError, match="ff"):
         model_digest(models, "ff")
+
+
+# method digest
+
+
+def imported_modules(path):
+    """The files of the ebpulse modules that the import statements of one file name."""
+    names = []
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            names += [alias.name for alias in node.names]
+        elif isinstance(node, ast.ImportFrom) and node.level == 0:
+            names += [f"{node.module}.{alias.name}" for alias in node.names]
+    found = set()
+    for name in names:
+        parts = name.split(".")
+        # an imported function or class leaves off at its module
+        while parts[:1] == ["ebpulse"] and len(parts) > 1:
+            module = PACKAGE.joinpath(*parts[1:])
+            if module.with_suffix(".py").is_file():
+                found.add(module.with_suffix(".py"))
+                break
+            if (module / "__init__.py").is_file():
+                found.add(module / "__init__.py")
+                break
+            parts.pop()
+    return found
+
+
+def test_method_files_cover_every_module_the_command_imports():
+    seen = set()
+    waiting = [PACKAGE / "characterise" / "__main__.py"]
+    while waiting:
+        path = waiting.pop()
+        if path not in seen:
+            seen.add(path)
+            waiting += imported_modules(path)
+    names = {path.relative_to(PACKAGE).as_posix() for path in seen}
+    assert {"characterise/cell.py", "arcs/function.py", "simulation/decks.py", "netlists/subcircuit.py", "kit.py"} <= names
+    assert sorted(names - set(method_files())) == []
+
+
+def test_method_digest_is_stable():
+    assert method_digest() == method_digest()
+
+
+@pytest.mark.parametrize("moved", ["arcs/trials.py", "characterise/trial.py"], ids=["renamed", "moved"])
+def test_method_digest_follows_a_moved_file(tmp_path, moved):
+    package = tmp_path / "ebpulse"
+    shutil.copytree(PACKAGE, package, ignore=shutil.ignore_patterns("__pycache__"))
+    before = method_digest(package)
+    assert before == method_digest()
+    (package / "arcs" / "trial.py").rename(package / moved)
+    assert method_digest(package) != before
 
 
 # sessions and the cache

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse.arcs import kinds as arcs
+from ebpulse.arcs.control import control_arcs
 from ebpulse.simulation import search
-from ebpulse.characterise.run import plan
+from ebpulse.characterise.plan import plan
 from tests.direct import batch
 from tests.sessions import measured_state
 
@@ -49,7 +49,7 @@ def recovery_table(conventions):
 def measured(conventions, recovery_table, tmp_path_factory):
     """ebpulse's recovery point of RESET_B against CLK at the smallest slews."""
     structure = dict(conventions["cells"][CELL], name=CELL)
-    (arc,) = arcs.control_arcs(structure, "recovery_rising", "RESET_B", recovery_table["degrade_pct"])
+    (arc,) = control_arcs(structure, "recovery_rising", "RESET_B", recovery_table["degrade_pct"])
     prediction = recovery_table["shipped"][0][0]
     folder = tmp_path_factory.mktemp("session") / "run"
     result = measured_state(folder, conventions, CELL, arc, SLEW, SLEW, prediction)

@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from ebpulse.arcs import kinds as arcs
-from ebpulse.characterise import run as characterise
-from ebpulse.characterise.run import CharacteriseError
+from ebpulse.arcs.function import ArcError, sequential
+from ebpulse.characterise import __main__ as command_line
+from ebpulse.characterise import plan as cell_plan
+from ebpulse.characterise.plan import CharacteriseError
 from ebpulse.conventions import conventions
 from ebpulse.views.liberty import LibertyError, render_cell
 from ebpulse.arcs.structure import (
@@ -66,7 +67,7 @@ def flop_of(record):
 
 
 def function_of(record, cell):
-    return arcs.sequential(cell_of(record, cell))
+    return sequential(cell_of(record, cell))
 
 
 def key(item):
@@ -114,15 +115,15 @@ def test_expected_of_latch_against_closing_edge(record):
 
 
 def test_expected_of_dict_structures_match_the_liberty_cases(record):
-    assert expected_constraints(arcs.sequential(DFBBN)) == expected_constraints(function_of(record, BOTH))
-    assert expected_constraints(arcs.sequential(DLRTP)) == expected_constraints(function_of(record, LATCH))
+    assert expected_constraints(sequential(DFBBN)) == expected_constraints(function_of(record, BOTH))
+    assert expected_constraints(sequential(DLRTP)) == expected_constraints(function_of(record, LATCH))
 
 
 def test_expected_of_low_enable_latch_is_rising():
     structure = copy.deepcopy(DLRTP)
     structure["sequential"]["attributes"]["enable"] = "!GATE_N"
     pin_of(structure, "GATE")["name"] = "GATE_N"
-    assert [(item.related_pin, item.timing_type) for item in expected_constraints(arcs.sequential(structure))] == [
+    assert [(item.related_pin, item.timing_type) for item in expected_constraints(sequential(structure))] == [
         ("GATE_N", "recovery_rising"),
         ("GATE_N", "removal_rising"),
         ("GATE_N", "setup_rising"),
@@ -142,7 +143,7 @@ def test_expected_of_active_high_clear_is_fall_table():
         },
         "pins": [pin("CLK", "input"), pin("D", "input"), pin("Q", "output", "IQ"), pin("RESET", "input")],
     }
-    expected = expected_constraints(arcs.sequential(structure))
+    expected = expected_constraints(sequential(structure))
     assert {item.table for item in expected if item.kind == "control"} == {"fall_constraint"}
     assert [item.table for item in expected if item.kind == "data"] == ["rise_constraint", "fall_constraint"] * 2
 
@@ -150,7 +151,7 @@ def test_expected_of_active_high_clear_is_fall_table():
 def test_two_controls_without_both_asserted_level_have_no_non_sequential_arcs():
     structure = copy.deepcopy(DFBBN)
     del structure["sequential"]["attributes"]["clear_preset_var2"]
-    kinds = {item.kind for item in expected_constraints(arcs.sequential(structure))}
+    kinds = {item.kind for item in expected_constraints(sequential(structure))}
     assert kinds == {"control", "data"}
 
 
@@ -174,7 +175,7 @@ def test_data_pins_of_flop_and_latch(record):
 
 
 def test_data_pins_of_scan_flop():
-    assert data_pins(arcs.sequential(scan_flop())) == ["D", "SCD", "SCE"]
+    assert data_pins(sequential(scan_flop())) == ["D", "SCD", "SCE"]
 
 
 @pytest.mark.parametrize(
@@ -188,19 +189,19 @@ def test_data_pins_of_scan_flop():
     ids=["steers in one state", "named but never steers", "two that never steer", "not named"],
 )
 def test_data_pins_are_the_inputs_that_steer(next_state, expected):
-    assert data_pins(arcs.sequential(scan_flop(next_state, ("D", "E", "F")))) == expected
+    assert data_pins(sequential(scan_flop(next_state, ("D", "E", "F")))) == expected
 
 
 @pytest.mark.parametrize("next_state", ["D &", "D & Z", ""])
 def test_data_pins_of_unreadable_next_state_fail(next_state):
-    function = arcs.sequential(scan_flop(next_state))
-    with pytest.raises(arcs.ArcError):
+    function = sequential(scan_flop(next_state))
+    with pytest.raises(ArcError):
         data_pins(function)
 
 
 def test_expected_of_scan_flop_lists_data_pins_in_name_order():
     structure = scan_flop(data=("SCE", "SCD", "D"))
-    expected = expected_constraints(arcs.sequential(structure))
+    expected = expected_constraints(sequential(structure))
     assert [item.kind for item in expected[:2]] == ["control", "control"]
     assert expected[2:] == [entry for name in ("D", "SCD", "SCE") for entry in data_entries(name, "CLK", "rising")]
 
@@ -208,13 +209,13 @@ def test_expected_of_scan_flop_lists_data_pins_in_name_order():
 @pytest.mark.parametrize("clear", ["!(RESET_B)", "!RESET_B & D", ""])
 def test_unreadable_control_fails(record, clear):
     flop_of(record)["sequential"]["attributes"]["clear"] = clear
-    with pytest.raises(arcs.ArcError):
+    with pytest.raises(ArcError):
         compare_constraints(cell_of(record))
 
 
 def test_cell_without_state_group_fails(record):
     flop_of(record)["sequential"] = None
-    with pytest.raises(arcs.ArcError, match="no ff or latch group"):
+    with pytest.raises(ArcError, match="no ff or latch group"):
         compare_constraints(cell_of(record))
 
 
@@ -587,7 +588,7 @@ def test_grid_ignores_pulse_and_delay_tables(record):
 
 # the constraint tables of the plan; its delay tables have tests of their own
 def plan(record, cell):
-    return [spec for spec in characterise.plan(record, cell) if spec["kind"] != "delay"]
+    return [spec for spec in cell_plan.plan(record, cell) if spec["kind"] != "delay"]
 
 
 def spec_of(specs, pin_name, timing_type, table_name="rise_constraint"):
@@ -749,8 +750,8 @@ def test_command_line_reports_missing_grid(record, tmp_path, monkeypatch, capsys
     def stand_in(conventions, cell_name, *rest, **options):
         return plan(conventions, cell_name)
 
-    monkeypatch.setattr(characterise, "characterise", stand_in)
-    status = characterise.main([
+    monkeypatch.setattr(command_line, "characterise", stand_in)
+    status = command_line.main([
         "--conventions", str(conventions_path), "--cell", "dfrtp_1", "--netlist-kind", "plain",
         "--netlist", str(tmp_path / "cell.spice"), "--digest", str(tmp_path / "digest"),
         "--output", str(tmp_path / "results.json"),

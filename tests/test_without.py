@@ -4,8 +4,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from ebpulse.characterise import run as characterise
-from ebpulse.characterise.run import CharacteriseError, family, main, plan
+from ebpulse.characterise import cell
+from ebpulse.characterise.__main__ import main
+from ebpulse.characterise.plan import CharacteriseError, family, plan
 
 CONVENTIONS = Path(__file__).parent / "cases" / "liberty" / "conventions_tt_025C_1v80.json"
 CELL = "sky130_fd_sc_hd__dfrtp_1"
@@ -44,13 +45,13 @@ class EmptyRun:
 @pytest.fixture
 def empty_run(monkeypatch):
     EmptyRun.asked = []
-    monkeypatch.setattr(characterise, "Run", EmptyRun)
-    monkeypatch.setattr(characterise, "ngspice_version", lambda: VERSION)
+    monkeypatch.setattr(cell, "Run", EmptyRun)
+    monkeypatch.setattr(cell, "ngspice_version", lambda: VERSION)
 
 
 def measured_without(without):
-    return characterise.characterise(conventions(), CELL, "plain", "", "runs", "cache", "0" * 64, refine=False,
-                                     without=without)
+    return cell.characterise(conventions(), CELL, "plain", "", "runs", "cache", "0" * 64, refine=False,
+                             without=without)
 
 
 # families of the plan

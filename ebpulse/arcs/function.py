@@ -1,3 +1,4 @@
+import itertools
 import re
 from dataclasses import dataclass
 
@@ -232,3 +233,69 @@ def latch(structure):
     attributes, shared = _group(structure, "latch", ("enable", "data_in"))
     enable, enable_high = single_pin(attributes["enable"])
     return Latch(enable=enable, enable_high=enable_high, data_in=attributes["data_in"], **shared)
+
+
+# input states
+
+def data_states(function, wanted, fixed):
+    """Every assignment of the data inputs under which next_state gives the wanted value."""
+    free = [pin for pin in function.inputs if pin not in fixed]
+    states = []
+    for levels in itertools.product((False, True), repeat=len(free)):
+        values = dict(fixed)
+        values.update(zip(free, levels))
+        if evaluate(function.next_state, values) == wanted:
+            states.append(values)
+    if not states:
+        raise ArcError(f"no input state makes {function.next_state} equal {int(wanted)}")
+    return _minimal(states, function, fixed, wanted)
+
+
+def _minimal(states, function, fixed, wanted):
+    # keep the states whose data pins really steer next_state: flipping one changes the capture
+    steering = []
+    for values in states:
+        for pin in function.inputs:
+            if pin in fixed:
+                continue
+            flipped = dict(values)
+            flipped[pin] = not values[pin]
+            if evaluate(function.next_state, flipped) != wanted:
+                steering.append(values)
+                break
+    return steering or states
+
+
+def released_levels(function):
+    return {pin: not active_high for pin, (active_high, _) in function.controls.items()}
+
+
+def first_levels(pins, fixed, expression, wanted):
+    """The first levels of pins, counting up from all low, under which the expression with the fixed
+    levels gives the wanted value, or None."""
+    for levels in itertools.product((False, True), repeat=len(pins)):
+        values = dict(zip(pins, levels))
+        if evaluate(expression, dict(fixed, **values)) == wanted:
+            return values
+    return None
+
+
+def data_state_levels(function, state, pin, level):
+    return dict(released_levels(function), **dict(state, **{pin: level}))
+
+
+def steering_states(function, pin):
+    """Every state of the other data pins in which the level of pin changes what is stored."""
+    others = [name for name in function.inputs if name not in (pin, function.clock) and name not in function.controls]
+    states = []
+    for levels in itertools.product((False, True), repeat=len(others)):
+        state = dict(zip(others, levels))
+        if evaluate(function.next_state, data_state_levels(function, state, pin, False)) != evaluate(
+            function.next_state, data_state_levels(function, state, pin, True)
+        ):
+            states.append(state)
+    return states
+
+
+def state_label(state):
+    return " ".join(f"{pin}={int(level)}" for pin, level in sorted(state.items()))

@@ -1,7 +1,6 @@
 from dataclasses import dataclass
 
-from ebpulse.arcs.function import Flop, Latch, sequential
-from ebpulse.arcs.kinds import steering_states
+from ebpulse.arcs.function import Flop, Latch, sequential, steering_states
 
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 DELAY_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
