@@ -5,10 +5,6 @@ from ebpulse.arcs.function import ArcError, Flop, Latch, data_states, evaluate, 
 from ebpulse.arcs.trial import NS, PREPARE_SLEW, PREPARE_STEP, SAMPLE_AFTER, output_lines, outputs_pass, placed_edge
 from ebpulse.simulation.decks import Edge
 
-# minimum pulse width
-
-WIDE_PULSE = 2.0 * NS
-
 
 @dataclass(frozen=True)
 class PulseArc:

@@ -5,11 +5,10 @@ from ebpulse.arcs.control import RECOVERY, REMOVAL, control_arcs
 from ebpulse.arcs.data import HOLD, SETUP, data_arcs
 from ebpulse.arcs.delay import DELAY_TYPES, LATCH_DELAY_TYPES, combinational_arcs, delay_arcs
 from ebpulse.arcs.function import Latch, evaluate, sequential
-from ebpulse.arcs.non_sequential import NON_SEQUENTIAL, non_sequential_arcs
+from ebpulse.arcs.non_sequential import non_sequential_arcs
 from ebpulse.arcs.pulse import pulse_arcs
 
 CONTROL_TYPES = RECOVERY + REMOVAL
-NON_SEQUENTIAL_TYPES = tuple(NON_SEQUENTIAL)
 DATA_TYPES = SETUP + HOLD
 PULSE_TYPE = "min_pulse_width"
 PULSE_TABLES = {True: "rise_constraint", False: "fall_constraint"}
