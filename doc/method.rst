@@ -39,6 +39,50 @@ Each stage reads only what the stage before it wrote, and make decides what is s
      - ``python -m ebpulse.design.counter map``, ``slews``, ``time`` and ``report``
      - ``build/counter/CORNER/NAME/mapped.v``, ``slews.csv`` and ``timing.json`` for the extracted, plain and kit libraries, and ``build/reports/CORNER/counter.md``
 
+Layout
+------
+
+The package follows the flow, one folder a stage. A module imports only modules of its own stage and of the stages before it, no two modules import each other in a loop, and no module is longer than 600 lines. ``make check-layout`` (``python -m ebpulse.layout``) checks all three on every run of ``make check``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - folder or module
+     - holds
+   * - ground
+     - ``ebpulse/common.py``
+     - atomic writes, JSON reading and the number format of Liberty and SDF
+   * - kit and conventions
+     - ``ebpulse/kit.py``, ``ebpulse/liberty_values.py``, ``ebpulse/conventions.py``
+     - kit paths and corner names, the values of a parsed Liberty, the shipped header's conventions and each cell's structure
+   * - netlists
+     - ``ebpulse/netlists/``
+     - subcircuit text and ports, Magic extraction, the pre-layout estimate, LEF area, and the plain netlist's command
+   * - simulation
+     - ``ebpulse/simulation/``
+     - deck rendering, the ngspice session with its cache, and the search
+   * - arcs
+     - ``ebpulse/arcs/``
+     - the function evaluator with the flop and latch models and their input states, what every trial shares, one module for each arc kind (control, data, non-sequential, pulse, delay), and the comparison of a cell's structure with its function
+   * - characterisation
+     - ``ebpulse/characterise/``
+     - the plan, the measurement of one session, refinement and unseen points, the sessions of one cell with the method digest, the merge of arc groups, table interpolation, and the command line
+   * - views
+     - ``ebpulse/views/``
+     - the Liberty writer and the library header and merge, the SDF writer, the SDF reader, the read-back by OpenSTA, and the reading of a library's cells and of a gate-level netlist that the SDF and the design share
+   * - QA
+     - ``ebpulse/qa/``
+     - the comparison with the kit, the rules, criterion gaps, the findings files, histograms, ranking, the unseen-point report and the comparison of the two netlists
+   * - design
+     - ``ebpulse/design/``
+     - the counter's mapping by Yosys, its timing by OpenSTA with the parsing of OpenSTA's reports, and the reset-pulse check
+   * - top
+     - ``ebpulse/budget.py``, ``ebpulse/pending.py``, ``ebpulse/layout.py``
+     - the CI budget, the pending list's own check, and the layout check
+
+The method digest that keys the cache covers every module of ``ebpulse/simulation/``, ``ebpulse/arcs/`` and ``ebpulse/characterise/`` with ``kit.py``, ``common.py`` and ``netlists/subcircuit.py``, each hashed with its place in the package, so a file that moves or changes reruns every session once. ``tests/test_runner.py`` checks that every module which the characterisation imports is among them.
+
 Plain netlist
 -------------
 
