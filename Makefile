@@ -50,12 +50,12 @@ SEARCH_bare = --grid-only
 ESTIMATE = build/estimate/hd.json
 
 .PHONY: all qa findings check test test-sessions test-groups test-data test-others characterise views reports samples signoff signoff-plain signoff-extracted budget \
-        samples-review check-pending check-layout check-unseen check-sdf check-counter sdf estimate study-bare clean FORCE
+        samples-review check-pending check-layout check-unseen check-sdf check-counter check-paths sdf estimate study-bare clean FORCE
 
 qa: views reports findings
 
-check: test check-pending check-layout qa check-unseen check-sdf check-counter signoff
-	@echo "make check: tests, layout, characterisation, reports, SDF, the counter and signoff passed"
+check: test check-pending check-layout qa check-unseen check-sdf check-counter check-paths signoff
+	@echo "make check: tests, layout, characterisation, reports, SDF, the counter, its timed paths and signoff passed"
 
 # python environment: only the dependencies are installed, so that a patched copy of the
 # project runs its own code from its working tree
@@ -291,6 +291,24 @@ build/reports/$(CORNER)/counter.md: $(foreach name,$(NETLISTS) kit,build/counter
 
 check-counter: build/reports/$(CORNER)/counter.md
 
+# the mapped counter at transistor level, each library against the cell netlists it was made from, and
+# its paths against OpenSTA's on that library; the report fails past the specification's 10 %
+define timed_paths
+build/paths/$(CORNER)/$(1)/paths.json: build/counter/$(CORNER)/$(1)/mapped.v build/counter/$(CORNER)/$(1)/slews.csv \
+                                       $(call merged,$(1)) $(CONVENTIONS) $(foreach cell,$(call full,$(CELLS_$(1))),$(call netlist_$(1),$(cell))) \
+                                       decks/counter.sp sta/paths.tcl sta/counter.sdc $(PACKAGE) | $(STAMP)
+	$$(PYTHON) -m ebpulse.design.paths run --conventions $(CONVENTIONS) --liberty $(call merged,$(1)) --netlist $$< \
+	  --cells $$(dir $(call netlist_$(1),cell)) --slews build/counter/$(CORNER)/$(1)/slews.csv --netlist-kind $(1) \
+	  --run build/runs/$(CORNER)/$(1)/counter_paths --output $$@
+endef
+$(foreach netlist,$(NETLISTS),$(eval $(call timed_paths,$(netlist))))
+
+build/reports/$(CORNER)/paths.md: $(foreach netlist,$(NETLISTS),build/paths/$(CORNER)/$(netlist)/paths.json) $(PACKAGE) | $(STAMP)
+	$(PYTHON) -m ebpulse.design.paths report --output $@ --command "make check-paths" \
+	  $(foreach netlist,$(NETLISTS),build/paths/$(CORNER)/$(netlist)/paths.json)
+
+check-paths: build/reports/$(CORNER)/paths.md
+
 build/reports/$(CORNER)/netlists.md: $(call results,plain) $(call results,extracted) \
                                      $(foreach netlist,$(NETLISTS),build/lists/$(CORNER)/$(netlist).cells) $(PACKAGE) | $(STAMP)
 	$(PYTHON) -m ebpulse.qa.netlists --corner $(CORNER) --plain $(call results,plain) --extracted $(call results,extracted) \
@@ -311,7 +329,7 @@ check-unseen: $(foreach netlist,$(NETLISTS),build/reports/$(CORNER)/$(netlist)/u
 # the committed copies of the CI sample, or of the review run in folders named review
 SAMPLES ?=
 
-samples: views reports findings check-unseen $(if $(SAMPLES),,check-counter)
+samples: views reports findings check-unseen $(if $(SAMPLES),,check-counter check-paths)
 	mkdir -p liberty/extracted/$(SAMPLES) liberty/plain/$(SAMPLES) reports/$(SAMPLES)
 	for netlist in $(NETLISTS); do \
 	  cp build/reports/$(CORNER)/$$netlist/unseen.md reports/$(SAMPLES)unseen_$(CORNER)_$$netlist.md && \
@@ -320,6 +338,7 @@ samples: views reports findings check-unseen $(if $(SAMPLES),,check-counter)
 	done
 	cp build/reports/$(CORNER)/netlists.md reports/$(SAMPLES)netlists_$(CORNER).md
 	$(if $(SAMPLES),,cp build/reports/$(CORNER)/counter.md reports/counter_$(CORNER).md)
+	$(if $(SAMPLES),,cp build/reports/$(CORNER)/paths.md reports/paths_$(CORNER).md)
 	$(if $(SAMPLES),,awk -f sta/first_of_each_cell.awk build/sdf/$(CORNER)/extracted/counter.sdf > reports/counter_$(CORNER)_extracted.sdf)
 	cp build/reports/findings_summary.md reports/$(SAMPLES)findings.md
 	cp build/reports/$(CORNER)/estimate.md reports/estimate_$(CORNER).md
@@ -337,7 +356,7 @@ signoff-extracted signoff-plain: views
 # then each stage of make check alone on four cores, in a clean clone of HEAD
 CI_STAGES = "Python environment=$(STAMP)" "tests=test" "training extraction and estimate=estimate" \
             "characterisation of the sample=characterise" "views, reports and unseen-point check=qa check-unseen" \
-            "SDF and counter checks=check-sdf check-counter" \
+            "SDF, counter and timed-path checks=check-sdf check-counter check-paths" \
             "signoff run signoff/extracted.toml=signoff-extracted" "signoff run signoff/plain.toml=signoff-plain"
 CI_CORES = 0-3
 
