@@ -38,6 +38,9 @@ Each stage reads only what the stage before it wrote, and make decides what is s
    * - counter
      - ``python -m ebpulse.design.counter map``, ``slews``, ``time`` and ``report``
      - ``build/counter/CORNER/NAME/mapped.v``, ``slews.csv`` and ``timing.json`` for the extracted, plain and kit libraries, and ``build/reports/CORNER/counter.md``
+   * - timed paths
+     - ``python -m ebpulse.design.paths run`` and ``report``
+     - ``build/runs/CORNER/NETLIST/counter_paths/`` with the ngspice deck, its waveforms and OpenSTA's queries, ``build/paths/CORNER/NETLIST/paths.json`` and ``build/reports/CORNER/paths.md``
 
 Layout
 ------
@@ -76,7 +79,7 @@ The package follows the flow, one folder a stage. A module imports only modules 
      - the comparison with the kit, the rules, criterion gaps, the findings files, histograms, ranking, the unseen-point report and the comparison of the two netlists
    * - design
      - ``ebpulse/design/``
-     - the counter's mapping by Yosys, its timing by OpenSTA with the parsing of OpenSTA's reports, and the reset-pulse check
+     - the counter's mapping by Yosys, its timing by OpenSTA with the parsing of OpenSTA's reports, the reset-pulse check, and the counter at transistor level with its timed paths
    * - top
      - ``ebpulse/budget.py``, ``ebpulse/pending.py``, ``ebpulse/layout.py``
      - the CI budget, the pending list's own check, and the layout check
@@ -439,6 +442,45 @@ The counter in OpenSTA
      - 0.148 ns
      - 0.139 ns
      - 0.199 ns
+
+Timed paths
+-----------
+
+``make check-paths`` holds whole paths of the counter to the specification's 10 % of a transistor-level run, on each of ebpulse's libraries. ``python -m ebpulse.design.paths run`` builds the transistor netlist of Yosys's mapping onto that library from the very cell netlists that the library was characterised on, the extracted cells for the extracted library and the plain cells with their pre-layout estimate for the plain one. The cells' ports are joined directly and the outputs drive the stated 0.005 pF, and OpenSTA times the same netlist with no parasitics and no wire load, so both sides time the same circuit. Neither models interconnect.
+
+ngspice runs the deck of ``decks/counter.sp`` once, in one thread, in the run folder ``build/runs/CORNER/NETLIST/counter_paths``. The clock and reset_n follow the counter's stated conditions in ``sta/counter.sdc``, with the library's driver ramp. reset_n is released 0.5 ns after the first clock edge. Thirty-one more clock edges pass every count twice, so that each bit rises and falls on the clock, and reset_n is then asserted halfway through the cycle of count 15, so that every bit falls on it. The maximum time step is the 5 ps of the delay tables.
+
+Every crossing of a flop's D or Q after the first edge is traced back to the edge that launched it. At a gate, the cause is the input change after which the gate's function, evaluated on the inputs' levels, last took the output's new level. A controlling input therefore decides by its first change and the others by their last. At a flop, the cause is the latest clock or reset edge that its arcs allow. OpenSTA then times each distinct path with the same edge at every pin (``sta/paths.tcl``, with the clear arcs enabled for the reset paths), and the arrival of the reset paths is taken from reset_n's stated arrival. The error of each crossing is OpenSTA's arrival less ngspice's, over ngspice's.
+
+The bound applies to every settled transition, the last crossing of an odd count between two edges of the inputs. A crossing after which the net returns to its level before the next edge belongs to a glitch. Its path is timed and listed in the report but not held to the bound, because OpenSTA times a transition that settles, and the return of a glitch that never reached the rail comes early. A crossing that cannot be traced, a path that OpenSTA does not find, a kind of path (clock to output, through the incrementer, reset to output, reset through the incrementer) that the run does not show, or a garbled waveform or OpenSTA output fails the check.
+
+For the longest settled path of each library, the cell delays taken from the library's tables at the slews and loads that OpenSTA reports (the counter's slews file) are added up by ``ebpulse.design.paths`` and must lie within 1 ps a cell of OpenSTA's arrival. ``tests/test_paths.py`` repeats this sum by hand for a two-cell path on the committed extracted library.
+
+The CI run of commit 41fa998 gave these figures (``make check-paths``, committed as ``reports/paths_tt_025C_1v80.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - settled transitions
+     - distinct paths
+     - worst error
+     - glitch crossings
+     - longest path, cell delays and OpenSTA
+   * - extracted
+     - 120
+     - 21
+     - +3.61 %, a reset path through the incrementer to dfrtp_1's D
+     - 8, +0.08 to +14.22 %
+     - 0.8300 and 0.8298 ns
+   * - plain
+     - 120
+     - 21
+     - +2.87 %, the same path
+     - none
+     - 0.8068 and 0.8064 ns
+
+The settled errors lie between -0.33 and +3.61 %, so OpenSTA mostly errs on the safe side. The glitches of the extracted netlists are those of D of the counter's top bit when the three lower bits fall together, on the clock edges from 7 to 8 and from 15 to 0 and at the reset. The two-input NAND gates on that path see both inputs fall nearly at once and rise faster than OpenSTA's single switching input gives, and the glitch returns before it reaches the rail. The plain netlists show no such glitch at 50 % of VDD.
 
 Measured accuracy
 -----------------

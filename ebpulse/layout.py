@@ -5,7 +5,7 @@ from pathlib import Path
 
 PACKAGE = "ebpulse"
 LINE_LIMIT = 600
-# the stages in the order of the flow; a module may import its own stage and the ones before it
+# the stages in the order of the flow, each importing only its own and earlier ones
 STAGES = (
     ("ground", ("common",)),
     ("kit and conventions", ("kit", "liberty_values", "conventions")),

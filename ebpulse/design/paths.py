@@ -20,9 +20,9 @@ from ebpulse.views.sdf_format import SdfError
 from ebpulse.views.sdf_writer import read_slews
 
 SCRIPT = ROOT / "sta" / "paths.tcl"
-# OpenSTA loads a rising and a falling output with the pins' rise and fall capacitance, where the slews
-# file holds one load a pin, so the cell delays of a path may differ from its arrival by a few tenths of
-# a picosecond a cell; a swapped edge or a factor of 2 moves a cell by tens of picoseconds
+# The cell delays of a path are allowed 1 ps a cell against OpenSTA's arrival, because OpenSTA loads a
+# rising and a falling output with the pins' rise and fall capacitance where the slews file holds one
+# load a pin. A swapped edge or a factor of 2 moves a cell by tens of picoseconds.
 SUM_LIMIT_PS_PER_CELL = 1.0
 ARCS = {"rising_edge": "rise", "falling_edge": "fall"}
 SENSES = {"positive_unate": (True,), "negative_unate": (False,), "non_unate": (True, False)}
@@ -317,12 +317,7 @@ def cell_delay_sum(points, cells_of, library, slews):
 def measure(conventions_path, liberty, netlist_path, cells, slews_path, netlist_kind, run):
     conventions = load_json(conventions_path, "conventions", PathsError)
     stated = read_stated()
-    netlist_path = Path(netlist_path)
-    try:
-        text = netlist_path.read_text()
-    except OSError as error:
-        raise PathsError(f"cannot read netlist {netlist_path}: {error}") from None
-    module, instances, subckts, nets = circuit(text, cells, str(netlist_path))
+    instances, subckts, nets = circuit(netlist_path, cells)
     run = Path(run)
     deck_text, saves = deck(conventions, instances, subckts, stated, netlist_kind, "waves.txt")
     waves = simulate(deck_text, saves, run)

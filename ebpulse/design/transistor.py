@@ -10,14 +10,15 @@ from ebpulse.design.counter import TOP
 from ebpulse.netlists.subcircuit import NetlistError, ports, subckt_text
 from ebpulse.simulation.decks import DeckError, Edge, Waveforms, environment, pwl_text
 from ebpulse.simulation.ngspice import LOADING, QUIET, session_environment
-from ebpulse.views.verilog import MappingError, read_netlist
+from ebpulse.views.sdf_format import SdfError
+from ebpulse.views.sdf_writer import read_module
 
 NANOSECOND = 1e-9
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 PRINT_STEP = 1e-12
 START = 2e-9
-# every count is passed twice, so that each bit rises and falls on the clock, and the reset then
-# clears 15, so that every bit falls on it
+# Every count is passed twice, so that each bit rises and falls on the clock, and the reset then
+# clears 15, so that every bit falls on it.
 CLOCK_EDGES = 33
 RESET_AT_EDGE = 31
 RESET_AFTER_EDGE = 0.5
@@ -88,20 +89,18 @@ def net_names(text, module, where):
 
 
 def node(net):
-    # a node named by digits alone would be read as a number, and 0 as ground
+    # Every node takes a prefix, because ngspice reads a name of digits alone as a number and 00 as ground.
     return "n_" + re.sub(r"[^a-z0-9]+", "_", net.lower()).strip("_")
 
 
-def circuit(text, netlist_folder, where):
+def circuit(netlist_path, netlist_folder):
     """The counter's instances with the nodes of their ports, and the subcircuit text of each cell."""
     try:
-        modules = read_netlist(text, where)
-    except MappingError as error:
+        module = read_module(netlist_path, TOP)
+    except SdfError as error:
         raise PathsError(str(error)) from None
-    if TOP not in modules:
-        raise PathsError(f"{where} holds no module {TOP}")
-    module = modules[TOP]
-    names = net_names(text, module, where)
+    where = str(netlist_path)
+    names = net_names(Path(netlist_path).read_text(), module, where)
     subckts = {}
     instances = []
     nodes = {}
@@ -125,7 +124,7 @@ def circuit(text, netlist_folder, where):
                 raise PathsError(f"nets {nodes[connected[port]]} and {net} take the same node {connected[port]}")
         instances.append({"name": node(instance.name), "instance": instance.name, "cell": instance.cell,
                           "pins": connected, "nodes": list(connected.values())})
-    return module, instances, subckts, nodes
+    return instances, subckts, nodes
 
 
 # stimulus

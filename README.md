@@ -9,7 +9,7 @@ Two commands set everything up on a fresh machine of the project's kind, with th
 | command | what it does |
 |---|---|
 | `make qa` | makes the Python environment in `.venv`, extracts the sample cells and the training cells of the estimate, fits the estimate, characterises the sample cells, writes both Liberty views and their comparison with the kit, and writes the QA findings with their actions and error histograms |
-| `make check` | runs the tests, the same characterisation, the unseen-point check, the SDF check, the counter timed by OpenSTA on both libraries and the kit's, `signoff run signoff/extracted.toml` and `signoff run signoff/plain.toml`, and fails when any of them fails or when `signoff/pending` holds an accuracy check |
+| `make check` | runs the tests, the same characterisation, the unseen-point check, the SDF check, the counter timed by OpenSTA on both libraries and the kit's, the counter's timed paths against a transistor-level run on each library, `signoff run signoff/extracted.toml` and `signoff run signoff/plain.toml`, and fails when any of them fails or when `signoff/pending` holds an accuracy check |
 
 `.ci/run` installs the Debian packages that the build uses, runs `make check` on every core and prints `signoff/pending`. It passes on a clean clone with an empty HOME and without the caller's environment, as a batch job runs it:
 
@@ -50,6 +50,8 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | the counter mapped by Yosys, its slews and its timing | `build/counter/CORNER/NAME/mapped.v`, `slews.csv` and `timing.json` for NAME extracted, plain and kit, and the counter's SDF `build/sdf/CORNER/NETLIST/counter.sdf` |
 | the counter's timing on the three libraries | `build/reports/CORNER/counter.md`, committed as `reports/counter_CORNER.md` |
 | sample of the counter's SDF, the first instance of each cell | `reports/counter_CORNER_extracted.sdf`, cut by `make samples` |
+| the counter at transistor level, its traced paths and OpenSTA's arrivals | `build/runs/CORNER/NETLIST/counter_paths/` and `build/paths/CORNER/NETLIST/paths.json` |
+| the counter's timed paths against ngspice on both libraries | `build/reports/CORNER/paths.md`, committed as `reports/paths_CORNER.md` |
 | committed sample and reports | `liberty/extracted/`, `liberty/plain/`, `reports/`, and for the review run `liberty/extracted/review/`, `liberty/plain/review/`, `reports/review/` |
 | reports of the run of dfrtp_1, dfstp_2 and dlrtp_1 with setup and hold | `reports/setup_hold/` |
 
@@ -76,6 +78,8 @@ The CI sample is dfrtp_1 and dfstp_2 with the counter's cells buf_1, inv_1 and n
 | checks that OpenSTA evaluates on each of ebpulse's libraries | 4 recovery, 4 removal and 8 clock pulse-width, with 4 RESET_B low pulses checked by ebpulse | at least 1 of each | `make check-counter` |
 | worst removal slack of the counter | 0.173 ns extracted, 0.160 ns plain, 0.150 ns kit | none | `make check-counter` |
 | slack of the counter's 0.5 ns reset pulse | 0.148 ns extracted, 0.139 ns plain, 0.199 ns kit | none | `make check-counter` |
+| worst error of the counter's settled transitions, OpenSTA against ngspice | +3.61 % extracted, +2.87 % plain, over 120 settled transitions on each | 10 % | `make check-paths` in the CI run of commit 41fa998, `reports/paths_tt_025C_1v80.md` |
+| glitch crossings of the counter, listed and not held to the bound | 8 on the extracted netlists, OpenSTA +0.08 to +14.22 % from ngspice, none on the plain | none | `make check-paths` in the CI run of commit 41fa998, `reports/paths_tt_025C_1v80.md` |
 | warnings in reading back every SDF written, by ebpulse and by OpenSTA | 0 | 0 | `make check-sdf` |
 | time of the CI stages on four cores | 36.8 minutes | 45 minutes | `make budget` on commit f1d1a31 |
 | characterisation of the CI sample | 1262 s | none | `make budget` on commit f1d1a31 |
