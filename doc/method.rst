@@ -454,7 +454,7 @@ Every crossing of a flop's D or Q after the first edge is traced back to the edg
 
 The bound applies to every settled transition, the last crossing of an odd count between two edges of the inputs. A crossing after which the net returns to its level before the next edge belongs to a glitch. Its path is timed and listed in the report but not held to the bound, because OpenSTA times a transition that settles, and the return of a glitch that never reached the rail comes early. A crossing that cannot be traced, a path that OpenSTA does not find, a kind of path (clock to output, through the incrementer, reset to output, reset through the incrementer) that the run does not show, or a garbled waveform or OpenSTA output fails the check.
 
-For the longest settled path of each library, the cell delays taken from the library's tables at the slews and loads that OpenSTA reports (the counter's slews file) are added up by ``ebpulse.design.paths`` and must lie within 1 ps a cell of OpenSTA's arrival. ``tests/test_paths.py`` repeats this sum by hand for a two-cell path on the committed extracted library.
+For the longest settled path of each library, the cell delays taken from the library's tables at the slews and loads that OpenSTA reports (the counter's slews file) are added up by ``ebpulse.design.paths`` and must lie within 1 ps a cell of OpenSTA's arrival. ``tests/test_paths.py`` repeats the sum for a two-cell path on the committed extracted library, with the tables read and interpolated in the test itself.
 
 The CI run of commit 41fa998 gave these figures (``make check-paths``, committed as ``reports/paths_tt_025C_1v80.md``).
 

@@ -106,7 +106,7 @@ def report(tmp_path, *paths):
 
 
 def bilinear(index_1, index_2, values, x, y):
-    """A table's value by hand, between the two points of each index around x and y."""
+    """A table's value interpolated in the test, between the two points of each index around x and y."""
     row_at = min(bisect.bisect_right(index_1, x), len(index_1) - 1) - 1
     column_at = min(bisect.bisect_right(index_2, y), len(index_2) - 1) - 1
     fx = (x - index_1[row_at]) / (index_1[row_at + 1] - index_1[row_at])
