@@ -84,7 +84,7 @@ The second review of the plan looked at the pre-layout estimate of the plain net
      - high
      - The dlrtp_1, dfbbn_1 and sdfrtp_1 sessions, the refinement and sign-off of the plain library and the extraction of the training cells would bring CI near 60 minutes on two cores, and dropping push-out to save time would change the written values.
      - The CI sample is fixed from the sum of the CI stages measured on four cores, at most 45 minutes, counting the training extraction, the SDF and counter checks and both sign-off runs with every fault's build. It holds dfrtp_1 and dfstp_2 on both netlists. dfrtp_4, dfbbn_1, dlrtp_1 and sdfrtp_1 run at review by ``make all``, whose extracted library is signed off by ``signoff/review.toml``, and each stands on the pending list with its reason. Push-out stays in every build that writes a library. The push-out search closes its bracket by false position on the margin to the push-out bound, with the same 0.5 ps closure.
-     - ``reports/budget.md``, every CI stage timed alone on four cores, 36.8 minutes in all on commit f1d1a31 (``make budget``). ``tests/test_budget.py`` (a sum just inside and just past 45 minutes). ``tests/test_search.py`` (a hand calculation of the first false-position step, curved margins closing in fewer simulations than halving, an end without margin, a margin that creeps from one side, the limit). The plain dfrtp_1 session on the shipped grid, with its delay tables, took 2188 simulations, 13.1 push-out simulations a point at the mean, against 2273 and 14.7 for the same session run once more with each margin reduced to its verdict, so that the bracket closed by halving (``make budget``, which runs both). Most push-out simulations go to the scans that find the bracket, which the root finder does not change.
+     - ``reports/budget.md``, every CI stage timed alone on four cores, 26.6 minutes in all on commit cff13ec (``make budget``, with a CI run on the other four cores). ``tests/test_budget.py`` (a sum just inside and just past 45 minutes). ``tests/test_search.py`` (a hand calculation of the first false-position step, curved margins closing in fewer simulations than halving, an end without margin, a margin that creeps from one side, the limit). The plain dfrtp_1 session on the shipped grid, with its delay tables, took 2188 simulations, 13.1 push-out simulations a point at the mean, against 2273 and 14.7 for the same session run once more with each margin reduced to its verdict, so that the bracket closed by halving (``make budget``, which runs both). Most push-out simulations go to the scans that find the bracket, which the root finder does not change.
    * - R12
      - high
      - A transistor-level run of the counter on the kit's bare subcircuits would lie about 40 % from a library made on extracted or estimated netlists, so the timed-path check could never pass.

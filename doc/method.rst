@@ -329,7 +329,7 @@ A cell whose single session would set a stage's wall time is measured in session
 
 dfbbn_1 and sdfrtp_1 are split by default (``SPLIT_CELLS_plain`` and ``SPLIT_CELLS_extracted`` in the Makefile). dfrtp_1 and dfstp_2 run whole in CI, where their four sessions of about the same length keep four cores busy and a split would only add model loads. The sign-off fault that doubles a channel length in dfrtp_1's extracted netlist splits dfrtp_1, because there its single session would set the wall time of the whole sign-off run. On the one-point conventions of the tests the merged results equal those of one session point for point (``tests/test_groups.py``).
 
-The CI stages took 36.8 minutes on four cores, against the 45 minutes that the CI sample may take (``make budget`` on commit f1d1a31, ``reports/budget.md``). The characterisation of the sample took 1262 s of it, and ``signoff run signoff/extracted.toml`` took 594 s, most of it in the fault that rebuilds the extracted dfrtp_1 in sessions by arc group. The 8.2 minutes left hold no other sample cell, because the characterisation stage has no idle core. The extracted sessions of dfrtp_4, dfbbn_1 and sdfrtp_1 took 1693 s, 7463 s and 4675 s on a loaded machine before the delay tables were built, and dlrtp_1's took 880 s. These four cells therefore run at review, and ``signoff/pending`` gives each with these times and its reason.
+The CI stages took 26.6 minutes on four cores, against the 45 minutes that the CI sample may take (``make budget`` on commit cff13ec, with a CI run on the other four cores, ``reports/budget.md``). The characterisation of the sample took 910 s of it, the SDF, counter and timed-path checks 107 s, and ``signoff run signoff/extracted.toml`` 384 s, most of it in the fault that rebuilds the extracted dfrtp_1 in sessions by arc group. The extracted sessions of dfrtp_4, dfbbn_1 and sdfrtp_1 took 1693 s, 7463 s and 4675 s on a loaded machine before the delay tables were built, and dlrtp_1's took 880 s. dfbbn_1 and sdfrtp_1 alone would pass the 18.4 minutes left, dfrtp_4 would bring the sum near 40 minutes, which has not been measured, and dlrtp_1 would take the extracted library past its kit median. These four cells therefore run at review, and ``signoff/pending`` gives each with its reason.
 
 Liberty
 -------

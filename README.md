@@ -81,10 +81,11 @@ The CI sample is dfrtp_1 and dfstp_2 with the counter's cells buf_1, inv_1 and n
 | worst error of the counter's settled transitions, OpenSTA against ngspice | +3.61 % extracted, +2.87 % plain, over 120 settled transitions on each | 10 % | `make check-paths` in the CI run of commit 41fa998, `reports/paths_tt_025C_1v80.md` |
 | glitch crossings of the counter, listed and not held to the bound | 8 on the extracted netlists, OpenSTA +0.08 to +14.22 % from ngspice, none on the plain | none | `make check-paths` in the CI run of commit 41fa998, `reports/paths_tt_025C_1v80.md` |
 | warnings in reading back every SDF written, by ebpulse and by OpenSTA | 0 | 0 | `make check-sdf` |
-| time of the CI stages on four cores | 36.8 minutes | 45 minutes | `make budget` on commit f1d1a31 |
-| characterisation of the CI sample | 1262 s | none | `make budget` on commit f1d1a31 |
-| `signoff run signoff/extracted.toml` | 594 s, most of it the fault that rebuilds the extracted dfrtp_1 | none | `make budget` on commit f1d1a31 |
-| time that the budget leaves | 8.2 minutes, which holds no other cell | none | `make budget` on commit f1d1a31 |
+| time of the CI stages on four cores | 26.6 minutes | 45 minutes | `make budget` on commit cff13ec, with a CI run on the other four cores |
+| characterisation of the CI sample | 910 s | none | `make budget` on commit cff13ec, with a CI run on the other four cores |
+| `signoff run signoff/extracted.toml` | 384 s, most of it the fault that rebuilds the extracted dfrtp_1 | none | `make budget` on commit cff13ec, with a CI run on the other four cores |
+| SDF, counter and timed-path checks | 107 s | none | `make budget` on commit cff13ec, with a CI run on the other four cores |
+| time that the budget leaves | 18.4 minutes | none | `make budget` on commit cff13ec, with a CI run on the other four cores |
 | push-out simulations a point in the timed dfrtp_1 session | 13.1 by false position, 14.7 by halving | none | `make budget`, `reports/budget.md` |
 | simulations of the extracted dfrtp_1 session with setup and hold | 18,034, so CI measures without them | none | a run of the CI sample with setup and hold |
 | simulations of the extracted dfrtp_1 session without setup and hold | 5,106 | none | the CI run of commit 8afbf13 |
