@@ -5,6 +5,8 @@ SHELL := /bin/bash
 VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 SUBMIT ?=
+SLURM = build/slurm
+SLURM_CONF = $(CURDIR)/$(SLURM)/slurm.conf
 
 CORNER ?= tt_025C_1v80
 SECTION = $(firstword $(subst _, ,$(CORNER)))
@@ -50,11 +52,13 @@ SEARCH_bare = --grid-only
 ESTIMATE = build/estimate/hd.json
 
 .PHONY: all qa findings check test test-sessions test-groups test-data test-others characterise views reports samples signoff signoff-plain signoff-extracted budget \
-        samples-review check-pending check-layout check-unseen check-sdf check-counter check-paths sdf estimate study-bare clean FORCE
+        samples-review check-pending check-layout check-unseen check-sdf check-counter check-paths sdf estimate study-bare \
+        slurm-up slurm-down clean FORCE
 
 qa: views reports findings
 
 check: test check-pending check-layout qa check-unseen check-sdf check-counter check-paths signoff
+	$(PYTHON) -m ebpulse.slurm stop --folder $(SLURM)
 	@echo "make check: tests, layout, characterisation, reports, SDF, the counter, its timed paths and signoff passed"
 
 # python environment: only the dependencies are installed, so that a patched copy of the
@@ -120,8 +124,12 @@ netlist_plain = build/netlists/plain/$(1).spice
 netlist_extracted = build/extracted/$(1).spice
 netlist_bare = build/netlists/bare/$(1).spice
 
+# goals that read neither the training list nor the session groups
+LIGHT_GOALS = clean slurm-down
+HEAVY_GOALS = $(filter-out $(LIGHT_GOALS),$(or $(MAKECMDGOALS),qa))
+
 # plain estimate: the training cells are extracted as the sample is, into a folder of their own
-ifneq ($(MAKECMDGOALS),clean)
+ifneq ($(HEAVY_GOALS),)
 include build/estimate/training.mk
 endif
 
@@ -150,7 +158,7 @@ SPLIT_CELLS_plain ?= sdfrtp_1 dfbbn_1
 SPLIT_CELLS_extracted ?= sdfrtp_1 dfbbn_1
 SPLIT_CELLS_bare ?=
 
-ifneq ($(MAKECMDGOALS),clean)
+ifneq ($(HEAVY_GOALS),)
 include build/groups/$(CORNER).mk
 endif
 
@@ -159,6 +167,25 @@ build/groups/$(CORNER).mk: $(CONVENTIONS) $(METHOD) | $(STAMP)
 	$(PYTHON) -m ebpulse.characterise groups --conventions $(CONVENTIONS) $(call full,$(SAMPLE_CELLS)) > $@.partial
 	mv $@.partial $@
 
+# each netlist's sessions go where SUBMIT sends them; without a SUBMIT, make check sends the plain sample's
+# through srun to a one-node Slurm that it starts on this host, and names the configuration in the recipe
+# because CI runs with an empty environment
+ifneq ($(filter check,$(MAKECMDGOALS)),)
+ifeq ($(SUBMIT),)
+SUBMIT_plain = SLURM_CONF=$(SLURM_CONF) srun --ntasks=1 --cpus-per-task=1
+SCHEDULER_plain = slurm-up
+endif
+endif
+SUBMIT_plain ?= $(SUBMIT)
+SUBMIT_extracted ?= $(SUBMIT)
+SUBMIT_bare ?= $(SUBMIT)
+
+slurm-up: | $(STAMP)
+	$(PYTHON) -m ebpulse.slurm start --folder $(SLURM)
+
+slurm-down:
+	$(if $(wildcard $(SLURM)/*.pid),$(PYTHON) -m ebpulse.slurm stop --folder $(SLURM),@echo "no Slurm daemon of $(SLURM) to stop")
+
 define split_characterisation
 build/results/$(CORNER)/$(1)/$(2).json: $(foreach group,$(GROUPS_$(2)),build/groups/$(CORNER)/$(1)/$(2)/$(group).json) \
                                          $(CONVENTIONS) $(METHOD) | $(STAMP)
@@ -166,8 +193,8 @@ build/results/$(CORNER)/$(1)/$(2).json: $(foreach group,$(GROUPS_$(2)),build/gro
 	  $$(filter build/groups/%,$$^)
 
 build/groups/$(CORNER)/$(1)/$(2)/%.json: $(call netlist_$(1),$(2)) $(CONVENTIONS) $(DIGEST) $(METHOD) \
-                                          build/lists/$(CORNER)/without | $(STAMP)
-	$$(SUBMIT) $$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell $(2) --netlist-kind $(1) \
+                                          build/lists/$(CORNER)/without | $(STAMP) $(SCHEDULER_$(1))
+	$$(SUBMIT_$(1)) $$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell $(2) --netlist-kind $(1) \
 	  --netlist $$< --digest $(DIGEST) --group $$* --output $$@ $$(SEARCH_$(1)) $(addprefix --without ,$(WITHOUT))
 endef
 $(foreach netlist,$(NETLISTS) bare,$(foreach cell,$(call full,$(SPLIT_CELLS_$(netlist))),\
@@ -175,8 +202,9 @@ $(foreach netlist,$(NETLISTS) bare,$(foreach cell,$(call full,$(SPLIT_CELLS_$(ne
 
 # characterisation: one ngspice session per cell, corner, netlist and round
 define characterisation
-build/results/$(CORNER)/$(1)/%.json: $(call netlist_$(1),%) $(CONVENTIONS) $(DIGEST) $(METHOD) build/lists/$(CORNER)/without | $(STAMP)
-	$$(SUBMIT) $$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell $$* --netlist-kind $(1) \
+build/results/$(CORNER)/$(1)/%.json: $(call netlist_$(1),%) $(CONVENTIONS) $(DIGEST) $(METHOD) build/lists/$(CORNER)/without \
+                                      | $(STAMP) $(SCHEDULER_$(1))
+	$$(SUBMIT_$(1)) $$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell $$* --netlist-kind $(1) \
 	  --netlist $$< --digest $(DIGEST) --output $$@ $$(SEARCH_$(1)) $(addprefix --without ,$(WITHOUT))
 
 build/lib/$(CORNER)/$(1)/%.lib: build/results/$(CORNER)/$(1)/%.json $(CONVENTIONS) $(PACKAGE) \

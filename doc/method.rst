@@ -81,8 +81,8 @@ The package follows the flow, one folder a stage. A module imports only modules 
      - ``ebpulse/design/``
      - the counter's mapping by Yosys, its timing by OpenSTA with the parsing of OpenSTA's reports, the reset-pulse check, and the counter at transistor level with its timed paths
    * - top
-     - ``ebpulse/budget.py``, ``ebpulse/pending.py``, ``ebpulse/layout.py``
-     - the CI budget, the pending list's own check, and the layout check
+     - ``ebpulse/budget.py``, ``ebpulse/pending.py``, ``ebpulse/layout.py``, ``ebpulse/slurm.py``
+     - the CI budget, the pending list's own check, the layout check, and the one-node Slurm of ``make check``
 
 The method digest that keys the cache covers every module of ``ebpulse/simulation/``, ``ebpulse/arcs/`` and ``ebpulse/characterise/`` with ``kit.py``, ``common.py`` and ``netlists/subcircuit.py``, each hashed with its place in the package, so a file that moves or changes reruns every session once. ``tests/test_runner.py`` checks that every module which the characterisation imports is among them.
 
@@ -330,6 +330,38 @@ A cell whose single session would set a stage's wall time is measured in session
 dfbbn_1 and sdfrtp_1 are split by default (``SPLIT_CELLS_plain`` and ``SPLIT_CELLS_extracted`` in the Makefile). dfrtp_1 and dfstp_2 run whole in CI, where their four sessions of about the same length keep four cores busy and a split would only add model loads. The sign-off fault that doubles a channel length in dfrtp_1's extracted netlist splits dfrtp_1, because there its single session would set the wall time of the whole sign-off run. On the one-point conventions of the tests the merged results equal those of one session point for point (``tests/test_groups.py``).
 
 The CI stages took 26.6 minutes on four cores, against the 45 minutes that the CI sample may take (``make budget`` on commit cff13ec, with a CI run on the other four cores, ``reports/budget.md``). The characterisation of the sample took 910 s of it, the SDF, counter and timed-path checks 107 s, and ``signoff run signoff/extracted.toml`` 384 s, most of it in the fault that rebuilds the extracted dfrtp_1 in sessions by arc group. The extracted sessions of dfrtp_4, dfbbn_1 and sdfrtp_1 took 1693 s, 7463 s and 4675 s on a loaded machine before the delay tables were built, and dlrtp_1's took 880 s. dfbbn_1 and sdfrtp_1 alone would pass the 18.4 minutes left, dfrtp_4 would bring the sum near 40 minutes, which has not been measured, and dlrtp_1 would take the extracted library past its kit median. These four cells therefore run at review, and ``signoff/pending`` gives each with its reason.
+
+Sessions as cluster jobs
+------------------------
+
+The command of every session target, a whole cell or an arc group, starts with ``$(SUBMIT)``, which is empty, so make runs the session on its own host. On a Slurm cluster with ``build/`` on a shared file system, ``make -j 200 SUBMIT="srun --ntasks=1 --cpus-per-task=1"`` runs the same targets as jobs of one CPU each, and nothing else changes, because the cache and the results are plain files keyed by each session's deck and job. ``SUBMIT_plain``, ``SUBMIT_extracted`` and ``SUBMIT_bare`` send one netlist's sessions elsewhere.
+
+``make check`` without a ``SUBMIT`` sends the plain sample's sessions through srun to a one-node Slurm on its own host, while the extracted sessions run on the host. ``python -m ebpulse.slurm start`` stops the daemons that the pid files of ``build/slurm/`` name, writes a fresh configuration and key there, starts munged, slurmctld and slurmd in the foreground as children of their own sessions, and polls sinfo until the node is idle. It fails, printing each daemon's output, when a daemon ends or the node is not idle within 30 polls half a second apart. ``make check`` stops the daemons when it passes, and ``.ci/run`` stops them after a failed run. ``signoff run signoff/plain.toml`` then finds the plain library equal to the committed one, which was written from sessions on the host. The plain inv_1 and nand2_1 characterised through srun on this Slurm and again on the host, each with an empty cache, gave the same tables, capacitances and cache keys, and differed only in session times and peak memory.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+     - reason
+   * - authentication
+     - auth/munge and cred/munge, with munged on ``build/slurm/munge.socket`` and its own key
+     - auth/slurm of Slurm 24.11 gives the commands their tokens through a socket at a fixed place in ``/run``, which a second clone's Slurm on the same host takes over
+   * - ports
+     - two ports that are free at each start
+     - daemons left by a failed run, or those of another clone, hold others
+   * - process tracking and task binding
+     - proctrack/linuxproc and task/none
+     - cgroups may be missing or read-only in a container
+   * - accounting
+     - none
+     - no database runs
+   * - node
+     - as many CPUs as the processes of make may use, and CR_CPU
+     - one session a CPU, beside make's own limit of jobs
+   * - files
+     - configuration, key, pid files, logs, state and spool below ``build/slurm/``
+     - each clone's Slurm keeps to its own build folder, whose path must leave slurmd's step sockets within 107 bytes
 
 Liberty
 -------

@@ -16,7 +16,7 @@ STAGES = (
     ("views", ("views",)),
     ("QA", ("qa",)),
     ("design", ("design",)),
-    ("top", ("budget", "pending", "layout")),
+    ("top", ("budget", "pending", "layout", "slurm")),
 )
 
 

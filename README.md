@@ -9,11 +9,13 @@ Two commands set everything up on a fresh machine of the project's kind, with th
 | command | what it does |
 |---|---|
 | `make qa` | makes the Python environment in `.venv`, extracts the sample cells and the training cells of the estimate, fits the estimate, characterises the sample cells, writes both Liberty views and their comparison with the kit, and writes the QA findings with their actions and error histograms |
-| `make check` | runs the tests, the same characterisation, the unseen-point check, the SDF check, the counter timed by OpenSTA on both libraries and the kit's, the counter's timed paths against a transistor-level run on each library, `signoff run signoff/extracted.toml` and `signoff run signoff/plain.toml`, and fails when any of them fails or when `signoff/pending` holds an accuracy check |
+| `make check` | runs the tests, the same characterisation with the plain sample's sessions as jobs of a one-node Slurm that it starts on this host, the unseen-point check, the SDF check, the counter timed by OpenSTA on both libraries and the kit's, the counter's timed paths against a transistor-level run on each library, `signoff run signoff/extracted.toml` and `signoff run signoff/plain.toml`, and fails when any of them fails or when `signoff/pending` holds an accuracy check |
 
-`.ci/run` installs the Debian packages that the build uses, runs `make check` on every core and prints `signoff/pending`. It passes on a clean clone with an empty HOME and without the caller's environment, as a batch job runs it:
+`.ci/run` installs the Debian packages that the build uses (make, patch, munge and slurm-wlm), runs `make check` on every core, stops the Slurm daemons of a failed run and prints `signoff/pending`. It passes on a clean clone with an empty HOME and without the caller's environment, as a batch job runs it:
 
     env -i HOME=$(mktemp -d) PATH="$PATH" PDK_ROOT="$PDK_ROOT" bash .ci/run
+
+Every characterisation session is a make target whose command starts with `$(SUBMIT)`, which is empty, so `make qa` runs the sessions on the host and needs no Slurm. `make check` shows the same targets as cluster jobs. It starts munged, slurmctld and slurmd on this host with a configuration of one node in `build/slurm/`, sends the plain sample's sessions through `srun --ntasks=1 --cpus-per-task=1`, and stops the daemons when it passes. The plain library made that way must equal the committed one, which `signoff run signoff/plain.toml` checks. On a site's own Slurm cluster with `build/` on a file system that every node mounts, `make -j 200 qa SUBMIT="srun --ntasks=1 --cpus-per-task=1"` runs every session as a job of one CPU, and `make check` with the same `SUBMIT` sends both netlists' sessions there and starts no Slurm of its own.
 
 `make samples` copies the merged libraries and the reports into `liberty/` and `reports/`. `make budget` times one dfrtp_1 session with an empty cache, runs it once more with the push-out bracket closed by halving, and then times each stage of `make check` alone on four cores in a clean clone, into `reports/budget.md`. `make study-bare` measures dfrtp_1 and dfstp_2 on the kit's bare subcircuits, a study that is held to no bound.
 
@@ -26,6 +28,7 @@ The sample is dfrtp_1, dfrtp_4, dfstp_2, dfbbn_1, dlrtp_1 and sdfrtp_1 on both n
 | ngspice 45 | every simulation, one process per cell, corner and netlist |
 | Magic | the flat extraction of each cell's layout |
 | signoff | sign-off of the written library; the project does not write, wrap or test its checks |
+| Slurm (slurm-wlm) and munge | the one-node Slurm through which `make check` runs the plain sample's sessions |
 | OpenSTA (`sta`) and Yosys | Yosys maps the counter onto each library; OpenSTA times it, gives each instance's slews for its SDF and reads every SDF back |
 | Python 3.11 with liberty-parser, Jinja2, NumPy, Matplotlib and pytest | the stages, the histograms and the tests, installed by `make` into `.venv` |
 
@@ -46,6 +49,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | QA findings of one corner and netlist | `build/reports/CORNER/NETLIST/findings.csv`, `findings.md`, `criterion_gaps.csv`, and `hist_CLASS.png` with its counts in `hist_CLASS.csv` for each arc class |
 | findings of every built corner, ranked | `build/reports/findings.md`, `findings.csv` and the short `findings_summary.md` |
 | results of one session group of a split cell | `build/groups/CORNER/NETLIST/CELL/GROUP.json` |
+| the one-node Slurm of `make check`, with its configuration, munge key and socket, pid files, daemon output and logs, state and spool | `build/slurm/` |
 | SDF of one cell, merged, and the harness it annotates | `build/sdf/CORNER/NETLIST/CELL.sdf`, `ebpulse__CORNER.sdf` and `harness.v`, made from `verilog/harness.v` |
 | the counter mapped by Yosys, its slews and its timing | `build/counter/CORNER/NAME/mapped.v`, `slews.csv` and `timing.json` for NAME extracted, plain and kit, and the counter's SDF `build/sdf/CORNER/NETLIST/counter.sdf` |
 | the counter's timing on the three libraries | `build/reports/CORNER/counter.md`, committed as `reports/counter_CORNER.md` |
