@@ -318,3 +318,142 @@ def test_verdict_search_never_reads_a_number_as_a_margin():
     outcome = search.search(lambda swept: 1 if swept >= 2.2 * PS else 0, 0.0)
     assert closed(outcome, 2.2 * PS)
     assert outcome.simulations == 5 + 4
+
+
+# warm start
+
+
+def test_warm_boundary_on_the_prediction_closes_inside_the_first_window():
+    # the 4 ps window brackets the boundary at once, halves to 0.5 ps in three steps, and the two
+    # guards pass
+    outcome = search.search(boundary_at(1.3 * PS), 1.3 * PS, window=search.WARM_WINDOW)
+    assert closed(outcome, 1.3 * PS)
+    assert outcome.simulations == 2 + 3 + 2
+
+
+def test_warm_boundary_just_outside_the_first_window_takes_one_doubling():
+    trials = []
+
+    def evaluate(swept):
+        trials.append(swept)
+        return swept >= 2.1 * PS
+
+    outcome = search.search(evaluate, 0.0, window=search.WARM_WINDOW)
+    assert closed(outcome, 2.1 * PS)
+    assert trials[:3] == [pytest.approx(-2 * PS), pytest.approx(2 * PS), pytest.approx(4 * PS)]
+
+
+@pytest.mark.parametrize("side", [-1, 1], ids=["below", "above"])
+def test_warm_window_doubles_toward_a_far_boundary(side):
+    boundary = side * 300 * PS
+    outcome = search.search(boundary_at(boundary), 0.0, window=search.WARM_WINDOW)
+    assert closed(outcome, boundary)
+
+
+@pytest.mark.parametrize("warm", [False, True], ids=["five-point scan", "warm start"])
+def test_window_that_passes_fails_and_passes_again_is_not_monotonic(warm):
+    # fails below b, passes on [b, b + 5 ps), fails on [b + 5 ps, b + 13 ps) and passes above; the
+    # warm window around b + 1 ps brackets b alone, and the guard at b + 10 ps fails
+    b = 40 * PS
+    outcome = search.search(
+        lambda swept: b <= swept < b + 5 * PS or swept >= b + 13 * PS,
+        b + 1 * PS,
+        window=search.WARM_WINDOW if warm else None,
+    )
+    assert outcome.status == search.NON_MONOTONIC
+    assert outcome.value is None
+
+
+@pytest.mark.parametrize("guard", search.GUARDS)
+def test_each_guard_failing_alone_is_not_monotonic(guard):
+    b = 2.2 * PS
+    outcome = search.search(
+        lambda swept: swept >= b and not (b + guard - 1 * PS <= swept < b + guard + 1 * PS),
+        b,
+        window=search.WARM_WINDOW,
+    )
+    assert outcome.status == search.NON_MONOTONIC
+
+
+@pytest.mark.parametrize("verdict, status", [(True, search.UNCONSTRAINED), (False, search.NOT_WORKING)])
+def test_warm_window_without_change_up_to_the_widest_scan(verdict, status):
+    outcome = search.search(lambda swept: verdict, 0.0, window=search.WARM_WINDOW)
+    assert outcome.status == status
+
+
+def test_warm_pass_below_a_fail_is_not_monotonic():
+    outcome = search.search(lambda swept: swept < 0.0, 0.0, window=search.WARM_WINDOW)
+    assert outcome.status == search.NON_MONOTONIC
+
+
+# the limit of 40 with a warm start: a boundary 3 ns from the prediction and this closure take
+# exactly 40 simulations, and half the closure one more
+WARM_CLOSURE = CLOSURE / 2**12
+
+
+def test_warm_search_of_forty_simulations_is_allowed():
+    outcome = search.search(boundary_at(3.0007 * NS), 0.0, window=search.WARM_WINDOW, closure=WARM_CLOSURE)
+    assert outcome.status == search.FOUND
+    assert outcome.simulations == LIMIT
+
+
+def test_warm_search_of_forty_one_simulations_reaches_the_limit():
+    outcome = search.search(boundary_at(3.0007 * NS), 0.0, window=search.WARM_WINDOW, closure=WARM_CLOSURE / 2)
+    assert outcome.status == search.AT_LIMIT
+    assert outcome.simulations == LIMIT
+
+
+# push-out bracket from the pass-fail result
+
+
+def test_pushout_on_a_convex_row_doubles_the_gap_until_the_upper_end_passes():
+    # the neighbours' gap of 100 ps undershoots a push-out 300 ps above pass-fail: the upper end
+    # fails at 100 and 200 ps and passes at 400 ps, and false position closes between 200 and 400 ps
+    trials = []
+    start, boundary = 50 * PS, 350 * PS
+
+    def margin(swept):
+        trials.append(swept)
+        return (swept - boundary) * (1 + (swept - start) / (100 * PS))
+
+    outcome = search.pushout(margin, start, 100 * PS, {start - 0.4 * PS: None, start: margin(start)})
+    assert closed(outcome, boundary)
+    assert trials[1:4] == [pytest.approx(150 * PS), pytest.approx(250 * PS), pytest.approx(450 * PS)]
+
+
+def test_pushout_reads_seeds_without_running_them():
+    runs = []
+
+    def margin(swept):
+        runs.append(swept)
+        return swept - 12.3 * PS
+
+    seeds = {-0.4 * PS: None, 0.0: -12.3 * PS, 10 * PS: -2.3 * PS, 20 * PS: 7.7 * PS}
+    outcome = search.pushout(margin, 0.0, 5 * PS, seeds)
+    assert closed(outcome, 12.3 * PS)
+    assert all(swept not in seeds for swept in runs)
+    assert outcome.simulations == len(runs)
+
+
+def test_pushout_at_the_pass_fail_result_takes_its_bracket():
+    outcome = search.pushout(lambda swept: 1.0, 0.0, 5 * PS, {-0.4 * PS: None, 0.0: 3 * PS})
+    assert outcome.status == search.FOUND
+    assert outcome.bracket == (-0.4 * PS, 0.0)
+    assert outcome.simulations == 0
+
+
+def test_pushout_that_fails_again_above_a_pass_is_not_monotonic():
+    seeds = {-0.4 * PS: None, 0.0: -1 * PS, 10 * PS: 2 * PS, 20 * PS: -3 * PS}
+    outcome = search.pushout(lambda swept: 1.0, 0.0, 5 * PS, seeds)
+    assert outcome.status == search.NON_MONOTONIC
+
+
+def test_pushout_that_never_passes_is_not_working():
+    outcome = search.pushout(lambda swept: -1.0, 0.0, 5 * PS, {-0.4 * PS: None, 0.0: -1.0})
+    assert outcome.status == search.NOT_WORKING
+
+
+def test_pushout_counts_its_runs_against_the_limit():
+    outcome = search.pushout(lambda swept: swept - 5 * NS, 0.0, 1 * PS, {0.0: -5 * NS}, limit=5)
+    assert outcome.status == search.AT_LIMIT
+    assert outcome.simulations == 5

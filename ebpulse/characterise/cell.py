@@ -1,4 +1,5 @@
 import hashlib
+import sys
 import time
 from pathlib import Path
 
@@ -19,6 +20,7 @@ from ebpulse.characterise.plan import (
     sensitising_states,
 )
 from ebpulse.characterise.refinement import assemble, refinement, unseen_check
+from ebpulse.characterise.starts import followed, prediction_errors
 from ebpulse.netlists.subcircuit import ports
 from ebpulse.simulation.decks import Waveforms, cell_from_structure, render_session
 from ebpulse.simulation.ngspice import Session, cache_key, cache_read, cache_write, ngspice_version
@@ -110,6 +112,31 @@ class Run:
         return results
 
 
+class Progress:
+    """One line on standard error for each finished table of a session, so that a long build shows
+    where it is."""
+
+    def __init__(self, run, session, spec, characterisation, points=0):
+        self.line = f"{run.cell_name} {run.netlist_kind} {session} {spec['pin']}/{spec['related_pin']} {spec['timing_type']} {spec['table']}"
+        self.session = characterisation.session
+        self.points = points
+
+    def __enter__(self):
+        self.simulations = self.session.simulations
+        self.started = time.monotonic()
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        if kind is None:
+            print(
+                f"ebpulse: {self.line}: {self.points} points, {self.session.simulations - self.simulations} simulations,"
+                f" {time.monotonic() - self.started:.1f} s",
+                file=sys.stderr,
+                flush=True,
+            )
+        return False
+
+
 def encode(known):
     return [[point[0], point[1], value] for point, value in known.items()]
 
@@ -148,8 +175,10 @@ def characterise(
             capacitance = {pin: characterisation.capacitance(pin, capacitance_levels[pin]) for pin in run.cell.inputs}
         measured = []
         for spec, arc_set in zip(specs, arc_sets):
-            known = measure_grid(characterisation, spec, arc_set, {})
-            bend = find_bend(characterisation, spec, arc_set, known) if spec["kind"] == "pulse" else None
+            with Progress(run, "grid", spec, characterisation) as progress:
+                known = measure_grid(characterisation, spec, arc_set, {})
+                bend = find_bend(characterisation, spec, arc_set, known) if spec["kind"] == "pulse" else None
+                progress.points = len(known)
             measured.append({"known": encode(known), "bend": bend})
         return {"capacitance": capacitance, "tables": measured}
 
@@ -177,26 +206,23 @@ def characterise(
     if refine:
         def measure_round(number, wanted):
             def work(characterisation):
-                return [
-                    [
-                        [x, y, characterisation.point(specs[position], arc_sets[position], x, y, None, None, None, _guide(start))]
-                        for (x, y), start in zip(points, predictions)
-                    ]
-                    for position, points, predictions in wanted
-                ]
+                measured = []
+                for position, points, predictions in wanted:
+                    with Progress(run, f"round_{number}", specs[position], characterisation, len(points)):
+                        results = measure_points(characterisation, specs[position], arc_sets[position], points, predictions)
+                        measured.append([[x, y, result] for (x, y), result in zip(points, results)])
+                return measured
 
             job = {"round": number, "points": [list(item) for item in wanted]}
             return run.session(f"round_{number}", job, work)
 
         def measure_unseen(wanted):
             def work(characterisation):
-                return [
-                    [
-                        characterisation.point(specs[position], arc_sets[position], x, y, None, None, None, _guide(start))
-                        for (x, y), start in zip(draws, predictions)
-                    ]
-                    for position, draws, predictions in wanted
-                ]
+                measured = []
+                for position, draws, predictions in wanted:
+                    with Progress(run, "unseen", specs[position], characterisation, len(draws)):
+                        measured.append(measure_points(characterisation, specs[position], arc_sets[position], draws, predictions))
+                return measured
 
             return run.session("unseen", {"unseen": [list(item) for item in wanted]}, work)
 
@@ -218,6 +244,17 @@ def characterise(
     }
     if group is not None:
         results["group"] = group
+    return results
+
+
+def measure_points(characterisation, spec, arc_set, points, predictions):
+    """Points off a table's grid, each state's window following its last prediction error in the session."""
+    errors = {}
+    results = []
+    for (x, y), start in zip(points, predictions):
+        starts = None if start is None else followed(start["starts"], errors)
+        results.append(characterisation.point(spec, arc_set, x, y, None, None, None, _guide(start), starts))
+        prediction_errors(results[-1], errors)
     return results
 
 

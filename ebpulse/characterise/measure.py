@@ -2,6 +2,7 @@ from ebpulse.arcs.function import state_label
 from ebpulse.arcs.trial import CAPACITANCE_SETTLE, CAPACITANCE_SLEW, FAR_AHEAD, STEP, band_edge, measure_suffix
 from ebpulse.characterise import tables
 from ebpulse.characterise.plan import DELAY_TABLES, CharacteriseError
+from ebpulse.characterise.starts import shipped_values, starts as warm_starts
 from ebpulse.simulation import search
 from ebpulse.simulation.decks import Edge, trial_template
 from ebpulse.simulation.ngspice import source_lines
@@ -175,18 +176,25 @@ class Characterisation:
 
     # one state of one point
 
-    def state(self, arc, related_slew, constrained_slew, prediction, last_step, pushout_offset, guide=None):
+    def state(self, arc, related_slew, constrained_slew, prediction, last_step, pushout_offset, guide=None, start=None):
         # a guide from the interpolated tables gives each criterion its own start and window
         if guide is not None:
             prediction, last_step = guide["passfail"]
         floor = None
         floor_passes = None
-        floor_delay = None
         reference = None
         record = {"passfail": None, "pushout": None, "reference_delay": None, "ramp_limited": False}
+        # every trial of the state, so that push-out reads the pass-fail search's trials rather than run them again
+        trials = {}
+
+        def run(swept):
+            if swept not in trials:
+                trials[swept] = self.trial(arc, swept, related_slew, constrained_slew)
+            return trials[swept]
+
         if arc.kind == "pulse":
             floor = self.waveforms.ramp(Edge(0.0, arc.high, related_slew))
-            floor_passes, floor_delay = self.trial(arc, floor, related_slew, None)
+            floor_passes, floor_delay = run(floor)
         if arc.has_pushout:
             # the reference sits at a fixed place for each pair of slews, so that every point of a table
             # is pushed out against the same delay
@@ -209,69 +217,80 @@ class Characterisation:
             record["criterion"] = "pushout" if arc.has_pushout else "passfail"
             record["passfail"] = {"status": search.FOUND, "value": floor, "bracket": None, "simulations": 1}
             return record
+        warm = start is not None
         if floor is not None and floor_passes:
             # the pulse works at its full ramp, and only its push-out asks for more
             passfail = search.Outcome(search.FOUND, value=floor, simulations=1)
         else:
             passfail = search.search(
-                lambda swept: self.trial(arc, swept, related_slew, constrained_slew)[0],
-                prediction,
+                lambda swept: run(swept)[0],
+                start["passfail"] if warm else prediction,
                 last_step,
                 floor=floor,
                 floor_passes=floor_passes,
+                window=start["window"] if warm else None,
             )
         record["passfail"] = passfail.record()
+        if warm and passfail.bracket is not None:
+            record["passfail"]["prediction"] = start["passfail"]
         if passfail.status != search.FOUND:
             return dict(record, status=passfail.status, value=None, criterion="passfail")
         if not arc.has_pushout:
             return dict(record, status=search.FOUND, value=passfail.value, criterion="passfail")
-        delays = {}
-        if floor is not None:
-            delays[floor] = floor_delay
 
         # the margin to the push-out bound, which the search closes on by false position
-        def margin(swept):
-            passed, delay = self.trial(arc, swept, related_slew, constrained_slew)
-            delays[swept] = delay
+        def margin_of(result):
+            passed, delay = result
             if not passed or None in each_output(delay):
                 return None
             return min(bound - value for bound, value in zip(bounds, each_output(delay)))
 
-        if guide is not None:
-            start, step = max(guide["value"][0], passfail.value), guide["value"][1]
-        else:
-            start, step = passfail.value + pushout_offset, None
+        def margin(swept):
+            return margin_of(run(swept))
+
         # a study may reduce each margin to its verdict, to count what false position saves
         def verdict(swept):
             value = margin(swept)
             return value is not None and value >= 0.0
 
-        pushout = search.search(
-            margin if self.margins else verdict,
-            start,
-            step,
-            floor=floor,
-            floor_passes=None if floor is None else False,
-            margins=self.margins,
-        )
+        if warm and start.get("gap") is not None and self.margins:
+            pushout = search.pushout(
+                margin, passfail.value, start["gap"], {swept: margin_of(result) for swept, result in trials.items()}
+            )
+        else:
+            if guide is not None:
+                begin, step = max(guide["value"][0], passfail.value), guide["value"][1]
+            else:
+                begin, step = passfail.value + pushout_offset, None
+            pushout = search.search(
+                margin if self.margins else verdict,
+                begin,
+                step,
+                floor=floor,
+                floor_passes=None if floor is None else False,
+                margins=self.margins,
+            )
         record["pushout"] = pushout.record()
         if pushout.status != search.FOUND:
             return dict(record, status=pushout.status, value=None, criterion="pushout")
-        delay = each_output(delays[pushout.value])
+        delay = each_output(trials[pushout.value][1])
         record["pushout"]["delay"] = delay[0]
         record["pushout"]["pushout_pct"] = (
             None if None in delay else max(100.0 * (value / base - 1.0) for value, base in zip(delay, references))
         )
         return dict(record, status=search.FOUND, value=pushout.value, criterion="pushout")
 
-    def point(self, spec, arc_set, x, y, prediction, last_step, offset, guide=None):
-        """The worst state of one point, or the first that failed."""
+    def point(self, spec, arc_set, x, y, prediction, last_step, offset, guide=None, starts=None):
+        """The worst state of one point, or the first that failed. starts gives the warm start of
+        each state that has one, by its label; a state without one scans."""
         if spec["kind"] == "delay":
             return self.delay_point(spec, arc_set, x, y)
         states = []
         for arc in arc_set:
-            result = self.state(arc, x, None if spec["kind"] == "pulse" else y, prediction, last_step, offset, guide)
-            result["state"] = state_label(arc.state)
+            label = state_label(arc.state)
+            start = (starts or {}).get(label)
+            result = self.state(arc, x, None if spec["kind"] == "pulse" else y, prediction, last_step, offset, guide, start)
+            result["state"] = label
             states.append(result)
             simulations = result["passfail"]["simulations"] if result["passfail"] else 0
             self.session.point(
@@ -331,6 +350,7 @@ def measure_grid(characterisation, spec, arc_set, known):
         return known
     shift = 0.0
     offset = 20 * search.PS
+    shipped = shipped_values(spec)
     for row, x in enumerate(index_1 if index_2 is not None else [None]):
         positions = index_2 if index_2 is not None else index_1
         measured = [None] * len(positions)
@@ -340,7 +360,10 @@ def measure_grid(characterisation, spec, arc_set, known):
         for column, position in enumerate(positions):
             prediction, last_step = search.predict(measured, expected, positions, column)
             point_x, point_y = (x, position) if index_2 is not None else (position, None)
-            result = characterisation.point(spec, arc_set, point_x, point_y, prediction, last_step, offset)
+            result = characterisation.point(
+                spec, arc_set, point_x, point_y, prediction, last_step, offset,
+                starts=warm_starts(known, point_x, point_y, shipped=shipped),
+            )
             known[(point_x, point_y)] = result
             if result["value"] is None:
                 continue
@@ -382,5 +405,8 @@ def find_bend(characterisation, spec, arc_set, known):
             added.append(slew)
     for slew in added:
         prediction = tables.interpolate(index, None, [[known[(point, None)]["value"] for point in index]], slew)
-        known[(slew, None)] = characterisation.point(spec, arc_set, slew, None, max(prediction, 0.0), None, 20 * search.PS)
+        known[(slew, None)] = characterisation.point(
+            spec, arc_set, slew, None, max(prediction, 0.0), None, 20 * search.PS,
+            starts=warm_starts(known, slew, None, index, None),
+        )
     return {"status": search.FOUND, "slew": bend, "bracket": [low, high], "evaluations": evaluations, "added": added}

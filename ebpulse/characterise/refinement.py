@@ -1,4 +1,5 @@
 from ebpulse.characterise import tables
+from ebpulse.characterise.starts import starts as warm_starts
 from ebpulse.simulation import search
 
 REFINEMENT_ROUNDS = 5
@@ -102,7 +103,9 @@ def _prediction(state, spec, x, y):
     neighbours as the last step that sets the window. A delay point is measured directly."""
     if spec["kind"] == "delay":
         return None
-    return {name: _interpolated(state, x, y, name) for name in ("value", "passfail_value")}
+    prediction = {name: _interpolated(state, x, y, name) for name in ("value", "passfail_value")}
+    prediction["starts"] = warm_starts(state["known"], x, y, state["index_1"], state["index_2"])
+    return prediction
 
 
 def _interpolated(state, x, y, name):

@@ -8,6 +8,9 @@ LIMIT = 40
 SCAN_POINTS = 5
 NARROWEST_WINDOW = 20 * PS
 WIDE_WINDOWS = (2 * NS, 8 * NS)
+WARM_WINDOW = 4 * PS
+GUARDS = (10 * PS, 20 * PS)
+SHORTEST_GAP = 1 * PS
 
 FOUND = "found"
 UNCONSTRAINED = "unconstrained"
@@ -52,13 +55,30 @@ class Counter:
         self.floor = floor
         self.known = {}
         self.margins = {} if margins else None
+        self.seeded = 0
+
+    def seed(self, results):
+        """Trials of another search at the same point, which this one reads but did not run."""
+        for swept, result in results.items():
+            if swept in self.known:
+                continue
+            self.seeded += 1
+            if self.margins is None or result is None:
+                self.known[swept] = bool(result) if self.margins is None else False
+            else:
+                self.margins[swept] = float(result)
+                self.known[swept] = self.margins[swept] >= 0.0
+
+    @property
+    def simulations(self):
+        return len(self.known) - self.seeded
 
     def __call__(self, swept):
         if self.floor is not None and swept < self.floor:
             swept = self.floor
         if swept in self.known:
             return self.known[swept]
-        if len(self.known) >= self.limit:
+        if self.simulations >= self.limit:
             raise LimitReached()
         result = self.evaluate(swept)
         if self.margins is None:
@@ -93,7 +113,8 @@ def window_for(last_step):
 
 
 def search(
-    evaluate, prediction, last_step=None, limit=LIMIT, closure=CLOSURE, floor=None, floor_passes=None, margins=False
+    evaluate, prediction, last_step=None, limit=LIMIT, closure=CLOSURE, floor=None, floor_passes=None, margins=False,
+    window=None,
 ):
     """Find the least swept time that passes, where a point passes at and above its boundary.
 
@@ -101,44 +122,98 @@ def search(
     below it is taken at the floor, and floor_passes gives its result when it is known already.
     Where margins is set, evaluate gives a margin rather than a verdict, and the bracket closes by
     false position on the margins at its ends, and by halving where an end has none.
+
+    Where window is given, the point starts warm: the two ends of that window around the prediction
+    are tried and the window is doubled outward until the verdict changes, and once the bracket has
+    closed, the guard trials above the result must pass. Otherwise five swept times are scanned.
     """
     counter = Counter(evaluate, limit, floor, margins)
     if floor is not None:
         prediction = max(prediction, floor)
         if floor_passes is not None:
             counter.known[floor] = bool(floor_passes)
-    width = window_for(last_step)
     try:
-        bracket = _locate(counter, prediction, width)
+        if window is None:
+            bracket = _locate(counter, prediction, window_for(last_step))
+        else:
+            bracket = _open(counter, prediction, window)
         if isinstance(bracket, str):
             return _outcome(counter, bracket)
-        failing, passing = bracket
-        weights = {True: 1.0, False: 1.0}
-        kept = None
-        # steps that halving would take, and one more that false position may spend
-        steps = max(math.ceil(math.log2((passing - failing) / closure)), 0) + 1
-        step = 0
-        while passing - failing > closure:
-            radius = max(closure / 2 * 2 ** (steps - step) - (passing - failing) / 2, 0.0)
-            step += 1
-            trial = _next_trial(counter, failing, passing, closure, weights, radius)
-            passed = counter(trial)
-            if passed:
-                passing = trial
-            else:
-                failing = trial
-            # Illinois: an end kept for a second step in a row counts half, so that false
-            # position steps across the boundary rather than creeping up on it from one side
-            weights[passed] = 1.0
-            if kept == (not passed):
-                weights[not passed] /= 2
-            kept = not passed
+        failing, passing = _close(counter, *bracket, closure)
+        if window is not None:
+            for guard in GUARDS:
+                counter(passing + guard)
+            if len(changes(counter.ordered())) > 1:
+                return _outcome(counter, NON_MONOTONIC)
     except LimitReached:
         return _outcome(counter, AT_LIMIT)
     outcome = _outcome(counter, FOUND)
     outcome.value = passing
     outcome.bracket = (failing, passing)
     return outcome
+
+
+def pushout(evaluate, start, gap, seeds, limit=LIMIT, closure=CLOSURE):
+    """The push-out boundary at or above a pass-fail result, from margins that evaluate gives.
+
+    seeds holds the trials of the pass-fail search at this point (its failing end with no margin,
+    its result and its guards with theirs), which are read and not run again. The upper end is
+    placed at start + gap and the gap doubled until the upper end passes, after which the bracket
+    closes by false position as in search.
+    """
+    counter = Counter(evaluate, limit, margins=True)
+    counter.seed(seeds)
+    step = max(gap, SHORTEST_GAP)
+    try:
+        counter(start)
+        while True:
+            bracket = _judge(counter)
+            if isinstance(bracket, str):
+                return _outcome(counter, bracket)
+            if bracket is not None:
+                break
+            if counter.ordered()[0][1]:
+                # nothing below the start was tried, as at a pulse's floor, which is then the value
+                bracket = (start, start)
+                break
+            highest = counter.ordered()[-1][0]
+            while start + step <= highest:
+                step *= 2
+            if step > WIDE_WINDOWS[-1]:
+                return _outcome(counter, NOT_WORKING)
+            counter(start + step)
+        failing, passing = _close(counter, *bracket, closure)
+    except LimitReached:
+        return _outcome(counter, AT_LIMIT)
+    outcome = _outcome(counter, FOUND)
+    outcome.value = passing
+    outcome.bracket = (failing, passing)
+    return outcome
+
+
+def _close(counter, failing, passing, closure):
+    """Bisect a bracket down to the closure, by false position where both ends have margins."""
+    weights = {True: 1.0, False: 1.0}
+    kept = None
+    # steps that halving would take, and one more that false position may spend
+    steps = max(math.ceil(math.log2((passing - failing) / closure)), 0) + 1
+    step = 0
+    while passing - failing > closure:
+        radius = max(closure / 2 * 2 ** (steps - step) - (passing - failing) / 2, 0.0)
+        step += 1
+        trial = _next_trial(counter, failing, passing, closure, weights, radius)
+        passed = counter(trial)
+        if passed:
+            passing = trial
+        else:
+            failing = trial
+        # Illinois: an end kept for a second step in a row counts half, so that false
+        # position steps across the boundary rather than creeping up on it from one side
+        weights[passed] = 1.0
+        if kept == (not passed):
+            weights[not passed] /= 2
+        kept = not passed
+    return failing, passing
 
 
 def _next_trial(counter, failing, passing, closure, weights, radius):
@@ -157,6 +232,28 @@ def _next_trial(counter, failing, passing, closure, weights, radius):
     estimate = failing + (passing - failing) * below / (below - above)
     estimate = min(max(estimate, middle - radius), middle + radius)
     return min(max(estimate, failing + closure / 2), passing - closure / 2)
+
+
+def _open(counter, prediction, width):
+    """The two ends of a window around the prediction, the end on the side that the verdict points
+    to moved out by doubling until the verdict changes, up to the widest scan."""
+    low, high = prediction - width / 2, prediction + width / 2
+    counter(low)
+    counter(high)
+    while True:
+        verdict = _judge(counter)
+        if verdict is not None:
+            return verdict
+        all_pass = counter.ordered()[0][1]
+        if width >= WIDE_WINDOWS[-1]:
+            return UNCONSTRAINED if all_pass else NOT_WORKING
+        width *= 2
+        if all_pass:
+            low = prediction - width / 2
+            counter(low)
+        else:
+            high = prediction + width / 2
+            counter(high)
 
 
 def _locate(counter, prediction, width):
@@ -192,7 +289,7 @@ def _judge(counter):
 
 
 def _outcome(counter, status):
-    return Outcome(status, simulations=len(counter.known), trials=counter.ordered())
+    return Outcome(status, simulations=counter.simulations, trials=counter.ordered())
 
 
 def predict(measured, shipped, positions, index):
