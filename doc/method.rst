@@ -299,9 +299,15 @@ Each transient runs with a 5 ps time step. A 30 ps transition of dfrtp_1 read wi
 Search
 ------
 
-A point passes at and above its boundary. Its search starts from a prediction. The first point of a table row is the shipped entry moved by the distance that the first point of the row before showed, and the next points follow the slope of the two measured points before them on the row. Five swept times are scanned over a window of the larger of 20 ps and half the last step. Exactly one change from fail to pass is bisected until the bracket is at most 0.5 ps wide, and the value is the passing end. A window with no change is shifted once toward the side that it points to, then widened to 2 ns and to 8 ns. Two changes, or one from pass to fail, stop the point as non-monotonic, and a window that passes or fails everywhere stops it as unconstrained or not working. Each criterion of a point may use 40 simulations, counted. None of these outcomes yields a number, and a table with such a point is left out of the written library.
+A point passes at and above its boundary, and each state of the point is searched on its own. The first point of a table, and every point of a state that has no measured point yet, starts from the shipped entry moved by the distance that the first point of the row before showed. Five swept times are scanned over a window of the larger of 20 ps and half the last step. A window with no change is shifted once toward the side that it points to, then widened to 2 ns and to 8 ns.
 
-The push-out search starts from the pass-fail result and brackets its boundary by the same scan. Inside the bracket each trial gives a margin, the push-out bound less the measured delay, which is continuous in the swept time, so the bracket closes by false position on the margins of its two ends rather than by halving. An end kept for a second step in a row counts half (the Illinois rule), each trial stays half a closure inside the bracket, so that a trial next to the boundary closes it, and within a radius of the middle that bounds the trials to those of halving plus one (the projection of the ITP method). Where an end has no margin, because the cell failed or gave no output edge there, the trial is the middle. The bracket closes at the same 0.5 ps, and the value is its passing end. In the plain dfrtp_1 session that ``make budget`` times (``reports/budget.md``), false position takes 13.1 push-out simulations a point, where the same session closing its brackets by halving takes 14.7.
+Every later point of a state starts warm, from the value that the state's measured neighbours give. On the shipped grid that is the row before shifted by the difference between the two rows at the nearest measured column, where such a corner is measured, or else the line through the two nearest measured points of the row, then of the column, or else the one measured neighbour moved by the shipped table's step between the two points. A refinement midpoint or an unseen point takes the state's own interpolated table. The two ends of a window around that value are tried, the window opened at twice the last prediction error of the state's table (the last in the same session where there is one) and at least 4 ps wide. The end on the side that the verdict points to is then moved outward, each time doubling the window, until the verdict changes, or until the window is 8 ns wide.
+
+Exactly one change from fail to pass is bisected until the bracket is at most 0.5 ps wide, and the value is the passing end. After a warm-started point closes, two guard trials 10 and 20 ps above the result must pass. A cell that fails below b, passes on a band just above it, fails again higher up and passes above that would otherwise let a window of two trials land on the band's lower edge, and the guards stop it as non-monotonic, as the five-point scan would. Two changes, or one from pass to fail, stop the point as non-monotonic, and a window that passes or fails everywhere stops it as unconstrained or not working. Each criterion of a point may use 40 simulations, counted. None of these outcomes yields a number, and a table with such a point is left out of the written library.
+
+The push-out search starts at the pass-fail result and reads the trials that the pass-fail search ran at that point (its failing end, its result and its guards) rather than run them again. At the first point of a state's table it scans as pass-fail does, from 20 ps above the result. Elsewhere the upper end is placed above the result at the gap between push-out and pass-fail that the state's neighbours give, the same way as the warm start's value, and that gap is doubled until the upper end passes push-out. Along a convex row, such as dfrtp_1's recovery at 0.01 ns clock slew, the predicted gap falls short and the doubling still reaches a passing end. Inside the bracket each trial gives a margin, the push-out bound less the measured delay, which is continuous in the swept time, so the bracket closes by false position on the margins of its two ends rather than by halving. An end kept for a second step in a row counts half (the Illinois rule), each trial stays half a closure inside the bracket, so that a trial next to the boundary closes it, and within a radius of the middle that bounds the trials to those of halving plus one (the projection of the ITP method). Where an end has no margin, because the cell failed or gave no output edge there, the trial is the middle. The bracket closes at the same 0.5 ps, and the value is its passing end. The limit of 40 counts every run of the push-out search, and a trial read from pass-fail counts under pass-fail.
+
+Each session prints one line for each finished table, with the cell, netlist, session, arc, table, points, simulations and seconds, so that a long build shows its progress.
 
 The push-out search uses one reference run for each point: the release 2 ns plus both full ramps ahead of the clock edge, or the pulse 2 ns wider than its full ramp. The reference depends only on the slews, so every point of a table is pushed out against the same delay. Where the delay grows slowly with the swept time, a small change of the reference would move the result by several ps.
 

@@ -170,6 +170,21 @@ def test_cache_key_follows_job_version_models_and_init_file(job, version, digest
     assert cache_key(deck, KINDS, job, version, digest, spinit) != cache_key(deck, KINDS, JOB, VERSION, DIGEST, SPINIT)
 
 
+def test_jobs_on_one_deck_never_share_an_entry():
+    # two arc groups of one cell, the two ways of closing push-out and two warm starts of one point
+    # render the same deck, and each job must still be simulated
+    deck = deck_of(SMALL_CELL)
+    jobs = [
+        dict(JOB, group="RESET_B.recovery_rising", margins=True),
+        dict(JOB, group="RESET_B.removal_rising", margins=True),
+        dict(JOB, group="RESET_B.recovery_rising", margins=False),
+        dict(JOB, group="RESET_B.recovery_rising", margins=True, points=[[0, [[1e-11, 1e-11]], [{"starts": {"D=1": {"window": 4e-12}}}]]]),
+        dict(JOB, group="RESET_B.recovery_rising", margins=True, points=[[0, [[1e-11, 1e-11]], [{"starts": {"D=1": {"window": 8e-12}}}]]]),
+    ]
+    keys = {cache_key(deck, KINDS, job, VERSION, DIGEST, SPINIT) for job in jobs}
+    assert len(keys) == len(jobs)
+
+
 # model digest
 
 

@@ -457,3 +457,11 @@ def test_pushout_counts_its_runs_against_the_limit():
     outcome = search.pushout(lambda swept: swept - 5 * NS, 0.0, 1 * PS, {0.0: -5 * NS}, limit=5)
     assert outcome.status == search.AT_LIMIT
     assert outcome.simulations == 5
+
+
+def test_pushout_on_verdicts_halves_between_the_same_ends():
+    seeds = {-0.4 * PS: False, 0.0: False, 10 * PS: False, 20 * PS: True}
+    outcome = search.pushout(lambda swept: swept >= 12.3 * PS, 0.0, 5 * PS, seeds, margins=False)
+    assert closed(outcome, 12.3 * PS)
+    # halving 10 ps down to 0.5 ps takes five trials
+    assert outcome.simulations == 5

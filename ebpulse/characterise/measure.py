@@ -253,9 +253,12 @@ class Characterisation:
             value = margin(swept)
             return value is not None and value >= 0.0
 
-        if warm and start.get("gap") is not None and self.margins:
+        if warm and start.get("gap") is not None:
+            seeds = {swept: margin_of(result) for swept, result in trials.items()}
+            if not self.margins:
+                seeds = {swept: value is not None and value >= 0.0 for swept, value in seeds.items()}
             pushout = search.pushout(
-                margin, passfail.value, start["gap"], {swept: margin_of(result) for swept, result in trials.items()}
+                margin if self.margins else verdict, passfail.value, start["gap"], seeds, margins=self.margins
             )
         else:
             if guide is not None:

@@ -153,15 +153,16 @@ def search(
     return outcome
 
 
-def pushout(evaluate, start, gap, seeds, limit=LIMIT, closure=CLOSURE):
-    """The push-out boundary at or above a pass-fail result, from margins that evaluate gives.
+def pushout(evaluate, start, gap, seeds, limit=LIMIT, closure=CLOSURE, margins=True):
+    """The push-out boundary at or above a pass-fail result, from margins that evaluate gives, or
+    verdicts where margins is not set.
 
     seeds holds the trials of the pass-fail search at this point (its failing end with no margin,
-    its result and its guards with theirs), which are read and not run again. The upper end is
-    placed at start + gap and the gap doubled until the upper end passes, after which the bracket
-    closes by false position as in search.
+    its result and its guards with theirs), given as evaluate would give them, which are read and
+    not run again. The upper end is placed at start + gap and the gap doubled until the upper end
+    passes, after which the bracket closes as in search.
     """
-    counter = Counter(evaluate, limit, margins=True)
+    counter = Counter(evaluate, limit, margins=margins)
     counter.seed(seeds)
     step = max(gap, SHORTEST_GAP)
     try:
