@@ -100,6 +100,14 @@ build/lists/$(CORNER)/without: FORCE
 	@mkdir -p $(dir $@)
 	@echo $(WITHOUT) | cmp -s - $@ || echo $(WITHOUT) > $@
 
+# tables whose warm-started values missed those of the five-point scan by more than the closure keep the
+# scan at every point (SCAN_NETLIST_CELL, each table as PIN/RELATED/TIMING_TYPE/TABLE), each on signoff/pending
+scan_lists = $(sort $(filter SCAN_%,$(.VARIABLES)))
+build/lists/$(CORNER)/scanned: FORCE
+	@mkdir -p $(dir $@)
+	@echo $(foreach name,$(scan_lists),$(name)=$(subst $(eval) ,+,$($(name)))) | cmp -s - $@ || \
+	  echo $(foreach name,$(scan_lists),$(name)=$(subst $(eval) ,+,$($(name)))) > $@
+
 build/lists/$(CORNER)/conventions.cells: FORCE
 	@mkdir -p $(dir $@)
 	@echo $(SAMPLE_CELLS) $(COUNTER_CELLS) | cmp -s - $@ || echo $(SAMPLE_CELLS) $(COUNTER_CELLS) > $@
@@ -193,9 +201,10 @@ build/results/$(CORNER)/$(1)/$(2).json: $(foreach group,$(GROUPS_$(2)),build/gro
 	  $$(filter build/groups/%,$$^)
 
 build/groups/$(CORNER)/$(1)/$(2)/%.json: $(call netlist_$(1),$(2)) $(CONVENTIONS) $(DIGEST) $(METHOD) \
-                                          build/lists/$(CORNER)/without | $(STAMP) $(SCHEDULER_$(1))
+                                          build/lists/$(CORNER)/without build/lists/$(CORNER)/scanned | $(STAMP) $(SCHEDULER_$(1))
 	$$(SUBMIT_$(1)) $$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell $(2) --netlist-kind $(1) \
-	  --netlist $$< --digest $(DIGEST) --group $$* --output $$@ $$(SEARCH_$(1)) $(addprefix --without ,$(WITHOUT))
+	  --netlist $$< --digest $(DIGEST) --group $$* --output $$@ $$(SEARCH_$(1)) $(addprefix --without ,$(WITHOUT)) \
+	  $$(addprefix --scan ,$$(SCAN_$(1)_$(2)))
 endef
 $(foreach netlist,$(NETLISTS) bare,$(foreach cell,$(call full,$(SPLIT_CELLS_$(netlist))),\
   $(eval $(call split_characterisation,$(netlist),$(cell)))))
@@ -203,9 +212,10 @@ $(foreach netlist,$(NETLISTS) bare,$(foreach cell,$(call full,$(SPLIT_CELLS_$(ne
 # characterisation: one ngspice session per cell, corner, netlist and round
 define characterisation
 build/results/$(CORNER)/$(1)/%.json: $(call netlist_$(1),%) $(CONVENTIONS) $(DIGEST) $(METHOD) build/lists/$(CORNER)/without \
-                                      | $(STAMP) $(SCHEDULER_$(1))
+                                      build/lists/$(CORNER)/scanned | $(STAMP) $(SCHEDULER_$(1))
 	$$(SUBMIT_$(1)) $$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell $$* --netlist-kind $(1) \
-	  --netlist $$< --digest $(DIGEST) --output $$@ $$(SEARCH_$(1)) $(addprefix --without ,$(WITHOUT))
+	  --netlist $$< --digest $(DIGEST) --output $$@ $$(SEARCH_$(1)) $(addprefix --without ,$(WITHOUT)) \
+	  $$(addprefix --scan ,$$(SCAN_$(1)_$$*))
 
 build/lib/$(CORNER)/$(1)/%.lib: build/results/$(CORNER)/$(1)/%.json $(CONVENTIONS) $(PACKAGE) \
                                 build/lists/$(CORNER)/$(1).cells | $(STAMP)

@@ -128,8 +128,8 @@ The third review of the plan looked at the cost of a table (a warm-started searc
    * - R17
      - high
      - A warm start that tries only the two ends of a narrow window can land on the upper edge of a failing band and write a value 13 ps optimistic.
-     - Not built yet. Two guard trials on the passing side of a warm-started result are to pass, and a failure records a non-monotonic window. The search today scans five points around every prediction.
-     - None yet. The warm start stands on the pending list.
+     - Holds. Every warm-started pass-fail search runs two guard trials 10 and 20 ps above its result once the bracket has closed, and a guard that fails stops the point as non-monotonic. The first point of each state's table keeps the five-point scan.
+     - ``tests/test_search.py`` (the band of R17 around a prediction 1 ps above b, stopped as non-monotonic with and without a warm start, each guard failing alone, a boundary on the prediction and one just outside the first window, and the limit of 40 just reached and just passed).
    * - R18
      - medium
      - Sessions split by pin and timing_type load the models once each, so a cell with many short sessions saves less than its simulations suggest.
@@ -138,13 +138,13 @@ The third review of the plan looked at the cost of a table (a warm-started searc
    * - R19
      - medium
      - A cache keyed on the deck text alone lets two arc groups of one cell, or the two runs of the steering-state study, share an entry.
-     - The landed runner keys each entry on the deck text, the ngspice version, the model digest, the init file and the session's job, which holds the netlist kind, the tables and points with their predictions and the search options, and on a digest of the method files. The arc-group sessions and the study are not built yet.
-     - ``tests/test_runner.py`` (two jobs on one deck that differ in their table or netlist get two keys). The study's two runs are not built yet.
+     - Holds. Each entry is keyed on the deck text, the ngspice version, the model digest, the init file and the session's job, which holds the cell, netlist, session, arc group, tables and points with each state's warm start and the search options, and on a digest of the method files. The steering-state study needs no second run, because each state of a point is searched from its own neighbours, so the table that a run keeping fewer states would write is read from the full run's states.
+     - ``tests/test_runner.py`` (two arc groups, two ways of closing push-out and two warm starts of one point on one deck each get a key of their own) and ``tests/test_steering.py``.
    * - R20
      - medium
      - A push-out bracket predicted from the push-out neighbours undershoots along a convex row such as dfrtp_1's recovery at 0.01 ns clock slew, and had no next step.
-     - Not built yet. The push-out search today starts at the pass-fail result plus the gap that the point before it on the row showed, at least 5 ps (20 ps at the first point), and scans five points as pass-fail does.
-     - None yet. The push-out bracket from pass-fail stands on the pending list.
+     - Holds. The push-out search starts at the pass-fail result, reads the pass-fail trials there, places the upper end at the gap above pass-fail that the state's neighbours give, and doubles the gap until the upper end passes push-out, within the limit of 40.
+     - ``tests/test_search.py`` (a row whose push-out lies 300 ps above pass-fail against a predicted gap of 100 ps, doubled twice, and the seeds read without a run).
 
 Cases of the second reading
 ---------------------------

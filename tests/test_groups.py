@@ -54,6 +54,12 @@ def test_unknown_group_fails():
                      group="Q.falling_edge")
 
 
+def test_unknown_table_to_scan_fails():
+    with pytest.raises(CharacteriseError, match="has no table RESET_B/CLK/recovery_rising/fall_constraint to scan"):
+        characterise(one_point(), CELL, "plain", "", "runs", "cache", "0" * 64, version=VERSION,
+                     scanned=["RESET_B/CLK/recovery_rising/fall_constraint"])
+
+
 def test_groups_command_prints_make_variables(tmp_path, capsys):
     conventions = tmp_path / "conventions.json"
     conventions.write_text(json.dumps(one_point()))
@@ -141,12 +147,15 @@ def broken(change):
                        for name, item in made], "cell 'sky130_fd_sc_hd__dfstp_2'"),
         (lambda made: [(name, dict(item, without=["hold"]) if name.startswith("CLK") else item)
                        for name, item in made], "without differs"),
+        (lambda made: [(name, dict(item, scanned=["RESET_B/CLK/recovery_rising/rise_constraint"]) if name.startswith("CLK")
+                        else item) for name, item in made], "scanned differs"),
         (lambda made: [(name, dict(item, arcs=[]) if name.startswith("CLK") else item)
                        for name, item in made], "no group measured pulse CLK CLK min_pulse_width rise_constraint"),
         (lambda made: [(name, dict(item, arcs=item["arcs"] + made[1][1]["arcs"]) if name.startswith("CLK") else item)
                        for name, item in made], "comes twice"),
     ],
-    ids=["missing group", "group twice", "unknown group", "other cell", "other without", "table missing", "table twice"],
+    ids=["missing group", "group twice", "unknown group", "other cell", "other without", "other scanned tables",
+         "table missing", "table twice"],
 )
 def test_merge_refuses_parts_that_do_not_make_the_cell(change, message):
     with pytest.raises(CharacteriseError, match=message):

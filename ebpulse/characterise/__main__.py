@@ -92,6 +92,13 @@ def main(argv=None):
         help="leave the setup or hold tables unmeasured, as CI does for its budget",
     )
     parser.add_argument("--group", help="measure one session group of the cell, for a merge of its groups")
+    parser.add_argument(
+        "--scan",
+        action="append",
+        default=[],
+        metavar="PIN/RELATED/TIMING_TYPE/TABLE",
+        help="a table that scans five points at every point rather than start warm",
+    )
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
     try:
@@ -113,6 +120,7 @@ def main(argv=None):
             margins=not arguments.pushout_verdicts,
             without=arguments.without,
             group=arguments.group,
+            scanned=arguments.scan,
         )
         write_results(results, arguments.output)
         session = results["session"]

@@ -77,12 +77,15 @@ class Run:
         )
         self.method = method_digest()
         self.margins = margins
+        self.scanned = []
         self.sessions = []
 
     def session(self, name, job, work):
         """Run one ngspice session, or take its results from the cache."""
         job = dict(job, cell=self.cell_name, corner=self.conventions["corner"], netlist=self.netlist_kind,
                    session=name, method=self.method, margins=self.margins, group=self.group)
+        if self.scanned:
+            job["scanned"] = self.scanned
         spinit = kit.spinit_path()
         key = cache_key(self.deck, KINDS, job, self.version, self.digest, spinit.read_text())
         cached = cache_read(self.cache, key)
@@ -145,9 +148,13 @@ def decode(items):
     return {(x, y): value for x, y, value in items}
 
 
+def table_label(spec):
+    return f"{spec['pin']}/{spec['related_pin']}/{spec['timing_type']}/{spec['table']}"
+
+
 def characterise(
     conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version=None, refine=True, margins=True, without=(),
-    group=None,
+    group=None, scanned=(),
 ):
     unknown = sorted(set(without) - set(cell_structure.DATA_FAMILIES))
     if unknown:
@@ -157,9 +164,15 @@ def characterise(
     planned = plan(conventions, cell_name)
     if group is not None and group not in groups(conventions, cell_name, planned):
         raise CharacteriseError(f"{cell_name} has no session group {group}")
+    unknown = sorted(set(scanned) - {table_label(spec) for spec in planned})
+    if unknown:
+        raise CharacteriseError(f"{cell_name} has no table {', '.join(unknown)} to scan")
     version = version or ngspice_version()
     run = Run(conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version, margins, group)
     specs = [spec for spec in planned if family(spec) not in without and group in (None, group_of(spec))]
+    # a table whose warm-started values missed those of the five-point scan keeps the scan at every point
+    warm = [table_label(spec) not in scanned for spec in specs]
+    run.scanned = sorted(scanned)
     arc_sets = [arcs_for(run.structure, spec) for spec in specs]
     if group not in (None, CAPACITANCE_GROUP):
         capacitance_levels = {}
@@ -174,9 +187,9 @@ def characterise(
         if capacitance_levels:
             capacitance = {pin: characterisation.capacitance(pin, capacitance_levels[pin]) for pin in run.cell.inputs}
         measured = []
-        for spec, arc_set in zip(specs, arc_sets):
+        for spec, arc_set, warm_table in zip(specs, arc_sets, warm):
             with Progress(run, "grid", spec, characterisation) as progress:
-                known = measure_grid(characterisation, spec, arc_set, {})
+                known = measure_grid(characterisation, spec, arc_set, {}, warm_table)
                 bend = find_bend(characterisation, spec, arc_set, known) if spec["kind"] == "pulse" else None
                 progress.points = len(known)
             measured.append({"known": encode(known), "bend": bend})
@@ -209,7 +222,9 @@ def characterise(
                 measured = []
                 for position, points, predictions in wanted:
                     with Progress(run, f"round_{number}", specs[position], characterisation, len(points)):
-                        results = measure_points(characterisation, specs[position], arc_sets[position], points, predictions)
+                        results = measure_points(
+                            characterisation, specs[position], arc_sets[position], points, predictions, warm[position]
+                        )
                         measured.append([[x, y, result] for (x, y), result in zip(points, results)])
                 return measured
 
@@ -221,7 +236,9 @@ def characterise(
                 measured = []
                 for position, draws, predictions in wanted:
                     with Progress(run, "unseen", specs[position], characterisation, len(draws)):
-                        measured.append(measure_points(characterisation, specs[position], arc_sets[position], draws, predictions))
+                        measured.append(measure_points(
+                            characterisation, specs[position], arc_sets[position], draws, predictions, warm[position]
+                        ))
                 return measured
 
             return run.session("unseen", {"unseen": [list(item) for item in wanted]}, work)
@@ -240,6 +257,7 @@ def characterise(
         "capacitance": first["capacitance"],
         "arcs": arc_results,
         "without": sorted(without),
+        "scanned": sorted(scanned),
         "session": session_summary(version, run.sessions),
     }
     if group is not None:
@@ -247,12 +265,12 @@ def characterise(
     return results
 
 
-def measure_points(characterisation, spec, arc_set, points, predictions):
+def measure_points(characterisation, spec, arc_set, points, predictions, warm=True):
     """Points off a table's grid, each state's window following its last prediction error in the session."""
     errors = {}
     results = []
     for (x, y), start in zip(points, predictions):
-        starts = None if start is None else followed(start["starts"], errors)
+        starts = None if start is None or not warm else followed(start["starts"], errors)
         results.append(characterisation.point(spec, arc_set, x, y, None, None, None, _guide(start), starts))
         prediction_errors(results[-1], errors)
     return results

@@ -343,8 +343,9 @@ def row_predictions(spec, row, shift):
     return [value + shift for value in shipped[row]]
 
 
-def measure_grid(characterisation, spec, arc_set, known):
-    """Round 0: every point of the shipped grid, a table row at a time."""
+def measure_grid(characterisation, spec, arc_set, known, warm=True):
+    """Round 0: every point of the shipped grid, a table row at a time. A table that is not warm
+    scans at every point."""
     index_1, index_2 = spec["index_1"], spec["index_2"]
     if spec["kind"] == "delay":
         for x in index_1:
@@ -365,7 +366,7 @@ def measure_grid(characterisation, spec, arc_set, known):
             point_x, point_y = (x, position) if index_2 is not None else (position, None)
             result = characterisation.point(
                 spec, arc_set, point_x, point_y, prediction, last_step, offset,
-                starts=warm_starts(known, point_x, point_y, shipped=shipped),
+                starts=warm_starts(known, point_x, point_y, shipped=shipped) if warm else None,
             )
             known[(point_x, point_y)] = result
             if result["value"] is None:

@@ -38,7 +38,7 @@ def merge(conventions, cell_name, parts):
     ordered = [by_group[group] for group in wanted]
     first_source, first = ordered[0]
     for source, part in ordered[1:]:
-        for key in ("netlist", "conditions", "without"):
+        for key in ("netlist", "conditions", "without", "scanned"):
             if part.get(key) != first.get(key):
                 raise CharacteriseError(f"{source}: {key} differs from that of {first_source}")
         if part["session"]["ngspice"] != first["session"]["ngspice"]:
@@ -67,5 +67,6 @@ def merge(conventions, cell_name, parts):
         "capacitance": by_group[CAPACITANCE_GROUP][1]["capacitance"],
         "arcs": [found[identity] for identity in order],
         "without": first["without"],
+        "scanned": first.get("scanned", []),
         "session": session_summary(first["session"]["ngspice"], sessions),
     }
