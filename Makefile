@@ -13,10 +13,13 @@ SECTION = $(firstword $(subst _, ,$(CORNER)))
 SAMPLE_CELLS = dfrtp_1 dfrtp_4 dfstp_2 dfbbn_1 dlrtp_1 sdfrtp_1
 # the combinational cells onto which Yosys maps the counter; ABC needs the buffer in the library
 COUNTER_CELLS = buf_1 inv_1 nand2_1
+# the CI sample: a set of cells whose written extracted library lay within the kit median at review, as many
+# as the CI stages hold within 45 minutes on four cores (reports/budget.md)
 CELLS_plain ?= dfrtp_1 dfstp_2 $(COUNTER_CELLS)
-CELLS_extracted ?= dfrtp_1 dfstp_2 $(COUNTER_CELLS)
+CELLS_extracted ?= dfrtp_1 dfstp_2 dfrtp_4 dlrtp_1 $(COUNTER_CELLS)
 # cells that do not fit the CI budget, characterised and signed off by make all, the longest first
-REVIEW_CELLS = sdfrtp_1 dfbbn_1 dfrtp_4 dlrtp_1
+REVIEW_CELLS_plain = $(filter-out $(CELLS_plain),sdfrtp_1 dfbbn_1 dfrtp_4 dlrtp_1)
+REVIEW_CELLS_extracted = $(filter-out $(CELLS_extracted),sdfrtp_1 dfbbn_1 dfrtp_4 dlrtp_1)
 CELLS_bare ?= dfrtp_1 dfstp_2
 # cells that are characterised and reported but left out of the merged library, each on signoff/pending
 # with its measured error: dfbbn_1 takes the extracted library of the six past its kit median bound
@@ -102,6 +105,7 @@ build/lists/$(CORNER)/without: FORCE
 
 # tables whose warm-started values missed those of the five-point scan by more than the closure keep the
 # scan at every point (SCAN_NETLIST_CELL, each table as PIN/RELATED/TIMING_TYPE/TABLE), each on signoff/pending
+SCAN_extracted_sky130_fd_sc_hd__dfrtp_4 ?= RESET_B/CLK/recovery_rising/rise_constraint
 scan_lists = $(sort $(filter SCAN_%,$(.VARIABLES)))
 build/lists/$(CORNER)/scanned: FORCE
 	@mkdir -p $(dir $@)
@@ -355,8 +359,8 @@ build/reports/$(CORNER)/netlists.md: $(call results,plain) $(call results,extrac
 # the review run: every sample cell on both netlists, and the sign-off of the extracted library with
 # the cells outside the CI sample
 all:
-	$(MAKE) characterise views reports findings check-unseen CELLS_plain="$(CELLS_plain) $(REVIEW_CELLS)" \
-	  CELLS_extracted="$(CELLS_extracted) $(REVIEW_CELLS)" WITHOUT=
+	$(MAKE) characterise views reports findings check-unseen CELLS_plain="$(CELLS_plain) $(REVIEW_CELLS_plain)" \
+	  CELLS_extracted="$(CELLS_extracted) $(REVIEW_CELLS_extracted)" WITHOUT=
 	signoff run signoff/review.toml
 
 FORCE:
@@ -382,8 +386,8 @@ samples: views reports findings check-unseen $(if $(SAMPLES),,check-counter chec
 	cp build/reports/$(CORNER)/estimate.md reports/estimate_$(CORNER).md
 
 samples-review:
-	$(MAKE) samples SAMPLES=review/ CELLS_plain="$(CELLS_plain) $(REVIEW_CELLS)" \
-	  CELLS_extracted="$(CELLS_extracted) $(REVIEW_CELLS)" WITHOUT=
+	$(MAKE) samples SAMPLES=review/ CELLS_plain="$(CELLS_plain) $(REVIEW_CELLS_plain)" \
+	  CELLS_extracted="$(CELLS_extracted) $(REVIEW_CELLS_extracted)" WITHOUT=
 
 signoff: signoff-extracted signoff-plain
 
@@ -414,7 +418,7 @@ budget: build/netlists/plain/sky130_fd_sc_hd__dfrtp_1.spice $(CONVENTIONS) $(DIG
 	done; \
 	$(PYTHON) -m ebpulse.budget build/budget/dfrtp_1.json --verdicts build/budget/dfrtp_1_halving.json \
 	  --command "make budget" --output reports/budget.md "$${stages[@]}" \
-	  --revision $$(git -C build/budget/clone rev-parse --short HEAD)
+	  --revision $$(git -C build/budget/clone rev-parse --short HEAD) --comparison reports/search_comparison_$(CORNER).md
 
 clean:
 	rm -rf build

@@ -67,7 +67,29 @@ def check_pair(results, verdicts):
         raise BudgetError("the halving session measured other points than the timed one")
 
 
-def report(results, command, timed_lines, revision=None, verdicts=None):
+def comparison_sections(text, source):
+    """The runs and the cost of a search comparison report, whose headings drop one level in the budget."""
+    sections = {}
+    current = None
+    for line in text.splitlines():
+        if line.startswith("## "):
+            current = line[3:].strip()
+            sections[current] = []
+        elif current is not None:
+            sections[current].append(line)
+    missing = [name for name in ("Runs", "Cost") if name not in sections]
+    if missing:
+        raise BudgetError(f"{source}: no {' or '.join(missing)} section")
+    lines = ["## The search before and after the warm start", "", f"From `{source}`.", ""]
+    for name in ("Runs", "Cost"):
+        # a heading row, its rule and at least one row
+        if sum(line.startswith("|") for line in sections[name]) < 3:
+            raise BudgetError(f"{source}: the {name} section holds no table")
+        lines += [f"### {name}", ""] + sections[name]
+    return lines
+
+
+def report(results, command, timed_lines, revision=None, verdicts=None, comparison=None):
     session = results["session"]
     counts = counts_of(results)
     lines = [
@@ -129,7 +151,9 @@ def report(results, command, timed_lines, revision=None, verdicts=None):
             + f" the {CI_MINUTES} minutes that the CI sample may take on four cores."
         )
         lines.append("")
-    return "\n".join(lines)
+    if comparison is not None:
+        lines += comparison
+    return "\n".join(lines).rstrip("\n") + "\n"
 
 
 def main(argv=None):
@@ -139,15 +163,19 @@ def main(argv=None):
     parser.add_argument("--stage", action="append", default=[], help="NAME=SECONDS of a timed CI stage")
     parser.add_argument("--revision", help="commit of the clone whose stages were timed")
     parser.add_argument("--verdicts", help="results of the same session with the push-out closed by halving")
+    parser.add_argument("--comparison", help="a search comparison report whose runs and cost the budget repeats")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
     try:
+        comparison = None
+        if arguments.comparison is not None:
+            comparison = comparison_sections(Path(arguments.comparison).read_text(), arguments.comparison)
         results = json.loads(Path(arguments.results).read_text())
         verdicts = None if arguments.verdicts is None else json.loads(Path(arguments.verdicts).read_text())
         stages = []
         for item in arguments.stage:
             stages.append(stage(item))
-        Path(arguments.output).write_text(report(results, arguments.command, stages, arguments.revision, verdicts))
+        Path(arguments.output).write_text(report(results, arguments.command, stages, arguments.revision, verdicts, comparison))
     except (BudgetError, OSError, KeyError, ValueError) as error:
         print(f"ebpulse.budget: {error}", file=sys.stderr)
         return 1

@@ -238,3 +238,55 @@ def test_main_reads_the_halving_session(tmp_path):
     assert "halving on verdicts, mean and largest | 18.5 and 20 |" in output.read_text()
     halved.write_text("{")
     assert budget.main([str(timed), "--command", "make budget", "--verdicts", str(halved), "--output", str(output)]) == 1
+
+
+COMPARISON = """# Search comparison, tt_025C_1v80
+
+## Runs
+
+| run | how it was made |
+|---|---|
+| before | make on commit 4c13fba |
+
+## Tables
+
+| netlist | cell |
+|---|---|
+
+## Cost
+
+| netlist | cell | run | core-seconds |
+|---|---|---|---|
+| extracted | sky130_fd_sc_hd__dfrtp_1 | before | 672.3 |
+"""
+
+
+def test_budget_repeats_the_runs_and_cost_of_a_comparison(tmp_path):
+    comparison = tmp_path / "comparison.md"
+    comparison.write_text(COMPARISON)
+    code, output = run(tmp_path, RESULTS, "--comparison", str(comparison))
+    assert code == 0
+    text = output.read_text()
+    assert "### Runs" in text and "| before | make on commit 4c13fba |" in text
+    assert "| extracted | sky130_fd_sc_hd__dfrtp_1 | before | 672.3 |" in text
+    assert "## Tables" not in text
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [(COMPARISON.replace("## Cost", "## Price"), "no Cost section"), (COMPARISON.split("## Tables")[0], "no Cost section"),
+     (COMPARISON.replace("| before | make on commit 4c13fba |", "none"), "the Runs section holds no table")],
+    ids=["renamed section", "cut short", "runs without table"],
+)
+def test_budget_refuses_a_garbled_comparison(tmp_path, capsys, text, message):
+    comparison = tmp_path / "comparison.md"
+    comparison.write_text(text)
+    code, _ = run(tmp_path, RESULTS, "--comparison", str(comparison))
+    assert code == 1
+    assert message in capsys.readouterr().err
+
+
+def test_budget_with_a_missing_comparison_fails(tmp_path, capsys):
+    code, _ = run(tmp_path, RESULTS, "--comparison", str(tmp_path / "absent.md"))
+    assert code == 1
+    assert "absent.md" in capsys.readouterr().err

@@ -3,7 +3,7 @@ import json
 
 import pytest
 
-from ebpulse.qa.search_comparison import SearchComparisonError, compare_roots, cost, main
+from ebpulse.qa.search_comparison import SearchComparisonError, compare_roots, cost, main, markdown
 
 PS = 1e-12
 NS = 1e-9
@@ -231,3 +231,15 @@ def test_the_command_fails_on_a_garbled_file(tmp_path, capsys):
     code, output = run(tmp_path, results(recovery()), garbled)
     assert code == 1 and not output.exists()
     assert "not a results file" in capsys.readouterr().err
+
+
+def test_runs_are_described_in_the_report():
+    text = markdown("b", "a", "tt_025C_1v80", "command", [], [], [], [("before", "make -j4 on commit 4c13fba")])
+    assert "| before | make -j4 on commit 4c13fba |" in text
+
+
+@pytest.mark.parametrize("run", ["during=make", "before=", "make -j4"])
+def test_a_garbled_run_description_fails(tmp_path, run, capsys):
+    assert main(["--before", str(tmp_path), "--after", str(tmp_path), "--corner", "tt_025C_1v80",
+                 "--output", str(tmp_path / "report.md"), "--command", "c", "--run", run]) == 1
+    assert "give before=TEXT or after=TEXT" in capsys.readouterr().err

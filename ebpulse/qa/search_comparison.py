@@ -284,12 +284,18 @@ def cost_row(netlist, cell, run, figures, ratio):
             f"| {mean_text(figures['pushout'])} | {mean_text(figures['per_table'])} | {ratio} |")
 
 
-def markdown(before_root, after_root, corner, command, summaries, alone, costs):
+def markdown(before_root, after_root, corner, command, summaries, alone, costs, runs=()):
     lines = [
         f"# Search comparison, {corner}",
         "",
         f"`{command}` compared the results under `{before_root}` (before) with those under `{after_root}` (after).",
         "",
+    ]
+    if runs:
+        lines += ["## Runs", "", "| run | how it was made |", "|---|---|"]
+        lines += [f"| {name} | {text} |" for name, text in runs]
+        lines.append("")
+    lines += [
         "## Tables",
         "",
         f"A table is compared where it is measured in both runs, at the grid points that both of its indexes hold. "
@@ -339,11 +345,19 @@ def main(argv=None):
     parser.add_argument("--command", required=True, help="the command that made the report, as the report names it")
     parser.add_argument("--cell", action="append", default=[],
                         help="a cell whose results both roots must hold on each common netlist; only these are compared")
+    parser.add_argument("--run", action="append", default=[], metavar="RUN=TEXT",
+                        help="how the before or the after run was made: its command, commit, cores, wall time and load")
     arguments = parser.parse_args(argv)
     try:
+        runs = []
+        for item in arguments.run:
+            name, _, text = item.partition("=")
+            if name not in RUNS or not text.strip():
+                raise SearchComparisonError(f"--run {item!r}: give before=TEXT or after=TEXT")
+            runs.append((name, text.strip()))
         summaries, alone, costs = compare_roots(arguments.before, arguments.after, arguments.corner, arguments.cell)
         write_text(arguments.output, markdown(arguments.before, arguments.after, arguments.corner, arguments.command,
-                                              summaries, alone, costs))
+                                              summaries, alone, costs, runs))
     except (SearchComparisonError, OSError) as error:
         print(f"ebpulse.qa.search_comparison: {error}", file=sys.stderr)
         return 1
