@@ -106,6 +106,8 @@ build/lists/$(CORNER)/without: FORCE
 # tables whose warm-started values missed those of the five-point scan by more than the closure keep the
 # scan at every point (SCAN_NETLIST_CELL, each table as PIN/RELATED/TIMING_TYPE/TABLE), each on signoff/pending
 SCAN_extracted_sky130_fd_sc_hd__dfrtp_4 ?= RESET_B/CLK/recovery_rising/rise_constraint
+SCAN_extracted_sky130_fd_sc_hd__dfbbn_1 ?= RESET_B/CLK_N/removal_falling/rise_constraint
+SCAN_plain_sky130_fd_sc_hd__dfbbn_1 ?= SET_B/CLK_N/removal_falling/rise_constraint
 scan_lists = $(sort $(filter SCAN_%,$(.VARIABLES)))
 build/lists/$(CORNER)/scanned: FORCE
 	@mkdir -p $(dir $@)

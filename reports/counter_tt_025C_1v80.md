@@ -12,10 +12,10 @@ Where an SDF is given, OpenSTA takes its checks from the SDF, while ebpulse's ch
 |---|---|---|---|
 | setup | none | none | 9.2159 |
 | hold | none | none | 0.4826 |
-| recovery | 9.7254 | 9.7143 | 9.7331 |
-| removal | 0.1604 | 0.1734 | 0.1496 |
-| pulse width of CLK | 4.7522 | 4.7387 | 4.6752 |
-| low pulse width of RESET_B or SET_B (ebpulse's check) | 0.1387 | 0.1478 | 0.1994 |
+| recovery | 9.7255 | 9.7145 | 9.7331 |
+| removal | 0.1603 | 0.1734 | 0.1496 |
+| pulse width of CLK | 4.7523 | 4.7387 | 4.6752 |
+| low pulse width of RESET_B or SET_B (ebpulse's check) | 0.1387 | 0.1477 | 0.1994 |
 
 A slack of none marks a check type for which the library holds no constraint on the counter's cells.
 

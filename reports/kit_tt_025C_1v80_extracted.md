@@ -16,9 +16,20 @@ The error of an entry is the measured value minus the shipped one at the same in
 | sky130_fd_sc_hd__dfrtp_1 | Q | rising_edge against CLK | rise_transition | transition | measured | 49 | 21.6 | +357.1 |
 | sky130_fd_sc_hd__dfrtp_1 | Q | clear against RESET_B | cell_fall | delay | measured | 49 | 0.6 | -30.1 |
 | sky130_fd_sc_hd__dfrtp_1 | Q | clear against RESET_B | fall_transition | transition | measured | 49 | 3.5 | -67.1 |
-| sky130_fd_sc_hd__dfrtp_1 | RESET_B | recovery_rising against CLK | rise_constraint | pushout | measured | 9 | 14.8 | +94.7 |
-| sky130_fd_sc_hd__dfrtp_1 | RESET_B | removal_rising against CLK | rise_constraint | passfail | measured | 9 | 4.1 | -55.0 |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B | recovery_rising against CLK | rise_constraint | pushout | measured | 9 | 14.7 | +94.7 |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B | removal_rising against CLK | rise_constraint | passfail | measured | 9 | 4.1 | -55.1 |
 | sky130_fd_sc_hd__dfrtp_1 | RESET_B | min_pulse_width against RESET_B | fall_constraint | pushout | measured | 3 | 0.0 | +116.1 |
+| sky130_fd_sc_hd__dfrtp_4 | CLK | min_pulse_width against CLK | fall_constraint | pushout | measured | 3 | 0.0 | +23.7 |
+| sky130_fd_sc_hd__dfrtp_4 | CLK | min_pulse_width against CLK | rise_constraint | pushout | measured | 3 | 0.0 | -2.5 |
+| sky130_fd_sc_hd__dfrtp_4 | Q | rising_edge against CLK | cell_fall | delay | measured | 49 | 5.1 | +37.5 |
+| sky130_fd_sc_hd__dfrtp_4 | Q | rising_edge against CLK | cell_rise | delay | measured | 49 | 2.1 | -41.5 |
+| sky130_fd_sc_hd__dfrtp_4 | Q | rising_edge against CLK | fall_transition | transition | measured | 49 | 8.6 | -68.4 |
+| sky130_fd_sc_hd__dfrtp_4 | Q | rising_edge against CLK | rise_transition | transition | measured | 49 | 2.0 | -41.4 |
+| sky130_fd_sc_hd__dfrtp_4 | Q | clear against RESET_B | cell_fall | delay | measured | 49 | 1.0 | -38.3 |
+| sky130_fd_sc_hd__dfrtp_4 | Q | clear against RESET_B | fall_transition | transition | measured | 49 | 6.9 | -74.0 |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | recovery_rising against CLK | rise_constraint | pushout | measured | 9 | 4.8 | +45.3 |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | removal_rising against CLK | rise_constraint | passfail | measured | 9 | 4.1 | -55.9 |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | min_pulse_width against RESET_B | fall_constraint | pushout | measured | 3 | 0.0 | +22.0 |
 | sky130_fd_sc_hd__dfstp_2 | CLK | min_pulse_width against CLK | fall_constraint | pushout | measured | 3 | 0.0 | +24.5 |
 | sky130_fd_sc_hd__dfstp_2 | CLK | min_pulse_width against CLK | rise_constraint | pushout | measured | 3 | 0.0 | -10.7 |
 | sky130_fd_sc_hd__dfstp_2 | Q | rising_edge against CLK | cell_fall | delay | measured | 49 | 4.7 | +26.0 |
@@ -27,9 +38,23 @@ The error of an entry is the measured value minus the shipped one at the same in
 | sky130_fd_sc_hd__dfstp_2 | Q | rising_edge against CLK | rise_transition | transition | measured | 49 | 9.0 | +150.5 |
 | sky130_fd_sc_hd__dfstp_2 | Q | preset against SET_B | cell_rise | delay | measured | 49 | 5.5 | +126.3 |
 | sky130_fd_sc_hd__dfstp_2 | Q | preset against SET_B | rise_transition | transition | measured | 49 | 10.9 | +143.8 |
-| sky130_fd_sc_hd__dfstp_2 | SET_B | recovery_rising against CLK | rise_constraint | pushout | measured | 9 | 3.9 | +13.5 |
-| sky130_fd_sc_hd__dfstp_2 | SET_B | removal_rising against CLK | rise_constraint | passfail | measured | 9 | 3.8 | -15.0 |
+| sky130_fd_sc_hd__dfstp_2 | SET_B | recovery_rising against CLK | rise_constraint | pushout | measured | 9 | 3.9 | +13.4 |
+| sky130_fd_sc_hd__dfstp_2 | SET_B | removal_rising against CLK | rise_constraint | passfail | measured | 9 | 3.8 | -14.8 |
 | sky130_fd_sc_hd__dfstp_2 | SET_B | min_pulse_width against SET_B | fall_constraint | pushout | measured | 3 | 0.0 | +16.3 |
+| sky130_fd_sc_hd__dlrtp_1 | GATE | min_pulse_width against GATE | rise_constraint | pushout | measured | 3 | 0.0 | +13.6 |
+| sky130_fd_sc_hd__dlrtp_1 | Q | combinational against D | cell_fall | delay | measured | 49 | 5.6 | +59.3 |
+| sky130_fd_sc_hd__dlrtp_1 | Q | combinational against D | cell_rise | delay | measured | 49 | 4.6 | +137.5 |
+| sky130_fd_sc_hd__dlrtp_1 | Q | combinational against D | fall_transition | transition | measured | 49 | 3.4 | -30.3 |
+| sky130_fd_sc_hd__dlrtp_1 | Q | combinational against D | rise_transition | transition | measured | 49 | 11.3 | +174.7 |
+| sky130_fd_sc_hd__dlrtp_1 | Q | rising_edge against GATE | cell_fall | delay | measured | 49 | 2.9 | -21.3 |
+| sky130_fd_sc_hd__dlrtp_1 | Q | rising_edge against GATE | cell_rise | delay | measured | 49 | 8.9 | +149.4 |
+| sky130_fd_sc_hd__dlrtp_1 | Q | rising_edge against GATE | fall_transition | transition | measured | 49 | 3.5 | -31.6 |
+| sky130_fd_sc_hd__dlrtp_1 | Q | rising_edge against GATE | rise_transition | transition | measured | 49 | 11.6 | +173.8 |
+| sky130_fd_sc_hd__dlrtp_1 | Q | clear against RESET_B | cell_fall | delay | measured | 49 | 1.4 | +11.3 |
+| sky130_fd_sc_hd__dlrtp_1 | Q | clear against RESET_B | fall_transition | transition | measured | 49 | 3.0 | -28.6 |
+| sky130_fd_sc_hd__dlrtp_1 | RESET_B | recovery_falling against GATE | rise_constraint | pushout | measured | 9 | 13.8 | -59.8 |
+| sky130_fd_sc_hd__dlrtp_1 | RESET_B | removal_falling against GATE | rise_constraint | passfail | measured | 9 | 16.3 | +70.7 |
+| sky130_fd_sc_hd__dlrtp_1 | RESET_B | min_pulse_width against RESET_B | fall_constraint | pushout | measured | 3 | 0.0 | -6.6 |
 | sky130_fd_sc_hd__inv_1 | Y | combinational against A | cell_fall | delay | measured | 49 | 4.1 | -54.1 |
 | sky130_fd_sc_hd__inv_1 | Y | combinational against A | cell_rise | delay | measured | 49 | 25.1 | +357.7 |
 | sky130_fd_sc_hd__inv_1 | Y | combinational against A | fall_transition | transition | measured | 49 | 3.8 | -36.7 |
@@ -45,22 +70,24 @@ The error of an entry is the measured value minus the shipped one at the same in
 
 | class | entries | median error (%) | median error (ps) |
 |---|---|---|---|
-| recovery | 18 | 11.0 | +19.9 |
-| removal | 18 | 4.0 | -13.8 |
-| pulse width | 18 | 0.0 | +0.0 |
+| recovery | 36 | 9.2 | +9.2 |
+| removal | 36 | 6.9 | -13.4 |
+| pulse width | 33 | 0.0 | +0.0 |
 | non-sequential | 0 |  |  |
 | setup | 0 |  |  |
 | hold | 0 |  |  |
-| delay | 686 | 6.2 | +16.3 |
-| slew | 686 | 8.5 | +4.9 |
+| delay | 1078 | 5.0 | +13.6 |
+| slew | 1078 | 7.5 | +3.2 |
 
 | cell | simulations | wall time (s) |
 |---|---|---|
-| sky130_fd_sc_hd__buf_1 | 355 | 91.3 |
-| sky130_fd_sc_hd__dfrtp_1 | 5106 | 1259.5 |
-| sky130_fd_sc_hd__dfstp_2 | 4260 | 1429.0 |
-| sky130_fd_sc_hd__inv_1 | 441 | 109.9 |
-| sky130_fd_sc_hd__nand2_1 | 762 | 132.8 |
+| sky130_fd_sc_hd__buf_1 | 355 | 18.6 |
+| sky130_fd_sc_hd__dfrtp_1 | 4301 | 461.1 |
+| sky130_fd_sc_hd__dfrtp_4 | 6546 | 820.7 |
+| sky130_fd_sc_hd__dfstp_2 | 3612 | 553.0 |
+| sky130_fd_sc_hd__dlrtp_1 | 4136 | 301.1 |
+| sky130_fd_sc_hd__inv_1 | 441 | 22.1 |
+| sky130_fd_sc_hd__nand2_1 | 762 | 34.5 |
 
 Senses that get no Liberty arc:
 
@@ -68,5 +95,8 @@ Senses that get no Liberty arc:
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd__dfrtp_1 | RESET_B | min_pulse_width | rise_constraint | unconstrained | the pulse works at the full-ramp width at every slew |
 | sky130_fd_sc_hd__dfstp_2 | SET_B | min_pulse_width | rise_constraint | unconstrained | the pulse works at the full-ramp width at every slew |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B | min_pulse_width | rise_constraint | unconstrained | the pulse works at the full-ramp width at every slew |
+| sky130_fd_sc_hd__dlrtp_1 | GATE | min_pulse_width | fall_constraint | unconstrained | the pulse works at the full-ramp width at every slew |
+| sky130_fd_sc_hd__dlrtp_1 | RESET_B | min_pulse_width | rise_constraint | unconstrained | the pulse works at the full-ramp width at every slew |
 
-Median over all 54 constraint entries: 3.9 %.
+Median over all 105 constraint entries: 5.4 %.

@@ -16,8 +16,8 @@ The error of an entry is the measured value minus the shipped one at the same in
 | sky130_fd_sc_hd__dfrtp_1 | Q | rising_edge against CLK | rise_transition | transition | measured | 49 | 19.9 | +354.9 |
 | sky130_fd_sc_hd__dfrtp_1 | Q | clear against RESET_B | cell_fall | delay | measured | 49 | 1.4 | -33.1 |
 | sky130_fd_sc_hd__dfrtp_1 | Q | clear against RESET_B | fall_transition | transition | measured | 49 | 4.2 | -68.1 |
-| sky130_fd_sc_hd__dfrtp_1 | RESET_B | recovery_rising against CLK | rise_constraint | pushout | measured | 9 | 10.6 | +60.0 |
-| sky130_fd_sc_hd__dfrtp_1 | RESET_B | removal_rising against CLK | rise_constraint | passfail | measured | 9 | 3.5 | -51.4 |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B | recovery_rising against CLK | rise_constraint | pushout | measured | 9 | 10.6 | +60.1 |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B | removal_rising against CLK | rise_constraint | passfail | measured | 9 | 3.5 | -51.3 |
 | sky130_fd_sc_hd__dfrtp_1 | RESET_B | min_pulse_width against RESET_B | fall_constraint | pushout | measured | 3 | 0.0 | +124.3 |
 | sky130_fd_sc_hd__dfstp_2 | CLK | min_pulse_width against CLK | fall_constraint | pushout | measured | 3 | 0.0 | +43.0 |
 | sky130_fd_sc_hd__dfstp_2 | CLK | min_pulse_width against CLK | rise_constraint | pushout | measured | 3 | 0.0 | -6.4 |
@@ -27,8 +27,8 @@ The error of an entry is the measured value minus the shipped one at the same in
 | sky130_fd_sc_hd__dfstp_2 | Q | rising_edge against CLK | rise_transition | transition | measured | 49 | 10.1 | +153.3 |
 | sky130_fd_sc_hd__dfstp_2 | Q | preset against SET_B | cell_rise | delay | measured | 49 | 11.3 | +165.5 |
 | sky130_fd_sc_hd__dfstp_2 | Q | preset against SET_B | rise_transition | transition | measured | 49 | 14.4 | +146.6 |
-| sky130_fd_sc_hd__dfstp_2 | SET_B | recovery_rising against CLK | rise_constraint | pushout | measured | 9 | 13.4 | +60.2 |
-| sky130_fd_sc_hd__dfstp_2 | SET_B | removal_rising against CLK | rise_constraint | passfail | measured | 9 | 13.2 | -64.1 |
+| sky130_fd_sc_hd__dfstp_2 | SET_B | recovery_rising against CLK | rise_constraint | pushout | measured | 9 | 13.3 | +60.3 |
+| sky130_fd_sc_hd__dfstp_2 | SET_B | removal_rising against CLK | rise_constraint | passfail | measured | 9 | 13.2 | -64.3 |
 | sky130_fd_sc_hd__dfstp_2 | SET_B | min_pulse_width against SET_B | fall_constraint | pushout | measured | 3 | 0.0 | +50.4 |
 | sky130_fd_sc_hd__inv_1 | Y | combinational against A | cell_fall | delay | measured | 49 | 6.4 | -64.5 |
 | sky130_fd_sc_hd__inv_1 | Y | combinational against A | cell_rise | delay | measured | 49 | 23.2 | +355.5 |
@@ -46,7 +46,7 @@ The error of an entry is the measured value minus the shipped one at the same in
 | class | entries | median error (%) | median error (ps) |
 |---|---|---|---|
 | recovery | 18 | 11.0 | +34.8 |
-| removal | 18 | 4.9 | -19.2 |
+| removal | 18 | 4.9 | -19.0 |
 | pulse width | 18 | 0.0 | +0.0 |
 | non-sequential | 0 |  |  |
 | setup | 0 |  |  |
@@ -56,11 +56,11 @@ The error of an entry is the measured value minus the shipped one at the same in
 
 | cell | simulations | wall time (s) |
 |---|---|---|
-| sky130_fd_sc_hd__buf_1 | 355 | 89.1 |
-| sky130_fd_sc_hd__dfrtp_1 | 5774 | 1269.9 |
-| sky130_fd_sc_hd__dfstp_2 | 5373 | 1461.1 |
-| sky130_fd_sc_hd__inv_1 | 475 | 126.5 |
-| sky130_fd_sc_hd__nand2_1 | 762 | 135.7 |
+| sky130_fd_sc_hd__buf_1 | 355 | 15.6 |
+| sky130_fd_sc_hd__dfrtp_1 | 4947 | 443.8 |
+| sky130_fd_sc_hd__dfstp_2 | 4138 | 484.4 |
+| sky130_fd_sc_hd__inv_1 | 475 | 24.5 |
+| sky130_fd_sc_hd__nand2_1 | 762 | 26.1 |
 
 Senses that get no Liberty arc:
 

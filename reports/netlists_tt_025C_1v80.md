@@ -4,8 +4,8 @@ Each entry is the extracted value minus the plain value at an index point that b
 
 | arc class | entries | median difference (ps) | worst difference (ps) |
 |---|---|---|---|
-| recovery | 64 | +4.3 | -50.1 |
-| removal | 33 | +21.2 | +54.4 |
+| recovery | 64 | +4.3 | -50.2 |
+| removal | 33 | +21.3 | +54.0 |
 | pulse width | 27 | +0.0 | -34.2 |
 | non-sequential | 0 | | |
 | setup | 0 | | |

@@ -4,20 +4,20 @@ Four points off the grid of each table, drawn with a fixed seed, measured direct
 
 | table | status | worst miss (ps) | bound there (ps) | at |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 RESET_B recovery_rising rise_constraint | written | +1.22 | 2.00 | slews 464.2 ps, 1279.7 ps |
-| sky130_fd_sc_hd__dfrtp_1 RESET_B removal_rising rise_constraint | written | -21.58 | 38.35 | slews 1053.9 ps, 986.1 ps |
+| sky130_fd_sc_hd__dfrtp_1 RESET_B recovery_rising rise_constraint | written | +1.18 | 2.00 | slews 464.2 ps, 1279.7 ps |
+| sky130_fd_sc_hd__dfrtp_1 RESET_B removal_rising rise_constraint | written | -21.66 | 38.35 | slews 1053.9 ps, 986.1 ps |
 | sky130_fd_sc_hd__dfrtp_1 Q rising_edge cell_fall | written | -5.45 | 28.33 | slew 507.8 ps, load 21.31 fF |
 | sky130_fd_sc_hd__dfrtp_1 Q rising_edge cell_rise | written | -5.76 | 30.02 | slew 812.4 ps, load 14.15 fF |
 | sky130_fd_sc_hd__dfrtp_1 Q rising_edge fall_transition | written | +0.60 | 13.39 | slew 213.5 ps, load 59.80 fF |
 | sky130_fd_sc_hd__dfrtp_1 Q rising_edge rise_transition | written | +0.04 | 56.83 | slew 130.1 ps, load 107.03 fF |
 | sky130_fd_sc_hd__dfrtp_1 Q clear cell_fall | written | -5.12 | 33.53 | slew 714.4 ps, load 44.43 fF |
 | sky130_fd_sc_hd__dfrtp_1 Q clear fall_transition | written | +1.33 | 2.00 | slew 373.4 ps, load 1.48 fF |
-| sky130_fd_sc_hd__dfrtp_1 CLK min_pulse_width rise_constraint | written | +1.92 | 8.83 | slews 79.7 ps |
-| sky130_fd_sc_hd__dfrtp_1 CLK min_pulse_width fall_constraint | written | +3.64 | 12.71 | slews 119.4 ps |
+| sky130_fd_sc_hd__dfrtp_1 CLK min_pulse_width rise_constraint | written | +1.77 | 8.83 | slews 79.7 ps |
+| sky130_fd_sc_hd__dfrtp_1 CLK min_pulse_width fall_constraint | written | +3.56 | 12.71 | slews 119.4 ps |
 | sky130_fd_sc_hd__dfrtp_1 RESET_B min_pulse_width rise_constraint | unconstrained |  |  |  |
 | sky130_fd_sc_hd__dfrtp_1 RESET_B min_pulse_width fall_constraint | written | +0.00 | 112.37 | slews 1348.4 ps |
-| sky130_fd_sc_hd__dfstp_2 SET_B recovery_rising rise_constraint | written | +1.62 | 8.74 | slews 416.1 ps, 1127.1 ps |
-| sky130_fd_sc_hd__dfstp_2 SET_B removal_rising rise_constraint | written | -10.86 | 14.60 | slews 1080.2 ps, 241.8 ps |
+| sky130_fd_sc_hd__dfstp_2 SET_B recovery_rising rise_constraint | written | +1.50 | 8.74 | slews 416.1 ps, 1127.1 ps |
+| sky130_fd_sc_hd__dfstp_2 SET_B removal_rising rise_constraint | written | -11.25 | 14.61 | slews 1080.2 ps, 241.8 ps |
 | sky130_fd_sc_hd__dfstp_2 Q rising_edge cell_fall | written | -4.60 | 22.78 | slew 418.2 ps, load 0.74 fF |
 | sky130_fd_sc_hd__dfstp_2 Q rising_edge cell_rise | written | -7.15 | 36.16 | slew 1096.0 ps, load 14.51 fF |
 | sky130_fd_sc_hd__dfstp_2 Q rising_edge fall_transition | written | +0.07 | 2.21 | slew 488.6 ps, load 13.24 fF |
@@ -27,7 +27,7 @@ Four points off the grid of each table, drawn with a fixed seed, measured direct
 | sky130_fd_sc_hd__dfstp_2 CLK min_pulse_width rise_constraint | written | -0.00 | 91.61 | slews 1099.4 ps |
 | sky130_fd_sc_hd__dfstp_2 CLK min_pulse_width fall_constraint | written | +0.00 | 96.12 | slews 1153.4 ps |
 | sky130_fd_sc_hd__dfstp_2 SET_B min_pulse_width rise_constraint | unconstrained |  |  |  |
-| sky130_fd_sc_hd__dfstp_2 SET_B min_pulse_width fall_constraint | written | +3.18 | 19.73 | slews 135.5 ps |
+| sky130_fd_sc_hd__dfstp_2 SET_B min_pulse_width fall_constraint | written | +3.32 | 19.72 | slews 135.5 ps |
 | sky130_fd_sc_hd__buf_1 X combinational cell_fall against A | written | -4.98 | 23.73 | slew 1363.6 ps, load 12.29 fF |
 | sky130_fd_sc_hd__buf_1 X combinational cell_rise against A | written | -5.08 | 9.55 | slew 979.6 ps, load 6.15 fF |
 | sky130_fd_sc_hd__buf_1 X combinational fall_transition against A | written | +0.32 | 7.09 | slew 322.9 ps, load 24.22 fF |
