@@ -16,7 +16,7 @@ COUNTER_CELLS = buf_1 inv_1 nand2_1
 # the CI sample: a set of cells whose written extracted library lay within the kit median at review, as many
 # as the CI stages hold within 45 minutes on four cores (reports/budget.md)
 CELLS_plain ?= dfrtp_1 dfstp_2 $(COUNTER_CELLS)
-CELLS_extracted ?= dfrtp_1 dfstp_2 dfrtp_4 dlrtp_1 $(COUNTER_CELLS)
+CELLS_extracted ?= dfrtp_1 dfstp_2 dfrtp_4 dlrtp_1 sdfrtp_1 $(COUNTER_CELLS)
 # cells that do not fit the CI budget, characterised and signed off by make all, the longest first
 REVIEW_CELLS_plain = $(filter-out $(CELLS_plain),sdfrtp_1 dfbbn_1 dfrtp_4 dlrtp_1)
 REVIEW_CELLS_extracted = $(filter-out $(CELLS_extracted),sdfrtp_1 dfbbn_1 dfrtp_4 dlrtp_1)

@@ -4,14 +4,16 @@ Made by `make findings`. Each row gathers the findings of one arc, rule and acti
 
 ## Extracted netlist
 
-2261 shipped entries compared, 1062 within the tolerance, 1219 findings.
+2582 shipped entries compared, 1181 within the tolerance, 1421 findings.
 
 | corner | cell | arc | rule | action | findings | largest (ps) |
 |---|---|---|---|---|---|---|
 | tt_025C_1v80 | sky130_fd_sc_hd__dlrtp_1 | Q clear cell_fall,cell_rise,fall_transition,rise_transition against RESET_B | wrong arc | re-characterise | 1 |  |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | Y combinational rise_transition against A | value | re-characterise | 25 | +448.5 |
+| tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | Q rising_edge rise_transition against CLK | value | re-characterise | 28 | +434.8 |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | Y combinational cell_rise against A | value | re-characterise | 37 | +357.7 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_1 | Q rising_edge rise_transition against CLK | value | re-characterise | 28 | +357.1 |
+| tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | Q rising_edge cell_rise against CLK | value | re-characterise | 43 | +330.0 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | Y combinational rise_transition against B | value | re-characterise | 24 | +307.4 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | Y combinational rise_transition against A | value | re-characterise | 22 | +298.6 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_1 | Q rising_edge cell_rise against CLK | value | re-characterise | 33 | +270.9 |
@@ -28,6 +30,8 @@ Made by `make findings`. Each row gathers the findings of one arc, rule and acti
 | tt_025C_1v80 | sky130_fd_sc_hd__dfstp_2 | Q preset cell_rise against SET_B | value | re-characterise | 19 | +126.3 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_1 | RESET_B min_pulse_width fall_constraint against RESET_B | value | re-characterise | 1 | +116.1 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfstp_2 | Q rising_edge cell_rise against CLK | value | re-characterise | 6 | +115.1 |
+| tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | RESET_B min_pulse_width fall_constraint against RESET_B | value | re-characterise | 1 | +110.6 |
+| tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | RESET_B recovery_rising rise_constraint against CLK | value | re-characterise | 9 | +99.8 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_1 | RESET_B recovery_rising rise_constraint against CLK | value | re-characterise | 9 | +94.7 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | Y combinational fall_transition against A | value | re-characterise | 12 | +78.8 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | Y combinational fall_transition against B | value | re-characterise | 12 | +77.7 |
@@ -48,6 +52,7 @@ Made by `make findings`. Each row gathers the findings of one arc, rule and acti
 | tt_025C_1v80 | sky130_fd_sc_hd__dfstp_2 | SET_B recovery_rising rise_constraint against CLK | not monotonic | widen the margin | 5 | +20.0 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_1 | Q rising_edge cell_rise against CLK | value | widen the margin | 4 | +19.9 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dlrtp_1 | Q combinational cell_fall against D | value | widen the margin | 17 | +19.9 |
+| tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | Q rising_edge cell_fall against CLK | value | widen the margin | 17 | +19.8 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | Y combinational rise_transition against A | value | widen the margin | 23 | +19.7 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfstp_2 | Q preset rise_transition against SET_B | value | widen the margin | 35 | +19.3 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfstp_2 | Q rising_edge rise_transition against CLK | value | widen the margin | 34 | +18.9 |
@@ -70,18 +75,24 @@ Made by `make findings`. Each row gathers the findings of one arc, rule and acti
 | tt_025C_1v80 | sky130_fd_sc_hd__dfstp_2 | SET_B removal_rising rise_constraint against CLK | value | widen the margin | 3 | +12.6 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dlrtp_1 | Q rising_edge rise_transition against GATE | value | widen the margin | 28 | +11.9 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dlrtp_1 | Q combinational rise_transition against D | value | widen the margin | 28 | +11.8 |
+| tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | Q rising_edge rise_transition against CLK | value | widen the margin | 21 | +11.3 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dlrtp_1 | RESET_B recovery_falling rise_constraint against GATE | not monotonic | widen the margin | 4 | +11.0 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | RESET_B recovery_rising rise_constraint against CLK | value | widen the margin | 1 | +10.4 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dlrtp_1 | RESET_B removal_falling rise_constraint against GATE | not monotonic | widen the margin | 3 | +10.0 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_1 | Q rising_edge rise_transition against CLK | value | widen the margin | 21 | +9.6 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dlrtp_1 | RESET_B recovery_falling rise_constraint against GATE | value | widen the margin | 2 | +9.3 |
+| tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | CLK min_pulse_width rise_constraint against CLK | value | widen the margin | 1 | +9.2 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | Y combinational cell_fall against A | value | widen the margin | 15 | +9.0 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | Y combinational cell_fall against B | value | widen the margin | 2 | +8.4 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | Q rising_edge fall_transition against CLK | value | widen the margin | 21 | +6.3 |
+| tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | Q clear fall_transition against RESET_B | value | widen the margin | 20 | +5.9 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | Q clear fall_transition against RESET_B | value | widen the margin | 14 | +5.5 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_1 | Q rising_edge fall_transition against CLK | value | widen the margin | 14 | +2.8 |
+| tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | Q rising_edge fall_transition against CLK | value | widen the margin | 14 | +2.7 |
 | tt_025C_1v80 | sky130_fd_sc_hd__buf_1 | X combinational fall_transition against A | value | widen the margin | 2 | +2.6 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfstp_2 | Q rising_edge fall_transition against CLK | value | widen the margin | 12 | +2.2 |
+| tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | Q rising_edge fall_transition against CLK | value | re-characterise (pessimistic) | 21 | -87.1 |
+| tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | Q clear fall_transition against RESET_B | value | re-characterise (pessimistic) | 20 | -80.7 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | Q clear fall_transition against RESET_B | value | re-characterise (pessimistic) | 14 | -74.0 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | Q rising_edge fall_transition against CLK | value | re-characterise (pessimistic) | 14 | -68.4 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_1 | Q rising_edge fall_transition against CLK | value | re-characterise (pessimistic) | 14 | -67.4 |
@@ -90,6 +101,8 @@ Made by `make findings`. Each row gathers the findings of one arc, rule and acti
 | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | RESET_B removal_rising rise_constraint against CLK | value | re-characterise (pessimistic) | 4 | -55.9 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_1 | RESET_B removal_rising rise_constraint against CLK | value | re-characterise (pessimistic) | 4 | -55.1 |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | Y combinational cell_fall against A | value | re-characterise (pessimistic) | 16 | -54.1 |
+| tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | Q clear cell_fall against RESET_B | value | re-characterise (pessimistic) | 4 | -43.4 |
+| tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | RESET_B removal_rising rise_constraint against CLK | value | re-characterise (pessimistic) | 3 | -31.3 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | Y combinational cell_fall against B | value | re-characterise (pessimistic) | 3 | -15.6 |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | Y combinational fall_transition against A | value | re-characterise (pessimistic) | 1 | -14.9 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_1 | Y combinational cell_fall against A | value | re-characterise (pessimistic) | 3 | -14.4 |
@@ -105,6 +118,7 @@ Push-out and pass-fail lie more than 100 ps apart at these points, and the push-
 |---|---|---|---|---|
 | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_1 | RESET_B recovery_rising rise_constraint against CLK | 30 | 300.7 to 962.0 |
 | tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | RESET_B recovery_rising rise_constraint against CLK | 55 | 162.6 to 1059.1 |
+| tt_025C_1v80 | sky130_fd_sc_hd__sdfrtp_1 | RESET_B recovery_rising rise_constraint against CLK | 44 | 176.2 to 987.1 |
 
 ## Plain netlist, beside the extracted findings
 

@@ -67,17 +67,28 @@ The error of an entry is the measured value minus the shipped one at the same in
 | sky130_fd_sc_hd__nand2_1 | Y | combinational against B | cell_rise | delay | measured | 49 | 17.5 | +238.0 |
 | sky130_fd_sc_hd__nand2_1 | Y | combinational against B | fall_transition | transition | measured | 49 | 6.7 | +77.7 |
 | sky130_fd_sc_hd__nand2_1 | Y | combinational against B | rise_transition | transition | measured | 49 | 20.7 | +307.4 |
+| sky130_fd_sc_hd__sdfrtp_1 | CLK | min_pulse_width against CLK | fall_constraint | pushout | measured | 3 | 0.0 | +6.3 |
+| sky130_fd_sc_hd__sdfrtp_1 | CLK | min_pulse_width against CLK | rise_constraint | pushout | measured | 3 | 0.0 | +9.2 |
+| sky130_fd_sc_hd__sdfrtp_1 | Q | rising_edge against CLK | cell_fall | delay | measured | 49 | 4.1 | -31.9 |
+| sky130_fd_sc_hd__sdfrtp_1 | Q | rising_edge against CLK | cell_rise | delay | measured | 49 | 8.7 | +330.0 |
+| sky130_fd_sc_hd__sdfrtp_1 | Q | rising_edge against CLK | fall_transition | transition | measured | 49 | 6.8 | -87.1 |
+| sky130_fd_sc_hd__sdfrtp_1 | Q | rising_edge against CLK | rise_transition | transition | measured | 49 | 26.1 | +434.8 |
+| sky130_fd_sc_hd__sdfrtp_1 | Q | clear against RESET_B | cell_fall | delay | measured | 49 | 1.5 | -44.2 |
+| sky130_fd_sc_hd__sdfrtp_1 | Q | clear against RESET_B | fall_transition | transition | measured | 49 | 7.8 | -80.7 |
+| sky130_fd_sc_hd__sdfrtp_1 | RESET_B | recovery_rising against CLK | rise_constraint | pushout | measured | 9 | 14.1 | +99.8 |
+| sky130_fd_sc_hd__sdfrtp_1 | RESET_B | removal_rising against CLK | rise_constraint | passfail | measured | 9 | 2.4 | -31.3 |
+| sky130_fd_sc_hd__sdfrtp_1 | RESET_B | min_pulse_width against RESET_B | fall_constraint | pushout | measured | 3 | 0.0 | +110.6 |
 
 | class | entries | median error (%) | median error (ps) |
 |---|---|---|---|
-| recovery | 36 | 9.2 | +9.2 |
-| removal | 36 | 6.9 | -13.4 |
-| pulse width | 33 | 0.0 | +0.0 |
+| recovery | 45 | 10.8 | +13.4 |
+| removal | 45 | 5.2 | -13.5 |
+| pulse width | 42 | 0.0 | +0.0 |
 | non-sequential | 0 |  |  |
 | setup | 0 |  |  |
 | hold | 0 |  |  |
-| delay | 1078 | 5.0 | +13.6 |
-| slew | 1078 | 7.5 | +3.2 |
+| delay | 1225 | 4.9 | +13.6 |
+| slew | 1225 | 7.9 | +2.9 |
 
 | cell | simulations | wall time (s) |
 |---|---|---|
@@ -88,6 +99,7 @@ The error of an entry is the measured value minus the shipped one at the same in
 | sky130_fd_sc_hd__dlrtp_1 | 4136 | 301.1 |
 | sky130_fd_sc_hd__inv_1 | 441 | 22.1 |
 | sky130_fd_sc_hd__nand2_1 | 762 | 34.5 |
+| sky130_fd_sc_hd__sdfrtp_1 | 20123 | 2517.2 |
 
 Senses that get no Liberty arc:
 
@@ -98,5 +110,6 @@ Senses that get no Liberty arc:
 | sky130_fd_sc_hd__dfrtp_4 | RESET_B | min_pulse_width | rise_constraint | unconstrained | the pulse works at the full-ramp width at every slew |
 | sky130_fd_sc_hd__dlrtp_1 | GATE | min_pulse_width | fall_constraint | unconstrained | the pulse works at the full-ramp width at every slew |
 | sky130_fd_sc_hd__dlrtp_1 | RESET_B | min_pulse_width | rise_constraint | unconstrained | the pulse works at the full-ramp width at every slew |
+| sky130_fd_sc_hd__sdfrtp_1 | RESET_B | min_pulse_width | rise_constraint | unconstrained | the pulse works at the full-ramp width at every slew |
 
-Median over all 105 constraint entries: 5.4 %.
+Median over all 132 constraint entries: 5.3 %.

@@ -56,6 +56,18 @@ Four points off the grid of each table, drawn with a fixed seed, measured direct
 | sky130_fd_sc_hd__dlrtp_1 GATE min_pulse_width fall_constraint | unconstrained |  |  |  |
 | sky130_fd_sc_hd__dlrtp_1 RESET_B min_pulse_width rise_constraint | unconstrained |  |  |  |
 | sky130_fd_sc_hd__dlrtp_1 RESET_B min_pulse_width fall_constraint | written | -0.00 | 94.92 | slews 1139.1 ps |
+| sky130_fd_sc_hd__sdfrtp_1 RESET_B recovery_rising rise_constraint | written | +0.58 | 2.79 | slews 1371.1 ps, 1224.6 ps |
+| sky130_fd_sc_hd__sdfrtp_1 RESET_B removal_rising rise_constraint | written | -11.23 | 28.83 | slews 21.1 ps, 1062.1 ps |
+| sky130_fd_sc_hd__sdfrtp_1 Q rising_edge cell_fall | written | -6.94 | 42.20 | slew 1098.4 ps, load 105.90 fF |
+| sky130_fd_sc_hd__sdfrtp_1 Q rising_edge cell_rise | written | -4.22 | 38.51 | slew 1322.8 ps, load 42.16 fF |
+| sky130_fd_sc_hd__sdfrtp_1 Q rising_edge fall_transition | written | +1.05 | 8.51 | slew 617.9 ps, load 35.36 fF |
+| sky130_fd_sc_hd__sdfrtp_1 Q rising_edge rise_transition | written | +0.12 | 33.12 | slew 350.1 ps, load 61.58 fF |
+| sky130_fd_sc_hd__sdfrtp_1 Q clear cell_fall | written | -11.38 | 33.70 | slew 927.1 ps, load 25.22 fF |
+| sky130_fd_sc_hd__sdfrtp_1 Q clear fall_transition | written | +4.61 | 30.19 | slew 1264.6 ps, load 140.71 fF |
+| sky130_fd_sc_hd__sdfrtp_1 CLK min_pulse_width rise_constraint | written | +0.00 | 25.46 | slews 305.6 ps |
+| sky130_fd_sc_hd__sdfrtp_1 CLK min_pulse_width fall_constraint | written | +1.41 | 13.71 | slews 17.6 ps |
+| sky130_fd_sc_hd__sdfrtp_1 RESET_B min_pulse_width rise_constraint | unconstrained |  |  |  |
+| sky130_fd_sc_hd__sdfrtp_1 RESET_B min_pulse_width fall_constraint | written | -0.00 | 122.02 | slews 1464.2 ps |
 | sky130_fd_sc_hd__buf_1 X combinational cell_fall against A | written | -4.99 | 24.20 | slew 1363.6 ps, load 12.29 fF |
 | sky130_fd_sc_hd__buf_1 X combinational cell_rise against A | written | -5.08 | 9.94 | slew 979.6 ps, load 6.15 fF |
 | sky130_fd_sc_hd__buf_1 X combinational fall_transition against A | written | +0.30 | 7.18 | slew 322.9 ps, load 24.22 fF |
