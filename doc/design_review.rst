@@ -109,7 +109,7 @@ The second review of the plan looked at the pre-layout estimate of the plain net
 Findings of the third review
 ----------------------------
 
-The third review of the plan looked at the cost of a table (a warm-started search, a push-out bracket taken from pass-fail, sessions split by arc group), the CI sample measured on four cores, and the unstable rule. The unstable rule had fired on 185 points of the six cells, all of them points where push-out and pass-fail lie far apart at slow control ramps, and told the user to avoid dfrtp_1. The rule now fires only where the pass-fail verdict changes more than once along the swept time, and a point whose push-out and pass-fail lie more than 100 ps apart is listed as a criterion gap, which is no finding (doc/method.rst, QA). The reviewer found that note sound. Its five findings follow. Only R16 touches a part that is built.
+The third review of the plan looked at the cost of a table (a warm-started search, a push-out bracket taken from pass-fail, sessions split by arc group), the CI sample measured on four cores, and the unstable rule. The unstable rule had fired on 185 points of the six cells, all of them points where push-out and pass-fail lie far apart at slow control ramps, and told the user to avoid dfrtp_1. The rule now fires only where the pass-fail verdict changes more than once along the swept time, and a point whose push-out and pass-fail lie more than 100 ps apart is listed as a criterion gap, which is no finding (doc/method.rst, QA). The reviewer found that note sound. Its five findings follow, and each is built now.
 
 .. list-table::
    :header-rows: 1
@@ -133,8 +133,8 @@ The third review of the plan looked at the cost of a table (a warm-started searc
    * - R18
      - medium
      - Sessions split by pin and timing_type load the models once each, so a cell with many short sessions saves less than its simulations suggest.
-     - Holds. Only dfbbn_1 and sdfrtp_1 are split by default, each group a make target with its own run folder and cache entries. dfrtp_1 and dfstp_2 run whole in CI, and the sign-off fault that rebuilds the extracted dfrtp_1 alone splits it. The merged session record names every session with its group, simulations and model load.
-     - ``tests/test_groups.py`` (the merged results of the one-point conventions equal one session point for point, and the merge refuses a missing, repeated or foreign group and a missing or repeated table).
+     - Holds. Only dfbbn_1 and sdfrtp_1 are split by default, each group a make target with its own run folder and cache entries, and the other cells run whole. The merged session record names every session with its group, simulations and model load. Split into 20 groups, dfbbn_1's extracted sessions loaded the models 72 times for 284 s of its 3196 core-seconds with the warm start, and sdfrtp_1's, in 13 groups, 24 times for 98 s of 2539.
+     - ``tests/test_groups.py`` (the merged results of the one-point conventions equal one session point for point, and the merge refuses a missing, repeated or foreign group, a missing or repeated table and parts with other scanned tables), and the cost table of ``reports/budget.md`` with the sessions, model loads and simulations of each cell before and after.
    * - R19
      - medium
      - A cache keyed on the deck text alone lets two arc groups of one cell, or the two runs of the steering-state study, share an entry.

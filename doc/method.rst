@@ -311,6 +311,12 @@ Each session prints one line for each finished table, with the cell, netlist, se
 
 The push-out search uses one reference run for each point: the release 2 ns plus both full ramps ahead of the clock edge, or the pulse 2 ns wider than its full ramp. The reference depends only on the slews, so every point of a table is pushed out against the same delay. Where the delay grows slowly with the swept time, a small change of the reference would move the result by several ps.
 
+The warm start and the push-out bracket were checked against the five-point scan on the six sample cells and the counter's cells on both netlists, without their setup and hold tables, each run from an empty cache on four cores (``reports/search_comparison_tt_025C_1v80.md``, the scan on commit 4c13fba and the warm start on commit 445e47d). Of the 7,858 grid points of 202 tables that both runs hold, three tables differ by more than the 0.5 ps closure at one point each: dfrtp_4's extracted recovery by 0.703 ps, dfbbn_1's extracted RESET_B removal by 0.853 ps, and dfbbn_1's plain SET_B removal, which passes its unseen points with the warm start and missed them with the scan. These tables keep the scan at every point (``SCAN_NETLIST_CELL`` in the Makefile, ``--scan`` of the characterisation), and each stands on ``signoff/pending``. With the scan, dfrtp_4's extracted tables equal the scan run's within 0.287 ps.
+
+The six cells on the extracted netlist took 60,679 simulations with the warm start against 76,922 with the scan, 1.27 times fewer, short of the threefold saving that the plan sought. A warm pass-fail search takes at least seven simulations (two ends of a 4 ps window, three halvings and two guards), and the six cells' pass-fail searches took 7.4 to 10.1 simulations a point against 8.5 to 13.2 with the scan, their push-out searches 6.3 to 8.4 against 10.5 to 12.6, reference run included, while the delay and slew tables, a fifth of the simulations, do not search at all. ``reports/budget.md`` repeats the cost of each cell before and after.
+
+A table may move the states that its value comes from, but each state of a point is searched from its own neighbours, so the table that a run keeping only the states within 20 ps of the worst at a corner of the shipped grid would write is read from the full run's states (``python -m ebpulse.qa.steering``, ``reports/steering_tt_025C_1v80.md``). On the six cells every studied table would be written unchanged, and only dfbbn_1's tables would drop states, saving about 6 % of its simulations. Dropping them is not built, and the unseen-point check measures every state in any case.
+
 Refinement and unseen points
 ----------------------------
 

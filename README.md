@@ -17,9 +17,9 @@ Two commands set everything up on a fresh machine of the project's kind, with th
 
 Every characterisation session is a make target whose command starts with `$(SUBMIT)`, which is empty, so `make qa` runs the sessions on the host and needs no Slurm. `make check` shows the same targets as cluster jobs. It starts munged, slurmctld and slurmd on this host with a configuration of one node in `build/slurm/`, sends the plain sample's sessions through `srun --ntasks=1 --cpus-per-task=1`, and stops the daemons when it passes. The plain library made that way must equal the committed one, which `signoff run signoff/plain.toml` checks. On a site's own Slurm cluster with `build/` on a file system that every node mounts, `make -j 200 qa SUBMIT="srun --ntasks=1 --cpus-per-task=1"` runs every session as a job of one CPU, and `make check` with the same `SUBMIT` sends both netlists' sessions there and starts no Slurm of its own.
 
-`make samples` copies the merged libraries and the reports into `liberty/` and `reports/`. `make budget` times one dfrtp_1 session with an empty cache, runs it once more with the push-out bracket closed by halving, and then times each stage of `make check` alone on four cores in a clean clone, into `reports/budget.md`. `make study-bare` measures dfrtp_1 and dfstp_2 on the kit's bare subcircuits, a study that is held to no bound.
+`make samples` copies the merged libraries and the reports into `liberty/` and `reports/`. `make budget` times one dfrtp_1 session with an empty cache, runs it once more with the push-out bracket closed by halving, and then times each stage of `make check` alone on four cores in a clean clone, into `reports/budget.md`, which also repeats the runs and the cost of each cell from the committed search comparison. `make study-bare` measures dfrtp_1 and dfstp_2 on the kit's bare subcircuits, a study that is held to no bound.
 
-The sample is dfrtp_1, dfrtp_4, dfstp_2, dfbbn_1, dlrtp_1 and sdfrtp_1 on both netlists at tt_025C_1v80, with the combinational cells buf_1, inv_1 and nand2_1 onto which Yosys maps the counter. CI characterises and signs off dfrtp_1, dfstp_2 and the three combinational cells without their setup and hold tables, which do not fit its budget (`WITHOUT` in the Makefile). `make all` characterises all six on both netlists with every table and signs off the extracted library of the six with `signoff/review.toml`, and `make samples-review` copies both libraries and their reports into the `review` folders of `liberty/` and `reports/`.
+The sample is dfrtp_1, dfrtp_4, dfstp_2, dfbbn_1, dlrtp_1 and sdfrtp_1 on both netlists at tt_025C_1v80, with the combinational cells buf_1, inv_1 and nand2_1 onto which Yosys maps the counter. CI characterises and signs off dfrtp_1, dfstp_2, dfrtp_4 and dlrtp_1 on the extracted netlist, dfrtp_1 and dfstp_2 on the plain netlist, and the three combinational cells on both, without their setup and hold tables, which do not fit its budget (`WITHOUT` in the Makefile). `make all` characterises all six on both netlists with every table and signs off the extracted library of the six with `signoff/review.toml`, and `make samples-review` copies both libraries and their reports into the `review` folders of `liberty/` and `reports/`. A table whose values with the warm-started search missed those of the five-point scan by more than the closure keeps the scan (`SCAN_NETLIST_CELL` in the Makefile).
 
 ## Tools
 
@@ -58,10 +58,12 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | the counter's timed paths against ngspice on both libraries | `build/reports/CORNER/paths.md`, committed as `reports/paths_CORNER.md` |
 | committed sample and reports | `liberty/extracted/`, `liberty/plain/`, `reports/`, and for the review run `liberty/extracted/review/`, `liberty/plain/review/`, `reports/review/` |
 | reports of the run of dfrtp_1, dfstp_2 and dlrtp_1 with setup and hold | `reports/setup_hold/` |
+| the warm-started search against the five-point scan, table by table, with the cost of each cell | `reports/search_comparison_CORNER.md`, from `python -m ebpulse.qa.search_comparison` on two build folders |
+| the steering states that each table could leave out | `reports/steering_CORNER.md`, from `python -m ebpulse.qa.steering` on results files |
 
 ## Status
 
-The CI sample is dfrtp_1 and dfstp_2 with the counter's cells buf_1, inv_1 and nand2_1 on both netlists at tt_025C_1v80, measured without setup and hold tables and signed off in every CI run. The review run is `make all`, which measures all six sample cells on both netlists and was last made at commit bcd6bf8, before the delay and slew tables were built. QA's findings of both, counted by rule and action with their largest errors and the criterion gaps, are in the method's Findings section.
+The CI sample is dfrtp_1, dfstp_2, dfrtp_4 and dlrtp_1 on the extracted netlist and dfrtp_1 and dfstp_2 on the plain netlist, with the counter's cells buf_1, inv_1 and nand2_1 on both, at tt_025C_1v80, measured without setup and hold tables and signed off in every CI run. The review run is `make all`, which measures all six sample cells on both netlists and was last made at commit bcd6bf8, before the delay and slew tables were built. QA's findings of both, counted by rule and action with their largest errors and the criterion gaps, are in the method's Findings section.
 
 | figure | value | bound | run |
 |---|---|---|---|
