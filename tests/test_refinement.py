@@ -400,6 +400,7 @@ def run(tmp_path, monkeypatch):
     run.method = "0" * 64
     run.margins = True
     run.group = None
+    run.scanned = []
     run.version = "ngspice-45 : Circuit level simulation program"
     run.digest = "3" * 64
     run.cache = tmp_path / "cache"

@@ -365,8 +365,10 @@ def test_opensta_reads_committed_cell_and_merged_sdf(tmp_path):
     read_back(COMMITTED, netlist, "harness", cell, tmp_path / "cell.log")
     assert "cell recovery arcs" in (tmp_path / "cell.log").read_text()
     merged = tmp_path / "merged.sdf"
-    merge(sorted(folder.glob("*.sdf")), merged, "merge of the committed library")
-    assert len(read_sdf(merged).cells) == 5
+    cells = sorted(folder.glob("*.sdf"))
+    merge(cells, merged, "merge of the committed library")
+    # one SDF cell for each cell of the committed CI library
+    assert len(read_sdf(merged).cells) == len(cells) == 7
     read_back(COMMITTED, netlist, "harness", merged, tmp_path / "merged.log")
     assert check_files(COMMITTED, netlist, "harness", [merged]) == []
 
