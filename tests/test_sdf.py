@@ -368,7 +368,7 @@ def test_opensta_reads_committed_cell_and_merged_sdf(tmp_path):
     cells = sorted(folder.glob("*.sdf"))
     merge(cells, merged, "merge of the committed library")
     # one SDF cell for each cell of the committed CI library
-    assert len(read_sdf(merged).cells) == len(cells) == 7
+    assert len(read_sdf(merged).cells) == len(cells) == 8
     read_back(COMMITTED, netlist, "harness", merged, tmp_path / "merged.log")
     assert check_files(COMMITTED, netlist, "harness", [merged]) == []
 
