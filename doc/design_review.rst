@@ -83,8 +83,8 @@ The second review of the plan looked at the pre-layout estimate of the plain net
    * - R11
      - high
      - The dlrtp_1, dfbbn_1 and sdfrtp_1 sessions, the refinement and sign-off of the plain library and the extraction of the training cells would bring CI near 60 minutes on two cores, and dropping push-out to save time would change the written values.
-     - The CI sample is fixed from the sum of the CI stages measured on four cores, at most 45 minutes, counting the training extraction, the SDF and counter checks and both sign-off runs with every fault's build. It holds dfrtp_1 and dfstp_2 on both netlists. dfrtp_4, dfbbn_1, dlrtp_1 and sdfrtp_1 run at review by ``make all``, whose extracted library is signed off by ``signoff/review.toml``, and each stands on the pending list with its reason. Push-out stays in every build that writes a library. The push-out search closes its bracket by false position on the margin to the push-out bound, with the same 0.5 ps closure.
-     - ``reports/budget.md``, every CI stage timed alone on four cores, 26.6 minutes in all on commit cff13ec (``make budget``, with a CI run on the other four cores). ``tests/test_budget.py`` (a sum just inside and just past 45 minutes). ``tests/test_search.py`` (a hand calculation of the first false-position step, curved margins closing in fewer simulations than halving, an end without margin, a margin that creeps from one side, the limit). The plain dfrtp_1 session on the shipped grid, with its delay tables, took 2188 simulations, 13.1 push-out simulations a point at the mean, against 2273 and 14.7 for the same session run once more with each margin reduced to its verdict, so that the bracket closed by halving (``make budget``, which runs both). Most push-out simulations go to the scans that find the bracket, which the root finder does not change.
+     - The CI sample is fixed from the sum of the CI stages measured on four cores, at most 45 minutes, counting the training extraction, the SDF and counter checks and both sign-off runs with every fault's build. It holds dfrtp_1, dfstp_2, dfrtp_4, dlrtp_1 and sdfrtp_1 on the extracted netlist and dfrtp_1 and dfstp_2 on the plain one since the warm start made the sessions cheaper. dfbbn_1 and the other plain cells run at review by ``make all``, whose extracted library is signed off by ``signoff/review.toml``, and each stands on the pending list with its reason. Push-out stays in every build that writes a library. The push-out search closes its bracket by false position on the margin to the push-out bound, with the same 0.5 ps closure.
+     - ``reports/budget.md``, every CI stage timed alone on four cores, 34.8 minutes in all on commit a9c38d2 (``make budget``, with another budget run on the other four cores). ``tests/test_budget.py`` (a sum just inside and just past 45 minutes). ``tests/test_search.py`` (a hand calculation of the first false-position step, curved margins closing in fewer simulations than halving, an end without margin, a margin that creeps from one side, the limit). The plain dfrtp_1 session on the shipped grid, with its delay tables, took 1662 simulations, 7.4 push-out simulations a point at the mean, against 1742 and 8.9 for the same session run once more with each margin reduced to its verdict, so that the bracket closed by halving (``make budget`` on commit a9c38d2, which runs both). Before the push-out bracket was taken from pass-fail the same pair took 2188 and 13.1 against 2273 and 14.7, most of it in the scans that found the bracket (``make budget`` on commit cff13ec).
    * - R12
      - high
      - A transistor-level run of the counter on the kit's bare subcircuits would lie about 40 % from a library made on extracted or estimated netlists, so the timed-path check could never pass.
@@ -123,8 +123,8 @@ The third review of the plan looked at the cost of a table (a warm-started searc
    * - R16
      - high
      - A CI sample grown by time alone would take dlrtp_1 next, and dfrtp_1, dfstp_2 and dlrtp_1 lie 10.8 % from the kit by signoff's median, past the locked 10 %.
-     - Cells join the CI sample only as a set whose written extracted library was measured within the locked median at review. The CI sample is dfrtp_1 and dfstp_2, and dlrtp_1 stays at review with its measured reason on the pending list. The sample grown to the five cells without dfbbn_1 waits for the cheaper search.
-     - ``signoff run signoff/extracted.toml`` in CI (kit median of the CI sample) and ``signoff run signoff/review.toml`` in ``make all`` (the five review cells). The grown sample and its entry in ``reports/budget.md`` are not built yet.
+     - Holds. Cells join the CI sample only as a set whose written extracted library was measured within the locked median at review. With the warm start the extracted CI sample is dfrtp_1, dfstp_2, dfrtp_4, dlrtp_1 and sdfrtp_1, the five cells without dfbbn_1, whose library lay 9.5 % from the kit at review and lies 9.4 % in the budget run. dfbbn_1 stays at review, left out of the written library and listed with its 16.8 %.
+     - ``signoff run signoff/extracted.toml`` in CI (kit median of the CI sample), trial runs of ``signoff run --only reference,goals`` on the review run's libraries of the smaller sets (7.4 % with dfrtp_4, 9.2 % with dfrtp_4 and dlrtp_1, 10.8 % with dlrtp_1 alone), and ``reports/budget.md`` (34.8 minutes on four cores, make budget on commit a9c38d2).
    * - R17
      - high
      - A warm start that tries only the two ends of a narrow window can land on the upper edge of a failing band and write a value 13 ps optimistic.

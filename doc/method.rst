@@ -305,7 +305,7 @@ Every later point of a state starts warm, from the value that the state's measur
 
 Exactly one change from fail to pass is bisected until the bracket is at most 0.5 ps wide, and the value is the passing end. After a warm-started point closes, two guard trials 10 and 20 ps above the result must pass. A cell that fails below b, passes on a band just above it, fails again higher up and passes above that would otherwise let a window of two trials land on the band's lower edge, and the guards stop it as non-monotonic, as the five-point scan would. Two changes, or one from pass to fail, stop the point as non-monotonic, and a window that passes or fails everywhere stops it as unconstrained or not working. Each criterion of a point may use 40 simulations, counted. None of these outcomes yields a number, and a table with such a point is left out of the written library.
 
-The push-out search starts at the pass-fail result and reads the trials that the pass-fail search ran at that point (its failing end, its result and its guards) rather than run them again. At the first point of a state's table it scans as pass-fail does, from 20 ps above the result. Elsewhere the upper end is placed above the result at the gap between push-out and pass-fail that the state's neighbours give, the same way as the warm start's value, and that gap is doubled until the upper end passes push-out. Along a convex row, such as dfrtp_1's recovery at 0.01 ns clock slew, the predicted gap falls short and the doubling still reaches a passing end. Inside the bracket each trial gives a margin, the push-out bound less the measured delay, which is continuous in the swept time, so the bracket closes by false position on the margins of its two ends rather than by halving. An end kept for a second step in a row counts half (the Illinois rule), each trial stays half a closure inside the bracket, so that a trial next to the boundary closes it, and within a radius of the middle that bounds the trials to those of halving plus one (the projection of the ITP method). Where an end has no margin, because the cell failed or gave no output edge there, the trial is the middle. The bracket closes at the same 0.5 ps, and the value is its passing end. The limit of 40 counts every run of the push-out search, and a trial read from pass-fail counts under pass-fail.
+The push-out search starts at the pass-fail result and reads the trials that the pass-fail search ran at that point (its failing end, its result and its guards) rather than run them again. At the first point of a state's table it scans as pass-fail does, from 20 ps above the result. Elsewhere the upper end is placed above the result at the gap between push-out and pass-fail that the state's neighbours give, the same way as the warm start's value, and that gap is doubled until the upper end passes push-out. Along a convex row, such as dfrtp_1's recovery at 0.01 ns clock slew, the predicted gap falls short and the doubling still reaches a passing end. Inside the bracket each trial gives a margin, the push-out bound less the measured delay, which is continuous in the swept time, so the bracket closes by false position on the margins of its two ends rather than by halving. An end kept for a second step in a row counts half (the Illinois rule), each trial stays half a closure inside the bracket, so that a trial next to the boundary closes it, and within a radius of the middle that bounds the trials to those of halving plus one (the projection of the ITP method). Where an end has no margin, because the cell failed or gave no output edge there, the trial is the middle. The bracket closes at the same 0.5 ps, and the value is its passing end. The limit of 40 counts every run of the push-out search, and a trial read from pass-fail counts under pass-fail. In the plain dfrtp_1 session that ``make budget`` times (``reports/budget.md``, commit a9c38d2), false position takes 7.4 push-out simulations a point, reference run included, where the same session closing its brackets by halving takes 8.9.
 
 Each session prints one line for each finished table, with the cell, netlist, session, arc, table, points, simulations and seconds, so that a long build shows its progress.
 
@@ -339,9 +339,9 @@ Sessions by arc group
 
 A cell whose single session would set a stage's wall time is measured in sessions by arc group, each a make target with a run folder, an ngspice process and cache entries of its own, and its results are merged from them. A group is one constrained or output pin with one timing_type, such as ``RESET_B.recovery_rising`` or ``Q.rising_edge``, and the pin capacitance is a group of its own. ``python -m ebpulse.characterise groups`` lists the groups of each sample cell for make, ``--group`` measures one of them through the same grid, refinement and unseen-point sessions as a whole cell, and ``python -m ebpulse.characterise merge`` puts the tables back in the plan's order. The merge refuses a missing, repeated or foreign group and a table that is missing or comes twice. The merged session record names each session after its group, with its simulations and model load, because every group loads the models again. A group whose tables a build leaves unmeasured runs no session.
 
-dfbbn_1 and sdfrtp_1 are split by default (``SPLIT_CELLS_plain`` and ``SPLIT_CELLS_extracted`` in the Makefile). dfrtp_1 and dfstp_2 run whole in CI, where their four sessions of about the same length keep four cores busy and a split would only add model loads. The sign-off fault that doubles a channel length in dfrtp_1's extracted netlist splits dfrtp_1, because there its single session would set the wall time of the whole sign-off run. On the one-point conventions of the tests the merged results equal those of one session point for point (``tests/test_groups.py``).
+dfbbn_1 and sdfrtp_1 are split by default (``SPLIT_CELLS_plain`` and ``SPLIT_CELLS_extracted`` in the Makefile). The other flops run whole in CI, where their four sessions of about the same length keep four cores busy and a split would only add model loads. The sign-off fault that doubles a channel length in dfrtp_1's extracted netlist splits dfrtp_1, because there its single session would set the wall time of the whole sign-off run. On the one-point conventions of the tests the merged results equal those of one session point for point (``tests/test_groups.py``).
 
-The CI stages took 26.6 minutes on four cores, against the 45 minutes that the CI sample may take (``make budget`` on commit cff13ec, with a CI run on the other four cores, ``reports/budget.md``). The characterisation of the sample took 910 s of it, the SDF, counter and timed-path checks 107 s, and ``signoff run signoff/extracted.toml`` 384 s, most of it in the fault that rebuilds the extracted dfrtp_1 in sessions by arc group. The extracted sessions of dfrtp_4, dfbbn_1 and sdfrtp_1 took 1693 s, 7463 s and 4675 s on a loaded machine before the delay tables were built, and dlrtp_1's took 880 s. dfbbn_1 and sdfrtp_1 alone would pass the 18.4 minutes left, dfrtp_4 would bring the sum near 40 minutes, which has not been measured, and dlrtp_1 would take the extracted library past its kit median. These four cells therefore run at review, and ``signoff/pending`` gives each with its reason.
+The CI stages took 34.8 minutes on four cores with sdfrtp_1 in the sample and 23.1 minutes without it, against the 45 minutes that the CI sample may take (``make budget`` on commits a9c38d2 and d0473c2, each run while the other held the other four cores, ``reports/budget.md``). The characterisation of the sample took 1669 s of it, the SDF, counter and timed-path checks 70 s, and ``signoff run signoff/extracted.toml`` 221 s, most of it in the fault that rebuilds the extracted dfrtp_1 in sessions by arc group. The extracted library of the five cells lies 9.4 % from the kit by signoff's constraint median. dfbbn_1's extracted sessions took 22,899 simulations and 3196 s of one core with the warm start, but the cell lies 16.8 % from the kit and stays at review, left out of the written library, as ``signoff/pending`` gives.
 
 Sessions as cluster jobs
 ------------------------
@@ -529,7 +529,7 @@ The settled errors lie between -0.33 and +3.61 %, so OpenSTA mostly errs on the 
 Measured accuracy
 -----------------
 
-The figures below count recovery, removal, non-sequential and pulse-width entries on the shipped grid at tt_025C_1v80. Those of the CI sample come from ``make reports``, whose output is committed as ``reports/kit_tt_025C_1v80_extracted.md``, ``reports/kit_tt_025C_1v80_plain.md`` and ``reports/netlists_tt_025C_1v80.md``. Those of the six cells come from the reports of ``make all``, committed in ``reports/review/``, and those of the bare subcircuit from ``make study-bare``. The locked bound is the one that signoff holds its own median to, and ebpulse's median is held to none. Every written table of the CI sample, constraint, delay and slew, passes the check at unseen points (``make check-unseen``, committed as ``reports/unseen_tt_025C_1v80_extracted.md`` and ``reports/unseen_tt_025C_1v80_plain.md``).
+The figures below count recovery, removal, non-sequential and pulse-width entries on the shipped grid at tt_025C_1v80. The CI sample holds dfrtp_1, dfstp_2, dfrtp_4, dlrtp_1 and sdfrtp_1 on the extracted netlist and dfrtp_1 and dfstp_2 on the plain netlist, with buf_1, inv_1 and nand2_1 on both. Its figures come from ``make reports`` of the committed CI sample, ``reports/kit_tt_025C_1v80_extracted.md``, ``reports/kit_tt_025C_1v80_plain.md`` and ``reports/netlists_tt_025C_1v80.md``. ``make samples`` made them with the warm-started search on commit 0c8532f, and made them again with sdfrtp_1 added to the extracted sample for commit cfef0e2. Those of the six cells come from the reports of ``make all``, committed in ``reports/review/``, and those of the bare subcircuit from ``make study-bare``. The locked bound is the one that signoff holds its own median to, and ebpulse's median is held to none. Every written table of the CI sample, constraint, delay and slew, passes the check at unseen points (``make check-unseen``, committed as ``reports/unseen_tt_025C_1v80_extracted.md`` and ``reports/unseen_tt_025C_1v80_plain.md``).
 
 .. list-table::
    :header-rows: 1
@@ -541,10 +541,10 @@ The figures below count recovery, removal, non-sequential and pulse-width entrie
      - median error against the kit
      - locked bound
    * - extracted
-     - dfrtp_1, dfstp_2
+     - dfrtp_1, dfstp_2, dfrtp_4, dlrtp_1, sdfrtp_1
      - ``make reports``
-     - 54
-     - 3.9 %
+     - 132
+     - 5.3 %
      - 10 %
    * - plain, with the estimate
      - dfrtp_1, dfstp_2
@@ -571,20 +571,20 @@ The figures below count recovery, removal, non-sequential and pulse-width entrie
      - 40.9 %
      - none
 
-signoff computes its own median, kit_median_error_tt_025C_1v80_constraints_pct, at the written index points, with the kit's table interpolated there, so it counts the refined points and the bends of the pulse-width tables and is larger. It puts the extracted library of the CI sample 8.5 % from the kit and the plain one 9.6 % (``signoff run signoff/extracted.toml`` and ``signoff/plain.toml`` in CI). With dlrtp_1, the extracted CI library would lie 10.8 %, past the locked 10 % (signoff's reference rows of ``signoff/extracted.toml`` and a trial run of dlrtp_1 alone), so dlrtp_1 stays at review. The six extracted cells of ``make all`` lie 11.7 %, past the locked 10 %, and dfbbn_1 alone 16.8 %, so dfbbn_1 is left out of the extracted library, whose five other cells lie 9.5 % (``signoff run signoff/review.toml``, SIGNOFF OPEN on that row alone). The plain library of the six is not signed off, because signoff holds a configuration that names its own netlist to the extracted bound of 10 %, and the six plain cells lie 13.0 % (a trial signoff run of the six plain cells, as ``signoff/pending`` records).
+signoff computes its own median, kit_median_error_tt_025C_1v80_constraints_pct, at the written index points, with the kit's table interpolated there, so it counts the refined points and the bends of the pulse-width tables and is larger. It puts the extracted library of the CI sample 9.4 % from the kit and the plain one 9.5 % (``signoff run signoff/extracted.toml`` and ``signoff/plain.toml`` in ``make budget`` on commit a9c38d2). Trial runs of ``signoff run --only reference,goals`` on extracted libraries of the review run put dfrtp_1, dfstp_2 and dfrtp_4 at 7.4 %, the same three with dlrtp_1 at 9.2 %, and dfrtp_1, dfstp_2 and dlrtp_1 at 10.8 %, past the locked 10 %. dlrtp_1 therefore joins the extracted sample only together with dfrtp_4. The six extracted cells of ``make all`` lie 11.7 %, past the locked 10 %, and dfbbn_1 alone 16.8 %, so dfbbn_1 is left out of the extracted library, whose five other cells lie 9.5 % (``signoff run signoff/review.toml``, SIGNOFF OPEN on that row alone). The plain library of the six is not signed off, because signoff holds a configuration that names its own netlist to the extracted bound of 10 %, and the six plain cells lie 13.0 % (a trial signoff run of the six plain cells, as ``signoff/pending`` records).
 
 The last ``make all`` was made with commit bcd6bf8, before the delay and slew tables were built, so the review libraries in ``liberty/extracted/review/`` and ``liberty/plain/review/`` carry constraints only. They equal those of the run before it (the rebuilt item of ``signoff run signoff/review.toml``). Every table of that run settles within five refinement rounds, and every table but dfbbn_1's SET_B removal_falling passes the check at unseen points on either netlist (``reports/review/``). On the shipped grid of the extracted netlists, dfbbn_1's recovery and removal tables against the CLK_N fall lie 15 to 35 % from the kit's at the median and dlrtp_1's against the GATE fall 13.5 and 16.2 %, with the largest errors at the largest slew of the related pin. The recovery and removal tables of the rising-edge flops lie 2.5 to 14.8 %, and dfbbn_1's non-sequential tables 5.5 to 11.1 %.
 
-The kit's tables were made on layout-extracted cells. The bare subcircuit carries no diffusion areas and no wiring capacitance, so a bare flop switches its internal nodes much earlier than the kit's, and its recovery and removal entries lie far from the kit's. With the estimate, the plain library lies within its bound. In the CI sample, at the median of the entries that both tables hold, the extracted values lie 4.3 ps above the plain ones for recovery, 21.2 ps for removal and 0.0 ps for pulse width. Over the six cells they lie 2.4 ps above for recovery, 8.4 ps for removal, 0.0 ps for pulse width and 15.6 ps for the non-sequential entries (``reports/review/netlists_tt_025C_1v80.md``).
+The kit's tables were made on layout-extracted cells. The bare subcircuit carries no diffusion areas and no wiring capacitance, so a bare flop switches its internal nodes much earlier than the kit's, and its recovery and removal entries lie far from the kit's. With the estimate, the plain library lies within its bound. In the CI sample, whose constraint tables on both netlists are those of dfrtp_1 and dfstp_2, the extracted values lie 4.3 ps above the plain ones for recovery at the median of the entries that both tables hold, 21.3 ps for removal and 0.0 ps for pulse width. Over the six cells they lie 2.4 ps above for recovery, 8.4 ps for removal, 0.0 ps for pulse width and 15.6 ps for the non-sequential entries (``reports/review/netlists_tt_025C_1v80.md``).
 
 The setup and hold tables of dfrtp_1, dfstp_2 and dlrtp_1 come from a run of those cells with every table on both netlists, ``make views reports findings check-unseen`` with ``WITHOUT=``, ``LEFT_OUT_ARCS_extracted=`` and those cells, whose reports are committed in ``reports/setup_hold/``. It wrote every setup and hold table, each refined within five rounds and passing the check at unseen points, and signoff's arcs check passed each of them at its grid point. dlrtp_1's delay and slew tables of the same run pass the check at unseen points and signoff's arcs check too. The 54 setup entries of the three cells lie 19.1 % from the kit's at the median on the extracted netlists and 24.3 % on the plain ones, their 54 hold entries 16.4 and 23.3 %. signoff puts the extracted library of dfrtp_1, dfstp_2 and the counter's cells with them 17.0 % from the kit by its constraint median, past the locked 10 %, and the plain one 22.4 %, within its 25 %. The extracted library therefore leaves them out (``LEFT_OUT_ARCS_extracted``). At four points of the two hold fall tables of the flops, the pass-fail boundary lay 101.0 to 118.0 ps below the written push-out bound. That run judged the flop hold's pass-fail criterion by Q at the sample alone, before the interval after Q reaches its band was judged, and has not been repeated since.
 
-The delay and slew tables of the CI sample, dfrtp_1, dfstp_2, buf_1, inv_1 and nand2_1, hold 686 delay and 686 slew entries on the shipped grid of each netlist (``make reports``). On the extracted netlists the delay entries lie 6.2 % from the kit's at the median and the slew entries 8.5 %, on the plain netlists 6.3 and 7.9 %. On the extracted netlists, falling outputs lie 0.6 to 9.6 % from the kit at the median of each table, while rising outputs are slower than the kit's, most of all inv_1's rise transition (29.7 % at the median, and 448.5 ps at 181 fF) and cell_rise (25.1 %), nand2_1's rise tables (17.5 to 20.7 %) and dfrtp_1's rise transition (21.6 %). signoff's median of the delays and slews, kit_median_error_tt_025C_1v80_extracted_pct, was 7.1 % for the extracted library and 7.0 % for the plain one against its 10 %, and its arcs check, which simulates every delay and slew table at one grid point and one point between them, passed on both (``signoff run signoff/extracted.toml`` and ``signoff/plain.toml`` in CI).
+The delay and slew tables of the CI sample hold 1225 delay and 1225 slew entries on the shipped grid of the extracted netlists, those of the five flops and the three combinational cells, and 686 of each on the plain netlists, those of dfrtp_1, dfstp_2 and the three combinational cells (``make reports``). On the extracted netlists the delay entries lie 4.9 % from the kit's at the median and the slew entries 7.9 %, on the plain netlists 6.3 and 7.9 %. On the extracted netlists, falling outputs lie 0.6 to 9.6 % from the kit at the median of each table. The rising outputs of every cell but dfrtp_4 are slower than the kit's at their worst entry, most of all inv_1's rise transition (29.7 % at the median, and 448.5 ps at the worst entry) and cell_rise (25.1 %), the rise transitions of sdfrtp_1 (26.1 %) and dfrtp_1 (21.6 %), and nand2_1's rise tables (17.5 to 20.7 %). dfrtp_4's rising tables lie 2.1 and 2.0 % from the kit, and QA finds none of their entries outside the tolerance. signoff's median of the delays and slews, kit_median_error_tt_025C_1v80_extracted_pct, was 6.2 % for the extracted library and 7.0 % for the plain one against its 10 %. Its arcs check, which simulates every delay and slew table at one grid point and one point between them, passed on both, 145 of 145 items extracted and 76 of 76 plain (``signoff run signoff/extracted.toml`` and ``signoff/plain.toml`` in ``make budget`` on commit a9c38d2).
 
 Findings
 ~~~~~~~~
 
-QA's findings on the extracted netlists at tt_025C_1v80 are counted below, those of the CI sample from ``make findings`` (``reports/findings.md``) and those of the six cells from the last ``make all`` at commit bcd6bf8 (``reports/review/findings.md``). The constraint rows count recovery, removal, non-sequential and pulse-width entries.
+QA's findings on the extracted netlists at tt_025C_1v80 are counted below, those of the CI sample from ``make findings`` in the same ``make samples`` as its reports (``reports/findings.md``) and those of the six cells from the last ``make all`` at commit bcd6bf8 (``reports/review/findings.md``). The constraint rows count recovery, removal, non-sequential and pulse-width entries. ``reports/findings.md`` gives the entries within the tolerance for the extracted CI sample as a whole, 1181 of 2582. The two rows of entries within the tolerance split that total by class, each class's entries in the kit report less its value findings in ``reports/findings.md``, and the two add up to 1181.
 
 .. list-table::
    :header-rows: 1
@@ -593,47 +593,47 @@ QA's findings on the extracted netlists at tt_025C_1v80 are counted below, those
      - CI sample
      - the six
    * - constraint entries within the tolerance
-     - 31 of 54
+     - 65 of 132
      - 88 of 216
    * - constraint value, re-characterise
-     - 12
+     - 33
      - 53
    * - constraint value, widen the margin
-     - 4
+     - 11
      - 20
    * - constraint value, re-characterise (pessimistic)
-     - 7
+     - 23
      - 55
    * - not monotonic, widen the margin
-     - 12
+     - 19
      - 30
    * - wrong arc, re-characterise
-     - 0
+     - 1
      - 3
    * - unstable, avoid the cell
      - 0
      - 0
    * - criterion gaps, points listed and not ranked
-     - 30
+     - 129
      - 185
    * - delay and slew entries within the tolerance
-     - 512 of 1372
+     - 1116 of 2450
      - not measured
    * - delay and slew value, re-characterise
-     - 424
+     - 630
      - not measured
    * - delay and slew value, widen the margin
-     - 392
+     - 587
      - not measured
    * - delay and slew value, re-characterise (pessimistic)
-     - 44
+     - 117
      - not measured
 
-The largest optimistic constraint entries of the CI sample are dfrtp_1's RESET_B low pulse width (+116.1 ps) and its recovery (up to +94.7 ps), and the largest pessimistic ones its removal (up to -55.0 ps). Of the six, the largest are dfbbn_1's RESET_B removal (+125.7 ps) and its RESET_B recovery (-112.1 ps). dfstp_2's SET_B recovery and removal tables turn along the SET_B slew by up to 25.2 ps, in the kit's tables and in ebpulse's, so their margins are to be widened to the tables' envelopes. Because the rising outputs are slower than the kit's, QA finds most of the shipped delay and slew entries of the CI sample optimistic.
+The largest optimistic constraint entries of the CI sample are the RESET_B low pulse widths of dfrtp_1 (+116.1 ps) and sdfrtp_1 (+110.6 ps) and the recovery of the same two flops (up to +99.8 ps for sdfrtp_1 and +94.7 ps for dfrtp_1). The largest pessimistic ones are dlrtp_1's RESET_B recovery against the GATE fall (up to -59.8 ps) and the removal of dfrtp_4 and dfrtp_1 (up to -55.9 and -55.1 ps). Of the six, the largest are dfbbn_1's RESET_B removal (+125.7 ps) and its RESET_B recovery (-112.1 ps). dfstp_2's SET_B recovery and removal tables turn along the SET_B slew, and so do dlrtp_1's RESET_B recovery and removal against the GATE fall along the RESET_B slew, so their margins are to be widened to the tables' envelopes, by up to 26.0 ps for dfstp_2 and 11.0 ps for dlrtp_1. ``reports/findings.md`` gives these margins rounded up to the picosecond and does not say whether the turn lies in the kit's table or in ebpulse's. Because most rising outputs are slower than the kit's, QA finds 1217 of the CI sample's 1334 delay and slew entries outside the tolerance optimistic.
 
-No point of either run changes its pass-fail verdict more than once, so the unstable rule does not fire. The criterion gaps of the six lie on recovery tables, 30 points of dfrtp_1's, 55 of dfrtp_4's, 44 of sdfrtp_1's and 56 of dfbbn_1's RESET_B recovery, where the push-out bound lies 128.1 to 1059.1 ps behind the pass-fail boundary. In the CI sample, dfrtp_1's 30 points lie 301.0 to 961.7 ps apart on the extracted netlist, and the plain netlist has 40 such points, 159.7 to 948.8 ps apart. The pass-fail criterion judges only the final level of Q, and at a slow RESET_B ramp it accepts a release long after the clock edge. In the extracted CI sample, dfrtp_1's pass-fail boundary at a 10 ps clock slew lies at -275 ps for a 10 ps RESET_B slew and at -698 ps for a 1.5 ns one, where the push-out bound gives -202 and +264 ps. Before the rule was corrected, the same 185 points were ranked first as unstable with the action to avoid the cell.
+No point of either run changes its pass-fail verdict more than once, so the unstable rule does not fire. The criterion gaps of the six lie on recovery tables, 30 points of dfrtp_1's, 55 of dfrtp_4's, 44 of sdfrtp_1's and 56 of dfbbn_1's RESET_B recovery, where the push-out bound lies 128.1 to 1059.1 ps behind the pass-fail boundary. In the CI sample, the extracted netlist has 30 such points on dfrtp_1's RESET_B recovery, 300.7 to 962.0 ps apart, 55 on dfrtp_4's, 162.6 to 1059.1 ps apart, and 44 on sdfrtp_1's, 176.2 to 987.1 ps apart, and the plain netlist has 40 on dfrtp_1's, 159.8 to 948.9 ps apart. The pass-fail criterion judges only the final level of Q, and at a slow RESET_B ramp it accepts a release long after the clock edge. In the committed extracted library, dfrtp_1's recovery at a 10 ps clock slew is written at the push-out bound, -202 ps for a 10 ps RESET_B slew and +264 ps for a 1.5 ns one. The committed reports give each table's range of gaps and not the pass-fail boundary at a point, so the boundaries behind these two values are not given here. Before the rule was corrected, the same 185 points were ranked first as unstable with the action to avoid the cell.
 
-No shipped constraint table of either run agrees with another measured arc rather than its own. No recovery, removal, non-sequential or pulse-width table of the six cells is missing or wrong, so the written cells keep the shipped structure of those tables, and neither flop of the CI sample differs from its function in structure. The three wrong arcs are shipped delay groups, dfbbn_1's preset arc from SET_B to Q with fall tables and its clear arc from SET_B to Q_N with rise tables, and dlrtp_1's clear arc from RESET_B to Q with rise tables. The method now measures each of them in its right sense alone, as the section Delay and slew describes, but the review libraries were written before that and keep them until the next ``make all``. The run with setup and hold already measured dlrtp_1's clear arc in its fall sense alone, and its QA reports the shipped rise tables as a wrong arc.
+No shipped constraint table of either run agrees with another measured arc rather than its own. No recovery, removal, non-sequential or pulse-width table of the six cells or of the CI sample is missing or wrong, so the written cells keep the shipped structure of those tables. The three wrong arcs of the six are shipped delay groups, dfbbn_1's preset arc from SET_B to Q with fall tables and its clear arc from SET_B to Q_N with rise tables, and dlrtp_1's clear arc from RESET_B to Q with rise tables. The method now measures each of them in its right sense alone, as the section Delay and slew describes, but the review libraries were written before that and keep them until the next ``make all``. The run with setup and hold already measured dlrtp_1's clear arc in its fall sense alone, and its QA reports the shipped rise tables as a wrong arc. The QA of the CI sample reports the same group as its one wrong arc, and no other cell of the CI sample differs from its function in structure.
 
 The same run judged the 108 shipped setup and hold entries of dfrtp_1, dfstp_2 and dlrtp_1 on the extracted netlists (``reports/setup_hold/findings.md``).
 

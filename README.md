@@ -19,7 +19,7 @@ Every characterisation session is a make target whose command starts with `$(SUB
 
 `make samples` copies the merged libraries and the reports into `liberty/` and `reports/`. `make budget` times one dfrtp_1 session with an empty cache, runs it once more with the push-out bracket closed by halving, and then times each stage of `make check` alone on four cores in a clean clone, into `reports/budget.md`, which also repeats the runs and the cost of each cell from the committed search comparison. `make study-bare` measures dfrtp_1 and dfstp_2 on the kit's bare subcircuits, a study that is held to no bound.
 
-The sample is dfrtp_1, dfrtp_4, dfstp_2, dfbbn_1, dlrtp_1 and sdfrtp_1 on both netlists at tt_025C_1v80, with the combinational cells buf_1, inv_1 and nand2_1 onto which Yosys maps the counter. CI characterises and signs off dfrtp_1, dfstp_2, dfrtp_4 and dlrtp_1 on the extracted netlist, dfrtp_1 and dfstp_2 on the plain netlist, and the three combinational cells on both, without their setup and hold tables, which do not fit its budget (`WITHOUT` in the Makefile). `make all` characterises all six on both netlists with every table and signs off the extracted library of the six with `signoff/review.toml`, and `make samples-review` copies both libraries and their reports into the `review` folders of `liberty/` and `reports/`. A table whose values with the warm-started search missed those of the five-point scan by more than the closure keeps the scan (`SCAN_NETLIST_CELL` in the Makefile).
+The sample is dfrtp_1, dfrtp_4, dfstp_2, dfbbn_1, dlrtp_1 and sdfrtp_1 on both netlists at tt_025C_1v80, with the combinational cells buf_1, inv_1 and nand2_1 onto which Yosys maps the counter. CI characterises and signs off dfrtp_1, dfstp_2, dfrtp_4, dlrtp_1 and sdfrtp_1 on the extracted netlist, dfrtp_1 and dfstp_2 on the plain netlist, and the three combinational cells on both, without their setup and hold tables, which do not fit its budget (`WITHOUT` in the Makefile). `make all` characterises all six on both netlists with every table and signs off the extracted library of the six with `signoff/review.toml`, and `make samples-review` copies both libraries and their reports into the `review` folders of `liberty/` and `reports/`. A table whose values with the warm-started search missed those of the five-point scan by more than the closure keeps the scan (`SCAN_NETLIST_CELL` in the Makefile).
 
 ## Tools
 
@@ -63,17 +63,17 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 ## Status
 
-The CI sample is dfrtp_1, dfstp_2, dfrtp_4 and dlrtp_1 on the extracted netlist and dfrtp_1 and dfstp_2 on the plain netlist, with the counter's cells buf_1, inv_1 and nand2_1 on both, at tt_025C_1v80, measured without setup and hold tables and signed off in every CI run. The review run is `make all`, which measures all six sample cells on both netlists and was last made at commit bcd6bf8, before the delay and slew tables were built. QA's findings of both, counted by rule and action with their largest errors and the criterion gaps, are in the method's Findings section.
+The CI sample is dfrtp_1, dfstp_2, dfrtp_4, dlrtp_1 and sdfrtp_1 on the extracted netlist and dfrtp_1 and dfstp_2 on the plain netlist, with the counter's cells buf_1, inv_1 and nand2_1 on both, at tt_025C_1v80, measured without setup and hold tables and signed off in every CI run. The review run is `make all`, which measures all six sample cells on both netlists and was last made at commit bcd6bf8, before the delay and slew tables were built. QA's findings of both, counted by rule and action with their largest errors and the criterion gaps, are in the method's Findings section.
 
 | figure | value | bound | run |
 |---|---|---|---|
-| signoff's constraint median against the kit, extracted library of the CI sample | 8.5 % | 10 % | `signoff run signoff/extracted.toml` in CI |
-| signoff's constraint median against the kit, plain library of the CI sample | 9.6 % | 25 % | `signoff run signoff/plain.toml` in CI |
-| signoff's delay and slew median against the kit, extracted library of the CI sample | 7.1 % | 10 % | `signoff run signoff/extracted.toml` in CI |
-| signoff's delay and slew median against the kit, plain library of the CI sample | 7.0 % | 10 % | `signoff run signoff/plain.toml` in CI |
-| median error of the CI sample's 54 constraint entries on the shipped grid | 3.9 % extracted, 7.8 % plain | none | `make reports` |
-| median error of the CI sample's 686 delay entries on the shipped grid | 6.2 % extracted, 6.3 % plain | none | `make reports` |
-| median error of the CI sample's 686 slew entries on the shipped grid | 8.5 % extracted, 7.9 % plain | none | `make reports` |
+| signoff's constraint median against the kit, extracted library of the CI sample | 9.4 % | 10 % | `signoff run signoff/extracted.toml` in `make budget` on commit a9c38d2 |
+| signoff's constraint median against the kit, plain library of the CI sample | 9.5 % | 25 % | `signoff run signoff/plain.toml` in `make budget` on commit a9c38d2 |
+| signoff's delay and slew median against the kit, extracted library of the CI sample | 6.2 % | 10 % | `signoff run signoff/extracted.toml` in `make budget` on commit a9c38d2 |
+| signoff's delay and slew median against the kit, plain library of the CI sample | 7.0 % | 10 % | `signoff run signoff/plain.toml` in `make budget` on commit a9c38d2 |
+| median error of the CI sample's constraint entries on the shipped grid, by class | recovery 10.8 %, removal 5.2 % and pulse width 0.0 % over 132 entries extracted, 11.0 %, 4.9 % and 0.0 % over 54 plain | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` and `_plain.md` |
+| median error of the CI sample's delay entries on the shipped grid | 4.9 % over 1225 extracted, 6.3 % over 686 plain | none | `make reports` |
+| median error of the CI sample's slew entries on the shipped grid | 7.9 % over 1225 extracted, 7.9 % over 686 plain | none | `make reports` |
 | median error of the falling-output tables, extracted | 0.6 to 9.6 % by table | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` |
 | median error of inv_1's rise transition, extracted | 29.7 %, and 448.5 ps at 181 fF | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` |
 | median error of inv_1's cell_rise, extracted | 25.1 % | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` |
@@ -87,17 +87,19 @@ The CI sample is dfrtp_1, dfstp_2, dfrtp_4 and dlrtp_1 on the extracted netlist 
 | worst error of the counter's settled transitions, OpenSTA against ngspice | +3.61 % extracted, +2.87 % plain, over 120 settled transitions on each | 10 % | `make check-paths` in the CI run of commit 41fa998, `reports/paths_tt_025C_1v80.md` |
 | glitch crossings of the counter, listed and not held to the bound | 8 on the extracted netlists, OpenSTA +0.08 to +14.22 % from ngspice, none on the plain | none | `make check-paths` in the CI run of commit 41fa998, `reports/paths_tt_025C_1v80.md` |
 | warnings in reading back every SDF written, by ebpulse and by OpenSTA | 0 | 0 | `make check-sdf` |
-| time of the CI stages on four cores | 26.6 minutes | 45 minutes | `make budget` on commit cff13ec, with a CI run on the other four cores |
-| characterisation of the CI sample | 910 s | none | `make budget` on commit cff13ec, with a CI run on the other four cores |
-| `signoff run signoff/extracted.toml` | 384 s, most of it the fault that rebuilds the extracted dfrtp_1 | none | `make budget` on commit cff13ec, with a CI run on the other four cores |
-| SDF, counter and timed-path checks | 107 s | none | `make budget` on commit cff13ec, with a CI run on the other four cores |
-| time that the budget leaves | 18.4 minutes | none | `make budget` on commit cff13ec, with a CI run on the other four cores |
-| push-out simulations a point in the timed dfrtp_1 session | 13.1 by false position, 14.7 by halving | none | `make budget`, `reports/budget.md` |
-| simulations of the extracted dfrtp_1 session with setup and hold | 18,034, so CI measures without them | none | a run of the CI sample with setup and hold |
-| simulations of the extracted dfrtp_1 session without setup and hold | 5,106 | none | the CI run of commit 8afbf13 |
-| extracted sessions of dfrtp_4, dfbbn_1 and sdfrtp_1 on a loaded machine, before the delay tables | 1693 s, 7463 s and 4675 s, so they run at review | none | `signoff/pending` |
-| extracted session of dlrtp_1, before the delay tables | 880 s, so it runs at review | none | `signoff/pending` |
-| signoff's constraint median of the CI extracted library with dlrtp_1 | 10.8 %, so dlrtp_1 runs at review | 10 % | signoff's reference rows and a trial run of dlrtp_1 alone, on `signoff/pending` |
+| time of the CI stages on four cores | 34.8 minutes | 45 minutes | `make budget` on commit a9c38d2, with another budget run on the other four cores |
+| characterisation of the CI sample | 1669 s | none | `make budget` on commit a9c38d2, with another budget run on the other four cores |
+| `signoff run signoff/extracted.toml` | 221 s, most of it the fault that rebuilds the extracted dfrtp_1 | none | `make budget` on commit a9c38d2, with another budget run on the other four cores |
+| SDF, counter and timed-path checks | 70 s | none | `make budget` on commit a9c38d2, with another budget run on the other four cores |
+| time that the budget leaves | 10.2 minutes | none | `make budget` on commit a9c38d2, with another budget run on the other four cores |
+| time of the CI stages on four cores without sdfrtp_1 | 23.1 minutes | 45 minutes | `make budget` on commit d0473c2, with the run above on the other four cores |
+| push-out simulations a point in the timed dfrtp_1 session | 7.4 by false position, 8.9 by halving | none | `make budget` on commit a9c38d2, `reports/budget.md` |
+| simulations of the six cells on the extracted netlist without setup and hold | 60,679 with the warm start, 76,922 with the five-point scan, 1.27 times fewer against a goal of about three | none | `reports/search_comparison_tt_025C_1v80.md` |
+| grid points of the six cells and the counter's cells on both netlists more than 0.5 ps from the scan's | 3 of 7,858, whose tables keep the scan | none | `reports/search_comparison_tt_025C_1v80.md` |
+| steering states that the tables of the six cells could leave out | dfbbn_1's alone, about 6 % of its simulations, with every studied table unchanged | none | `reports/steering_tt_025C_1v80.md` |
+| simulations of the extracted dfrtp_1 session with setup and hold | 18,034 against 5,106 without them, so CI measures without them | none | a run of the CI sample with setup and hold, and the CI run of commit 8afbf13 |
+| extracted sessions of dfbbn_1 with the warm start | 22,899 simulations and 3196 s of one core, and the cell lies 16.8 % from the kit, so it runs at review | 10 % | `reports/search_comparison_tt_025C_1v80.md`, `signoff/pending` |
+| signoff's constraint median of the extracted libraries of dfrtp_1, dfstp_2 and dfrtp_4, and with dlrtp_1 too | 7.4 % and 9.2 %, where dfrtp_1, dfstp_2 and dlrtp_1 lie 10.8 % | 10 % | trial runs of `signoff run --only reference,goals` on the after run's extracted libraries |
 | setup and hold tables of dfrtp_1, dfstp_2 and dlrtp_1 refined | every table within five rounds | five rounds | the setup and hold run in `reports/setup_hold/` |
 | those setup and hold tables at the unseen points | every table passes | 5 % or 2 ps at each point | the setup and hold run in `reports/setup_hold/` |
 | signoff's arcs check of those setup and hold tables | each passes at its grid point | signoff's own | the setup and hold run in `reports/setup_hold/` |
