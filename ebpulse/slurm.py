@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import os
 import shutil
 import signal
@@ -26,6 +27,15 @@ POLL_SECONDS = 0.5
 
 class SlurmError(Exception):
     pass
+
+
+def munge_socket(folder):
+    """munged's socket, in a folder of its own under /tmp named after the Slurm folder.
+
+    munged refuses a socket below any folder that others may not enter, and mktemp -d, where batch
+    jobs often clone the project, makes such a folder, so the socket stays out of the project."""
+    digest = hashlib.sha256(str(Path(folder).resolve()).encode()).hexdigest()[:12]
+    return Path("/tmp") / f"ebpulse-munge-{digest}" / "munge.socket"
 
 
 def cpus():
@@ -65,7 +75,7 @@ def configuration(folder, host, cpus, ports):
         # which a second cluster on the host would take over, so munge runs with a socket of this folder
         ("AuthType", "auth/munge"),
         ("CredType", "cred/munge"),
-        ("AuthInfo", f"socket={folder / 'munge.socket'}"),
+        ("AuthInfo", f"socket={munge_socket(folder)}"),
         ("StateSaveLocation", folder / "state"),
         ("SlurmdSpoolDir", spool),
         ("SlurmctldPidFile", folder / "slurmctld.pid"),
@@ -96,7 +106,7 @@ def command(daemon, folder):
     folder = Path(folder).resolve()
     conf = str(folder / "slurm.conf")
     if daemon == "munged":
-        return ["munged", "--foreground", f"--socket={folder / 'munge.socket'}", f"--key-file={folder / 'munge.key'}",
+        return ["munged", "--foreground", f"--socket={munge_socket(folder)}", f"--key-file={folder / 'munge.key'}",
                 f"--pid-file={folder / 'munged.pid'}", f"--seed-file={folder / 'munged.seed'}"]
     if daemon == "slurmctld":
         return ["slurmctld", "-D", "-f", conf]
@@ -213,9 +223,11 @@ def start(folder, cpus, polls=POLLS):
         shutil.rmtree(folder / name, ignore_errors=True)
         (folder / name).mkdir(parents=True)
     conf = folder / "slurm.conf"
-    munge_socket = folder / "munge.socket"
+    socket_path = munge_socket(folder)
+    socket_path.parent.mkdir(exist_ok=True)
+    socket_path.parent.chmod(0o755)
     # a socket left by a munged that was killed would pass for the new one's
-    for path in [munge_socket] + [folder / f"{daemon}{suffix}" for daemon in DAEMONS for suffix in (".out", ".log")]:
+    for path in [socket_path] + [folder / f"{daemon}{suffix}" for daemon in DAEMONS for suffix in (".out", ".log")]:
         path.unlink(missing_ok=True)
     host = socket.gethostname().split(".")[0]
     write_text(conf, configuration(folder, host, cpus, free_ports(2)))
@@ -236,8 +248,8 @@ def start(folder, cpus, polls=POLLS):
                 processes[daemon] = subprocess.Popen(command(daemon, folder), stdin=subprocess.DEVNULL,
                                                      stdout=output, stderr=subprocess.STDOUT, start_new_session=True)
             # Slurm's daemons sign their first messages through munged, so its socket must be there first
-            if daemon == "munged" and wait(processes, munge_socket.exists, polls) is None:
-                raise SlurmError(f"munged made no socket {munge_socket} in {polls} polls")
+            if daemon == "munged" and wait(processes, socket_path.exists, polls) is None:
+                raise SlurmError(f"munged made no socket {socket_path} in {polls} polls")
         poll = wait(processes, idle, polls)
         if poll is None:
             raise SlurmError(f"node {NODE} is not idle after {polls} polls (last state: {states[-1] or 'no answer'})")

@@ -27,16 +27,25 @@ def test_configuration_keeps_every_file_below_its_folder(tmp_path):
                 "SlurmdLogFile"):
         assert found[key].startswith(folder + "/")
     assert (found["AuthType"], found["CredType"]) == ("auth/munge", "cred/munge")
-    assert found["AuthInfo"] == f"socket={folder}/munge.socket"
+    assert found["AuthInfo"] == f"socket={slurm.munge_socket(folder)}"
     assert (found["ProctrackType"], found["TaskPlugin"]) == ("proctrack/linuxproc", "task/none")
     assert found["AccountingStorageType"] == "accounting_storage/none"
     assert "NodeName=ebpulse NodeAddr=127.0.0.1 CPUs=2 State=UNKNOWN" in text.splitlines()
 
 
+def test_munge_socket_lies_where_munged_accepts_it(tmp_path):
+    # a folder made by mktemp -d lets no one else in, which munged refuses for its socket
+    private = tmp_path / "private"
+    private.mkdir(mode=0o700)
+    socket_path = slurm.munge_socket(private / "clone" / "build" / "slurm")
+    assert socket_path.parent.parent == Path("/tmp")
+    assert socket_path != slurm.munge_socket(tmp_path / "other" / "build" / "slurm")
+
+
 def test_munged_runs_on_the_files_of_its_folder(tmp_path):
     folder = str(tmp_path.resolve())
     assert slurm.command("munged", tmp_path) == [
-        "munged", "--foreground", f"--socket={folder}/munge.socket", f"--key-file={folder}/munge.key",
+        "munged", "--foreground", f"--socket={slurm.munge_socket(folder)}", f"--key-file={folder}/munge.key",
         f"--pid-file={folder}/munged.pid", f"--seed-file={folder}/munged.seed",
     ]
     assert slurm.command("slurmd", tmp_path) == ["slurmd", "-D", "-f", f"{folder}/slurm.conf", "-N", "ebpulse"]
@@ -154,7 +163,9 @@ def test_start_fails_when_munged_makes_no_socket_though_an_old_one_is_left(tmp_p
     commands()
     (tmp_path / "bin" / "munged").write_text('#!/bin/sh\necho $$ >> "$STARTED"\nexec sleep 60\n')
     (tmp_path / "slurm").mkdir()
-    (tmp_path / "slurm" / "munge.socket").touch()
+    socket_path = slurm.munge_socket(tmp_path / "slurm")
+    socket_path.parent.mkdir(exist_ok=True)
+    socket_path.touch()
     monkeypatch.setattr(slurm, "POLL_SECONDS", 0.01)
     with pytest.raises(slurm.SlurmError, match="munged made no socket .* in 3 polls"):
         slurm.start(tmp_path / "slurm", 2, polls=3)
