@@ -357,8 +357,8 @@ The command of every session target, a whole cell or an arc group, starts with `
      - value
      - reason
    * - authentication
-     - auth/munge and cred/munge, with munged on ``build/slurm/munge.socket`` and its own key
-     - auth/slurm of Slurm 24.11 gives the commands their tokens through a socket at a fixed place in ``/run``, which a second clone's Slurm on the same host takes over
+     - auth/munge and cred/munge, with munged's own key in ``build/slurm/`` and its socket in ``/tmp/ebpulse-munge-HASH/``, the hash taken of the Slurm folder's path
+     - auth/slurm of Slurm 24.11 gives the commands their tokens through a socket at a fixed place in ``/run``, which a second clone's Slurm on the same host takes over, and munged refuses a socket below a folder that others may not enter, such as the one that ``mktemp -d`` makes for a batch job's clone
    * - ports
      - two ports that are free at each start
      - daemons left by a failed run, or those of another clone, hold others

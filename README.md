@@ -49,7 +49,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | QA findings of one corner and netlist | `build/reports/CORNER/NETLIST/findings.csv`, `findings.md`, `criterion_gaps.csv`, and `hist_CLASS.png` with its counts in `hist_CLASS.csv` for each arc class |
 | findings of every built corner, ranked | `build/reports/findings.md`, `findings.csv` and the short `findings_summary.md` |
 | results of one session group of a split cell | `build/groups/CORNER/NETLIST/CELL/GROUP.json` |
-| the one-node Slurm of `make check`, with its configuration, munge key and socket, pid files, daemon output and logs, state and spool | `build/slurm/` |
+| the one-node Slurm of `make check`, with its configuration, munge key, pid files, daemon output and logs, state and spool | `build/slurm/`, and munged's socket in `/tmp/ebpulse-munge-HASH/` |
 | SDF of one cell, merged, and the harness it annotates | `build/sdf/CORNER/NETLIST/CELL.sdf`, `ebpulse__CORNER.sdf` and `harness.v`, made from `verilog/harness.v` |
 | the counter mapped by Yosys, its slews and its timing | `build/counter/CORNER/NAME/mapped.v`, `slews.csv` and `timing.json` for NAME extracted, plain and kit, and the counter's SDF `build/sdf/CORNER/NETLIST/counter.sdf` |
 | the counter's timing on the three libraries | `build/reports/CORNER/counter.md`, committed as `reports/counter_CORNER.md` |
