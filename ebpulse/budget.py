@@ -5,6 +5,7 @@ import statistics
 import sys
 from pathlib import Path
 
+from ebpulse.qa.search_comparison import pushout_simulations
 
 # the sum of the CI stages on four cores that the CI sample may take
 CI_MINUTES = 45
@@ -24,11 +25,9 @@ def simulations_per_point(results):
         for point in arc["points"]:
             for state in point.get("states", []):
                 counts["passfail"].append(state["passfail"]["simulations"])
-                if state["pushout"] is not None:
-                    # the reference run belongs to the push-out count
-                    counts["pushout"].append(state["pushout"]["simulations"] + 1)
-                elif state["status"] == "no_reference":
-                    counts["pushout"].append(1)
+                pushout = pushout_simulations(state)
+                if pushout is not None:
+                    counts["pushout"].append(pushout)
     return counts
 
 

@@ -49,7 +49,8 @@ def method_digest(package=None):
 class Run:
     """The sessions of one cell, corner and netlist: the grid, refinement rounds and unseen points."""
 
-    def __init__(self, conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version, margins=True, group=None):
+    def __init__(self, conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version, margins=True, group=None,
+                 scanned=()):
         self.conventions = conventions
         self.cell_name = cell_name
         self.netlist_kind = netlist_kind
@@ -77,7 +78,7 @@ class Run:
         )
         self.method = method_digest()
         self.margins = margins
-        self.scanned = []
+        self.scanned = sorted(scanned)
         self.sessions = []
 
     def session(self, name, job, work):
@@ -168,11 +169,10 @@ def characterise(
     if unknown:
         raise CharacteriseError(f"{cell_name} has no table {', '.join(unknown)} to scan")
     version = version or ngspice_version()
-    run = Run(conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version, margins, group)
+    run = Run(conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version, margins, group, scanned)
     specs = [spec for spec in planned if family(spec) not in without and group in (None, group_of(spec))]
     # a table whose warm-started values missed those of the five-point scan keeps the scan at every point
     warm = [table_label(spec) not in scanned for spec in specs]
-    run.scanned = sorted(scanned)
     arc_sets = [arcs_for(run.structure, spec) for spec in specs]
     if group not in (None, CAPACITANCE_GROUP):
         capacitance_levels = {}

@@ -245,28 +245,24 @@ class Characterisation:
                 return None
             return min(bound - value for bound, value in zip(bounds, each_output(delay)))
 
-        def margin(swept):
-            return margin_of(run(swept))
-
         # a study may reduce each margin to its verdict, to count what false position saves
-        def verdict(swept):
-            value = margin(swept)
-            return value is not None and value >= 0.0
+        def judged(result):
+            value = margin_of(result)
+            return value if self.margins else value is not None and value >= 0.0
+
+        def evaluate(swept):
+            return judged(run(swept))
 
         if warm and start.get("gap") is not None:
-            seeds = {swept: margin_of(result) for swept, result in trials.items()}
-            if not self.margins:
-                seeds = {swept: value is not None and value >= 0.0 for swept, value in seeds.items()}
-            pushout = search.pushout(
-                margin if self.margins else verdict, passfail.value, start["gap"], seeds, margins=self.margins
-            )
+            seeds = {swept: judged(result) for swept, result in trials.items()}
+            pushout = search.pushout(evaluate, passfail.value, start["gap"], seeds, margins=self.margins)
         else:
             if guide is not None:
                 begin, step = max(guide["value"][0], passfail.value), guide["value"][1]
             else:
                 begin, step = passfail.value + pushout_offset, None
             pushout = search.search(
-                margin if self.margins else verdict,
+                evaluate,
                 begin,
                 step,
                 floor=floor,

@@ -116,9 +116,14 @@ def starts(known, x, y, index_1=None, index_2=None, shipped=None):
             gap = interpolated(entry["gap"], index_1, index_2, x, y)
         if centre is None:
             continue
-        window = max(search.WARM_WINDOW, 2 * entry["error"]) if entry["error"] is not None else search.WARM_WINDOW
+        window = opening(entry["error"])
         found[label] = {"passfail": centre, "window": window, "gap": None if gap is None else max(gap, 0.0)}
     return found
+
+
+def opening(error):
+    """A warm window twice the last prediction error, at least the narrowest warm window."""
+    return search.WARM_WINDOW if error is None else max(search.WARM_WINDOW, 2 * error)
 
 
 def followed(starts, errors):
@@ -127,7 +132,7 @@ def followed(starts, errors):
     if not starts:
         return starts
     return {
-        label: dict(start, window=max(search.WARM_WINDOW, 2 * errors[label])) if label in errors else start
+        label: dict(start, window=opening(errors[label])) if label in errors else start
         for label, start in starts.items()
     }
 

@@ -63,7 +63,7 @@ def grid(arc):
 
 
 def pushout_simulations(state):
-    # the reference run belongs to the push-out count, as the budget counts it
+    # the reference run belongs to the push-out count
     if state["pushout"] is not None:
         return state["pushout"]["simulations"] + 1
     if state.get("status") == "no_reference":

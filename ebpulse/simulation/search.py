@@ -147,10 +147,7 @@ def search(
                 return _outcome(counter, NON_MONOTONIC)
     except LimitReached:
         return _outcome(counter, AT_LIMIT)
-    outcome = _outcome(counter, FOUND)
-    outcome.value = passing
-    outcome.bracket = (failing, passing)
-    return outcome
+    return _found(counter, failing, passing)
 
 
 def pushout(evaluate, start, gap, seeds, limit=LIMIT, closure=CLOSURE, margins=True):
@@ -186,10 +183,7 @@ def pushout(evaluate, start, gap, seeds, limit=LIMIT, closure=CLOSURE, margins=T
         failing, passing = _close(counter, *bracket, closure)
     except LimitReached:
         return _outcome(counter, AT_LIMIT)
-    outcome = _outcome(counter, FOUND)
-    outcome.value = passing
-    outcome.bracket = (failing, passing)
-    return outcome
+    return _found(counter, failing, passing)
 
 
 def _close(counter, failing, passing, closure):
@@ -291,6 +285,13 @@ def _judge(counter):
 
 def _outcome(counter, status):
     return Outcome(status, simulations=counter.simulations, trials=counter.ordered())
+
+
+def _found(counter, failing, passing):
+    outcome = _outcome(counter, FOUND)
+    outcome.value = passing
+    outcome.bracket = (failing, passing)
+    return outcome
 
 
 def predict(measured, shipped, positions, index):

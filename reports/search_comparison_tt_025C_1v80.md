@@ -1,13 +1,13 @@
 # Search comparison, tt_025C_1v80
 
-`python -m ebpulse.qa.search_comparison --before /work/before/build --after /work/after/build --corner tt_025C_1v80` compared the results under `/work/before/build` (before) with those under `/work/after/build` (after).
+`python -m ebpulse.qa.search_comparison --before before/build --after after/build --corner tt_025C_1v80` compared the results under `before/build` (before) with those under `after/build` (after).
 
 ## Runs
 
 | run | how it was made |
 |---|---|
-| before | make -j4 characterise views reports findings check-unseen with the six sample cells and the counter's cells on both netlists and WITHOUT="setup hold", on commit 4c13fba with an empty cache, held to four cores by taskset; 83.8 minutes, with the other four cores busy throughout (load average 6 to 8) |
-| after | the same command on commit 445e47d, the warm start and the push-out bracket from pass-fail, with an empty cache, held to four other cores; 70.8 minutes, with the other four cores busy for the first 50 minutes |
+| before | make -j4 characterise views reports findings check-unseen with the six sample cells and the counter's cells on both netlists and WITHOUT="setup hold", in a clone of commit 4c13fba in before/ with an empty cache, held to four cores by taskset; 83.8 minutes, with the other four cores busy throughout (load average 6 to 8) |
+| after | the same command in a clone of commit 445e47d in after/, the warm start and the push-out bracket from pass-fail, with an empty cache, held to four other cores; 70.8 minutes, with the other four cores busy for the first 50 minutes |
 
 ## Tables
 

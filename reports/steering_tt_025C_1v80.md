@@ -1,25 +1,25 @@
 # Steering states
 
-`python -m ebpulse.qa.steering /work/after/build/results/tt_025C_1v80/*/*.json` read 18 results files:
+`python -m ebpulse.qa.steering build/results/tt_025C_1v80/*/*.json` read 18 results files:
 
-- `/work/after/build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__buf_1.json`
-- `/work/after/build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__dfbbn_1.json`
-- `/work/after/build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__dfrtp_1.json`
-- `/work/after/build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__dfrtp_4.json`
-- `/work/after/build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__dfstp_2.json`
-- `/work/after/build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__dlrtp_1.json`
-- `/work/after/build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__inv_1.json`
-- `/work/after/build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__nand2_1.json`
-- `/work/after/build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__sdfrtp_1.json`
-- `/work/after/build/results/tt_025C_1v80/plain/sky130_fd_sc_hd__buf_1.json`
-- `/work/after/build/results/tt_025C_1v80/plain/sky130_fd_sc_hd__dfbbn_1.json`
-- `/work/after/build/results/tt_025C_1v80/plain/sky130_fd_sc_hd__dfrtp_1.json`
-- `/work/after/build/results/tt_025C_1v80/plain/sky130_fd_sc_hd__dfrtp_4.json`
-- `/work/after/build/results/tt_025C_1v80/plain/sky130_fd_sc_hd__dfstp_2.json`
-- `/work/after/build/results/tt_025C_1v80/plain/sky130_fd_sc_hd__dlrtp_1.json`
-- `/work/after/build/results/tt_025C_1v80/plain/sky130_fd_sc_hd__inv_1.json`
-- `/work/after/build/results/tt_025C_1v80/plain/sky130_fd_sc_hd__nand2_1.json`
-- `/work/after/build/results/tt_025C_1v80/plain/sky130_fd_sc_hd__sdfrtp_1.json`
+- `build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__buf_1.json`
+- `build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__dfbbn_1.json`
+- `build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__dfrtp_1.json`
+- `build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__dfrtp_4.json`
+- `build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__dfstp_2.json`
+- `build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__dlrtp_1.json`
+- `build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__inv_1.json`
+- `build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__nand2_1.json`
+- `build/results/tt_025C_1v80/extracted/sky130_fd_sc_hd__sdfrtp_1.json`
+- `build/results/tt_025C_1v80/plain/sky130_fd_sc_hd__buf_1.json`
+- `build/results/tt_025C_1v80/plain/sky130_fd_sc_hd__dfbbn_1.json`
+- `build/results/tt_025C_1v80/plain/sky130_fd_sc_hd__dfrtp_1.json`
+- `build/results/tt_025C_1v80/plain/sky130_fd_sc_hd__dfrtp_4.json`
+- `build/results/tt_025C_1v80/plain/sky130_fd_sc_hd__dfstp_2.json`
+- `build/results/tt_025C_1v80/plain/sky130_fd_sc_hd__dlrtp_1.json`
+- `build/results/tt_025C_1v80/plain/sky130_fd_sc_hd__inv_1.json`
+- `build/results/tt_025C_1v80/plain/sky130_fd_sc_hd__nand2_1.json`
+- `build/results/tt_025C_1v80/plain/sky130_fd_sc_hd__sdfrtp_1.json`
 
 ## Method
 
