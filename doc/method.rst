@@ -327,7 +327,7 @@ Four points off the grid of each settled table are then drawn with a seed fixed 
 Pin capacitance
 ---------------
 
-Each input pin is driven by one rising and one falling 0.05 ns edge while the other pins hold the output still (controls asserted and the clock idle, or, for a control pin, the data at the level that the control sets). The charge that the pin's source delivers over the edge and 1 ns after it, divided by VDD, is the rise or fall capacitance. ``capacitance`` is the mean of the two.
+Each input pin is driven by one rising and one falling 0.05 ns edge. A flop's or latch's other pins hold the output still (controls asserted and the clock idle, or, for a control pin, the data at the level that the control sets). A combinational cell's other inputs are set so that the pin moves the output, which switches during the edge. The charge that the pin's source delivers over the edge and 1 ns after it, divided by VDD, is the rise or fall capacitance. ``capacitance`` is the mean of the two.
 
 Cache
 -----
@@ -378,7 +378,7 @@ The command of every session target, a whole cell or an arc group, starts with `
 Liberty
 -------
 
-The written library matches the shipped header of the corner (units, thresholds, derate, operating conditions, nominal values, voltage map, driver waveform). Each cell carries the shipped structure (names, sequential group, pg pins, pin attributes and the timing groups' identifying attributes), its area from the kit LEF, and only measured numbers. Where the missing-arc or wrong-arc rule of QA fires on a recovery, removal, non-sequential or pulse-width table, the cell carries the table that its function and the measurement give instead, as the next section describes. A timing group carries ``violation_delay_degrade_pct`` only where its value was measured to that criterion. Shipped tables that are not written are listed in ``CELL.omitted.json`` with the reason, ``replaced`` for a table that a wrong arc's correction takes the place of.
+The written library matches the shipped header of the corner (units, thresholds, derate, operating conditions, nominal values, voltage map, driver waveform). Each cell carries the shipped structure (names, sequential group, pg pins, pin directions, functions and clock attributes and the timing groups' identifying attributes), its area from the kit LEF, and only measured numbers. The kit's design rules (max_capacitance, max_transition and default_max_transition) are not measured and are left out, so OpenSTA checks no design rule against a written library and extrapolates past its last index. Where the missing-arc or wrong-arc rule of QA fires on a recovery, removal, non-sequential or pulse-width table, the cell carries the table that its function and the measurement give instead, as the next section describes. A timing group carries ``violation_delay_degrade_pct`` only where its value was measured to that criterion. Shipped tables that are not written are listed in ``CELL.omitted.json`` with the reason, ``replaced`` for a table that a wrong arc's correction takes the place of.
 
 QA
 --
