@@ -52,6 +52,8 @@ METHOD = $(wildcard ebpulse/simulation/*.py ebpulse/arcs/*.py ebpulse/characteri
          decks/session.sp decks/constraint.sp decks/capacitance.sp decks/pulse.sp decks/delay.sp
 # the bare subcircuit is a study, measured on the shipped grid alone and written into no library
 SEARCH_bare = --grid-only
+# points between grid lines that the unseen-point check measures beside each table's drawn points
+NAMED = tests/cases/unseen/named.csv
 ESTIMATE = build/estimate/hd.json
 
 .PHONY: all qa findings check test test-sessions test-groups test-data test-others characterise views reports samples signoff signoff-plain signoff-extracted budget \
@@ -206,22 +208,22 @@ build/results/$(CORNER)/$(1)/$(2).json: $(foreach group,$(GROUPS_$(2)),build/gro
 	$$(PYTHON) -m ebpulse.characterise merge --conventions $(CONVENTIONS) --cell $(2) --output $$@ \
 	  $$(filter build/groups/%,$$^)
 
-build/groups/$(CORNER)/$(1)/$(2)/%.json: $(call netlist_$(1),$(2)) $(CONVENTIONS) $(DIGEST) $(METHOD) \
+build/groups/$(CORNER)/$(1)/$(2)/%.json: $(call netlist_$(1),$(2)) $(CONVENTIONS) $(DIGEST) $(METHOD) $(NAMED) \
                                           build/lists/$(CORNER)/without build/lists/$(CORNER)/scanned | $(STAMP) $(SCHEDULER_$(1))
 	$$(SUBMIT_$(1)) $$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell $(2) --netlist-kind $(1) \
 	  --netlist $$< --digest $(DIGEST) --group $$* --output $$@ $$(SEARCH_$(1)) $(addprefix --without ,$(WITHOUT)) \
-	  $$(addprefix --scan ,$$(SCAN_$(1)_$(2)))
+	  $$(addprefix --scan ,$$(SCAN_$(1)_$(2))) --named $(NAMED)
 endef
 $(foreach netlist,$(NETLISTS) bare,$(foreach cell,$(call full,$(SPLIT_CELLS_$(netlist))),\
   $(eval $(call split_characterisation,$(netlist),$(cell)))))
 
 # characterisation: one ngspice session per cell, corner, netlist and round
 define characterisation
-build/results/$(CORNER)/$(1)/%.json: $(call netlist_$(1),%) $(CONVENTIONS) $(DIGEST) $(METHOD) build/lists/$(CORNER)/without \
-                                      build/lists/$(CORNER)/scanned | $(STAMP) $(SCHEDULER_$(1))
+build/results/$(CORNER)/$(1)/%.json: $(call netlist_$(1),%) $(CONVENTIONS) $(DIGEST) $(METHOD) $(NAMED) \
+                                      build/lists/$(CORNER)/without build/lists/$(CORNER)/scanned | $(STAMP) $(SCHEDULER_$(1))
 	$$(SUBMIT_$(1)) $$(PYTHON) -m ebpulse.characterise --conventions $(CONVENTIONS) --cell $$* --netlist-kind $(1) \
 	  --netlist $$< --digest $(DIGEST) --output $$@ $$(SEARCH_$(1)) $(addprefix --without ,$(WITHOUT)) \
-	  $$(addprefix --scan ,$$(SCAN_$(1)_$$*))
+	  $$(addprefix --scan ,$$(SCAN_$(1)_$$*)) --named $(NAMED)
 
 build/lib/$(CORNER)/$(1)/%.lib: build/results/$(CORNER)/$(1)/%.json $(CONVENTIONS) $(PACKAGE) \
                                 build/lists/$(CORNER)/$(1).cells | $(STAMP)
@@ -238,8 +240,8 @@ build/lists/$(CORNER)/$(1).cells: FORCE
 $(call merged,$(1)): $(call cell_libs,$(1)) build/lists/$(CORNER)/$(1).cells
 	$$(PYTHON) -m ebpulse.views.liberty merge --output $$@ $$(filter %.lib,$$^)
 
-build/reports/$(CORNER)/$(1)/unseen.md: $(call results,$(1)) build/lists/$(CORNER)/$(1).cells $(PACKAGE) | $(STAMP)
-	$$(PYTHON) -m ebpulse.qa.unseen --output $$@ $(call results,$(1))
+build/reports/$(CORNER)/$(1)/unseen.md: $(call results,$(1)) build/lists/$(CORNER)/$(1).cells $(NAMED) $(PACKAGE) | $(STAMP)
+	$$(PYTHON) -m ebpulse.qa.unseen --output $$@ --named $(NAMED) $(call results,$(1))
 
 build/reports/$(CORNER)/$(1)/findings.csv: $(call results,$(1)) build/lists/$(CORNER)/$(1).cells $(CONVENTIONS) \
                                            $(PACKAGE) | $(STAMP)

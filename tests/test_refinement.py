@@ -254,6 +254,23 @@ def test_ramp_limited_table_is_not_refined():
     assert assemble(PULSE_SPEC, states[1], True)["status"] == "unconstrained"
 
 
+# a delay table left out
+
+DELAY_SPEC = dict(RECOVERY_SPEC, kind="delay", pin="Y", related_pin="A", timing_type="combinational", table="cell_fall",
+                  degrade_pct=None, shipped=None)
+
+
+def test_a_delay_table_left_out_names_the_load_of_its_miss():
+    specs = [DELAY_SPEC, PULSE_SPEC]
+    states = after_grid([linear_2d, linear_1d])
+    refinement(states, specs, Rounds([linear_2d, linear_1d]))
+    unseen_check(states, specs, CELL, Unseen(states, moved=(0, 1, below_by_bound(1.5))))
+    table = assemble(DELAY_SPEC, states[0], True)
+    worst = states[0]["unseen"]["worst"]
+    assert table["status"] == "excluded"
+    assert table["reason"].endswith(f"at slew {worst['x'] * 1e12:.1f} ps and load {worst['y'] * 1e15:.2f} fF")
+
+
 # the unseen-point check
 
 
@@ -352,6 +369,43 @@ def test_failed_unseen_search_excludes_the_table():
     table = assemble(PULSE_SPEC, states[1], True)
     assert table["status"] == "excluded"
     assert table["reason"] == "unseen-point search failed: non_monotonic"
+
+
+NAMED = [[(0.3 * NS, 0.7 * NS), (1.2 * NS, 0.5 * NS)], [(1.1 * NS, None)]]
+
+
+def test_named_points_follow_the_drawn_ones_and_are_marked():
+    states = settled_linear()
+    unseen = Unseen(states)
+    unseen_check(states, SPECS, CELL, unseen, NAMED)
+    (wanted,) = unseen.asked
+    for (_, draws, _), named in zip(wanted, NAMED):
+        assert len(draws) == tables.UNSEEN_COUNT + len(named)
+        assert [tuple(point) for point in draws[tables.UNSEEN_COUNT:]] == named
+    for state, named in zip(states, NAMED):
+        records = state["unseen"]["points"]
+        assert [record["named"] for record in records] == [False] * tables.UNSEEN_COUNT + [True] * len(named)
+        assert [(record["x"], record["y"]) for record in records[tables.UNSEEN_COUNT:]] == named
+
+
+@pytest.mark.parametrize("position", [0, 1], ids=["2-D", "1-D"])
+def test_named_point_just_past_the_bound_excludes_the_table(position):
+    states = settled_linear()
+    moved = (position, tables.UNSEEN_COUNT, below_by_bound(1.001))
+    unseen_check(states, SPECS, CELL, Unseen(states, moved=moved), NAMED)
+    record = states[position]["unseen"]
+    assert record["passed"] is False
+    assert record["worst"] == record["points"][tables.UNSEEN_COUNT] and record["worst"]["named"] is True
+    assert assemble(SPECS[position], states[position], True)["status"] == "excluded"
+    assert assemble(SPECS[1 - position], states[1 - position], True)["status"] == "measured"
+
+
+def test_named_point_on_a_grid_point_fails_before_the_session():
+    states = settled_linear()
+    unseen = Unseen(states)
+    with pytest.raises(tables.TableError, match="grid point"):
+        unseen_check(states, SPECS, CELL, unseen, [[(INDEX[1], INDEX[2])], []])
+    assert unseen.asked == []
 
 
 def test_unsettled_table_gets_no_unseen_points():

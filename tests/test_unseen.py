@@ -269,3 +269,72 @@ def test_label_of_a_gate_names_its_input():
     assert table_label(results, arc) == "sky130_fd_sc_hd__nand2_1 Y combinational cell_rise against B"
     flop = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "table": "cell_rise"}
     assert table_label({"cell": "sky130_fd_sc_hd__dfrtp_1"}, flop) == "sky130_fd_sc_hd__dfrtp_1 Q rising_edge cell_rise"
+
+
+# named points
+
+NAMED_HEADER = "cell,pin,related_pin,timing_type,table,index_1,index_2\n"
+
+
+def named_file(folder, *lines):
+    return write(folder, "named.csv", NAMED_HEADER + "".join(line + "\n" for line in lines))
+
+
+def test_named_point_of_a_written_table_is_reported_with_its_figures(tmp_path, capsys):
+    path = write(tmp_path, "dfrtp_1.json", results(delay_arc((1.0, -3.0, 25.0, 0.5)), recovery_arc()))
+    named = named_file(tmp_path, f"{CELL},Q,CLK,rising_edge,cell_rise,0.7e-9,3e-15")
+    report = tmp_path / "unseen.md"
+    assert main([path, "--named", named, "--output", str(report)]) == 1
+    printed = capsys.readouterr().out.splitlines()
+    # the hand calculation of the delay table's test above: 383.24 ps written, 358.24 ps direct
+    assert printed[1] == (f"FAIL  {CELL} Q rising_edge cell_rise at its named point slew 700.0 ps, load 3.00 fF: "
+                          "written 383.24 ps, direct 358.24 ps, miss +25.00 ps against 17.91 ps")
+    assert (f"| {CELL} Q rising_edge cell_rise | slew 700.0 ps, load 3.00 fF | 383.24 | 358.24 | +25.00 | 17.91 | fail |"
+            in report.read_text())
+
+
+def test_named_point_within_the_bound_passes(tmp_path, capsys):
+    path = write(tmp_path, "dfrtp_1.json", results(delay_arc((1.0, -3.0, 0.5, 0.5))))
+    named = named_file(tmp_path, f"{CELL},Q,CLK,rising_edge,cell_rise,1.2e-9,6e-15")
+    assert main([path, "--named", named]) == 0
+    assert capsys.readouterr().out.splitlines()[1].startswith(f"pass  {CELL} Q rising_edge cell_rise at its named point")
+
+
+def test_written_table_not_measured_at_its_named_point_fails(tmp_path, capsys):
+    path = write(tmp_path, "dfrtp_1.json", results(delay_arc()))
+    named = named_file(tmp_path, f"{CELL},Q,CLK,rising_edge,cell_rise,0.9e-9,3e-15")
+    assert main([path, "--named", named]) == 1
+    assert "not measured at its named point" in capsys.readouterr().err
+
+
+def test_named_point_of_a_table_that_the_results_lack_fails(tmp_path, capsys):
+    path = write(tmp_path, "dfrtp_1.json", results(delay_arc()))
+    named = named_file(tmp_path, f"{CELL},Q,CLK,rising_edge,cell_fall,0.7e-9,3e-15")
+    assert main([path, "--named", named]) == 1
+    assert "holds no table Q/CLK/rising_edge/cell_fall" in capsys.readouterr().err
+
+
+def test_named_point_of_a_cell_without_results_fails(tmp_path, capsys):
+    path = write(tmp_path, "dfrtp_1.json", results(delay_arc()))
+    named = named_file(tmp_path, "sky130_fd_sc_hd__inv_1,Y,A,combinational,cell_fall,1.358e-9,5.55e-15")
+    assert main([path, "--named", named]) == 1
+    assert "no results file holds sky130_fd_sc_hd__inv_1" in capsys.readouterr().err
+
+
+def test_named_point_of_a_left_out_table_misses_without_failing(tmp_path, capsys):
+    arc = delay_arc((1.0, -3.0, 25.0, 0.5), status="excluded", reason="unseen-point check missed")
+    path = write(tmp_path, "dfrtp_1.json", results(arc))
+    named = named_file(tmp_path, f"{CELL},Q,CLK,rising_edge,cell_rise,0.7e-9,3e-15")
+    report = tmp_path / "unseen.md"
+    assert main([path, "--named", named, "--output", str(report)]) == 0
+    assert capsys.readouterr().out.splitlines()[1].startswith(f"miss  {CELL} Q rising_edge cell_rise at its named point")
+    assert "| +25.00 | 17.91 | miss |" in report.read_text()
+
+
+@pytest.mark.parametrize("text", ["", "cell,table\n", NAMED_HEADER + f"{CELL},Q,CLK,rising_edge,cell_rise,fast,3e-15\n"],
+                         ids=["empty", "other header", "word for a slew"])
+def test_garbled_named_points_fail(tmp_path, capsys, text):
+    path = write(tmp_path, "dfrtp_1.json", results(delay_arc()))
+    named = write(tmp_path, "named.csv", text)
+    assert main([path, "--named", named]) == 1
+    assert capsys.readouterr().err.startswith("ebpulse.qa.unseen: ")

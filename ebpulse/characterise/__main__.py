@@ -7,7 +7,7 @@ from pathlib import Path
 from ebpulse import kit
 from ebpulse.arcs import structure as cell_structure
 from ebpulse.arcs.function import ArcError
-from ebpulse.characterise import tables
+from ebpulse.characterise import named, tables
 from ebpulse.characterise.cell import characterise
 from ebpulse.characterise.merge import merge
 from ebpulse.characterise.plan import CharacteriseError, groups
@@ -99,6 +99,7 @@ def main(argv=None):
         metavar="PIN/RELATED/TIMING_TYPE/TABLE",
         help="a table that scans five points at every point rather than start warm",
     )
+    parser.add_argument("--named", metavar="CSV", help="points between grid lines that the unseen check measures too")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
     try:
@@ -121,6 +122,7 @@ def main(argv=None):
             without=arguments.without,
             group=arguments.group,
             scanned=arguments.scan,
+            named=named.read(arguments.named) if arguments.named else (),
         )
         write_results(results, arguments.output)
         session = results["session"]

@@ -6,6 +6,7 @@ from pathlib import Path
 from ebpulse import kit
 from ebpulse.arcs import structure as cell_structure
 from ebpulse.arcs.function import sequential
+from ebpulse.characterise import named as named_points
 from ebpulse.characterise.measure import KINDS, LOAD_FARADS, Characterisation, find_bend, measure_grid
 from ebpulse.characterise.merge import session_summary
 from ebpulse.characterise.plan import (
@@ -155,7 +156,7 @@ def table_label(spec):
 
 def characterise(
     conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version=None, refine=True, margins=True, without=(),
-    group=None, scanned=(),
+    group=None, scanned=(), named=(),
 ):
     unknown = sorted(set(without) - set(cell_structure.DATA_FAMILIES))
     if unknown:
@@ -171,6 +172,7 @@ def characterise(
     version = version or ngspice_version()
     run = Run(conventions, cell_name, netlist_kind, subckt, runs, cache, digest, version, margins, group, scanned)
     specs = [spec for spec in planned if family(spec) not in without and group in (None, group_of(spec))]
+    named = named_points.for_tables(named, cell_name, planned, specs)
     # a table whose warm-started values missed those of the five-point scan keeps the scan at every point
     warm = [table_label(spec) not in scanned for spec in specs]
     arc_sets = [arcs_for(run.structure, spec) for spec in specs]
@@ -244,7 +246,7 @@ def characterise(
             return run.session("unseen", {"unseen": [list(item) for item in wanted]}, work)
 
         refinement(states, specs, measure_round)
-        unseen_check(states, specs, cell_name, measure_unseen)
+        unseen_check(states, specs, cell_name, measure_unseen, named)
 
     arc_results = [
         assemble(spec, state, refine) for spec, state in zip(specs, states)

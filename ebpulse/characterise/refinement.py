@@ -1,4 +1,4 @@
-from ebpulse.characterise import tables
+from ebpulse.characterise import named as named_points, tables
 from ebpulse.characterise.starts import starts as warm_starts
 from ebpulse.simulation import search
 
@@ -66,15 +66,18 @@ def refinement(states, specs, measure_round, rounds=REFINEMENT_ROUNDS):
         state["round_limit"] = rounds
 
 
-def unseen_check(states, specs, cell_name, measure_unseen):
-    """Four drawn points off the grid of each settled table, measured directly."""
+def unseen_check(states, specs, cell_name, measure_unseen, named=None):
+    """Four drawn points off the grid of each settled table, and the table's named points, measured directly."""
+    named = named or [[] for _ in specs]
     wanted = []
     for position, state in enumerate(states):
         if not state["settled"]:
             continue
         spec = specs[position]
         seed = tables.seed_for(cell_name, spec["pin"], spec["timing_type"], spec["table"])
+        named_points.placed(state["index_1"], state["index_2"], named[position])
         draws = [list(point) for point in tables.draw_unseen(state["index_1"], state["index_2"], seed)]
+        draws += [list(point) for point in named[position]]
         wanted.append((position, draws, [_prediction(state, spec, x, y) for x, y in draws]))
     if not wanted:
         return
@@ -95,6 +98,9 @@ def unseen_check(states, specs, cell_name, measure_unseen):
         state["unseen"] = tables.check(
             state["index_1"], state["index_2"], values, [(x, y, result["value"]) for (x, y), result in zip(draws, results)]
         )
+        drawn = len(draws) - len(named[position])
+        for number, record in enumerate(state["unseen"]["points"]):
+            record["named"] = number >= drawn
 
 
 def _prediction(state, spec, x, y):
@@ -158,10 +164,13 @@ def assemble(spec, state, refined):
         status = "excluded"
         worst = state["unseen"].get("worst")
         if worst:
+            if spec["kind"] == "delay":
+                place = f"slew {worst['x'] * 1e12:.1f} ps and load {worst['y'] * 1e15:.2f} fF"
+            else:
+                place = f"slews {worst['x'] * 1e12:.1f} ps" + ("" if worst["y"] is None else f" and {worst['y'] * 1e12:.1f} ps")
             reason = (
                 f"unseen-point check missed: {worst['miss'] * 1e12:+.2f} ps against a bound of "
-                f"{worst['bound'] * 1e12:.2f} ps at slews {worst['x'] * 1e12:.1f} ps"
-                + ("" if worst["y"] is None else f" and {worst['y'] * 1e12:.1f} ps")
+                f"{worst['bound'] * 1e12:.2f} ps at {place}"
             )
         else:
             reason = "unseen-point search failed: " + ", ".join(item["status"] for item in state["unseen"]["failed_points"])
