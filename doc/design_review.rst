@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan's first review found ten faults, R1 to R10, its second review five more, R11 to R15, its third review five more, R16 to R20, and a second reading of the plan added six cases, C1 to C6. Each row below gives the failing case, its severity, what ebpulse does about it and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
+The plan's first review found ten faults, R1 to R10, its second review five more, R11 to R15, its third review five more, R16 to R20, and a second reading of the plan added six cases, C1 to C6, to which a later fault added C7. Each row below gives the failing case, its severity, what ebpulse does about it and the test or run that covers it. A row whose part is not built yet says so, and the part stands on ``signoff/pending``.
 
 Findings of the plan's review
 -----------------------------
@@ -181,3 +181,7 @@ Cases of the second reading
      - The written library kept the wrong or missing arcs that QA reports.
      - The characterisation stage measures every recovery, removal and non-sequential table that the function gives, on a shipped grid where the shipped cell lacks it or ships it wrongly, and the writer puts it in place of the wrong one, listing the replaced table. QA lists each difference from the shipped structure. A flop's delay group is measured only in the tables that the function gives, so a preset group that also ships fall tables, as dfbbn_1's from SET_B to Q does, is written with its rise tables alone and the fall tables are listed as wrong. The latch's delay groups follow the same rule, so dlrtp_1's clear arc from RESET_B is written with its fall tables alone. The committed review library predates the latch's delays and keeps the shipped arc, as the pending list records.
      - ``tests/test_structure.py`` (missing and wrong arcs planned, measured on the right grid and written), ``tests/test_delay.py`` (the delay tables that a wrong group keeps) and ``tests/test_qa.py``.
+   * - C7
+     - A slow input ramp bends delay tables off their load intervals' middles, so inv_1's and nand2_1's cell_fall missed between passing midpoints.
+     - Delay and slew midpoints join at 80 % of the bound.
+     - Named points of ``make check-unseen``.

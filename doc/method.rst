@@ -320,9 +320,9 @@ A table may move the states that its value comes from, but each state of a point
 Refinement and unseen points
 ----------------------------
 
-Both libraries are written, so each table is refined after the shipped grid is measured. In a round the midpoint of every interval of each axis is measured along the whole line of the other axis, and a midpoint whose line misses the interpolation of the table by more than 5 % of the direct value or 2 ps joins the index. A two-axis table also has the centre of every cell measured, because a bilinear table misses there by about the sum of the misses at the middles of the cell's edges, and so can miss between points where every edge lies within the bound. A centre that misses while neither of its lines joins brings in the line along the axis whose edge middles miss further in the centre's direction, index_1 where they miss alike. Each round is a session of its own, whose points start from the interpolated table, so the sessions of earlier rounds keep their cache entries. A table that still gains a midpoint in the fifth round is left out.
+Both libraries are written, so each table is refined after the shipped grid is measured. In a round the midpoint of every interval of each axis is measured along the whole line of the other axis, and a midpoint whose line misses the interpolation of the table by more than 5 % of the direct value or 2 ps joins the index. A two-axis table also has the centre of every cell measured, because a bilinear table misses there by about the sum of the misses at the middles of the cell's edges, and so can miss between points where every edge lies within the bound. A centre that misses while neither of its lines joins brings in the line along the axis whose edge middles miss further in the centre's direction, index_1 where they miss alike. A delay or slew table joins a midpoint or a centre once it misses by 80 % of the bound. With a slow input ramp the output starts to move before the ramp ends, the table bends along the load axis, and its largest miss between two points lies nearer a third of the interval than its middle, so a middle within the bound does not show that the interval keeps it. A constraint table joins at the bound itself, and its miss between the middles is not measured. Each round is a session of its own, whose points start from the interpolated table, so the sessions of earlier rounds keep their cache entries. A table that still gains a midpoint in the fifth round is left out.
 
-Four points off the grid of each settled table are then drawn with a seed fixed by the table's names, at least one in the last interval of each axis, and measured directly by the same search. A table whose interpolation misses any of them by more than the same bound is left out of the written library and stands on the pending list with its error. ``make check-unseen`` repeats the comparison on the written tables of both libraries and fails when any of them misses.
+Four points off the grid of each settled table are then drawn with a seed fixed by the table's names, at least one in the last interval of each axis, and measured directly by the same search. The points that ``tests/cases/unseen/named.csv`` names for a table are measured with them, on every netlist that writes the table. They are inv_1's cell_fall at 1.358 ns and 5.55 fF and nand2_1's cell_fall from A at 0.4665 ns and 14.1 fF, both near a third of a load interval, where a slow input ramp puts a delay table's largest miss. A table whose interpolation misses any of them by more than the same bound is left out of the written library and stands on the pending list with its error. ``make check-unseen`` repeats the comparison on the written tables of both libraries, lists each named point with its written and direct values, and fails when any of them misses or when a written table lacks its named point.
 
 Pin capacitance
 ---------------
@@ -529,7 +529,7 @@ The settled errors lie between -0.33 and +3.61 %, so OpenSTA mostly errs on the 
 Measured accuracy
 -----------------
 
-The figures below count recovery, removal, non-sequential and pulse-width entries on the shipped grid at tt_025C_1v80. The CI sample holds dfrtp_1, dfstp_2, dfrtp_4, dlrtp_1 and sdfrtp_1 on the extracted netlist and dfrtp_1 and dfstp_2 on the plain netlist, with buf_1, inv_1 and nand2_1 on both. Its figures come from ``make reports`` of the committed CI sample, ``reports/kit_tt_025C_1v80_extracted.md``, ``reports/kit_tt_025C_1v80_plain.md`` and ``reports/netlists_tt_025C_1v80.md``. ``make samples`` made them with the warm-started search on commit 0c8532f, and made them again with sdfrtp_1 added to the extracted sample for commit cfef0e2. Those of the six cells come from the reports of ``make all``, committed in ``reports/review/``, and those of the bare subcircuit from ``make study-bare``. The locked bound is the one that signoff holds its own median to, and ebpulse's median is held to none. Every written table of the CI sample, constraint, delay and slew, passes the check at unseen points (``make check-unseen``, committed as ``reports/unseen_tt_025C_1v80_extracted.md`` and ``reports/unseen_tt_025C_1v80_plain.md``).
+The figures below count recovery, removal, non-sequential and pulse-width entries on the shipped grid at tt_025C_1v80. The CI sample holds dfrtp_1, dfstp_2, dfrtp_4, dlrtp_1 and sdfrtp_1 on the extracted netlist and dfrtp_1 and dfstp_2 on the plain netlist, with buf_1, inv_1 and nand2_1 on both. Its figures come from ``make reports`` of the committed CI sample, ``reports/kit_tt_025C_1v80_extracted.md``, ``reports/kit_tt_025C_1v80_plain.md`` and ``reports/netlists_tt_025C_1v80.md``. ``make samples`` made them with the warm-started search on commit 0c8532f, and made them again with sdfrtp_1 added to the extracted sample for commit cfef0e2. Those of the six cells come from the reports of ``make all``, committed in ``reports/review/``, and those of the bare subcircuit from ``make study-bare``. The locked bound is the one that signoff holds its own median to, and ebpulse's median is held to none. Every written table of the CI sample, constraint, delay and slew, passes the check at its unseen and named points (``make check-unseen``, committed as ``reports/unseen_tt_025C_1v80_extracted.md`` and ``reports/unseen_tt_025C_1v80_plain.md``).
 
 .. list-table::
    :header-rows: 1

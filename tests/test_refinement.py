@@ -254,10 +254,39 @@ def test_ramp_limited_table_is_not_refined():
     assert assemble(PULSE_SPEC, states[1], True)["status"] == "unconstrained"
 
 
-# a delay table left out
+# a delay table refines to a share of the bound
 
 DELAY_SPEC = dict(RECOVERY_SPEC, kind="delay", pin="Y", related_pin="A", timing_type="combinational", table="cell_fall",
                   degrade_pct=None, shipped=None)
+
+
+def bulged_midpoint(factor):
+    """linear_2d, except on the middle line of the last index_1 interval, which lies below the
+    interpolation by factor times its 5 % bound."""
+    middle = tables.midpoints(INDEX)[1]
+
+    def value(x, y):
+        linear = linear_2d(x, y)
+        return linear / (1 + tables.RELATIVE_BOUND * factor) if x == middle else linear
+
+    return value
+
+
+@pytest.mark.parametrize("factor, delay_joins", [(0.81, True), (0.79, False), (0.99, True)])
+def test_a_delay_table_joins_at_its_share_of_the_bound_and_a_constraint_table_at_the_bound(factor, delay_joins):
+    specs = [RECOVERY_SPEC, DELAY_SPEC]
+    functions = [bulged_midpoint(factor), bulged_midpoint(factor)]
+    states = [
+        {"known": {point: measured_point(function(*point), *point) for point in grid_points(spec)}, "index_1": INDEX,
+         "index_2": INDEX, "bend": None, "rounds": [], "settled": False, "unseen": None}
+        for spec, function in zip(specs, functions)
+    ]
+    refinement(states, specs, Rounds(functions))
+    assert all(state["settled"] for state in states)
+    middle = tables.midpoints(INDEX)[1]
+    assert states[0]["index_1"] == INDEX
+    assert states[1]["index_1"] == (sorted(INDEX + [middle]) if delay_joins else INDEX)
+    assert len(states[1]["rounds"]) == (2 if delay_joins else 1)
 
 
 def test_a_delay_table_left_out_names_the_load_of_its_miss():

@@ -148,7 +148,7 @@ def test_joining_both_axes_takes_the_crossing_from_the_measured_centre():
 CENTRE_INDEX = [0.1 * NS, 0.5 * NS]
 
 
-def centre_case(edge_1, edge_2, centre):
+def centre_case(edge_1, edge_2, centre, share=1.0):
     """A flat 1 ns cell whose edge middles along each axis and whose centre lie the given amounts
     below the interpolation."""
     middle_1, middle_2 = tables.midpoints(CENTRE_INDEX)[0], tables.midpoints(CENTRE_INDEX)[0]
@@ -159,7 +159,7 @@ def centre_case(edge_1, edge_2, centre):
         measured[(x, middle_2)] = 1 * NS - edge_2
     measured[(middle_1, middle_2)] = 1 * NS - centre
     values = [[1 * NS, 1 * NS], [1 * NS, 1 * NS]]
-    return tables.refine(CENTRE_INDEX, CENTRE_INDEX, values, measured)[3], middle_1
+    return tables.refine(CENTRE_INDEX, CENTRE_INDEX, values, measured, share)[3], middle_1
 
 
 def test_refinement_measures_the_centre_of_every_cell():
@@ -199,6 +199,38 @@ def test_one_point_just_past_the_bound_makes_its_midpoint_join(direct, joins):
     measured[(middle, INDEX_2[1])] = direct
     joined = tables.refine(INDEX_1, INDEX_2, values, measured)[3]
     assert joined == ([("index_1", middle, pytest.approx(1 * NS - direct, rel=1e-9))] if joins else [])
+
+
+# at a share of 0.8 of the 5 % bound a midpoint joins once it misses by 4 %: the constant table
+# interpolates to 1 ns, so 0.9615 ns lies 4.00 % below and 1.0417 ns 4.00 % above it
+@pytest.mark.parametrize(
+    "direct, joins",
+    [(0.9613 * NS, True), (0.9617 * NS, False), (1.0419 * NS, True), (1.0415 * NS, False)],
+    ids=["below, just past", "below, just inside", "above, just past", "above, just inside"],
+)
+def test_a_midpoint_joins_past_its_share_of_the_bound(direct, joins):
+    values = [[1 * NS] * 3 for _ in range(3)]
+    measured = {point: 1 * NS for point in tables.refinement_points(INDEX_1, INDEX_2)}
+    middle = tables.midpoints(INDEX_2)[1]
+    measured[(INDEX_1[2], middle)] = direct
+    joined = tables.refine(INDEX_1, INDEX_2, values, measured, 0.8)[3]
+    assert joined == ([("index_2", middle, pytest.approx(1 * NS - direct, rel=1e-9))] if joins else [])
+    # the whole bound keeps every one of them out
+    assert tables.refine(INDEX_1, INDEX_2, values, measured)[3] == []
+
+
+@pytest.mark.parametrize("centre, joins", [(0.9613 * NS, True), (0.9617 * NS, False)])
+def test_centre_joins_past_its_share_of_the_bound(centre, joins):
+    joined, middle = centre_case(0.0, 0.0, 1 * NS - centre, share=0.8)
+    assert joined == ([("index_1", middle, pytest.approx(1 * NS - centre, rel=1e-9))] if joins else [])
+
+
+@pytest.mark.parametrize("share", [0.0, -0.8, 1.001, float("nan"), "0.8", None])
+def test_a_share_outside_the_bound_fails(share):
+    values = [[1 * NS] * 3 for _ in range(3)]
+    measured = {point: 1 * NS for point in tables.refinement_points(INDEX_1, INDEX_2)}
+    with pytest.raises(TableError, match="share"):
+        tables.refine(INDEX_1, INDEX_2, values, measured, share)
 
 
 def test_a_missing_or_failed_measurement_fails_refinement():

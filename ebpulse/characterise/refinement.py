@@ -57,7 +57,10 @@ def refinement(states, specs, measure_round, rounds=REFINEMENT_ROUNDS):
                 point: state["known"][point]["value"]
                 for point in tables.refinement_points(state["index_1"], state["index_2"])
             }
-            index_1, index_2, _, joined = tables.refine(state["index_1"], state["index_2"], values, refinement_values)
+            share = tables.DELAY_REFINEMENT_SHARE if specs[position]["kind"] == "delay" else 1.0
+            index_1, index_2, _, joined = tables.refine(
+                state["index_1"], state["index_2"], values, refinement_values, share
+            )
             state["rounds"].append({"round": number, "points": len(results), "joined": [list(item) for item in joined]})
             state["index_1"], state["index_2"] = index_1, index_2
             if not joined:

@@ -10,6 +10,10 @@ import numpy
 RELATIVE_BOUND = 0.05
 ABSOLUTE_BOUND = 2e-12
 UNSEEN_COUNT = 4
+# A delay or slew table refines until its midpoints and centres lie within this share of the bound. With
+# a slow input ramp the output moves before the ramp ends, the table bends off the middle of an interval,
+# and it misses most nearer a third of the interval than its middle.
+DELAY_REFINEMENT_SHARE = 0.8
 INDEX_1 = "index_1"
 INDEX_2 = "index_2"
 
@@ -152,8 +156,15 @@ def miss(interpolated, direct):
     return number(interpolated, "the interpolated value") - number(direct, "the direct value")
 
 
-def within(interpolated, direct):
-    return abs(miss(interpolated, direct)) <= bound(direct)
+def within(interpolated, direct, share=1.0):
+    return abs(miss(interpolated, direct)) <= share * bound(direct)
+
+
+def checked_share(share):
+    share = number(share, "the share of the bound")
+    if not 0.0 < share <= 1.0:
+        raise TableError(f"the share of the bound is {share!r}, where refinement takes more than 0 and at most 1")
+    return share
 
 
 # refinement
@@ -198,8 +209,8 @@ def measured_values(measured, points):
     return direct
 
 
-def worst_miss(first, second, rows, line, direct):
-    """The miss of the line's worst point against its bound, or None when every point is within it."""
+def worst_miss(first, second, rows, line, direct, share):
+    """The miss of the line's worst point against its bound, or None when every point is within its share of it."""
     worst = None
     past = False
     for point in line:
@@ -208,26 +219,27 @@ def worst_miss(first, second, rows, line, direct):
         ratio = abs(difference) / bound(direct[point])
         if worst is None or ratio > worst[0]:
             worst = (ratio, difference)
-        if not within(interpolated, direct[point]):
+        if not within(interpolated, direct[point], share):
             past = True
     return worst[1] if past else None
 
 
-def refine(index_1, index_2, values, measured):
+def refine(index_1, index_2, values, measured, share=1.0):
     first, second, rows = grid(index_1, index_2, values)
+    share = checked_share(share)
     direct = measured_values(measured, refinement_points(first, second))
     joined = []
     for x in midpoints(first):
         line = [(x, None)] if second is None else [(x, y) for y in second]
-        worst = worst_miss(first, second, rows, line, direct)
+        worst = worst_miss(first, second, rows, line, direct, share)
         if worst is not None:
             joined.append((INDEX_1, x, worst))
     if second is not None:
         for y in midpoints(second):
-            worst = worst_miss(first, second, rows, [(x, y) for x in first], direct)
+            worst = worst_miss(first, second, rows, [(x, y) for x in first], direct, share)
             if worst is not None:
                 joined.append((INDEX_2, y, worst))
-        joined += centre_joins(first, second, rows, direct, joined)
+        joined += centre_joins(first, second, rows, direct, joined, share)
 
     # new grid
     new_first = sorted(first + [point for axis, point, _ in joined if axis == INDEX_1])
@@ -243,7 +255,7 @@ def refine(index_1, index_2, values, measured):
     return new_first, new_second, new_values, joined
 
 
-def centre_joins(first, second, rows, direct, joined):
+def centre_joins(first, second, rows, direct, joined, share):
     """Lines that join for a cell whose middle misses while neither of its middle lines joined.
 
     The middle of a cell misses by about the sum of the misses at the middles of its edges, so a
@@ -258,7 +270,7 @@ def centre_joins(first, second, rows, direct, joined):
         if (INDEX_1, x) in taken or (INDEX_2, y) in taken:
             continue
         interpolated = lookup(first, second, rows, x, y)
-        if within(interpolated, direct[(x, y)]):
+        if within(interpolated, direct[(x, y)], share):
             continue
         difference = miss(interpolated, direct[(x, y)])
         sense = 1.0 if difference > 0 else -1.0

@@ -79,7 +79,7 @@ The CI sample is dfrtp_1, dfstp_2, dfrtp_4, dlrtp_1 and sdfrtp_1 on the extracte
 | median error of inv_1's cell_rise, extracted | 25.1 % | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` |
 | median error of nand2_1's rise tables, extracted | 17.5 to 20.7 % | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` |
 | median error of dfrtp_1's rise transition, extracted | 21.6 % | none | `make reports`, `reports/kit_tt_025C_1v80_extracted.md` |
-| CI sample's written tables at the unseen points | every table passes | 5 % or 2 ps at each point | `make check-unseen`, `reports/unseen_tt_025C_1v80_extracted.md` and `_plain.md` |
+| CI sample's written tables at their unseen and named points | every table passes | 5 % or 2 ps at each point | `make check-unseen`, `reports/unseen_tt_025C_1v80_extracted.md` and `_plain.md` |
 | cells of the counter mapped onto either of ebpulse's libraries | four dfrtp_1, eight inv_1 and nine nand2_1 | none | `tests/test_mapping.py` |
 | checks that OpenSTA evaluates on each of ebpulse's libraries | 4 recovery, 4 removal and 8 clock pulse-width, with 4 RESET_B low pulses checked by ebpulse | at least 1 of each | `make check-counter` |
 | worst removal slack of the counter | 0.173 ns extracted, 0.160 ns plain, 0.150 ns kit | none | `make check-counter` |
