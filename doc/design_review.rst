@@ -89,7 +89,7 @@ The second review of the plan looked at the pre-layout estimate of the plain net
      - high
      - A transistor-level run of the counter on the kit's bare subcircuits would lie about 40 % from a library made on extracted or estimated netlists, so the timed-path check could never pass.
      - Built. ``python -m ebpulse.design.paths`` builds the counter's transistor netlist from the cell netlists that the library under test was characterised on, the extracted cells for the extracted library and the plain cells with their estimate for the plain one, and times each library's paths against its own run.
-     - ``make check-paths`` on both libraries in CI, committed as ``reports/paths_tt_025C_1v80.md`` (the CI run of commit 41fa998, worst settled transition +3.61 % extracted and +2.87 % plain).
+     - ``make check-paths`` on both libraries in CI, committed as ``reports/paths_tt_025C_1v80.md`` (``make samples`` on commit ef16fbc, worst settled transition +3.61 % extracted and +2.87 % plain).
    * - R13
      - high
      - A shell that sets SPICE_USERINIT_DIR makes ngspice read a foreign init file, and a batch job without TERM makes ngspice echo long command lines in a scrolled form that the parser refuses. The cache key did not cover the init file.

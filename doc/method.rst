@@ -500,7 +500,7 @@ The bound applies to every settled transition, the last crossing of an odd count
 
 For the longest settled path of each library, the cell delays taken from the library's tables at the slews and loads that OpenSTA reports (the counter's slews file) are added up by ``ebpulse.design.paths`` and must lie within 1 ps a cell of OpenSTA's arrival. ``tests/test_paths.py`` repeats the sum for a two-cell path on the committed extracted library, with the tables read and interpolated in the test itself.
 
-The CI run of commit 41fa998 gave these figures (``make check-paths``, committed as ``reports/paths_tt_025C_1v80.md``).
+``make samples`` on commit ef16fbc gave these figures (``make check-paths``, committed as ``reports/paths_tt_025C_1v80.md``).
 
 .. list-table::
    :header-rows: 1
@@ -516,7 +516,7 @@ The CI run of commit 41fa998 gave these figures (``make check-paths``, committed
      - 21
      - +3.61 %, a reset path through the incrementer to dfrtp_1's D
      - 8, +0.08 to +14.22 %
-     - 0.8300 and 0.8298 ns
+     - 0.8301 and 0.8299 ns
    * - plain
      - 120
      - 21
@@ -529,7 +529,7 @@ The settled errors lie between -0.33 and +3.61 %, so OpenSTA mostly errs on the 
 Measured accuracy
 -----------------
 
-The figures below count recovery, removal, non-sequential and pulse-width entries on the shipped grid at tt_025C_1v80. The CI sample holds dfrtp_1, dfstp_2, dfrtp_4, dlrtp_1 and sdfrtp_1 on the extracted netlist and dfrtp_1 and dfstp_2 on the plain netlist, with buf_1, inv_1 and nand2_1 on both. Its figures come from ``make reports`` of the committed CI sample, ``reports/kit_tt_025C_1v80_extracted.md``, ``reports/kit_tt_025C_1v80_plain.md`` and ``reports/netlists_tt_025C_1v80.md``. ``make samples`` made them with the warm-started search on commit 0c8532f, and made them again with sdfrtp_1 added to the extracted sample for commit cfef0e2. Those of the six cells come from the reports of ``make all``, committed in ``reports/review/``, and those of the bare subcircuit from ``make study-bare``. The locked bound is the one that signoff holds its own median to, and ebpulse's median is held to none. Every written table of the CI sample, constraint, delay and slew, passes the check at its unseen and named points (``make check-unseen``, committed as ``reports/unseen_tt_025C_1v80_extracted.md`` and ``reports/unseen_tt_025C_1v80_plain.md``).
+The figures below count recovery, removal, non-sequential and pulse-width entries on the shipped grid at tt_025C_1v80. The CI sample holds dfrtp_1, dfstp_2, dfrtp_4, dlrtp_1 and sdfrtp_1 on the extracted netlist and dfrtp_1 and dfstp_2 on the plain netlist, with buf_1, inv_1 and nand2_1 on both. Its figures come from ``make reports`` of the committed CI sample, ``reports/kit_tt_025C_1v80_extracted.md``, ``reports/kit_tt_025C_1v80_plain.md`` and ``reports/netlists_tt_025C_1v80.md``. ``make samples`` made them with the warm-started search on commit 0c8532f, and made them again with sdfrtp_1 added to the extracted sample for commit cfef0e2 and with delay and slew tables refined to 80 % of the bound on commit ef16fbc. Those of the six cells come from the reports of ``make all``, committed in ``reports/review/``, and those of the bare subcircuit from ``make study-bare``. The locked bound is the one that signoff holds its own median to, and ebpulse's median is held to none. Every written table of the CI sample, constraint, delay and slew, passes the check at its unseen and named points (``make check-unseen``, committed as ``reports/unseen_tt_025C_1v80_extracted.md`` and ``reports/unseen_tt_025C_1v80_plain.md``).
 
 .. list-table::
    :header-rows: 1

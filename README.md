@@ -84,8 +84,8 @@ The CI sample is dfrtp_1, dfstp_2, dfrtp_4, dlrtp_1 and sdfrtp_1 on the extracte
 | checks that OpenSTA evaluates on each of ebpulse's libraries | 4 recovery, 4 removal and 8 clock pulse-width, with 4 RESET_B low pulses checked by ebpulse | at least 1 of each | `make check-counter` |
 | worst removal slack of the counter | 0.173 ns extracted, 0.160 ns plain, 0.150 ns kit | none | `make check-counter` |
 | slack of the counter's 0.5 ns reset pulse | 0.148 ns extracted, 0.139 ns plain, 0.199 ns kit | none | `make check-counter` |
-| worst error of the counter's settled transitions, OpenSTA against ngspice | +3.61 % extracted, +2.87 % plain, over 120 settled transitions on each | 10 % | `make check-paths` in the CI run of commit 41fa998, `reports/paths_tt_025C_1v80.md` |
-| glitch crossings of the counter, listed and not held to the bound | 8 on the extracted netlists, OpenSTA +0.08 to +14.22 % from ngspice, none on the plain | none | `make check-paths` in the CI run of commit 41fa998, `reports/paths_tt_025C_1v80.md` |
+| worst error of the counter's settled transitions, OpenSTA against ngspice | +3.61 % extracted, +2.87 % plain, over 120 settled transitions on each | 10 % | `make check-paths` in `make samples` on commit ef16fbc, `reports/paths_tt_025C_1v80.md` |
+| glitch crossings of the counter, listed and not held to the bound | 8 on the extracted netlists, OpenSTA +0.08 to +14.22 % from ngspice, none on the plain | none | `make check-paths` in `make samples` on commit ef16fbc, `reports/paths_tt_025C_1v80.md` |
 | warnings in reading back every SDF written, by ebpulse and by OpenSTA | 0 | 0 | `make check-sdf` |
 | time of the CI stages on four cores | 34.8 minutes | 45 minutes | `make budget` on commit a9c38d2, with another budget run on the other four cores |
 | characterisation of the CI sample | 1669 s | none | `make budget` on commit a9c38d2, with another budget run on the other four cores |

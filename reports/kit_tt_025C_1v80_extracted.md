@@ -92,14 +92,14 @@ The error of an entry is the measured value minus the shipped one at the same in
 
 | cell | simulations | wall time (s) |
 |---|---|---|
-| sky130_fd_sc_hd__buf_1 | 355 | 18.6 |
-| sky130_fd_sc_hd__dfrtp_1 | 4301 | 461.1 |
-| sky130_fd_sc_hd__dfrtp_4 | 6546 | 820.7 |
-| sky130_fd_sc_hd__dfstp_2 | 3612 | 553.0 |
-| sky130_fd_sc_hd__dlrtp_1 | 4136 | 301.1 |
-| sky130_fd_sc_hd__inv_1 | 441 | 22.1 |
-| sky130_fd_sc_hd__nand2_1 | 762 | 34.5 |
-| sky130_fd_sc_hd__sdfrtp_1 | 20123 | 2517.2 |
+| sky130_fd_sc_hd__buf_1 | 355 | 12.3 |
+| sky130_fd_sc_hd__dfrtp_1 | 4301 | 377.5 |
+| sky130_fd_sc_hd__dfrtp_4 | 6546 | 654.9 |
+| sky130_fd_sc_hd__dfstp_2 | 3612 | 446.0 |
+| sky130_fd_sc_hd__dlrtp_1 | 4136 | 247.8 |
+| sky130_fd_sc_hd__inv_1 | 574 | 18.6 |
+| sky130_fd_sc_hd__nand2_1 | 841 | 22.6 |
+| sky130_fd_sc_hd__sdfrtp_1 | 20123 | 2052.7 |
 
 Senses that get no Liberty arc:
 

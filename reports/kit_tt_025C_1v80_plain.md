@@ -56,11 +56,11 @@ The error of an entry is the measured value minus the shipped one at the same in
 
 | cell | simulations | wall time (s) |
 |---|---|---|
-| sky130_fd_sc_hd__buf_1 | 355 | 15.6 |
-| sky130_fd_sc_hd__dfrtp_1 | 4947 | 443.8 |
-| sky130_fd_sc_hd__dfstp_2 | 4138 | 484.4 |
-| sky130_fd_sc_hd__inv_1 | 475 | 24.5 |
-| sky130_fd_sc_hd__nand2_1 | 762 | 26.1 |
+| sky130_fd_sc_hd__buf_1 | 355 | 12.8 |
+| sky130_fd_sc_hd__dfrtp_1 | 4947 | 381.5 |
+| sky130_fd_sc_hd__dfstp_2 | 4138 | 429.5 |
+| sky130_fd_sc_hd__inv_1 | 574 | 17.8 |
+| sky130_fd_sc_hd__nand2_1 | 841 | 21.7 |
 
 Senses that get no Liberty arc:
 

@@ -10,5 +10,5 @@ Each entry is the extracted value minus the plain value at an index point that b
 | non-sequential | 0 | | |
 | setup | 0 | | |
 | hold | 0 | | |
-| delay | 723 | +1.0 | -46.7 |
+| delay | 779 | +1.0 | -46.7 |
 | slew | 686 | +0.4 | +8.9 |

@@ -49,14 +49,14 @@ The cell delays of path p6, the longest, taken from the library's tables at the 
 | p19 | clock to output | 2 | 0.4108 to 0.4109 | 0.4141 | +0.79 | _35_/CLK ^ _35_/Q ^ |
 | p16 | clock to output | 4 | 0.4115 to 0.4116 | 0.4141 | +0.63 | _34_/CLK ^ _34_/Q ^ |
 | p12 | clock to output | 8 | 0.4124 to 0.4126 | 0.4137 | +0.32 | _33_/CLK ^ _33_/Q ^ |
+| p4 | through the incrementer | 8 | 0.6205 to 0.6220 | 0.6356 | +2.44 | _32_/CLK ^ _32_/Q ^ _15_/A ^ _15_/Y v _29_/A v _29_/Y ^ _30_/B ^ _30_/Y v _31_/A v _31_/Y ^ _33_/D ^ |
 | p2 | through the incrementer | 15 | 0.5119 to 0.5127 | 0.5243 | +2.42 | _32_/CLK ^ _32_/Q v _15_/A v _15_/Y ^ _32_/D ^ |
-| p4 | through the incrementer | 8 | 0.6205 to 0.6220 | 0.6351 | +2.35 | _32_/CLK ^ _32_/Q ^ _15_/A ^ _15_/Y v _29_/A v _29_/Y ^ _30_/B ^ _30_/Y v _31_/A v _31_/Y ^ _33_/D ^ |
-| p5 | through the incrementer | 16 | 0.4652 to 0.4666 | 0.4750 | +2.12 | _32_/CLK ^ _32_/Q ^ _15_/A ^ _15_/Y v _32_/D v |
-| p7 | through the incrementer | 4 | 0.7543 to 0.7544 | 0.7590 | +0.61 | _32_/CLK ^ _32_/Q ^ _19_/A ^ _19_/Y v _20_/A v _20_/Y ^ _21_/B ^ _21_/Y v _24_/A v _24_/Y ^ _25_/A ^ _25_/Y v _34_/D v |
-| p8 | through the incrementer | 2 | 0.7783 to 0.7783 | 0.7817 | +0.45 | _32_/CLK ^ _32_/Q ^ _19_/A ^ _19_/Y v _20_/A v _20_/Y ^ _21_/B ^ _21_/Y v _26_/B v _26_/Y ^ _28_/A ^ _28_/Y v _35_/D v |
-| p9 | through the incrementer | 4 | 0.6922 to 0.6929 | 0.6953 | +0.45 | _32_/CLK ^ _32_/Q ^ _19_/A ^ _19_/Y v _23_/B v _23_/Y ^ _24_/B ^ _24_/Y v _25_/A v _25_/Y ^ _34_/D ^ |
-| p10 | through the incrementer | 8 | 0.6142 to 0.6143 | 0.6165 | +0.37 | _32_/CLK ^ _32_/Q ^ _19_/A ^ _19_/Y v _30_/A v _30_/Y ^ _31_/A ^ _31_/Y v _33_/D v |
-| p6 | through the incrementer | 2 | 0.8296 to 0.8301 | 0.8298 | -0.04 | _32_/CLK ^ _32_/Q ^ _19_/A ^ _19_/Y v _20_/A v _20_/Y ^ _21_/B ^ _21_/Y v _22_/A v _22_/Y ^ _27_/B ^ _27_/Y v _28_/B v _28_/Y ^ _35_/D ^ |
+| p5 | through the incrementer | 16 | 0.4652 to 0.4666 | 0.4755 | +2.24 | _32_/CLK ^ _32_/Q ^ _15_/A ^ _15_/Y v _32_/D v |
+| p7 | through the incrementer | 4 | 0.7543 to 0.7544 | 0.7590 | +0.62 | _32_/CLK ^ _32_/Q ^ _19_/A ^ _19_/Y v _20_/A v _20_/Y ^ _21_/B ^ _21_/Y v _24_/A v _24_/Y ^ _25_/A ^ _25_/Y v _34_/D v |
+| p9 | through the incrementer | 4 | 0.6922 to 0.6929 | 0.6954 | +0.46 | _32_/CLK ^ _32_/Q ^ _19_/A ^ _19_/Y v _23_/B v _23_/Y ^ _24_/B ^ _24_/Y v _25_/A v _25_/Y ^ _34_/D ^ |
+| p8 | through the incrementer | 2 | 0.7783 to 0.7783 | 0.7818 | +0.46 | _32_/CLK ^ _32_/Q ^ _19_/A ^ _19_/Y v _20_/A v _20_/Y ^ _21_/B ^ _21_/Y v _26_/B v _26_/Y ^ _28_/A ^ _28_/Y v _35_/D v |
+| p10 | through the incrementer | 8 | 0.6142 to 0.6143 | 0.6166 | +0.38 | _32_/CLK ^ _32_/Q ^ _19_/A ^ _19_/Y v _30_/A v _30_/Y ^ _31_/A ^ _31_/Y v _33_/D v |
+| p6 | through the incrementer | 2 | 0.8296 to 0.8301 | 0.8299 | +0.04 | _32_/CLK ^ _32_/Q ^ _19_/A ^ _19_/Y v _20_/A v _20_/Y ^ _21_/B ^ _21_/Y v _22_/A v _22_/Y ^ _27_/B ^ _27_/Y v _28_/B v _28_/Y ^ _35_/D ^ |
 | p26 | reset to output | 1 | 0.2523 | 0.2606 | +3.31 | _35_/RESET_B v _35_/Q v |
 | p21 | reset to output | 1 | 0.2531 | 0.2606 | +2.98 | _32_/RESET_B v _32_/Q v |
 | p24 | reset to output | 1 | 0.2547 | 0.2606 | +2.30 | _34_/RESET_B v _34_/Q v |
@@ -74,4 +74,4 @@ Glitch crossings, not held to the bound:
 | p25 | reset through the incrementer | 1 | 0.4596 | 0.5250 | +14.22 | _34_/RESET_B v _34_/Q v _21_/A v _21_/Y ^ _22_/A ^ _22_/Y v _27_/B v _27_/Y ^ _28_/B ^ _28_/Y v _35_/D v |
 | p27 | reset through the incrementer | 1 | 0.4345 | 0.4349 | +0.08 | _35_/RESET_B v _35_/Q v _18_/A v _18_/Y ^ _27_/A ^ _27_/Y v _28_/B v _28_/Y ^ _35_/D ^ |
 
-The cell delays of path p6, the longest, taken from the library's tables at the slews and loads that OpenSTA reports, add up to 0.8300 ns, where OpenSTA's arrival is 0.8298 ns.
+The cell delays of path p6, the longest, taken from the library's tables at the slews and loads that OpenSTA reports, add up to 0.8301 ns, where OpenSTA's arrival is 0.8299 ns.

@@ -76,7 +76,7 @@ Four points off the grid of each table, drawn with a fixed seed, measured direct
 | sky130_fd_sc_hd__inv_1 Y combinational cell_rise against A | written | -5.35 | 14.98 | slew 652.1 ps, load 6.09 fF |
 | sky130_fd_sc_hd__inv_1 Y combinational fall_transition against A | written | +19.15 | 28.29 | slew 805.8 ps, load 121.41 fF |
 | sky130_fd_sc_hd__inv_1 Y combinational rise_transition against A | written | -3.41 | 9.12 | slew 629.6 ps, load 6.50 fF |
-| sky130_fd_sc_hd__nand2_1 Y combinational cell_fall against A | written | -9.39 | 41.43 | slew 1077.6 ps, load 79.97 fF |
+| sky130_fd_sc_hd__nand2_1 Y combinational cell_fall against A | written | -6.23 | 11.46 | slew 466.5 ps, load 14.10 fF |
 | sky130_fd_sc_hd__nand2_1 Y combinational cell_rise against A | written | -21.20 | 36.22 | slew 942.7 ps, load 35.95 fF |
 | sky130_fd_sc_hd__nand2_1 Y combinational fall_transition against A | written | +19.19 | 32.01 | slew 829.5 ps, load 81.56 fF |
 | sky130_fd_sc_hd__nand2_1 Y combinational rise_transition against A | written | +18.73 | 39.73 | slew 962.9 ps, load 72.06 fF |
@@ -84,3 +84,10 @@ Four points off the grid of each table, drawn with a fixed seed, measured direct
 | sky130_fd_sc_hd__nand2_1 Y combinational cell_rise against B | written | -19.89 | 36.76 | slew 942.7 ps, load 35.95 fF |
 | sky130_fd_sc_hd__nand2_1 Y combinational fall_transition against B | written | +13.00 | 31.20 | slew 829.5 ps, load 81.56 fF |
 | sky130_fd_sc_hd__nand2_1 Y combinational rise_transition against B | written | +18.49 | 40.10 | slew 962.9 ps, load 72.06 fF |
+
+Named points lie between the grid lines of a table, as the named points file lists them. Each is measured with the drawn points of its table and judged by the same bound.
+
+| table | at | written (ps) | direct (ps) | miss (ps) | bound there (ps) | verdict |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 Y combinational cell_fall against A | slew 1358.0 ps, load 5.55 fF | 115.28 | 117.75 | -2.48 | 5.89 | pass |
+| sky130_fd_sc_hd__nand2_1 Y combinational cell_fall against A | slew 466.5 ps, load 14.10 fF | 222.97 | 229.20 | -6.23 | 11.46 | pass |

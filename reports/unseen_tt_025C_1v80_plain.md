@@ -36,7 +36,7 @@ Four points off the grid of each table, drawn with a fixed seed, measured direct
 | sky130_fd_sc_hd__inv_1 Y combinational cell_rise against A | written | -5.63 | 14.77 | slew 652.1 ps, load 6.09 fF |
 | sky130_fd_sc_hd__inv_1 Y combinational fall_transition against A | written | +19.15 | 28.25 | slew 805.8 ps, load 121.41 fF |
 | sky130_fd_sc_hd__inv_1 Y combinational rise_transition against A | written | -3.63 | 9.01 | slew 629.6 ps, load 6.50 fF |
-| sky130_fd_sc_hd__nand2_1 Y combinational cell_fall against A | written | -9.30 | 41.43 | slew 1077.6 ps, load 79.97 fF |
+| sky130_fd_sc_hd__nand2_1 Y combinational cell_fall against A | written | -6.12 | 11.49 | slew 466.5 ps, load 14.10 fF |
 | sky130_fd_sc_hd__nand2_1 Y combinational cell_rise against A | written | -21.12 | 36.22 | slew 942.7 ps, load 35.95 fF |
 | sky130_fd_sc_hd__nand2_1 Y combinational fall_transition against A | written | +19.16 | 32.06 | slew 829.5 ps, load 81.56 fF |
 | sky130_fd_sc_hd__nand2_1 Y combinational rise_transition against A | written | +18.72 | 39.80 | slew 962.9 ps, load 72.06 fF |
@@ -44,3 +44,10 @@ Four points off the grid of each table, drawn with a fixed seed, measured direct
 | sky130_fd_sc_hd__nand2_1 Y combinational cell_rise against B | written | -19.49 | 36.92 | slew 942.7 ps, load 35.95 fF |
 | sky130_fd_sc_hd__nand2_1 Y combinational fall_transition against B | written | +12.98 | 31.23 | slew 829.5 ps, load 81.56 fF |
 | sky130_fd_sc_hd__nand2_1 Y combinational rise_transition against B | written | +18.44 | 40.25 | slew 962.9 ps, load 72.06 fF |
+
+Named points lie between the grid lines of a table, as the named points file lists them. Each is measured with the drawn points of its table and judged by the same bound.
+
+| table | at | written (ps) | direct (ps) | miss (ps) | bound there (ps) | verdict |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 Y combinational cell_fall against A | slew 1358.0 ps, load 5.55 fF | 110.26 | 112.82 | -2.56 | 5.64 | pass |
+| sky130_fd_sc_hd__nand2_1 Y combinational cell_fall against A | slew 466.5 ps, load 14.10 fF | 223.60 | 229.71 | -6.12 | 11.49 | pass |
